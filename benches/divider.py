@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Divider bench: mmd moduli at 3.1 GHz, modulus 16 and fcnt at the top band of the corner."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tileclock import divider, ngspice  # noqa: E402
+
+# modulus at sync first, then one value for each falling edge of div; the steps
+# 23 -> 24 and 31 -> 32 -> 31 flip many bits at once
+SEQUENCE = [20, 16, 23, 24, 31, 32, 31, 17, 25, 16]
+LOCK_FREQUENCY = 3.1e9
+# top band of the ring at each corner, with about 5 % margin (5.4 GHz at fast and -40 C)
+TOP_FREQUENCY = {"typ": 4.5e9, "slow": 3.8e9, "fast": 5.4e9}
+TOP_PERIODS = 8
+GATE_CYCLES = 32
+AMPLITUDE = 0.15  # the ring followers give at most 0.36 V peak to peak a side
+STEPS = 25
+SYNC_FALL = 1.6e-9
+NODES = ["v(inp)-v(inn)", "v(div)", "v(div4)", "v(sync)", "v(gate)", "i(vdut)"]
+NODES += [f"v(q{bit})" for bit in range(10)]
+
+
+def bits(modulus):
+    code = modulus - 32 * (modulus == 32)
+    return [code >> bit & 1 for bit in range(5)] + [int(modulus == 32)]
+
+
+def state_file(moduli):
+    """d_state table stepping through the moduli, one state for each falling edge of div."""
+    lines = []
+    for state, modulus in enumerate(moduli):
+        following = min(state + 1, len(moduli) - 1)
+        outputs = " ".join(f"{bit}s" for bit in bits(modulus))
+        lines += [f"{state} {outputs} 0 -> {following}", f"{state} {outputs} 1 -> {following}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text().lower()
+    return "\n".join(p.read_text().lower() for p in (ROOT / "spice").glob("*.spice"))
+
+
+def div_load():
+    """The dtc input where the dtc exists, else the kit inverter standing in for it."""
+    if ".subckt dtc " in netlist_text():
+        codes = " ".join(["0"] * 8)
+        return f"xdtc vdd 0 div {codes} 0 ibdtc dtcout dtc\nibd vdd ibdtc dc 50u"
+    return "xdtc dtcin div vdd 0 sg13g2_inv_2"
+
+
+def deck(frequency, stop, gate_start=None, gate_length=None):
+    period = 1 / frequency
+    if gate_start is None:
+        gate = "vgt sgate 0 0"
+    else:
+        gate_end = gate_start + gate_length
+        gate = (f"vgt sgate 0 pwl(0 0 {gate_start:.5g} 0 {gate_start + 1e-10:.5g} {{vdd}} "
+                f"{gate_end:.5g} {{vdd}} {gate_end + 1e-10:.5g} 0)")
+    buffers = "\n".join(f"xb{name} {name} a{name} vdd 0 sg13g2_buf_1"
+                        for name in ["p0", "p1", "p2", "p3", "p4", "ext"])
+    return f"""
+* supplies and bias stand-ins
+vdd vdd 0 {{vdd}}
+vdut vdd vddut 0
+ib vddut ibias dc 50u
+vcm vcm 0 0.85
+
+* ring follower outputs through 100 Ohm
+vip sp 0 dc 0.65 sin(0.65 {AMPLITUDE} {frequency:g} 0 0 0)
+vin sn 0 dc 0.65 sin(0.65 {AMPLITUDE} {frequency:g} 0 0 180)
+rsp sp inp 100
+rsn sn inn 100
+
+* logic outputs through kit buffers
+vsy ssync 0 pwl(0 {{vdd}} {SYNC_FALL - 1e-10:.5g} {{vdd}} {SYNC_FALL:.5g} 0)
+xbsync sync ssync vdd 0 sg13g2_buf_1
+{gate}
+xbgate gate sgate vdd 0 sg13g2_buf_1
+{buffers}
+
+xmmd vddut 0 inp inn vcm p0 p1 p2 p3 p4 ext sync ibias div div4 mmd
+xfcnt vddut 0 div4 gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 fcnt
+{div_load()}
+
+* modulus logic: steps on each falling edge of div, 0.3 ns after it
+adiv [div] [ddiv] divin
+.model divin adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p)
+anot ddiv ddivb divnot
+.model divnot d_inverter(rise_delay=10p fall_delay=10p)
+azero dzero dlow
+.model dlow d_pulldown(load=0)
+aseq [dzero] ddivb dzero [dp0 dp1 dp2 dp3 dp4 dext] modulus
+.model modulus d_state(clk_delay=300p reset_delay=100p state_file="moduli.txt" reset_state=0)
+aout [dp0 dp1 dp2 dp3 dp4 dext] [ap0 ap1 ap2 ap3 ap4 aext] levels
+.model levels dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
+
+.options method=trap
+.control
+tran {period / STEPS:.4g} {stop:.4g}
+wrdata wave.txt {' '.join(NODES)}
+.endc
+"""
+
+
+def simulate(folder, name, frequency, moduli, stop, **gate):
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "moduli.txt").write_text(state_file(moduli))
+    ngspice.run(deck(frequency, stop, **gate), folder, name, title=f"divider {name}")
+    columns = ["input", "div", "div4", "sync", "gate", "idd"] + [f"q{bit}" for bit in range(10)]
+    return ngspice.read_wrdata(folder / "wave.txt", columns)
+
+
+def periods(wave, frequency, moduli, half):
+    """Count errors, shortest div pulse and the first rise after sync for one run."""
+    time = wave["time"]
+    inputs = divider.crossings(time, wave["input"], 0.0)
+    rise = divider.crossings(time, wave["div"], half)
+    fall = divider.crossings(time, wave["div"], half, rising=False)
+    counts = divider.cycles_between(inputs, rise)[:len(moduli)] if len(rise) >= 2 else []
+    errors = divider.count_errors(counts, moduli)
+    high = divider.pulse_widths(rise, fall).min() if len(rise) and len(fall) else None
+    sync = divider.crossings(time, wave["sync"], half, rising=False)
+    first = rise[0] - sync[0] - moduli[0] / frequency if len(rise) and len(sync) else None
+    return errors, high, first, rise
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "divider"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
+    half = 0.5 * vdd
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # every modulus step at the top of the lock range
+    stop = SYNC_FALL + (sum(SEQUENCE) + SEQUENCE[0] + 16) / LOCK_FREQUENCY
+    wave = simulate(folder, "lock", LOCK_FREQUENCY, SEQUENCE, stop)
+    errors, high, first, rise = periods(wave, LOCK_FREQUENCY, SEQUENCE[:-1], half)
+    print(f"count_errors = {errors}")
+    if high is not None:
+        print(f"div_high_min_ns = {high * 1e9:.4f}")
+    if first is not None:
+        print(f"sync_latency_ns = {first * 1e9:.4f}")
+    if len(rise) >= 2:
+        steady = (wave["time"] >= rise[0]) & (wave["time"] < rise[-1])
+        print(f"supply_ma = {np.mean(wave['idd'][steady]) * 1e3:.4f}")
+
+    # band search: modulus 16 at the top band, fcnt gated for 32 cycles of div4
+    top = TOP_FREQUENCY[os.environ.get("SIGNOFF_CORNER", "typ")]
+    moduli = [16] * (TOP_PERIODS + 1)
+    gate_start = SYNC_FALL + 40 / top
+    gate_length = GATE_CYCLES * 4 / top
+    stop = SYNC_FALL + (16 * TOP_PERIODS + 56) / top
+    stop = max(stop, gate_start + gate_length + 4e-9)
+    wave = simulate(folder, "top", top, moduli, stop, gate_start=gate_start, gate_length=gate_length)
+    errors, high, _, _ = periods(wave, top, moduli[:TOP_PERIODS], half)
+    print(f"count_errors_top = {errors}")
+    if high is not None:
+        print(f"div_high_min_top_ns = {high * 1e9:.4f}")
+
+    time = wave["time"]
+    opened = divider.crossings(time, wave["gate"], half)
+    closed = divider.crossings(time, wave["gate"], half, rising=False)
+    div4 = divider.crossings(time, wave["div4"], half)
+    if len(opened) != 1 or len(closed) != 1:
+        raise ngspice.SimulationError("gate did not open and close once")
+    true_count = int(np.sum((div4 > opened[0]) & (div4 <= closed[0])))
+    if true_count < GATE_CYCLES - 1:
+        # no fcnt figures: with div4 stopped the count and the truth would both read 0
+        print(f"div4 rose {true_count} times during the gate; fcnt not measured", file=sys.stderr)
+    else:
+        count = divider.read_count([wave[f"q{bit}"][-1] for bit in range(10)], vdd)
+        print(f"fcnt_count = {count}")
+        print(f"fcnt_error = {count - true_count}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"ngspice CPU time: {used:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, divider.EdgeError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

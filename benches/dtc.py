@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""dtc bench: delay of every code at both trim settings, and the linearity figures."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclock import dtcmeas, ngspice  # noqa: E402
+
+
+# The sweeps load out with the kit flip-flop behind the pfd's fb pin and 10 fF, which costs a third of the
+# real pfd and sampler. A short run with the real loads checks the difference at the grid codes.
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc_bench"))
+    codes = list(range(2 ** dtcmeas.BITS))
+
+    try:
+        delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0)
+        delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1)
+        loaded = dtcmeas.grid(folder, trim=0)
+        long = dtcmeas.linearity(delay_long)
+        short = dtcmeas.linearity(delay_short)
+    except (ngspice.SimulationError, dtcmeas.MeasurementError) as error:
+        print(f"dtc bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "full_scale_ps": long["full_scale"] * 1e12,
+        "full_scale_trim_ps": short["full_scale"] * 1e12,
+        "lsb_ps": long["lsb"] * 1e12,
+        "lsb_trim_ps": short["lsb"] * 1e12,
+        "dnl_lsb": dtcmeas.worst(long["dnl"], short["dnl"]),
+        "inl_lsb": dtcmeas.worst(long["inl"], short["inl"]),
+        "offset_ps": long["offset"] * 1e12,
+        "offset_trim_ps": short["offset"] * 1e12,
+        "monotonic": int(long["monotonic"] and short["monotonic"]),
+        "idd_ua": current * 1e6,
+        "load_error_ps": dtcmeas.worst(loaded - delay_long[list(dtcmeas.GRID_CODES)]) * 1e12,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # per-code delays for the record
+    table = "code delay_trim0_ps delay_trim1_ps\n" + "".join(
+        f"{code} {d0 * 1e12:.4f} {d1 * 1e12:.4f}\n" for code, d0, d1 in zip(codes, delay_long, delay_short))
+    (folder / "delays.txt").write_text(table)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

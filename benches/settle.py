@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""settle: loop settling at word 24.37 with ring, mmd and div2 as models fitted at this corner."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclock import loop, ngspice
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop/settle"))
+    folder.mkdir(parents=True, exist_ok=True)
+    # Blocks named here run as bench models (benches/models/BLOCK_model.spice), for design runs only.
+    behavioural = [name for name in os.environ.get("TILECLOCK_LOOP_MODELS", "").split(",") if name]
+
+    fits = loop.measure_fits(folder)
+    start = cpu_seconds()
+    result = loop.settle(folder, fits, behavioural)
+
+    print(f"freq_error_ppm = {result['freq_error_ppm']:.4g}")
+    print(f"phase_error_ps = {result['phase_error_ps']:.4g}")
+    print(f"initial_phase_error_ps = {result['initial_phase_error_ps']:.4g}")
+    print(f"core_blocks_as_models = {len(behavioural)}")
+    print(f"band = {fits.band}")
+    print(f"icode = {fits.icode}")
+    print(f"vctrl_preset_v = {fits.vctrl:.5g}")
+    print(f"time_points = {result['time_points']}")
+    print(f"run_cpu_s = {cpu_seconds() - start:.4g}")
+    print(f"cpu_s = {cpu_seconds():.4g}")
+
+    plot = os.environ.get("TILECLOCK_PLOT")
+    if plot:
+        from tileclock import plots
+
+        plots.lock_transient(plot, result["time"], result["vctrl"], result["cycle_time"], result["phase_ps"],
+                             title=f"settle at {os.environ.get('SIGNOFF_CORNER', 'typ')}, word {loop.WORD}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, loop.LoopError) as error:
+        print(f"settle failed: {error}", file=sys.stderr)
+        sys.exit(1)

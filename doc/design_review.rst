@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers had only the
+specification and the plan, worked concrete cases through it, and reported faults that
+they could show. A second reading of the plan and the specification later added the
+cases R1 to R5. The table keeps each finding with its fix and the test or run that
+covers it. A finding whose test belongs to a part that is not built yet says so, and
+the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A 32-cycle gate of DIV resolves 3.1 % per count against bands 4 to 5 % apart,
+       so the search lands a band off and VCTRL pins at the window's end.
+     - high
+     - fcnt counts the mmd's divide-by-4 tap while the modulus is 16, a 6-bit binary
+       search with 8- and 32-cycle gates, a final neighbour comparison, sync of the mmd
+       on a REF edge, and a band step after a failed acquisition.
+     - Interfaces built: fcnt, div4 and sync (divider bench counts div4 in fcnt).
+       Not yet covered: the search itself (the logic bench and the relock row).
+   * - DR2
+     - lms learns the offset between the sampler threshold and the charge pump's
+       balance point into GRID_1 to GRID_8, amplified about tenfold.
+     - high
+     - The lms error is the sign minus its running mean, the mean drives ofs, and the
+       cp keeps the static phase offset within 10 ps by replica matching.
+     - The sampler's ofs and the cp's offset are measured by their design benches.
+       Not yet covered: lms (the model's spur sweep with sampler offsets of plus and
+       minus 5 ps, and the logic bench).
+   * - DR3
+     - The planned filter gives 4.6 MHz once the sampling delay is counted, and a
+       fixed varactor makes Kvco / N grow with f.
+     - high
+     - 3.8 MHz nominal (R 12 kOhm, C1 26 pF, C2 1.3 pF at 100 uA), varactor segments
+       switched with the bank's upper bits, a 6-bit cp code from a generated table.
+     - The osc bench prints Kvco / f of every band. The 6-bit cp code and the
+       segments are built. Not yet covered: the model rows phase_margin,
+       bandwidth_low and bandwidth_high.
+   * - DR4
+     - At near-integer words the residue sweeps inside the loop bandwidth and the
+       sign-error update random-walks the grid.
+     - high
+     - lms holds the grid within 0.05 of an integer, training at 16.37, mu ending at
+       2^-16.
+     - Not yet covered: lms, the model's near-integer spur sweep and the logic bench.
+   * - DR5
+     - A word step after training near 30.88 reaches untrained segments.
+     - medium
+     - Training at 16.37 reaches codes above 220, per-segment trained flags, and mu
+       back to 2^-10 on an untrained segment.
+     - Not yet covered: lms, the model's step case and the logic bench.
+   * - DR6
+     - The emitter followers sit at 0.60 to 0.69 V, too low for a 1.2 V CML input at
+       the cold corner.
+     - high
+     - The mmd and div2 inputs are AC-coupled through cap_cmim and biased at vcm
+       (about 0.85 V) through rppd.
+     - The osc bench loads the ring with the real mmd and div2, the divider bench
+       drives the mmd like the ring at every corner, and tenref runs every block on
+       transistors.
+   * - DR7
+     - A bank of 1.3 to 3.9 GHz misses 1.6 GHz at the fast corner and has no margin
+       at 3.1 GHz at the slow one.
+     - high
+     - The bank covers about 1.2 to 4.3 GHz at typical, and the dividers work at the
+       top band of every corner.
+     - The osc rows at every corner at both temperature ends, and the divider bench at
+       the top band.
+   * - DR8
+     - The whole transistor deck needs close to an hour a corner to settle.
+     - high
+     - The settle run (behavioural ring, mmd and div2 fitted at the corner) and the
+       ten-cycle tenref run on transistors stand in for it. The whole run at typical
+       is a make target.
+     - The lock rows themselves, and ``make lock-full``.
+   * - DR9
+     - A word write leaves LOCK set while the search tries bands, so CLK_OUT follows
+       them.
+     - medium
+     - seq clears LOCK and en first and waits until outbuf has stopped, and lockdet is
+       held in reset through search and acquisition.
+     - outbuf's glitch-free stop is shown by its design bench. Not yet covered: seq
+       and lockdet (the logic bench).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Trained cold at 16.37 and moved to a near-integer word such as 30.02, the held
+       grid goes stale when the die warms. A 5 % change of DTC gain leaves a 16.7 ps
+       sawtooth at 2 MHz, about -32 dBc, and the spur row misses it because each
+       corner trains and measures at one temperature.
+     - high
+     - While the grid is held, lms still learns a single gain factor from the signs
+       just after each residue wrap and scales the held grid by it.
+     - Not yet covered: lms and the model (a spur case trained at -40 C and run at
+       125 C). Listed in ``signoff/pending``.
+   * - R2
+     - At fractions near 1/2, 1/3 and similar ratios the residue alternates between a
+       few points that advance slowly, so a grid error repeating at that ratio falls
+       below the loop's natural frequency and lms makes the grid worse. A later
+       near-integer word then freezes the damaged grid.
+     - high
+     - lms also holds when k FRAC is within 0.03 of an integer for any k from 2 to 8.
+     - Not yet covered: lms and the model (a dwell at 24.5025, then the spur at
+       24.01). Listed in ``signoff/pending``.
+   * - R3
+     - A locked band follows a limited temperature drift. Locked cold with the tile
+       idle, a tile that heats by much more than that pins VCTRL, sets LOL and stops
+       CLK_OUT while the processor runs.
+     - high
+     - Compensate the ring bias in temperature so that the drift from -40 to 125 C
+       fits the fine range of any band the search can choose.
+     - See ``signoff/pending`` for the measured drift of the ring with its band held.
+   * - R4
+     - No bench proved the mmd, fcnt, div2 and outbuf at 3.1 GHz at the slow and fast
+       corners, and word 24.37 toggles only the lowest modulus bit.
+     - high
+     - A divider bench at every corner at 3.1 GHz and at the top band, with modulus
+       steps that flip many bits (23 to 24, 31 to 32), requiring exact counts.
+     - The divider bench (project row divider_counts).
+   * - R5
+     - With TRIM = 1 the range halves to below the 611 ps period of the training word
+       16.37, so training clips to code 255 and sets CAL_FAIL.
+     - medium
+     - With TRIM = 1, train at a word whose period fits the short range (30.37), and
+       refuse words whose period exceeds the learned range.
+     - The dtc bench prints the short range (full_scale_trim_ps). Not yet covered: seq
+       and lms (the logic bench). Listed in ``signoff/pending``.

@@ -1,0 +1,269 @@
+* ring: three-stage differential HBT CML ring oscillator with a switched band bank
+.subckt ring vreg vss vctrl band0 band1 band2 band3 band4 band5 ibias outp outn out2p out2n
+
+* bias: 50 uA in two 25 uA units; the tails and followers mirror whole units at twice the
+* minimum length, because flicker in these sources sets the close-in noise of the ring
+xmbias ibias ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* stage 1, inputs crossed from stage 3 for the odd inversion
+* 600 uA tails into 600 ohm loads give at most 0.36 V of swing, which switches
+* a pair fully and keeps every base-collector junction below 0.36 V forward
+xq1a c1n c3n e1 vss npn13G2 Nx=1
+xq1b c1p c3p e1 vss npn13G2 Nx=1
+xmt1 e1 ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=24 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrl1p vreg c1p vss rppd w=2u l=4.4u b=0 m=1
+xrl1n vreg c1n vss rppd w=2u l=4.4u b=0 m=1
+* fixed load, about 45 fF, puts band 0 near 4.3 GHz at the top of the window
+xcf1p c1p vss cap_cmim w=5.4u l=5.4u m=1
+xcf1n c1n vss cap_cmim w=5.4u l=5.4u m=1
+* wire
+cw1p c1p vss 3f
+* wire
+cw1n c1n vss 3f
+
+* stage 2
+xq2a c2n c1p e2 vss npn13G2 Nx=1
+xq2b c2p c1n e2 vss npn13G2 Nx=1
+xmt2 e2 ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=24 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrl2p vreg c2p vss rppd w=2u l=4.4u b=0 m=1
+xrl2n vreg c2n vss rppd w=2u l=4.4u b=0 m=1
+xcf2p c2p vss cap_cmim w=5.4u l=5.4u m=1
+xcf2n c2n vss cap_cmim w=5.4u l=5.4u m=1
+* wire
+cw2p c2p vss 3f
+* wire
+cw2n c2n vss 3f
+
+* stage 3
+xq3a c3n c2p e3 vss npn13G2 Nx=1
+xq3b c3p c2n e3 vss npn13G2 Nx=1
+xmt3 e3 ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=24 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrl3p vreg c3p vss rppd w=2u l=4.4u b=0 m=1
+xrl3n vreg c3n vss rppd w=2u l=4.4u b=0 m=1
+xcf3p c3p vss cap_cmim w=5.4u l=5.4u m=1
+xcf3n c3n vss cap_cmim w=5.4u l=5.4u m=1
+* wire
+cw3p c3p vss 3f
+* wire
+cw3n c3n vss 3f
+
+* output followers, stage 1 to the mmd and stage 2 to div2; 200 uA each slews the
+* divider's coupled input, about 20 fF, at the 5.4 GHz of the fast corner
+xqf1p vreg c1p outp vss npn13G2 Nx=1
+xqf1n vreg c1n outn vss npn13G2 Nx=1
+xqf2p vreg c2p out2p vss npn13G2 Nx=1
+xqf2n vreg c2n out2n vss npn13G2 Nx=1
+xmfp outp ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmfn outn ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmf2p out2p ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmf2n out2n ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* varactor gate bias, about 1.03 V from vreg, which centres the varactors' swing of
+* capacitance on the 0.3 to 0.9 V control window; 20 uA, decoupled by 0.6 pF
+xrvb1 vreg vb vss rppd w=0.5u l=58u b=0 m=1
+xrvb2 vb vss vss rppd w=0.5u l=97u b=0 m=1
+xcvb vb vss cap_cmim w=20u l=20u m=1
+
+* segment enables: band2 to band5 inverted twice on vb, so that a set bit biases its
+* varactors from the quiet vb and not from the logic supply; minimum size, static
+xmi2n bandb2 band2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmi2p bandb2 band2 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xme2n en2 bandb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xme2p en2 bandb2 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmi3n bandb3 band3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmi3p bandb3 band3 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xme3n en3 bandb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xme3p en3 bandb3 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmi4n bandb4 band4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmi4p bandb4 band4 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xme4n en4 bandb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xme4p en4 bandb4 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmi5n bandb5 band5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmi5p bandb5 band5 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xme5n en5 bandb5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xme5p en5 bandb5 vb vb sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* stage 1 band bank
+* binary units of about 5.2 fF per side, each adding about 9.5 ps to the period; a unit
+* switch of 0.3 um keeps a bit's series RC near 5 ps, and one minimum pull-down holds
+* the plates at vss, which a switch that is off would otherwise leave floating
+xcb10p c1p sb10p cap_cmim w=1.84u l=1.84u m=1
+xcb10n c1n sb10n cap_cmim w=1.84u l=1.84u m=1
+xms10 sb10p band0 sb10n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd10 sb10p band0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb11p c1p sb11p cap_cmim w=1.84u l=1.84u m=2
+xcb11n c1n sb11n cap_cmim w=1.84u l=1.84u m=2
+xms11 sb11p band1 sb11n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd11 sb11p band1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb12p c1p sb12p cap_cmim w=1.84u l=1.84u m=4
+xcb12n c1n sb12n cap_cmim w=1.84u l=1.84u m=4
+xms12 sb12p band2 sb12n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd12 sb12p band2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb13p c1p sb13p cap_cmim w=1.84u l=1.84u m=8
+xcb13n c1n sb13n cap_cmim w=1.84u l=1.84u m=8
+xms13 sb13p band3 sb13n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd13 sb13p band3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb14p c1p sb14p cap_cmim w=1.84u l=1.84u m=16
+xcb14n c1n sb14n cap_cmim w=1.84u l=1.84u m=16
+xms14 sb14p band4 sb14n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd14 sb14p band4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb15p c1p sb15p cap_cmim w=1.84u l=1.84u m=32
+xcb15n c1n sb15n cap_cmim w=1.84u l=1.84u m=32
+xms15 sb15p band5 sb15n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd15 sb15p band5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* stage 1 varactors: inversion-mode nmos with source and drain on vctrl, gates coupled
+* through units of 9.8 fF and biased through units of 40 kohm, whose corner of about
+* 400 MHz lies below the slowest band. Segment 0 is biased from vb, segments 2 to 5 from
+* their enables. Each segment follows the bank capacitance that its bit switches, and
+* the sizes were trimmed in simulation to keep Kvco / f within 10 % over the bands. Bits 0
+* and 1 have no segment, which leaves a sawtooth of about 4 % in Kvco / f
+xcc10p c1p gv10p cap_cmim w=2.5u l=2.5u m=7
+xmv10p vctrl gv10p vctrl vss sg13_lv_nmos w=0.434u l=0.5u ng=1 m=7 rfmode=1 ad=0.1476p as=0.1476p pd=1.548u ps=1.548u
+xrb10p vb gv10p vss rppd w=0.5u l=77u b=0 m=7
+xcc10n c1n gv10n cap_cmim w=2.5u l=2.5u m=7
+xmv10n vctrl gv10n vctrl vss sg13_lv_nmos w=0.434u l=0.5u ng=1 m=7 rfmode=1 ad=0.1476p as=0.1476p pd=1.548u ps=1.548u
+xrb10n vb gv10n vss rppd w=0.5u l=77u b=0 m=7
+xcc12p c1p gv12p cap_cmim w=2.5u l=2.5u m=1
+xmv12p vctrl gv12p vctrl vss sg13_lv_nmos w=0.2u l=0.253u ng=1 m=1 rfmode=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xrb12p en2 gv12p vss rppd w=0.5u l=77u b=0 m=1
+xcc12n c1n gv12n cap_cmim w=2.5u l=2.5u m=1
+xmv12n vctrl gv12n vctrl vss sg13_lv_nmos w=0.2u l=0.253u ng=1 m=1 rfmode=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xrb12n en2 gv12n vss rppd w=0.5u l=77u b=0 m=1
+xcc13p c1p gv13p cap_cmim w=2.5u l=2.5u m=1
+xmv13p vctrl gv13p vctrl vss sg13_lv_nmos w=0.386u l=0.5u ng=1 m=1 rfmode=1 ad=0.1312p as=0.1312p pd=1.452u ps=1.452u
+xrb13p en3 gv13p vss rppd w=0.5u l=77u b=0 m=1
+xcc13n c1n gv13n cap_cmim w=2.5u l=2.5u m=1
+xmv13n vctrl gv13n vctrl vss sg13_lv_nmos w=0.386u l=0.5u ng=1 m=1 rfmode=1 ad=0.1312p as=0.1312p pd=1.452u ps=1.452u
+xrb13n en3 gv13n vss rppd w=0.5u l=77u b=0 m=1
+xcc14p c1p gv14p cap_cmim w=2.5u l=2.5u m=2
+xmv14p vctrl gv14p vctrl vss sg13_lv_nmos w=0.465u l=0.5u ng=1 m=2 rfmode=1 ad=0.1581p as=0.1581p pd=1.61u ps=1.61u
+xrb14p en4 gv14p vss rppd w=0.5u l=77u b=0 m=2
+xcc14n c1n gv14n cap_cmim w=2.5u l=2.5u m=2
+xmv14n vctrl gv14n vctrl vss sg13_lv_nmos w=0.465u l=0.5u ng=1 m=2 rfmode=1 ad=0.1581p as=0.1581p pd=1.61u ps=1.61u
+xrb14n en4 gv14n vss rppd w=0.5u l=77u b=0 m=2
+xcc15p c1p gv15p cap_cmim w=2.5u l=2.5u m=5
+xmv15p vctrl gv15p vctrl vss sg13_lv_nmos w=0.31u l=0.5u ng=1 m=5 rfmode=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xrb15p en5 gv15p vss rppd w=0.5u l=77u b=0 m=5
+xcc15n c1n gv15n cap_cmim w=2.5u l=2.5u m=5
+xmv15n vctrl gv15n vctrl vss sg13_lv_nmos w=0.31u l=0.5u ng=1 m=5 rfmode=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xrb15n en5 gv15n vss rppd w=0.5u l=77u b=0 m=5
+
+* stage 2 band bank
+xcb20p c2p sb20p cap_cmim w=1.84u l=1.84u m=1
+xcb20n c2n sb20n cap_cmim w=1.84u l=1.84u m=1
+xms20 sb20p band0 sb20n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd20 sb20p band0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb21p c2p sb21p cap_cmim w=1.84u l=1.84u m=2
+xcb21n c2n sb21n cap_cmim w=1.84u l=1.84u m=2
+xms21 sb21p band1 sb21n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd21 sb21p band1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb22p c2p sb22p cap_cmim w=1.84u l=1.84u m=4
+xcb22n c2n sb22n cap_cmim w=1.84u l=1.84u m=4
+xms22 sb22p band2 sb22n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd22 sb22p band2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb23p c2p sb23p cap_cmim w=1.84u l=1.84u m=8
+xcb23n c2n sb23n cap_cmim w=1.84u l=1.84u m=8
+xms23 sb23p band3 sb23n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd23 sb23p band3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb24p c2p sb24p cap_cmim w=1.84u l=1.84u m=16
+xcb24n c2n sb24n cap_cmim w=1.84u l=1.84u m=16
+xms24 sb24p band4 sb24n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd24 sb24p band4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb25p c2p sb25p cap_cmim w=1.84u l=1.84u m=32
+xcb25n c2n sb25n cap_cmim w=1.84u l=1.84u m=32
+xms25 sb25p band5 sb25n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd25 sb25p band5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* stage 2 varactors: inversion-mode nmos with source and drain on vctrl, gates coupled
+* and biased as in stage 1
+xcc20p c2p gv20p cap_cmim w=2.5u l=2.5u m=7
+xmv20p vctrl gv20p vctrl vss sg13_lv_nmos w=0.434u l=0.5u ng=1 m=7 rfmode=1 ad=0.1476p as=0.1476p pd=1.548u ps=1.548u
+xrb20p vb gv20p vss rppd w=0.5u l=77u b=0 m=7
+xcc20n c2n gv20n cap_cmim w=2.5u l=2.5u m=7
+xmv20n vctrl gv20n vctrl vss sg13_lv_nmos w=0.434u l=0.5u ng=1 m=7 rfmode=1 ad=0.1476p as=0.1476p pd=1.548u ps=1.548u
+xrb20n vb gv20n vss rppd w=0.5u l=77u b=0 m=7
+xcc22p c2p gv22p cap_cmim w=2.5u l=2.5u m=1
+xmv22p vctrl gv22p vctrl vss sg13_lv_nmos w=0.2u l=0.253u ng=1 m=1 rfmode=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xrb22p en2 gv22p vss rppd w=0.5u l=77u b=0 m=1
+xcc22n c2n gv22n cap_cmim w=2.5u l=2.5u m=1
+xmv22n vctrl gv22n vctrl vss sg13_lv_nmos w=0.2u l=0.253u ng=1 m=1 rfmode=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xrb22n en2 gv22n vss rppd w=0.5u l=77u b=0 m=1
+xcc23p c2p gv23p cap_cmim w=2.5u l=2.5u m=1
+xmv23p vctrl gv23p vctrl vss sg13_lv_nmos w=0.386u l=0.5u ng=1 m=1 rfmode=1 ad=0.1312p as=0.1312p pd=1.452u ps=1.452u
+xrb23p en3 gv23p vss rppd w=0.5u l=77u b=0 m=1
+xcc23n c2n gv23n cap_cmim w=2.5u l=2.5u m=1
+xmv23n vctrl gv23n vctrl vss sg13_lv_nmos w=0.386u l=0.5u ng=1 m=1 rfmode=1 ad=0.1312p as=0.1312p pd=1.452u ps=1.452u
+xrb23n en3 gv23n vss rppd w=0.5u l=77u b=0 m=1
+xcc24p c2p gv24p cap_cmim w=2.5u l=2.5u m=2
+xmv24p vctrl gv24p vctrl vss sg13_lv_nmos w=0.465u l=0.5u ng=1 m=2 rfmode=1 ad=0.1581p as=0.1581p pd=1.61u ps=1.61u
+xrb24p en4 gv24p vss rppd w=0.5u l=77u b=0 m=2
+xcc24n c2n gv24n cap_cmim w=2.5u l=2.5u m=2
+xmv24n vctrl gv24n vctrl vss sg13_lv_nmos w=0.465u l=0.5u ng=1 m=2 rfmode=1 ad=0.1581p as=0.1581p pd=1.61u ps=1.61u
+xrb24n en4 gv24n vss rppd w=0.5u l=77u b=0 m=2
+xcc25p c2p gv25p cap_cmim w=2.5u l=2.5u m=5
+xmv25p vctrl gv25p vctrl vss sg13_lv_nmos w=0.31u l=0.5u ng=1 m=5 rfmode=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xrb25p en5 gv25p vss rppd w=0.5u l=77u b=0 m=5
+xcc25n c2n gv25n cap_cmim w=2.5u l=2.5u m=5
+xmv25n vctrl gv25n vctrl vss sg13_lv_nmos w=0.31u l=0.5u ng=1 m=5 rfmode=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xrb25n en5 gv25n vss rppd w=0.5u l=77u b=0 m=5
+
+* stage 3 band bank
+xcb30p c3p sb30p cap_cmim w=1.84u l=1.84u m=1
+xcb30n c3n sb30n cap_cmim w=1.84u l=1.84u m=1
+xms30 sb30p band0 sb30n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd30 sb30p band0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb31p c3p sb31p cap_cmim w=1.84u l=1.84u m=2
+xcb31n c3n sb31n cap_cmim w=1.84u l=1.84u m=2
+xms31 sb31p band1 sb31n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd31 sb31p band1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb32p c3p sb32p cap_cmim w=1.84u l=1.84u m=4
+xcb32n c3n sb32n cap_cmim w=1.84u l=1.84u m=4
+xms32 sb32p band2 sb32n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd32 sb32p band2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb33p c3p sb33p cap_cmim w=1.84u l=1.84u m=8
+xcb33n c3n sb33n cap_cmim w=1.84u l=1.84u m=8
+xms33 sb33p band3 sb33n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd33 sb33p band3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb34p c3p sb34p cap_cmim w=1.84u l=1.84u m=16
+xcb34n c3n sb34n cap_cmim w=1.84u l=1.84u m=16
+xms34 sb34p band4 sb34n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd34 sb34p band4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcb35p c3p sb35p cap_cmim w=1.84u l=1.84u m=32
+xcb35n c3n sb35n cap_cmim w=1.84u l=1.84u m=32
+xms35 sb35p band5 sb35n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmd35 sb35p band5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* stage 3 varactors: inversion-mode nmos with source and drain on vctrl, gates coupled
+* and biased as in stage 1
+xcc30p c3p gv30p cap_cmim w=2.5u l=2.5u m=7
+xmv30p vctrl gv30p vctrl vss sg13_lv_nmos w=0.434u l=0.5u ng=1 m=7 rfmode=1 ad=0.1476p as=0.1476p pd=1.548u ps=1.548u
+xrb30p vb gv30p vss rppd w=0.5u l=77u b=0 m=7
+xcc30n c3n gv30n cap_cmim w=2.5u l=2.5u m=7
+xmv30n vctrl gv30n vctrl vss sg13_lv_nmos w=0.434u l=0.5u ng=1 m=7 rfmode=1 ad=0.1476p as=0.1476p pd=1.548u ps=1.548u
+xrb30n vb gv30n vss rppd w=0.5u l=77u b=0 m=7
+xcc32p c3p gv32p cap_cmim w=2.5u l=2.5u m=1
+xmv32p vctrl gv32p vctrl vss sg13_lv_nmos w=0.2u l=0.253u ng=1 m=1 rfmode=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xrb32p en2 gv32p vss rppd w=0.5u l=77u b=0 m=1
+xcc32n c3n gv32n cap_cmim w=2.5u l=2.5u m=1
+xmv32n vctrl gv32n vctrl vss sg13_lv_nmos w=0.2u l=0.253u ng=1 m=1 rfmode=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xrb32n en2 gv32n vss rppd w=0.5u l=77u b=0 m=1
+xcc33p c3p gv33p cap_cmim w=2.5u l=2.5u m=1
+xmv33p vctrl gv33p vctrl vss sg13_lv_nmos w=0.386u l=0.5u ng=1 m=1 rfmode=1 ad=0.1312p as=0.1312p pd=1.452u ps=1.452u
+xrb33p en3 gv33p vss rppd w=0.5u l=77u b=0 m=1
+xcc33n c3n gv33n cap_cmim w=2.5u l=2.5u m=1
+xmv33n vctrl gv33n vctrl vss sg13_lv_nmos w=0.386u l=0.5u ng=1 m=1 rfmode=1 ad=0.1312p as=0.1312p pd=1.452u ps=1.452u
+xrb33n en3 gv33n vss rppd w=0.5u l=77u b=0 m=1
+xcc34p c3p gv34p cap_cmim w=2.5u l=2.5u m=2
+xmv34p vctrl gv34p vctrl vss sg13_lv_nmos w=0.465u l=0.5u ng=1 m=2 rfmode=1 ad=0.1581p as=0.1581p pd=1.61u ps=1.61u
+xrb34p en4 gv34p vss rppd w=0.5u l=77u b=0 m=2
+xcc34n c3n gv34n cap_cmim w=2.5u l=2.5u m=2
+xmv34n vctrl gv34n vctrl vss sg13_lv_nmos w=0.465u l=0.5u ng=1 m=2 rfmode=1 ad=0.1581p as=0.1581p pd=1.61u ps=1.61u
+xrb34n en4 gv34n vss rppd w=0.5u l=77u b=0 m=2
+xcc35p c3p gv35p cap_cmim w=2.5u l=2.5u m=5
+xmv35p vctrl gv35p vctrl vss sg13_lv_nmos w=0.31u l=0.5u ng=1 m=5 rfmode=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xrb35p en5 gv35p vss rppd w=0.5u l=77u b=0 m=5
+xcc35n c3n gv35n cap_cmim w=2.5u l=2.5u m=5
+xmv35n vctrl gv35n vctrl vss sg13_lv_nmos w=0.31u l=0.5u ng=1 m=5 rfmode=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u
+xrb35n en5 gv35n vss rppd w=0.5u l=77u b=0 m=5
+.ends

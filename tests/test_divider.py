@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from tileclock import divider
+
+PERIOD = 1 / 3.1e9
+
+
+def edges_for(moduli, latency, jitter=None):
+    """Input rising edges and the div rising edges that a perfect divider would give."""
+    total = sum(moduli) + 40
+    inputs = np.arange(total) * PERIOD
+    starts = 5 + np.concatenate([[0], np.cumsum(moduli)])
+    divs = inputs[starts] + latency
+    if jitter is not None:
+        divs = divs + jitter
+    return inputs, divs
+
+
+# crossings
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    wave = np.sin(2 * np.pi * 1e9 * (time - 0.2e-9))
+    rising = divider.crossings(time, wave, 0.0)
+    falling = divider.crossings(time, wave, 0.0, rising=False)
+    assert np.allclose(rising, np.arange(10) * 1e-9 + 0.2e-9, atol=1e-13)
+    assert np.allclose(falling, np.arange(10) * 1e-9 + 0.7e-9, atol=1e-13)
+
+
+def test_crossings_interpolates_between_points():
+    edge = divider.crossings([0.0, 1.0], [0.0, 1.2], 0.3)
+    assert edge == pytest.approx([0.25])
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0, 1, 2], [0, 1]),
+    ([0, 2, 1], [0, 1, 0]),
+    ([0, 1, 2], [0, np.nan, 1]),
+    ([0], [0]),
+])
+def test_crossings_refuses_garbled_waveforms(time, value):
+    with pytest.raises(divider.EdgeError):
+        divider.crossings(time, value, 0.5)
+
+
+# cycles_between
+
+@pytest.mark.parametrize("latency", [0.0, 0.02 * PERIOD, 0.5 * PERIOD, 0.97 * PERIOD, 3.3 * PERIOD])
+def test_cycles_between_counts_each_modulus(latency):
+    moduli = [16, 23, 24, 31, 32, 17]
+    inputs, divs = edges_for(moduli, latency)
+    assert list(divider.cycles_between(inputs, divs)) == moduli
+
+
+def test_cycles_between_tolerates_latency_wander():
+    moduli = [20, 16, 32, 31]
+    wander = np.array([0.3, -0.3, 0.2, -0.2, 0.1]) * PERIOD
+    inputs, divs = edges_for(moduli, 0.02 * PERIOD, wander)
+    assert list(divider.cycles_between(inputs, divs)) == moduli
+
+
+@pytest.mark.parametrize("moduli", [[16, 32], [32, 16]])
+def test_cycles_between_in_both_orders(moduli):
+    inputs, divs = edges_for(moduli, 0.4 * PERIOD)
+    assert list(divider.cycles_between(inputs, divs)) == moduli
+
+
+def test_cycles_between_sees_twice_the_edges_as_twice_the_count():
+    inputs, divs = edges_for([16, 24], 0.4 * PERIOD)
+    both = np.sort(np.concatenate([inputs, inputs + PERIOD / 2]))
+    assert list(divider.cycles_between(both, divs)) == [32, 48]
+
+
+def test_cycles_between_refuses_short_or_uncovered_lists():
+    inputs, divs = edges_for([16, 16], 0.4 * PERIOD)
+    with pytest.raises(divider.EdgeError):
+        divider.cycles_between(inputs, divs[:1])
+    with pytest.raises(divider.EdgeError):
+        divider.cycles_between(inputs[:20], divs)
+    with pytest.raises(divider.EdgeError):
+        divider.cycles_between(inputs, divs[::-1])
+
+
+# count_errors
+
+def test_count_errors_counts_mismatches_and_missing_periods():
+    assert divider.count_errors([16, 23, 24], [16, 23, 24]) == 0
+    assert divider.count_errors([16, 23, 25], [16, 23, 24]) == 1
+    assert divider.count_errors([17, 23, 24], [16, 23, 24]) == 1
+    assert divider.count_errors([16], [16, 23, 24]) == 2
+    assert divider.count_errors([], [16, 16]) == 2
+
+
+def test_count_errors_refuses_more_counts_than_moduli():
+    with pytest.raises(divider.EdgeError):
+        divider.count_errors([16, 16, 16], [16, 16])
+
+
+# pulse_widths
+
+def test_pulse_widths_pairs_each_rise_with_the_next_fall():
+    widths = divider.pulse_widths([0.0, 10.0, 20.0], [3.0, 14.0, 22.0])
+    assert list(widths) == [3.0, 4.0, 2.0]
+
+
+def test_pulse_widths_with_swapped_edges_gives_the_low_time():
+    widths = divider.pulse_widths([3.0, 14.0], [10.0, 20.0])
+    assert list(widths) == [7.0, 6.0]
+
+
+def test_pulse_widths_refuses_no_pulse():
+    with pytest.raises(divider.EdgeError):
+        divider.pulse_widths([5.0], [1.0])
+
+
+# trace_back
+
+def test_trace_back_finds_the_input_edge_that_starts_the_chain():
+    inputs = np.arange(40) * 1.0
+    first = inputs[::2] + 0.3
+    second = first[::2] + 0.4
+    third = second[::2] + 0.9
+    edge = third[3] + 0.5
+    assert divider.trace_back([inputs, first, second, third], edge) == pytest.approx(24.0)
+
+
+def test_trace_back_refuses_a_stage_without_an_earlier_edge():
+    with pytest.raises(divider.EdgeError):
+        divider.trace_back([[0.0, 1.0], [5.0]], 2.0)
+
+
+# read_count
+
+def test_read_count_least_significant_first():
+    assert divider.read_count([0, 0, 0, 0, 0, 1.2, 0, 0, 0, 0], 1.2) == 32
+    assert divider.read_count([1.2, 1.2, 0, 0, 0, 0, 0, 0, 0, 1.2], 1.2) == 515
+    assert divider.read_count([0.05, 1.18], 1.2) == 2
+
+
+@pytest.mark.parametrize("levels", [[0, 0.6, 1.2], [], [0, np.nan]])
+def test_read_count_refuses_levels_between_rails(levels):
+    with pytest.raises(divider.EdgeError):
+        divider.read_count(levels, 1.2)
+
+
+# mmd_timing
+
+@pytest.mark.parametrize("frequency, modulus", [(3.1e9, 15), (3.1e9, 33), (0.0, 16)])
+def test_mmd_timing_refuses_bad_arguments(tmp_path, frequency, modulus):
+    with pytest.raises(ValueError):
+        divider.mmd_timing(frequency, tmp_path, modulus=modulus)

@@ -1,0 +1,167 @@
+"""Known answers for the dtc measurement."""
+
+import re
+
+import numpy as np
+import pytest
+
+from tileclock import dtcmeas
+from tileclock.dtcmeas import MeasurementError
+
+PS = 1e-12
+VDD = 1.2
+
+
+def pulses(rises, falls, step=1e-12, stop=None):
+    """A 0 to VDD waveform with 20 ps linear edges centred on the given times."""
+    stop = stop or max(falls) + 1e-9
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / 20e-12 + 0.5, 0, 1)
+        down = np.clip((time - fall) / 20e-12 + 0.5, 0, 1)
+        wave += VDD * (up - down)
+    return time, wave
+
+
+def sweep_waveforms(delay, period=2e-9, high=1.3e-9, out_high=0.2e-9):
+    """in and out of a dtc whose out rises DELAY[n] after in and falls OUT_HIGH later, well before in falls."""
+    rises = 1e-9 + period * np.arange(len(delay))
+    time, vin = pulses(rises, rises + high)
+    _, vout = pulses(rises + delay, rises + delay + out_high, stop=time[-1] + 1e-12)
+    return time, vin, vout[:len(time)]
+
+
+def evaluate_pwl(text, at):
+    """Value of an ngspice PWL of levels written as {L*vdd} at time AT, with vdd = 1."""
+    pairs = re.findall(r"([-+0-9.eE]+) \{([0-9.]+)\*vdd\}", text)
+    times = np.array([float(time) for time, _ in pairs])
+    levels = np.array([float(level) for _, level in pairs])
+    return np.interp(at, times, levels)
+
+
+# edges and delays
+
+def test_crossing_of_a_ramp_is_exact():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.2, 1.0, 0.0])
+    assert dtcmeas.crossings(time, wave, 0.6) == pytest.approx([1.5])
+    assert dtcmeas.crossings(time, wave, 0.6, rising=False) == pytest.approx([2.4])
+
+
+def test_delays_follow_the_rising_edges():
+    delay = (300 + 3.1 * np.arange(6)) * PS
+    time, vin, vout = sweep_waveforms(delay)
+    assert dtcmeas.delays(time, vin, vout, VDD / 2, 6) == pytest.approx(delay, abs=0.01 * PS)
+
+
+def test_falling_edge_of_out_is_not_taken():
+    delay = np.array([250.0, 400.0, 310.0]) * PS
+    time, vin, vout = sweep_waveforms(delay, out_high=0.5e-9)
+    measured = dtcmeas.delays(time, vin, vout, VDD / 2, 3)
+    assert measured == pytest.approx(delay, abs=0.01 * PS)
+
+
+def test_late_out_edge_raises():
+    delay = np.array([300.0, 1400.0, 300.0]) * PS
+    time, vin, vout = sweep_waveforms(delay)
+    with pytest.raises(MeasurementError, match="cycle 1"):
+        dtcmeas.delays(time, vin, vout, VDD / 2, 3)
+
+
+def test_missing_in_edges_raise():
+    time, vin, vout = sweep_waveforms(np.array([300.0, 310.0]) * PS)
+    with pytest.raises(MeasurementError, match="2 rising edges of in"):
+        dtcmeas.delays(time, vin, vout, VDD / 2, 3)
+
+
+def test_garbled_waveforms_raise():
+    time, vin, vout = sweep_waveforms(np.array([300.0, 310.0]) * PS)
+    broken = vin.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        dtcmeas.delays(time, broken, vout, VDD / 2, 2)
+    with pytest.raises(MeasurementError, match="does not increase"):
+        dtcmeas.delays(time[::-1], vin, vout, VDD / 2, 2)
+    with pytest.raises(MeasurementError, match="equal 1-D arrays"):
+        dtcmeas.delays(time, vin[:-5], vout, VDD / 2, 2)
+
+
+# linearity
+
+def test_linearity_of_a_known_grid():
+    # 8 codes, 3 ps steps, with the step into code 4 at 6 ps and the step into code 6 at 0 ps
+    steps = np.array([3, 3, 3, 6, 3, 0, 3]) * PS
+    delay = 200 * PS + np.concatenate([[0], np.cumsum(steps)])
+    result = dtcmeas.linearity(delay)
+    assert result["offset"] == pytest.approx(200 * PS)
+    assert result["full_scale"] == pytest.approx(21 * PS)
+    assert result["lsb"] == pytest.approx(3 * PS)
+    assert result["dnl"] == pytest.approx([0, 0, 0, 1, 0, -1, 0])
+    assert result["inl"] == pytest.approx([0, 0, 0, 0, 1, 1, 0, 0])
+    assert result["monotonic"] is False
+
+
+def test_lsb_is_the_end_point_average():
+    delay = np.array([100.0, 102.0, 108.0, 110.0]) * PS
+    result = dtcmeas.linearity(delay)
+    assert result["lsb"] == pytest.approx(10 / 3 * PS)
+    assert result["dnl"] == pytest.approx([2 / (10 / 3) - 1, 6 / (10 / 3) - 1, 2 / (10 / 3) - 1])
+    assert result["monotonic"] is True
+
+
+def test_reversed_code_order_raises():
+    delay = (300 + 3.0 * np.arange(10))[::-1] * PS
+    with pytest.raises(MeasurementError, match="not above"):
+        dtcmeas.linearity(delay)
+
+
+def test_too_few_or_broken_delays_raise():
+    with pytest.raises(MeasurementError):
+        dtcmeas.linearity([1e-12, 2e-12])
+    with pytest.raises(MeasurementError, match="not finite"):
+        dtcmeas.linearity([1e-12, np.nan, 3e-12])
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    small = np.array([0.1, -0.2, 0.15])
+    large = np.array([0.05, -0.45, 0.3])
+    assert dtcmeas.worst(small, large) == pytest.approx(0.45)
+    assert dtcmeas.worst(large, small) == pytest.approx(0.45)
+    assert dtcmeas.worst(np.array([0.3]), np.array([-0.4])) == pytest.approx(0.4)
+    with pytest.raises(MeasurementError):
+        dtcmeas.worst(small, np.array([]))
+
+
+# stimulus
+
+def test_code_bits_are_set_before_each_rising_edge():
+    codes = [0, 255, 1, 128, 77, 254, 3]
+    for bit in range(dtcmeas.BITS):
+        text = dtcmeas.code_source(codes, bit)
+        for cycle, code in enumerate(codes):
+            at = dtcmeas.rising_edge(cycle) - dtcmeas.SETUP + 1e-12
+            assert evaluate_pwl(text, at) == (code >> bit) & 1, (bit, cycle)
+
+
+def test_div_is_high_for_the_short_window():
+    text = dtcmeas.div_source(3)
+    for cycle in range(3):
+        edge = dtcmeas.rising_edge(cycle)
+        assert evaluate_pwl(text, edge - 0.1e-9) == 0
+        assert evaluate_pwl(text, edge) == pytest.approx(0.5)
+        assert evaluate_pwl(text, edge + dtcmeas.HIGH - 0.1e-9) == 1
+        assert evaluate_pwl(text, edge + dtcmeas.HIGH) == pytest.approx(0.5)
+
+
+def test_grid_codes():
+    assert dtcmeas.GRID_CODES == (0, 32, 64, 96, 128, 160, 192, 224, 255)
+
+
+def test_deck_wires_the_ports_in_order():
+    text = dtcmeas.deck([5, 6], trim=1)
+    assert "xdtc vddtc 0 in code0 code1 code2 code3 code4 code5 code6 code7 trim ibias out dtc" in text
+    assert "vtrim ts 0 {1*vdd}" in text
+    for bit in range(dtcmeas.BITS):
+        assert f"rc{bit} cs{bit} code{bit} " in text
+    assert "sg13g2_dfrbp_1" in text and "pfd" not in text.split("xdtc")[1]

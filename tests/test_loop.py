@@ -1,0 +1,188 @@
+"""Tests of the loop benches' shared code and of the ring and mmd bench models."""
+
+import os
+
+import numpy as np
+import pytest
+
+from tileclock import loop, measure, ngspice
+
+CURVE = loop.RingFit(21, loop.RING_POINTS,
+                     np.array([2.385, 2.396, 2.419, 2.480, 2.572, 2.595, 2.597]) * 1e9, 0.2e-12)
+
+
+# ring fit
+
+def test_vctrl_for_inverts_the_table():
+    for target in (2.39e9, 2.437e9, 2.58e9):
+        volts = CURVE.vctrl_for(target)
+        table_v, table_f = CURVE.table()
+        assert np.interp(volts, table_v, table_f) == pytest.approx(target, rel=1e-9)
+
+
+def test_table_keeps_the_measured_points():
+    volts, freq = CURVE.table(points=7)
+    assert np.allclose(volts, CURVE.vctrl)
+    assert np.allclose(freq, CURVE.freq)
+
+
+def test_gain_is_the_local_slope():
+    # between 0.5 V and 0.6 V the curve rises 61 MHz in 0.1 V
+    assert 400e6 < CURVE.gain(2.45e9) < 800e6
+    assert CURVE.window_gain() == pytest.approx((2.597e9 - 2.385e9) / 0.6, rel=1e-6)
+
+
+def test_ring_fit_refuses_bad_curves():
+    with pytest.raises(loop.LoopError):
+        loop.RingFit(1, [0.3, 0.6], [2e9, 2.1e9])
+    with pytest.raises(loop.LoopError):
+        loop.RingFit(1, [0.3, 0.6, 0.9], [2.2e9, 2.1e9, 2.3e9])
+    with pytest.raises(loop.LoopError):
+        CURVE.vctrl_for(3e9)
+
+
+def test_icode_sets_the_nominal_loop_gain():
+    # 13 MHz/V at N = 24.37 and 100 uA is code 15; twice the gain halves the current
+    assert loop.icode_for(13e6 * loop.WORD) == 15
+    assert loop.icode_for(26e6 * loop.WORD) == 7
+
+
+def test_bits_least_significant_first():
+    assert loop.bits(21, loop.BAND_BITS) == {"band0": 1, "band1": 0, "band2": 1, "band3": 0, "band4": 1, "band5": 0}
+    with pytest.raises(loop.LoopError):
+        loop.bits(64, loop.BAND_BITS)
+
+
+# figures
+
+def pulses(time, rises, vdd=1.2, width=2e-9, edge=20e-12):
+    """Pulses of WIDTH with linear edges centred on RISES."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+        wave += vdd * (up - down)
+    return wave
+
+
+def record(moduli, phase_ps, frequency):
+    """A loop record: div rises after each modulus, fb follows a REF at 100 MHz by phase_ps."""
+    vdd = 1.2
+    period = 1 / frequency
+    div_rise = 5e-9 + np.concatenate(([0.0], np.cumsum(moduli))) * period
+    ref_rise = 5.3e-9 + np.arange(len(moduli) + 1) * loop.REF_PERIOD
+    fb_rise = ref_rise + np.asarray(phase_ps) * 1e-12
+    time = np.arange(0, div_rise[-1] + 3e-9, 5e-12)
+
+    table = {"time": time, "ref_pfd": pulses(time, ref_rise), "fb": pulses(time, fb_rise),
+             "div": pulses(time, div_rise), "vctrl": np.full_like(time, 0.5)}
+    # each modulus is set 4 ns before the div edge that starts its period
+    changes = np.concatenate(([0.0], div_rise[1:-1] - 4e-9))
+    held = np.concatenate((moduli, [moduli[-1]]))
+    index = np.searchsorted(changes, time, side="right") - 1
+    for bit, name in enumerate(loop.MODULUS_BITS):
+        table[f"{name}_buf"] = vdd * ((held[index] >> bit) & 1)
+    return table
+
+
+def test_settle_figures_from_a_known_record():
+    moduli = [24, 25, 24] * 10
+    frequency = np.mean(moduli) / loop.REF_PERIOD * (1 + 50e-6)
+    phase = np.zeros(31)
+    phase[-5] = 30.0
+    phase[-3] = -42.0
+    found = loop.settle_figures(record(moduli, phase, frequency), 1.2, target_hz=np.mean(moduli) / loop.REF_PERIOD)
+    assert found["freq_error_ppm"] == pytest.approx(50, abs=1)
+    assert found["phase_error_ps"] == pytest.approx(42, abs=1)
+
+
+def test_moduli_read_at_div_edges():
+    moduli = [24, 25, 16, 32, 24]
+    table = record(moduli, np.zeros(6), 2.4e9)
+    div_rise = measure.edges(table["time"], table["div"], 0.6)
+    assert loop.moduli_at(table["time"], table, div_rise, 0.6)[:-1].tolist() == moduli
+
+
+def test_settle_figures_need_enough_cycles():
+    with pytest.raises(loop.LoopError):
+        loop.settle_figures(record([24] * 5, np.zeros(6), 2.4e9), 1.2)
+
+
+def test_phase_track_signs_late_fb_positive():
+    table = record([24, 25] * 4, [10, 20, -30, 0, 5, 5, 5, 5, 5], 2.437e9)
+    _, errors = loop.phase_track(table, 1.2)
+    assert errors[:3] == pytest.approx([10, 20, -30], abs=0.5)
+
+
+# core netlist
+
+def test_core_ports_match_the_top_netlist():
+    text = loop.TOP.read_text()
+    header = text[text.index(".subckt tileclock_core"):text.index("\n\n", text.index(".subckt tileclock_core"))]
+    ports = header.replace("\n+", " ").split()[2:]
+    assert ports == loop.core_ports()
+
+
+def test_mixed_core_swaps_only_the_named_blocks(tmp_path):
+    lines, name = loop.core_netlist(tmp_path, ["pfd", "cp"])
+    assert name == "tileclock_core_mixed"
+    core = (tmp_path / "tileclock_core_mixed.spice").read_text()
+    assert " pfd_model" in core and " cp_model" in core
+    assert " dtc_model" not in core and core.count("sg13g2_buf_1") == 35
+    with pytest.raises(loop.LoopError):
+        loop.core_netlist(tmp_path, ["ring"])
+
+
+# bench models in ngspice
+
+def model_deck(body):
+    return "\n".join([f'.include "{loop.MODELS / "ring_model.spice"}"',
+                      f'.include "{loop.MODELS / "mmd_model.spice"}"', body])
+
+
+@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="ngspice runs need the PDK")
+def test_ring_model_frequency_at_constant_vctrl(tmp_path):
+    # 24 ring cycles a div period at a fixed modulus; the div edges carry the ring's phase
+    models = loop.LoopModels(ring=CURVE, mmd_latency=0.5e-9)
+    for target in (2.39e9, 2.437e9):
+        body = model_deck("\n".join([
+            models.params(), "vdd vdd 0 {vdd}", "vone one 0 {vdd}",
+            f"vc vctrl 0 {CURVE.vctrl_for(target):.9f}",
+            "xring vctrl 0 0 0 0 0 0 0 ib ck ring_model",
+            "xmmd vdd 0 ck vcm 0 0 0 one one 0 0 ibm div div4 mmd_model",
+            ".control", "tran 1n 210n 0 20p", "wrdata div.txt v(div)", ".endc"]))
+        ngspice.run(body, tmp_path, "ring_model")
+        table = ngspice.read_wrdata(tmp_path / "div.txt", ["div"])
+        rise = measure.edges(table["time"], table["div"], 0.6)
+        assert rise.size >= 15
+        assert 24 / np.mean(np.diff(rise)) == pytest.approx(target, rel=1e-6)
+
+
+@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="ngspice runs need the PDK")
+def test_mmd_model_divides_by_the_latched_modulus(tmp_path):
+    # modulus 24 until 30 ns, then 25; sync released at 2 ns
+    models = loop.LoopModels(ring=CURVE, mmd_latency=0.5e-9)
+    target = 2.437e9
+    levels = {"p0": "0", "p1": "0", "p2": "0", "p3": "{vdd}", "p4": "{vdd}", "ext": "0"}
+    sources = [f"v{name} {name} 0 {level}" for name, level in levels.items() if name != "p0"]
+    sources.append("vp0 p0 0 pwl(0 0 30n 0 30.05n {vdd})")
+    body = model_deck("\n".join([
+        models.params(), *sources,
+        "vsync sync 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+        f"vc vctrl 0 {CURVE.vctrl_for(target):.9f}",
+        "xring vctrl 0 0 0 0 0 0 0 ib ck ring_model",
+        "xmmd vdd 0 ck vcm p0 p1 p2 p3 p4 ext sync ibm div div4 mmd_model",
+        "vdd vdd 0 {vdd}",
+        ".control", "tran 1n 80n", "wrdata mmd.txt v(div)", ".endc"]))
+    ngspice.run(body, tmp_path, "mmd_model")
+    table = ngspice.read_wrdata(tmp_path / "mmd.txt", ["div"])
+    rise = measure.edges(table["time"], table["div"], 0.6)
+    cycles = np.diff(rise) * target
+    # the period that starts after 30 ns takes the new modulus
+    expected = [24 if start < 30e-9 else 25 for start in rise[:-1]]
+    assert np.round(cycles).tolist() == expected
+    assert np.max(np.abs(cycles - expected)) < 0.01
+    # first edge 24 ring cycles after the last ring edge with sync high, plus the latency
+    ring_edges = (np.arange(200) + 0.5) / target
+    last_high = ring_edges[ring_edges < 2.05e-9][-1]
+    assert rise[0] == pytest.approx(last_high + 24 / target + 0.5e-9, abs=3e-12)

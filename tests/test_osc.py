@@ -1,0 +1,182 @@
+import numpy as np
+import pytest
+
+from tileclock import ngspice, osc
+
+
+def synthetic(kvco=0.14, fast=4.3e9, step=0.035):
+    """A bank uniform in period with Kvco / f the same in every band: f = f_B (1 + kvco (v - 0.6))."""
+    return {(band, vctrl): fast / (1 + step * band) * (1 + kvco * (vctrl - osc.MIDDLE))
+            for band in range(osc.BANDS) for vctrl in (osc.WINDOW[0], osc.MIDDLE, osc.WINDOW[1])}
+
+
+def test_overlap_known_answer():
+    low = [3.0e9, 2.9e9, 2.7e9]
+    high = [3.3e9, 3.1e9, 3.05e9]
+    # 0-1 shares 3.0 to 3.1 GHz of a narrower 0.2 GHz span, 1-2 shares 2.9 to 3.05 GHz of 0.2 GHz
+    assert osc.overlaps_pct(low, high) == pytest.approx([50.0, 75.0])
+
+
+def test_overlap_gap_is_negative():
+    assert osc.overlaps_pct([3.0e9, 2.7e9], [3.2e9, 2.9e9]) == pytest.approx([-50.0])
+
+
+def test_worst_overlap_in_either_order():
+    # 50 % then 75 %, and 66.7 % then 50 %
+    assert min(osc.overlaps_pct([3.0e9, 2.9e9, 2.7e9], [3.3e9, 3.1e9, 3.05e9])) == pytest.approx(50.0)
+    assert osc.overlaps_pct([3.0e9, 2.85e9, 2.8e9], [3.3e9, 3.2e9, 2.9e9]) == pytest.approx([200 / 3, 50.0])
+    # bands 3 % apart overlap equally until band 30 moves up by 1 %
+    low = [4.3e9 * 0.97 ** band * (1 - 0.042) for band in range(osc.BANDS)]
+    high = [4.3e9 * 0.97 ** band * (1 + 0.042) for band in range(osc.BANDS)]
+    low[30], high[30] = low[30] * 1.01, high[30] * 1.01
+    found = osc.overlaps_pct(low, high)
+    assert int(np.argmin(found)) == 30
+    assert found[29] > found[0] > found[30]
+
+
+def test_swapped_band_order_raises():
+    with pytest.raises(ValueError, match="not slower"):
+        osc.overlaps_pct([2.7e9, 2.9e9, 3.0e9], [3.05e9, 3.1e9, 3.3e9])
+
+
+def test_swapped_window_ends_raise():
+    with pytest.raises(ValueError, match="does not rise"):
+        osc.overlaps_pct([3.3e9, 3.1e9], [3.0e9, 2.9e9])
+
+
+@pytest.mark.parametrize("low, high", [
+    ([3.0e9], [3.3e9]),
+    ([3.0e9, 2.9e9], [3.3e9]),
+    ([3.0e9, float("nan")], [3.3e9, 3.1e9]),
+    ([3.0e9, -2.9e9], [3.3e9, 3.1e9]),
+])
+def test_garbled_curves_raise(low, high):
+    with pytest.raises(ValueError):
+        osc.overlaps_pct(low, high)
+
+
+def test_kvco_over_f_known_answer():
+    # 0.2 GHz over 0.6 V at 2.1 GHz is 0.1587 per volt; a factor of 2 in span or frequency shows
+    assert osc.kvco_over_f([2.0e9], [2.1e9], [2.2e9]) == pytest.approx([0.2 / 0.6 / 2.1])
+    assert osc.kvco_over_f([2.0e9, 1.0e9], [2.1e9, 1.1e9], [2.2e9, 1.15e9]) == pytest.approx(
+        [0.158730, 0.227273], rel=1e-5)
+
+
+def test_kvco_middle_outside_band_raises():
+    with pytest.raises(ValueError, match="middle"):
+        osc.kvco_over_f([2.0e9, 1.9e9], [2.3e9, 2.0e9], [2.2e9, 2.1e9])
+
+
+def test_spread_in_either_order():
+    assert osc.spread_pct([0.14, 0.15, 0.154]) == pytest.approx(10.0)
+    assert osc.spread_pct([0.154, 0.15, 0.14]) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        osc.spread_pct([0.14])
+    with pytest.raises(ValueError):
+        osc.spread_pct([0.14, 0.0])
+
+
+def test_figures_of_a_proportional_bank():
+    bands = synthetic()
+    found = osc.figures(bands)
+    assert found["fmax_ghz"] == pytest.approx(4.3 * (1 + 0.14 * 0.3))
+    assert found["fmin_ghz"] == pytest.approx(4.3 / (1 + 0.035 * 63) * (1 - 0.14 * 0.3))
+    assert found["kvco_f_00"] == pytest.approx(0.14)
+    assert found["kvco_f_63"] == pytest.approx(0.14)
+    assert found["kvco_f_spread_pct"] == pytest.approx(0.0, abs=1e-9)
+    # the worst overlap is between bands 0 and 1, where the step is the largest share of f
+    ratio = (1 + 0.035) / 1
+    span = 0.6 * 0.14
+    expected = 100 * ((1 + 0.3 * 0.14) / ratio - (1 - 0.3 * 0.14)) / (span / ratio)
+    assert found["overlap_min_pct"] == pytest.approx(expected)
+    assert len([name for name in found if name.startswith("kvco_f_")]) == osc.BANDS + 1
+
+
+def test_figures_name_the_odd_band():
+    bands = synthetic()
+    for vctrl, scale in ((0.3, 0.99), (0.9, 1.01)):
+        bands[(17, vctrl)] *= scale
+    found = osc.figures(bands)
+    assert found["kvco_f_17"] > found["kvco_f_16"] == pytest.approx(0.14)
+    assert found["kvco_f_spread_pct"] == pytest.approx(100 * (found["kvco_f_17"] / 0.14 - 1))
+
+
+def test_figures_missing_band_raises():
+    bands = synthetic()
+    del bands[(40, 0.6)]
+    with pytest.raises(ValueError, match="40"):
+        osc.figures(bands)
+
+
+def test_deck_runs_every_point():
+    points = [(0, 0.3), (63, 0.9)]
+    text = osc.deck(points)
+    assert text.count("tran $&tstep $&tstop") == 2
+    assert 'echo "period_b00_v300 = $&per"' in text
+    assert 'echo "period_b63_v900 = $&per"' in text
+    assert "alter vband5 dc = 1.2" in text and "alter vband5 dc = 0" in text
+    assert "alter vctrl dc = 0.3" in text and "alter vctrl dc = 0.9" in text
+
+
+@pytest.mark.parametrize("points", [[], [(64, 0.6)], [(-1, 0.6)], [(3, -0.1)]])
+def test_bad_points_raise(points):
+    with pytest.raises(ValueError):
+        osc.deck(points)
+
+
+def fake_run(periods, spare=1e-10):
+    def run(body, folder, name, title=None):
+        lines = [f"{osc.point_name(*point)} = {period:.6e}" for point, period in periods.items()]
+        return "\n".join(lines + [f"spare_{osc.point_name(*point)} = {spare:.3e}" for point in periods])
+    return run
+
+
+def test_measure_reads_periods(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", fake_run({(5, 0.3): 400e-12, (5, 0.9): 370e-12}))
+    found = osc.measure([(5, 0.3), (5, 0.9)], tmp_path)
+    assert found == {(5, 0.3): pytest.approx(2.5e9), (5, 0.9): pytest.approx(1 / 370e-12)}
+
+
+def test_measure_missing_period_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", fake_run({(5, 0.3): 400e-12}))
+    with pytest.raises(ngspice.SimulationError, match="period_b05_v900"):
+        osc.measure([(5, 0.3), (5, 0.9)], tmp_path)
+
+
+def test_measure_failed_measure_raises(monkeypatch, tmp_path):
+    log = "period_b05_v300 = 4.0e-10\nmeas tran tb when v(outp)=v(outn) rise=4 failed!\n"
+    monkeypatch.setattr(ngspice, "run", lambda body, folder, name, title=None: log)
+    with pytest.raises(ngspice.SimulationError):
+        osc.measure([(5, 0.3), (5, 0.6)], tmp_path)
+
+
+def test_measure_overrun_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", fake_run({(5, 0.3): 400e-12}, spare=-2e-12))
+    with pytest.raises(ngspice.SimulationError, match="ran past the end"):
+        osc.measure([(5, 0.3)], tmp_path)
+
+
+def test_measure_negative_period_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", fake_run({(5, 0.3): -4e-10}))
+    with pytest.raises(ngspice.SimulationError, match="period"):
+        osc.measure([(5, 0.3)], tmp_path)
+
+
+def test_tuning_curve_keeps_the_order(monkeypatch, tmp_path):
+    periods = {(9, 0.9): 300e-12, (9, 0.3): 330e-12, (9, 0.6): 315e-12}
+    monkeypatch.setattr(ngspice, "run", fake_run(periods))
+    curve = osc.tuning_curve(9, [0.9, 0.3, 0.6], tmp_path)
+    assert curve == pytest.approx([1 / 300e-12, 1 / 330e-12, 1 / 315e-12])
+
+
+def test_band_for_picks_the_band_nearest_the_middle():
+    bands = synthetic()
+    band, vctrl = osc.band_for(bands, 2.437e9)
+    assert bands[(band, 0.3)] <= 2.437e9 <= bands[(band, 0.9)]
+    neighbours = [b for b in (band - 1, band + 1)
+                  if bands[(b, 0.3)] <= 2.437e9 <= bands[(b, 0.9)]]
+    for other in neighbours:
+        other_v = np.interp(2.437e9, [bands[(other, v)] for v in (0.3, 0.6, 0.9)], [0.3, 0.6, 0.9])
+        assert abs(vctrl - 0.6) <= abs(other_v - 0.6)
+    with pytest.raises(ValueError):
+        osc.band_for(bands, 9e9)

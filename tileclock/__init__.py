@@ -1,0 +1,1 @@
+"""Scripts, measurements and the loop model of the tileclock PLL."""

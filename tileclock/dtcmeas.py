@@ -1,0 +1,214 @@
+"""Delay of the dtc against its code: stimulus, edge times, DNL and the coarse grid."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from tileclock import ngspice
+
+PERIOD = 10e-9          # DIV at 100 MHz
+HIGH = 1.3e-9           # shortest DIV high time
+SETUP = 2e-9            # code settles this long before the rising edge of DIV
+FIRST = 4e-9            # first rising edge of DIV
+EDGE = 100e-12
+WARMUP = 8              # cycles at the first code while the bias settles
+BITS = 8
+GRID_CODES = tuple(range(0, 256, 32)) + (255,)
+DRIVER = "3k"           # output resistance of sg13g2_buf_1
+
+
+class MeasurementError(ValueError):
+    """Waveforms or delays that the measurement cannot use."""
+
+
+# edges and delays
+
+def crossings(time, wave, level, rising=True):
+    """Times at which WAVE crosses LEVEL in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise MeasurementError("time and wave must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    above = wave >= level
+    starts = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    before, after = wave[starts], wave[starts + 1]
+    return time[starts] + (level - before) / (after - before) * (time[starts + 1] - time[starts])
+
+
+def delays(time, vin, vout, level, count):
+    """Delay from each of the first COUNT rising edges of VIN to the rising edge of VOUT that follows it.
+
+    Every out edge must come while in is still high, so a missing, late or doubled edge raises."""
+    starts = crossings(time, vin, level, rising=True)
+    stops = crossings(time, vin, level, rising=False)
+    outs = crossings(time, vout, level, rising=True)
+    if len(starts) < count:
+        raise MeasurementError(f"{len(starts)} rising edges of in, expected {count}")
+    result = np.empty(count)
+    for index, start in enumerate(starts[:count]):
+        later = stops[stops > start]
+        stop = later[0] if len(later) else time[-1]
+        found = outs[(outs > start) & (outs < stop)]
+        if len(found) != 1:
+            raise MeasurementError(f"{len(found)} rising edges of out while in is high in cycle {index}")
+        result[index] = found[0] - start
+    return result
+
+
+def linearity(delay):
+    """Offset, full scale, end-point LSB, DNL and INL (in LSB) and monotonicity of delays by code."""
+    delay = np.asarray(delay, dtype=float)
+    if delay.ndim != 1 or len(delay) < 3:
+        raise MeasurementError("need the delays of three codes or more")
+    if not np.all(np.isfinite(delay)):
+        raise MeasurementError("a delay is not finite")
+    full_scale = delay[-1] - delay[0]
+    if full_scale <= 0:
+        raise MeasurementError(f"delay of the last code is not above the first ({full_scale:.3e} s)")
+    lsb = full_scale / (len(delay) - 1)
+    steps = np.diff(delay)
+    return {
+        "offset": delay[0],
+        "full_scale": full_scale,
+        "lsb": lsb,
+        "dnl": steps / lsb - 1,
+        "inl": (delay - delay[0]) / lsb - np.arange(len(delay)),
+        "monotonic": bool(np.all(steps > 0)),
+    }
+
+
+def worst(*values):
+    """Largest magnitude over every array given."""
+    if not values or any(np.size(value) == 0 for value in values):
+        raise MeasurementError("nothing to take the worst of")
+    return max(float(np.max(np.abs(value))) for value in values)
+
+
+# stimulus
+
+def rising_edge(cycle):
+    return FIRST + cycle * PERIOD
+
+
+def div_source(cycles):
+    """PWL text of DIV: one pulse a cycle, high for HIGH at 50 %."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        start = rising_edge(cycle) - EDGE / 2
+        points += [(start, 0), (start + EDGE, 1), (start + HIGH, 1), (start + HIGH + EDGE, 0)]
+    return _pwl(points)
+
+
+def code_source(codes, bit):
+    """PWL text of one code bit: code CODES[n] is set SETUP ahead of rising edge n."""
+    level = [(code >> bit) & 1 for code in codes]
+    points = [(0.0, level[0])]
+    for cycle in range(1, len(codes)):
+        if level[cycle] != level[cycle - 1]:
+            change = rising_edge(cycle) - SETUP - EDGE
+            points += [(change, level[cycle - 1]), (change + EDGE, level[cycle])]
+    return _pwl(points)
+
+
+def _pwl(points):
+    """PWL of 0/1 levels scaled to vdd, four points a line."""
+    pairs = [f"{time:.6g} {{{level}*vdd}}" for time, level in points]
+    lines = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    return "pwl(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def cells():
+    """Names of the subcircuits that the netlist of this run defines."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        text = Path(path).read_text()
+        return {line.split()[1].lower() for line in text.splitlines()
+                if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    return {path.stem for path in (Path(__file__).resolve().parent.parent / "spice").glob("*.spice")}
+
+
+def load_lines(real):
+    """The load on out: the pfd's fb input and the sampler (REAL), or the kit flip-flop behind fb and 10 fF.
+
+    The pfd's fb pin is the clock pin of one sg13g2_dfrbp_1, so the stand-in differs from the real load
+    only by the sampler's input. The sampler's clock is held low, so its input stage loads out without a
+    decision in every cycle. A real load falls back to the stand-in part for a cell that is not built."""
+    known = cells() if real else set()
+    lines = ["* out load"]
+    if "pfd" in known:
+        lines.append("xpfd vdd 0 0 out up upb dn dnb pfd")
+    else:
+        lines.append("xff q qn out vdd vdd vdd 0 sg13g2_dfrbp_1")
+    if "sampler" in known:
+        lines += ["xsmp vdd 0 0 out 0 0 0 0 sign sampler", "* wire", "cwire out 0 3f"]
+    else:
+        lines.append("cload out 0 10f")
+    return lines
+
+
+def deck(codes, trim, data="dtc.txt", real=False):
+    """Deck body of one code sweep at one trim, writing in, out and the supply to DATA."""
+    codes = [codes[0]] * WARMUP + list(codes)
+    cycles = len(codes)
+    start = rising_edge(WARMUP) - SETUP - 2 * EDGE
+    stop = rising_edge(cycles - 1) + PERIOD - SETUP - 2 * EDGE
+    lines = [
+        "* supplies and bias rise from zero, so the operating point is trivial",
+        "vdd vdd 0 pwl(0 0 1n {vdd})",
+        "vdtc vddtc 0 pwl(0 0 1n {vdd})",
+        "iib vdd ibias pwl(0 0 1n 50u)",
+        "",
+        "* DIV through a source resistance and a kit buffer",
+        f"vdiv divs 0 {div_source(cycles)}",
+        "rdiv divs diva 200",
+        "xdiv in diva vdd 0 sg13g2_buf_2",
+        "",
+        "* code and trim, each through the output resistance of the kit buffer that drives it",
+    ]
+    for bit in range(BITS):
+        lines += [f"vc{bit} cs{bit} 0 {code_source(codes, bit)}", f"rc{bit} cs{bit} code{bit} {DRIVER}"]
+    lines += [f"vtrim ts 0 {{{int(bool(trim))}*vdd}}", f"rtrim ts trim {DRIVER}", ""]
+    lines += ["xdtc vddtc 0 in " + " ".join(f"code{bit}" for bit in range(BITS)) + " trim ibias out dtc", ""]
+    lines += load_lines(real)
+    lines += [
+        "",
+        ".control",
+        "option method=trap reltol=1e-4 trtol=1",
+        f"tran 1n {stop:.6g}",
+        f"meas tran idtc avg i(vdtc) from={start:.6g} to={stop:.6g}",
+        "print idtc",
+        f"wrdata {data} v(in) v(out) v(vdd)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+# runs
+
+def sweep(folder, name, codes, trim, real=False):
+    """Run one transient over CODES at TRIM and return the delay of each (s) and the dtc's mean supply current (A).
+
+    The bias current comes from another source, so the current is the dtc's own."""
+    folder = Path(folder)
+    data = f"{name}.txt"
+    log = ngspice.run(deck(codes, trim, data, real), folder, name, title=f"dtc code sweep, trim {trim}")
+    current = -ngspice.values(log, ["idtc"])["idtc"]
+    table = ngspice.read_wrdata(folder / data, ["in", "out", "vdd"])
+    level = float(np.median(table["vdd"])) / 2
+    kept = table["time"] >= rising_edge(WARMUP) - SETUP
+    return delays(table["time"][kept], table["in"][kept], table["out"][kept], level, len(codes)), current
+
+
+def grid(folder, trim=0):
+    """Delay (s) of the dtc at codes 0, 32, 64, ..., 224 and 255, with the pfd and sampler on out, at this run's corner.
+
+    grid(folder, trim=0) -> numpy array of nine delays, in the order of GRID_CODES, from the rising
+    edge of in to the rising edge of out at half the supply. FOLDER receives the deck, log and data.
+    The run takes 17 DIV cycles. Raises SimulationError or MeasurementError if it fails."""
+    delay, _ = sweep(folder, f"grid_trim{int(bool(trim))}", list(GRID_CODES), trim, real=True)
+    return delay

@@ -1,0 +1,754 @@
+"""Shared pieces of the closed-loop benches: top netlist, bench models, stimulus and figures."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tileclock import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = ROOT / "benches" / "models"
+TOP = ROOT / "spice" / "tileclock.spice"
+
+REF_PERIOD = 10e-9
+REF_EDGE = 100e-12
+REF_SOURCE_OHMS = 50
+WORD = 24.37
+TILE_LOAD = 200e-15
+VREG = 1.65
+TABLE_POINTS = 25
+
+CORE_CELLS = ("bias", "refbuf", "pfd", "cp", "lpf", "dtc", "sampler", "fcnt", "outbuf")
+
+# logic outputs in the order of the core's port list
+MODULUS_BITS = ["p0", "p1", "p2", "p3", "p4", "ext"]
+CODE_BITS = [f"code{bit}" for bit in range(8)]
+BAND_BITS = [f"band{bit}" for bit in range(6)]
+ICODE_BITS = [f"icode{bit}" for bit in range(6)]
+OFS_BITS = [f"ofs{bit}" for bit in range(4)]
+LOGIC_OUTPUTS = (MODULUS_BITS + ["sync"] + CODE_BITS + ["trim"] + BAND_BITS + ICODE_BITS + ["hold"]
+                 + OFS_BITS + ["en", "gate"])
+COUNT_BITS = [f"q{bit}" for bit in range(10)]
+LOGIC_INPUTS = ["ref_logic", "div", "sign"] + COUNT_BITS
+SHARED = (["vctrl", "div4", "div2p", "div2n", "vcm", "ib_ring", "ib_mmd", "ib_div2"]
+          + [f"{name}_buf" for name in MODULUS_BITS + ["sync"] + BAND_BITS])
+
+LOGIC_OHMS = 200
+
+
+class LoopError(RuntimeError):
+    """A loop run that cannot give its figures."""
+
+
+# top netlist
+
+def core_ports():
+    return ["vdd", "vss", "ref"] + LOGIC_OUTPUTS + LOGIC_INPUTS + ["clk_out"] + SHARED
+
+
+def known_cells():
+    """Subcircuit names that this run's netlist (tileclock.ngspice.netlist) defines."""
+    names = set()
+    for path in re.findall(r'^\.include "(.+)"$', ngspice.netlist(), re.M):
+        text = Path(path).read_text(errors="replace")
+        names.update(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+    return names
+
+
+def top_include():
+    """The include of the top netlist, unless this run's netlist already holds it."""
+    if "tileclock_core" in known_cells():
+        return ""
+    return f'.include "{TOP}"\n'
+
+
+def core_netlist(folder, models=()):
+    """Lines defining the core to instantiate and its name.
+
+    With MODELS, a copy of tileclock_core named tileclock_core_mixed is written into FOLDER with
+    each listed block replaced by its bench model (benches/models/BLOCK_model.spice)."""
+    models = sorted(set(models))
+    unknown = [name for name in models if name not in CORE_CELLS]
+    if unknown:
+        raise LoopError(f"no bench model for {', '.join(unknown)}")
+    if not models:
+        missing = [name for name in CORE_CELLS if name not in known_cells()]
+        if missing:
+            raise LoopError(f"cells missing from the netlist: {', '.join(missing)}")
+        return top_include(), "tileclock_core"
+
+    text = TOP.read_text()
+    match = re.search(r"^\.subckt tileclock_core\b.*?^\.ends tileclock_core\s*$", text, re.M | re.S)
+    if not match:
+        raise LoopError(f"{TOP} has no tileclock_core")
+    core = match.group(0).replace("tileclock_core", "tileclock_core_mixed")
+    logical = re.sub(r"\n\+", " ", core).splitlines()
+    for index, line in enumerate(logical):
+        words = line.split()
+        if len(words) > 2 and words[0].lower().startswith("x") and words[-1] in models:
+            logical[index] = " ".join(words[:-1] + [f"{words[-1]}_model"])
+    core = "\n".join(logical)
+    missing = [name for name in CORE_CELLS if name not in models and name not in known_cells()]
+    if missing:
+        raise LoopError(f"cells missing from the netlist: {', '.join(missing)}")
+
+    path = Path(folder).resolve() / "tileclock_core_mixed.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(core + "\n")
+    lines = [f'.include "{MODELS / f"{name}_model.spice"}"' for name in models]
+    lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n", "tileclock_core_mixed"
+
+
+def instance(name, cell, ports, connect=None):
+    """An instance line of CELL, each port on the net of that name unless CONNECT maps it."""
+    connect = connect or {}
+    nets = [connect.get(port, port) for port in ports]
+    lines, line = [], f"{name}"
+    for net in nets:
+        if len(line) + len(net) > 95:
+            lines.append(line)
+            line = "+"
+        line += f" {net}"
+    lines.append(f"{line} {cell}")
+    return "\n".join(lines)
+
+
+# bench models
+
+@dataclass
+class RingFit:
+    """Tuning curve of one band: frequency (Hz) at control voltages (V)."""
+    band: int
+    vctrl: np.ndarray
+    freq: np.ndarray
+    cvctrl: float = 0.0
+
+    def __post_init__(self):
+        self.vctrl = np.asarray(self.vctrl, dtype=float)
+        self.freq = np.asarray(self.freq, dtype=float)
+        if self.vctrl.ndim != 1 or self.vctrl.shape != self.freq.shape or self.vctrl.size < 3:
+            raise LoopError("the ring fit needs three or more points of vctrl and frequency")
+        if np.any(np.diff(self.vctrl) <= 0) or np.any(np.diff(self.freq) <= 0):
+            raise LoopError("the ring's frequency must rise with vctrl")
+
+    def table(self, points=TABLE_POINTS):
+        """Table of the d_osc model: a monotone cubic through the measured points, over their span."""
+        from scipy.interpolate import PchipInterpolator
+
+        volts = np.linspace(self.vctrl[0], self.vctrl[-1], points)
+        return volts, PchipInterpolator(self.vctrl, self.freq)(volts)
+
+    def vctrl_for(self, frequency):
+        """Control voltage at which the model runs at FREQUENCY, by the model's own table."""
+        volts, freq = self.table()
+        if not freq[0] <= frequency <= freq[-1]:
+            raise LoopError(f"{frequency / 1e9:.4f} GHz is outside band {self.band}, "
+                            f"{freq[0] / 1e9:.4f} to {freq[-1] / 1e9:.4f} GHz")
+        return float(np.interp(frequency, freq, volts))
+
+    def window_gain(self, window=(0.3, 0.9)):
+        """Kvco in Hz/V across the control window, as the band's table in the logic takes it."""
+        volts, freq = self.table()
+        low, high = np.interp(window, volts, freq)
+        return float((high - low) / (window[1] - window[0]))
+
+    def gain(self, frequency):
+        """Kvco in Hz/V of the model's table at FREQUENCY."""
+        volts, freq = self.table()
+        segment = np.clip(np.searchsorted(freq, frequency) - 1, 0, freq.size - 2)
+        return float((freq[segment + 1] - freq[segment]) / (volts[segment + 1] - volts[segment]))
+
+
+@dataclass
+class LoopModels:
+    """Parameters of the ring, mmd and div2 bench models."""
+    ring: RingFit
+    mmd_latency: float
+    mmd_edge: float = 60e-12
+    div2_delay: float = 20e-12
+    div2_edge: float = 40e-12
+    div2_swing: float = 0.4
+    ring_phase: float = 0.0
+
+    def params(self):
+        volts, freq = self.ring.table()
+        lines = [".param " + " ".join(f"ring_v{index}={value:.6g}" for index, value in enumerate(volts)),
+                 ".param " + " ".join(f"ring_f{index}={value:.10g}" for index, value in enumerate(freq)),
+                 f".param ring_cvctrl={self.ring.cvctrl:.4g} ring_phase={self.ring_phase:.6g}",
+                 f".param mmd_latency={self.mmd_latency:.6g} mmd_edge={self.mmd_edge:.6g}",
+                 f".param div2_delay={self.div2_delay:.6g} div2_edge={self.div2_edge:.6g} "
+                 f"div2_swing={self.div2_swing:.6g}"]
+        return "\n".join(lines) + "\n"
+
+
+def loop_models(folder, models):
+    """Model includes, parameters and instances of ring, mmd and div2 around the core's nets."""
+    bands = " ".join(f"band{bit}_buf" for bit in range(6))
+    modulus = " ".join(f"{name}_buf" for name in MODULUS_BITS)
+    lines = [
+        f'.include "{MODELS / "ring_model.spice"}"',
+        f'.include "{MODELS / "mmd_model.spice"}"',
+        f'.include "{MODELS / "div2_model.spice"}"',
+        models.params().rstrip(),
+        "",
+        "* ring, mmd and div2 as bench models",
+        f"xring vctrl 0 {bands} ib_ring osc ring_model",
+        f"xmmd vdd 0 osc vcm {modulus} sync_buf ib_mmd div div4 mmd_model",
+        "xdiv2 vdd 0 osc vcm ib_div2 div2p div2n div2_model",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def half_vdd():
+    """Half the 1.2 V rail at this run's corner, for thresholds in .control lines."""
+    return float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
+
+
+# fits at this run's corner
+
+RING_POINTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+
+
+def ring_fit(folder, target=WORD / REF_PERIOD):
+    """Preset band and its tuning curve over the control window at this corner, from the ring
+    with its loads (tileclock.osc). The bank is uniform in period, so bands 0 and 63 give a
+    first guess; of it and its two neighbours, the band nearest the target at mid-window wins."""
+    from tileclock import osc
+
+    folder = Path(folder)
+    ends = osc.measure([(0, osc.MIDDLE), (osc.BANDS - 1, osc.MIDDLE)], folder, "ring_ends")
+    fast, slow = 1 / ends[(0, osc.MIDDLE)], 1 / ends[(osc.BANDS - 1, osc.MIDDLE)]
+    guess = int(np.clip(round((1 / target - fast) / (slow - fast) * (osc.BANDS - 1)), 1, osc.BANDS - 2))
+    middle = osc.measure([(band, osc.MIDDLE) for band in (guess - 1, guess, guess + 1)], folder, "ring_bands")
+    band = min((guess - 1, guess, guess + 1), key=lambda band: abs(middle[(band, osc.MIDDLE)] - target))
+    freq = osc.tuning_curve(band, RING_POINTS, folder, "ring_curve")
+    return RingFit(band, RING_POINTS, freq, cvctrl=ring_vctrl_capacitance(folder))
+
+
+def ring_vctrl_capacitance(folder, band=0):
+    """Small-signal capacitance of the ring's vctrl input at 0.6 V, from an ac run at its operating point."""
+    body = "\n".join([
+        "vsup vsup 0 1.65", "xrsup vsup vreg 0 rppd w=20u l=0.4u b=0 m=1",
+        "iring 0 ibias -50u",
+        "vctrl vctrl 0 dc 0.6 ac 1",
+        *[f"vband{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)],
+        "xring vreg 0 vctrl band0 band1 band2 band3 band4 band5 ibias outp outn out2p out2n ring",
+        ".control", "ac lin 1 10meg 10meg",
+        "let cin = -imag(i(vctrl)) / (2 * pi * 10e6)", "print cin", ".endc"])
+    log = ngspice.run(body, folder, "ring_cin", title="ring vctrl input capacitance")
+    value = ngspice.values(log, ["cin"])["cin"]
+    if not 0 < value < 100e-12:
+        raise LoopError(f"ring vctrl capacitance of {value:g} F is not plausible")
+    return value
+
+
+def dtc_fit(folder, trim=0):
+    """Delays (s) of the dtc at codes 0, 32, ..., 224, 255, and 256 by extending the last segment."""
+    from tileclock import dtcmeas
+
+    delays = np.asarray(dtcmeas.grid(folder, trim), dtype=float)
+    if delays.shape != (9,) or np.any(np.diff(delays) <= 0):
+        raise LoopError(f"dtc grid delays are not rising: {delays}")
+    extended = delays[-1] + (delays[-1] - delays[-2]) / 31
+    return np.concatenate((delays[:8], [extended]))
+
+
+def grid_words(delays):
+    """GRID_0..GRID_8 of the fractional path from the dtc delays at codes 0, 32, ..., 256."""
+    from tileclock import fracpath
+
+    delays = np.asarray(delays, dtype=float)
+    return fracpath.grid_from_delays(delays - delays[0], REF_PERIOD)
+
+
+def refbuf_delay(folder):
+    """Delay from the REF source to ref_pfd at half vdd, with the refbuf's loads, at this corner."""
+    known = known_cells()
+    lines = [supplies(), reference(2e-9), "xbias vdd 0 ib_ring ib_mmd ib_div2 ib_dtc ib_cp ib_ldo vref vmid vcm bias"
+             if "bias" in known else "",
+             "xrefbuf vdd 0 ref ref_pfd ref_smp ref_logic refbuf",
+             "xpfd vdd 0 ref_pfd fb up upb dn dnb pfd" if "pfd" in known else "cpfd ref_pfd 0 5f",
+             "vfb fb 0 0",
+             "xsmp vdd 0 ref_smp fb 0 0 0 0 sign sampler" if "sampler" in known else "csmp ref_smp 0 5f",
+             "* wire", "cw_ref_pfd ref_pfd 0 10f", "* wire", "cw_ref_smp ref_smp 0 10f",
+             "aref [ref_logic] [ref_logic_d] refadc",
+             ".model refadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+             ".control", "option method=trap", "tran 10p 14n",
+             f"meas tran delay trig v(refs) val={half_vdd()} rise=1 targ v(ref_pfd) val={half_vdd()} rise=1",
+             "print delay", ".endc"]
+    log = ngspice.run("\n".join(lines), folder, "refbuf_delay", title="refbuf delay with its loads")
+    return ngspice.values(log, ["delay"])["delay"]
+
+
+def icode_for(kvco, word=WORD, target=13e6 * 100e-6):
+    """Charge-pump code whose current makes Icp Kvco / N equal the nominal 100 uA x 13 MHz/V."""
+    current = target * word / kvco
+    return int(np.clip(round(current / 6.25e-6) - 1, 0, 63))
+
+
+@dataclass
+class Fits:
+    """What the loop benches take from the blocks at this corner."""
+    ring: RingFit
+    vctrl: float
+    icode: int
+    dtc_delays: np.ndarray
+    refbuf_delay: float
+    mmd_latency: float
+
+    @property
+    def band(self):
+        return self.ring.band
+
+    @property
+    def frequency(self):
+        return WORD / REF_PERIOD
+
+
+def mmd_latency(folder):
+    """Latency of the mmd from the ring edge to div, at the word's modulus and this corner."""
+    from tileclock import divider
+
+    timing = divider.mmd_timing(WORD / REF_PERIOD, folder, modulus=int(WORD), periods=1)
+    return float(timing.latency)
+
+
+def measure_fits(folder):
+    folder = Path(folder)
+    ring = ring_fit(folder / "ring")
+    vctrl = ring.vctrl_for(WORD / REF_PERIOD)
+    return Fits(ring=ring, vctrl=vctrl, icode=icode_for(ring.window_gain()),
+                dtc_delays=np.asarray(dtc_fit(folder / "dtc"), dtype=float),
+                refbuf_delay=refbuf_delay(folder / "refbuf"), mmd_latency=mmd_latency(folder / "mmd"))
+
+
+# stimulus
+
+def supplies():
+    """vdd, and vreg from a bench source through rppd and cap_cmim while the ldo is missing."""
+    return "\n".join([
+        "vvdd vdd 0 {vdd}",
+        "* vreg: about 4 ohm and 20 pF",
+        f"vvreg vregs 0 {VREG}",
+        "xrvreg vregs vreg 0 rppd w=10e-6 l=0.5e-6 b=0 m=4",
+        "xcvreg vreg 0 cap_cmim w=58e-6 l=58e-6 m=4",
+    ]) + "\n"
+
+
+def reference(first_edge, step=None):
+    """REF at 100 MHz with 100 ps edges through 50 ohm, its first 50 % crossing at FIRST_EDGE.
+
+    STEP = (cycle, shift) moves every edge from that cycle on by SHIFT seconds."""
+    start = first_edge - REF_EDGE / 2
+    if start < 0:
+        raise LoopError(f"the first REF edge at {first_edge:g} s comes before the source can rise")
+    high = REF_PERIOD / 2 - REF_EDGE
+    if step is None:
+        source = f"pulse(0 {{vdd}} {start:.6g} {REF_EDGE:g} {REF_EDGE:g} {high:.6g} {REF_PERIOD:g})"
+        return f"vref refs 0 {source}\nrref refs ref {REF_SOURCE_OHMS}\n"
+    cycle, shift = step
+    points = [(0.0, 0)]
+    for index in range(cycle + 12):
+        edge = start + index * REF_PERIOD + (shift if index >= cycle else 0.0)
+        points += [(edge, 0), (edge + REF_EDGE, 1), (edge + REF_EDGE + high, 1), (edge + 2 * REF_EDGE + high, 0)]
+    pairs = [f"{time:.7g} {{{level}*vdd}}" for time, level in points]
+    rows = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    return "vref refs 0 pwl(\n+ " + "\n+ ".join(rows) + f")\nrref refs ref {REF_SOURCE_OHMS}\n"
+
+
+def tile_load():
+    return f"cload clk_out 0 {TILE_LOAD:g}\n"
+
+
+def static_logic(levels):
+    """Logic outputs held at LEVELS {name: 0 or 1}, each through the logic's output resistance."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"vl_{name} {name}_s 0 {{{int(level)}*vdd}}")
+        lines.append(f"rl_{name} {name}_s {name} {LOGIC_OHMS}")
+    return "\n".join(lines) + "\n"
+
+
+def bits(value, names):
+    """{name: bit} of VALUE over NAMES, least significant first."""
+    value = int(value)
+    if value < 0 or value >= 1 << len(names):
+        raise LoopError(f"{value} does not fit in {len(names)} bits")
+    return {name: (value >> index) & 1 for index, name in enumerate(names)}
+
+
+# runs
+
+# The Icarus shim prints this as an error when ngspice rejects a time step that Icarus had
+# already run through. The Verilog time then stays ahead by less than one step, which is
+# harmless here, so these lines alone must not fail a run.
+SHIM_REVERSAL = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$", re.M)
+
+
+def run(body, folder, name, title=None):
+    """ngspice.run, tolerating the Icarus shim's time-reversal lines; returns the log."""
+    try:
+        return ngspice.run(body, folder, name, title)
+    except ngspice.SimulationError as error:
+        log_path = Path(folder) / f"{name}.log"
+        if "exit code" in str(error) or not log_path.exists():
+            raise
+        log = log_path.read_text()
+        rest = SHIM_REVERSAL.sub("", log)
+        found = [line for line in rest.split("\n")
+                 if ngspice.ERROR.search(line) and not ngspice.FAILED_MEASURE.search(line)]
+        if found:
+            raise
+        return log
+
+
+# figures
+
+def moduli_at(time, table, div_rise, level):
+    """Modulus set on the buffered p and ext lines at each rising edge of div."""
+    total = np.zeros(len(div_rise), dtype=int)
+    for index, name in enumerate(MODULUS_BITS):
+        volts = np.interp(div_rise, time, table[f"{name}_buf"])
+        total += (volts > level).astype(int) << index
+    return total
+
+
+def settle_figures(table, vdd, target_hz=WORD / REF_PERIOD, cycles=20):
+    """freq_error_ppm and phase_error_ps over the last CYCLES reference cycles of a loop record."""
+    time = table["time"]
+    level = vdd / 2
+    ref_rise = measure.edges(time, table["ref_pfd"], level)
+    fb_rise = measure.edges(time, table["fb"], level)
+    div_rise = measure.edges(time, table["div"], level)
+    if div_rise.size < cycles + 2:
+        raise LoopError(f"{div_rise.size} rising edges of div, {cycles + 2} needed")
+    moduli = moduli_at(time, table, div_rise, level)
+    freq = measure.freq_error_ppm(div_rise, moduli[:-1], target_hz, cycles)
+    phase = measure.phase_error_ps(ref_rise, fb_rise, cycles)
+    return {"freq_error_ppm": freq, "phase_error_ps": phase}
+
+
+def phase_track(table, vdd):
+    """Reference edges from the first one that has an fb edge, and the fb minus ref error at each, in ps."""
+    time = table["time"]
+    ref_rise = measure.edges(time, table["ref_pfd"], vdd / 2)
+    fb_rise = measure.edges(time, table["fb"], vdd / 2)
+    if ref_rise.size < 2 or fb_rise.size < 1:
+        raise LoopError(f"{ref_rise.size} REF and {fb_rise.size} FB edges at the pfd")
+    ref_rise = ref_rise[(ref_rise > fb_rise[0] - REF_PERIOD / 2) & (ref_rise < fb_rise[-1] + REF_PERIOD / 2)]
+    errors = measure.phase_errors_ps(ref_rise, fb_rise, ref_rise.size)
+    return ref_rise, np.asarray(errors)
+
+
+# settle
+
+SETTLE_CYCLES = 35
+PHASE_START = 150e-12
+ANALYSIS_STEP = 100e-12
+DITHER = True
+OFS = 8
+RECORD = ["ref_pfd", "fb", "div", "vctrl"] + [f"{name}_buf" for name in MODULUS_BITS]
+PROBES = ["v(xcore.ref_pfd)", "v(xcore.fb)", "v(div)", "v(vctrl)"] + [f"v({name}_buf)" for name in MODULUS_BITS]
+
+# The mmd model's counter starts at this count, so its first div edge comes after the logic's
+# outputs have settled (benches/models/mmd_model.spice, flops c3 and c4).
+MMD_START_COUNT = 24
+
+
+def rtl_image(folder):
+    """Build the fractional path's Icarus image from the current sources into FOLDER.
+
+    An image older than tileclock/cosim.py may refuse its plusargs, and d_cosim then waits
+    for ever without a message, so every run builds its own."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "frac_cosim.vvp"
+    sources = [str(ROOT / "rtl" / "cosim" / "frac_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-s", "frac_cosim", "-o", str(image), *sources],
+                          text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not image.exists():
+        raise LoopError(f"iverilog failed on the fractional path: {done.stdout.strip()[:400]}")
+    return image
+
+
+# The cosim wrapper's band, icode, trim and ofs outputs stay at zero in the deck (their value
+# is set before the shim watches the port), so the benches hold these presets themselves.
+SETTINGS = tuple(BAND_BITS + ICODE_BITS + ["trim"] + OFS_BITS)
+
+
+def logic(folder, fits, band, icode, warm=True, sync_until=0.0):
+    """The fractional path RTL in d_cosim with its presets, outputs through the logic's resistance.
+
+    With SYNC_UNTIL, sync is also held high from the start until that time, so that the real
+    mmd leaves the operating point from a defined state."""
+    from tileclock import cosim
+
+    nodes = {name: f"{name}_l" for name in cosim.OUTPUTS}
+    nodes.update({"ref": "ref_logic", "div": "div", "sign": "sign", "rst_n": "rst_n"})
+    text = cosim.lines(WORD, grid_words(fits.dtc_delays), band, icode, 0, OFS, dither=DITHER, warm=warm,
+                       nodes=nodes, vvp=rtl_image(Path(folder) / "rtl"))
+    driven = [name for name in cosim.OUTPUTS if name not in SETTINGS]
+    resistors = [f"rl_{name} {name}_l {name} {LOGIC_OHMS}" for name in driven if not (name == "sync" and sync_until)]
+    if sync_until:
+        resistors += [
+            "* sync held high through the operating point",
+            f"vsync_start sync_start 0 pwl(0 {{vdd}} {sync_until:.4g} {{vdd}} {sync_until + 50e-12:.4g} 0)",
+            "async_in [sync_l sync_start] [sync_rtl_d sync_start_d] sync_adc",
+            "async_or [sync_rtl_d sync_start_d] sync_or_d sync_or",
+            "async_out [sync_or_d] [sync_a] sync_dac",
+            f"rl_sync sync_a sync {LOGIC_OHMS}",
+            ".model sync_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+            ".model sync_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+            ".model sync_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)"]
+    resistors += [f"rs_{name} {name}_l 0 1meg" for name in SETTINGS]
+    presets = {"trim": 0}
+    presets.update(bits(band, BAND_BITS))
+    presets.update(bits(icode, ICODE_BITS))
+    presets.update(bits(OFS, OFS_BITS))
+    return "\n".join(["* fractional path RTL, started warm", "vrst rst_n 0 {vdd}", text.rstrip(), *resistors,
+                      "* band, icode, trim and ofs presets", static_logic(presets).rstrip()]) + "\n"
+
+
+def train(fits, cycles=8):
+    """Codes and moduli of the warm-started logic: entry 3 is the first deck edge's (fracpath.run)."""
+    from tileclock import fracpath
+
+    n_int, frac, inv_w = fracpath.word(WORD)
+    return fracpath.run(n_int, frac, inv_w, grid_words(fits.dtc_delays), cycles, dither=DITHER)
+
+
+def dtc_delay(fits, code):
+    """Delay of CODE on the dtc fit, linear between the grid codes."""
+    return float(np.interp(code, np.arange(9) * 32, fits.dtc_delays))
+
+
+def first_div(fits):
+    """Time of the model mmd's first div edge: the ring model's rising edges sit at (k + 0.5) / f,
+    and the counter reloads on the edge after it has counted down from MMD_START_COUNT."""
+    return (MMD_START_COUNT - 0.5) / fits.frequency + fits.mmd_latency
+
+
+def settle_deck(folder, fits, behavioural=()):
+    """Deck body of the settling run and its stop time.
+
+    REF is placed to reach the pfd PHASE_START ahead of the first FB edge, which follows the
+    model mmd's first div edge by the dtc delay of the code the logic holds for it."""
+    codes = train(fits)["code"]
+    first_fb = first_div(fits) + dtc_delay(fits, codes[3])
+    first_ref = first_fb - PHASE_START - fits.refbuf_delay
+    stop = first_ref + SETTLE_CYCLES * REF_PERIOD + 1e-9
+
+    core_lines, core_name = core_netlist(folder, behavioural)
+    models = LoopModels(ring=fits.ring, mmd_latency=fits.mmd_latency)
+    if behavioural:
+        delays = fits.dtc_delays
+        core_lines += f".param dtc_offset={delays[0]:.6g} dtc_lsb={(delays[-1] - delays[0]) / 256:.6g}\n"
+
+    body = [
+        core_lines, loop_models(folder, models),
+        supplies(), reference(first_ref), tile_load(),
+        "* clk_out stopped and no band search",
+        static_logic({"en": 0, "gate": 0}),
+        logic(folder, fits, fits.band, fits.icode),
+        instance("xcore", core_name, core_ports(), {"vss": "0"}),
+        "", "* preset control voltage on the filter",
+        f".ic v(vctrl)={fits.vctrl:.6g}",
+        ".control",
+        "* ngspice's usual truncation tolerance; with XSPICE parts it otherwise drops to 1",
+        "set xtrtol=7", "option method=trap",
+        f"tran {ANALYSIS_STEP:g} {stop:.7g}",
+        "rusage tranpoints tranaccept tranreject traniter trantime",
+        "wrdata settle.txt " + " ".join(PROBES),
+        "echo run_complete = 1",
+        ".endc",
+    ]
+    return "\n".join(body), stop
+
+
+def settle(folder, fits, behavioural=()):
+    """Run the settling deck and return its figures, the record for the plot and its size."""
+    folder = Path(folder)
+    body, _ = settle_deck(folder, fits, behavioural)
+    log = run(body, folder, "settle", title=f"settle: word {WORD}, models of ring, mmd and div2")
+    ngspice.values(log, ["run_complete"])
+    table = ngspice.read_wrdata(folder / "settle.txt", RECORD)
+    vdd = 2 * half_vdd()
+    result = settle_figures(table, vdd)
+    cycle_time, phase = phase_track(table, vdd)
+    result.update(time=table["time"], vctrl=table["vctrl"], cycle_time=cycle_time, phase_ps=phase,
+                  initial_phase_error_ps=float(phase[0]), time_points=int(table["time"].size))
+    return result
+
+
+# tenref
+
+TENREF_CYCLES = 10
+STEP_CYCLE = 2
+STEP = -50e-12
+TEN_RECORD = ["ref_pfd", "fb", "div", "vctrl", "outp", "outn", "up", "dn"] + [f"{name}_buf" for name in MODULUS_BITS]
+TEN_PROBES = (["v(xtop.xcore.ref_pfd)", "v(xtop.xcore.fb)", "v(div)", "v(xtop.vctrl)", "v(xtop.outp)",
+               "v(xtop.outn)", "v(xtop.xcore.up)", "v(xtop.xcore.dn)"]
+              + [f"v(xtop.{name}_buf)" for name in MODULUS_BITS])
+
+# ring start: a kick on stage 1 and a start for the operating point, as in the osc bench
+RING_START = """.ic v(xtop.xring.c1p)=1.55 v(xtop.xring.c1n)=1.42
+.nodeset v(xtop.xring.c2p)=1.45 v(xtop.xring.c2n)=1.45 v(xtop.xring.c3p)=1.45 v(xtop.xring.c3n)=1.45
++ v(xtop.xring.e1)=0.6 v(xtop.xring.e2)=0.6 v(xtop.xring.e3)=0.6 v(xtop.outp)=0.63 v(xtop.outn)=0.63
++ v(xtop.out2p)=0.63 v(xtop.out2n)=0.63
+"""
+
+
+def top_ports():
+    return ["vdd", "vss", "vreg", "ref"] + LOGIC_OUTPUTS + LOGIC_INPUTS + ["clk_out"]
+
+
+def lock_control(fits, first_code, cycles, step=None, phase=0.0, settle_after=3e-9):
+    """.control lines that stop at the first div edge after SETTLE_AFTER, start REF so that it
+    reaches the pfd PHASE ahead of the FB edge of FIRST_CODE, and move REF by STEP = (cycle, shift)."""
+    half = half_vdd()
+    vdd = 2 * half
+    high = REF_PERIOD / 2 - REF_EDGE
+    lead = dtc_delay(fits, first_code) - phase - fits.refbuf_delay - REF_EDGE / 2
+    pulse = f"0 {vdd:g} $&td {REF_EDGE:g} {REF_EDGE:g} {high:g} {REF_PERIOD:g}"
+    lines = [
+        "set xtrtol=7", "option method=trap",
+        f"stop when time > {settle_after:g}",
+        f"tran {REF_PERIOD / WORD / 50:.4g} {settle_after + (cycles + 4) * REF_PERIOD:.7g}",
+        "delete all",
+        f"if v(div)[length(v(div)) - 1] > {half:g}",
+        f"  stop when v(div) < {half:g}",
+        "  resume",
+        "  delete all",
+        "end",
+        f"stop when v(div) > {half:g}",
+        "resume",
+        "delete all",
+        f"meas tran tdiv when v(div)={half:g} rise=last",
+        f"let td = tdiv + {lead:.6g}",
+        f"alter @vref[pulse] = [ {pulse} ]",
+        f"let tend = td + {(cycles + 0.6) * REF_PERIOD:.6g}",
+    ]
+    if step:
+        cycle, shift = step
+        # the move is made while REF is low, a quarter period before the edge it moves
+        lines += [f"let tstep = td + {(cycle - 0.25) * REF_PERIOD:.6g}",
+                  "stop when time > $&tstep", "resume", "delete all",
+                  f"let td = td + {shift:.6g}",
+                  f"alter @vref[pulse] = [ {pulse} ]"]
+    lines += ["stop when time > $&tend", "resume", "delete all"]
+    return lines
+
+
+def ring_in_place(folder, band, points, modulus=int(WORD)):
+    """{vctrl: Hz} of the ring in its place: the real mmd and div2 as loads, 1/50 of a period a
+    step. The osc bench loads the ring with a stand-in of the mmd's input."""
+    guess = 1 / (WORD / REF_PERIOD)
+    lines = [supplies(),
+             "iring vdd ib_ring 50u", "immd vdd ib_mmd 50u", "idiv2 vdd ib_div2 50u",
+             "vcm vcms 0 0.85", "rcm vcms vcm 1k", "vctrl vctrl 0 0.6"]
+    lines += [f"vb{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)]
+    lines += [f"v{name} {name} 0 {{{(modulus >> index) & 1}*vdd}}" for index, name in enumerate(MODULUS_BITS)]
+    lines += ["* sync high through the operating point, so the chain starts from a defined state",
+              "vsync sync 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+              "xring vreg 0 vctrl band0 band1 band2 band3 band4 band5 ib_ring outp outn out2p out2n ring",
+              "xmmd vdd 0 outp outn vcm p0 p1 p2 p3 p4 ext sync ib_mmd div div4 mmd",
+              "xdiv2 vdd 0 out2p out2n vcm ib_div2 div2p div2n div2",
+              "xload dtcin div vdd 0 sg13g2_inv_2",
+              "* wire", "cw_outp outp 0 15f", "* wire", "cw_outn outn 0 15f",
+              "* wire", "cw_out2p out2p 0 15f", "* wire", "cw_out2n out2n 0 15f",
+              "cload2p div2p 0 20f", "cload2n div2n 0 20f", "cload4 div4 0 10f",
+              RING_START.replace("xtop.", "").rstrip(),
+              ".control", "option method=trap", "save v(outp) v(outn)"]
+    for index, vctrl in enumerate(points):
+        lines += [f"alter vctrl dc = {vctrl:.6g}",
+                  f"tran {guess / 50:.4g} {14 * guess:.4g}",
+                  "meas tran ta when v(outp)=v(outn) rise=4",
+                  "meas tran tb when v(outp)=v(outn) rise=12",
+                  "let per = (tb - ta) / 8",
+                  f'echo "period_{index} = $&per"',
+                  "destroy all"]
+    lines.append(".endc")
+    log = ngspice.run("\n".join(lines), folder, "ring_in_place", title="ring with the mmd and div2 as loads")
+    found = ngspice.values(log, [f"period_{index}" for index in range(len(points))])
+    return {vctrl: 1 / found[f"period_{index}"] for index, vctrl in enumerate(points)}
+
+
+def measure_lock_fits(folder):
+    """Fits for runs of the whole transistor deck: band, vctrl, icode, dtc grid and refbuf delay.
+
+    The band and curve come from the osc bench. The ring's frequency in its place is then
+    measured at the curve's vctrl, and vctrl is moved once along the curve's slope and once more
+    along the measured slope."""
+    folder = Path(folder)
+    ring = ring_fit(folder / "ring")
+    target = WORD / REF_PERIOD
+    first = ring.vctrl_for(target)
+    measured = ring_in_place(folder / "place", ring.band, [first])[first]
+    second = first + (target - measured) / ring.gain(target)
+    measured_second = ring_in_place(folder / "place", ring.band, [second])[second]
+    slope = (measured_second - measured) / (second - first)
+    if not slope > 0:
+        raise LoopError(f"the ring in place does not speed up with vctrl ({measured:g} Hz at {first:.4f} V, "
+                        f"{measured_second:g} Hz at {second:.4f} V)")
+    vctrl = second + (target - measured_second) / slope
+    return Fits(ring=ring, vctrl=vctrl, icode=icode_for(ring.window_gain()),
+                dtc_delays=np.asarray(dtc_fit(folder / "dtc"), dtype=float),
+                refbuf_delay=refbuf_delay(folder / "refbuf"), mmd_latency=float("nan"))
+
+
+def lock_deck(folder, fits, cycles, name, step=None, phase=0.0, enable=1):
+    """Deck body of the whole transistor deck started in lock, REF placed on the first FB edge."""
+    codes = train(fits)["code"]
+    body = [
+        top_include(), supplies(), reference(1e-6), tile_load(),
+        "* clk_out running, no band search",
+        static_logic({"en": enable, "gate": 0}),
+        logic(folder, fits, fits.band, fits.icode, sync_until=0.3e-9),
+        instance("xtop", "tileclock", top_ports(), {"vss": "0"}),
+        "", "* preset control voltage on the filter, and the ring's start",
+        f".ic v(xtop.vctrl)={fits.vctrl:.6g}",
+        RING_START.rstrip(),
+        ".control",
+        *lock_control(fits, codes[3], cycles, step, phase),
+        "rusage tranpoints tranaccept tranreject traniter trantime",
+        f"wrdata {name}.txt " + " ".join(TEN_PROBES),
+        "echo run_complete = 1",
+        ".endc",
+    ]
+    return "\n".join(body)
+
+
+def lock_record(folder, body, name):
+    log = run(body, folder, name, title=f"{name}: whole transistor deck in lock at word {WORD}")
+    ngspice.values(log, ["run_complete"])
+    return ngspice.read_wrdata(Path(folder) / f"{name}.txt", TEN_RECORD), log
+
+
+def tenref_figures(table, vdd, cycles=TENREF_CYCLES, step_cycle=STEP_CYCLE, step_sign=-1):
+    """count_error and sign_error of a tenref record, with the per-cycle traces behind them."""
+    time = table["time"]
+    half = vdd / 2
+    ref_rise = measure.edges(time, table["ref_pfd"], half)
+    if ref_rise.size < cycles + 1:
+        raise LoopError(f"{ref_rise.size} REF edges at the pfd, {cycles + 1} needed")
+    ref_rise = ref_rise[:cycles + 1]
+    net = measure.pump_times(time, table["up"], table["dn"], ref_rise, half)
+
+    osc_rise = measure.edges(time, table["outp"] - table["outn"], 0.0)
+    div_rise = measure.edges(time, table["div"], half)
+    div_rise = div_rise[div_rise > ref_rise[0] - REF_PERIOD / 2]
+    moduli = moduli_at(time, table, div_rise, half)
+    counts_ok = measure.count_error(osc_rise, div_rise, moduli[:-1])
+
+    fb_rise = measure.edges(time, table["fb"], half)
+    phase = measure.phase_errors_ps(ref_rise, fb_rise, ref_rise.size)
+    return {"count_error": counts_ok,
+            "sign_error": measure.sign_error(net, step_cycle, step_sign),
+            "net_pump_ps": np.asarray(net) * 1e12, "phase_ps": np.asarray(phase),
+            "periods": int(div_rise.size - 1), "moduli": moduli[:-1]}
+

@@ -1,0 +1,260 @@
+"""Ring oscillator bands: the osc testbench deck, band overlap and Kvco / f."""
+
+from pathlib import Path
+
+import numpy as np
+
+from tileclock import ngspice
+
+WINDOW = (0.3, 0.9)
+MIDDLE = 0.6
+BANDS = 64
+STEPS_PER_CYCLE = 50
+
+# Every point is a transient of its own from the operating point, because after a step of
+# vctrl the ring takes several nanoseconds to settle while the varactor gates relax through
+# their bias resistors, which costs more than a new operating point. The ring starts from
+# the .ic kick below and settles within about 0.3 % of its period in one cycle, so the
+# period is measured over the second whole cycle (crossings 3 to 5 of outp - outn). A run
+# lasts 3.6 guessed periods, scaled by what the run before measured, and the first one,
+# which has no such scale, 5.
+FIRST_CROSS = 3
+LAST_CROSS = 5
+CYCLES_RUN = 3.6
+CYCLES_FIRST_RUN = 5
+
+PERIOD_FAST = 230e-12
+PERIOD_SLOW = 830e-12
+
+BENCH = """
+.options method=trap klu
+
+* vreg: 1.65 V through about 7 ohm, decoupled
+vsup vsup 0 1.65
+xrsup vsup vreg 0 rppd w=20u l=0.4u b=0 m=1
+xcreg vreg 0 cap_cmim w=75u l=75u m=4
+
+* vdd, vcm and bias currents
+vdd vdd 0 {vdd}
+vcm vcms 0 0.85
+xrcm vcms vcm 0 rppd w=0.5u l=2u b=0 m=1
+iring vdd ibias 50u
+immd vdd ibmmd 50u
+idiv2 vdd ibdiv2 50u
+
+* vctrl through 1 kohm into the filter's 1.3 pF
+vctrl vctrls 0 0.6
+xrctrl vctrls vctrl 0 rppd w=0.5u l=1.9u b=0 m=1
+xcctrl vctrl 0 cap_cmim w=29u l=29u m=1
+
+* band bits, 1.2 V levels through about 1 kohm
+vband0 bands0 0 0
+vband1 bands1 0 0
+vband2 bands2 0 0
+vband3 bands3 0 0
+vband4 bands4 0 0
+vband5 bands5 0 0
+xrband0 bands0 band0 0 rppd w=0.5u l=1.9u b=0 m=1
+xrband1 bands1 band1 0 rppd w=0.5u l=1.9u b=0 m=1
+xrband2 bands2 band2 0 rppd w=0.5u l=1.9u b=0 m=1
+xrband3 bands3 band3 0 rppd w=0.5u l=1.9u b=0 m=1
+xrband4 bands4 band4 0 rppd w=0.5u l=1.9u b=0 m=1
+xrband5 bands5 band5 0 rppd w=0.5u l=1.9u b=0 m=1
+
+* the mmd divides by 16 as in the band search, with its controls through about 1 kohm
+vmmd0 mmdlow 0 0
+vmmd1 mmdhigh 0 {vdd}
+xrp0 mmdlow p0 0 rppd w=0.5u l=1.9u b=0 m=1
+xrp1 mmdlow p1 0 rppd w=0.5u l=1.9u b=0 m=1
+xrp2 mmdlow p2 0 rppd w=0.5u l=1.9u b=0 m=1
+xrp3 mmdlow p3 0 rppd w=0.5u l=1.9u b=0 m=1
+xrp4 mmdhigh p4 0 rppd w=0.5u l=1.9u b=0 m=1
+xrext mmdlow ext 0 rppd w=0.5u l=1.9u b=0 m=1
+xrsync mmdlow sync 0 rppd w=0.5u l=1.9u b=0 m=1
+
+xring vreg 0 vctrl band0 band1 band2 band3 band4 band5 ibias outp outn out2p out2n ring
+xmmd vdd 0 outp outn vcm p0 p1 p2 p3 p4 ext sync ibmmd div div4 mmd
+xdiv2 vdd 0 out2p out2n vcm ibdiv2 div2p div2n div2
+
+* wire
+cwoutp outp 0 15f
+* wire
+cwoutn outn 0 15f
+* wire
+cwout2p out2p 0 15f
+* wire
+cwout2n out2n 0 15f
+* wire
+cwdiv div 0 20f
+* wire
+cwdiv4 div4 0 10f
+
+* start-up kick on stage 1, and a start for the operating point
+.ic v(xring.c1p)=1.55 v(xring.c1n)=1.42
+.nodeset v(xring.c2p)=1.45 v(xring.c2n)=1.45 v(xring.c3p)=1.45 v(xring.c3n)=1.45
++ v(xring.e1)=0.6 v(xring.e2)=0.6 v(xring.e3)=0.6 v(outp)=0.63 v(outn)=0.63 v(out2p)=0.63 v(out2n)=0.63
++ v(ibias)=0.56
+"""
+
+
+def period_guess(band, vctrl):
+    """Typical period of BAND at VCTRL, uniform in the code and about 15 %/V; the runs scale it by
+    the ratio of measured to guessed period of the run before, which carries the corner."""
+    return (PERIOD_FAST + (PERIOD_SLOW - PERIOD_FAST) * band / (BANDS - 1)) * (1 + 0.15 * (MIDDLE - vctrl))
+
+
+def point_name(band, vctrl):
+    """Name of the printed period of one run, e.g. period_b07_v600 for band 7 at 0.6 V."""
+    return f"period_b{band:02d}_v{round(vctrl * 1000):03d}"
+
+
+def _check_points(points):
+    points = [(int(band), float(vctrl)) for band, vctrl in points]
+    if not points:
+        raise ValueError("no band and vctrl points given")
+    for band, vctrl in points:
+        if not 0 <= band < BANDS:
+            raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+        if not 0.0 <= vctrl <= 1.2:
+            raise ValueError(f"vctrl {vctrl} V is outside 0 to 1.2 V")
+    return points
+
+
+def deck(points):
+    """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
+    and prints each period as point_name(band, vctrl) = seconds, with the time left in the
+    run after the measurement as spare_NAME."""
+    points = _check_points(points)
+    lines = [BENCH, ".control", "save v(outp) v(outn)", "set scale = 1"]
+    for index, (band, vctrl) in enumerate(points):
+        guess = period_guess(band, vctrl)
+        cycles = CYCLES_FIRST_RUN if index == 0 else CYCLES_RUN
+        name = point_name(band, vctrl)
+        lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
+        lines += [f"alter vctrl dc = {vctrl}",
+                  f"let tstep = {guess:.4e} * $scale / {STEPS_PER_CYCLE}",
+                  f"let tstop = {guess:.4e} * $scale * {cycles}",
+                  "tran $&tstep $&tstop",
+                  f"meas tran ta when v(outp)=v(outn) cross={FIRST_CROSS}",
+                  f"meas tran tb when v(outp)=v(outn) cross={LAST_CROSS}",
+                  "let per = tb - ta",
+                  "let spare = tstop - tb",
+                  f"let scale = per / {guess:.4e}",
+                  'set scale = "$&scale"',
+                  f'echo "{name} = $&per"',
+                  f'echo "spare_{name} = $&spare"',
+                  "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def measure(points, folder, name="osc"):
+    """{(band, vctrl): frequency in Hz} from one ngspice run over POINTS, in FOLDER."""
+    points = _check_points(points)
+    log = ngspice.run(deck(points), folder, name, title="osc: ring with its loads over bands and vctrl")
+    names = [point_name(band, vctrl) for band, vctrl in points]
+    found = ngspice.values(log, names + [f"spare_{name}" for name in names])
+    frequencies = {}
+    for band, vctrl in points:
+        period = found[point_name(band, vctrl).lower()]
+        if not period > 0:
+            raise ngspice.SimulationError(f"band {band} at {vctrl} V: period {period} s")
+        if not found[f"spare_{point_name(band, vctrl)}".lower()] > 0:
+            raise ngspice.SimulationError(f"band {band} at {vctrl} V: the measured period ran past the end of its run")
+        frequencies[(band, vctrl)] = 1.0 / period
+    return frequencies
+
+
+def tuning_curve(band, vctrl_points, folder, name="tuning"):
+    """Tuning curve of one band at the current corner.
+
+    tuning_curve(band: int, vctrl_points: list of volts, folder: path) -> list of Hz, in the
+    order of vctrl_points. The ring runs with its loads as in the osc bench, in one ngspice
+    run written to FOLDER, at the corner of $SIGNOFF_HEADER (typical when unset). The
+    netlist must hold ring, mmd and div2."""
+    points = [(band, vctrl) for vctrl in vctrl_points]
+    found = measure(points, Path(folder), name)
+    return [found[point] for point in _check_points(points)]
+
+
+def _curves(low, high, least=2):
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < least:
+        raise ValueError(f"need the same number ({least} or more) of low and high frequencies")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))) or np.any(low <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    rising = high > low
+    if not np.all(rising):
+        raise ValueError(f"band {int(np.argmin(rising))} does not rise from the low to the high end of the window")
+    middle = 0.5 * (low + high)
+    if np.any(np.diff(middle) >= 0):
+        raise ValueError(f"band {int(np.argmax(np.diff(middle) >= 0)) + 1} is not slower than the band before it")
+    return low, high
+
+
+def overlaps_pct(low, high):
+    """Overlap of each pair of adjacent bands, as a share of the narrower band's span, in percent.
+
+    low[B] and high[B] are band B's frequencies at the two ends of the control window, band 0
+    the fastest. Entry B is the overlap of bands B and B + 1; a gap comes out negative."""
+    low, high = _curves(low, high)
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return 100.0 * shared / narrower
+
+
+def kvco_over_f(low, middle, high, window=WINDOW):
+    """Kvco / f of each band in 1/V: the slope across the window over the frequency at its middle."""
+    low, high = _curves(low, high, least=1)
+    middle = np.asarray(middle, dtype=float)
+    if middle.shape != low.shape or not np.all((middle > low) & (middle < high)):
+        raise ValueError("each middle frequency must lie between its band's low and high ends")
+    span = window[1] - window[0]
+    if not span > 0:
+        raise ValueError(f"window {window} does not rise")
+    return (high - low) / span / middle
+
+
+def spread_pct(values):
+    """Spread of positive VALUES, largest over smallest less one, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("spread needs two or more finite positive values")
+    return 100.0 * (values.max() / values.min() - 1.0)
+
+
+def figures(frequencies):
+    """The osc bench figures from {(band, vctrl): Hz} over every band at the window ends and middle."""
+    try:
+        low, middle, high = ([frequencies[(band, vctrl)] for band in range(BANDS)]
+                             for vctrl in (WINDOW[0], MIDDLE, WINDOW[1]))
+    except KeyError as missing:
+        raise ValueError(f"no frequency for band and vctrl {missing}") from None
+    kvco = kvco_over_f(low, middle, high)
+    result = {
+        "fmin_ghz": min(low) / 1e9,
+        "fmax_ghz": max(high) / 1e9,
+        "overlap_min_pct": float(np.min(overlaps_pct(low, high))),
+    }
+    result.update({f"kvco_f_{band:02d}": float(kvco[band]) for band in range(BANDS)})
+    result["kvco_f_spread_pct"] = spread_pct(kvco)
+    return result
+
+
+def band_for(frequencies, target):
+    """(band, vctrl) nearest the middle of the window among bands whose tuning curve holds TARGET,
+    from {(band, vctrl): Hz}; the vctrl is interpolated on that band's points."""
+    best = None
+    for band in sorted({band for band, _ in frequencies}):
+        curve = sorted((vctrl, f) for (b, vctrl), f in frequencies.items() if b == band)
+        volts = [vctrl for vctrl, _ in curve]
+        hertz = [f for _, f in curve]
+        if len(curve) < 2 or not hertz[0] <= target <= hertz[-1]:
+            continue
+        vctrl = float(np.interp(target, hertz, volts))
+        if best is None or abs(vctrl - MIDDLE) < abs(best[1] - MIDDLE):
+            best = (band, vctrl)
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e9:.4g} GHz")
+    return best
