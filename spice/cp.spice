@@ -1,4 +1,4 @@
-* cp: charge pump with source switches, UP matched to DN by a replica at vctrl
+* cp: charge pump with source switches, UP matched to DN by a replica at the filtered vctrl
 .subckt cp vdd vss up upb dn dnb icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl
 
 * ibias sink, 50 uA = 8 units, behind copies of the dn and code switches

@@ -13,10 +13,25 @@ xrfr vdd vref vss rppd w=0.5u l=15.47u b=0 m=1  ; 25 uA x 8 kOhm puts vref 0.2 V
 xrfc vref vdd cap_cmim w=8u l=8u m=1  ; 100 fF holds vref against kickback
 
 * input coupling
-xcip inp ck0p cap_cmim w=16u l=16u m=1  ; 380 fF against about 25 fF of clock-pair gates
-xcin inn ck0n cap_cmim w=16u l=16u m=1  ; matches the other side
-xrip ck0p vcm vss rppd w=0.5u l=39.09u b=0 m=1  ; 20 kOhm with 380 fF, corner near 20 MHz
-xrin ck0n vcm vss rppd w=0.5u l=39.09u b=0 m=1  ; matches the other side
+xcip inp ainp cap_cmim w=16u l=16u m=1  ; 380 fF against about 15 fF of amplifier gates
+xcin inn ainn cap_cmim w=16u l=16u m=1  ; matches the other side
+xrip ainp vcm vss rppd w=0.5u l=39.09u b=0 m=1  ; 20 kOhm with 380 fF, corner near 20 MHz
+xrin ainn vcm vss rppd w=0.5u l=39.09u b=0 m=1  ; matches the other side
+* wire
+cw_ainp ainp vss 2f
+* wire
+cw_ainn ainn vss 2f
+
+* input amplifier
+* The ring gives cell 0 about 0.06 V a side, too little to steer its clock pairs, so one
+* resistively loaded pair raises it about 2.5 times. Each input drives the output of its
+* own phase through the inversion, so ck0p still follows inp.
+xpat pa_tail ibias vss vss sg13_lv_nmos w=144u l=0.5u ng=36 ad=27.36p as=28.56p pd=157.7u ps=166.3u  ; 18x the bias diode, 900 uA
+xpaa ck0n ainp pa_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u  ; wide, so the overdrive and the gm needed stay within 900 uA
+xpab ck0p ainn pa_tail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u  ; matches the other side
+xpal pa_top ck0p vss rppd w=1u l=2.48u b=0 m=1  ; gain about 2.5, pole near 4.1 GHz on about 55 fF
+xpalb pa_top ck0n vss rppd w=1u l=2.48u b=0 m=1  ; matches the other load
+xpac vdd pa_top vss rppd w=10u l=2.09u b=0 m=1  ; clock common mode of cell 0 near 0.86 V. From 0.9 V cell 0 runs free at 1.6 GHz
 * wire
 cw_ck0p ck0p vss 3f
 * wire

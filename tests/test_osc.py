@@ -116,6 +116,8 @@ def test_deck_runs_every_point():
     assert 'echo "period_b63_v900 = $&per"' in text
     assert "alter vband5 dc = 1.2" in text and "alter vband5 dc = 0" in text
     assert "alter vctrl dc = 0.3" in text and "alter vctrl dc = 0.9" in text
+    # the first run is longer, having no measured period to scale its guess
+    assert f"* {osc.CYCLES_FIRST_RUN}\n" in text and f"* {osc.CYCLES_RUN}\n" in text
 
 
 @pytest.mark.parametrize("points", [[], [(64, 0.6)], [(-1, 0.6)], [(3, -0.1)]])
@@ -148,6 +150,49 @@ def test_measure_failed_measure_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", lambda body, folder, name, title=None: log)
     with pytest.raises(ngspice.SimulationError):
         osc.measure([(5, 0.3), (5, 0.6)], tmp_path)
+
+
+def test_measure_reruns_a_short_run(monkeypatch, tmp_path):
+    # the first deck ends before band 5 at 0.9 V is measured, the second holds it
+    runs = []
+
+    def run(body, folder, name, title=None):
+        runs.append(body)
+        if len(runs) == 1:
+            return "period_b05_v300 = 4.0e-10\nspare_period_b05_v300 = 1e-10\n" \
+                   "period_b05_v900 = -3.1e-10\nspare_period_b05_v900 = 5e-10\n"
+        return "period_b05_v900 = 3.7e-10\nspare_period_b05_v900 = 9e-10\n"
+    monkeypatch.setattr(ngspice, "run", run)
+    found = osc.measure([(5, 0.3), (5, 0.9)], tmp_path)
+    assert found == {(5, 0.3): pytest.approx(2.5e9), (5, 0.9): pytest.approx(1 / 370e-12)}
+    assert len(runs) == 2
+    assert "period_b05_v300" not in runs[1] and "period_b05_v900" in runs[1]
+    assert f"* {osc.CYCLES_RETRY}\n" in runs[1]
+
+
+def test_measure_reads_a_log_with_late_crossings(monkeypatch, tmp_path):
+    log = ("Error: measure  tb  when(WHEN) : out of interval\n"
+           "period_b05_v300 = -7.2e-10\nspare_period_b05_v300 = 8e-10\n")
+    retry = "period_b05_v300 = 4.0e-10\nspare_period_b05_v300 = 2e-10\n"
+
+    def run(body, folder, name, title=None):
+        text = retry if name.endswith("_retry") else log
+        (tmp_path / f"{name}.log").write_text(text)
+        if ngspice.ERROR.search(text):
+            raise ngspice.SimulationError("ngspice failed")
+        return text
+    monkeypatch.setattr(ngspice, "run", run)
+    assert osc.measure([(5, 0.3)], tmp_path) == {(5, 0.3): pytest.approx(2.5e9)}
+
+
+def test_measure_other_errors_raise(monkeypatch, tmp_path):
+    def run(body, folder, name, title=None):
+        (tmp_path / f"{name}.log").write_text("Error: measure  tb  when(WHEN) : out of interval\n"
+                                              "Error: unable to open model file\n")
+        raise ngspice.SimulationError("ngspice failed")
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError):
+        osc.measure([(5, 0.3)], tmp_path)
 
 
 def test_measure_overrun_raises(monkeypatch, tmp_path):

@@ -134,7 +134,7 @@ CHAIN = ("v(inp)-v(inn)", "v(xdut.q1_0)-v(xdut.q1b_0)", "v(xdut.q1_1)-v(xdut.q1b
 def mmd_timing(frequency, folder, modulus=16, periods=6):
     """Latency from input edge to div rising edge, and div pulse width, at this corner.
 
-    The mmd runs from a ring-like differential source (0.65 V, 0.15 V amplitude per side,
+    The mmd runs from a ring-like differential source (0.65 V, 0.06 V amplitude per side,
     100 Ohm) with div loaded by an inverter and its control inputs through kit buffers.
     The first two periods after sync are skipped."""
     if not 16 <= modulus <= 32:
@@ -152,8 +152,8 @@ def mmd_timing(frequency, folder, modulus=16, periods=6):
 vdd vdd 0 {{vdd}}
 ib vdd ibias dc 50u
 vcm vcm 0 0.85
-vip sp 0 dc 0.65 sin(0.65 0.15 {frequency:g} 0 0 0)
-vin sn 0 dc 0.65 sin(0.65 0.15 {frequency:g} 0 0 180)
+vip sp 0 dc 0.65 sin(0.65 0.06 {frequency:g} 0 0 0)
+vin sn 0 dc 0.65 sin(0.65 0.06 {frequency:g} 0 0 180)
 rsp sp inp 100
 rsn sn inn 100
 {newline.join(levels)}

@@ -595,11 +595,12 @@ TEN_PROBES = (["v(xtop.xcore.ref_pfd)", "v(xtop.xcore.fb)", "v(div)", "v(xtop.vc
                "v(xtop.outn)", "v(xtop.xcore.up)", "v(xtop.xcore.dn)"]
               + [f"v(xtop.{name}_buf)" for name in MODULUS_BITS])
 
-# ring start: a kick on stage 1 and a start for the operating point, as in the osc bench
-RING_START = """.ic v(xtop.xring.c1p)=1.55 v(xtop.xring.c1n)=1.42
-.nodeset v(xtop.xring.c2p)=1.45 v(xtop.xring.c2n)=1.45 v(xtop.xring.c3p)=1.45 v(xtop.xring.c3n)=1.45
-+ v(xtop.xring.e1)=0.6 v(xtop.xring.e2)=0.6 v(xtop.xring.e3)=0.6 v(xtop.outp)=0.63 v(xtop.outn)=0.63
-+ v(xtop.out2p)=0.63 v(xtop.out2n)=0.63
+# Ring start: no kick. An .ic or .nodeset that unbalances stage 1 makes the whole deck's
+# operating point fail, and the ring starts within a nanosecond from its loads' own imbalance.
+RING_START = """.nodeset v(xtop.xring.c2p)=1.45 v(xtop.xring.c2n)=1.45
+.nodeset v(xtop.xring.c3p)=1.45 v(xtop.xring.c3n)=1.45
+.nodeset v(xtop.xring.e1)=0.6 v(xtop.xring.e2)=0.6 v(xtop.xring.e3)=0.6
+.nodeset v(xtop.outp)=0.63 v(xtop.outn)=0.63 v(xtop.out2p)=0.63 v(xtop.out2n)=0.63
 """
 
 

@@ -1,5 +1,6 @@
 """Ring oscillator bands: the osc testbench deck, band overlap and Kvco / f."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +16,15 @@ STEPS_PER_CYCLE = 50
 # vctrl the ring takes several nanoseconds to settle while the varactor gates relax through
 # their bias resistors, which costs more than a new operating point. The ring starts from
 # the .ic kick below and settles within about 0.3 % of its period in one cycle, so the
-# period is measured over the second whole cycle (crossings 3 to 5 of outp - outn). A run
-# lasts 3.6 guessed periods, scaled by what the run before measured, and the first one,
-# which has no such scale, 5.
+# period is measured over the second whole cycle (crossings 3 to 5 of outp - outn), which
+# ends about 2.4 periods in. A run lasts 2.7 guessed periods, scaled by what the run before
+# measured, and the first one, which has no such scale, 4. A point whose run ends too early
+# is run again in a second deck of 5 periods, which costs less than a longer run for all.
 FIRST_CROSS = 3
 LAST_CROSS = 5
-CYCLES_RUN = 3.6
-CYCLES_FIRST_RUN = 5
+CYCLES_RUN = 2.7
+CYCLES_FIRST_RUN = 4
+CYCLES_RETRY = 5
 
 PERIOD_FAST = 230e-12
 PERIOD_SLOW = 830e-12
@@ -120,7 +123,7 @@ def _check_points(points):
     return points
 
 
-def deck(points):
+def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN):
     """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
     and prints each period as point_name(band, vctrl) = seconds, with the time left in the
     run after the measurement as spare_NAME."""
@@ -128,19 +131,23 @@ def deck(points):
     lines = [BENCH, ".control", "save v(outp) v(outn)", "set scale = 1"]
     for index, (band, vctrl) in enumerate(points):
         guess = period_guess(band, vctrl)
-        cycles = CYCLES_FIRST_RUN if index == 0 else CYCLES_RUN
+        length = cycles_first if index == 0 else cycles
         name = point_name(band, vctrl)
         lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
         lines += [f"alter vctrl dc = {vctrl}",
                   f"let tstep = {guess:.4e} * $scale / {STEPS_PER_CYCLE}",
-                  f"let tstop = {guess:.4e} * $scale * {cycles}",
+                  f"let tstop = {guess:.4e} * $scale * {length}",
                   "tran $&tstep $&tstop",
+                  "let ta = 0",
+                  "let tb = 0",
                   f"meas tran ta when v(outp)=v(outn) cross={FIRST_CROSS}",
                   f"meas tran tb when v(outp)=v(outn) cross={LAST_CROSS}",
                   "let per = tb - ta",
                   "let spare = tstop - tb",
+                  "if per > 0",
                   f"let scale = per / {guess:.4e}",
                   'set scale = "$&scale"',
+                  "end",
                   f'echo "{name} = $&per"',
                   f'echo "spare_{name} = $&spare"',
                   "destroy all"]
@@ -148,19 +155,58 @@ def deck(points):
     return "\n".join(lines) + "\n"
 
 
+# A crossing that falls after the end of its run fails its measure, which ngspice reports
+# as an error; the deck then prints a period of zero or less and the point is run again.
+OUT_OF_INTERVAL = re.compile(r"^\s*error:\s*measure\s+\w+\s+.*out of interval", re.I)
+
+
+def _run(body, folder, name, title):
+    """Log of one osc deck, which may hold measures that ran past the end of their runs."""
+    try:
+        return ngspice.run(body, folder, name, title=title)
+    except ngspice.SimulationError:
+        path = Path(folder) / f"{name}.log"
+        if not path.exists():
+            raise
+        log = path.read_text()
+        errors = [line for line in log.split("\n")
+                  if ngspice.ERROR.search(line) and not ngspice.FAILED_MEASURE.search(line)]
+        if not errors or not all(OUT_OF_INTERVAL.search(line) for line in errors):
+            raise
+        return log
+
+
+def _read(log, points):
+    """{(band, vctrl): (period, spare)} of POINTS as printed in LOG; a missing point is left out."""
+    found = ngspice.values(log)
+    result = {}
+    for band, vctrl in points:
+        name = point_name(band, vctrl).lower()
+        if name in found and f"spare_{name}" in found:
+            result[(band, vctrl)] = (found[name], found[f"spare_{name}"])
+    return result
+
+
 def measure(points, folder, name="osc"):
-    """{(band, vctrl): frequency in Hz} from one ngspice run over POINTS, in FOLDER."""
+    """{(band, vctrl): frequency in Hz} from ngspice runs over POINTS, in FOLDER."""
     points = _check_points(points)
-    log = ngspice.run(deck(points), folder, name, title="osc: ring with its loads over bands and vctrl")
-    names = [point_name(band, vctrl) for band, vctrl in points]
-    found = ngspice.values(log, names + [f"spare_{name}" for name in names])
+    log = _run(deck(points), folder, name, "osc: ring with its loads over bands and vctrl")
+    first = _read(log, points)
+    again = [point for point in points if point not in first or not min(first[point]) > 0]
+    found = dict(first)
+    if again:
+        log = _run(deck(again, CYCLES_RETRY, CYCLES_RETRY), folder, f"{name}_retry",
+                   "osc: points whose first run ended too early")
+        found.update(_read(log, again))
     frequencies = {}
     for band, vctrl in points:
-        period = found[point_name(band, vctrl).lower()]
+        if (band, vctrl) not in found:
+            raise ngspice.SimulationError(f"measures missing or failed: {point_name(band, vctrl)}")
+        period, spare = found[(band, vctrl)]
+        if not spare > 0:
+            raise ngspice.SimulationError(f"band {band} at {vctrl} V: the measured period ran past the end of its run")
         if not period > 0:
             raise ngspice.SimulationError(f"band {band} at {vctrl} V: period {period} s")
-        if not found[f"spare_{point_name(band, vctrl)}".lower()] > 0:
-            raise ngspice.SimulationError(f"band {band} at {vctrl} V: the measured period ran past the end of its run")
         frequencies[(band, vctrl)] = 1.0 / period
     return frequencies
 

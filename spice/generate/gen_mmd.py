@@ -4,6 +4,8 @@ from pathlib import Path
 from base import Net
 from cells import inv, nand2, nor2, dff, aoi21, latch_low
 
+AMP_TAIL_W, AMP_PAIR_W, AMP_LOAD, AMP_TOP = 144, 24, 700, 60
+
 def latch(n, name, ck_track, ck_hold, q, qb, inputs, size, comment=None):
     """CML latch; inputs either ('diff', d, db) or ('nor', [gates], series) pulling q low."""
     tail_w, pair_w, track_w, hold_w, r_ohm, tail_why = size
@@ -49,11 +51,28 @@ def build():
 
     n.add("")
     n.add("* input coupling")
-    n.add("xcip inp ck0p cap_cmim w=16u l=16u m=1  ; 380 fF against about 25 fF of clock-pair gates")
-    n.add("xcin inn ck0n cap_cmim w=16u l=16u m=1  ; matches the other side")
+    n.add("xcip inp ainp cap_cmim w=16u l=16u m=1  ; 380 fF against about 15 fF of amplifier gates")
+    n.add("xcin inn ainn cap_cmim w=16u l=16u m=1  ; matches the other side")
     n.count["cap"] += 2
-    n.r("rip", "ck0p", "vcm", 20000, why="20 kOhm with 380 fF, corner near 20 MHz")
-    n.r("rin", "ck0n", "vcm", 20000, why="matches the other side")
+    n.r("rip", "ainp", "vcm", 20000, why="20 kOhm with 380 fF, corner near 20 MHz")
+    n.r("rin", "ainn", "vcm", 20000, why="matches the other side")
+    wire(n, "ainp", "2f")
+    wire(n, "ainn", "2f")
+
+    n.add("")
+    n.add("* input amplifier")
+    n.add("* The ring gives cell 0 about 0.06 V a side, too little to steer its clock pairs, so one")
+    n.add("* resistively loaded pair raises it about 2.5 times. Each input drives the output of its")
+    n.add("* own phase through the inversion, so ck0p still follows inp.")
+    n.m("pat", "n", "pa_tail", "ibias", "vss", "vss", AMP_TAIL_W, 0.5, ng=round(AMP_TAIL_W / 4),
+        why=f"{AMP_TAIL_W / 8:g}x the bias diode, {AMP_TAIL_W / 8 * 50:g} uA")
+    n.m("paa", "n", "ck0n", "ainp", "pa_tail", "vss", AMP_PAIR_W, 0.13, ng=6,
+        why="wide, so the overdrive and the gm needed stay within 900 uA")
+    n.m("pab", "n", "ck0p", "ainn", "pa_tail", "vss", AMP_PAIR_W, 0.13, ng=6, why="matches the other side")
+    n.r("pal", "pa_top", "ck0p", AMP_LOAD, w=1, why="gain about 2.5, pole near 4.1 GHz on about 55 fF")
+    n.r("palb", "pa_top", "ck0n", AMP_LOAD, w=1, why="matches the other load")
+    n.r("pac", "vdd", "pa_top", AMP_TOP, w=10,
+        why="clock common mode of cell 0 near 0.86 V. From 0.9 V cell 0 runs free at 1.6 GHz")
     wire(n, "ck0p", "3f")
     wire(n, "ck0n", "3f")
 

@@ -1,0 +1,162 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and fix. Figures come from schematic
+simulations at the typical corner unless a corner is named.
+
+Ring oscillator
+---------------
+
+- Frequency fell as vctrl rose with PMOS varactors whose gates sat on the collectors. The
+  accumulation capacitance is lossy through the n-well in the rfmode=1 model. We use
+  inversion-mode NMOS varactors with coupled, biased gates instead.
+- The bank did nothing at first. Its plates floated and the operating point left the
+  switches off, so each bit now has a minimum pull-down.
+- Varactors on one stage only (to save simulation time) let Kvco / f collapse in the fast
+  bands, with a 94 % spread. The varactors sit on all three stages.
+- Small varactor units with 124 um rppd bias resistors lost half their Kvco and 20 % of
+  frequency to the resistors' parasitic capacitance. Units are now 9.8 fF with 40 kOhm,
+  and the varactor width is scaled per segment.
+- Segments with whole coupling capacitors but fractional varactor widths made bits 2 and
+  5 too strong (12 % spread of Kvco / f). Each segment was trimmed in simulation.
+- A 1.65 V / 1.30 V start kick gave a singular matrix at the transient's operating
+  point. A milder 1.55 V / 1.42 V kick starts the ring every time.
+- With every vctrl point in one transient per band, periods were 0.5 to 2 % off after
+  2 ns of settling. Each point is its own transient now.
+
+mmd and fcnt
+------------
+
+- Cell 1 stalled the first time p1 was set, because p1 gated the master's input through
+  a series switch and the master lost its state in the hold race. p1 now goes through a
+  CMOS NAND with r2 into a parallel input of a separate swallow register.
+- Cell 1 never toggled at the slow corner. The level shifter put its clock high level at
+  0.82 V and the tails fell into triode. The shifter drops less common mode, and the
+  clock pairs and bias diode are wider.
+- The CML-to-CMOS converter's inputs were crossed, so cell 2 ran on the wrong edge of
+  cell 1 and p0 and p1 were missed. The inputs were swapped.
+- Cell 0's swallow was lost at the slow corner with a 0.15 V input. The reference
+  device, 0.25 V below vdd, could not carry the tail current without crushing the clock
+  pair. It is now twice an input's width with its reference 0.2 V below vdd.
+- The real ring delivers only about 0.085 V amplitude at the mmd's input, where cell 0
+  needed about 0.15 V, so the mmd divided by 16 in the whole loop. An input amplifier
+  (one NMOS pair, 900 uA, 700 Ohm loads, gain about 2.2) now drives cell 0's clock, and
+  the divider bench drives the mmd with 0.06 V a side.
+- The first input amplifier (10 um pair, 700 uA) gave a gain of only 1.4 because its pair
+  sat in strong inversion. The pair is 24 um with a 900 uA tail. Cell 0's 55 fF clock
+  load still caps its bandwidth near 4 to 5 GHz.
+- With 560 Ohm amplifier loads cell 0 ran free at 1.6 GHz and every count came out at
+  N / 2, because the slow, small clock edges let it oscillate on its own. 700 Ohm loads
+  and a clock common mode pulled down to 0.86 V fixed it.
+- With 0.06 V at 1.6 GHz, moduli 23 and 31 still count 22 and 30 (cell 0's
+  divide-by-3 is missed). This is open and stands in ``signoff/pending``.
+- The divider bench printed an fcnt error of 0 when div4 had stopped (both counts were
+  0). It prints no fcnt figure unless div4 runs through the gate.
+
+div2, outbuf and refbuf
+-----------------------
+
+- The first div2 never latched. The hold pair's loop gain was about 0.8 and the tail
+  mirror was in triode. Wider pairs, 2.5 kOhm loads and a larger mirror fixed it.
+- div2 sat at its balanced point in a noiseless run at 1.6 GHz. One master load is 2 %
+  long so that the simulation leaves it.
+- At the slow corner div2 followed its input at 1.6 GHz instead of dividing. The hold
+  pair is now 1.5 times the data pair, with an 8 um clock pair.
+- clk_out's duty cycle was 47.4 % because the clock-gate cell rises slower than it
+  falls. The driver inverters are skewed to give 50.0 %.
+- After the div2 resize the converter's output no longer reached the rails at 2.7 GHz.
+  The self-biased inverters were doubled.
+
+DTC
+---
+
+- The mirrors were 8 % off because devices with different finger widths have different
+  narrow-width thresholds. Every mirror device now uses one finger width.
+- The ramp current was 115 uA instead of 275 uA, because the ramp switch at the source
+  ate the current source's overdrive. A copy of the switch at 1/13 width sits in the
+  diode branch so the drops cancel.
+- Full scale moved 16 % over temperature with a detector that tripped at the NMOS
+  threshold. Its first stage is now balanced and trips near vdd/2.
+- The operating point failed at ss and -40 C. The cause was the bistable pfd and
+  sampler loads, so supplies and bias now rise from zero and eight warm-up cycles run.
+- DNL reached -0.75 LSB at the slow corner with trim = 1, at codes 3 to 4, 7 to 8 and so
+  on. The 0.2 um unit switches carried four times the current density of the LSB
+  switches. A folded 0.4 um switch per unit brought DNL to 0.2 LSB or less.
+- A bench run took 19 CPU minutes with a 100 ps step limit, the clocked sampler, the
+  full pfd and kit code buffers. The sweep now steps up to 1 ns (checked against a 1 ps
+  step within 0.1 ps) with stand-in loads, and a short run with the real loads checks
+  them, for about 3 minutes in all.
+- The longest delay passed the 1.3 ns high time of DIV at ss and -40 C with the first
+  sizing, since the corner spread is about 1.36 times. The ramp current was re-centred.
+
+pfd, charge pump, bias and sampler
+----------------------------------
+
+- Steering the idle current into the node that the replica amplifier sensed made the UP
+  current grow 2.5 times over a 1 ns pulse. A separate replica unit and a dump follower
+  replaced it.
+- Single-device steering switches acted as cascodes at the window's ends (13 % mismatch,
+  -57 ps offset). Pass gates and a replica that copies their drop fixed it.
+- The follower's input pair fell into triode at 0.9 V behind a long PMOS diode load,
+  giving up to 64 mV of dump offset. The loads are wide now.
+- The bias core settled at 11.6 uA with both bipolars nearly off, held there by the
+  amplifier's 7 mV systematic offset. One R2 is 10 % lower and the amplifier's drains
+  sit at equal voltages.
+- The sampler's operating point failed where switched-capacitor nodes floated beside a
+  bistable latch. ofs now switches MOS capacitors whose source and drain sit on the ofs
+  lines.
+- ofs driven through kit buffers moved the threshold by about 20 ps, because channel
+  charge lifted the ofs lines. Each unit has 80 fF of local decoupling.
+- The sampler's decisions depended on its previous state through a NAND latch that
+  loaded the StrongARM outputs unequally. Equal inverters and a NOR latch follow it now.
+
+Fractional path logic
+---------------------
+
+- The first slope table (two stages, three quotient bits a cycle) missed the 10 ns
+  period by about 12 ns at the slow corner. It has four stages and one quotient bit a
+  cycle.
+- The slope table has to be full before the first code, while div does not run as long
+  as sync is high. The table fills on REF while sync stays high.
+- ngspice hung when a d_cosim port on Icarus was wider than 32 bits. The outputs are two
+  ports of 16 and 17 bits, whose order Icarus keeps.
+- ngspice splits d_cosim's sim_args at commas, so a grid in one plusarg arrived cut
+  short. Each grid word has its own plusarg.
+- The reset test reported unknowns on a fully known concatenation with Icarus's
+  $isunknown. It uses a reduction XOR compared with x.
+
+Closing the loop
+----------------
+
+- The REF edges of the hold period set the pfd's UP side with no FB edge to clear it, so
+  the pump ran for 10 ns at hold release. hold now falls at the first falling edge of
+  div after sync, when the first FB edge has reset the pfd.
+- The 21 REF cycles that the slope table needs after reset held vctrl at vmid and lost
+  its preset. Runs started in lock use the co-simulation wrapper's warm start, which does
+  the reset and the table fill before the deck's first time step.
+- The wrapper's settings outputs (band, icode, trim, ofs) stayed at 0 in the deck,
+  because they were set at time 0 before the co-simulation watched the port. They are
+  sent again after the start.
+- A second d_cosim instance in one deck crashed ngspice, so the behavioural mmd of the
+  settle bench is made of XSPICE gates.
+- The ring ran 3 % slow in the whole deck under ngspice's default step control. The
+  transistor runs step at 1/50 of the ring period, as the osc bench does.
+- XSPICE parts force trtol to 1, which made the settle run too slow. It sets xtrtol=7,
+  which moves edges by up to 5 ps.
+- The transistor cp, designed against a voltage source, was unstable with the real
+  filter as its load: the replica amplifier and the dump follower sensed vctrl and rang
+  with C2 (vctrl bounced 40 to 70 mV within 12 cycles). The pump now switches at the
+  mirror sources with no dump node, and its replica amplifier senses vctrl through a
+  0.2 us low-pass, with a dominant pole on the PMOS gate line.
+- The new pump's replica loop first rang with a 150 ns period (its Miller capacitor and a
+  second pole). A gain-setting resistor and 2 pF on the gate line replaced the Miller
+  capacitor.
+- The switching source nodes kicked the NMOS gate line by 110 mV on every pulse through
+  the mirrors' gate capacitance. A 4 pF bypass holds it within a few mV.
+- The pump's static phase offset at 100 uA is -18, +19 and +59 ps at vctrl 0.3, 0.6 and
+  0.9 V, against 10 ps. It is DN-dominant and grows with vctrl, probably from the charge
+  that the floating source nodes and the channels leave on vctrl after each pulse. This
+  is open and stands in ``signoff/pending``.
+- The real mmd divided by 16 instead of 24 or 25 when the real ring drove it, because
+  the followers deliver only about 0.085 V amplitude at its input against the 0.15 V of
+  its own bench.
