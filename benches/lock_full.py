@@ -2,7 +2,6 @@
 """lock-full: the whole transistor deck settling at word 24.37 from the presets of settle."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -11,18 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tileclock import loop, ngspice
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/lock_full"))
     folder.mkdir(parents=True, exist_ok=True)
 
     fits = loop.measure_lock_fits(folder)
-    start = cpu_seconds()
+    start = loop.cpu_seconds()
     body = loop.lock_deck(folder, fits, loop.SETTLE_CYCLES, "lock_full", phase=loop.PHASE_START, enable=0)
     table, _ = loop.lock_record(folder, body, "lock_full")
     result = loop.settle_figures(table, 2 * loop.half_vdd())
@@ -32,8 +25,8 @@ def main():
     print(f"band = {fits.band}")
     print(f"icode = {fits.icode}")
     print(f"time_points = {table['time'].size}")
-    print(f"run_cpu_s = {cpu_seconds() - start:.4g}")
-    print(f"cpu_s = {cpu_seconds():.4g}")
+    print(f"run_cpu_s = {loop.cpu_seconds() - start:.4g}")
+    print(f"cpu_s = {loop.cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

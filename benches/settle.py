@@ -2,7 +2,6 @@
 """settle: loop settling at word 24.37 with ring, mmd and div2 as models fitted at this corner."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -13,12 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tileclock import loop, ngspice
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop/settle"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -26,7 +19,7 @@ def main():
     behavioural = [name for name in os.environ.get("TILECLOCK_LOOP_MODELS", "").split(",") if name]
 
     fits = loop.measure_fits(folder)
-    start = cpu_seconds()
+    start = loop.cpu_seconds()
     result = loop.settle(folder, fits, behavioural)
 
     print(f"freq_error_ppm = {result['freq_error_ppm']:.4g}")
@@ -37,8 +30,8 @@ def main():
     print(f"icode = {fits.icode}")
     print(f"vctrl_preset_v = {fits.vctrl:.5g}")
     print(f"time_points = {result['time_points']}")
-    print(f"run_cpu_s = {cpu_seconds() - start:.4g}")
-    print(f"cpu_s = {cpu_seconds():.4g}")
+    print(f"run_cpu_s = {loop.cpu_seconds() - start:.4g}")
+    print(f"cpu_s = {loop.cpu_seconds():.4g}")
 
     plot = os.environ.get("TILECLOCK_PLOT")
     if plot:

@@ -2,7 +2,6 @@
 """tenref: the whole transistor deck started in lock at word 24.37, ten REF cycles with a 50 ps step."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -11,18 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tileclock import loop, ngspice
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/loop/tenref"))
     folder.mkdir(parents=True, exist_ok=True)
 
     fits = loop.measure_lock_fits(folder)
-    start = cpu_seconds()
+    start = loop.cpu_seconds()
     body = loop.lock_deck(folder, fits, loop.TENREF_CYCLES, "tenref", step=(loop.STEP_CYCLE, loop.STEP))
     table, log = loop.lock_record(folder, body, "tenref")
     result = loop.tenref_figures(table, 2 * loop.half_vdd())
@@ -36,8 +29,8 @@ def main():
     print(f"band = {fits.band}")
     print(f"icode = {fits.icode}")
     print(f"time_points = {table['time'].size}")
-    print(f"run_cpu_s = {cpu_seconds() - start:.4g}")
-    print(f"cpu_s = {cpu_seconds():.4g}")
+    print(f"run_cpu_s = {loop.cpu_seconds() - start:.4g}")
+    print(f"cpu_s = {loop.cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -390,6 +391,13 @@ def bits(value, names):
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \(.*\) in Icarus Shim VPI!$", re.M)
 
 
+def cpu_seconds():
+    """CPU time of this process and the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(body, folder, name, title=None):
     """ngspice.run, tolerating the Icarus shim's time-reversal lines; returns the log."""
     try:
@@ -588,6 +596,7 @@ def settle(folder, fits, behavioural=()):
 # tenref
 
 TENREF_CYCLES = 10
+CONTROL_WINDOW = (0.3, 0.9)
 STEP_CYCLE = 2
 STEP = -50e-12
 TEN_RECORD = ["ref_pfd", "fb", "div", "vctrl", "outp", "outn", "up", "dn"] + [f"{name}_buf" for name in MODULUS_BITS]
@@ -595,8 +604,11 @@ TEN_PROBES = (["v(xtop.xcore.ref_pfd)", "v(xtop.xcore.fb)", "v(div)", "v(xtop.vc
                "v(xtop.outn)", "v(xtop.xcore.up)", "v(xtop.xcore.dn)"]
               + [f"v(xtop.{name}_buf)" for name in MODULUS_BITS])
 
-# Ring start: no kick. An .ic or .nodeset that unbalances stage 1 makes the whole deck's
-# operating point fail, and the ring starts within a nanosecond from its loads' own imbalance.
+# Ring start in the whole deck: no kick. An .ic or .nodeset that unbalances stage 1 makes the
+# whole deck's operating point fail, and the ring starts within a nanosecond from its loads'
+# own imbalance. The short runs of the ring in its place keep the kick of the osc bench, so
+# their few measured periods come from a ring already at full swing.
+RING_KICK = ".ic v(xtop.xring.c1p)=1.55 v(xtop.xring.c1n)=1.42\n"
 RING_START = """.nodeset v(xtop.xring.c2p)=1.45 v(xtop.xring.c2n)=1.45
 .nodeset v(xtop.xring.c3p)=1.45 v(xtop.xring.c3n)=1.45
 .nodeset v(xtop.xring.e1)=0.6 v(xtop.xring.e2)=0.6 v(xtop.xring.e3)=0.6
@@ -608,41 +620,26 @@ def top_ports():
     return ["vdd", "vss", "vreg", "ref"] + LOGIC_OUTPUTS + LOGIC_INPUTS + ["clk_out"]
 
 
-def lock_control(fits, first_code, cycles, step=None, phase=0.0, settle_after=3e-9):
-    """.control lines that stop at the first div edge after SETTLE_AFTER, start REF so that it
-    reaches the pfd PHASE ahead of the FB edge of FIRST_CODE, and move REF by STEP = (cycle, shift)."""
+def first_div_after(folder, fits, name, enable, after=3e-9):
+    """Time of the first rising edge of div after AFTER in a short run of the whole deck, REF held low.
+
+    The deck is deterministic, so the main run sees the same edge. ngspice's stop and resume
+    were tried for this inside one run, and the run failed with a time step too small at every
+    resume."""
     half = half_vdd()
-    vdd = 2 * half
-    high = REF_PERIOD / 2 - REF_EDGE
-    lead = dtc_delay(fits, first_code) - phase - fits.refbuf_delay - REF_EDGE / 2
-    pulse = f"0 {vdd:g} $&td {REF_EDGE:g} {REF_EDGE:g} {high:g} {REF_PERIOD:g}"
-    lines = [
+    body = lock_deck_lines(folder, fits, f"{name}_place", reference_line=reference(1e-6), control=[
         "set xtrtol=7", "option method=trap",
-        f"stop when time > {settle_after:g}",
-        f"tran {REF_PERIOD / WORD / 50:.4g} {settle_after + (cycles + 4) * REF_PERIOD:.7g}",
-        "delete all",
-        f"if v(div)[length(v(div)) - 1] > {half:g}",
-        f"  stop when v(div) < {half:g}",
-        "  resume",
-        "  delete all",
-        "end",
-        f"stop when v(div) > {half:g}",
-        "resume",
-        "delete all",
-        f"meas tran tdiv when v(div)={half:g} rise=last",
-        f"let td = tdiv + {lead:.6g}",
-        f"alter @vref[pulse] = [ {pulse} ]",
-        f"let tend = td + {(cycles + 0.6) * REF_PERIOD:.6g}",
-    ]
-    if step:
-        cycle, shift = step
-        # the move is made while REF is low, a quarter period before the edge it moves
-        lines += [f"let tstep = td + {(cycle - 0.25) * REF_PERIOD:.6g}",
-                  "stop when time > $&tstep", "resume", "delete all",
-                  f"let td = td + {shift:.6g}",
-                  f"alter @vref[pulse] = [ {pulse} ]"]
-    lines += ["stop when time > $&tend", "resume", "delete all"]
-    return lines
+        f"tran {REF_PERIOD / WORD / 50:.4g} {after + 1.3 * REF_PERIOD:.7g}",
+        f"wrdata {name}_place.txt v(div)",
+        "echo run_complete = 1"], enable=enable)
+    log = run(body, folder, f"{name}_place", title=f"{name}: first div edge of the whole deck")
+    ngspice.values(log, ["run_complete"])
+    table = ngspice.read_wrdata(Path(folder) / f"{name}_place.txt", ["div"])
+    rises = measure.edges(table["time"], table["div"], half)
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise LoopError(f"div has no rising edge between {after:g} s and the end of the placing run")
+    return float(rises[0])
 
 
 def ring_in_place(folder, band, points, modulus=int(WORD)):
@@ -663,7 +660,7 @@ def ring_in_place(folder, band, points, modulus=int(WORD)):
               "* wire", "cw_outp outp 0 15f", "* wire", "cw_outn outn 0 15f",
               "* wire", "cw_out2p out2p 0 15f", "* wire", "cw_out2n out2n 0 15f",
               "cload2p div2p 0 20f", "cload2n div2n 0 20f", "cload4 div4 0 10f",
-              RING_START.replace("xtop.", "").rstrip(),
+              (RING_KICK + RING_START).replace("xtop.", "").rstrip(),
               ".control", "option method=trap", "save v(outp) v(outn)"]
     for index, vctrl in enumerate(points):
         lines += [f"alter vctrl dc = {vctrl:.6g}",
@@ -697,31 +694,45 @@ def measure_lock_fits(folder):
         raise LoopError(f"the ring in place does not speed up with vctrl ({measured:g} Hz at {first:.4f} V, "
                         f"{measured_second:g} Hz at {second:.4f} V)")
     vctrl = second + (target - measured_second) / slope
+    if not CONTROL_WINDOW[0] <= vctrl <= CONTROL_WINDOW[1]:
+        raise LoopError(f"the preset vctrl {vctrl:.4f} V for {target:g} Hz lies outside the control window "
+                        f"({measured:g} Hz at {first:.4f} V, {measured_second:g} Hz at {second:.4f} V)")
     return Fits(ring=ring, vctrl=vctrl, icode=icode_for(ring.window_gain()),
                 dtc_delays=np.asarray(dtc_fit(folder / "dtc"), dtype=float),
                 refbuf_delay=refbuf_delay(folder / "refbuf"), mmd_latency=float("nan"))
 
 
-def lock_deck(folder, fits, cycles, name, step=None, phase=0.0, enable=1):
-    """Deck body of the whole transistor deck started in lock, REF placed on the first FB edge."""
-    codes = train(fits)["code"]
+def lock_deck_lines(folder, fits, name, reference_line, control, enable=1):
+    """Deck body of the whole transistor deck with the given REF source and .control lines."""
     body = [
-        top_include(), supplies(), reference(1e-6), tile_load(),
-        "* clk_out running, no band search",
+        top_include(), supplies(), reference_line, tile_load(),
+        "* no band search; clk_out running when enable is 1",
         static_logic({"en": enable, "gate": 0}),
         logic(folder, fits, fits.band, fits.icode, sync_until=0.3e-9),
         instance("xtop", "tileclock", top_ports(), {"vss": "0"}),
-        "", "* preset control voltage on the filter, and the ring's start",
+        "", "* preset control voltage on the filter",
         f".ic v(xtop.vctrl)={fits.vctrl:.6g}",
         RING_START.rstrip(),
-        ".control",
-        *lock_control(fits, codes[3], cycles, step, phase),
+        ".control", *control, ".endc",
+    ]
+    return "\n".join(body)
+
+
+def lock_deck(folder, fits, cycles, name, step=None, phase=0.0, enable=1, settle_after=3e-9):
+    """Deck body of the whole transistor deck started in lock: REF reaches the pfd PHASE ahead of
+    the FB edge that follows the first div edge after SETTLE_AFTER, and moves by STEP = (cycle, shift)."""
+    codes = train(fits)["code"]
+    first_fb = first_div_after(folder, fits, name, enable, settle_after) + dtc_delay(fits, codes[3])
+    first_ref = first_fb - phase - fits.refbuf_delay
+    stop = first_ref + (cycles + 0.6) * REF_PERIOD
+    control = [
+        "set xtrtol=7", "option method=trap",
+        f"tran {REF_PERIOD / WORD / 50:.4g} {stop:.7g}",
         "rusage tranpoints tranaccept tranreject traniter trantime",
         f"wrdata {name}.txt " + " ".join(TEN_PROBES),
         "echo run_complete = 1",
-        ".endc",
     ]
-    return "\n".join(body)
+    return lock_deck_lines(folder, fits, name, reference(first_ref, step), control, enable)
 
 
 def lock_record(folder, body, name):
