@@ -16,12 +16,14 @@ def main():
 
     fits = loop.measure_lock_fits(folder)
     start = loop.cpu_seconds()
-    body = loop.lock_deck(folder, fits, loop.SETTLE_CYCLES, "lock_full", phase=loop.PHASE_START, enable=0)
+    placed = loop.place_start(folder, fits, "lock_full", enable=0)
+    body = loop.lock_deck(folder, fits, placed, loop.SETTLE_CYCLES, "lock_full", phase=loop.PHASE_START, enable=0)
     table, _ = loop.lock_record(folder, body, "lock_full")
     result = loop.settle_figures(table, 2 * loop.half_vdd())
 
     print(f"freq_error_ppm = {result['freq_error_ppm']:.4g}")
     print(f"phase_error_ps = {result['phase_error_ps']:.4g}")
+    print(f"start_error_ppm = {placed.error_ppm:.4g}")
     print(f"band = {fits.band}")
     print(f"icode = {fits.icode}")
     print(f"time_points = {table['time'].size}")

@@ -16,12 +16,16 @@ def main():
 
     fits = loop.measure_lock_fits(folder)
     start = loop.cpu_seconds()
-    body = loop.lock_deck(folder, fits, loop.TENREF_CYCLES, "tenref", step=(loop.STEP_CYCLE, loop.STEP))
+    placed = loop.place_start(folder, fits, "tenref")
+    body = loop.lock_deck(folder, fits, placed, loop.TENREF_CYCLES, "tenref", step=(loop.STEP_CYCLE, loop.STEP))
     table, log = loop.lock_record(folder, body, "tenref")
     result = loop.tenref_figures(table, 2 * loop.half_vdd())
 
     print(f"count_error = {result['count_error']}")
     print(f"sign_error = {result['sign_error']}")
+    print(f"start_error_ppm = {result['start_error_ppm']:.4g}")
+    print(f"placing_runs = {placed.runs}")
+    print(f"vctrl_preset_v = {placed.vctrl:.5g}")
     print(f"divider_periods = {result['periods']}")
     for cycle, (pump, phase) in enumerate(zip(result["net_pump_ps"], result["phase_ps"])):
         print(f"net_pump_ps_{cycle} = {pump:.4g}")

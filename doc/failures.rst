@@ -160,3 +160,13 @@ Closing the loop
 - The real mmd divided by 16 instead of 24 or 25 when the real ring drove it, because
   the followers deliver only about 0.085 V amplitude at its input against the 0.15 V of
   its own bench.
+- tenref counted every period right but gave 8 wrong signs out of 8. Its start ran
+  0.75 % fast (about 7,450 ppm from 4 ns until the first div edge), so fb drifted about
+  65 ps a cycle and the drift hid the 50 ps step. The preset vctrl came from runs of the
+  ring in its place fed by ideal 50 uA sources and an ideal vcm. With the bias cell in
+  their place those runs match the whole deck within about 50 ppm at the same vctrl. The
+  runs in place now use the bias cell and the whole deck's start, vctrl is iterated on
+  them, and a short run of the whole deck checks the start within 300 ppm before the ten
+  cycles. sign_error's baseline also follows the drift that the measured start error
+  gives, because a line through the two cycles before the step would amplify their
+  cycle-to-cycle error sevenfold by the last cycle.

@@ -1,7 +1,5 @@
 """Tests of the loop benches' shared code and of the ring and mmd bench models."""
 
-import os
-
 import numpy as np
 import pytest
 
@@ -30,6 +28,13 @@ def test_gain_is_the_local_slope():
     # between 0.5 V and 0.6 V the curve rises 61 MHz in 0.1 V
     assert 400e6 < CURVE.gain(2.45e9) < 800e6
     assert CURVE.window_gain() == pytest.approx((2.597e9 - 2.385e9) / 0.6, rel=1e-6)
+
+
+def test_gain_in_place_scales_the_table_by_its_shift():
+    shifted = loop.RingFit(CURVE.band, CURVE.vctrl, CURVE.freq, shift=1.01)
+    relative = CURVE.gain(2.45e9) / 2.45e9 * 1e6
+    assert CURVE.gain_in_place_ppm(2.45e9) == pytest.approx(relative)
+    assert shifted.gain_in_place_ppm(2.45e9 * 1.01) == pytest.approx(relative)
 
 
 def test_ring_fit_refuses_bad_curves():
@@ -114,6 +119,49 @@ def test_phase_track_signs_late_fb_positive():
     assert errors[:3] == pytest.approx([10, 20, -30], abs=0.5)
 
 
+def start_record(frequency, first_div, end=16e-9, step=2e-12):
+    """outp - outn as a sine at FREQUENCY and one div pulse rising at FIRST_DIV."""
+    time = np.arange(0, end, step)
+    swing = 0.2 * np.sin(2 * np.pi * frequency * time)
+    return {"time": time, "outp": 0.6 + swing / 2, "outn": 0.6 - swing / 2,
+            "div": pulses(time, [first_div]) if first_div else np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("error_ppm", [-2000, 250])
+def test_start_reads_the_frequency_before_the_first_div_edge(error_ppm):
+    target = loop.WORD / loop.REF_PERIOD
+    first_div, error = loop.start_of(start_record(target * (1 + error_ppm * 1e-6), 14.3e-9), 1.2)
+    assert first_div == pytest.approx(14.3e-9, abs=1e-12)
+    assert error == pytest.approx(error_ppm, abs=20)
+
+
+def test_start_needs_a_div_edge_after_the_settling_time():
+    with pytest.raises(loop.LoopError, match="no rising edge"):
+        loop.start_of(start_record(2.437e9, None), 1.2)
+    with pytest.raises(loop.LoopError, match="no rising edge"):
+        loop.start_of(start_record(2.437e9, 3e-9, end=4.5e-9), 1.2)
+
+
+def test_start_needs_oscillator_edges():
+    table = start_record(2.437e9, 14.3e-9)
+    table["outp"] = table["outn"] + 0.1
+    with pytest.raises(ValueError):
+        loop.start_of(table, 1.2)
+
+
+def test_next_vctrl_along_the_first_gain_then_the_measured_one():
+    assert loop.next_vctrl([(0.5, 1000.0)], 10000.0) == pytest.approx(0.4)
+    assert loop.next_vctrl([(0.5, 1000.0), (0.4, -500.0)], 10000.0) == pytest.approx(0.4 + 500 / 15000)
+    assert loop.next_vctrl([(0.4, -500.0), (0.5, 1000.0)], 10000.0) == pytest.approx(0.4 + 500 / 15000)
+
+
+def test_next_vctrl_refuses_a_falling_gain_and_the_window_ends():
+    with pytest.raises(loop.LoopError, match="speed up"):
+        loop.next_vctrl([(0.5, 1000.0), (0.4, 2000.0)], 10000.0)
+    with pytest.raises(loop.LoopError, match="outside the control window"):
+        loop.next_vctrl([(0.4, 2000.0)], 10000.0)
+
+
 # core netlist
 
 def test_core_ports_match_the_top_netlist():
@@ -140,7 +188,6 @@ def model_deck(body):
                       f'.include "{loop.MODELS / "mmd_model.spice"}"', body])
 
 
-@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="ngspice runs need the PDK")
 def test_ring_model_frequency_at_constant_vctrl(tmp_path):
     # 24 ring cycles a div period at a fixed modulus; the div edges carry the ring's phase
     models = loop.LoopModels(ring=CURVE, mmd_latency=0.5e-9)
@@ -158,7 +205,6 @@ def test_ring_model_frequency_at_constant_vctrl(tmp_path):
         assert 24 / np.mean(np.diff(rise)) == pytest.approx(target, rel=1e-6)
 
 
-@pytest.mark.skipif("PDK_ROOT" not in os.environ, reason="ngspice runs need the PDK")
 def test_mmd_model_divides_by_the_latched_modulus(tmp_path):
     # modulus 24 until 30 ns, then 25; sync released at 2 ns
     models = loop.LoopModels(ring=CURVE, mmd_latency=0.5e-9)

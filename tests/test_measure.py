@@ -433,6 +433,23 @@ def test_sign_error_baseline_is_the_cycles_just_before_the_step():
     assert sign_error(net, 3, -1, baseline=3) == 2
 
 
+def test_sign_error_baseline_follows_the_start_drift():
+    # fb drifts 30 ps earlier each cycle and the reference moves 50 ps earlier at cycle 2
+    net = np.array([0, -30, -10, -40, -70]) * PS
+
+    assert sign_error(net, 2, -1, drift_s=-30 * PS) == 0
+    assert sign_error(net, 2, -1) == 2
+    assert sign_error(net, 2, -1, drift_s=30 * PS) == 3
+    assert sign_error(-net, 2, 1, drift_s=30 * PS) == 0
+
+
+def test_sign_error_drift_must_be_in_seconds():
+    with pytest.raises(ValueError, match="seconds"):
+        sign_error(np.array([0, 0, 50, 50]) * PS, 2, -1, drift_s=30.0)
+    with pytest.raises(ValueError):
+        sign_error(np.array([0, 0, 50, 50]) * PS, 2, -1, drift_s=float("nan"))
+
+
 @pytest.mark.parametrize("net, step_cycle, step_sign, baseline", [
     ([0, 0, 50, 50], 2, 0, 2),
     ([0, 0, 50, 50], 2, 2, 2),

@@ -1,5 +1,6 @@
 """Shared pieces of the closed-loop benches: top netlist, bench models, stimulus and figures."""
 
+import dataclasses
 import os
 import re
 import resource
@@ -128,6 +129,7 @@ class RingFit:
     vctrl: np.ndarray
     freq: np.ndarray
     cvctrl: float = 0.0
+    shift: float = 1.0
 
     def __post_init__(self):
         self.vctrl = np.asarray(self.vctrl, dtype=float)
@@ -163,6 +165,10 @@ class RingFit:
         volts, freq = self.table()
         segment = np.clip(np.searchsorted(freq, frequency) - 1, 0, freq.size - 2)
         return float((freq[segment + 1] - freq[segment]) / (volts[segment + 1] - volts[segment]))
+
+    def gain_in_place_ppm(self, frequency):
+        """Kvco / f in ppm/V where the ring in its place runs at FREQUENCY, the table scaled by shift."""
+        return self.gain(frequency / self.shift) / (frequency / self.shift) * 1e6
 
 
 @dataclass
@@ -215,20 +221,35 @@ def half_vdd():
 RING_POINTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
 
-def ring_fit(folder, target=WORD / REF_PERIOD):
+def ring_fit(folder, target=WORD / REF_PERIOD, in_place=None):
     """Preset band and its tuning curve over the control window at this corner, from the ring
     with its loads (tileclock.osc). The bank is uniform in period, so bands 0 and 63 give a
-    first guess; of it and its two neighbours, the band nearest the target at mid-window wins."""
+    first guess; of it and its two neighbours, the band nearest the target at mid-window wins.
+
+    IN_PLACE(band, vctrl) -> Hz, where given, is the ring in its place in the whole deck. The
+    osc bench's mid-window frequencies are then scaled by its ratio to them at the guessed band
+    before the choice, and the fit keeps that ratio as its shift."""
     from tileclock import osc
 
     folder = Path(folder)
     ends = osc.measure([(0, osc.MIDDLE), (osc.BANDS - 1, osc.MIDDLE)], folder, "ring_ends")
     fast, slow = 1 / ends[(0, osc.MIDDLE)], 1 / ends[(osc.BANDS - 1, osc.MIDDLE)]
-    guess = int(np.clip(round((1 / target - fast) / (slow - fast) * (osc.BANDS - 1)), 1, osc.BANDS - 2))
-    middle = osc.measure([(band, osc.MIDDLE) for band in (guess - 1, guess, guess + 1)], folder, "ring_bands")
-    band = min((guess - 1, guess, guess + 1), key=lambda band: abs(middle[(band, osc.MIDDLE)] - target))
+
+    def near(frequency):
+        guess = int(np.clip(round((1 / frequency - fast) / (slow - fast) * (osc.BANDS - 1)), 1, osc.BANDS - 2))
+        return (guess - 1, guess, guess + 1)
+
+    bands = near(target)
+    middle = osc.measure([(band, osc.MIDDLE) for band in bands], folder, "ring_bands")
+    shift = 1.0
+    if in_place is not None:
+        shift = in_place(bands[1], osc.MIDDLE) / middle[(bands[1], osc.MIDDLE)]
+        if near(target / shift) != bands:
+            bands = near(target / shift)
+            middle = osc.measure([(band, osc.MIDDLE) for band in bands], folder, "ring_bands_shifted")
+    band = min(bands, key=lambda band: abs(middle[(band, osc.MIDDLE)] * shift - target))
     freq = osc.tuning_curve(band, RING_POINTS, folder, "ring_curve")
-    return RingFit(band, RING_POINTS, freq, cvctrl=ring_vctrl_capacitance(folder))
+    return RingFit(band, RING_POINTS, freq, cvctrl=ring_vctrl_capacitance(folder), shift=shift)
 
 
 def ring_vctrl_capacitance(folder, band=0):
@@ -606,53 +627,105 @@ TEN_PROBES = (["v(xtop.xcore.ref_pfd)", "v(xtop.xcore.fb)", "v(div)", "v(xtop.vc
 
 # Ring start in the whole deck: no kick. An .ic or .nodeset that unbalances stage 1 makes the
 # whole deck's operating point fail, and the ring starts within a nanosecond from its loads'
-# own imbalance. The short runs of the ring in its place keep the kick of the osc bench, so
-# their few measured periods come from a ring already at full swing.
-RING_KICK = ".ic v(xtop.xring.c1p)=1.55 v(xtop.xring.c1n)=1.42\n"
+# own imbalance. The runs of the ring in its place start the same way.
 RING_START = """.nodeset v(xtop.xring.c2p)=1.45 v(xtop.xring.c2n)=1.45
 .nodeset v(xtop.xring.c3p)=1.45 v(xtop.xring.c3n)=1.45
 .nodeset v(xtop.xring.e1)=0.6 v(xtop.xring.e2)=0.6 v(xtop.xring.e3)=0.6
 .nodeset v(xtop.outp)=0.63 v(xtop.outn)=0.63 v(xtop.out2p)=0.63 v(xtop.out2n)=0.63
 """
 
+# Start of the whole-deck runs. sync is released at SYNC_RELEASE, so the first div edge comes
+# about 14 ns later and the pump stays idle until then. The ring is at full swing and its rails
+# have settled after START_SETTLED, so its frequency over the rest of that time is the start's.
+SYNC_RELEASE = 0.3e-9
+START_SETTLED = 4e-9
+START_TOLERANCE_PPM = 300
+PLACING_RUNS = 3
+IN_PLACE_TOLERANCE_PPM = 100
+IN_PLACE_RUNS = 5
+
+# The whole deck's operating point failed with band 21 at 0.53 V (time step too small at the
+# bias core's npn) under ngspice's usual sequence. Skipping the direct Newton attempt and
+# stepping gmin down in finer steps finds it; neither option touches the transient.
+WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100"
+
+# Ring in its place: rising crossings 12 to 30 of outp - outn, after START_SETTLED at any corner.
+IN_PLACE_CROSSINGS = (12, 30)
+
 
 def top_ports():
     return ["vdd", "vss", "vreg", "ref"] + LOGIC_OUTPUTS + LOGIC_INPUTS + ["clk_out"]
 
 
-def first_div_after(folder, fits, name, enable, after=3e-9):
-    """Time of the first rising edge of div after AFTER in a short run of the whole deck, REF held low.
+@dataclass
+class Start:
+    """Where the whole deck starts: preset vctrl, its first div edge and its frequency error there."""
+    vctrl: float
+    first_div: float
+    error_ppm: float
+    runs: int
 
-    The deck is deterministic, so the main run sees the same edge. ngspice's stop and resume
-    were tried for this inside one run, and the run failed with a time step too small at every
-    resume."""
-    half = half_vdd()
-    body = lock_deck_lines(folder, fits, f"{name}_place", reference_line=reference(1e-6), control=[
-        "set xtrtol=7", "option method=trap",
-        f"tran {REF_PERIOD / WORD / 50:.4g} {after + 1.3 * REF_PERIOD:.7g}",
-        f"wrdata {name}_place.txt v(div)",
-        "echo run_complete = 1"], enable=enable)
-    log = run(body, folder, f"{name}_place", title=f"{name}: first div edge of the whole deck")
-    ngspice.values(log, ["run_complete"])
-    table = ngspice.read_wrdata(Path(folder) / f"{name}_place.txt", ["div"])
-    rises = measure.edges(table["time"], table["div"], half)
-    rises = rises[rises > after]
+
+def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
+    """First rising edge of div and the oscillator's frequency error in ppm from SETTLED to that edge.
+
+    Before the first div edge the pfd has seen no fb edge, so the pump is idle and the ring runs
+    at its preset control voltage."""
+    rises = measure.edges(table["time"], table["div"], vdd / 2)
+    rises = rises[rises > settled]
     if rises.size == 0:
-        raise LoopError(f"div has no rising edge between {after:g} s and the end of the placing run")
-    return float(rises[0])
+        raise LoopError(f"div has no rising edge after {settled:g} s in the placing run")
+    osc_rise = measure.edges(table["time"], table["outp"] - table["outn"], 0.0)
+    return float(rises[0]), measure.freq_error_ppm_from_edges(osc_rise, settled, rises[0], target)
 
 
-def ring_in_place(folder, band, points, modulus=int(WORD)):
-    """{vctrl: Hz} of the ring in its place: the real mmd and div2 as loads, 1/50 of a period a
-    step. The osc bench loads the ring with a stand-in of the mmd's input."""
+def placing_run(folder, fits, name, vctrl, enable, index):
+    """First div edge and start error of the whole deck from VCTRL, REF held low until after it."""
+    placed = dataclasses.replace(fits, vctrl=vctrl)
+    stop = SYNC_RELEASE + 1.7 * REF_PERIOD
+    label = f"{name}_place{index}"
+    body = lock_deck_lines(folder, placed, reference_line=reference(1e-6), control=[
+        "set xtrtol=7", WHOLE_DECK_OPTIONS,
+        f"tran {REF_PERIOD / WORD / 50:.4g} {stop:.7g}",
+        f"wrdata {label}.txt v(div) v(xtop.outp) v(xtop.outn)",
+        "echo run_complete = 1"], enable=enable)
+    log = run(body, folder, label, title=f"{name}: start of the whole deck from vctrl {vctrl:.5f} V")
+    ngspice.values(log, ["run_complete"])
+    table = ngspice.read_wrdata(Path(folder) / f"{label}.txt", ["div", "outp", "outn"])
+    return start_of(table, 2 * half_vdd())
+
+
+def place_start(folder, fits, name, enable=1):
+    """Start of the whole deck within START_TOLERANCE_PPM of the word's frequency.
+
+    Each placing run is the main run's own start, REF held low, so its first div edge is the main
+    run's. While the start misses, vctrl moves along the gain measured between the last two runs
+    (the ring fit's gain after the first). ngspice's stop and resume were tried for this inside one
+    run, and the run failed with a time step too small at every resume."""
+    tried = []
+    vctrl = fits.vctrl
+    for index in range(PLACING_RUNS):
+        first_div, error = placing_run(folder, fits, name, vctrl, enable, index)
+        tried.append((vctrl, error))
+        if abs(error) <= START_TOLERANCE_PPM:
+            return Start(vctrl=vctrl, first_div=first_div, error_ppm=error, runs=index + 1)
+        vctrl = next_vctrl(tried, fits.ring.gain_in_place_ppm(fits.frequency))
+    found = ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
+    raise LoopError(f"the whole deck's start stays over {START_TOLERANCE_PPM} ppm after {PLACING_RUNS} runs: {found}")
+
+
+def ring_in_place(folder, band, points, modulus=int(WORD), name="ring_in_place"):
+    """{vctrl: Hz} of the ring in its place: the bias cell, the real mmd and div2 as loads, the
+    same start as the whole deck, 1/50 of a period a step."""
     guess = 1 / (WORD / REF_PERIOD)
+    first, last = IN_PLACE_CROSSINGS
     lines = [supplies(),
-             "iring vdd ib_ring 50u", "immd vdd ib_mmd 50u", "idiv2 vdd ib_div2 50u",
-             "vcm vcms 0 0.85", "rcm vcms vcm 1k", "vctrl vctrl 0 0.6"]
+             "xbias vdd 0 ib_ring ib_mmd ib_div2 ib_dtc ib_cp ib_ldo vref vmid vcm bias",
+             "vctrl vctrl 0 0.6"]
     lines += [f"vb{bit} band{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)]
     lines += [f"v{name} {name} 0 {{{(modulus >> index) & 1}*vdd}}" for index, name in enumerate(MODULUS_BITS)]
-    lines += ["* sync high through the operating point, so the chain starts from a defined state",
-              "vsync sync 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0)",
+    lines += ["* sync high through the operating point, as in the whole deck",
+              f"vsync sync 0 pwl(0 {{vdd}} {SYNC_RELEASE:g} {{vdd}} {SYNC_RELEASE + 50e-12:g} 0)",
               "xring vreg 0 vctrl band0 band1 band2 band3 band4 band5 ib_ring outp outn out2p out2n ring",
               "xmmd vdd 0 outp outn vcm p0 p1 p2 p3 p4 ext sync ib_mmd div div4 mmd",
               "xdiv2 vdd 0 out2p out2n vcm ib_div2 div2p div2n div2",
@@ -660,18 +733,18 @@ def ring_in_place(folder, band, points, modulus=int(WORD)):
               "* wire", "cw_outp outp 0 15f", "* wire", "cw_outn outn 0 15f",
               "* wire", "cw_out2p out2p 0 15f", "* wire", "cw_out2n out2n 0 15f",
               "cload2p div2p 0 20f", "cload2n div2n 0 20f", "cload4 div4 0 10f",
-              (RING_KICK + RING_START).replace("xtop.", "").rstrip(),
+              RING_START.replace("xtop.", "").rstrip(),
               ".control", "option method=trap", "save v(outp) v(outn)"]
     for index, vctrl in enumerate(points):
         lines += [f"alter vctrl dc = {vctrl:.6g}",
-                  f"tran {guess / 50:.4g} {14 * guess:.4g}",
-                  "meas tran ta when v(outp)=v(outn) rise=4",
-                  "meas tran tb when v(outp)=v(outn) rise=12",
-                  "let per = (tb - ta) / 8",
+                  f"tran {guess / 50:.4g} {(last + 2) * guess:.4g}",
+                  f"meas tran ta when v(outp)=v(outn) rise={first}",
+                  f"meas tran tb when v(outp)=v(outn) rise={last}",
+                  f"let per = (tb - ta) / {last - first}",
                   f'echo "period_{index} = $&per"',
                   "destroy all"]
     lines.append(".endc")
-    log = ngspice.run("\n".join(lines), folder, "ring_in_place", title="ring with the mmd and div2 as loads")
+    log = ngspice.run("\n".join(lines), folder, name, title="ring with the bias cell, mmd and div2")
     found = ngspice.values(log, [f"period_{index}" for index in range(len(points))])
     return {vctrl: 1 / found[f"period_{index}"] for index, vctrl in enumerate(points)}
 
@@ -679,36 +752,57 @@ def ring_in_place(folder, band, points, modulus=int(WORD)):
 def measure_lock_fits(folder):
     """Fits for runs of the whole transistor deck: band, vctrl, icode, dtc grid and refbuf delay.
 
-    The band and curve come from the osc bench. The ring's frequency in its place is then
-    measured at the curve's vctrl, and vctrl is moved once along the curve's slope and once more
-    along the measured slope."""
+    The band and curve come from the osc bench, the band chosen after one run of the ring in its
+    place. vctrl then moves along the gain between the last two runs in place (the curve's gain
+    after the first) until the ring there is within IN_PLACE_TOLERANCE_PPM of the word's
+    frequency. place_start checks it on the whole deck."""
     folder = Path(folder)
-    ring = ring_fit(folder / "ring")
     target = WORD / REF_PERIOD
-    first = ring.vctrl_for(target)
-    measured = ring_in_place(folder / "place", ring.band, [first])[first]
-    second = first + (target - measured) / ring.gain(target)
-    measured_second = ring_in_place(folder / "place", ring.band, [second])[second]
-    slope = (measured_second - measured) / (second - first)
-    if not slope > 0:
-        raise LoopError(f"the ring in place does not speed up with vctrl ({measured:g} Hz at {first:.4f} V, "
-                        f"{measured_second:g} Hz at {second:.4f} V)")
-    vctrl = second + (target - measured_second) / slope
-    if not CONTROL_WINDOW[0] <= vctrl <= CONTROL_WINDOW[1]:
-        raise LoopError(f"the preset vctrl {vctrl:.4f} V for {target:g} Hz lies outside the control window "
-                        f"({measured:g} Hz at {first:.4f} V, {measured_second:g} Hz at {second:.4f} V)")
+
+    def in_place(band, vctrl, name="ring_in_place_band"):
+        return ring_in_place(folder / "place", band, [vctrl], name=name)[vctrl]
+
+    ring = ring_fit(folder / "ring", target, in_place)
+    vctrl = ring.vctrl_for(target / ring.shift)
+    tried = []
+    for index in range(IN_PLACE_RUNS):
+        error = (in_place(ring.band, vctrl, f"ring_in_place{index}") / target - 1) * 1e6
+        tried.append((vctrl, error))
+        if abs(error) <= IN_PLACE_TOLERANCE_PPM:
+            break
+        vctrl = next_vctrl(tried, ring.gain_in_place_ppm(target))
+    else:
+        found = ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
+        raise LoopError(f"the ring in place stays over {IN_PLACE_TOLERANCE_PPM} ppm after {IN_PLACE_RUNS} runs: {found}")
     return Fits(ring=ring, vctrl=vctrl, icode=icode_for(ring.window_gain()),
                 dtc_delays=np.asarray(dtc_fit(folder / "dtc"), dtype=float),
                 refbuf_delay=refbuf_delay(folder / "refbuf"), mmd_latency=float("nan"))
 
 
-def lock_deck_lines(folder, fits, name, reference_line, control, enable=1):
+def next_vctrl(tried, first_gain_ppm):
+    """vctrl that cancels the last error of TRIED [(vctrl, ppm)], along the gain between the last
+    two tries, or FIRST_GAIN_PPM (ppm/V) after one; the result must stay in the control window."""
+    if len(tried) == 1:
+        gain = first_gain_ppm
+    else:
+        (v0, e0), (v1, e1) = tried[-2:]
+        gain = (e1 - e0) / (v1 - v0)
+    found = ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
+    if not gain > 0:
+        raise LoopError(f"the ring does not speed up with vctrl: {found}")
+    vctrl = tried[-1][0] - tried[-1][1] / gain
+    if not CONTROL_WINDOW[0] <= vctrl <= CONTROL_WINDOW[1]:
+        raise LoopError(f"the start needs vctrl {vctrl:.4f} V, outside the control window: {found}")
+    return vctrl
+
+
+def lock_deck_lines(folder, fits, reference_line, control, enable=1):
     """Deck body of the whole transistor deck with the given REF source and .control lines."""
     body = [
         top_include(), supplies(), reference_line, tile_load(),
         "* no band search; clk_out running when enable is 1",
         static_logic({"en": enable, "gate": 0}),
-        logic(folder, fits, fits.band, fits.icode, sync_until=0.3e-9),
+        logic(folder, fits, fits.band, fits.icode, sync_until=SYNC_RELEASE),
         instance("xtop", "tileclock", top_ports(), {"vss": "0"}),
         "", "* preset control voltage on the filter",
         f".ic v(xtop.vctrl)={fits.vctrl:.6g}",
@@ -718,21 +812,22 @@ def lock_deck_lines(folder, fits, name, reference_line, control, enable=1):
     return "\n".join(body)
 
 
-def lock_deck(folder, fits, cycles, name, step=None, phase=0.0, enable=1, settle_after=3e-9):
-    """Deck body of the whole transistor deck started in lock: REF reaches the pfd PHASE ahead of
-    the FB edge that follows the first div edge after SETTLE_AFTER, and moves by STEP = (cycle, shift)."""
+def lock_deck(folder, fits, start, cycles, name, step=None, phase=0.0, enable=1):
+    """Deck body of the whole transistor deck from START (place_start): REF reaches the pfd PHASE
+    ahead of the first fb edge and moves by STEP = (cycle, shift)."""
     codes = train(fits)["code"]
-    first_fb = first_div_after(folder, fits, name, enable, settle_after) + dtc_delay(fits, codes[3])
+    first_fb = start.first_div + dtc_delay(fits, codes[3])
     first_ref = first_fb - phase - fits.refbuf_delay
     stop = first_ref + (cycles + 0.6) * REF_PERIOD
     control = [
-        "set xtrtol=7", "option method=trap",
+        "set xtrtol=7", WHOLE_DECK_OPTIONS,
         f"tran {REF_PERIOD / WORD / 50:.4g} {stop:.7g}",
         "rusage tranpoints tranaccept tranreject traniter trantime",
         f"wrdata {name}.txt " + " ".join(TEN_PROBES),
         "echo run_complete = 1",
     ]
-    return lock_deck_lines(folder, fits, name, reference(first_ref, step), control, enable)
+    placed = dataclasses.replace(fits, vctrl=start.vctrl)
+    return lock_deck_lines(folder, placed, reference(first_ref, step), control, enable)
 
 
 def lock_record(folder, body, name):
@@ -742,9 +837,13 @@ def lock_record(folder, body, name):
 
 
 def tenref_figures(table, vdd, cycles=TENREF_CYCLES, step_cycle=STEP_CYCLE, step_sign=-1):
-    """count_error and sign_error of a tenref record, with the per-cycle traces behind them."""
+    """count_error, sign_error and start_error_ppm of a tenref record, with the per-cycle traces behind them.
+
+    The start's frequency error, read before the first div edge, sets the drift of the baseline
+    that sign_error measures the correction from."""
     time = table["time"]
     half = vdd / 2
+    _, start_error = start_of(table, vdd)
     ref_rise = measure.edges(time, table["ref_pfd"], half)
     if ref_rise.size < cycles + 1:
         raise LoopError(f"{ref_rise.size} REF edges at the pfd, {cycles + 1} needed")
@@ -759,8 +858,9 @@ def tenref_figures(table, vdd, cycles=TENREF_CYCLES, step_cycle=STEP_CYCLE, step
 
     fb_rise = measure.edges(time, table["fb"], half)
     phase = measure.phase_errors_ps(ref_rise, fb_rise, ref_rise.size)
+    drift = -start_error * 1e-6 * REF_PERIOD
     return {"count_error": counts_ok,
-            "sign_error": measure.sign_error(net, step_cycle, step_sign),
+            "sign_error": measure.sign_error(net, step_cycle, step_sign, drift_s=drift),
+            "start_error_ppm": start_error,
             "net_pump_ps": np.asarray(net) * 1e12, "phase_ps": np.asarray(phase),
             "periods": int(div_rise.size - 1), "moduli": moduli[:-1]}
-

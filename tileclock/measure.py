@@ -131,12 +131,13 @@ def pump_times(time, up, dn, ref_rise, level):
     return np.diff(net)
 
 
-def sign_error(net_pump_s, step_cycle, step_sign, baseline=2):
+def sign_error(net_pump_s, step_cycle, step_sign, baseline=2, drift_s=0.0):
     """Number of cycles from step_cycle on whose change in net pump time does not correct the step.
 
-    The change is taken from the mean of the BASELINE cycles before step_cycle. A reference edge
-    moved earlier (step_sign -1) needs a positive change, one moved later (+1) a negative change,
-    and a change smaller than DEAD_BAND_S in the right direction counts as wrong."""
+    The change is taken from a line through the mean of the BASELINE cycles before step_cycle that
+    moves by DRIFT_S each cycle, the drift that the start's frequency error gives the phase. A
+    reference edge moved earlier (step_sign -1) needs a positive change, one moved later (+1) a
+    negative change, and a change smaller than DEAD_BAND_S in the right direction counts as wrong."""
     net = np.asarray(net_pump_s, dtype=float)
     if net.ndim != 1 or net.size == 0:
         raise ValueError(f"net_pump_s must be a non-empty 1-D array, got shape {net.shape}")
@@ -147,6 +148,9 @@ def sign_error(net_pump_s, step_cycle, step_sign, baseline=2):
                          f"it must be in seconds")
     step_cycle = _whole(step_cycle, "step_cycle", 0)
     baseline = _whole(baseline, "baseline", 1)
+    drift_s = _finite(drift_s, "drift_s")
+    if abs(drift_s) > LONGEST_PUMP_S:
+        raise ValueError(f"drift_s of {drift_s:g} is longer than a reference cycle; it must be in seconds")
     if step_sign not in (-1, 1):
         raise ValueError(f"step_sign must be -1 (reference earlier) or +1 (reference later), got {step_sign!r}")
     if step_cycle < baseline:
@@ -154,8 +158,10 @@ def sign_error(net_pump_s, step_cycle, step_sign, baseline=2):
     if step_cycle >= net.size:
         raise ValueError(f"step_cycle {step_cycle} is past the last of {net.size} cycles")
 
-    change = net[step_cycle:] - net[step_cycle - baseline:step_cycle].mean()
-    correction = -step_sign * change
+    before = np.arange(step_cycle - baseline, step_cycle)
+    after = np.arange(step_cycle, net.size)
+    line = net[before].mean() + drift_s * (after - before.mean())
+    correction = -step_sign * (net[after] - line)
     return int(np.count_nonzero(correction < DEAD_BAND_S))
 
 
