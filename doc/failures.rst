@@ -23,6 +23,11 @@ Ring oscillator
   point. A milder 1.55 V / 1.42 V kick starts the ring every time.
 - With every vctrl point in one transient per band, periods were 0.5 to 2 % off after
   2 ns of settling. Each point is its own transient now.
+- With only the mmd's front end and cell 0 as the ring's load, a few operating points
+  failed at 125 C (band 24 at 0.9 V among them), even from a fresh start. Gmin stepping
+  with its default factor of 10 failed there, and so did source stepping. A factor of 100
+  finds them, and a point whose operating point still fails is run again in the second
+  deck (such a failure used to stop the whole bench).
 
 mmd and fcnt
 ------------
@@ -52,6 +57,13 @@ mmd and fcnt
   divide-by-3 is missed). This is open and stands in ``signoff/pending``.
 - The divider bench printed an fcnt error of 0 when div4 had stopped (both counts were
   0). It prints no fcnt figure unless div4 runs through the gate.
+- fcnt read 39 for 32 at the fast corner. Its clear pulse lasts from the rise of gate
+  until the gate flip-flop takes gate in on the next falling edge of div4, so a gate
+  that rises just before that edge gives a runt. At fast it only pulls q0 to q2 down to
+  about 0.8 V, and the count starts from whatever state the operating point left (7).
+  The same runt is there when the operating point happens to leave the counter at zero,
+  as it does once the mmd netlist is hierarchical, and the bench then prints an error of
+  0. This is open: the clear needs a width that does not depend on the phase of gate.
 
 div2, outbuf and refbuf
 -----------------------

@@ -195,6 +195,56 @@ def test_measure_other_errors_raise(monkeypatch, tmp_path):
         osc.measure([(5, 0.3)], tmp_path)
 
 
+OP_FAILURE = ("Error: Transient op failed, timestep too small\n"
+              "Error: The operating point could not be simulated successfully.\n"
+              "tran simulation(s) aborted\n"
+              'Error: RHS "v(outn)" invalid\n')
+
+
+def logged_run(tmp_path, first, retry, runs):
+    def run(body, folder, name, title=None):
+        runs.append(body)
+        text = retry if name.endswith("_retry") else first
+        (tmp_path / f"{name}.log").write_text(text)
+        if ngspice.ERROR.search(text):
+            raise ngspice.SimulationError("ngspice failed")
+        return text
+    return run
+
+
+def test_measure_reruns_a_point_whose_operating_point_failed(monkeypatch, tmp_path):
+    # the period printed after the failure is not used, even though it looks like one
+    first = ("period_b05_v300 = 4.0e-10\nspare_period_b05_v300 = 1e-10\n" + OP_FAILURE +
+             "period_b05_v600 = 3.6e-10\nspare_period_b05_v600 = 1e-10\n"
+             "period_b05_v900 = 3.5e-10\nspare_period_b05_v900 = 1e-10\n")
+    retry = "period_b05_v600 = 3.85e-10\nspare_period_b05_v600 = 9e-10\n"
+    runs = []
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, first, retry, runs))
+    found = osc.measure([(5, 0.3), (5, 0.6), (5, 0.9)], tmp_path)
+    assert found == {(5, 0.3): pytest.approx(2.5e9), (5, 0.6): pytest.approx(1 / 385e-12),
+                     (5, 0.9): pytest.approx(1 / 350e-12)}
+    assert len(runs) == 2 and "period_b05_v600" in runs[1] and "period_b05_v300" not in runs[1]
+
+
+def test_measure_raises_when_the_retry_fails_its_operating_point(monkeypatch, tmp_path):
+    first = OP_FAILURE + "period_b05_v300 = 0\nspare_period_b05_v300 = 1e-9\n"
+    retry = OP_FAILURE + "period_b05_v300 = 0\nspare_period_b05_v300 = 1e-9\n"
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, first, retry, []))
+    with pytest.raises(ngspice.SimulationError, match="period_b05_v300"):
+        osc.measure([(5, 0.3)], tmp_path)
+
+
+def test_cold_runs_use_source_stepping_first(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, "period_b05_v300 = 4.0e-10\n"
+                                                   "spare_period_b05_v300 = 1e-10\n", "", runs))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    osc.measure([(5, 0.3)], tmp_path)
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    osc.measure([(5, 0.3)], tmp_path)
+    assert "option gminsteps=0" in runs[0] and "option gminsteps=0" not in runs[1]
+
+
 def test_measure_overrun_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", fake_run({(5, 0.3): 400e-12}, spare=-2e-12))
     with pytest.raises(ngspice.SimulationError, match="ran past the end"):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -55,7 +56,11 @@ def run(body, folder, name, title=None):
     if not init.exists():
         init.write_text(_spiceinit())
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, text=True,
+    # Line-buffered, so that ngspice's messages stay in order with the lines the deck echoes.
+    command = ["ngspice", "-b", deck.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL"] + command
+    done = subprocess.run(command, cwd=folder, env=env, text=True,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     log = done.stdout
     (folder / f"{name}.log").write_text(log)

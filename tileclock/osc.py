@@ -1,5 +1,6 @@
 """Ring oscillator bands: the osc testbench deck, band overlap and Kvco / f."""
 
+import os
 import re
 from pathlib import Path
 
@@ -17,20 +18,31 @@ STEPS_PER_CYCLE = 50
 # their bias resistors, which costs more than a new operating point. The ring starts from
 # the .ic kick below and settles within about 0.3 % of its period in one cycle, so the
 # period is measured over the second whole cycle (crossings 3 to 5 of outp - outn), which
-# ends about 2.4 periods in. A run lasts 2.7 guessed periods, scaled by what the run before
-# measured, and the first one, which has no such scale, 4. A point whose run ends too early
-# is run again in a second deck of 5 periods, which costs less than a longer run for all.
+# ends 2.35 to 2.45 periods in. A run lasts 2.55 guessed periods, scaled by what the run
+# before measured, and the first one, which has no such scale, 4. A point whose run ends
+# too early is run again in a second deck of 5 periods, which costs less than a longer run
+# for all.
 FIRST_CROSS = 3
 LAST_CROSS = 5
-CYCLES_RUN = 2.7
+CYCLES_RUN = 2.55
 CYCLES_FIRST_RUN = 4
 CYCLES_RETRY = 5
+
+# At -40 C source stepping alone finds every operating point in about 200 iterations, fewer
+# than gmin stepping, but at 27 and 125 C it fails. Below 0 C the first deck therefore goes
+# straight to source stepping. The second deck keeps ngspice's whole sequence (gmin
+# stepping, then source stepping).
+SOURCE_STEPPING_BELOW = 0.0
 
 PERIOD_FAST = 230e-12
 PERIOD_SLOW = 830e-12
 
 BENCH = """
-.options method=trap klu
+* No direct Newton attempt at the operating point (it fails from where the run before ended),
+* gmin stepped down 100 times at each step rather than 10 (at 125 C the finer steps cost 450
+* iterations a point and still failed at some), and abstol and vntol well below the ring's
+* currents and swings. No period moves by more than 0.002 %.
+.options method=trap klu noopiter gminfactor=100 abstol=1e-10 vntol=1e-5
 
 * vreg: 1.65 V through about 7 ohm, decoupled
 vsup vsup 0 1.65
@@ -64,19 +76,18 @@ xrband3 bands3 band3 0 rppd w=0.5u l=1.9u b=0 m=1
 xrband4 bands4 band4 0 rppd w=0.5u l=1.9u b=0 m=1
 xrband5 bands5 band5 0 rppd w=0.5u l=1.9u b=0 m=1
 
-* the mmd divides by 16 as in the band search, with its controls through about 1 kohm
+* The mmd's front end (coupling network and input amplifier) is the ring's whole load on
+* that side, and the amplifier drives cell 0's clock pairs. So only the bias, the front end
+* and cell 0 stand in for the mmd. g0b stands high as at modulus 16, so cell 0 divides by 2
+* as it does in the band search, and sync is low through 1 kohm.
 vmmd0 mmdlow 0 0
-vmmd1 mmdhigh 0 {vdd}
-xrp0 mmdlow p0 0 rppd w=0.5u l=1.9u b=0 m=1
-xrp1 mmdlow p1 0 rppd w=0.5u l=1.9u b=0 m=1
-xrp2 mmdlow p2 0 rppd w=0.5u l=1.9u b=0 m=1
-xrp3 mmdlow p3 0 rppd w=0.5u l=1.9u b=0 m=1
-xrp4 mmdhigh p4 0 rppd w=0.5u l=1.9u b=0 m=1
-xrext mmdlow ext 0 rppd w=0.5u l=1.9u b=0 m=1
 xrsync mmdlow sync 0 rppd w=0.5u l=1.9u b=0 m=1
+xrg0b vdd g0b 0 rppd w=0.5u l=7.6u b=0 m=1
 
 xring vreg 0 vctrl band0 band1 band2 band3 band4 band5 ibias outp outn out2p out2n ring
-xmmd vdd 0 outp outn vcm p0 p1 p2 p3 p4 ext sync ibmmd div div4 mmd
+xmmdbias vdd 0 ibmmd vref mmd_bias
+xmmdfront vdd 0 outp outn vcm ibmmd ck0p ck0n mmd_front
+xmmdcell0 vdd 0 ibmmd vref ck0p ck0n sync g0b q1_0 q1b_0 mmd_cell0
 xdiv2 vdd 0 out2p out2n vcm ibdiv2 div2p div2n div2
 
 * wire
@@ -87,10 +98,6 @@ cwoutn outn 0 15f
 cwout2p out2p 0 15f
 * wire
 cwout2n out2n 0 15f
-* wire
-cwdiv div 0 20f
-* wire
-cwdiv4 div4 0 10f
 
 * start-up kick on stage 1, and a start for the operating point
 .ic v(xring.c1p)=1.55 v(xring.c1n)=1.42
@@ -123,12 +130,15 @@ def _check_points(points):
     return points
 
 
-def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN):
+def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_stepping=False):
     """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
     and prints each period as point_name(band, vctrl) = seconds, with the time left in the
-    run after the measurement as spare_NAME."""
+    run after the measurement as spare_NAME. With SOURCE_STEPPING, every operating point is
+    found by source stepping alone."""
     points = _check_points(points)
     lines = [BENCH, ".control", "save v(outp) v(outn)", "set scale = 1"]
+    if source_stepping:
+        lines.append("option gminsteps=0")
     for index, (band, vctrl) in enumerate(points):
         guess = period_guess(band, vctrl)
         length = cycles_first if index == 0 else cycles
@@ -159,9 +169,18 @@ def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN):
 # as an error; the deck then prints a period of zero or less and the point is run again.
 OUT_OF_INTERVAL = re.compile(r"^\s*error:\s*measure\s+\w+\s+.*out of interval", re.I)
 
+# Each operating point starts from the state the run before left, and at 125 C a few have
+# failed after one run and not after another. ngspice then reports errors for that point
+# alone (the failure and the measures it voids), and the point is run again in the second
+# deck, which starts afresh.
+OP_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+AFTER_OP_FAILED = re.compile(r"rhs \"v\(\w+\)\" invalid|cannot evaluate|simulation\(s\) aborted|"
+                             r"timestep too small; initial timepoint", re.I)
+
 
 def _run(body, folder, name, title):
-    """Log of one osc deck, which may hold measures that ran past the end of their runs."""
+    """Log of one osc deck, which may hold measures that ran past the end of their runs and
+    points whose operating point failed."""
     try:
         return ngspice.run(body, folder, name, title=title)
     except ngspice.SimulationError:
@@ -171,18 +190,29 @@ def _run(body, folder, name, title):
         log = path.read_text()
         errors = [line for line in log.split("\n")
                   if ngspice.ERROR.search(line) and not ngspice.FAILED_MEASURE.search(line)]
-        if not errors or not all(OUT_OF_INTERVAL.search(line) for line in errors):
+        allowed = [OUT_OF_INTERVAL]
+        if any(OP_FAILED.search(line) for line in errors):
+            allowed += [OP_FAILED, AFTER_OP_FAILED]
+        if not errors or not all(any(pattern.search(line) for pattern in allowed) for line in errors):
             raise
         return log
 
 
 def _read(log, points):
-    """{(band, vctrl): (period, spare)} of POINTS as printed in LOG; a missing point is left out."""
+    """{(band, vctrl): (period, spare)} of POINTS as printed in LOG. A missing point is left
+    out, and so is a point whose operating point failed: its messages come after the spare
+    line of the point before it and before its own."""
     found = ngspice.values(log)
     result = {}
+    start = 0
     for band, vctrl in points:
         name = point_name(band, vctrl).lower()
-        if name in found and f"spare_{name}" in found:
+        end = re.compile(rf"^spare_{name}\s*=", re.I | re.M).search(log, start)
+        if end is None:
+            continue
+        failed = OP_FAILED.search(log, start, end.start())
+        start = end.end()
+        if not failed and name in found and f"spare_{name}" in found:
             result[(band, vctrl)] = (found[name], found[f"spare_{name}"])
     return result
 
@@ -190,13 +220,15 @@ def _read(log, points):
 def measure(points, folder, name="osc"):
     """{(band, vctrl): frequency in Hz} from ngspice runs over POINTS, in FOLDER."""
     points = _check_points(points)
-    log = _run(deck(points), folder, name, "osc: ring with its loads over bands and vctrl")
+    cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < SOURCE_STEPPING_BELOW
+    log = _run(deck(points, source_stepping=cold), folder, name,
+               "osc: ring with its loads over bands and vctrl")
     first = _read(log, points)
     again = [point for point in points if point not in first or not min(first[point]) > 0]
     found = dict(first)
     if again:
         log = _run(deck(again, CYCLES_RETRY, CYCLES_RETRY), folder, f"{name}_retry",
-                   "osc: points whose first run ended too early")
+                   "osc: points whose first run ended too early or failed its operating point")
         found.update(_read(log, again))
     frequencies = {}
     for band, vctrl in points:
