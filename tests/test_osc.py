@@ -234,6 +234,16 @@ def test_measure_raises_when_the_retry_fails_its_operating_point(monkeypatch, tm
         osc.measure([(5, 0.3)], tmp_path)
 
 
+def test_measure_raises_when_most_operating_points_fail(monkeypatch, tmp_path):
+    first = "".join(OP_FAILURE + f"period_b05_v{volts} = 0\nspare_period_b05_v{volts} = 1e-9\n"
+                    for volts in ("300", "600"))
+    first += "period_b05_v900 = 3.5e-10\nspare_period_b05_v900 = 1e-10\n"
+    runs = []
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, first, "", runs))
+    with pytest.raises(ngspice.SimulationError, match="2 of 3 points"):
+        osc.measure([(5, 0.3), (5, 0.6), (5, 0.9)], tmp_path)
+    assert len(runs) == 1
+
 def test_cold_runs_use_source_stepping_first(monkeypatch, tmp_path):
     runs = []
     monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, "period_b05_v300 = 4.0e-10\n"

@@ -175,7 +175,12 @@ OUT_OF_INTERVAL = re.compile(r"^\s*error:\s*measure\s+\w+\s+.*out of interval", 
 # deck, which starts afresh.
 OP_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
 AFTER_OP_FAILED = re.compile(r"rhs \"v\(\w+\)\" invalid|cannot evaluate|simulation\(s\) aborted|"
-                             r"timestep too small; initial timepoint", re.I)
+                             r"timestep too small; initial timepoint|incomplete or empty netlist", re.I)
+
+# At fast and 125 C about half the operating points fail whatever the method, and each
+# failure costs several seconds. When more than one point, and more than a quarter of the
+# deck, failed, the points are therefore not run again.
+OP_FAILED_SHARE = 0.25
 
 
 def _run(body, folder, name, title):
@@ -224,6 +229,9 @@ def measure(points, folder, name="osc"):
     log = _run(deck(points, source_stepping=cold), folder, name,
                "osc: ring with its loads over bands and vctrl")
     first = _read(log, points)
+    failed = len(re.findall(r"transient op failed", log, re.I))
+    if failed > 1 and failed > OP_FAILED_SHARE * len(points):
+        raise ngspice.SimulationError(f"the operating point failed at {failed} of {len(points)} points")
     again = [point for point in points if point not in first or not min(first[point]) > 0]
     found = dict(first)
     if again:
