@@ -119,19 +119,21 @@ def test_phase_track_signs_late_fb_positive():
     assert errors[:3] == pytest.approx([10, 20, -30], abs=0.5)
 
 
-def start_record(frequency, first_div, end=16e-9, step=2e-12):
-    """outp - outn as a sine at FREQUENCY and one div pulse rising at FIRST_DIV."""
+def start_record(frequency, first_div, end=16e-9, step=2e-12, fb_delay=300e-12):
+    """outp - outn as a sine at FREQUENCY, one div pulse rising at FIRST_DIV and fb FB_DELAY later."""
     time = np.arange(0, end, step)
     swing = 0.2 * np.sin(2 * np.pi * frequency * time)
     return {"time": time, "outp": 0.6 + swing / 2, "outn": 0.6 - swing / 2,
-            "div": pulses(time, [first_div]) if first_div else np.zeros_like(time)}
+            "div": pulses(time, [first_div]) if first_div else np.zeros_like(time),
+            "fb": pulses(time, [first_div + fb_delay]) if first_div else np.zeros_like(time)}
 
 
 @pytest.mark.parametrize("error_ppm", [-2000, 250])
 def test_start_reads_the_frequency_before_the_first_div_edge(error_ppm):
     target = loop.WORD / loop.REF_PERIOD
-    first_div, error = loop.start_of(start_record(target * (1 + error_ppm * 1e-6), 14.3e-9), 1.2)
+    first_div, first_fb, error = loop.start_of(start_record(target * (1 + error_ppm * 1e-6), 14.3e-9), 1.2)
     assert first_div == pytest.approx(14.3e-9, abs=1e-12)
+    assert first_fb == pytest.approx(14.6e-9, abs=1e-12)
     assert error == pytest.approx(error_ppm, abs=20)
 
 
@@ -140,6 +142,10 @@ def test_start_needs_a_div_edge_after_the_settling_time():
         loop.start_of(start_record(2.437e9, None), 1.2)
     with pytest.raises(loop.LoopError, match="no rising edge"):
         loop.start_of(start_record(2.437e9, 3e-9, end=4.5e-9), 1.2)
+    table = start_record(2.437e9, 14.3e-9)
+    table["fb"] = np.zeros_like(table["time"])
+    with pytest.raises(loop.LoopError, match="fb has no rising edge"):
+        loop.start_of(table, 1.2)
 
 
 def test_start_needs_oscillator_edges():

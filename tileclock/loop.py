@@ -659,15 +659,17 @@ def top_ports():
 
 @dataclass
 class Start:
-    """Where the whole deck starts: preset vctrl, its first div edge and its frequency error there."""
+    """Where the whole deck starts: preset vctrl, its first div and fb edges and its frequency error."""
     vctrl: float
     first_div: float
+    first_fb: float
     error_ppm: float
     runs: int
 
 
 def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
-    """First rising edge of div and the oscillator's frequency error in ppm from SETTLED to that edge.
+    """First rising edges of div and fb, and the oscillator's frequency error in ppm from SETTLED
+    to that div edge.
 
     Before the first div edge the pfd has seen no fb edge, so the pump is idle and the ring runs
     at its preset control voltage."""
@@ -675,40 +677,45 @@ def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
     rises = rises[rises > settled]
     if rises.size == 0:
         raise LoopError(f"div has no rising edge after {settled:g} s in the placing run")
+    fb_rises = measure.edges(table["time"], table["fb"], vdd / 2)
+    fb_rises = fb_rises[fb_rises > rises[0]]
+    if fb_rises.size == 0:
+        raise LoopError(f"fb has no rising edge after the first div edge at {rises[0]:g} s")
     osc_rise = measure.edges(table["time"], table["outp"] - table["outn"], 0.0)
-    return float(rises[0]), measure.freq_error_ppm_from_edges(osc_rise, settled, rises[0], target)
+    error = measure.freq_error_ppm_from_edges(osc_rise, settled, rises[0], target)
+    return float(rises[0]), float(fb_rises[0]), error
 
 
 def placing_run(folder, fits, name, vctrl, enable, index):
-    """First div edge and start error of the whole deck from VCTRL, REF held low until after it."""
+    """First div and fb edges and start error of the whole deck from VCTRL, REF held low."""
     placed = dataclasses.replace(fits, vctrl=vctrl)
-    stop = SYNC_RELEASE + 1.7 * REF_PERIOD
+    stop = SYNC_RELEASE + 2 * REF_PERIOD
     label = f"{name}_place{index}"
     body = lock_deck_lines(folder, placed, reference_line=reference(1e-6), control=[
         "set xtrtol=7", WHOLE_DECK_OPTIONS,
         f"tran {REF_PERIOD / WORD / 50:.4g} {stop:.7g}",
-        f"wrdata {label}.txt v(div) v(xtop.outp) v(xtop.outn)",
+        f"wrdata {label}.txt v(div) v(xtop.xcore.fb) v(xtop.outp) v(xtop.outn)",
         "echo run_complete = 1"], enable=enable)
     log = run(body, folder, label, title=f"{name}: start of the whole deck from vctrl {vctrl:.5f} V")
     ngspice.values(log, ["run_complete"])
-    table = ngspice.read_wrdata(Path(folder) / f"{label}.txt", ["div", "outp", "outn"])
+    table = ngspice.read_wrdata(Path(folder) / f"{label}.txt", ["div", "fb", "outp", "outn"])
     return start_of(table, 2 * half_vdd())
 
 
 def place_start(folder, fits, name, enable=1):
     """Start of the whole deck within START_TOLERANCE_PPM of the word's frequency.
 
-    Each placing run is the main run's own start, REF held low, so its first div edge is the main
-    run's. While the start misses, vctrl moves along the gain measured between the last two runs
+    Each placing run is the main run's own start, REF held low, so its first div and fb edges are
+    the main run's. While the start misses, vctrl moves along the gain measured between the last two runs
     (the ring fit's gain after the first). ngspice's stop and resume were tried for this inside one
     run, and the run failed with a time step too small at every resume."""
     tried = []
     vctrl = fits.vctrl
     for index in range(PLACING_RUNS):
-        first_div, error = placing_run(folder, fits, name, vctrl, enable, index)
+        first_div, first_fb, error = placing_run(folder, fits, name, vctrl, enable, index)
         tried.append((vctrl, error))
         if abs(error) <= START_TOLERANCE_PPM:
-            return Start(vctrl=vctrl, first_div=first_div, error_ppm=error, runs=index + 1)
+            return Start(vctrl=vctrl, first_div=first_div, first_fb=first_fb, error_ppm=error, runs=index + 1)
         vctrl = next_vctrl(tried, fits.ring.gain_in_place_ppm(fits.frequency))
     found = ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
     raise LoopError(f"the whole deck's start stays over {START_TOLERANCE_PPM} ppm after {PLACING_RUNS} runs: {found}")
@@ -815,9 +822,7 @@ def lock_deck_lines(folder, fits, reference_line, control, enable=1):
 def lock_deck(folder, fits, start, cycles, name, step=None, phase=0.0, enable=1):
     """Deck body of the whole transistor deck from START (place_start): REF reaches the pfd PHASE
     ahead of the first fb edge and moves by STEP = (cycle, shift)."""
-    codes = train(fits)["code"]
-    first_fb = start.first_div + dtc_delay(fits, codes[3])
-    first_ref = first_fb - phase - fits.refbuf_delay
+    first_ref = start.first_fb - phase - fits.refbuf_delay
     stop = first_ref + (cycles + 0.6) * REF_PERIOD
     control = [
         "set xtrtol=7", WHOLE_DECK_OPTIONS,
@@ -843,7 +848,7 @@ def tenref_figures(table, vdd, cycles=TENREF_CYCLES, step_cycle=STEP_CYCLE, step
     that sign_error measures the correction from."""
     time = table["time"]
     half = vdd / 2
-    _, start_error = start_of(table, vdd)
+    _, _, start_error = start_of(table, vdd)
     ref_rise = measure.edges(time, table["ref_pfd"], half)
     if ref_rise.size < cycles + 1:
         raise LoopError(f"{ref_rise.size} REF edges at the pfd, {cycles + 1} needed")
