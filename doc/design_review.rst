@@ -66,9 +66,9 @@ First review
      - high
      - The mmd and div2 inputs are AC-coupled through cap_cmim and biased at vcm
        (about 0.85 V) through rppd.
-     - The osc bench loads the ring with the real mmd and div2, the divider bench
-       drives the mmd like the ring at every corner, and tenref runs every block on
-       transistors.
+     - The osc bench loads the ring with the mmd's own input network, amplifier and
+       cell 0 and with div2, the divider bench drives the mmd like the ring at every
+       corner, and tenref runs every block on transistors.
    * - DR7
      - A bank of 1.3 to 3.9 GHz misses 1.6 GHz at the fast corner and has no margin
        at 3.1 GHz at the slow one.
