@@ -83,7 +83,8 @@ First review
      - The settle run (behavioural ring, mmd and div2 fitted at the corner) and the
        ten-cycle tenref run on transistors stand in for it. The whole run at typical
        is a make target.
-     - The lock rows themselves, and ``make lock-full``.
+     - The lock rows themselves, and ``make lock-full``, whose run at typical is
+       recorded in the README (4,164 s of CPU, not settled to 100 ppm in 35 cycles).
    * - DR9
      - A word write leaves LOCK set while the search tries bands, so CLK_OUT follows
        them.

@@ -182,3 +182,15 @@ Closing the loop
   cycles. sign_error's baseline also follows the drift that the measured start error
   gives, because a line through the two cycles before the step would amplify their
   cycle-to-cycle error sevenfold by the last cycle.
+- With the start fixed, tenref still gave 3 wrong signs, in the last three cycles. REF was
+  placed from the dtc bench's delay of the first code, and the dtc in the loop ran 43 ps
+  later than that, so the run began 43 ps from lock. The loop's own recovery from that
+  error fell below the baseline late in the run. The placing run now records fb, and REF
+  is placed on the whole deck's own first fb edge (0.1 ps at the first cycle).
+- The whole deck's operating point failed with band 21 at 0.53 V (time step too small at
+  the bias core's npn), where band 20 at 0.42 V had passed. The whole-deck runs skip the
+  direct Newton attempt and step gmin down by a factor of 100, which finds it.
+- The runs in place first moved vctrl twice and then trusted a third, extrapolated value,
+  which was 4,900 ppm off on the whole deck because the varactor's gain falls toward the
+  window's lower end. They now iterate until they are within 100 ppm, and the band is
+  chosen after one run in place, since the osc bench's ring reads about 2 % slower.

@@ -705,10 +705,10 @@ def placing_run(folder, fits, name, vctrl, enable, index):
 def place_start(folder, fits, name, enable=1):
     """Start of the whole deck within START_TOLERANCE_PPM of the word's frequency.
 
-    Each placing run is the main run's own start, REF held low, so its first div and fb edges are
-    the main run's. While the start misses, vctrl moves along the gain measured between the last two runs
-    (the ring fit's gain after the first). ngspice's stop and resume were tried for this inside one
-    run, and the run failed with a time step too small at every resume."""
+    Each placing run is the main run's own start, REF held low, so its first div and fb edges
+    are the main run's. While the start misses, vctrl moves along the gain measured between the
+    last two runs (the ring fit's gain after the first). ngspice's stop and resume were tried for
+    this inside one run, and the run failed with a time step too small at every resume."""
     tried = []
     vctrl = fits.vctrl
     for index in range(PLACING_RUNS):

@@ -37,49 +37,64 @@ transistor decks through ngspice's d_cosim on Icarus. The band search, lms, the 
 the lock detector, the registers, the ldo, the loop model and every layout are not built
 yet. `signoff/pending` lists each of them with every row that is not met.
 
+The loop locks at the typical corner on the schematic: the settling run (ring, mmd and div2
+as behavioural models fitted at the corner, every other block on transistors) and the ten
+reference cycles of the whole transistor deck meet the four lock rows at typical.
+
 ## Results
 
 Every figure below is from the schematic (kit models, junction areas, estimated wire
 loads); nothing is drawn or extracted yet, and the loop model does not exist yet. Each line
-names the run that made it. `signoff run` in CI repeats every run at the typical, slow and
-fast corners; the CI log and `build/signoff/tileclock/report.json` hold those figures.
+names the run that made it.
+
+At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.toml BENCH
+--corner typ`) of the commits named:
 
 | Row or figure | Limit | Typical | Run |
 |---|---|---|---|
-| settle: frequency error, last 20 REF cycles | 100 ppm | -64.4 ppm | `signoff sim ... settle --corner typ`, behavioural ring, mmd and div2 fitted at typical, every other block on transistors |
+| settle: frequency error, last 20 REF cycles | 100 ppm | -64.4 ppm | settle, commit c85397c: behavioural ring, mmd and div2 fitted at typical, every other block on transistors |
 | settle: largest REF-FB error, last 20 cycles | 40 ps | 20.9 ps | same run |
-| tenref: periods with a wrong count | 0 | 0 | `signoff sim ... tenref --corner typ`, whole deck on transistors |
-| tenref: cycles with a correction of the wrong sign | 0 | 8 (not met: the run starts 0.6 % off frequency, so FB drifts about 60 ps a cycle and hides the 50 ps step) | same run |
-| osc: lowest frequency in the window | at most 1.6 GHz | 1.206 GHz | osc bench at typical, 27 C, ring loaded by the real mmd and div2 |
-| osc: highest frequency in the window | at least 3.1 GHz | 4.343 GHz | same run |
-| osc: least overlap of adjacent bands | at least 10 % | 63.5 % | same run |
-| osc: Kvco / f over the 64 bands | | 0.130 to 0.142 per V (spread 9.0 %) | same run |
-| dtc: full scale, trim 0 | at least 688 ps | 802.8 ps | dtc bench at typical, 27 C, by hand |
-| dtc: full scale, trim 1 | | 462.1 ps | same run |
-| dtc: largest DNL, no mismatch | 0.5 LSB | 0.155 LSB | same run |
-| divider: wrong counts at 3.1 GHz, moduli 16 to 32 | 0 | 0 | divider bench at typical, 0.06 V a side |
-| divider: wrong counts at the top band (4.5 GHz, modulus 16) | 0 | 0 | same run |
-| fcnt: count error, 32-cycle gate | 0 | 0 | same run |
-| mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | same run |
+| tenref: periods with a wrong count | 0 | 0 | tenref, commit 8f9e30c: whole deck on transistors |
+| tenref: cycles with a correction of the wrong sign | 0 | 0 (smallest correction 18 ps, at cycle 8 of 0 to 9) | same run |
+| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | 15.4 ppm (band 21, vctrl 0.5318 V, one placing run) | same run |
+| tenref: REF-FB error at the first cycle | | 0.1 ps | same run |
+| lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (the phase overshoots to -27 ps at cycle 16 and is still returning at about 1 ps a cycle) | `make lock-full`, commit c85397c: whole deck on transistors, started 193 ps from lock (150 ps placed, 43 ps more from the dtc bench's delay that commit placed REF by), 4,164 s of CPU |
+| lock-full: largest REF-FB error, last 20 cycles | | 27.1 ps | same run |
 | ring supply from vreg at 3.16 GHz | 3.0 mA | 2.68 mA | ring hand run, band 12 |
 | cp static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V | 10 ps | -18 / +19 / +59 ps | pump bench at typical, by hand |
 | ring drift with band and vctrl held, -40 to 125 C | | 11.2 % | ring hand run, band 21, 0.615 V |
 
-At the slow and fast corners the clean-clone CI run of the commit "Close the loop on
-transistors at typical" gave these figures (schematic, `signoff run`, started at 10:38):
+The lock transient of the settling run (`make lock`, the settle run above):
 
-| Row or figure | Limit | Slow | Fast |
-|---|---|---|---|
-| settle: frequency error | 100 ppm | -71.6 ppm | -71.9 ppm |
-| settle: largest REF-FB error | 40 ps | 92.9 ps (not met) | 37.2 ps |
-| tenref | | no figure (time step too small) | no figure (operating point failed) |
-| osc: lowest frequency, 125 C / -40 C | at most 1.6 GHz | 0.986 GHz at 125 C | 1.496 GHz at -40 C, no figure at 125 C |
-| osc: highest frequency, 125 C / -40 C | at least 3.1 GHz | 3.514 GHz at 125 C | 5.364 GHz at -40 C |
-| dtc: full scale, trim 0, both temperature ends | at least 688 ps | 881 to 958 ps | 706 to 714 ps |
-| dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.24 LSB | 0.26 LSB |
-| divider: wrong counts at 3.1 GHz and at the top band | 0 | 0 | 0 |
-| fcnt: count error | 0 | 0 | 7 (not met) |
+![settle at typical](doc/lock_transient.png)
 
+At every corner, from the clean-clone CI run of commit 163b045 (`bash .ci/run` with an empty HOME,
+started at 16:51, verdict SIGNOFF OPEN):
+
+| Row or figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| settle: frequency error, last 20 REF cycles | 100 ppm | -61.9 ppm | -88.8 ppm | -69.9 ppm |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 18.5 ps | 93.5 ps (not met) | 37.4 ps |
+| tenref: periods with a wrong count | 0 | 0 | 0 | no figure: the placing run's operating point failed |
+| tenref: cycles with a correction of the wrong sign | 0 | 0 | 0 | no figure |
+| tenref: start frequency error | 300 ppm | 15.4 ppm | 48.8 ppm | no figure |
+| osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.246 / 1.154 GHz | 1.058 / 0.985 GHz | 1.496 GHz / no figure |
+| osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.571 / 4.063 GHz | 3.956 / 3.514 GHz | 5.364 GHz / no figure |
+| osc: least band overlap, -40 C / 125 C | at least 10 % | 64.0 / 63.6 % | 62.2 / 62.2 % | 66.0 % / no figure |
+| osc: Kvco / f spread over the 64 bands, -40 C / 125 C | | 9.5 / 9.1 % | 10.7 / 8.8 % | 9.1 % / no figure |
+| dtc: full scale at trim 0, -40 C and 125 C | at least 688 ps | 788 to 817 ps | 881 to 958 ps | 706 to 714 ps |
+| dtc: full scale at trim 1, -40 C and 125 C | | 450 to 476 ps | 534 to 571 ps | 398 to 410 ps |
+| dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.251 LSB | 0.243 LSB | 0.257 LSB |
+| divider: wrong counts at 3.1 GHz, moduli 16 to 32 | 0 | 0 | 0 | 0 |
+| divider: wrong counts at the top band, modulus 16 | 0 | 0 | 0 | 0 |
+| fcnt: count error, 32-cycle gate | 0 | 0 | 0 | 0 (only by the operating point's state, see `signoff/pending`) |
+| mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.99 mA |
+
+At fast and 125 C about 100 of the osc bench's 192 operating points fail with every method
+tried, so that run gives no figure. The osc bench loads the ring with the mmd's own input
+network, input amplifier and cell 0, and with div2, which moves no band by more than
+0.02 % against the whole mmd as load. It times the ring's second whole cycle, which reads
+0.9 to 2 % slow against a settled ring; that is listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -111,20 +126,25 @@ calls `make ci`. Other targets:
 The tools used are ngspice 45 with the IHP SG13G2 models, Icarus Verilog 13 (through
 ngspice's d_cosim), Yosys with read_slang, and Python 3.11.
 
-CPU time of one run of each bench at the typical corner on this machine (one thread):
+CPU time of one run of each bench, one thread a run, from the CI run named under Results,
+where up to eight runs share the machine's eight cores:
 
-| Bench | CPU time | Budget |
-|---|---|---|
-| osc (one temperature) | 13 min 12 s | |
-| dtc | about 3 min | |
-| divider | 198 s (the mmd before its input amplifier) | |
-| settle (fits included) | 7 min 37 s (457 s) | 10 min |
-| tenref (fits and placing run included) | 14 min 8 s (848 s, 728 s of it the ten cycles) | 15 min |
+| Bench | Runs in CI | Typical | Slow | Fast | Budget |
+|---|---|---|---|---|---|
+| osc (ngspice only) | 6 | 447 s at -40 C, 456 s at 125 C | 447 s, 586 s | 437 s, failed after 1,160 s of wall time at 125 C | 5 min |
+| dtc | 24 | about 320 s (2,574 s for its 8 runs in one `signoff sim` at typical) | not measured alone | not measured alone | |
+| divider | 3 | 373 s of wall time | 322 s of wall time | 384 s of wall time | |
+| settle (fits included) | 3 | 931 s | 864 s | 904 s | 10 min |
+| tenref (fits and placing runs included) | 3 | 1,580 s (1,241 s of it the placing run and the ten cycles) | 1,487 s (1,266 s) | failed in its placing run | 15 min |
 
-`make lock-full` (the whole transistor deck settling at typical, about an hour of CPU) has
-not been run yet. The whole deck first ran on transistors at the end of this cut, and its
-hour did not fit beside CI; it stands in `signoff/pending` until its figures are recorded.
+The whole CI run of commit 163b045 took 58 min 27 s of wall time and 358 CPU minutes on
+8 cores, against a budget of 45 minutes (aim 30) and 240 CPU minutes. Most of it is the dtc
+bench (24 runs of about 5 to 6 CPU minutes each) and tenref (about 25 CPU minutes at each
+corner). This stands in `signoff/pending`.
 
+`make lock-full` runs the whole transistor deck for 35 reference cycles from a 150 ps phase
+error at typical. Its run on commit c85397c is in the results table: 4,164 s of CPU, and the
+loop had not settled to 100 ppm by the last 20 cycles.
 
 ## Documents
 
