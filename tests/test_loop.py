@@ -161,6 +161,22 @@ def test_next_vctrl_along_the_first_gain_then_the_measured_one():
     assert loop.next_vctrl([(0.4, -500.0), (0.5, 1000.0)], 10000.0) == pytest.approx(0.4 + 500 / 15000)
 
 
+def test_iterate_vctrl_converges_on_a_curved_ring():
+    # 0 ppm at 0.55 V, the gain rising toward the window's top as the varactors' does
+    def error_at(vctrl, index):
+        return 1.5e5 * (vctrl - 0.55) + 2e5 * (vctrl - 0.55) ** 2, index
+
+    vctrl, error, result, runs = loop.iterate_vctrl(error_at, 0.45, 1e5, 100, 5, "ring")
+    assert abs(error) <= 100
+    assert vctrl == pytest.approx(0.55, abs=1e-3)
+    assert result == runs - 1 and 2 <= runs <= 5
+
+
+def test_iterate_vctrl_fails_when_the_runs_run_out():
+    with pytest.raises(loop.LoopError, match="ring stays over 100 ppm after 1 runs"):
+        loop.iterate_vctrl(lambda vctrl, index: (5000.0, None), 0.5, 1e5, 100, 1, "ring")
+
+
 def test_next_vctrl_refuses_a_falling_gain_and_the_window_ends():
     with pytest.raises(loop.LoopError, match="speed up"):
         loop.next_vctrl([(0.5, 1000.0), (0.4, 2000.0)], 10000.0)

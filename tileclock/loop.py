@@ -659,9 +659,8 @@ def top_ports():
 
 @dataclass
 class Start:
-    """Where the whole deck starts: preset vctrl, its first div and fb edges and its frequency error."""
+    """Where the whole deck starts: preset vctrl, its first fb edge and its frequency error."""
     vctrl: float
-    first_div: float
     first_fb: float
     error_ppm: float
     runs: int
@@ -709,16 +708,13 @@ def place_start(folder, fits, name, enable=1):
     are the main run's. While the start misses, vctrl moves along the gain measured between the
     last two runs (the ring fit's gain after the first). ngspice's stop and resume were tried for
     this inside one run, and the run failed with a time step too small at every resume."""
-    tried = []
-    vctrl = fits.vctrl
-    for index in range(PLACING_RUNS):
-        first_div, first_fb, error = placing_run(folder, fits, name, vctrl, enable, index)
-        tried.append((vctrl, error))
-        if abs(error) <= START_TOLERANCE_PPM:
-            return Start(vctrl=vctrl, first_div=first_div, first_fb=first_fb, error_ppm=error, runs=index + 1)
-        vctrl = next_vctrl(tried, fits.ring.gain_in_place_ppm(fits.frequency))
-    found = ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
-    raise LoopError(f"the whole deck's start stays over {START_TOLERANCE_PPM} ppm after {PLACING_RUNS} runs: {found}")
+    def placing(vctrl, index):
+        _, first_fb, error = placing_run(folder, fits, name, vctrl, enable, index)
+        return error, first_fb
+
+    vctrl, error, first_fb, runs = iterate_vctrl(placing, fits.vctrl, fits.ring.gain_in_place_ppm(fits.frequency),
+                                                 START_TOLERANCE_PPM, PLACING_RUNS, "the whole deck's start")
+    return Start(vctrl=vctrl, first_fb=first_fb, error_ppm=error, runs=runs)
 
 
 def ring_in_place(folder, band, points, modulus=int(WORD), name="ring_in_place"):
@@ -769,21 +765,33 @@ def measure_lock_fits(folder):
     def in_place(band, vctrl, name="ring_in_place_band"):
         return ring_in_place(folder / "place", band, [vctrl], name=name)[vctrl]
 
+    def error_in_place(vctrl, index):
+        return (in_place(ring.band, vctrl, f"ring_in_place{index}") / target - 1) * 1e6, None
+
     ring = ring_fit(folder / "ring", target, in_place)
-    vctrl = ring.vctrl_for(target / ring.shift)
-    tried = []
-    for index in range(IN_PLACE_RUNS):
-        error = (in_place(ring.band, vctrl, f"ring_in_place{index}") / target - 1) * 1e6
-        tried.append((vctrl, error))
-        if abs(error) <= IN_PLACE_TOLERANCE_PPM:
-            break
-        vctrl = next_vctrl(tried, ring.gain_in_place_ppm(target))
-    else:
-        found = ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
-        raise LoopError(f"the ring in place stays over {IN_PLACE_TOLERANCE_PPM} ppm after {IN_PLACE_RUNS} runs: {found}")
+    vctrl, _, _, _ = iterate_vctrl(error_in_place, ring.vctrl_for(target / ring.shift), ring.gain_in_place_ppm(target),
+                                   IN_PLACE_TOLERANCE_PPM, IN_PLACE_RUNS, "the ring in place")
     return Fits(ring=ring, vctrl=vctrl, icode=icode_for(ring.window_gain()),
                 dtc_delays=np.asarray(dtc_fit(folder / "dtc"), dtype=float),
                 refbuf_delay=refbuf_delay(folder / "refbuf"), mmd_latency=float("nan"))
+
+
+def iterate_vctrl(error_at, vctrl, first_gain_ppm, tolerance_ppm, runs, what):
+    """Try ERROR_AT(vctrl, index) -> (ppm, result) from VCTRL, moving vctrl by next_vctrl, until the
+    error is within TOLERANCE_PPM; at most RUNS tries. Returns vctrl, its error and result, and the
+    tries used."""
+    tried = []
+    for index in range(runs):
+        error, result = error_at(vctrl, index)
+        tried.append((vctrl, error))
+        if abs(error) <= tolerance_ppm:
+            return vctrl, error, result, index + 1
+        vctrl = next_vctrl(tried, first_gain_ppm)
+    raise LoopError(f"{what} stays over {tolerance_ppm} ppm after {runs} runs: {tries_text(tried)}")
+
+
+def tries_text(tried):
+    return ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
 
 
 def next_vctrl(tried, first_gain_ppm):
@@ -794,7 +802,7 @@ def next_vctrl(tried, first_gain_ppm):
     else:
         (v0, e0), (v1, e1) = tried[-2:]
         gain = (e1 - e0) / (v1 - v0)
-    found = ", ".join(f"{error:.0f} ppm at {vctrl:.5f} V" for vctrl, error in tried)
+    found = tries_text(tried)
     if not gain > 0:
         raise LoopError(f"the ring does not speed up with vctrl: {found}")
     vctrl = tried[-1][0] - tried[-1][1] / gain
