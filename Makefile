@@ -1,18 +1,33 @@
 # tileclock build and sign-off
 
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test check ci lock lock-full osc dtc settle tenref clean
+# Python venv of our own, made from requirements.txt on first use. Benches run as
+# `python3 benches/...` under signoff, so the venv goes first in PATH.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl test check ci lock lock-full plots osc dtc settle tenref clean
 
 all: rtl
 
 include rtl/rtl.mk
 
-test: rtl
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "make: python3 is not installed" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-check: rtl
+check: venv rtl
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
 		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
@@ -22,14 +37,26 @@ check: rtl
 
 ci: test check
 
-osc dtc settle tenref: rtl
+osc dtc settle tenref: venv rtl
 	signoff sim signoff/tileclock.toml $@ --corner typ
 
-lock: rtl
-	TILECLOCK_PLOT=$(CURDIR)/doc/lock_transient.png signoff sim signoff/tileclock.toml settle --corner typ
+# plots name the commit they come from
+RUN_LABEL = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches tileclock rtl signoff || echo ' with local changes')
+OSC_TYP := build/signoff/tileclock.sim.osc/spec/osc
+
+lock: venv rtl
+	TILECLOCK_PLOT=$(CURDIR)/doc/lock_transient.png TILECLOCK_RUN="$(RUN_LABEL)" \
+		signoff sim signoff/tileclock.toml settle --corner typ
 	signoff sim signoff/tileclock.toml tenref --corner typ
 
-lock-full: rtl
+plots: venv rtl
+	signoff sim signoff/tileclock.toml osc --corner typ
+	$(PYTHON) -m tileclock.plots doc/tuning_curves.png --title "osc bench at typical, $(RUN_LABEL) (schematic)" \
+		"typical, -40 C=$(OSC_TYP)/typ_temp_-40/osc_bands.txt" "typical, 125 C=$(OSC_TYP)/typ_temp_125/osc_bands.txt"
+	TILECLOCK_PLOT=$(CURDIR)/doc/lock_transient.png TILECLOCK_RUN="$(RUN_LABEL)" \
+		signoff sim signoff/tileclock.toml settle --corner typ
+
+lock-full: venv rtl
 	$(PYTHON) benches/lock_full.py
 
 clean:

@@ -38,7 +38,8 @@ def main():
         from tileclock import plots
 
         plots.lock_transient(plot, result["time"], result["vctrl"], result["cycle_time"], result["phase_ps"],
-                             title=f"settle at {os.environ.get('SIGNOFF_CORNER', 'typ')}, word {loop.WORD}")
+                             title=f"settle at {os.environ.get('SIGNOFF_CORNER', 'typ')}, word {loop.WORD}, "
+                                   f"{os.environ.get('TILECLOCK_RUN', 'uncommitted run')} (schematic)")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tileclock.plots import lock_transient
+from tileclock.plots import lock_transient, read_bands, tuning_curves
 
 
 def transient():
@@ -36,3 +36,48 @@ def test_lock_transient_rejects_garbled_input(tmp_path, change):
     with pytest.raises(ValueError):
         lock_transient(path, time, vctrl, cycle_time, phase_ps)
     assert not path.exists()
+
+
+def band_table(path, rows):
+    path.write_text("band  f_0.3V_GHz  f_0.6V_GHz  f_0.9V_GHz\n" + "".join(rows))
+    return path
+
+
+def test_read_bands_gives_hz_by_band_and_vctrl(tmp_path):
+    path = band_table(tmp_path / "osc_bands.txt", ["   0     4.00000     4.20000     4.50000\n",
+                                                  "   1     3.90000     4.10000     4.40000\n"])
+
+    vctrl, table = read_bands(path)
+
+    assert list(vctrl) == [0.3, 0.6, 0.9]
+    assert table.shape == (2, 3)
+    assert table[0, 2] == pytest.approx(4.5e9)
+    assert table[1, 0] == pytest.approx(3.9e9)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    ["   0     4.0     4.2\n"],
+    ["   0     4.0     x     4.5\n"],
+    ["   1     4.0     4.2     4.5\n"],
+    ["   0     4.0     -4.2     4.5\n"],
+])
+def test_read_bands_rejects_garbled_tables(tmp_path, rows):
+    with pytest.raises(ValueError):
+        read_bands(band_table(tmp_path / "osc_bands.txt", rows))
+
+
+def test_read_bands_rejects_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        read_bands(tmp_path / "missing.txt")
+
+
+def test_tuning_curves_writes_a_png(tmp_path):
+    vctrl = np.array([0.3, 0.6, 0.9])
+    table = np.outer(np.linspace(4.3e9, 1.2e9, 64), [1.0, 1.03, 1.08])
+
+    path = tuning_curves(tmp_path / "tuning.png", {"27 C": (vctrl, table)}, title="osc, typ")
+
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(ValueError):
+        tuning_curves(tmp_path / "tuning.svg", {"27 C": (vctrl, table)})

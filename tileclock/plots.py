@@ -41,3 +41,84 @@ def lock_transient(path, time, vctrl, cycle_time, phase_ps, title=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     return path
+
+
+# tuning curves
+
+def read_bands(path, vctrl=(0.3, 0.6, 0.9)):
+    """Frequencies in Hz of the osc bench's table at PATH, one row a band, one column a vctrl."""
+    path = Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or lines[0][0] != "band":
+        raise ValueError(f"{path}: no osc band table")
+    rows = []
+    for number, fields in enumerate(lines[1:]):
+        if len(fields) != len(vctrl) + 1:
+            raise ValueError(f"{path}: row {number} has {len(fields)} fields, expected {len(vctrl) + 1}")
+        try:
+            band = int(fields[0])
+            values = [float(field) * 1e9 for field in fields[1:]]
+        except ValueError:
+            raise ValueError(f"{path}: row {number} is not a band and its frequencies") from None
+        if band != number:
+            raise ValueError(f"{path}: row {number} holds band {band}")
+        rows.append(values)
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError(f"{path}: a frequency is not a positive number")
+    return np.asarray(vctrl, dtype=float), table
+
+
+def tuning_curves(path, tables, title=None):
+    """Draw every band's frequency against vctrl, one panel for each (label, (vctrl, table)) in TABLES."""
+    path = Path(path)
+    if path.suffix.lower() != ".png":
+        raise ValueError(f"{path} is not a .png file")
+    if not tables:
+        raise ValueError("no tuning table to draw")
+
+    figure = Figure(figsize=(3.2 * len(tables), 4), dpi=80, layout="constrained")
+    axes = np.atleast_1d(figure.subplots(1, len(tables), sharey=True))
+    for axis, (label, (vctrl, table)) in zip(axes, tables.items()):
+        colors = plt_colors(len(table))
+        for band, row in enumerate(table):
+            axis.plot(vctrl, row / 1e9, color=colors[band], linewidth=0.7, marker=".", markersize=2)
+        axis.axhspan(1.6, 3.1, color="grey", alpha=0.12, linewidth=0)
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("vctrl (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("ring frequency (GHz), band 0 on top")
+
+    if title:
+        figure.suptitle(title, fontsize=9)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    return path
+
+
+def plt_colors(count):
+    from matplotlib import colormaps
+
+    return colormaps["viridis"](np.linspace(0, 1, count))
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Draw the osc bench's tuning curves.")
+    parser.add_argument("output")
+    parser.add_argument("tables", nargs="+", help="LABEL=osc_bands.txt")
+    parser.add_argument("--title")
+    args = parser.parse_args(argv)
+
+    tables = {}
+    for item in args.tables:
+        label, separator, name = item.partition("=")
+        if not separator:
+            parser.error(f"{item}: expected LABEL=FILE")
+        tables[label] = read_bands(name)
+    tuning_curves(args.output, tables, title=args.title)
+
+
+if __name__ == "__main__":
+    main()
