@@ -96,6 +96,11 @@ network, input amplifier and cell 0, and with div2, which moves no band by more 
 0.02 % against the whole mmd as load. It times the ring's second whole cycle, which reads
 0.9 to 2 % slow against a settled ring; that is listed in `signoff/pending`.
 
+The tuning curves of every band from the osc bench at typical, -40 C and 125 C, in the
+clean-clone CI run of commit 163b045 (schematic; `make plots` draws them again):
+
+![tuning curves at typical](doc/tuning_curves.png)
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs
@@ -104,23 +109,25 @@ figure to the specification's locked limits (`signoff/tileclock.limits.toml`). T
 of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which CI prints.
 
-## Building and testing
+## Usage
 
-The test command is
+On a fresh clone, two commands are all the set-up a user needs:
 
 ```
-make ci
+make lock     # the loop at typical: settle and tenref, their figures and doc/lock_transient.png
+make ci       # the unit tests and the whole sign-off, then the open items
 ```
 
-which builds the logic from source, runs the unit tests (`make test`), then `signoff run` on
-each configuration in `signoff/` and prints the open items (`make check`). `.ci/run` installs
-the Python packages in a venv of its own (numpy, scipy, matplotlib, pytest from PyPI) and
-calls `make ci`. Other targets:
+The Makefile makes its own venv in `build/venv` from `requirements.txt` on first use, and
+puts it first in PATH for the benches. `make ci` is the test command: it builds the logic
+from source, runs the unit tests (`make test`), then `signoff run` on each configuration in
+`signoff/` and prints the open items (`make check`). `.ci/run` installs the system packages
+it needs and calls `make ci`. Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make osc`, `make dtc`, `make settle`, `make tenref` | one bench at the typical corner |
-| `make lock` | settle and tenref at typical, with the lock-transient plot |
+| `make plots` | the osc bench and settle at typical, drawing `doc/tuning_curves.png` and `doc/lock_transient.png` |
 | `make lock-full` | the whole transistor deck settling at typical (about an hour, not in CI) |
 
 The tools used are ngspice 45 with the IHP SG13G2 models, Icarus Verilog 13 (through
