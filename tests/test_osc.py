@@ -285,3 +285,19 @@ def test_band_for_picks_the_band_nearest_the_middle():
         assert abs(vctrl - 0.6) <= abs(other_v - 0.6)
     with pytest.raises(ValueError):
         osc.band_for(bands, 9e9)
+
+
+def test_gain_ratio_known_answer_in_both_orders():
+    # lower half 0.1 GHz over 0.3 V, upper half 0.2 GHz: a ratio of 2 whichever half is steeper
+    rising = osc.gain_ratio([1.0e9], [1.1e9], [1.3e9])
+    falling = osc.gain_ratio([1.0e9], [1.2e9], [1.3e9])
+
+    assert rising[0] == pytest.approx(2.0)
+    assert falling[0] == pytest.approx(2.0)
+    assert osc.gain_ratio([2.0e9, 1.0e9], [2.1e9, 1.15e9], [2.3e9, 1.3e9]) == pytest.approx([2.0, 1.0])
+
+
+@pytest.mark.parametrize("middle", [[1.0e9], [1.3e9], [1.4e9], [np.nan], [1.1e9, 1.2e9]])
+def test_gain_ratio_rejects_a_middle_outside_the_band(middle):
+    with pytest.raises(ValueError):
+        osc.gain_ratio([1.0e9], middle, [1.3e9])

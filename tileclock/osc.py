@@ -302,6 +302,20 @@ def kvco_over_f(low, middle, high, window=WINDOW):
     return (high - low) / span / middle
 
 
+def gain_ratio(low, middle, high, window=WINDOW, middle_v=MIDDLE):
+    """Largest over smallest local gain of each band inside the window, from the slopes of the
+    window's lower half (low to middle) and upper half (middle to high)."""
+    low, high = _curves(low, high, least=1)
+    middle = np.asarray(middle, dtype=float)
+    if middle.shape != low.shape or not np.all((middle > low) & (middle < high)):
+        raise ValueError("each middle frequency must lie between its band's low and high ends")
+    if not window[0] < middle_v < window[1]:
+        raise ValueError(f"middle {middle_v} V is not inside the window {window}")
+    lower = (middle - low) / (middle_v - window[0])
+    upper = (high - middle) / (window[1] - middle_v)
+    return np.maximum(lower, upper) / np.minimum(lower, upper)
+
+
 def spread_pct(values):
     """Spread of positive VALUES, largest over smallest less one, in percent."""
     values = np.asarray(values, dtype=float)
@@ -325,6 +339,9 @@ def figures(frequencies):
     }
     result.update({f"kvco_f_{band:02d}": float(kvco[band]) for band in range(BANDS)})
     result["kvco_f_spread_pct"] = spread_pct(kvco)
+    ratio = gain_ratio(low, middle, high)
+    result.update({f"kvco_ratio_{band:02d}": float(ratio[band]) for band in range(BANDS)})
+    result["kvco_ratio_max"] = float(np.max(ratio))
     return result
 
 
