@@ -24,6 +24,8 @@ def main():
 
     print(f"freq_error_ppm = {result['freq_error_ppm']:.4g}")
     print(f"phase_error_ps = {result['phase_error_ps']:.4g}")
+    print(f"phase_mean_ps = {result['phase_mean_ps']:.4g}")
+    print(f"phase_rms_ps = {result['phase_rms_ps']:.4g}")
     print(f"initial_phase_error_ps = {result['initial_phase_error_ps']:.4g}")
     print(f"core_blocks_as_models = {len(behavioural)}")
     print(f"band = {fits.band}")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tileclock.measure import (DEAD_BAND_S, count_error, edges, freq_error_ppm, freq_error_ppm_from_edges,
-                               phase_error_ps, phase_errors_ps, pump_times, sign_error)
+                               phase_error_ps, phase_errors_ps, phase_spread_ps, pump_times, sign_error)
 
 PS = 1e-12
 REF_PERIOD = 10e-9
@@ -489,3 +489,22 @@ def test_pump_times_rejects_garbled_input(change):
         time[5], time[6] = time[6], time[5]
     with pytest.raises(ValueError):
         pump_times(time, up, dn, ref_rise, 0.6)
+
+
+def test_phase_spread_is_the_mean_and_the_rms_about_it():
+    # +-10 ps about a constant 78 ps late fb, then one early edge left out by LAST
+    ref_rise = REF_PERIOD * np.arange(1, 6)
+    fb_rise = ref_rise + np.array([-500, 88, 68, 88, 68]) * PS
+
+    mean, rms = phase_spread_ps(ref_rise, fb_rise, last=4)
+
+    assert mean == pytest.approx(78.0, abs=1e-6)
+    assert rms == pytest.approx(10.0, abs=1e-6)
+    early = phase_spread_ps(ref_rise, ref_rise - np.array([0, 88, 68, 88, 68]) * PS, last=4)
+    assert early == pytest.approx((-78.0, 10.0), abs=1e-6)
+
+
+def test_phase_spread_fails_without_enough_edges():
+    ref_rise = REF_PERIOD * np.arange(1, 4)
+    with pytest.raises(ValueError):
+        phase_spread_ps(ref_rise, ref_rise, last=5)

@@ -448,7 +448,8 @@ def moduli_at(time, table, div_rise, level):
 
 
 def settle_figures(table, vdd, target_hz=WORD / REF_PERIOD, cycles=20):
-    """freq_error_ppm and phase_error_ps over the last CYCLES reference cycles of a loop record."""
+    """freq_error_ppm, phase_error_ps and the phase error's mean and rms about it over the last
+    CYCLES reference cycles of a loop record."""
     time = table["time"]
     level = vdd / 2
     ref_rise = measure.edges(time, table["ref_pfd"], level)
@@ -459,7 +460,8 @@ def settle_figures(table, vdd, target_hz=WORD / REF_PERIOD, cycles=20):
     moduli = moduli_at(time, table, div_rise, level)
     freq = measure.freq_error_ppm(div_rise, moduli[:-1], target_hz, cycles)
     phase = measure.phase_error_ps(ref_rise, fb_rise, cycles)
-    return {"freq_error_ppm": freq, "phase_error_ps": phase}
+    mean, rms = measure.phase_spread_ps(ref_rise, fb_rise, cycles)
+    return {"freq_error_ppm": freq, "phase_error_ps": phase, "phase_mean_ps": mean, "phase_rms_ps": rms}
 
 
 def phase_track(table, vdd):

@@ -90,6 +90,12 @@ def phase_error_ps(ref_rise, fb_rise, last=20):
     return max(abs(error) for error in phase_errors_ps(ref_rise, fb_rise, last))
 
 
+def phase_spread_ps(ref_rise, fb_rise, last=20):
+    """Mean and rms about the mean of fb - ref in ps over the last LAST reference edges."""
+    errors = np.asarray(phase_errors_ps(ref_rise, fb_rise, last))
+    return float(np.mean(errors)), float(np.std(errors))
+
+
 def count_error(osc_rise, div_rise, moduli):
     """Number of divider periods whose oscillator edge count differs from its modulus.
 
