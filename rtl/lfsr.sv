@@ -9,17 +9,22 @@ module lfsr #(
   output logic [WIDTH-1:0] number
 );
 
-  logic [30:0]           state;
-  logic [WIDTH:0][30:0]  chain;
+  logic [30:0] state, next;
 
-  assign chain[0] = state;
-  for (genvar step = 0; step < WIDTH; step++) begin : shift
-    assign chain[step+1] = {chain[step][29:0], chain[step][30] ^ chain[step][27]};
-  end
+  // A function rather than a net per step, because Icarus resolves such a net over all its
+  // bits at every step
+  function automatic logic [30:0] advance(input logic [30:0] start);
+    logic [30:0] value;
+    value = start;
+    for (int step = 0; step < WIDTH; step++) value = {value[29:0], value[30] ^ value[27]};
+    return value;
+  endfunction
+
+  assign next = advance(state);
 
   always_ff @(negedge div or negedge rst_n)
     if (!rst_n) state <= SEED;
-    else state <= chain[WIDTH];
+    else state <= next;
 
   assign number = state[WIDTH-1:0];
 

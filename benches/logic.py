@@ -1,0 +1,540 @@
+#!/usr/bin/env python3
+"""Logic bench: self-checking cases of tileclock_ctrl in Icarus through cocotb, and the reset test.
+
+Run as a script, it builds the logic, runs every case and prints the figures. cocotb imports
+the same file as the test module.
+"""
+
+import json
+import os
+import random
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "tileclock_ctrl"
+RESULTS = "LOGIC_RESULTS"
+COUNT_SCALE = "LOGIC_COUNT_SCALE"
+
+# Cases that need the loop model, which the harness's stand-ins leave out
+LOOP_MODEL_CASES = {
+    "DR1": "band search through the model's band map over words and gate phases, every landing inside "
+           "the fine window, and the band step after a failed acquisition",
+    "DR2": "lms with sampler offsets of plus and minus 5 ps, grid against the model's DTC",
+    "DR4": "lms holding the grid at near-integer words (24.005, 16.003, 30.995) in closed loop",
+    "R1": "gain tracking while the grid is held, trained cold and run hot",
+    "R2": "dwell at 24.5025 then 24.01, the grid not made worse",
+}
+
+
+# ---- cases (imported by cocotb) ----
+
+if os.environ.get(RESULTS):
+    import cocotb
+    from cocotb.triggers import FallingEdge, RisingEdge, Timer
+    from cocotb.utils import get_sim_time
+
+    from tileclock.logicbench import (CAL_EN, CTRL, DITHER_EN, EN, FRAC, GRID0, INT, STATES, STATUS,
+                                      TRIM, BandMap, Checks, CountStandIn, Harness, LockedDiv, RandomSigns,
+                                      StuckSign, word_fields)
+
+    STOP_WAIT = 8
+    TRAINED_LIMIT = 12000
+    RUN_LIMIT = 20000
+
+    def case(function):
+        """A cocotb test that records its checks for the figures, and fails on any miss."""
+        async def run(dut):
+            checks = Checks(function.__name__, dut._log)
+            unknown = 0
+            try:
+                unknown = await function(dut, checks) or 0
+            except Exception as error:  # the case stops, and counts as a miss
+                checks.misses.append(f"raised {type(error).__name__}: {error}")
+                raise
+            finally:
+                with open(os.environ[RESULTS], "a") as results:
+                    results.write(json.dumps({"case": function.__name__, "checks": checks.count,
+                                              "misses": checks.misses, "unknown": unknown}) + "\n")
+            assert not checks.misses, checks.misses
+        run.__name__ = run.__qualname__ = function.__name__
+        return cocotb.test()(run)
+
+    def harness(dut, **stand_ins):
+        if "counts" not in stand_ins:
+            stand_ins["counts"] = CountStandIn(scale=float(os.environ.get(COUNT_SCALE, "1")))
+        return Harness(dut, **stand_ins)
+
+    async def running(h, checks, cal=True, limit=RUN_LIMIT):
+        """From reset to RUN; with cal False, training is skipped."""
+        if not cal:
+            await h.write(CTRL, EN | DITHER_EN)
+        waited = await h.wait_state("RUN", limit)
+        checks("reaches RUN", waited is not None and int(h.dut.lock.value) == 1,
+               f"state {h.state} after {limit} cycles")
+        return waited is not None
+
+    async def relock(h, limit=RUN_LIMIT):
+        """Cycles from a word write until seq is back in RUN, or None."""
+        await h.ref_cycles(3)
+        return await h.wait_state("RUN", limit)
+
+    async def running_word(h):
+        """(INT, FRAC) that the loop runs at."""
+        sequencer = h.dut.sequencer
+        return int(sequencer.n_int.value), int(sequencer.frac.value)
+
+    async def search_landing(h, limit=600):
+        """Band chosen by the next search, and its length in reference cycles."""
+        if await h.wait_state("SEARCH", limit) is None:
+            return None, None
+        length = await h.wait_leave("SEARCH", limit)
+        return int(h.dut.sequencer.band.value), length
+
+    def best_bands(word, bands=BandMap(), tolerance=25e6):
+        """Bands whose mid-window frequency is within TOLERANCE of the nearest one's distance."""
+        target = word * 100e6
+        best = abs(bands.frequency(bands.nearest(target)) - target)
+        return {band for band in range(bands.bands) if abs(bands.frequency(band) - target) <= best + tolerance}
+
+    # reset
+
+    @case
+    async def reset_in_every_state(dut, checks):
+        """RST_N asserted in every seq state: no output at X or Z during or after it."""
+        h = harness(dut)
+        await h.start()
+        await h.ref_cycles(2)
+        unknown = len(h.unknown_outputs())
+        checks("known after the first reset", unknown == 0, h.unknown_outputs())
+        rng = random.Random(11)
+
+        for name in STATES:
+            await h.reset()
+            if name == "OFF":
+                await h.write(CTRL, 0)
+            if await h.wait_state(name, RUN_LIMIT) is None:
+                checks(f"reaches {name}", False, f"state {h.state}")
+                continue
+            await Timer(round(rng.uniform(0.5, 9.5), 2), unit="ns")
+            dut.rst_n.value = 0
+            await Timer(1, unit="ns")
+            during = h.unknown_outputs()
+            await h.ref_cycles(3)
+            await Timer(2, unit="ns")
+            dut.rst_n.value = 1
+            await h.ref_cycles(2)
+            after = h.unknown_outputs()
+            unknown += len(during) + len(after)
+            checks(f"known in reset from {name}", not during, during)
+            checks(f"known after reset from {name}", not after, after)
+            checks(f"restarts from {name}",
+                   h.state in (STATES["OFF"], STATES["BIAS"]) and int(dut.lock.value) == 0
+                   and int(dut.en.value) == 0 and int(dut.lol.value) == 0,
+                   f"state {h.state}, lock {dut.lock.value}, en {dut.en.value}")
+        return unknown
+
+    # registers
+
+    @case
+    async def words_out_of_range(dut, checks):
+        """A refused word sets WORD_ERR and the loop keeps its word, lock and band."""
+        h = harness(dut)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return
+        await h.write_word(24.37)
+        await relock(h)
+        kept = await running_word(h)
+        band = int(dut.band.value)
+
+        for n_int, frac in [(15, 0xFFFFFFFF), (31, 1), (32, 0), (0, 0), (1 << 20 | 24, 0), (0xFFFFFFFF, 0)]:
+            await h.write(STATUS, 0x8)
+            await h.write(FRAC, frac)
+            error = await h.write(INT, n_int)
+            await h.ref_cycles(3)
+            status, _ = await h.read(STATUS)
+            label = f"INT {n_int:#x} FRAC {frac:#x}"
+            checks(f"{label} sets WORD_ERR", status >> 3 & 1 == 1, f"STATUS {status:#x}")
+            checks(f"{label} answers without PSLVERR", error == 0)
+            checks(f"{label} keeps the word", await running_word(h) == kept and (await h.read(INT))[0] == 24,
+                   f"{await running_word(h)}")
+            checks(f"{label} keeps lock", h.state == STATES["RUN"] and int(dut.lock.value) == 1
+                   and int(dut.band.value) == band, f"state {h.state}")
+
+        # Both ends are in range
+        for word in (31.0, 16.0):
+            await h.write(STATUS, 0x8)
+            await h.write_word(word)
+            await relock(h)
+            status, _ = await h.read(STATUS)
+            checks(f"{word} accepted", await running_word(h) == word_fields(word) and status >> 3 & 1 == 0,
+                   f"{await running_word(h)}, STATUS {status:#x}")
+
+    @case
+    async def unused_offsets(dut, checks):
+        """Unused or misaligned offsets and read-only registers: PSLVERR, and nothing changes."""
+        h = harness(dut)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return
+        before = await h.registers()
+        state = h.state
+        for address in (0x38, 0x3C, 0x01, 0x06, 0x0B, 0x3F, 0x10, 0x30, 0x34):
+            error = await h.write(address, 0xFFFFFFFF)
+            checks(f"write {address:#04x} gets PSLVERR", error == 1)
+        for address in (0x38, 0x3C, 0x02, 0x3F):
+            value, error = await h.read(address)
+            checks(f"read {address:#04x} gets PSLVERR", error == 1 and value == 0, f"{value:#x}")
+        after = await h.registers()
+        changed = {hex(address): (before[address], after[address]) for address in before
+                   if before[address] != after[address]}
+        checks("no register changed", not changed, changed)
+        checks("seq undisturbed", h.state == state and int(dut.lock.value) == 1, f"state {h.state}")
+
+    @case
+    async def writes_during_search(dut, checks):
+        """A word written during a band search restarts it, and the loop ends at that word."""
+        h = harness(dut)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return
+        await h.write_word(20.5)
+        await h.wait_state("SEARCH", 100)
+        await h.ref_cycles(60)
+        checks("still searching", h.state == STATES["SEARCH"], f"state {h.state}")
+        await h.write_word(28.125)
+        waited = await relock(h)
+        checks("locks after the second word", waited is not None)
+        checks("runs at the second word", await running_word(h) == word_fields(28.125), f"{await running_word(h)}")
+        checks("band of the second word", int(dut.band.value) in best_bands(28.125), f"band {dut.band.value}")
+        n_int, _ = await h.read(INT)
+        frac, _ = await h.read(FRAC)
+        checks("registers hold the second word", (n_int, frac) == word_fields(28.125), f"{n_int}, {frac:#x}")
+
+    @case
+    async def two_writes_100ns_apart(dut, checks):
+        """Two whole words 100 ns apart: the second wins and nothing of it is lost."""
+        h = harness(dut)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return
+        commits = []
+
+        async def watch():
+            while True:
+                await RisingEdge(dut.ref_clk)
+                if int(dut.registers.word_written.value):
+                    commits.append(get_sim_time(unit="ns"))
+
+        watcher = cocotb.start_soon(watch())
+        await h.write_word(17.25)
+        await Timer(50, unit="ns")
+        await h.write_word(26.75)
+        waited = await relock(h)
+        watcher.cancel()
+        spacing = commits[1] - commits[0] if len(commits) == 2 else None
+        checks("writes 100 ns apart", spacing == 100, f"commits at {commits}")
+        checks("locks", waited is not None)
+        checks("runs at the second word", await running_word(h) == word_fields(26.75), f"{await running_word(h)}")
+        checks("band of the second word", int(dut.band.value) in best_bands(26.75), f"band {dut.band.value}")
+
+        # FRAC alone changes nothing until INT is written
+        await h.write(FRAC, word_fields(26.5)[1])
+        await h.ref_cycles(20)
+        checks("FRAC alone keeps the word", await running_word(h) == word_fields(26.75) and h.state == STATES["RUN"])
+        await h.write(INT, 26)
+        await relock(h)
+        checks("INT commits the last FRAC", await running_word(h) == word_fields(26.5), f"{await running_word(h)}")
+
+    # DR9
+
+    @case
+    async def word_write_while_locked(dut, checks):
+        """DR9: a word write while locked drops LOCK and CLK_OUT's enable until the new lock,
+        and the search waits for outbuf to stop."""
+        h = harness(dut)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return
+        await h.write_word(22.2)
+        written = h.cycle - 1
+        enable_high, lock_fell, search_start, lol = [], None, None, False
+        left = False
+        while h.cycle - written < RUN_LIMIT:
+            await FallingEdge(dut.ref_clk)
+            left |= h.state != STATES["RUN"]
+            if left and h.state == STATES["RUN"]:
+                break
+            if lock_fell is None and int(dut.lock.value) == 0:
+                lock_fell = h.cycle - written
+            if search_start is None and h.state == STATES["SEARCH"]:
+                search_start = h.cycle - written
+            if int(dut.en.value) == 1 and int(dut.lock.value) == 0:
+                enable_high.append(h.cycle - written)
+            lol |= int(dut.lol.value) == 1
+        checks("relocks", h.state == STATES["RUN"] and int(dut.lock.value) == 1)
+        checks("LOCK falls at once", lock_fell is not None and lock_fell <= 2, f"after {lock_fell} cycles")
+        checks("enable low until LOCK", not enable_high, f"high at cycles {enable_high[:5]}")
+        checks("search after outbuf stops", search_start is not None and search_start >= STOP_WAIT,
+               f"search at cycle {search_start}")
+        checks("no LOL from the relock", not lol)
+        checks("enable high in lock", int(dut.en.value) == 1)
+
+    # R5
+
+    @case
+    async def trim_one_training(dut, checks):
+        """R5: training at 16.37 with TRIM = 0 and at 30.37 with TRIM = 1, each trim with its own
+        grid, and a word longer than the learned short range refused."""
+        h = harness(dut)
+        await h.start()
+        h.keep_edges = True
+        if not await running(h, checks):
+            return
+        checks("trains at 16.37", training_word(h.edges) == 16.37, f"{training_word(h.edges)}")
+
+        # The reset word 16.37 does not fit the short range, so the loop stays at 30.37
+        h.edges.clear()
+        await h.write(CTRL, EN | CAL_EN | DITHER_EN | TRIM)
+        await h.wait_state("SEARCH", 100)
+        long_bank = h.bank(0)
+        short_grid = await h.grid()
+        if not await running(h, checks):
+            return
+        h.keep_edges = False
+        checks("trains at 30.37", training_word(h.edges) == 30.37, f"{training_word(h.edges)}")
+        checks("short range has its own grid", short_grid[8] < 0.7 * (long_bank[7] >> 8),
+               f"GRID8 {short_grid[8]} against {long_bank[7] >> 8}")
+        status, _ = await h.read(STATUS)
+        checks("16.37 after training at TRIM = 1 stays at 30.37", status >> 3 & 1 == 1
+               and await running_word(h) == word_fields(30.37), f"STATUS {status:#x}, {await running_word(h)}")
+
+        await h.write(STATUS, 0x8)
+        await h.write_word(28.0)
+        await relock(h)
+        status, _ = await h.read(STATUS)
+        checks("28.0 accepted with TRIM = 1", status >> 3 & 1 == 0 and await running_word(h) == word_fields(28.0))
+
+        await h.write_word(16.37)
+        await h.ref_cycles(5)
+        status, _ = await h.read(STATUS)
+        checks("16.37 refused with TRIM = 1", status >> 3 & 1 == 1 and await running_word(h) == word_fields(28.0)
+               and h.state == STATES["RUN"], f"STATUS {status:#x}, word {await running_word(h)}")
+
+        # Back to the long range: its grid is the one it left
+        await h.write(CTRL, EN | CAL_EN | DITHER_EN)
+        await h.wait_state("SEARCH", 100)
+        checks("long range grid kept", h.bank(0) == long_bank, f"{h.bank(0)} against {long_bank}")
+
+    def training_word(edges):
+        """Word of the moduli in TRAIN, to two decimals, or None."""
+        moduli = [edge.modulus for edge in edges if edge.state == STATES["TRAIN"]][10:]
+        if len(moduli) < 1000:
+            return None
+        return round(sum(moduli) / len(moduli), 2)
+
+    # band search
+
+    @case
+    async def band_search(dut, checks):
+        """The search lands on the band nearest the word, in 8- and 32-cycle gates with two
+        settling cycles after each band change, in about 1.7 us."""
+        h = harness(dut)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return
+        for word in (16.0, 16.37, 18.9, 21.3, 24.37, 27.01, 29.5, 30.8765432, 31.0):
+            h.gates.clear()
+            await h.write_word(word)
+            band, length = await search_landing(h)
+            expected = best_bands(word)
+            checks(f"{word}: band", band in expected, f"band {band}, expected {sorted(expected)}")
+            checks(f"{word}: search length", length is not None and length <= 185, f"{length} cycles")
+            lengths = [round(gate[1] / 10) for gate in h.gates]
+            checks(f"{word}: gates", lengths == [8] * 3 + [32] * 4, f"{lengths}")
+            await relock(h)
+
+        # Hold and modulus 16 through the search
+        await h.write_word(25.0)
+        await h.wait_state("SEARCH", 100)
+        seen = set()
+        while True:
+            await FallingEdge(dut.ref_clk)
+            if h.state != STATES["SEARCH"]:
+                break
+            seen.add((int(dut.hold.value), int(dut.p.value) + 32 * int(dut.ext.value)))
+        checks("hold and modulus 16 while searching", seen == {(1, 16)}, f"{seen}")
+
+    # lockdet
+
+    @case
+    async def lock_detector(dut, checks):
+        """LOCK after 128 reference cycles within plus or minus 1; LOL when the counts part by 2,
+        never by 1; LOL armed only once LOCK is set."""
+        div = LockedDiv()
+        h = harness(dut, div=div)
+        await h.start()
+        await h.write(CTRL, EN | DITHER_EN)
+        await h.wait_state("ACQUIRE", RUN_LIMIT)
+        enabled = h.cycle
+        while int(dut.lock_detector.lock.value) == 0 and h.cycle - enabled < 400:
+            await RisingEdge(dut.ref_clk)
+        # 16 cycles of baseline, then 128 within the window
+        checks("LOCK after 128 cycles", 128 + 16 <= h.cycle - enabled <= 128 + 20, f"{h.cycle - enabled} cycles")
+        await h.wait_state("RUN", 10)
+
+        # One missing pulse is a difference of 1
+        div.slip(h.cycle + 5, 0)
+        await h.ref_cycles(300)
+        checks("difference 1 keeps LOCK", int(dut.lock.value) == 1 and int(dut.lol.value) == 0)
+
+        # A second one makes 2
+        div.slip(h.cycle + 5, 0)
+        await h.ref_cycles(12)
+        checks("difference 2 gives LOL", int(dut.lol.value) == 1 and int(dut.lock.value) == 0
+               and int(dut.en.value) == 0)
+        checks("LOL relocks", await relock(h) is not None)
+        await h.write(STATUS, 0x2)
+        await h.ref_cycles(2)
+        checks("LOL clears by writing one", int(dut.lol.value) == 0)
+
+        # Extra pulses the other way
+        div.slip(h.cycle + 5, 2)
+        await h.ref_cycles(200)
+        checks("one extra pulse keeps LOCK", int(dut.lock.value) == 1 and int(dut.lol.value) == 0)
+        div.slip(h.cycle + 5, 2)
+        await h.ref_cycles(12)
+        checks("two extra pulses give LOL", int(dut.lol.value) == 1)
+        await h.write(STATUS, 0x2)
+
+        # During acquisition a slip steps the band and sets no LOL
+        await h.write_word(24.37)
+        await h.ref_cycles(3)
+        await h.wait_state("ACQUIRE", RUN_LIMIT)
+        band = int(dut.band.value)
+        div.slip(h.cycle + 30, 2)
+        div.slip(h.cycle + 31, 2)
+        await h.ref_cycles(45)
+        checks("fast div in acquisition moves the band up", int(dut.band.value) == band + 1,
+               f"band {dut.band.value} from {band}")
+        checks("no LOL before LOCK", int(dut.lol.value) == 0)
+
+    # CAL_FAIL
+
+    @case
+    async def calibration_cannot_succeed(dut, checks):
+        """A sampler stuck at one value: CAL_FAIL, the last good grid kept, and lock held."""
+        signs = StuckSign(1)
+        h = harness(dut, signs=signs)
+        await h.start()
+        before = await h.grid()
+        waited = await h.wait_state("RUN", RUN_LIMIT)
+        status, _ = await h.read(STATUS)
+        checks("failed training sets CAL_FAIL", status >> 2 & 1 == 1, f"STATUS {status:#x}")
+        checks("failed training keeps the grid", await h.grid() == before, f"{await h.grid()} against {before}")
+        checks("lock after the failed training", waited is not None and int(dut.lock.value) == 1)
+
+
+    @case
+    async def sampler_sticks_while_running(dut, checks):
+        """The sampler sticks after a healthy training: CAL_FAIL, the last good grid kept, lock held."""
+        h = harness(dut, signs=RandomSigns(seed=3))
+        await h.start()
+        if not await running(h, checks):
+            return
+        status, _ = await h.read(STATUS)
+        checks("healthy training leaves CAL_FAIL clear", status >> 2 & 1 == 0, f"STATUS {status:#x}")
+        first = await h.grid()
+        await h.ref_cycles(2000)
+        trained = await h.grid()
+        checks("lms moves the grid while running", trained != first)
+        h.signs = StuckSign(0)
+        lock_dropped = False
+        for _ in range(700):
+            await h.ref_cycles(10)
+            lock_dropped |= int(dut.lock.value) == 0 or h.state != STATES["RUN"]
+            status, _ = await h.read(STATUS)
+            if status >> 2 & 1:
+                break
+        checks("stuck sign while running sets CAL_FAIL", status >> 2 & 1 == 1, f"STATUS {status:#x}")
+        checks("lock held", not lock_dropped and int(dut.en.value) == 1)
+        kept = await h.grid()
+        drift = max(abs(a - b) for a, b in zip(kept, trained))
+        checks("last good grid kept", drift < 4096 and all(b > a for a, b in zip(kept, kept[1:])),
+               f"{kept} against {trained}")
+        await h.ref_cycles(500)
+        checks("grid frozen after CAL_FAIL", await h.grid() == kept)
+
+
+
+# ---- runner ----
+
+def run(folder, cases=None, count_scale=None):
+    """Build the logic, run CASES (all by default) and return the records of each case."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder / "build", build_args=["-g2012"],
+                 timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    # cocotb passes this process's sys.path to the simulator, which imports this file as "logic"
+    for path in (ROOT, ROOT / "benches"):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    environment = {RESULTS: str(results)}
+    if count_scale is not None:
+        environment[COUNT_SCALE] = str(count_scale)
+    runner.test(test_module="logic", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
+                testcase=cases, seed=1, extra_env=environment, log_file=folder / "sim.log")
+    if not results.exists():
+        raise RuntimeError(f"the logic bench wrote no results, see {folder / 'sim.log'}")
+    return [json.loads(line) for line in results.read_text().splitlines()]
+
+
+def figures(records, cases):
+    """failures and unknown_outputs; a case that wrote no record counts as a failure."""
+    done = {record["case"] for record in records}
+    missing = [name for name in cases if name not in done]
+    failures = sum(len(record["misses"]) for record in records) + len(missing)
+    unknown = sum(record["unknown"] for record in records)
+    return failures, unknown, missing
+
+
+def case_names():
+    text = Path(__file__).read_text()
+    names = []
+    lines = text.splitlines()
+    for index, line in enumerate(lines[:-1]):
+        if line.strip() == "@case":
+            names.append(lines[index + 1].split("def ")[1].split("(")[0])
+    return names
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    names = case_names()
+    records = run(folder)
+    failures, unknown, missing = figures(records, names)
+    for record in records:
+        print(f"case {record['case']}: {record['checks']} checks, {len(record['misses'])} missed")
+        for miss in record["misses"]:
+            print(f"  miss: {miss}")
+    for name in missing:
+        print(f"case {name}: no record")
+    print("cases needing the loop model, not run here: " + ", ".join(LOOP_MODEL_CASES))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    main()

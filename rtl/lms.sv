@@ -1,0 +1,283 @@
+// Grid and gain calibration from the sampler sign, on the falling edge of div. Each edge
+// moves GRID(j) and GRID(j+1) of its segment by mu (s - mean s), weighted by its position in
+// the segment, where s is +1 when FB was late. While the word holds the grid (near-integer
+// words and small ratios), a single gain instead scales phi by the signs just after each large
+// jump of the code, and the running mean steps ofs in the background. A segment is trained
+// once it has taken 64 updates since the training started. Every 1024 updates mu
+// moves down from 2^-10 toward 2^-16, the grid is checked, and a grid that passed over a
+// healthy window becomes the last good grid, which a failed check puts back.
+module lms (
+  input  logic             div,
+  input  logic             rst_n,
+  input  logic             div_rst_n,
+  input  logic             train,
+  input  logic             run,
+  input  logic             grid_hold,
+  input  logic             trim,
+  input  logic             sign,
+  input  logic [19:0]      position,
+  input  logic             clip,
+  input  logic [23:0]      inv_w,
+  output logic [8:0][21:0] grid,
+  output logic [23:0]      inv_w_scaled,
+  output logic [3:0]       ofs,
+  output logic             done,
+  output logic             failed
+);
+
+  localparam int MU_FIRST = 10;
+  localparam int MU_LAST = 16;
+  localparam int WINDOW = 1024;
+  localparam int TRAINED_UPDATES = 64;
+  localparam int STUCK_EDGES = 4096;
+  localparam int UNHEALTHY_RUN = 256;
+  localparam int OFS_PERIOD = 256;
+  localparam logic signed [11:0] OFS_THRESHOLD = 12'sd128;
+  localparam logic [16:0] GAIN_ONE = 17'd65536;
+  localparam logic [16:0] GAIN_LOW = 17'd49152;
+  localparam logic [16:0] GAIN_HIGH = 17'd81920;
+
+  // Reset grids of 3.1 ps a code (trim 0) and 1.8 ps a code (trim 1), 32 codes a segment,
+  // in 2^-32 reference periods
+  localparam logic [29:0] SEGMENT_LONG = 30'd166429 << 8;
+  localparam logic [29:0] SEGMENT_SHORT = 30'd96637 << 8;
+
+  // Modes from ref
+  logic [1:0] train_sync, run_sync;
+  logic       train_prev, training, starting, active;
+
+  always_ff @(negedge div or negedge div_rst_n)
+    if (!div_rst_n) begin
+      train_sync <= '0;
+      run_sync <= '0;
+      train_prev <= 1'b0;
+    end else begin
+      train_sync <= {train_sync[0], train};
+      run_sync <= {run_sync[0], run};
+      train_prev <= train_sync[1];
+    end
+
+  assign training = train_sync[1];
+  assign starting = training && !train_prev;
+  assign active = training || run_sync[1];
+
+  // Sign and positions aligned to it: the sign taken at one falling edge belongs to the
+  // code set two falling edges before, whose position was set one edge before that
+  logic        sign_taken, clip_aligned;
+  logic [19:0] position_1, position_2, position_3;
+
+  always_ff @(negedge div or negedge div_rst_n)
+    if (!div_rst_n) begin
+      sign_taken <= 1'b0;
+      clip_aligned <= 1'b0;
+      position_1 <= '0;
+      position_2 <= '0;
+      position_3 <= '0;
+    end else begin
+      sign_taken <= sign;
+      clip_aligned <= clip;
+      position_1 <= position;
+      position_2 <= position_1;
+      position_3 <= position_2;
+    end
+
+  // The first edges after a reset of div carry no aligned position
+  logic [2:0] filled;
+
+  always_ff @(negedge div or negedge div_rst_n)
+    if (!div_rst_n) filled <= '0;
+    else if (!(&filled)) filled <= filled + 1'b1;
+
+  // Error against the running mean, in 2^-10
+  logic signed [11:0] mean;
+  logic signed [12:0] error, target;
+
+  assign target = sign_taken ? 13'sd1024 : -13'sd1024;
+  assign error = target - 13'(mean);
+
+  // Segment, weight and the two steps at mu = 2^-10, in 2^-32 reference periods
+  logic [2:0]         segment;
+  logic [8:0]         weight;
+  logic signed [21:0] upper_step, lower_step;
+  logic [2:0]         shift;
+  logic [3:0]         lower_point, upper_point;
+
+  assign segment = position_2[19:17];
+  assign weight = {1'b0, position_2[16:9]};
+  assign lower_point = {trim, segment - 3'd1};
+  assign upper_point = {trim, segment};
+  assign upper_step = error * $signed(weight);
+  assign lower_step = (22'(error) <<< 8) - upper_step;
+
+  // Large jumps of the code, for the gain
+  logic [8:0] code_now, code_before;
+  logic       jump_down, jump_up;
+
+  assign code_now = {1'b0, position_2[19:12]};
+  assign code_before = {1'b0, position_3[19:12]};
+  assign jump_down = code_before > code_now + 9'd128;
+  assign jump_up = code_now > code_before + 9'd128;
+
+  // State
+  logic [15:0][29:0]     bank;
+  logic [8:1][21:0]      good, candidate;
+  logic [15:0]           trained;
+  logic [7:0][6:0]       visits;
+  logic [16:0]           gain;
+  logic [4:0]            mu;
+  logic [9:0]            updates;
+  logic [7:0]            ofs_timer;
+  logic [12:0]           run_length;
+  logic                  window_unhealthy, frozen, trained_done, sign_before;
+
+  logic [8:0][21:0] current;
+
+  logic [7:0][29:0] selected;
+
+  assign selected = trim ? bank[15:8] : bank[7:0];
+  assign current[0] = '0;
+
+  for (genvar j = 1; j <= 8; j++) begin : point
+    assign current[j] = selected[j-1][29:8];
+  end
+
+  assign grid = current;
+
+  // Checks of the current grid
+  logic monotonic, covered, healthy;
+
+  always_comb begin
+    monotonic = 1'b1;
+    for (int j = 0; j < 8; j++)
+      if (current[j+1] <= current[j]) monotonic = 1'b0;
+  end
+
+  assign covered = {1'b0, current[8]} >= {2'b0, inv_w_scaled[23:3]};
+  assign healthy = !window_unhealthy && ofs != 4'd0 && ofs != 4'd15;
+
+  // An update of the grid needs an aligned, unclipped edge and a word that does not hold it
+  logic use_edge, update, tune_gain, checkpoint, stuck;
+
+  assign use_edge = active && !frozen && &filled && !clip_aligned;
+  assign update = use_edge && !grid_hold;
+  assign tune_gain = use_edge && grid_hold && (jump_down || jump_up);
+  assign checkpoint = update && updates == 10'(WINDOW - 1);
+  assign stuck = run_length >= 13'(STUCK_EDGES) && (ofs == 4'd0 || ofs == 4'd15);
+  assign shift = 3'(mu - 5'(MU_FIRST));
+
+  logic signed [18:0] gain_next;
+
+  assign gain_next = $signed({2'b00, gain}) + (jump_down ? 19'(error >>> 6) : -19'(error >>> 6));
+
+  function automatic logic [29:0] moved(input logic [29:0] point, input logic signed [21:0] step,
+                                        input logic [2:0] by);
+    logic signed [31:0] sum;
+    sum = $signed({2'b00, point}) + 32'(step >>> by);
+    if (sum < 0) return '0;
+    if (sum > $signed({2'b00, {30{1'b1}}})) return '1;
+    return sum[29:0];
+  endfunction
+
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) begin
+      for (int j = 1; j <= 8; j++) begin
+        bank[j-1] <= 30'(j) * SEGMENT_LONG;
+        bank[j+7] <= 30'(j) * SEGMENT_SHORT;
+        good[j] <= 22'((30'(j) * SEGMENT_LONG) >> 8);
+        candidate[j] <= 22'((30'(j) * SEGMENT_LONG) >> 8);
+      end
+      trained <= '0;
+      visits <= '0;
+      gain <= GAIN_ONE;
+      mu <= 5'(MU_FIRST);
+      updates <= '0;
+      mean <= '0;
+      ofs <= 4'd8;
+      ofs_timer <= '0;
+      run_length <= '0;
+      sign_before <= 1'b0;
+      window_unhealthy <= 1'b0;
+      frozen <= 1'b0;
+      failed <= 1'b0;
+      trained_done <= 1'b0;
+    end else if (starting) begin
+      for (int j = 1; j <= 8; j++) begin
+        good[j] <= current[j];
+        candidate[j] <= current[j];
+      end
+      visits <= '0;
+      mu <= 5'(MU_FIRST);
+      updates <= '0;
+      run_length <= '0;
+      window_unhealthy <= 1'b0;
+      frozen <= 1'b0;
+      failed <= 1'b0;
+      trained_done <= 1'b0;
+    end else if (active && !frozen && &filled) begin
+      // Running mean, ofs and the stuck-sign watch
+      mean <= mean + 12'(error >>> 6);
+      ofs_timer <= ofs_timer + 1'b1;
+      if (ofs_timer == 8'(OFS_PERIOD - 1)) begin
+        if (mean > OFS_THRESHOLD && ofs != 4'd15) ofs <= ofs + 1'b1;
+        if (mean < -OFS_THRESHOLD && ofs != 4'd0) ofs <= ofs - 1'b1;
+      end
+
+      if (sign_taken != sign_before) run_length <= '0;
+      else if (!(&run_length)) run_length <= run_length + 1'b1;
+      sign_before <= sign_taken;
+
+      if (checkpoint) window_unhealthy <= 1'b0;
+      else if (run_length >= 13'(UNHEALTHY_RUN)) window_unhealthy <= 1'b1;
+
+      // Grid, in the segment's two points; GRID(0) stays at zero
+      if (update) begin
+        if (segment != 3'd0)
+          bank[lower_point] <= moved(bank[lower_point], lower_step, shift);
+        bank[upper_point] <= moved(bank[upper_point], upper_step, shift);
+        if (!(&visits[segment])) visits[segment] <= visits[segment] + 1'b1;
+        if (visits[segment] >= 7'(TRAINED_UPDATES - 1)) trained[{trim, segment}] <= 1'b1;
+        updates <= updates + 1'b1;
+
+        // A word that reaches an untrained segment starts mu again
+        if (!training && !trained[{trim, segment}]) begin
+          mu <= 5'(MU_FIRST);
+          updates <= '0;
+        end
+      end
+
+      // Gain while the grid is held, 2^-16 a step
+      if (tune_gain) begin
+        gain <= gain_next < GAIN_LOW ? GAIN_LOW : gain_next > GAIN_HIGH ? GAIN_HIGH : gain_next;
+      end
+
+      if (checkpoint) begin
+        if (mu != 5'(MU_LAST)) mu <= mu + 1'b1;
+        if (mu == 5'(MU_LAST - 1) && training) trained_done <= 1'b1;
+
+        if (monotonic && covered) begin
+          if (healthy)
+            for (int j = 1; j <= 8; j++) good[j] <= candidate[j];
+          for (int j = 1; j <= 8; j++) candidate[j] <= current[j];
+        end
+      end
+
+      // A failed calibration puts the last good grid back and stops here until the next training
+      if ((checkpoint && !(monotonic && covered)) || stuck) begin
+        for (int j = 1; j <= 8; j++) bank[{trim, 3'(j - 1)}] <= {good[j], 8'd0};
+        frozen <= 1'b1;
+        failed <= 1'b1;
+      end
+    end
+
+  assign done = training && train_prev && (trained_done || failed);
+
+  // phi scaled by the gain, registered because inv_w holds still while div runs
+  logic [40:0] scaled;
+
+  assign scaled = inv_w * gain;
+
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) inv_w_scaled <= '0;
+    else inv_w_scaled <= scaled[39:16];
+
+endmodule
