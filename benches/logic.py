@@ -424,6 +424,30 @@ if os.environ.get(RESULTS):
                f"band {dut.band.value} from {band}")
         checks("no LOL before LOCK", int(dut.lol.value) == 0)
 
+    # R2 and R1, the rules alone
+
+    @case
+    async def grid_hold_words(dut, checks):
+        """R2: lms holds the grid at words with FRAC within 0.05 of an integer, or k FRAC within
+        0.03 of one for k from 2 to 8, and learns elsewhere; R1: while it holds, the gain moves at
+        the residue's wraps instead."""
+        h = harness(dut)
+        await h.start()
+        if not await running(h, checks):
+            return
+        cases = [(24.005, True), (30.97, True), (24.5025, True), (24.334, True), (24.2, True), (24.1251, True),
+                 (24.04, True), (24.49, True), (24.37, False), (24.06, False), (24.48, False)]
+        for word, held in cases:
+            await h.write_word(word)
+            await relock(h)
+            checks(f"{word}: hold flag", int(dut.sequencer.grid_hold.value) == int(held))
+            start_bank, start_gain = h.bank(0), int(dut.calibration.gain.value)
+            await h.ref_cycles(1500)
+            moved = h.bank(0) != start_bank
+            checks(f"{word}: grid {'held' if held else 'learns'}", moved != held, f"moved {moved}")
+            if word == 24.005:
+                checks("24.005: gain learns while held", int(dut.calibration.gain.value) != start_gain)
+
     # CAL_FAIL
 
     @case
@@ -492,8 +516,12 @@ def run(folder, cases=None, count_scale=None):
     environment = {RESULTS: str(results)}
     if count_scale is not None:
         environment[COUNT_SCALE] = str(count_scale)
-    runner.test(test_module="logic", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
-                testcase=cases, seed=1, extra_env=environment, log_file=folder / "sim.log")
+    try:
+        runner.test(test_module="logic", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
+                    testcase=cases, seed=1, extra_env=environment, log_file=folder / "sim.log")
+    except SystemExit:
+        # The runner exits when a case fails; the records carry the misses
+        pass
     if not results.exists():
         raise RuntimeError(f"the logic bench wrote no results, see {folder / 'sim.log'}")
     return [json.loads(line) for line in results.read_text().splitlines()]
