@@ -315,15 +315,28 @@ if os.environ.get(RESULTS):
                and await running_word(h) == word_fields(30.37), f"STATUS {status:#x}, {await running_word(h)}")
 
         await h.write(STATUS, 0x8)
-        await h.write_word(28.0)
+        await h.write_word(27.37)
         await relock(h)
         status, _ = await h.read(STATUS)
-        checks("28.0 accepted with TRIM = 1", status >> 3 & 1 == 0 and await running_word(h) == word_fields(28.0))
+        checks("27.37 accepted with TRIM = 1", status >> 3 & 1 == 0 and await running_word(h) == word_fields(27.37))
+
+        # DR5: 27.37 reaches segment 6 of the short range, which 30.37 left untrained, so mu starts
+        # again at 2^-10 until the segment has had its updates
+        segment_6 = 1 << (8 + 6)
+        checks("segment 6 untrained after 30.37", int(dut.calibration.trained.value) & segment_6 == 0)
+        restarted = False
+        for _ in range(5000):
+            await RisingEdge(dut.ref_clk)
+            restarted |= int(dut.calibration.mu.value) == 10
+            if int(dut.calibration.trained.value) & segment_6:
+                break
+        checks("mu back to 2^-10 on segment 6", restarted)
+        checks("segment 6 trained at 27.37", int(dut.calibration.trained.value) & segment_6 != 0)
 
         await h.write_word(16.37)
         await h.ref_cycles(5)
         status, _ = await h.read(STATUS)
-        checks("16.37 refused with TRIM = 1", status >> 3 & 1 == 1 and await running_word(h) == word_fields(28.0)
+        checks("16.37 refused with TRIM = 1", status >> 3 & 1 == 1 and await running_word(h) == word_fields(27.37)
                and h.state == STATES["RUN"], f"STATUS {status:#x}, word {await running_word(h)}")
 
         # Back to the long range: its grid is the one it left
@@ -426,6 +439,10 @@ if os.environ.get(RESULTS):
 
     # R2 and R1, the rules alone
 
+    # Gain steps in 1500 edges: one a residue step of a quarter period or more while the grid
+    # is held, none while it learns
+    WRAPS = {24.005: (6, 9), 30.97: (43, 47), 24.5025: (1495, 1500), 24.37: (0, 0)}
+
     @case
     async def grid_hold_words(dut, checks):
         """R2: lms holds the grid at words with FRAC within 0.05 of an integer, or k FRAC within
@@ -441,12 +458,19 @@ if os.environ.get(RESULTS):
             await h.write_word(word)
             await relock(h)
             checks(f"{word}: hold flag", int(dut.sequencer.grid_hold.value) == int(held))
-            start_bank, start_gain = h.bank(0), int(dut.calibration.gain.value)
-            await h.ref_cycles(1500)
+            start_bank = h.bank(0)
+            steps = 0
+            if word in WRAPS:
+                for _ in range(1500):
+                    await FallingEdge(dut.div)
+                    steps += int(dut.calibration.tune_gain.value)
+            else:
+                await h.ref_cycles(1500)
             moved = h.bank(0) != start_bank
             checks(f"{word}: grid {'held' if held else 'learns'}", moved != held, f"moved {moved}")
-            if word == 24.005:
-                checks("24.005: gain learns while held", int(dut.calibration.gain.value) != start_gain)
+            if word in WRAPS:
+                low, high = WRAPS[word]
+                checks(f"{word}: gain steps at the residue's wraps", low <= steps <= high, f"{steps} in 1500 edges")
 
     # CAL_FAIL
 

@@ -1,8 +1,8 @@
 // Grid and gain calibration from the sampler sign, on the falling edge of div. Each edge
 // moves GRID(j) and GRID(j+1) of its segment by mu (s - mean s), weighted by its position in
 // the segment, where s is +1 when FB was late. While the word holds the grid (near-integer
-// words and small ratios), a single gain instead scales phi by the signs just after each large
-// jump of the code, and the running mean steps ofs in the background. A segment is trained
+// words and small ratios), a single gain instead scales phi by the signs just after each wrap
+// of the residue, and the running mean steps ofs in the background. A segment is trained
 // once it has taken 64 updates since the training started. Every 1024 updates mu
 // moves down from 2^-10 toward 2^-16, the grid is checked, and a grid that passed over a
 // healthy window becomes the last good grid, which a failed check puts back.
@@ -16,6 +16,7 @@ module lms (
   input  logic             trim,
   input  logic             sign,
   input  logic [19:0]      position,
+  input  logic [3:0]       residue_top,
   input  logic             clip,
   input  logic [23:0]      inv_w,
   output logic [8:0][21:0] grid,
@@ -109,14 +110,27 @@ module lms (
   assign upper_step = error * $signed(weight);
   assign lower_step = (22'(error) <<< 8) - upper_step;
 
-  // Large jumps of the code, for the gain
-  logic [8:0] code_now, code_before;
-  logic       jump_down, jump_up;
+  // Residue wraps for the gain: a step of a quarter period or more, down (the carry of a
+  // small FRAC) or up (the missing carry of a FRAC near 1); near 1/2 or 1/3 every edge is
+  // one. The flags wait five edges, which is how far the residue runs ahead of the aligned
+  // position.
+  logic [3:0]      residue_before;
+  logic signed [4:0] residue_step;
+  logic [4:0][1:0] wraps;
+  logic            jump_down, jump_up;
 
-  assign code_now = {1'b0, position_2[19:12]};
-  assign code_before = {1'b0, position_3[19:12]};
-  assign jump_down = code_before > code_now + 9'd128;
-  assign jump_up = code_now > code_before + 9'd128;
+  assign residue_step = $signed({1'b0, residue_top}) - $signed({1'b0, residue_before});
+
+  always_ff @(negedge div or negedge div_rst_n)
+    if (!div_rst_n) begin
+      residue_before <= '0;
+      wraps <= '0;
+    end else begin
+      residue_before <= residue_top;
+      wraps <= {wraps[3:0], residue_step <= -5'sd4, residue_step >= 5'sd4};
+    end
+
+  assign {jump_down, jump_up} = wraps[4];
 
   // State
   logic [15:0][29:0]     bank;

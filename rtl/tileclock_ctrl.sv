@@ -264,6 +264,7 @@ module tileclock_ctrl #(
     .trim         (trim),
     .sign         (sign),
     .position     (position),
+    .residue_top  (residue[31:28]),
     .clip         (clip),
     .inv_w        (inv_w),
     .grid         (grid),
