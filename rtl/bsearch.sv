@@ -27,7 +27,7 @@ module bsearch #(
   logic [5:0] chosen, trial;
   logic [5:0] timer;
   logic [9:0] trial_count, chosen_count;
-  logic       trial_known, chosen_known;
+  logic       chosen_known;
 
   // Target in 1/256 of a word: count 32 k >= W 256 on a 32-cycle gate, count 128 k on 8
   logic [13:0] target;
@@ -63,7 +63,6 @@ module bsearch #(
       last_count <= '0;
       trial_count <= '0;
       chosen_count <= '0;
-      trial_known <= 1'b0;
       chosen_known <= 1'b0;
     end else if (start) begin
       // A start restarts the search from any phase, for a word written during a search
@@ -73,7 +72,6 @@ module bsearch #(
       chosen <= '0;
       trial <= 6'd32;
       band <= 6'd32;
-      trial_known <= 1'b0;
       chosen_known <= 1'b0;
       timer <= '0;
       phase <= SETTLING;
@@ -107,20 +105,18 @@ module bsearch #(
             phase <= SETTLING;
 
             if (step < 3'd6) begin
-              // Binary step on bit 5 - step of the band
+              // Keep the trial bit while the trial band runs at or above the target
               if (at_or_above) begin
                 chosen <= trial;
                 chosen_count <= count;
                 chosen_known <= step == 3'd5;
-                trial_known <= 1'b0;
               end else begin
                 trial_count <= count;
-                trial_known <= step == 3'd5;
               end
 
               if (step == 3'd5) begin
                 // Measure whichever of the chosen band and the one above it is not known
-                if (at_or_above ? trial == 6'd63 : 1'b0) begin
+                if (at_or_above && trial == 6'd63) begin
                   band <= trial;
                   done <= 1'b1;
                   phase <= IDLE;

@@ -3,8 +3,9 @@
 // ref edge and lets the loop acquire. The first lock after reset or a TRIM change is at the
 // training word, with CLK_OUT stopped until lms has trained the grid; the loop then relocks at
 // the requested word, or stays at the training word with WORD_ERR if the requested word's
-// period does not fit in the range just learned. A word write or a slip goes back through the stop, so CLK_OUT never
-// shows a trial band, and a slip during acquisition moves the band one step toward the count.
+// period does not fit in the range just learned. A word write or a slip goes back through the
+// stop, so CLK_OUT never shows a trial band, and a slip during acquisition moves the band one
+// step toward the count.
 module seq #(
   parameter int BIAS_WAIT = 200,
   parameter int LDO_WAIT = 500,
