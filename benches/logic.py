@@ -489,6 +489,48 @@ if os.environ.get(RESULTS):
 
 
     @case
+    async def grid_checks_fail(dut, checks):
+        """A grid that turns non-monotonic, or whose GRID8 no longer covers the period, fails the
+        next check: CAL_FAIL, and the grid from the start of the training is put back."""
+        h = harness(dut)
+        await h.start()
+        for trim, word in ((0, 16.37), (1, 30.37)):
+            if trim:
+                await h.write(CTRL, EN | CAL_EN | DITHER_EN | TRIM)
+                await h.wait_state("SEARCH", 100)
+            await h.wait_state("TRAIN", RUN_LIMIT)
+            await h.ref_cycles(50)
+            good = int(dut.calibration.good.value)
+            good_points = [good >> (22 * j) & (2**22 - 1) for j in range(8)]
+            points = h.bank(trim)
+            if trim == 0:
+                points[2], points[3] = points[3], points[2]
+                broken = "non-monotonic"
+            else:
+                points = [point // 2 for point in points]
+                broken = "short"
+            words = int(dut.calibration.bank.value)
+            for j, point in enumerate(points):
+                shift = 30 * (8 * trim + j)
+                words = words & ~((2**30 - 1) << shift) | point << shift
+            dut.calibration.bank.value = words
+            waited = None
+            for cycle in range(1500):
+                await RisingEdge(dut.ref_clk)
+                if int(dut.calibration.failed.value):
+                    waited = cycle
+                    break
+            await h.ref_cycles(5)
+            status, _ = await h.read(STATUS)
+            checks(f"{broken} grid fails within a window", waited is not None and status >> 2 & 1 == 1,
+                   f"after {waited} cycles, STATUS {status:#x}")
+            checks(f"{broken} grid replaced by the last good one",
+                   h.bank(trim) == [point << 8 for point in good_points], f"{h.bank(trim)} against {good_points}")
+            checks(f"lock after the {broken} grid", await h.wait_state("RUN", RUN_LIMIT) is not None
+                   and int(dut.lock.value) == 1)
+            await h.write(STATUS, 0x4)
+
+    @case
     async def sampler_sticks_while_running(dut, checks):
         """The sampler sticks after a healthy training: CAL_FAIL, the last good grid kept, lock held."""
         h = harness(dut, signs=RandomSigns(seed=3))

@@ -179,6 +179,8 @@ signs from a fixed seed or a stuck value. The loop model replaces these three ob
      - R2's hold rule on eleven words, and R1's gain steps at the residue's wraps
    * - calibration_cannot_succeed
      - a sampler stuck from the start: CAL_FAIL, the grid before training kept, lock reached
+   * - grid_checks_fail
+     - a grid made non-monotonic (TRIM 0) or too short for the period (TRIM 1) during training: CAL_FAIL, the grid from the start of the training put back, lock reached
    * - sampler_sticks_while_running
      - a sampler that sticks after training: CAL_FAIL, a last good grid kept and frozen, lock held
 
