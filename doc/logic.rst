@@ -120,9 +120,10 @@ back to 2^-10.
 
 The grid is held while FRAC is within 0.05 of 0 or 1, or k FRAC within 0.03 of an integer for
 any k from 2 to 8. While it is held, a gain between 0.75 and 1.25 scales phi instead, and it
-steps by the error over 64 (in 2^-16) on each edge that follows a residue step of a quarter
-period or more. The running mean moves ofs by one step every 256 edges while it is beyond
-plus or minus 1/8.
+steps by 2^-12 times the error on each edge that follows a residue step of a quarter period
+or more (down for a wrap down, so a late edge after it raises the gain). The running mean
+moves ofs up by one step every 256 edges while it is above 1/8, and down while it is below
+-1/8.
 
 Every 1024 updates the grid is checked. A grid that is monotonic and whose GRID8 covers the
 oscillator period becomes the candidate, and the previous candidate becomes the last good
