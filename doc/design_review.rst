@@ -148,3 +148,82 @@ Second review
        refuse words whose period exceeds the learned range.
      - The dtc bench prints the short range (full_scale_trim_ps). Not yet covered: seq
        and lms (the logic bench). Listed in ``signoff/pending``.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed from its landed netlists, benches and
+waveforms. Its findings L1 to L8 are kept here in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - tenref's vctrl preset came from runs of the ring in its place on ideal sources,
+       started by a kick and timed before the varactor bias rail had settled. The whole
+       deck then started 0.6 % off, FB drifted about 60 ps a cycle, and sign_error saw
+       the drift instead of the 50 ps step (8 wrong signs).
+     - high
+     - The runs in place use the bias cell. Whole-deck placing runs then measure the
+       start frequency and correct vctrl along the measured gain until it is within
+       300 ppm, REF is placed on the deck's own first FB edge, and the baseline of
+       sign_error is a line through the cycles before the step, with the measured start
+       drift as its slope.
+     - tenref prints start_error_ppm. Clean-clone CI run of commit 163b045: count 0 and
+       sign 0 at typical (15.4 ppm start) and slow (48.8 ppm).
+   * - L2
+     - After lock, settle's REF-FB error swings from cycle to cycle (about 8 ps rms at
+       typical, 11 ps rms about a constant 78 ps at slow) with vctrl flat, while the spur
+       row needs a periodic error below 3.6 ps.
+     - high
+     - STATUS_L2
+     - settle prints phase_mean_ps and phase_rms_ps over the last 20 cycles (3.9 ps and
+       7.85 ps at typical, settle on commit 94eb7fe, schematic).
+   * - L3
+     - settle at slow sits at a 78 ps static phase offset. The cp replica had a DC path
+       to vctrl through xrl and xrf, and its UP mirror ran out of headroom at 0.9 V on
+       1.14 V.
+     - high
+     - STATUS_L3
+     - The pump bench and the project's row cp_offset (vctrl 0.3, 0.6 and 0.9 V, every
+       corner, with mismatch samples). STATUS_L3_RUN
+   * - L4
+     - spice/mmd.spice and spice/fcnt.spice were flat netlists written by a script.
+     - medium
+     - Both are written by hand as hierarchical netlists with their own cells, and the
+       generator is removed.
+     - The divider rows at every corner. STATUS_L4_RUN
+   * - L5
+     - The mmd counted moduli 23 and 31 as 22 and 30 at 1.6 GHz with 0.06 V a side, and
+       no row covered the low bands.
+     - high
+     - STATUS_L5
+     - The divider bench also drives the mmd at each corner's lowest band with the
+       ring's swing there, with the 23 to 24 step and the 31 to 32 boundary, under the
+       same rows. STATUS_L5_RUN
+   * - L6
+     - No plot was committed.
+     - low
+     - ``make plots`` runs the osc bench and settle at typical and draws the tuning
+       curves and the lock transient, each titled with its run.
+     - doc/tuning_curves.png and doc/lock_transient.png. Phase noise by source waits for
+       the model's jitter estimate.
+   * - L7
+     - CI had no room left: 68.6 minutes and 330 CPU minutes at the review, with the osc
+       runs at -40 C past their time-out.
+     - high
+     - The osc bench loads the ring with the stages it drives instead of the whole mmd
+       (437 to 586 s a run in CI, down from over 13 minutes).
+     - STATUS_L7
+   * - L8
+     - The varactors' slope rises along the control window, so the local gain doubles
+       from the lower half to the upper, where the plan allows 5 %.
+     - high
+     - STATUS_L8
+     - The osc bench prints kvco_ratio of every band and kvco_ratio_max. STATUS_L8_RUN
