@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench: mmd moduli at 3.1 GHz, modulus 16 and fcnt at the top band of the corner."""
+"""Divider bench: mmd moduli at 3.1 GHz and the lowest band, modulus 16 and fcnt at the top band, fcnt's clear."""
 
 import os
 import resource
@@ -16,12 +16,20 @@ from tileclock import divider, ngspice  # noqa: E402
 # modulus at sync first, then one value for each falling edge of div; the steps
 # 23 -> 24 and 31 -> 32 -> 31 flip many bits at once
 SEQUENCE = [20, 16, 23, 24, 31, 32, 31, 17, 25, 16]
+# the same steps at the lowest band, where each cycle costs as much as at 3.1 GHz
+LOW_SEQUENCE = [16, 23, 24, 31, 32, 31, 17]
 LOCK_FREQUENCY = 3.1e9
 # top band of the ring at each corner, with about 5 % margin (5.4 GHz at fast and -40 C)
 TOP_FREQUENCY = {"typ": 4.5e9, "slow": 3.8e9, "fast": 5.4e9}
 TOP_PERIODS = 8
 GATE_CYCLES = 32
 AMPLITUDE = 0.06  # the ring followers give about 0.17 V peak to peak a side
+# lowest band of the ring at each corner (band 63 at vctrl 0.3 V with the mmd front end and
+# div2 as load: 1.22, 1.00 and 1.51 GHz) with about 5 % margin, and the follower swing there
+# (0.18, 0.19 and 0.17 V peak to peak a side). A sine of that swing has slower edges than the
+# ring's own, which is nearer a square wave this far down.
+LOW_FREQUENCY = {"typ": 1.16e9, "slow": 0.95e9, "fast": 1.44e9}
+LOW_AMPLITUDE = {"typ": 0.09, "slow": 0.095, "fast": 0.083}
 STEPS = 25
 SYNC_FALL = 1.6e-9
 NODES = ["v(inp)-v(inn)", "v(div)", "v(div4)", "v(sync)", "v(gate)", "i(vdut)"]
@@ -58,7 +66,7 @@ def div_load():
     return "xdtc dtcin div vdd 0 sg13g2_inv_2"
 
 
-def deck(frequency, stop, gate_start=None, gate_length=None):
+def deck(frequency, stop, gate_start=None, gate_length=None, amplitude=AMPLITUDE):
     period = 1 / frequency
     if gate_start is None:
         gate = "vgt sgate 0 0"
@@ -76,8 +84,8 @@ ib vddut ibias dc 50u
 vcm vcm 0 0.85
 
 * ring follower outputs through 100 Ohm
-vip sp 0 dc 0.65 sin(0.65 {AMPLITUDE} {frequency:g} 0 0 0)
-vin sn 0 dc 0.65 sin(0.65 {AMPLITUDE} {frequency:g} 0 0 180)
+vip sp 0 dc 0.65 sin(0.65 {amplitude:g} {frequency:g} 0 0 0)
+vin sn 0 dc 0.65 sin(0.65 {amplitude:g} {frequency:g} 0 0 180)
 rsp sp inp 100
 rsn sn inn 100
 
@@ -104,21 +112,97 @@ aseq [dzero] ddivb dzero [dp0 dp1 dp2 dp3 dp4 dext] modulus
 aout [dp0 dp1 dp2 dp3 dp4 dext] [ap0 ap1 ap2 ap3 ap4 aext] levels
 .model levels dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
 
+* The XSPICE parts make ngspice drop trtol to 1, which costs about a third more time steps
+* for no change in the figures, so it goes back to the default of 7.
 .options method=trap
 .control
+set xtrtol=7
 tran {period / STEPS:.4g} {stop:.4g}
 wrdata wave.txt {' '.join(NODES)}
 .endc
 """
 
 
-def simulate(folder, name, frequency, moduli, stop, **gate):
+def simulate(folder, name, frequency, moduli, stop, **options):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "moduli.txt").write_text(state_file(moduli))
-    ngspice.run(deck(frequency, stop, **gate), folder, name, title=f"divider {name}")
+    ngspice.run(deck(frequency, stop, **options), folder, name, title=f"divider {name}")
     columns = ["input", "div", "div4", "sync", "gate", "idd"] + [f"q{bit}" for bit in range(10)]
     return ngspice.read_wrdata(folder / "wave.txt", columns)
+
+
+# fcnt's clear: each counter first counts a gate of 7 cycles, which leaves q0 to q2 set, then
+# opens a gate of 5 cycles this long before a falling edge of its input. div4 comes from an
+# ideal source at the top band's rate through a kit buffer, as from the mmd's own driver.
+CLEAR_LEADS = [10e-12, 30e-12, 60e-12, 120e-12]
+CLEAR_FIRST = 7
+CLEAR_SECOND = 5
+CLEAR_OPEN_CYCLE = 11
+# a gate edge this close before a falling edge may be taken in on either side of it
+SETUP = 0.2e-9
+EDGE = 20e-12
+
+
+def clear_deck(frequency, start):
+    """fcnt alone, one counter for each lead, and the times at which each of its gates opens
+    and closes at the sources."""
+    period = 4 / frequency
+    lines = ["vdd vdd 0 {vdd}",
+             f"vd4 sd4 0 pulse(0 {{vdd}} {start:.5g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.5g} {period:.5g})",
+             "xbd4 div4 sd4 vdd 0 sg13g2_buf_4"]
+    rising = start + EDGE / 2
+    falling = rising + period / 2
+    windows = []
+    for index, lead in enumerate(CLEAR_LEADS):
+        first_open = falling + period + period / 4
+        first_close = first_open + CLEAR_FIRST * period
+        second_open = falling + CLEAR_OPEN_CYCLE * period - lead
+        second_close = rising + (CLEAR_OPEN_CYCLE + CLEAR_SECOND) * period + period / 4
+        points = [(0, 0)]
+        for opened, closed in [(first_open, first_close), (second_open, second_close)]:
+            points += [(opened, 0), (opened + EDGE, "{vdd}"), (closed, "{vdd}"), (closed + EDGE, 0)]
+        wave = " ".join(f"{time:.6g} {level}" for time, level in points)
+        outputs = " ".join(f"q{bit}_{index}" for bit in range(10))
+        lines += [f"vg{index} sg{index} 0 pwl({wave})",
+                  f"xbg{index} g{index} sg{index} vdd 0 sg13g2_buf_1",
+                  f"xfcnt{index} vdd 0 div4 g{index} {outputs} fcnt"]
+        windows.append(second_close)
+    stop = max(windows) + 3 * period + 1e-9
+    nodes = ["v(div4)"] + [f"v(g{index})" for index in range(len(CLEAR_LEADS))]
+    nodes += [f"v(q{bit}_{index})" for index in range(len(CLEAR_LEADS)) for bit in range(10)]
+    body = "\n".join(lines) + f"""
+
+.options method=trap
+.control
+tran {period / 40:.4g} {stop:.4g}
+wrdata clear.txt {' '.join(nodes)}
+.endc
+"""
+    return body
+
+
+def clear_case(folder, frequency, vdd):
+    """Counters whose count after a gate that opens just before a falling edge of div4 is
+    wrong, and the least and greatest lead of the gate at the counter's pins."""
+    folder = Path(folder) / "clear"
+    ngspice.run(clear_deck(frequency, 0.5e-9), folder, "clear", title="divider fcnt clear")
+    count = len(CLEAR_LEADS)
+    columns = ["div4"] + [f"gate{index}" for index in range(count)]
+    columns += [f"q{bit}_{index}" for index in range(count) for bit in range(10)]
+    wave = ngspice.read_wrdata(folder / "clear.txt", columns)
+    time = wave["time"]
+    falling = divider.crossings(time, wave["div4"], 0.5 * vdd, rising=False)
+    windows, levels, leads = [], [], []
+    for index in range(count):
+        opened = divider.crossings(time, wave[f"gate{index}"], 0.5 * vdd)
+        closed = divider.crossings(time, wave[f"gate{index}"], 0.5 * vdd, rising=False)
+        if len(opened) != 2 or len(closed) != 2:
+            raise ngspice.SimulationError(f"gate {index} did not open and close twice")
+        windows.append((opened[1], closed[1]))
+        levels.append([wave[f"q{bit}_{index}"][-1] for bit in range(10)])
+        leads.append(falling[falling > opened[1]][0] - opened[1])
+    return divider.gate_misses(levels, falling, windows, vdd, SETUP), min(leads), max(leads)
 
 
 def periods(wave, frequency, moduli, half):
@@ -141,11 +225,12 @@ def main():
     half = 0.5 * vdd
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    # every modulus step at the top of the lock range
+    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+
+    # every modulus step at the top of the lock range and at the lowest band
     stop = SYNC_FALL + (sum(SEQUENCE) + SEQUENCE[0] + 16) / LOCK_FREQUENCY
     wave = simulate(folder, "lock", LOCK_FREQUENCY, SEQUENCE, stop)
     errors, high, first, rise = periods(wave, LOCK_FREQUENCY, SEQUENCE[:-1], half)
-    print(f"count_errors = {errors}")
     if high is not None:
         print(f"div_high_min_ns = {high * 1e9:.4f}")
     if first is not None:
@@ -154,8 +239,18 @@ def main():
         steady = (wave["time"] >= rise[0]) & (wave["time"] < rise[-1])
         print(f"supply_ma = {np.mean(wave['idd'][steady]) * 1e3:.4f}")
 
+    low = LOW_FREQUENCY[corner]
+    stop = SYNC_FALL + (sum(LOW_SEQUENCE) + LOW_SEQUENCE[0] + 16) / low
+    wave = simulate(folder, "low", low, LOW_SEQUENCE, stop, amplitude=LOW_AMPLITUDE[corner])
+    errors_low, high, _, _ = periods(wave, low, LOW_SEQUENCE[:-1], half)
+    if high is not None:
+        print(f"div_high_min_low_ns = {high * 1e9:.4f}")
+    print(f"count_errors_lock = {errors}")
+    print(f"count_errors_low = {errors_low}")
+    print(f"count_errors = {errors + errors_low}")
+
     # band search: modulus 16 at the top band, fcnt gated for 32 cycles of div4
-    top = TOP_FREQUENCY[os.environ.get("SIGNOFF_CORNER", "typ")]
+    top = TOP_FREQUENCY[corner]
     moduli = [16] * (TOP_PERIODS + 1)
     gate_start = SYNC_FALL + 40 / top
     gate_length = GATE_CYCLES * 4 / top
@@ -181,6 +276,12 @@ def main():
         count = divider.read_count([wave[f"q{bit}"][-1] for bit in range(10)], vdd)
         print(f"fcnt_count = {count}")
         print(f"fcnt_error = {count - true_count}")
+
+    # fcnt's clear with the gate opening just before a falling edge of div4
+    misses, least, greatest = clear_case(folder, top, vdd)
+    print(f"fcnt_clear_misses = {misses}")
+    print(f"fcnt_clear_lead_min_ps = {least * 1e12:.1f}")
+    print(f"fcnt_clear_lead_max_ps = {greatest * 1e12:.1f}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     print(f"ngspice CPU time: {used:.0f} s")

@@ -50,13 +50,17 @@ cw_q q vss 3f
 .subckt fcnt vdd vss in gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9
 * input buffer
 xib1 vdd vss in inb fcnt_inv  ; one light load on div4
-xib2n ini inb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u  ; drives the gate flip-flop
+xib2n ini inb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u  ; drives the two gate flip-flops
 xib2p ini inb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 1.5x the n device for even edges
 
-* gate taken in on the falling edge of in, so it opens and closes while in is low
-xfg vdd vss gate inb ini gs vss vdd fcnt_dff
-xgsi vdd vss gs gsb fcnt_inv
-xgr vdd vss gate gsb rstb fcnt_nand2
+* gate taken in on the falling edge of in, so it opens and closes while in is low. A second
+* flip-flop passes it on one cycle of in later, and the clear runs from the first to the
+* second: one whole cycle of in, whatever the phase of gate, where a clear from the rise of
+* gate itself would be a runt when gate rises just before a falling edge of in.
+xfg1 vdd vss gate inb ini gs1 vss vdd fcnt_dff
+xfg2 vdd vss gs1 inb ini gs2 vss vdd fcnt_dff
+xgsi vdd vss gs2 gsb fcnt_inv
+xgr vdd vss gs1 gsb rstb fcnt_nand2
 xgrin rst rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; drives the clear of ten stages
 xgrip rst rstb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; 1.5x the n device for even edges
 

@@ -144,6 +144,52 @@ def test_read_count_refuses_levels_between_rails(levels):
         divider.read_count(levels, 1.2)
 
 
+# gate_misses
+
+FALLING = np.arange(1.0, 21.0)
+
+
+def levels_of(count, vdd=1.2):
+    return [vdd * (count >> bit & 1) for bit in range(10)]
+
+
+def test_gate_misses_counts_the_falling_edges_inside_each_gate():
+    windows = [(0.5, 5.5), (7.5, 16.5)]
+    assert divider.gate_misses([levels_of(5), levels_of(9)], FALLING, windows, 1.2, 0.1) == 0
+    assert divider.gate_misses([levels_of(4), levels_of(9)], FALLING, windows, 1.2, 0.1) == 1
+    assert divider.gate_misses([levels_of(5), levels_of(10)], FALLING, windows, 1.2, 0.1) == 1
+    assert divider.gate_misses([levels_of(10), levels_of(18)], FALLING, windows, 1.2, 0.1) == 2
+
+
+def test_gate_misses_allows_one_edge_either_side_only_within_setup():
+    opening = [(0.95, 5.5)]
+    assert divider.gate_misses([levels_of(4)], FALLING, opening, 1.2, 0.1) == 0
+    assert divider.gate_misses([levels_of(5)], FALLING, opening, 1.2, 0.1) == 0
+    assert divider.gate_misses([levels_of(6)], FALLING, opening, 1.2, 0.1) == 1
+    assert divider.gate_misses([levels_of(4)], FALLING, opening, 1.2, 0.01) == 1
+    closing = [(0.5, 5.95)]
+    assert divider.gate_misses([levels_of(6)], FALLING, closing, 1.2, 0.1) == 0
+    assert divider.gate_misses([levels_of(4)], FALLING, closing, 1.2, 0.1) == 1
+
+
+def test_gate_misses_takes_a_level_between_the_rails_as_a_miss():
+    stale = levels_of(5)
+    stale[1] = 0.8
+    assert divider.gate_misses([stale, levels_of(9)], FALLING, [(0.5, 5.5), (7.5, 16.5)], 1.2, 0.1) == 1
+
+
+@pytest.mark.parametrize("levels, windows", [
+    ([levels_of(5)], [(0.5, 5.5), (7.5, 16.5)]),
+    ([], []),
+    ([[0.0, np.nan]], [(0.5, 5.5)]),
+    ([levels_of(5)], [(5.5, 0.5)]),
+    ([levels_of(0)], [(1.2, 1.8)]),
+])
+def test_gate_misses_refuses_garbled_input(levels, windows):
+    with pytest.raises(divider.EdgeError):
+        divider.gate_misses(levels, FALLING, windows, 1.2, 0.1)
+
+
 # mmd_timing
 
 @pytest.mark.parametrize("frequency, modulus", [(3.1e9, 15), (3.1e9, 33), (0.0, 16)])

@@ -100,6 +100,41 @@ def read_count(levels, vdd):
     return int(sum(1 << bit for bit, level in enumerate(levels) if level >= 0.5 * vdd))
 
 
+def gate_misses(levels, edges, windows, vdd, setup):
+    """Gates whose counter reads wrong, from the counter outputs at the end of each gate.
+
+    levels holds one list of outputs (least significant first) for each gate, and windows its
+    (open, close) times. A gate should count the falling edges of the counted clock in
+    (open, close]. When open or close lies within setup of the next falling edge, that edge may
+    fall either side, so one count fewer or one more is also right. A level between the rails
+    is a miss."""
+    edges = _edges("falling edges", edges)
+    if len(levels) != len(windows) or len(windows) == 0:
+        raise EdgeError(f"{len(levels)} counter readings against {len(windows)} gates")
+    misses = 0
+    for outputs, (opened, closed) in zip(levels, windows):
+        if not opened < closed:
+            raise EdgeError(f"gate closes at {closed:.4g} s, not after it opens at {opened:.4g} s")
+        truth = int(np.sum((edges > opened) & (edges <= closed)))
+        if truth == 0:
+            raise EdgeError(f"no falling edge between {opened:.4g} and {closed:.4g} s")
+        allowed = {truth}
+        after_open = edges[edges > opened]
+        if after_open[0] - opened < setup:
+            allowed.add(truth - 1)
+        after_close = edges[edges > closed]
+        if len(after_close) and after_close[0] - closed < setup:
+            allowed.add(truth + 1)
+        outputs = np.asarray(outputs, dtype=float)
+        if outputs.ndim != 1 or len(outputs) == 0 or not np.all(np.isfinite(outputs)):
+            raise EdgeError("counter levels must be a non-empty list of finite voltages")
+        if np.any((outputs > 0.2 * vdd) & (outputs < 0.8 * vdd)):
+            misses += 1
+        else:
+            misses += read_count(outputs, vdd) not in allowed
+    return misses
+
+
 def pulse_widths(rise, fall):
     """High time of each pulse: every rising edge paired with the next falling edge."""
     rise = _edges("rising edges", rise)
