@@ -112,8 +112,8 @@ aseq [dzero] ddivb dzero [dp0 dp1 dp2 dp3 dp4 dext] modulus
 aout [dp0 dp1 dp2 dp3 dp4 dext] [ap0 ap1 ap2 ap3 ap4 aext] levels
 .model levels dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
 
-* The XSPICE parts make ngspice drop trtol to 1, which costs about a third more time steps
-* for no change in the figures, so it goes back to the default of 7.
+* The XSPICE parts make ngspice drop trtol to 1, which costs about 30 % more CPU time for
+* the same figures, so it goes back to the default of 7.
 .options method=trap
 .control
 set xtrtol=7
@@ -145,15 +145,14 @@ EDGE = 20e-12
 
 
 def clear_deck(frequency, start):
-    """fcnt alone, one counter for each lead, and the times at which each of its gates opens
-    and closes at the sources."""
+    """fcnt alone, one counter for each lead, with div4's first rising edge at start."""
     period = 4 / frequency
     lines = ["vdd vdd 0 {vdd}",
              f"vd4 sd4 0 pulse(0 {{vdd}} {start:.5g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.5g} {period:.5g})",
              "xbd4 div4 sd4 vdd 0 sg13g2_buf_4"]
     rising = start + EDGE / 2
     falling = rising + period / 2
-    windows = []
+    closings = []
     for index, lead in enumerate(CLEAR_LEADS):
         first_open = falling + period + period / 4
         first_close = first_open + CLEAR_FIRST * period
@@ -167,11 +166,11 @@ def clear_deck(frequency, start):
         lines += [f"vg{index} sg{index} 0 pwl({wave})",
                   f"xbg{index} g{index} sg{index} vdd 0 sg13g2_buf_1",
                   f"xfcnt{index} vdd 0 div4 g{index} {outputs} fcnt"]
-        windows.append(second_close)
-    stop = max(windows) + 3 * period + 1e-9
+        closings.append(second_close)
+    stop = max(closings) + 3 * period + 1e-9
     nodes = ["v(div4)"] + [f"v(g{index})" for index in range(len(CLEAR_LEADS))]
     nodes += [f"v(q{bit}_{index})" for index in range(len(CLEAR_LEADS)) for bit in range(10)]
-    body = "\n".join(lines) + f"""
+    return "\n".join(lines) + f"""
 
 .options method=trap
 .control
@@ -179,7 +178,6 @@ tran {period / 40:.4g} {stop:.4g}
 wrdata clear.txt {' '.join(nodes)}
 .endc
 """
-    return body
 
 
 def clear_case(folder, frequency, vdd):
