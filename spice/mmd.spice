@@ -115,9 +115,9 @@ xs0a vdd vss ibias ckp ckn d1 d1b q1 q1b mmd_latch_c0  ; q1 slave
 xm0b vdd vss ibias vref ckn ckp q1b g0b d2 d2b mmd_latch_nor2_c0  ; q2g master, d = q1 and g0
 xs0b vdd vss ibias ckp ckn d2 d2b q2g q2gb mmd_latch_c0  ; q2g slave
 * q2g changes just after the rising edge of ckp, as q1's master closes. At the lowest band the
-* small clock swing turns slowly, so that master still tracks and took q2g's fall: 23 and 31
-* counted as 22 and 30. 20 fF on q2g slows its fall until the master has closed, and still lets
-* it rise within half a period at 3.1 GHz.
+* small clock swing turns slowly, and without these capacitors that master is still tracking
+* when q2g falls, which counts 23 and 31 as 22 and 30. 20 fF slows q2g's fall until the master
+* has closed, and still lets it rise within half a period at 3.1 GHz.
 xcq2g q2g vss cap_cmim w=3.6u l=3.6u m=1  ; 20 fF against about 15 fF of the node itself
 xcq2gb q2gb vss cap_cmim w=3.6u l=3.6u m=1  ; matches the other side
 * wire
