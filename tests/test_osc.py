@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -301,3 +304,93 @@ def test_gain_ratio_known_answer_in_both_orders():
 def test_gain_ratio_rejects_a_middle_outside_the_band(middle):
     with pytest.raises(ValueError):
         osc.gain_ratio([1.0e9], middle, [1.3e9])
+
+
+def held_bank(drift=0.01, kvco=0.14, temps=osc.HOLD_TEMPS, locks=((5, 0.6), (40, 0.55))):
+    """Held bands whose frequency falls by DRIFT per 100 C: f = f_B (1 + kvco (v - 0.6)) (1 - drift (T - 27) / 100)."""
+    held = {}
+    for temp in temps:
+        scale = 1 - drift * (temp - 27) / 100
+        held[temp] = {(band, vctrl): 3e9 / (1 + 0.035 * band) * (1 + kvco * (vctrl - osc.MIDDLE)) * scale
+                      for band, locked in locks for vctrl in (osc.WINDOW[0], locked, osc.WINDOW[1])}
+    return held, list(locks)
+
+
+def test_hold_known_answer():
+    held, locks = held_bank(drift=0.01)
+    found = osc.hold_figures(held, locks)
+    # -40 to 125 C is 1.65 % at 1 % per 100 C, taken over the hot frequency
+    assert found["drift_pct"] == pytest.approx(100 * (1.0067 / 0.9902 - 1), rel=1e-6)
+    # band 40 locked at 0.55 V at 125 C, seen at -40 C against the bottom of its window
+    locked = (1 - 0.14 * 0.05) * 0.9902
+    assert found["hold_margin_pct"] == pytest.approx(100 * (1 - (1 - 0.14 * 0.3) * 1.0067 / locked), rel=1e-6)
+
+
+def test_hold_margin_goes_negative_past_the_window():
+    held, locks = held_bank(drift=0.06)
+    found = osc.hold_figures(held, locks)
+    assert found["hold_margin_pct"] < 0
+    assert found["drift_pct"] > 8
+
+
+def test_hold_worst_in_either_direction():
+    # a drift that rises with temperature gives the same figures as one that falls
+    rising = osc.hold_figures(*held_bank(drift=-0.02))
+    falling = osc.hold_figures(*held_bank(drift=0.02))
+    assert rising["hold_margin_pct"] < 2.5 and falling["hold_margin_pct"] < 2.5
+    assert rising["drift_pct"] == pytest.approx(falling["drift_pct"], rel=0.02)
+    # the worse of two bands is the one that sits off the middle
+    one = osc.hold_figures(*held_bank(locks=((5, 0.6),)))
+    both = osc.hold_figures(*held_bank(locks=((5, 0.6), (40, 0.75))))
+    assert both["hold_margin_pct"] < one["hold_margin_pct"]
+
+
+def test_hold_missing_or_swapped_raises():
+    held, locks = held_bank()
+    del held[125.0][(5, osc.WINDOW[1])]
+    with pytest.raises(ValueError, match="no held frequency"):
+        osc.hold_figures(held, locks)
+    held, locks = held_bank()
+    held[27.0][(40, osc.WINDOW[0])], held[27.0][(40, osc.WINDOW[1])] = (held[27.0][(40, osc.WINDOW[1])],
+                                                                       held[27.0][(40, osc.WINDOW[0])])
+    with pytest.raises(ValueError, match="window"):
+        osc.hold_figures(held, locks)
+    with pytest.raises(ValueError):
+        osc.hold_figures(held, [])
+
+
+def test_fine_range_known_answer_and_missing_band():
+    bands = synthetic(kvco=0.14)
+    assert osc.fine_range_pct(bands) == pytest.approx(100 * 0.14 * 0.6)
+    bands[(30, 0.9)] = bands[(30, 0.6)] * 1.02
+    assert osc.fine_range_pct(bands) == pytest.approx(100 * (1.02 - (1 - 0.14 * 0.3)))
+    del bands[(12, 0.3)]
+    with pytest.raises(ValueError, match="12"):
+        osc.fine_range_pct(bands)
+
+
+def test_header_at_sets_the_temperature_once(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ temp=125\n.lib models mos_tt\n.temp 125\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = osc.header_at(-40)
+    assert ".temp -40\n" in text and ".temp 125" not in text and "* typ temp=125" in text
+    header.write_text(".lib models mos_tt\n.param vdd=1.2\n")
+    with pytest.raises(ValueError, match="0 times"):
+        osc.header_at(-40)
+
+
+def test_measure_at_runs_at_the_temperature_and_restores(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    seen = []
+
+    def run(body, folder, name, title=None):
+        seen.append((Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_TEMP"], body))
+        return "period_b05_v300 = 4.0e-10\nspare_period_b05_v300 = 1e-10\n"
+    monkeypatch.setattr(ngspice, "run", run)
+    assert osc.measure_at([(5, 0.3)], -40, tmp_path, "hold_m40") == {(5, 0.3): pytest.approx(2.5e9)}
+    assert seen[0][0] == ".temp -40\n" and seen[0][1] == "-40" and "option gminsteps=0" in seen[0][2]
+    assert os.environ["SIGNOFF_HEADER"] == str(header) and os.environ["SIGNOFF_TEMP"] == "125"

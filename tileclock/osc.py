@@ -361,3 +361,87 @@ def band_for(frequencies, target):
     if best is None:
         raise ValueError(f"no band reaches {target / 1e9:.4g} GHz")
     return best
+
+
+# A band locked at one temperature must hold its frequency inside the window at every other,
+# for bands that serve the ends and the middle of the range.
+HOLD_TEMPS = (-40.0, 27.0, 125.0)
+HOLD_TARGETS = (1.6e9, 2.4e9, 3.1e9)
+
+
+def header_at(temp):
+    """The run's model and corner lines with the temperature set to TEMP in C."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    text = Path(path).read_text() if path else ngspice.header()
+    text, count = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.M | re.I)
+    if count != 1:
+        raise ValueError(f"the header sets the temperature {count} times, not once")
+    return text
+
+
+def measure_at(points, temp, folder, name):
+    """{(band, vctrl): Hz} as measure() gives them, with the ring at TEMP in C."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}_header.spice"
+    path.write_text(header_at(temp))
+    saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_TEMP")}
+    os.environ.update(SIGNOFF_HEADER=str(path), SIGNOFF_TEMP=f"{temp:g}")
+    try:
+        return measure(points, folder, name)
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+
+def hold_points(frequencies, targets=HOLD_TARGETS):
+    """(band, vctrl) at which each of TARGETS locks, from the run's own {(band, vctrl): Hz}."""
+    return [band_for(frequencies, target) for target in targets]
+
+
+def hold_figures(held, locks, temps=HOLD_TEMPS, window=WINDOW):
+    """Drift and hold figures from HELD, {temp: {(band, vctrl): Hz}}, which holds every band of
+    LOCKS at its locking vctrl and at both ends of the window at each of TEMPS.
+
+    drift_pct is the largest change of a held band's frequency between two temperatures.
+    hold_margin_pct is the least distance, as a share of the locked frequency, from the
+    frequency a band held at one temperature to the nearer end of its window at another;
+    it is negative where the band no longer reaches the frequency it locked to."""
+    if len(temps) < 2 or not locks:
+        raise ValueError("need two or more temperatures and one or more locks")
+    drift = []
+    margin = []
+    for band, vctrl in locks:
+        try:
+            locked = {temp: held[temp][(band, vctrl)] for temp in temps}
+            ends = {temp: (held[temp][(band, window[0])], held[temp][(band, window[1])]) for temp in temps}
+        except KeyError as missing:
+            raise ValueError(f"no held frequency for {missing}") from None
+        values = np.array(list(locked.values()) + [f for pair in ends.values() for f in pair], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise ValueError(f"band {band}: held frequencies must be finite and positive")
+        for temp in temps:
+            low, high = ends[temp]
+            if not low < locked[temp] < high:
+                raise ValueError(f"band {band} at {temp:g} C: {vctrl:.3f} V does not lie inside its window")
+        for first in temps:
+            for second in temps:
+                if first == second:
+                    continue
+                drift.append(abs(locked[second] / locked[first] - 1.0))
+                low, high = ends[second]
+                margin.append(min(high / locked[first] - 1.0, 1.0 - low / locked[first]))
+    return {"drift_pct": 100.0 * max(drift), "hold_margin_pct": 100.0 * min(margin)}
+
+
+def fine_range_pct(frequencies):
+    """Least span of the window over the frequency at its middle, over every band, in percent."""
+    try:
+        low, middle, high = (np.array([frequencies[(band, vctrl)] for band in range(BANDS)])
+                             for vctrl in (WINDOW[0], MIDDLE, WINDOW[1]))
+    except KeyError as missing:
+        raise ValueError(f"no frequency for band and vctrl {missing}") from None
+    return 100.0 * float(np.min(kvco_over_f(low, middle, high) * (WINDOW[1] - WINDOW[0])))
