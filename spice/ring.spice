@@ -8,9 +8,11 @@ xmbias ibias ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=2 ad=0.34p as=0.34p 
 
 * tail reference: a delta-VBE cell of about 25 uA at 27 C (VT ln 8 over 2.4 kohm), which
 * follows absolute temperature. The ring's delay holds a share of VT / I, so a flat tail lets
-* a band drift 9 % from -40 to 125 C, and this one about 1 %
+* a band drift 9 % from -40 to 125 C, and this one about 1.5 % at typical
 xmpa pg pg vreg vreg sg13_lv_pmos w=10u l=2u ng=1 m=2 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xmpb pb pg vreg vreg sg13_lv_pmos w=10u l=2u ng=1 m=2 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* no self-heating in the cell's npn: at 25 uA it is negligible, and with it the operating
+* point failed at slow and -40 C on a NaN in the thermal node
 xqp1 pb pb vss vss npn13G2 Nx=1 selft=0
 xqp2 pg pb pe vss npn13G2 Nx=1 m=8 selft=0
 xrp pe vss vss rppd w=1u l=9.1u b=0 m=1
@@ -27,7 +29,7 @@ xctf tailbias vss cap_cmim w=36.5u l=36.5u m=1
 
 * stage 1, inputs crossed from stage 3 for the odd inversion
 * 600 uA tails at 27 C into 600 ohm loads give 0.36 V of swing, which switches a pair fully;
-* the swing follows the tail current, about 0.3 V at -40 C and 0.48 V at 125 C
+* the swing follows the tail current, about 0.28 V at -40 C and 0.48 V at 125 C
 xq1a c1n c3n e1 vss npn13G2 Nx=1
 xq1b c1p c3p e1 vss npn13G2 Nx=1
 xmt1 e1 tailbias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=24 ad=0.34p as=0.34p pd=2.68u ps=2.68u
