@@ -29,6 +29,26 @@ Ring oscillator
   finds them, and a point whose operating point still fails is run again in the second
   deck (such a failure used to stop the whole bench).
 
+- A flat tail current let the ring slow by about 9 % from -40 to 125 C, even with the
+  varactors taken out, because part of its delay goes as VT / I. A held band drifted
+  11.5 % against a fine range of 8.5 %. The tails now come from a delta-VBE cell in the
+  ring (25 uA at 27 C, VT ln 8 over 2.4 kOhm), filtered at 0.8 MHz. A held band then moves
+  1.3 to 2.1 % at typical and slow (osc bench at commit 1f49343), but the fast corner's
+  upper bands rise 3 to 4 % from -40 to 125 C, which is listed.
+- The varactors' slope doubled from the window's lower half to its upper half (a ratio of
+  up to 5.3 at slow -40 C). Each stage's varactors now have their own gate bias, 0.82,
+  1.00 and 1.18 V at typical from a ladder on two nmos diodes that follows the varactor
+  threshold, and every varactor is 1.35 times larger to keep the fine range. The worst
+  ratio is 1.37 (osc bench at commit 1f49343), still above the plan's 5 %, which is listed.
+- Source stepping failed in the PTAT cell's small npn transistors at -40 C, with a NaN
+  in their self-heating node. Those two transistors run with selft=0.
+- A start-up sink out of the PTAT cell's PMOS gate node carried a flat share of current
+  into the tails and still failed some operating points. A 2 uA start current into Q1's
+  base node replaces it, and stays out of the tails.
+- At fast and 125 C, 6 of the osc bench's 192 transients stop at 50 fs with time step too
+  small at the PTAT cell's Q1 (bands 6 to 11 at 0.3 V, each after a 0.9 V point). Added
+  capacitance, a base resistor and self-heating did not help. It is listed.
+
 mmd and fcnt
 ------------
 
@@ -64,6 +84,17 @@ mmd and fcnt
   The same runt is there when the operating point happens to leave the counter at zero,
   as it does once the mmd netlist is hierarchical, and the bench then prints an error of
   0. This is open: the clear needs a width that does not depend on the phase of gate.
+
+- fcnt's clear ran from the rise of gate to the next falling edge of div4, so a gate
+  that rose just before that edge gave a runt clear and a count that started from the
+  flip-flops' old state (2 of 4 counters wrong at every corner in the divider bench's
+  clear case). gate now passes two flip-flops on the falling edge of div4, the clear
+  lasts exactly one div4 cycle between them, and the second enables the count.
+- mmd cell 0 lost its divide-by-3 with small, slow clock edges (moduli 23 and 31 counted
+  as 22 and 30 at 1.6 GHz and 0.06 V a side). q2g changed just after ckp rose, while q1's
+  master was still tracking. 20 fF of cap_cmim on q2g and q2gb delays that change until
+  the master has closed. At slow, 0.95 GHz and 0.06 V a side cell 0 still runs free,
+  against the ring's 0.095 V there, which is listed.
 
 div2, outbuf and refbuf
 -----------------------
@@ -136,6 +167,21 @@ Fractional path logic
   short. Each grid word has its own plusarg.
 - The reset test reported unknowns on a fully known concatenation with Icarus's
   $isunknown. It uses a reduction XOR compared with x.
+
+- bsearch ignored a new start while busy, so a word written during a search finished
+  against the new word's target from the old search's bits and landed on neither word's
+  band. A start now restarts the search from any phase.
+- During the search the band output showed seq's band instead of the trial band, so the
+  ring would not have followed the search. It follows the trial band while searching.
+- A segment's trained flag needed 64 updates within one window of 1,024, so segments
+  used by a few codes never qualified and every visit in run reset mu to 2^-10. A segment
+  is trained after 64 updates counted from the start of training.
+- lms took a code jump above 128 as a residue wrap, which missed every word whose period
+  spans fewer than 128 codes (about W above 24). Wraps come from residue steps of a
+  quarter period or more.
+- The logic bench first took 179 s of CPU, almost all of it Icarus resolving the LFSR's
+  chain, which had one net driver for each shift step. The chain is a function now, with
+  the same output.
 
 Closing the loop
 ----------------
