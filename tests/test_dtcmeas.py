@@ -1,6 +1,7 @@
 """Known answers for the dtc measurement."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -123,6 +124,48 @@ def test_too_few_or_broken_delays_raise():
         dtcmeas.linearity([1e-12, np.nan, 3e-12])
 
 
+def test_grid_errors_find_a_bow_inside_a_segment():
+    codes = np.arange(256)
+    bow = np.where(codes // 32 == 2, 0.01 * (codes % 32) * (32 - codes % 32), 0.0)
+    delay = (250 + 3.1 * codes + bow) * PS
+    errors = dtcmeas.grid_errors(delay)
+    assert errors[80] == pytest.approx(2.56 * PS, abs=1e-3 * PS)
+    assert errors[72] == pytest.approx(0.01 * 8 * 24 * PS, abs=1e-3 * PS)
+    assert np.max(np.abs(np.delete(errors, range(65, 96)))) < 1e-3 * PS
+    assert dtcmeas.worst(errors) == pytest.approx(2.56 * PS, abs=1e-3 * PS)
+
+
+def test_grid_errors_take_the_sign_of_the_delay_and_see_the_last_segment():
+    codes = np.arange(256)
+    delay = (250 + 3.1 * codes) * PS
+    delay[100] -= 1.5 * PS
+    delay[240] += 0.7 * PS
+    errors = dtcmeas.grid_errors(delay)
+    assert errors[100] == pytest.approx(-1.5 * PS)
+    assert errors[240] == pytest.approx(0.7 * PS)
+    assert dtcmeas.grid_errors(delay * 2)[100] == pytest.approx(-3.0 * PS)
+
+
+def test_grid_errors_of_a_grid_code_are_zero():
+    delay = (250 + 3.1 * np.arange(256) + np.sin(np.arange(256))) * PS
+    errors = dtcmeas.grid_errors(delay)
+    assert errors[list(dtcmeas.GRID_CODES)] == pytest.approx(np.zeros(9), abs=1e-18)
+
+
+def test_grid_errors_refuse_a_short_or_broken_sweep():
+    delay = (250 + 3.1 * np.arange(256)) * PS
+    with pytest.raises(MeasurementError, match="every code"):
+        dtcmeas.grid_errors(delay[:200])
+    with pytest.raises(MeasurementError, match="every code"):
+        dtcmeas.grid_errors(delay.reshape(16, 16))
+    broken = delay.copy()
+    broken[17] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        dtcmeas.grid_errors(broken)
+    with pytest.raises(MeasurementError, match="must rise"):
+        dtcmeas.grid_errors(delay, codes=(0, 64, 32, 255))
+
+
 def test_worst_picks_the_largest_magnitude_in_either_order():
     small = np.array([0.1, -0.2, 0.15])
     large = np.array([0.05, -0.45, 0.3])
@@ -154,6 +197,16 @@ def test_div_is_high_for_the_short_window():
         assert evaluate_pwl(text, edge + dtcmeas.HIGH) == pytest.approx(0.5)
 
 
+def test_div_high_time_follows_its_argument():
+    text = dtcmeas.div_source(2, high=dtcmeas.LOOP_HIGH)
+    for cycle in range(2):
+        edge = dtcmeas.rising_edge(cycle)
+        assert evaluate_pwl(text, edge + dtcmeas.LOOP_HIGH - 0.1e-9) == 1
+        assert evaluate_pwl(text, edge + dtcmeas.LOOP_HIGH) == pytest.approx(0.5)
+        assert evaluate_pwl(text, edge + dtcmeas.LOOP_HIGH + 0.1e-9) == 0
+    assert dtcmeas.rising_edge(1) - dtcmeas.LOOP_HIGH - dtcmeas.SETUP > 2 * dtcmeas.EDGE
+
+
 def test_grid_codes():
     assert dtcmeas.GRID_CODES == (0, 32, 64, 96, 128, 160, 192, 224, 255)
 
@@ -165,3 +218,41 @@ def test_deck_wires_the_ports_in_order():
     for bit in range(dtcmeas.BITS):
         assert f"rc{bit} cs{bit} code{bit} " in text
     assert "sg13g2_dfrbp_1" in text and "pfd" not in text.split("xdtc")[1]
+
+
+def bias_ports():
+    text = (Path(dtcmeas.__file__).resolve().parent.parent / "spice" / "bias.spice").read_text()
+    return re.search(r"^\.subckt bias (.*)$", text, re.M).group(1).split()
+
+
+def test_bias_cell_feeds_ibias_from_its_dtc_output(monkeypatch):
+    monkeypatch.setattr(dtcmeas, "cells", lambda: {"dtc", "pfd", "sampler", "bias"})
+    text = dtcmeas.deck([5, 6], trim=0, real=True, bias_cell=True)
+    line = next(line for line in text.splitlines() if line.startswith("xbias "))
+    nets = line.split()[1:-1]
+    assert line.split()[-1] == "bias"
+    assert dict(zip(bias_ports(), nets))["ib_dtc"] == "ibias"
+    assert [port for port, net in zip(bias_ports(), nets) if net == "ibias"] == ["ib_dtc"]
+    assert "iib " not in text
+
+
+def test_ideal_bias_is_50_ua_and_a_missing_bias_cell_fails(monkeypatch):
+    monkeypatch.setattr(dtcmeas, "cells", lambda: {"dtc", "pfd", "sampler"})
+    assert "iib vdd ibias pwl(0 0 1n 50u)" in dtcmeas.deck([5, 6], trim=0, real=True)
+    assert "xbias" not in dtcmeas.deck([5, 6], trim=0, real=True)
+    with pytest.raises(MeasurementError, match="bias cell"):
+        dtcmeas.deck([5, 6], trim=0, real=True, bias_cell=True)
+
+
+def test_grid_for_the_loop_uses_the_bias_cell_and_the_long_pulse(monkeypatch):
+    calls = []
+
+    def fake_sweep(folder, name, codes, trim, real=False, bias_cell=False, high=dtcmeas.HIGH):
+        calls.append((name, tuple(codes), real, bias_cell, high))
+        return np.arange(len(codes)) * PS, 60e-6
+
+    monkeypatch.setattr(dtcmeas, "sweep", fake_sweep)
+    dtcmeas.grid("unused")
+    dtcmeas.grid("unused", trim=1, in_loop=False)
+    assert calls[0] == ("grid_trim0", dtcmeas.GRID_CODES, True, True, dtcmeas.LOOP_HIGH)
+    assert calls[1] == ("grid_trim1_sweep_bias", dtcmeas.GRID_CODES, True, False, dtcmeas.HIGH)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from tileclock.measure import (DEAD_BAND_S, count_error, edges, freq_error_ppm, freq_error_ppm_from_edges,
-                               phase_error_ps, phase_errors_ps, phase_spread_ps, pump_times, sign_error)
+from tileclock.measure import (DEAD_BAND_S, count_error, delays_after, edges, freq_error_ppm,
+                               freq_error_ppm_from_edges, line_against_code, phase_error_ps, phase_errors_ps,
+                               phase_spread_ps, pump_times, sign_error)
 
 PS = 1e-12
 REF_PERIOD = 10e-9
@@ -508,3 +509,46 @@ def test_phase_spread_fails_without_enough_edges():
     ref_rise = REF_PERIOD * np.arange(1, 4)
     with pytest.raises(ValueError):
         phase_spread_ps(ref_rise, ref_rise, last=5)
+
+
+# dtc delay in the loop
+
+def test_delays_after_pair_each_start_with_the_next_stop():
+    starts = np.array([1e-9, 11e-9, 21e-9])
+    delays = np.array([300, 450, 280]) * PS
+    stops = np.concatenate(([0.5e-9], starts + delays))
+    assert delays_after(starts, stops, 1e-9) == pytest.approx(delays, abs=1e-3 * PS)
+
+
+def test_delays_after_refuse_a_missing_late_or_swapped_stop():
+    starts = np.array([1e-9, 11e-9, 21e-9])
+    with pytest.raises(ValueError, match="no stop edge"):
+        delays_after(starts, starts[:2] + 300 * PS, 1e-9)
+    with pytest.raises(ValueError, match="beyond"):
+        delays_after(starts, starts + np.array([300, 1500, 300]) * PS, 1e-9)
+    with pytest.raises(ValueError, match="beyond"):
+        delays_after(starts, np.append(starts - 100 * PS, 31e-9), 1e-9)
+    with pytest.raises(ValueError):
+        delays_after(starts[::-1], starts + 300 * PS, 1e-9)
+
+
+def test_line_against_code_finds_gain_offset_and_rest():
+    codes = np.array([0, 1, 2, 3, 100, 101, 102, 103])
+    rest = np.array([1, -1, -1, 1, 1, -1, -1, 1]) * 0.5
+    found = line_against_code(codes, 9.0 - 0.165 * codes + rest)
+    assert found["slope"] == pytest.approx(-0.165)
+    assert found["offset"] == pytest.approx(9.0)
+    assert found["residual_rms"] == pytest.approx(0.5)
+    flat = line_against_code(codes, np.full(codes.size, 3.0))
+    assert flat["slope"] == pytest.approx(0, abs=1e-12) and flat["residual_rms"] == pytest.approx(0, abs=1e-12)
+
+
+def test_line_against_code_refuses_what_cannot_give_a_slope():
+    with pytest.raises(ValueError, match="3 or more"):
+        line_against_code([1, 2], [0.1, 0.2])
+    with pytest.raises(ValueError, match="every cycle"):
+        line_against_code([7, 7, 7], [0.1, 0.2, 0.3])
+    with pytest.raises(ValueError, match="finite"):
+        line_against_code([1, 2, 3], [0.1, np.nan, 0.3])
+    with pytest.raises(ValueError, match="equal"):
+        line_against_code([1, 2, 3], [0.1, 0.2])

@@ -9,6 +9,7 @@ from tileclock import ngspice
 
 PERIOD = 10e-9          # DIV at 100 MHz
 HIGH = 1.3e-9           # shortest DIV high time
+LOOP_HIGH = 3.3e-9      # DIV high time in the loop, 8 oscillator cycles at 2.437 GHz
 SETUP = 2e-9            # code settles this long before the rising edge of DIV
 FIRST = 4e-9            # first rising edge of DIV
 EDGE = 100e-12
@@ -82,6 +83,22 @@ def linearity(delay):
     }
 
 
+def grid_errors(delay, codes=GRID_CODES):
+    """Delay of every code minus the straight line between the grid codes around it.
+
+    The loop's grid holds only the delays of CODES, so this is the error that the grid leaves
+    inside each segment."""
+    delay = np.asarray(delay, dtype=float)
+    codes = list(codes)
+    if delay.ndim != 1 or len(codes) < 2 or codes[0] != 0 or codes[-1] != len(delay) - 1:
+        raise MeasurementError(f"need the delay of every code from 0 to {codes[-1]}, got {delay.shape}")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasurementError(f"grid codes must rise: {codes}")
+    if not np.all(np.isfinite(delay)):
+        raise MeasurementError("a delay is not finite")
+    return delay - np.interp(np.arange(len(delay)), codes, delay[codes])
+
+
 def worst(*values):
     """Largest magnitude over every array given."""
     if not values or any(np.size(value) == 0 for value in values):
@@ -95,12 +112,12 @@ def rising_edge(cycle):
     return FIRST + cycle * PERIOD
 
 
-def div_source(cycles):
+def div_source(cycles, high=HIGH):
     """PWL text of DIV: one pulse a cycle, high for HIGH at 50 %."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
         start = rising_edge(cycle) - EDGE / 2
-        points += [(start, 0), (start + EDGE, 1), (start + HIGH, 1), (start + HIGH + EDGE, 0)]
+        points += [(start, 0), (start + EDGE, 1), (start + high, 1), (start + high + EDGE, 0)]
     return _pwl(points)
 
 
@@ -151,20 +168,35 @@ def load_lines(real):
     return lines
 
 
-def deck(codes, trim, data="dtc.txt", real=False):
-    """Deck body of one code sweep at one trim, writing in, out and the supply to DATA."""
+def bias_lines(cell):
+    """ibias of the dtc: the bias cell's ib_dtc output (CELL), or an ideal 50 uA.
+
+    The cell gives about 52 uA at typical, and the delay per code falls as the ramp current rises,
+    so a grid for the loop must be taken with the cell. It has its own supply, so the operating
+    point finds its working current before vdd ramps up."""
+    if not cell:
+        return ["iib vdd ibias pwl(0 0 1n 50u)"]
+    if "bias" not in cells():
+        raise MeasurementError("the bias cell is not in this run's netlist")
+    return ["* bias cell on a steady supply of its own",
+            "vbias vbias 0 {vdd}", "xbias vbias 0 0 0 0 ibias 0 0 vref vmid vcm bias"]
+
+
+def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH):
+    """Deck body of one code sweep at one trim, writing in, out and the supply to DATA, with the
+    loads of load_lines(REAL), the bias of bias_lines(BIAS_CELL) and DIV high for HIGH."""
     codes = [codes[0]] * WARMUP + list(codes)
     cycles = len(codes)
     start = rising_edge(WARMUP) - SETUP - 2 * EDGE
     stop = rising_edge(cycles - 1) + PERIOD - SETUP - 2 * EDGE
     lines = [
-        "* supplies and bias rise from zero, so the operating point is trivial",
+        "* supplies and the ideal bias rise from zero, so the operating point is trivial",
         "vdd vdd 0 pwl(0 0 1n {vdd})",
         "vdtc vddtc 0 pwl(0 0 1n {vdd})",
-        "iib vdd ibias pwl(0 0 1n 50u)",
+        *bias_lines(bias_cell),
         "",
         "* DIV through a source resistance and a kit buffer",
-        f"vdiv divs 0 {div_source(cycles)}",
+        f"vdiv divs 0 {div_source(cycles, high)}",
         "rdiv divs diva 200",
         "xdiv in diva vdd 0 sg13g2_buf_2",
         "",
@@ -190,13 +222,13 @@ def deck(codes, trim, data="dtc.txt", real=False):
 
 # runs
 
-def sweep(folder, name, codes, trim, real=False):
+def sweep(folder, name, codes, trim, real=False, bias_cell=False, high=HIGH):
     """Run one transient over CODES at TRIM and return the delay of each (s) and the dtc's mean supply current (A).
 
     The bias current comes from another source, so the current is the dtc's own."""
     folder = Path(folder)
     data = f"{name}.txt"
-    log = ngspice.run(deck(codes, trim, data, real), folder, name, title=f"dtc code sweep, trim {trim}")
+    log = ngspice.run(deck(codes, trim, data, real, bias_cell, high), folder, name, title=f"dtc code sweep, trim {trim}")
     current = -ngspice.values(log, ["idtc"])["idtc"]
     table = ngspice.read_wrdata(folder / data, ["in", "out", "vdd"])
     level = float(np.median(table["vdd"])) / 2
@@ -204,11 +236,19 @@ def sweep(folder, name, codes, trim, real=False):
     return delays(table["time"][kept], table["in"][kept], table["out"][kept], level, len(codes)), current
 
 
-def grid(folder, trim=0):
-    """Delay (s) of the dtc at codes 0, 32, 64, ..., 224 and 255, with the pfd and sampler on out, at this run's corner.
+def grid(folder, trim=0, in_loop=True):
+    """Delay (s) of the dtc at codes 0, 32, 64, ..., 224 and 255 at this run's corner, with the pfd and
+    sampler on out and, IN_LOOP, as the dtc sits in the loop: ibias from the bias cell and DIV high
+    for LOOP_HIGH. Otherwise the bias is an ideal 50 uA and DIV is high for HIGH, as in the sweeps.
+
+    The ramp current follows the bias current, and it is about 1.5 % higher after a 3.3 ns high time
+    of DIV than after 1.3 ns, so a grid taken like the sweeps is some 5 % too steep for the loop at
+    typical.
 
     grid(folder, trim=0) -> numpy array of nine delays, in the order of GRID_CODES, from the rising
     edge of in to the rising edge of out at half the supply. FOLDER receives the deck, log and data.
     The run takes 17 DIV cycles. Raises SimulationError or MeasurementError if it fails."""
-    delay, _ = sweep(folder, f"grid_trim{int(bool(trim))}", list(GRID_CODES), trim, real=True)
-    return delay
+    name = f"grid_trim{int(bool(trim))}"
+    if not in_loop:
+        return sweep(folder, f"{name}_sweep_bias", list(GRID_CODES), trim, real=True)[0]
+    return sweep(folder, name, list(GRID_CODES), trim, real=True, bias_cell=True, high=LOOP_HIGH)[0]

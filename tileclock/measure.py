@@ -171,6 +171,43 @@ def sign_error(net_pump_s, step_cycle, step_sign, baseline=2, drift_s=0.0):
     return int(np.count_nonzero(correction < DEAD_BAND_S))
 
 
+def delays_after(start_rise, stop_rise, longest):
+    """Time in seconds from each start edge to the first stop edge after it, which must come within
+    LONGEST and before the next start edge."""
+    start_rise = _edge_times(start_rise, "start_rise", 1)
+    stop_rise = _edge_times(stop_rise, "stop_rise", 1)
+    longest = _positive(longest, "longest")
+
+    index = np.searchsorted(stop_rise, start_rise, side="right")
+    if np.any(index >= stop_rise.size):
+        raise ValueError(f"no stop edge after the start edge at {start_rise[index >= stop_rise.size][0]:g} s")
+    found = stop_rise[index]
+    late = np.flatnonzero((found - start_rise > longest) | (found >= np.append(start_rise[1:], np.inf)))
+    if late.size:
+        raise ValueError(f"the stop edge after the start edge at {start_rise[late[0]]:g} s comes "
+                         f"{(found[late[0]] - start_rise[late[0]]) * 1e12:.1f} ps later, beyond "
+                         f"{longest * 1e12:.1f} ps or the next start")
+    return found - start_rise
+
+
+def line_against_code(codes, errors):
+    """Offset and slope of the least-squares line errors = offset + slope code, and the rms of what
+    the line leaves, in the unit of ERRORS."""
+    codes = np.asarray(codes, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if codes.ndim != 1 or codes.shape != errors.shape:
+        raise ValueError(f"codes and errors must be equal 1-D arrays, got {codes.shape} and {errors.shape}")
+    if codes.size < 3:
+        raise ValueError(f"a line needs 3 or more cycles, got {codes.size}")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(errors))):
+        raise ValueError("codes and errors must be finite")
+    if np.ptp(codes) == 0:
+        raise ValueError(f"every cycle has code {codes[0]:g}, so no slope can be found")
+    slope, offset = np.polyfit(codes, errors, 1)
+    rest = errors - (offset + slope * codes)
+    return {"offset": float(offset), "slope": float(slope), "residual_rms": float(np.sqrt(np.mean(rest ** 2)))}
+
+
 def _high_time(time, volts, level, at):
     """Time spent above level from time[0] to each instant in AT."""
     starts = edges(time, volts, level, rising=True)
