@@ -114,3 +114,11 @@ def test_too_few_cycles_fail():
     table, _ = record()
     with pytest.raises(settle_dtc.RecordError, match="40 needed"):
         settle_dtc.figures(settle_dtc.cycles(table, deck_text(), VDD), last=40)
+
+
+def test_a_folder_without_a_record_fails(tmp_path, capsys):
+    assert settle_dtc.main([str(tmp_path)]) == 1
+    assert "settle_dtc failed" in capsys.readouterr().err
+    (tmp_path / "settle.sp").write_text(deck_text())
+    (tmp_path / "settle.txt").write_text("0 1 0 1\n1e-9 1 1e-9 1\n")
+    assert settle_dtc.main([str(tmp_path)]) == 1

@@ -90,7 +90,7 @@ def figures(table, last=20):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="folder of a settle run (settle.sp and settle.txt)")
-    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--vdd", type=float, default=2 * loop.half_vdd(), help="supply of the run's corner")
     parser.add_argument("--last", type=int, default=20)
     args = parser.parse_args(argv)
     try:
