@@ -100,5 +100,6 @@ def test_committed_rom():
     bands = [int(entry.group(1)) for entry in entries]
     codes = np.array([int(entry.group(2)) for entry in entries])
     assert bands == list(range(64))
-    # Kvco / f is within about 10 % over the bands, so the codes are too
-    assert np.all((codes >= 12) & (codes <= 20))
+    # Kvco / f is within about 15 % over the bands, so the currents are too
+    currents = codes + 1
+    assert codes.min() >= 4 and currents.max() / currents.min() <= 1.25
