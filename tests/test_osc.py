@@ -120,6 +120,14 @@ def test_deck_runs_every_point():
     assert f"* {osc.CYCLES_FIRST_RUN}\n" in text and f"* {osc.CYCLES_RUN}\n" in text
 
 
+def test_kick_holds_stage_1_for_the_operating_point_only():
+    text = osc.deck([(0, 0.6)])
+    assert not any(line.lower().startswith(".ic") for line in text.splitlines())
+    assert "vkickp kickp 0 1.55" in text and "vkickn kickn 0 1.42" in text
+    assert "bkickp xring.c1p kickp i = time > 0 ? 0 : v(xring.c1p, kickp)" in text
+    assert "bkickn xring.c1n kickn i = time > 0 ? 0 : v(xring.c1n, kickn)" in text
+
+
 @pytest.mark.parametrize("points", [[], [(64, 0.6)], [(-1, 0.6)], [(3, -0.1)]])
 def test_bad_points_raise(points):
     with pytest.raises(ValueError):

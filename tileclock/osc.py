@@ -16,7 +16,7 @@ STEPS_PER_CYCLE = 50
 # Every point is a transient of its own from the operating point, because after a step of
 # vctrl the ring takes several nanoseconds to settle while the varactor gates relax through
 # their bias resistors, which costs more than a new operating point. The ring starts from
-# the .ic kick below and settles within about 0.3 % of its period in one cycle, so the
+# the kick below and settles within about 0.3 % of its period in one cycle, so the
 # period is measured over the second whole cycle (crossings 3 to 5 of outp - outn), which
 # ends 2.35 to 2.45 periods in. A run lasts 2.55 guessed periods, scaled by what the run
 # before measured, and the first one, which has no such scale, 4. A point whose run ends
@@ -99,8 +99,16 @@ cwout2p out2p 0 15f
 * wire
 cwout2n out2n 0 15f
 
-* start-up kick on stage 1, and a start for the operating point
-.ic v(xring.c1p)=1.55 v(xring.c1n)=1.42
+* Start-up kick on stage 1: each side is held at its kick voltage through 1 ohm for the
+* operating point and let go at the first time point. With an .ic of the same voltages the
+* matrix went singular at stage 1's internal collector nodes at about half the points at fast
+* and 125 C, whatever the stepping.
+vkickp kickp 0 1.55
+vkickn kickn 0 1.42
+bkickp xring.c1p kickp i = time > 0 ? 0 : v(xring.c1p, kickp)
+bkickn xring.c1n kickn i = time > 0 ? 0 : v(xring.c1n, kickn)
+
+* a start for the operating point
 .nodeset v(xring.c2p)=1.45 v(xring.c2n)=1.45 v(xring.c3p)=1.45 v(xring.c3n)=1.45
 + v(xring.e1)=0.6 v(xring.e2)=0.6 v(xring.e3)=0.6 v(outp)=0.63 v(outn)=0.63 v(out2p)=0.63 v(out2n)=0.63
 + v(ibias)=0.56
@@ -177,9 +185,8 @@ OP_FAILED = re.compile(r"transient op failed|operating point could not be simula
 AFTER_OP_FAILED = re.compile(r"rhs \"v\(\w+\)\" invalid|cannot evaluate|simulation\(s\) aborted|"
                              r"timestep too small; initial timepoint|incomplete or empty netlist", re.I)
 
-# At fast and 125 C about half the operating points fail whatever the method, and each
-# failure costs several seconds. When more than one point, and more than a quarter of the
-# deck, failed, the points are therefore not run again.
+# Each failed operating point costs several seconds. When more than one point, and more than
+# a quarter of the deck, failed, the deck itself is wrong and the points are not run again.
 OP_FAILED_SHARE = 0.25
 
 
