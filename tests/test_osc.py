@@ -124,8 +124,14 @@ def test_kick_holds_stage_1_for_the_operating_point_only():
     text = osc.deck([(0, 0.6)])
     assert not any(line.lower().startswith(".ic") for line in text.splitlines())
     assert "vkickp kickp 0 1.55" in text and "vkickn kickn 0 1.42" in text
-    assert "bkickp xring.c1p kickp i = time > 0 ? 0 : v(xring.c1p, kickp)" in text
-    assert "bkickn xring.c1n kickn i = time > 0 ? 0 : v(xring.c1n, kickn)" in text
+    assert "bkickp xring.c1p kickp i = time > 0 ? 0 : 1 * v(xring.c1p, kickp)" in text
+    assert "bkickn xring.c1n kickn i = time > 0 ? 0 : 1 * v(xring.c1n, kickn)" in text
+    stiff = osc.deck([(0, 0.6)], kick_siemens=1000)
+    assert "bkickp xring.c1p kickp i = time > 0 ? 0 : 1000 * v(xring.c1p, kickp)" in stiff
+    assert "{kick_siemens}" not in text + stiff
+    for bad in (0, -1):
+        with pytest.raises(ValueError):
+            osc.deck([(0, 0.6)], kick_siemens=bad)
 
 
 @pytest.mark.parametrize("points", [[], [(64, 0.6)], [(-1, 0.6)], [(3, -0.1)]])
@@ -232,6 +238,7 @@ def test_measure_reruns_a_point_whose_operating_point_failed(monkeypatch, tmp_pa
     assert found == {(5, 0.3): pytest.approx(2.5e9), (5, 0.6): pytest.approx(1 / 385e-12),
                      (5, 0.9): pytest.approx(1 / 350e-12)}
     assert len(runs) == 2 and "period_b05_v600" in runs[1] and "period_b05_v300" not in runs[1]
+    assert "1 * v(xring.c1p, kickp)" in runs[0] and "1000 * v(xring.c1p, kickp)" in runs[1]
 
 
 def test_measure_raises_when_the_retry_fails_its_operating_point(monkeypatch, tmp_path):

@@ -37,6 +37,17 @@ SOURCE_STEPPING_BELOW = 0.0
 PERIOD_FAST = 230e-12
 PERIOD_SLOW = 830e-12
 
+# The kick holds stage 1 at its voltages through a conductance that is let go at the first
+# time point. An .ic of the same voltages made the matrix singular at stage 1's internal
+# collector nodes at about half the points at fast and 125 C, whatever the stepping, and a
+# 1000 S hold failed at some of them too. A 1 S hold finds all of them, but at slow and 125 C
+# it let stage 1's HBTs run away thermally (thousands of kelvin on their thermal nodes) at
+# bands 52 to 55 at 0.6 V, which the 1000 S hold finds. So the first deck holds through 1 S and
+# the second through 1000 S. Both start the ring from the same state, and the periods agree
+# within 0.005 %.
+KICK_SIEMENS = 1.0
+KICK_SIEMENS_RETRY = 1000.0
+
 BENCH = """
 * No direct Newton attempt at the operating point (it fails from where the run before ended),
 * gmin stepped down 100 times at each step rather than 10 (at 125 C the finer steps cost 450
@@ -99,14 +110,11 @@ cwout2p out2p 0 15f
 * wire
 cwout2n out2n 0 15f
 
-* Start-up kick on stage 1: each side is held at its kick voltage through 1 ohm for the
-* operating point and let go at the first time point. With an .ic of the same voltages the
-* matrix went singular at stage 1's internal collector nodes at about half the points at fast
-* and 125 C, whatever the stepping.
+* start-up kick on stage 1, held for the operating point only
 vkickp kickp 0 1.55
 vkickn kickn 0 1.42
-bkickp xring.c1p kickp i = time > 0 ? 0 : v(xring.c1p, kickp)
-bkickn xring.c1n kickn i = time > 0 ? 0 : v(xring.c1n, kickn)
+bkickp xring.c1p kickp i = time > 0 ? 0 : {kick_siemens} * v(xring.c1p, kickp)
+bkickn xring.c1n kickn i = time > 0 ? 0 : {kick_siemens} * v(xring.c1n, kickn)
 
 * a start for the operating point
 .nodeset v(xring.c2p)=1.45 v(xring.c2n)=1.45 v(xring.c3p)=1.45 v(xring.c3n)=1.45
@@ -138,13 +146,17 @@ def _check_points(points):
     return points
 
 
-def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_stepping=False):
+def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_stepping=False,
+         kick_siemens=KICK_SIEMENS):
     """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
     and prints each period as point_name(band, vctrl) = seconds, with the time left in the
     run after the measurement as spare_NAME. With SOURCE_STEPPING, every operating point is
-    found by source stepping alone."""
+    found by source stepping alone. KICK_SIEMENS holds the kick for the operating point."""
     points = _check_points(points)
-    lines = [BENCH, ".control", "save v(outp) v(outn)", "set scale = 1"]
+    if not kick_siemens > 0:
+        raise ValueError(f"kick conductance {kick_siemens} S is not positive")
+    lines = [BENCH.replace("{kick_siemens}", f"{kick_siemens:g}"), ".control", "save v(outp) v(outn)",
+             "set scale = 1"]
     if source_stepping:
         lines.append("option gminsteps=0")
     for index, (band, vctrl) in enumerate(points):
@@ -242,7 +254,8 @@ def measure(points, folder, name="osc"):
     again = [point for point in points if point not in first or not min(first[point]) > 0]
     found = dict(first)
     if again:
-        log = _run(deck(again, CYCLES_RETRY, CYCLES_RETRY), folder, f"{name}_retry",
+        log = _run(deck(again, CYCLES_RETRY, CYCLES_RETRY, kick_siemens=KICK_SIEMENS_RETRY),
+                   folder, f"{name}_retry",
                    "osc: points whose first run ended too early or failed its operating point")
         found.update(_read(log, again))
     frequencies = {}
