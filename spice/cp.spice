@@ -94,7 +94,9 @@ xa8 ab ab vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xa9 pgate ab vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xa10 atp pbias vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 xcg pgate vdd cap_cmim w=36.5u l=36.5u m=1 ; 2 pF sets the dominant pole of the replica loop
-xrl rep vsense vss rppd w=0.5e-6 l=77e-6 b=0 m=1 ; 40 kOhm keeps the replica gain near 2.5, so rep is a far pole
+* rep is damped through a capacitor, not towards vctrl, so no DC current leaves the filter
+xrl rep rl vss rppd w=0.5e-6 l=77e-6 b=0 m=1 ; 40 kOhm sets the replica gain near 2.5 at the crossover
+xcl rl vss cap_cmim w=36.5u l=36.5u m=1 ; 2 pF puts the zero well below the crossover
 
 * PMOS tail bias
 xbp pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1

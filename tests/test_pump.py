@@ -120,3 +120,26 @@ def test_step_threshold_tolerates_one_wrong_decision():
 def test_step_threshold_rejects_garbled_input(delays, late):
     with pytest.raises(ValueError):
         pump.step_threshold(delays, late)
+
+
+def test_excess_charge_known_answer():
+    # 100 uA for 400 ps is 40 fC; a 52 fC pulse leaves 12 fC beyond it
+    assert pump.excess_charge(52e-15, 100e-6, 400e-12) == pytest.approx(12e-15)
+    assert pump.excess_charge(30e-15, 100e-6, 400e-12) == pytest.approx(-10e-15)
+
+
+def test_excess_charge_scales_with_width_and_current():
+    assert pump.excess_charge(40e-15, 50e-6, 400e-12) == pytest.approx(20e-15)
+    assert pump.excess_charge(40e-15, 100e-6, 200e-12) == pytest.approx(20e-15)
+
+
+@pytest.mark.parametrize("charge, current, width", [
+    (-40e-15, 100e-6, 400e-12),
+    (40e-15, -100e-6, 400e-12),
+    (40e-15, 100e-6, 0.0),
+    (np.nan, 100e-6, 400e-12),
+    (40e-15, np.inf, 400e-12),
+])
+def test_excess_charge_rejects_garbled_input(charge, current, width):
+    with pytest.raises(ValueError):
+        pump.excess_charge(charge, current, width)

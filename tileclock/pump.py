@@ -40,6 +40,17 @@ def mismatch_pct(up, down):
     return 100.0 * (up - down) / (0.5 * (up + down))
 
 
+def excess_charge(charge, current, width):
+    """Charge of one pulse beyond CURRENT flowing for WIDTH: what the switching and the source nodes add.
+
+    CHARGE and CURRENT are both positive for either side of the pump."""
+    if not all(np.isfinite([charge, current, width])):
+        raise ValueError("excess_charge: charge, current and width must be finite")
+    if charge <= 0 or current <= 0 or width <= 0:
+        raise ValueError(f"excess_charge: charge, current and width must be positive ({charge:.3g}, {current:.3g}, {width:.3g})")
+    return float(charge - current * width)
+
+
 def zero_crossing(delays, values, extrapolate=False):
     """Delay at which VALUES crosses zero, by linear interpolation between the bracketing points.
 
