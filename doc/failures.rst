@@ -49,6 +49,13 @@ Ring oscillator
   small at the PTAT cell's Q1 (bands 6 to 11 at 0.3 V, each after a 0.9 V point). Added
   capacitance, a base resistor and self-heating did not help. It is listed.
 
+- At fast and 125 C about half of the osc bench's operating points failed, singular at
+  stage 1's internal collector nodes, because the .ic kick pinned c1p and c1n too hard
+  (the VBIC's temperature limiter received a NaN). The kick now holds them through 1 S
+  that exists only at time 0. With 1 S, bands 52 to 55 at 0.6 V failed at slow and 125 C
+  (thermal runaway of stage 1's HBTs), so the retry deck holds through 1000 S, which
+  behaves as the old .ic. Against the .ic, typical periods moved by at most 0.005 %.
+
 mmd and fcnt
 ------------
 
@@ -152,6 +159,22 @@ pfd, charge pump, bias and sampler
   charge lifted the ofs lines. Each unit has 80 fF of local decoupling.
 - The sampler's decisions depended on its previous state through a NAND latch that
   loaded the StrongARM outputs unequally. Equal inverters and a NOR latch follow it now.
+
+- The cp replica's damping resistor xrl ended on vsense, a DC path from the replica node
+  to vctrl. Whenever the replica amplifier ran out of range (slow, vctrl 0.9 V) 0.77 uA
+  left vctrl with no pulse, about 77 ps of static phase offset. xrl now ends on 2 pF to
+  vss, and the leak is about 1 nA at typical (17 to 32 nA of device leakage at slow and
+  125 C). settle at slow moved from 93.5 to 80.5 ps.
+- The rest of the cp's offset comes from its source-switched units: after a switch
+  opens, the mirror keeps conducting until its source node reaches cut-off, which leaves
+  31 to 43 fC a pulse, and UP and DN differ by 7 to 12 fC with the corner. No trim of
+  widths or timing holds both typical and slow. Steering the idle current into a
+  buffered dummy node gave -1 and -4 ps at 0.6 V at typical and slow but failed at 0.3 and
+  0.9 V, where the steering pair acts as a source follower and the dummy buffer has about
+  20 mV of offset. This is listed.
+- A wider UP mirror gives UP its headroom at 0.9 V on 1.14 V but moves the tail-charge
+  balance: from 2.5 um up the settling run's frequency error at slow passes 100 ppm, and
+  from 3 um the typical rows fail. The mirror stays at 2 um, which is listed.
 
 Fractional path logic
 ---------------------
