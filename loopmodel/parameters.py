@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicSpline
 
 REF_PERIOD = 10e-9
 BANDS = 64
@@ -44,9 +44,14 @@ def _points(x, y, name, least=2):
     return x, y
 
 
+def _plain(values):
+    return float(values) if np.ndim(values) == 0 else values
+
+
 @dataclass
 class TuningCurve:
-    """Measured frequency (Hz) of one band at control voltages (V), interpolated by a monotone cubic."""
+    """Measured frequency (Hz) of one band at control voltages (V), interpolated by a not-a-knot
+    cubic spline, which through three points is the parabola whose slope rises linearly."""
     vctrl: np.ndarray
     freq: np.ndarray
 
@@ -54,8 +59,10 @@ class TuningCurve:
         self.vctrl, self.freq = _points(self.vctrl, self.freq, "tuning curve", least=3)
         if np.any(self.freq <= 0) or np.any(np.diff(self.freq) <= 0):
             raise ParameterError("tuning curve: frequency must be positive and rise with vctrl")
-        self._curve = PchipInterpolator(self.vctrl, self.freq, extrapolate=False)
+        self._curve = CubicSpline(self.vctrl, self.freq, bc_type="not-a-knot", extrapolate=False)
         self._slope = self._curve.derivative()
+        if np.any(self._slope(np.linspace(self.vctrl[0], self.vctrl[-1], 201)) <= 0):
+            raise ParameterError("tuning curve: the interpolated gain is not positive over the measured points")
 
     def _inside(self, vctrl):
         vctrl = np.asarray(vctrl, dtype=float)
@@ -64,11 +71,11 @@ class TuningCurve:
         return vctrl
 
     def frequency(self, vctrl):
-        return self._curve(self._inside(vctrl))
+        return _plain(self._curve(self._inside(vctrl)))
 
     def gain(self, vctrl):
         """Local Kvco in Hz/V."""
-        return self._slope(self._inside(vctrl))
+        return _plain(self._slope(self._inside(vctrl)))
 
     def vctrl_for(self, frequency):
         """Control voltage at which the band runs at FREQUENCY."""

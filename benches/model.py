@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""model: ring, pump and filter at this corner, then the loop gain over every band and word."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tileclock import modelfit, osc
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
+folder.mkdir(parents=True, exist_ok=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# every band at mid-window, short runs, for the band choice
+first = osc.measure([(band, osc.MIDDLE) for band in range(osc.BANDS)], folder / "ring", "ring_middle")
+rough = {band: first[(band, osc.MIDDLE)] for band in range(osc.BANDS)}
+used = modelfit.used_targets(rough)
+bands = sorted(used)
+
+# tuning curves of the used bands, after settling
+points = [(band, vctrl) for band in bands for vctrl in modelfit.CURVE_POINTS]
+frequencies = modelfit.settled_frequencies(points, folder / "ring")
+middles = {band: frequencies[(band, osc.MIDDLE)] for band in bands}
+used = modelfit.used_targets(middles)
+extra = []
+for band, (low, high) in used.items():
+    if low < frequencies[(band, modelfit.CURVE_POINTS[0])]:
+        extra.append((band, modelfit.EXTRA_POINTS[0]))
+    if high > frequencies[(band, modelfit.CURVE_POINTS[-1])]:
+        extra.append((band, modelfit.EXTRA_POINTS[1]))
+if extra:
+    frequencies.update(modelfit.settled_frequencies(extra, folder / "ring", "ring_extra"))
+curves = modelfit.curves_from(frequencies)
+
+# cptable, from the ROM when it exists
+table = modelfit.read_cptable()
+if table is None:
+    table = {band: modelfit.icode_for(float(curves[band].gain(osc.MIDDLE)), middles[band] * modelfit.REF_PERIOD)
+             for band in bands}
+codes = sorted({table[band] for band in used})
+
+# pump and filter
+pump = modelfit.measure_pump([codes[0], codes[-1]], folder / "pump")
+icp = modelfit.pump_line(pump)
+filt, misfit = modelfit.measure_filter(folder / "lpf")
+
+# loop gain
+swept = modelfit.sweep(curves, middles, table, icp, filt)
+least_pm, least_bw, most_bw = modelfit.worst(swept)
+ratios = modelfit.gain_ratio_used(curves, used)
+loop_gains = [point.icp * point.kvco / point.word for point in swept]
+
+print(f"pm_deg = {least_pm.pm_deg:.4f}")
+print(f"pm_band = {least_pm.band}")
+print(f"pm_word = {least_pm.word:.4f}")
+print(f"bw_min_mhz = {least_bw.bw_hz / 1e6:.4f}")
+print(f"bw_min_band = {least_bw.band}")
+print(f"bw_min_word = {least_bw.word:.4f}")
+print(f"bw_min_vctrl = {least_bw.vctrl:.4f}")
+print(f"bw_max_mhz = {most_bw.bw_hz / 1e6:.4f}")
+print(f"bw_max_band = {most_bw.band}")
+print(f"bw_max_word = {most_bw.word:.4f}")
+print(f"bw_max_vctrl = {most_bw.vctrl:.4f}")
+print(f"loop_gain_ratio = {max(loop_gains) / min(loop_gains):.4f}")
+print(f"kvco_ratio_used_max = {max(ratios.values()):.4f}")
+print(f"kvco_ratio_used_band = {max(ratios, key=ratios.get)}")
+print(f"bands_used = {len(used)}")
+print(f"words_swept = {len(swept)}")
+print(f"cptable_rom = {int(modelfit.CPTABLE.exists())}")
+for band in sorted(table):
+    print(f"icode_{band:02d} = {table[band]}")
+for code in sorted(pump):
+    print(f"icp_ua_{code} = {pump[code][0] * 1e6:.4f}")
+    print(f"cp_balance_ps_{code} = {pump[code][1] * 1e12:.4f}")
+print(f"r_kohm = {filt.r / 1e3:.4f}")
+print(f"c1_pf = {filt.c1 * 1e12:.4f}")
+print(f"c2_pf = {filt.c2 * 1e12:.4f}")
+print(f"lpf_misfit_pct = {misfit * 100:.4f}")
+
+with open(folder / "model_bands.txt", "w") as out:
+    out.write("band  icode  f_lowest_GHz  f_highest_GHz  vctrl_low  vctrl_high  kvco_ratio\n")
+    for band, (low, high) in sorted(used.items()):
+        curve = curves[band]
+        out.write(f"{band:4d}  {table[band]:5d}  {low / 1e9:12.5f}  {high / 1e9:13.5f}  "
+                  f"{curve.vctrl_for(low):9.4f}  {curve.vctrl_for(high):10.4f}  {ratios[band]:10.4f}\n")
+with open(folder / "model_sweep.txt", "w") as out:
+    out.write("word  band  vctrl  kvco_MHz_V  icode  icp_uA  pm_deg  bw_MHz\n")
+    for point in sorted(swept, key=lambda point: point.word):
+        out.write(f"{point.word:.5f}  {point.band:2d}  {point.vctrl:.4f}  {point.kvco / 1e6:9.2f}  {point.icode:2d}  "
+                  f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
+
+print(f"cpu_s = {cpu_seconds():.1f}")

@@ -1,0 +1,178 @@
+"""Tests of the model bench's block fits and of its sweep over bands and words."""
+
+import numpy as np
+import pytest
+
+from loopmodel import Filter, TuningCurve
+from tileclock import modelfit
+
+REF = 10e-9
+
+
+def rom_text(codes):
+    lines = ["module cptable (input logic [5:0] band, output logic [5:0] icode);",
+             "  always_comb begin", "    case (band)"]
+    lines += [f"      6'd{band}: icode = 6'd{code};" for band, code in enumerate(codes)]
+    lines += ["      default: icode = 6'd15;", "    endcase", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+# cptable
+
+def test_cptable_reads_every_band(tmp_path):
+    path = tmp_path / "cptable.sv"
+    codes = [(band * 7) % 64 for band in range(64)]
+    path.write_text(rom_text(codes).replace("      default: icode = 6'd15;\n", ""))
+    assert modelfit.read_cptable(path) == dict(enumerate(codes))
+
+
+def test_cptable_missing_file_is_none(tmp_path):
+    assert modelfit.read_cptable(tmp_path / "cptable.sv") is None
+
+
+@pytest.mark.parametrize("damage", ["drop", "twice", "garble", "wide"])
+def test_cptable_garbled_raises(tmp_path, damage):
+    codes = [15] * 64
+    text = rom_text(codes).replace("      default: icode = 6'd15;\n", "")
+    if damage == "drop":
+        text = text.replace("      6'd12: icode = 6'd15;\n", "")
+    elif damage == "twice":
+        text = text.replace("6'd13: icode", "6'd12: icode")
+    elif damage == "garble":
+        text = text.replace("6'd12: icode = 6'd15;", "6'd12: icode = 6'd15")
+    else:
+        text = text.replace("6'd12: icode = 6'd15;", "6'd12: icode = 6'd64;")
+    path = tmp_path / "cptable.sv"
+    path.write_text(text)
+    with pytest.raises(modelfit.FitError):
+        modelfit.read_cptable(path)
+
+
+def test_icode_for_nominal_gain():
+    assert modelfit.icode_for(13e6 * 24.37, 24.37) == 15
+    assert modelfit.icode_for(26e6 * 24.37, 24.37) == 7
+
+
+# filter
+
+def test_filter_fit_recovers_the_parts():
+    frequency = np.geomspace(*modelfit.LPF_BAND, 90)
+    s = 2j * np.pi * frequency
+    r, c1, c2 = 11.5e3, 27e-12, 1.2e-12
+    fit, misfit = modelfit.fit_filter(frequency, s * c2 + s * c1 / (1 + s * r * c1))
+    assert (fit.r, fit.c1, fit.c2) == pytest.approx((r, c1, c2), rel=1e-4)
+    assert misfit < 1e-4
+
+
+def test_filter_fit_refuses_bad_data():
+    frequency = np.geomspace(*modelfit.LPF_BAND, 20)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_filter(frequency, np.full(20, 1e-3 + 0j))
+    admittance = 2j * np.pi * frequency * 27e-12
+    admittance[4] = np.nan
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_filter(frequency, admittance)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_filter(frequency[:3], admittance[:3])
+
+
+# pump
+
+def test_pump_current_and_balance_point():
+    icp, balance = 100e-6, 20e-12
+    late = icp * (500e-12 - balance)
+    early = icp * (-500e-12 - balance)
+    zero = icp * (0 - balance)
+    assert modelfit.pump_current(late, early, zero) == pytest.approx((icp, balance), rel=1e-9)
+
+
+def test_pump_current_refuses_a_reversed_pump():
+    with pytest.raises(modelfit.FitError):
+        modelfit.pump_current(-5e-14, 5e-14, 0.0)
+
+
+def test_pump_line_through_two_codes():
+    line = modelfit.pump_line({7: (50e-6, 0.0), 31: (200e-6, 0.0)})
+    assert line[15] == pytest.approx(100e-6)
+    assert line[63] == pytest.approx(400e-6)
+    with pytest.raises(modelfit.FitError):
+        modelfit.pump_line({})
+
+
+# band choice and sweep
+
+MIDDLES = {10: 3.2e9, 11: 3.1e9, 12: 3.0e9}
+
+
+def test_band_choice_is_the_nearest_at_mid_window():
+    assert modelfit.chosen_band(MIDDLES, 3.14e9) == 11
+    assert modelfit.chosen_band(MIDDLES, 3.16e9) == 10
+    reordered = dict(reversed(list(MIDDLES.items())))
+    assert modelfit.chosen_band(reordered, 3.16e9) == 10
+
+
+def test_used_targets_split_at_the_midpoints():
+    used = modelfit.used_targets(MIDDLES, words=(29.5, 32.5), step=0.01)
+    assert used[11][0] == pytest.approx(3.05e9, rel=1e-6)
+    assert used[11][1] == pytest.approx(3.15e9, rel=1e-6)
+    assert used[12][0] == pytest.approx(2.95e9)
+    assert used[10][1] == pytest.approx(3.25e9)
+
+
+def straight(middle, kvco):
+    volts = np.array([0.4, 0.5, 0.6, 0.7, 0.8])
+    return TuningCurve(volts, middle + kvco * (volts - 0.6))
+
+
+def test_sweep_at_nominal_gain():
+    words = (29.6, 31.6)
+    curves = {band: straight(f, 13e6 * f * REF) for band, f in MIDDLES.items()}
+    icp = {code: (code + 1) * 6.25e-6 for code in range(64)}
+    points = modelfit.sweep(curves, MIDDLES, {band: 15 for band in MIDDLES}, icp, Filter(12e3, 26e-12, 1.3e-12),
+                            words=words, step=0.01)
+    least_pm, least_bw, most_bw = modelfit.worst(points)
+    assert {point.band for point in points} == {10, 11, 12}
+    assert least_pm.pm_deg == pytest.approx(61.1, abs=0.3)
+    assert least_bw.bw_hz > 3.6e6 and most_bw.bw_hz < 4.1e6
+
+
+@pytest.mark.parametrize("steep", [10, 12])
+def test_sweep_finds_the_steep_band_in_either_place(steep):
+    curves = {band: straight(f, 13e6 * f * REF * (1.5 if band == steep else 1.0)) for band, f in MIDDLES.items()}
+    icp = {code: (code + 1) * 6.25e-6 for code in range(64)}
+    points = modelfit.sweep(curves, MIDDLES, {band: 15 for band in MIDDLES}, icp, Filter(12e3, 26e-12, 1.3e-12),
+                            words=(29.6, 32.4), step=0.01)
+    _, least_bw, most_bw = modelfit.worst(points)
+    assert most_bw.band == steep
+    assert least_bw.band != steep
+
+
+def test_sweep_refuses_a_used_band_without_curve():
+    curves = {10: straight(3.2e9, 4e8), 11: straight(3.1e9, 4e8)}
+    with pytest.raises(modelfit.FitError):
+        modelfit.sweep(curves, MIDDLES, {10: 15, 11: 15, 12: 15}, {15: 100e-6}, Filter(12e3, 26e-12, 1.3e-12),
+                       words=(29.6, 32.4), step=0.01)
+
+
+def test_gain_ratio_inside_the_used_part():
+    # a parabola whose slope runs from 0.5 GHz/V at 0.5 V to 1.5 GHz/V at 0.7 V
+    volts = np.array([0.5, 0.6, 0.7])
+    curve = TuningCurve(volts, 3.0e9 + 1e9 * (volts - 0.6) + 2.5e9 * (volts - 0.6) ** 2)
+    ratio = modelfit.gain_ratio_used({11: curve}, {11: (curve.frequency(0.5), curve.frequency(0.7))})[11]
+    assert ratio == pytest.approx(3.0, rel=1e-6)
+    upper = modelfit.gain_ratio_used({11: curve}, {11: (curve.frequency(0.6), curve.frequency(0.7))})[11]
+    assert upper == pytest.approx(1.5, rel=1e-6)
+
+
+def test_curves_need_three_rising_points():
+    with pytest.raises(modelfit.FitError):
+        modelfit.curves_from({(3, 0.5): 3e9, (3, 0.6): 3.1e9})
+    with pytest.raises(modelfit.FitError):
+        modelfit.curves_from({(3, 0.5): 3e9, (3, 0.6): 3.1e9, (3, 0.7): 3.05e9})
+
+
+def test_settled_deck_times_after_settling():
+    deck = modelfit.settled_deck([(12, 0.6), (40, 0.5)])
+    assert deck.count(f"td={modelfit.SETTLE:.4e}") == 4
+    assert "per_b12_v600" in deck and "per_b40_v500" in deck
+    assert f"rise={modelfit.PERIODS + 1}" in deck

@@ -1,0 +1,348 @@
+"""Block parameters of the loop model at one corner, and the loop gain over every band and word."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from loopmodel import Filter, Gain, ParameterError, TuningCurve
+from tileclock import ngspice, osc
+
+REF_PERIOD = 10e-9
+WORDS = (16.0, 31.0)
+WORD_STEP = 0.005
+CPTABLE = Path(__file__).resolve().parent.parent / "rtl" / "cptable.sv"
+CURVE_POINTS = (0.5, 0.6, 0.7)
+EXTRA_POINTS = (0.4, 0.8)
+
+
+class FitError(RuntimeError):
+    """A block measurement that cannot give the model its parameter."""
+
+
+# ring
+
+# The ring starts from its operating point with a kick, and the varactor bias rail, kicked by
+# the start, takes a few nanoseconds to recover. Periods timed in the second cycle read up to
+# 0.3 % short and the gain of the window's upper part up to 9 % low (band 12 at typical), so
+# each point runs SETTLE first and then times PERIODS whole periods. These agree with periods
+# timed at 17 ns within about 0.1 %, and the gain between two points within about 1 %.
+SETTLE = 2.0e-9
+PERIODS = 3
+STEPS_PER_CYCLE = 50
+
+
+def settled_name(band, vctrl):
+    return f"per_b{band:02d}_v{round(vctrl * 1000):03d}"
+
+
+def settled_deck(points, source_stepping=False):
+    """ngspice body that runs the ring with the osc bench's loads from its operating point at each
+    (band, vctrl) of POINTS and prints the mean period of PERIODS periods after SETTLE."""
+    lines = [osc.BENCH, ".control", "save v(outp) v(outn)", "set scale = 1"]
+    if source_stepping:
+        lines.append("option gminsteps=0")
+    for band, vctrl in points:
+        guess = osc.period_guess(band, vctrl)
+        name = settled_name(band, vctrl)
+        lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
+        lines += [f"alter vctrl dc = {vctrl}",
+                  f"let tstep = {guess:.4e} * $scale / {STEPS_PER_CYCLE}",
+                  f"let tstop = {SETTLE:.4e} + {guess:.4e} * $scale * {PERIODS + 1.6}",
+                  "tran $&tstep $&tstop",
+                  "let ta = 0",
+                  "let tb = 0",
+                  f"meas tran ta when v(outp)=v(outn) rise=1 td={SETTLE:.4e}",
+                  f"meas tran tb when v(outp)=v(outn) rise={PERIODS + 1} td={SETTLE:.4e}",
+                  f"let per = (tb - ta) / {PERIODS}",
+                  "if per > 0",
+                  f"let scale = per / {guess:.4e}",
+                  'set scale = "$&scale"',
+                  "end",
+                  f'echo "{name} = $&per"',
+                  "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def settled_frequencies(points, folder, name="ring_settled"):
+    """{(band, vctrl): Hz} of the ring with its loads, timed after SETTLE."""
+    points = [(int(band), float(vctrl)) for band, vctrl in points]
+    if not points:
+        raise FitError("no ring points to run")
+    cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < osc.SOURCE_STEPPING_BELOW
+    found = ngspice.values(osc._run(settled_deck(points, cold), folder, name, "ring periods after settling"))
+    again = [point for point in points if not found.get(settled_name(*point).lower(), 0) > 0]
+    if again:
+        log = osc._run(settled_deck(again, not cold), folder, f"{name}_retry", "ring points run again")
+        found.update(ngspice.values(log))
+    result = {}
+    for point in points:
+        period = found.get(settled_name(*point).lower(), 0)
+        if not period > 0:
+            raise FitError(f"band {point[0]} at {point[1]} V: no period after settling")
+        result[point] = 1.0 / period
+    return result
+
+
+# band choice and the part of the window that each band is used in
+
+def chosen_band(middles, target):
+    """Band that the search keeps for TARGET: the nearest at mid-window, from {band: Hz}."""
+    if not middles:
+        raise FitError("no mid-window frequencies")
+    return min(middles, key=lambda band: (abs(middles[band] - target), band))
+
+
+def used_targets(middles, words=WORDS, step=WORD_STEP):
+    """{band: (lowest, highest) target in Hz} over the words from WORDS[0] to WORDS[1]: every word
+    on a grid of STEP, and the two words on each side of every change of band."""
+    targets = np.arange(round(words[0] / step), round(words[1] / step) + 1) * step / REF_PERIOD
+    ordered = sorted(middles.items(), key=lambda item: item[1])
+    bounds = [0.5 * (ordered[k][1] + ordered[k + 1][1]) for k in range(len(ordered) - 1)]
+    edges = [edge * (1 + sign * 1e-9) for edge in bounds for sign in (-1, 1)
+             if targets[0] < edge < targets[-1]]
+    result = {}
+    for target in np.concatenate((targets, edges)):
+        band = chosen_band(middles, target)
+        low, high = result.get(band, (target, target))
+        result[band] = (min(low, target), max(high, target))
+    return result
+
+
+# pump
+
+PUMP_DELAY = 500e-12
+
+
+def pump_deck(code, vctrl=0.6):
+    """pfd, cp and lpf with REF and FB at 100 MHz: FB in step with REF for two cycles, then
+    PUMP_DELAY late, then PUMP_DELAY early; prints the charge into vctrl of the last three."""
+    points = ["0 0"]
+    for cycle, delay in enumerate((0.0, 0.0, PUMP_DELAY, -PUMP_DELAY)):
+        start = 1e-9 + cycle * REF_PERIOD + delay
+        for time, level in ((start, 0), (start + 100e-12, 1), (start + 5e-9, 1), (start + 5.1e-9, 0)):
+            points.append(f"{time:.6e} {{{level}*vdd}}")
+    bits = "\n".join(f"vcode{k} icode{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(6))
+    return f"""
+vdd vdd 0 {{vdd}}
+ibias 0 ibias 50u
+vctrl vctrl 0 {vctrl}
+vmid vmid 0 0.6
+vhold hold 0 0
+{bits}
+
+* ref and fb with 100 ps edges through 100 Ohm
+vref refs 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
+vfb fbs 0 pwl({' '.join(points)})
+rref refs ref 100
+rfb fbs fb 100
+
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl cp
+xlpf vctrl 0 lpf
+
+.control
+tran 10p 39.5n
+meas tran q_zero integ i(vctrl) from=9.5n to=19.5n
+meas tran q_late integ i(vctrl) from=19.5n to=29.5n
+meas tran q_early integ i(vctrl) from=29.5n to=39.5n
+print q_zero q_late q_early
+.endc
+"""
+
+
+def pump_current(q_late, q_early, q_zero, delay=PUMP_DELAY):
+    """Icp (mean of UP and DN) and the balance point from the charges of cycles with FB DELAY
+    late, DELAY early and in step. The balance point is the FB delay of zero net charge."""
+    icp = (q_late - q_early) / (2 * delay)
+    if not np.isfinite(icp) or icp <= 0:
+        raise FitError(f"the pump's charge does not rise with the FB delay ({q_late:.3g} C late, {q_early:.3g} C early)")
+    return float(icp), float(-q_zero / icp)
+
+
+def measure_pump(codes, folder):
+    """{code: (Icp, balance point)} at vctrl 0.6 V."""
+    result = {}
+    for code in sorted(set(codes)):
+        log = ngspice.run(pump_deck(code), folder, f"pump_c{code}", title=f"pump current of code {code}")
+        found = ngspice.values(log, ["q_zero", "q_late", "q_early"])
+        result[code] = pump_current(found["q_late"], found["q_early"], found["q_zero"])
+    return result
+
+
+def pump_line(measured):
+    """Icp of every code from the measured ones, on the line through them in (code + 1)."""
+    codes = sorted(measured)
+    if not codes:
+        raise FitError("no pump current measured")
+    units = np.array([code + 1 for code in codes], dtype=float)
+    currents = np.array([measured[code][0] for code in codes])
+    if len(codes) == 1:
+        slope, offset = currents[0] / units[0], 0.0
+    else:
+        slope, offset = np.polyfit(units, currents, 1)
+    return {code: float(slope * (code + 1) + offset) for code in range(64)}
+
+
+# filter
+
+LPF_BAND = (1e4, 3e8)
+
+
+def lpf_deck():
+    return f"""
+vtest vctrl 0 dc 0.6 ac 1
+xlpf vctrl 0 lpf
+.control
+ac dec 20 {LPF_BAND[0]:g} {LPF_BAND[1]:g}
+let yre = -real(i(vtest))
+let yim = -imag(i(vtest))
+wrdata lpf_y.txt yre yim
+.endc
+"""
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 of Y = s C2 + s C1 / (1 + s R C1), fitted to the admittance in relative terms."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != admittance.shape or frequency.size < 5:
+        raise FitError("the filter fit needs five or more frequencies with one admittance each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))) or np.any(frequency <= 0):
+        raise FitError("the filter's admittance must be finite at positive frequencies")
+    s = 2j * np.pi * frequency
+    total = float(np.imag(admittance[0]) / np.imag(s[0]))
+    if not total > 0:
+        raise FitError("the filter does not look capacitive at low frequency")
+
+    def residual(logs):
+        r, c1, c2 = np.exp(logs)
+        model = s * c2 + s * c1 / (1 + s * r * c1)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate((error.real, error.imag))
+
+    start = np.log([1.0 / (2 * np.pi * np.sqrt(frequency[0] * frequency[-1]) * total), 0.9 * total, 0.1 * total])
+    fit = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(residual(fit.x))))
+    if worst > 0.05:
+        raise FitError(f"R, C1 and C2 leave {100 * worst:.1f} % of the filter's admittance unexplained")
+    r, c1, c2 = np.exp(fit.x)
+    return Filter(float(r), float(c1), float(c2)), worst
+
+
+def measure_filter(folder):
+    folder = Path(folder)
+    ngspice.run(lpf_deck(), folder, "lpf_ac", title="lpf admittance")
+    table = ngspice.read_wrdata(folder / "lpf_y.txt", ["yre", "yim"])
+    return fit_filter(table["time"], table["yre"] + 1j * table["yim"])
+
+
+# cptable
+
+CPTABLE_LINE = re.compile(r"^\s*6'd(\d+):\s*icode\s*=\s*6'd(\d+);\s*$", re.M)
+
+
+def read_cptable(path=CPTABLE):
+    """{band: icode} of the cptable ROM, one line a band of the form 6'd12: icode = 6'd37;
+    None when the file does not exist; anything but 64 well-formed bands raises."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    text = path.read_text()
+    table = {}
+    for band, code in CPTABLE_LINE.findall(text):
+        band, code = int(band), int(code)
+        if band in table:
+            raise FitError(f"{path}: band {band} appears twice")
+        if band > 63 or code > 63:
+            raise FitError(f"{path}: band {band} or icode {code} does not fit in 6 bits")
+        table[band] = code
+    loose = [line for line in text.splitlines() if re.search(r"\bicode\s*=\s*6'd", line)
+             and not CPTABLE_LINE.match(line + "\n")]
+    if loose:
+        raise FitError(f"{path}: line not of the form 6'dB: icode = 6'dC; ({loose[0].strip()})")
+    if sorted(table) != list(range(64)):
+        raise FitError(f"{path}: {64 - len(table)} of the 64 bands are missing")
+    return table
+
+
+def icode_for(kvco, word, target=13e6 * 100e-6):
+    """Code whose current makes Icp Kvco / N equal the nominal 100 uA x 13 MHz/V."""
+    current = target * word / kvco
+    return int(np.clip(round(current / 6.25e-6) - 1, 0, 63))
+
+
+# loop gain over every band and word
+
+@dataclass
+class Point:
+    band: int
+    word: float
+    vctrl: float
+    kvco: float
+    icode: int
+    icp: float
+    pm_deg: float
+    bw_hz: float
+
+
+def sweep(curves, middles, icodes, icp, filt, words=WORDS, step=WORD_STEP):
+    """Phase margin and bandwidth at every word on a grid of STEP and on each side of every change
+    of band, each on the band the search keeps, with Kvco at the locked vctrl."""
+    points = []
+    for band, (low, high) in sorted(used_targets(middles, words, step).items()):
+        if band not in curves:
+            raise FitError(f"band {band} is used but has no tuning curve")
+        targets = np.unique(np.concatenate(([low, high], np.arange(np.ceil(low * REF_PERIOD / step),
+                                                                    np.floor(high * REF_PERIOD / step) + 1)
+                                            * step / REF_PERIOD)))
+        targets = targets[(targets >= low) & (targets <= high)]
+        curve = curves[band]
+        for target in targets:
+            word = target * REF_PERIOD
+            vctrl = curve.vctrl_for(target)
+            kvco = float(curve.gain(vctrl))
+            code = icodes[band]
+            gain = Gain(icp=icp[code], kvco_n=kvco / word, filter=filt, ref_period=REF_PERIOD)
+            points.append(Point(band, float(word), vctrl, kvco, code, icp[code], gain.phase_margin(), gain.bandwidth()))
+    if not points:
+        raise FitError("no band is used by any word")
+    return points
+
+
+def worst(points):
+    """The points of least phase margin, least bandwidth and greatest bandwidth."""
+    if not points:
+        raise FitError("no loop-gain points")
+    return (min(points, key=lambda point: point.pm_deg), min(points, key=lambda point: point.bw_hz),
+            max(points, key=lambda point: point.bw_hz))
+
+
+def gain_ratio_used(curves, used):
+    """Largest over smallest local gain inside the part of the window that each band is used in,
+    from {band: curve} and {band: (low, high) target}; {band: ratio}."""
+    ratios = {}
+    for band, (low, high) in used.items():
+        curve = curves[band]
+        volts = np.linspace(curve.vctrl_for(low), curve.vctrl_for(high), 41)
+        gains = curve.gain(volts)
+        if np.any(gains <= 0):
+            raise FitError(f"band {band}: the gain is not positive where the band is used")
+        ratios[band] = float(np.max(gains) / np.min(gains))
+    return ratios
+
+
+def curves_from(frequencies):
+    """{band: TuningCurve} from {(band, vctrl): Hz} with three or more points a band."""
+    curves = {}
+    for band in sorted({band for band, _ in frequencies}):
+        points = sorted((vctrl, f) for (b, vctrl), f in frequencies.items() if b == band)
+        try:
+            curves[band] = TuningCurve([v for v, _ in points], [f for _, f in points])
+        except ParameterError as error:
+            raise FitError(f"band {band}: {error}") from None
+    return curves
