@@ -20,17 +20,23 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-# every band at mid-window, short runs, for the band choice
-first = osc.measure([(band, osc.MIDDLE) for band in range(osc.BANDS)], folder / "ring", "ring_middle")
-rough = {band: first[(band, osc.MIDDLE)] for band in range(osc.BANDS)}
+# band choice: the bank's ends, then the bands around the words, quick runs at mid-window
+ends = modelfit.settled_frequencies([(0, osc.MIDDLE), (osc.BANDS - 1, osc.MIDDLE)], folder / "ring", "ring_ends",
+                                    quick=True)
+placed = modelfit.bands_to_place(ends[(0, osc.MIDDLE)], ends[(osc.BANDS - 1, osc.MIDDLE)])
+first = modelfit.settled_frequencies([(band, osc.MIDDLE) for band in placed], folder / "ring", "ring_middle",
+                                     quick=True)
+rough = {band: first[(band, osc.MIDDLE)] for band in placed}
 used = modelfit.used_targets(rough)
-bands = sorted(used)
+modelfit.check_placed(used, placed)
+bands = list(range(max(min(used) - 1, 0), min(max(used) + 1, osc.BANDS - 1) + 1))
 
-# tuning curves of the used bands, after settling
+# tuning curves of the used bands and one more at each end, after settling
 points = [(band, vctrl) for band in bands for vctrl in modelfit.CURVE_POINTS]
 frequencies = modelfit.settled_frequencies(points, folder / "ring")
 middles = {band: frequencies[(band, osc.MIDDLE)] for band in bands}
 used = modelfit.used_targets(middles)
+modelfit.check_placed(used, bands)
 extra = []
 for band, (low, high) in used.items():
     if low < frequencies[(band, modelfit.CURVE_POINTS[0])]:

@@ -173,6 +173,30 @@ def test_curves_need_three_rising_points():
 
 def test_settled_deck_times_after_settling():
     deck = modelfit.settled_deck([(12, 0.6), (40, 0.5)])
-    assert deck.count(f"td={modelfit.SETTLE:.4e}") == 4
+    assert deck.count(f"let wait = {modelfit.SETTLE:.4e}") == 2
+    assert deck.count("td=$&wait") == 4
     assert "per_b12_v600" in deck and "per_b40_v500" in deck
     assert f"rise={modelfit.PERIODS + 1}" in deck
+    assert modelfit.SOURCE_STEPPING in deck
+    again = modelfit.settled_deck([(12, 0.6)], source_stepping=False)
+    assert modelfit.SOURCE_STEPPING not in again and "gminfactor=100" in again
+    quick = modelfit.settled_deck([(12, 0.6)], periods=1, quick=True)
+    assert f"let wait = {modelfit.QUICK_SETTLE} * " in quick and "rise=2" in quick
+
+
+def test_bands_to_place_follow_the_period_line():
+    # periods 200 ps to 830 ps: 3.1 GHz (322.6 ps) near band 12.3, 1.6 GHz (625 ps) near band 42.5
+    bands = modelfit.bands_to_place(5e9, 1 / 830e-12)
+    assert bands[0] == 12 - modelfit.GUESS_MARGIN
+    assert bands[-1] == 43 + modelfit.GUESS_MARGIN
+    with pytest.raises(modelfit.FitError):
+        modelfit.bands_to_place(1 / 830e-12, 5e9)
+
+
+def test_check_placed_refuses_a_used_end():
+    modelfit.check_placed({10: (), 11: ()}, [9, 10, 11, 12])
+    modelfit.check_placed({0: (), 1: ()}, [0, 1, 2])
+    with pytest.raises(modelfit.FitError):
+        modelfit.check_placed({9: (), 10: ()}, [9, 10, 11])
+    with pytest.raises(modelfit.FitError):
+        modelfit.check_placed({10: (), 11: ()}, [9, 10, 11])

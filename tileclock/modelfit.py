@@ -1,6 +1,5 @@
 """Block parameters of the loop model at one corner, and the loop gain over every band and word."""
 
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,29 +34,45 @@ PERIODS = 3
 STEPS_PER_CYCLE = 50
 
 
+# The operating point by source stepping alone costs about 0.2 s a point here against 1.7 s
+# for the osc bench's gmin stepping with fine steps. A point whose operating point fails that
+# way is run again in a second deck with the osc bench's whole sequence.
+SOURCE_STEPPING = ".options method=trap klu noopiter gminsteps=0 abstol=1e-10 vntol=1e-5"
+
+# The band choice needs only the bands' order and spacing at mid-window, so those points are
+# timed over the second period (the first reads about 3 % long).
+QUICK_SETTLE = 1.3
+
+
 def settled_name(band, vctrl):
     return f"per_b{band:02d}_v{round(vctrl * 1000):03d}"
 
 
-def settled_deck(points, source_stepping=False):
+def settled_deck(points, settle=SETTLE, periods=PERIODS, source_stepping=True, quick=False):
     """ngspice body that runs the ring with the osc bench's loads from its operating point at each
-    (band, vctrl) of POINTS and prints the mean period of PERIODS periods after SETTLE."""
-    lines = [osc.BENCH, ".control", "save v(outp) v(outn)", "set scale = 1"]
+    (band, vctrl) of POINTS and prints the mean period of PERIODS periods after SETTLE (after
+    QUICK_SETTLE periods with QUICK)."""
+    bench = osc.BENCH
     if source_stepping:
-        lines.append("option gminsteps=0")
+        bench = re.sub(r"^\.options .*$", SOURCE_STEPPING, bench, count=1, flags=re.M)
+        if SOURCE_STEPPING not in bench:
+            raise FitError("the osc bench has no .options line to replace")
+    lines = [bench, ".control", "save v(outp) v(outn)", "set scale = 1"]
     for band, vctrl in points:
         guess = osc.period_guess(band, vctrl)
         name = settled_name(band, vctrl)
+        wait = f"{QUICK_SETTLE} * {guess:.4e} * $scale" if quick else f"{settle:.4e}"
         lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
         lines += [f"alter vctrl dc = {vctrl}",
                   f"let tstep = {guess:.4e} * $scale / {STEPS_PER_CYCLE}",
-                  f"let tstop = {SETTLE:.4e} + {guess:.4e} * $scale * {PERIODS + 1.6}",
+                  f"let wait = {wait}",
+                  f"let tstop = wait + {guess:.4e} * $scale * {periods + 1.6}",
                   "tran $&tstep $&tstop",
                   "let ta = 0",
                   "let tb = 0",
-                  f"meas tran ta when v(outp)=v(outn) rise=1 td={SETTLE:.4e}",
-                  f"meas tran tb when v(outp)=v(outn) rise={PERIODS + 1} td={SETTLE:.4e}",
-                  f"let per = (tb - ta) / {PERIODS}",
+                  "meas tran ta when v(outp)=v(outn) rise=1 td=$&wait",
+                  f"meas tran tb when v(outp)=v(outn) rise={periods + 1} td=$&wait",
+                  f"let per = (tb - ta) / {periods}",
                   "if per > 0",
                   f"let scale = per / {guess:.4e}",
                   'set scale = "$&scale"',
@@ -68,16 +83,18 @@ def settled_deck(points, source_stepping=False):
     return "\n".join(lines) + "\n"
 
 
-def settled_frequencies(points, folder, name="ring_settled"):
-    """{(band, vctrl): Hz} of the ring with its loads, timed after SETTLE."""
+def settled_frequencies(points, folder, name="ring_settled", quick=False):
+    """{(band, vctrl): Hz} of the ring with its loads, timed after SETTLE (QUICK_SETTLE periods with QUICK)."""
     points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
         raise FitError("no ring points to run")
-    cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < osc.SOURCE_STEPPING_BELOW
-    found = ngspice.values(osc._run(settled_deck(points, cold), folder, name, "ring periods after settling"))
+    periods = 1 if quick else PERIODS
+    found = ngspice.values(osc._run(settled_deck(points, periods=periods, quick=quick), folder, name,
+                                    "ring periods after settling"))
     again = [point for point in points if not found.get(settled_name(*point).lower(), 0) > 0]
     if again:
-        log = osc._run(settled_deck(again, not cold), folder, f"{name}_retry", "ring points run again")
+        log = osc._run(settled_deck(again, periods=periods, source_stepping=False, quick=quick), folder,
+                       f"{name}_retry", "ring points run again with gmin stepping")
         found.update(ngspice.values(log))
     result = {}
     for point in points:
@@ -89,6 +106,31 @@ def settled_frequencies(points, folder, name="ring_settled"):
 
 
 # band choice and the part of the window that each band is used in
+
+GUESS_MARGIN = 3
+
+
+def bands_to_place(fastest, slowest, words=WORDS, margin=GUESS_MARGIN):
+    """Bands around those that the words can use, from the mid-window frequencies of bands 0
+    and 63. The bank is uniform in period, so a band's period lies on the line between them."""
+    if not fastest > slowest > 0:
+        raise FitError(f"band 0 at {fastest:.4g} Hz is not faster than band 63 at {slowest:.4g} Hz")
+    step = (1 / slowest - 1 / fastest) / 63
+
+    def guess(target):
+        return (1 / target - 1 / fastest) / step
+
+    low = int(np.clip(np.floor(guess(words[1] / REF_PERIOD)) - margin, 0, 63))
+    high = int(np.clip(np.ceil(guess(words[0] / REF_PERIOD)) + margin, 0, 63))
+    return list(range(low, high + 1))
+
+
+def check_placed(used, placed):
+    """Raise when a used band lies at an end of the placed ones that is not an end of the bank,
+    because a band beyond it might then be the nearer."""
+    for end, bank_end in ((min(placed), 0), (max(placed), 63)):
+        if end in used and end != bank_end:
+            raise FitError(f"band {end} is used but lies at the end of the bands placed ({min(placed)} to {max(placed)})")
 
 def chosen_band(middles, target):
     """Band that the search keeps for TARGET: the nearest at mid-window, from {band: Hz}."""
