@@ -177,9 +177,9 @@ def test_settled_deck_times_after_settling():
     assert deck.count("td=$&wait") == 4
     assert "per_b12_v600" in deck and "per_b40_v500" in deck
     assert f"rise={modelfit.PERIODS + 1}" in deck
-    assert modelfit.SOURCE_STEPPING in deck
-    again = modelfit.settled_deck([(12, 0.6)], source_stepping=False)
-    assert modelfit.SOURCE_STEPPING not in again and "gminfactor=100" in again
+    assert modelfit.FIRST_OPTIONS in deck and "gminfactor=100" not in deck
+    again = modelfit.settled_deck([(12, 0.6)], usual_options=False)
+    assert modelfit.FIRST_OPTIONS not in again and "gminfactor=100" in again
     quick = modelfit.settled_deck([(12, 0.6)], periods=1, quick=True)
     assert f"let wait = {modelfit.QUICK_SETTLE} * " in quick and "rise=2" in quick
 

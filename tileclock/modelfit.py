@@ -34,10 +34,11 @@ PERIODS = 3
 STEPS_PER_CYCLE = 50
 
 
-# The operating point by source stepping alone costs about 0.2 s a point here against 1.7 s
-# for the osc bench's gmin stepping with fine steps. A point whose operating point fails that
-# way is run again in a second deck with the osc bench's whole sequence.
-SOURCE_STEPPING = ".options method=trap klu noopiter gminsteps=0 abstol=1e-10 vntol=1e-5"
+# ngspice's usual operating-point sequence costs about 1 s a point here against 1.7 s for the
+# osc bench's, which skips the direct Newton attempt and steps gmin finely. Source stepping
+# alone failed at typical. A point whose operating point fails is run again in a second deck
+# with the osc bench's sequence.
+FIRST_OPTIONS = ".options method=trap klu abstol=1e-10 vntol=1e-5"
 
 # The band choice needs only the bands' order and spacing at mid-window, so those points are
 # timed over the second period (the first reads about 3 % long).
@@ -48,14 +49,14 @@ def settled_name(band, vctrl):
     return f"per_b{band:02d}_v{round(vctrl * 1000):03d}"
 
 
-def settled_deck(points, settle=SETTLE, periods=PERIODS, source_stepping=True, quick=False):
+def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, quick=False):
     """ngspice body that runs the ring with the osc bench's loads from its operating point at each
     (band, vctrl) of POINTS and prints the mean period of PERIODS periods after SETTLE (after
     QUICK_SETTLE periods with QUICK)."""
     bench = osc.BENCH
-    if source_stepping:
-        bench = re.sub(r"^\.options .*$", SOURCE_STEPPING, bench, count=1, flags=re.M)
-        if SOURCE_STEPPING not in bench:
+    if usual_options:
+        bench = re.sub(r"^\.options .*$", FIRST_OPTIONS, bench, count=1, flags=re.M)
+        if FIRST_OPTIONS not in bench:
             raise FitError("the osc bench has no .options line to replace")
     lines = [bench, ".control", "save v(outp) v(outn)", "set scale = 1"]
     for band, vctrl in points:
@@ -93,8 +94,8 @@ def settled_frequencies(points, folder, name="ring_settled", quick=False):
                                     "ring periods after settling"))
     again = [point for point in points if not found.get(settled_name(*point).lower(), 0) > 0]
     if again:
-        log = osc._run(settled_deck(again, periods=periods, source_stepping=False, quick=quick), folder,
-                       f"{name}_retry", "ring points run again with gmin stepping")
+        log = osc._run(settled_deck(again, periods=periods, usual_options=False, quick=quick), folder,
+                       f"{name}_retry", "ring points run again with the osc bench's operating-point sequence")
         found.update(ngspice.values(log))
     result = {}
     for point in points:
