@@ -20,23 +20,25 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-# band choice: the bank's ends, then the bands around the words, quick runs at mid-window
+# band choice: the bank's ends in quick runs place the bands around the words, which then run
+# at mid-window after settling, until the bands that the words use lie inside those placed
 ends = modelfit.settled_frequencies([(0, osc.MIDDLE), (osc.BANDS - 1, osc.MIDDLE)], folder / "ring", "ring_ends",
                                     quick=True)
 placed = modelfit.bands_to_place(ends[(0, osc.MIDDLE)], ends[(osc.BANDS - 1, osc.MIDDLE)])
-first = modelfit.settled_frequencies([(band, osc.MIDDLE) for band in placed], folder / "ring", "ring_middle",
-                                     quick=True)
-rough = {band: first[(band, osc.MIDDLE)] for band in placed}
-used = modelfit.used_targets(rough)
-modelfit.check_placed(used, placed)
-bands = list(range(max(min(used) - 1, 0), min(max(used) + 1, osc.BANDS - 1) + 1))
+frequencies = modelfit.settled_frequencies([(band, osc.MIDDLE) for band in placed], folder / "ring", "ring_middle")
+for attempt in range(osc.BANDS):
+    middles = {band: frequencies[(band, osc.MIDDLE)] for band in placed}
+    used = modelfit.used_targets(middles)
+    more = modelfit.bands_beyond(used, placed)
+    if not more:
+        break
+    frequencies.update(modelfit.settled_frequencies([(band, osc.MIDDLE) for band in more], folder / "ring",
+                                                    f"ring_middle_more{attempt}"))
+    placed = sorted(placed + more)
 
-# tuning curves of the used bands and one more at each end, after settling
-points = [(band, vctrl) for band in bands for vctrl in modelfit.CURVE_POINTS]
-frequencies = modelfit.settled_frequencies(points, folder / "ring")
-middles = {band: frequencies[(band, osc.MIDDLE)] for band in bands}
-used = modelfit.used_targets(middles)
-modelfit.check_placed(used, bands)
+# tuning curves of the used bands, after settling
+points = [(band, vctrl) for band in sorted(used) for vctrl in modelfit.CURVE_POINTS if vctrl != osc.MIDDLE]
+frequencies.update(modelfit.settled_frequencies(points, folder / "ring", "ring_curves"))
 extra = []
 for band, (low, high) in used.items():
     if low < frequencies[(band, modelfit.CURVE_POINTS[0])]:
@@ -45,13 +47,13 @@ for band, (low, high) in used.items():
         extra.append((band, modelfit.EXTRA_POINTS[1]))
 if extra:
     frequencies.update(modelfit.settled_frequencies(extra, folder / "ring", "ring_extra"))
-curves = modelfit.curves_from(frequencies)
+curves = modelfit.curves_from({point: hertz for point, hertz in frequencies.items() if point[0] in used})
 
 # cptable, from the ROM when it exists
 table = modelfit.read_cptable()
 if table is None:
     table = {band: modelfit.icode_for(float(curves[band].gain(osc.MIDDLE)), middles[band] * modelfit.REF_PERIOD)
-             for band in bands}
+             for band in used}
 codes = sorted({table[band] for band in used})
 
 # pump and filter

@@ -193,10 +193,9 @@ def test_bands_to_place_follow_the_period_line():
         modelfit.bands_to_place(1 / 830e-12, 5e9)
 
 
-def test_check_placed_refuses_a_used_end():
-    modelfit.check_placed({10: (), 11: ()}, [9, 10, 11, 12])
-    modelfit.check_placed({0: (), 1: ()}, [0, 1, 2])
-    with pytest.raises(modelfit.FitError):
-        modelfit.check_placed({9: (), 10: ()}, [9, 10, 11])
-    with pytest.raises(modelfit.FitError):
-        modelfit.check_placed({10: (), 11: ()}, [9, 10, 11])
+def test_bands_beyond_a_used_end():
+    assert modelfit.bands_beyond({10: (), 11: ()}, [9, 10, 11, 12]) == []
+    assert modelfit.bands_beyond({0: (), 1: ()}, [0, 1, 2]) == []
+    assert modelfit.bands_beyond({9: (), 10: ()}, [9, 10, 11]) == [7, 8]
+    assert modelfit.bands_beyond({10: (), 11: ()}, [9, 10, 11]) == [12, 13]
+    assert modelfit.bands_beyond({1: (), 62: ()}, [1, 62]) == [0, 63]

@@ -126,12 +126,16 @@ def bands_to_place(fastest, slowest, words=WORDS, margin=GUESS_MARGIN):
     return list(range(low, high + 1))
 
 
-def check_placed(used, placed):
-    """Raise when a used band lies at an end of the placed ones that is not an end of the bank,
-    because a band beyond it might then be the nearer."""
-    for end, bank_end in ((min(placed), 0), (max(placed), 63)):
-        if end in used and end != bank_end:
-            raise FitError(f"band {end} is used but lies at the end of the bands placed ({min(placed)} to {max(placed)})")
+def bands_beyond(used, placed, count=2):
+    """Bands to place next: COUNT more beyond each end of PLACED that a word uses, since a band
+    beyond it might be the nearer; none at an end of the bank."""
+    more = []
+    if min(placed) in used:
+        more += range(max(min(placed) - count, 0), min(placed))
+    if max(placed) in used:
+        more += range(max(placed) + 1, min(max(placed) + count, 63) + 1)
+    return more
+
 
 def chosen_band(middles, target):
     """Band that the search keeps for TARGET: the nearest at mid-window, from {band: Hz}."""
