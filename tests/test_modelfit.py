@@ -24,6 +24,8 @@ def test_cptable_reads_every_band(tmp_path):
     codes = [(band * 7) % 64 for band in range(64)]
     path.write_text(rom_text(codes).replace("      default: icode = 6'd15;\n", ""))
     assert modelfit.read_cptable(path) == dict(enumerate(codes))
+    path.write_text(rom_text(codes))
+    assert modelfit.read_cptable(path) == dict(enumerate(codes))
 
 
 def test_cptable_missing_file_is_none(tmp_path):
@@ -180,6 +182,8 @@ def test_settled_deck_times_after_settling():
     assert modelfit.FIRST_OPTIONS in deck and "gminfactor=100" not in deck
     again = modelfit.settled_deck([(12, 0.6)], usual_options=False)
     assert modelfit.FIRST_OPTIONS not in again and "gminfactor=100" in again
+    assert "option gminsteps=0" not in deck
+    assert "option gminsteps=0" in modelfit.settled_deck([(12, 0.6)], source_stepping=True)
     quick = modelfit.settled_deck([(12, 0.6)], periods=1, quick=True)
     assert f"let wait = {modelfit.QUICK_SETTLE} * " in quick and "rise=2" in quick
 

@@ -1,5 +1,6 @@
 """Block parameters of the loop model at one corner, and the loop gain over every band and word."""
 
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,8 +37,10 @@ STEPS_PER_CYCLE = 50
 
 # ngspice's usual operating-point sequence costs about 1 s a point here against 1.7 s for the
 # osc bench's, which skips the direct Newton attempt and steps gmin finely. Source stepping
-# alone failed at typical. A point whose operating point fails is run again in a second deck
-# with the osc bench's sequence.
+# alone failed at typical, but below 0 C gmin stepping fails at every point first and source
+# stepping finds them, so there the first deck goes straight to source stepping, as the osc
+# bench does. A point whose operating point fails is run again in a second deck with the osc
+# bench's sequence.
 FIRST_OPTIONS = ".options method=trap klu abstol=1e-10 vntol=1e-5"
 
 # The band choice needs only the bands' order and spacing at mid-window, so those points are
@@ -49,7 +52,7 @@ def settled_name(band, vctrl):
     return f"per_b{band:02d}_v{round(vctrl * 1000):03d}"
 
 
-def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, quick=False):
+def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, quick=False, source_stepping=False):
     """ngspice body that runs the ring with the osc bench's loads from its operating point at each
     (band, vctrl) of POINTS and prints the mean period of PERIODS periods after SETTLE (after
     QUICK_SETTLE periods with QUICK)."""
@@ -59,6 +62,8 @@ def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, qui
         if FIRST_OPTIONS not in bench:
             raise FitError("the osc bench has no .options line to replace")
     lines = [bench, ".control", "save v(outp) v(outn)", "set scale = 1"]
+    if source_stepping:
+        lines.append("option gminsteps=0")
     for band, vctrl in points:
         guess = osc.period_guess(band, vctrl)
         name = settled_name(band, vctrl)
@@ -90,8 +95,9 @@ def settled_frequencies(points, folder, name="ring_settled", quick=False):
     if not points:
         raise FitError("no ring points to run")
     periods = 1 if quick else PERIODS
-    found = ngspice.values(osc._run(settled_deck(points, periods=periods, quick=quick), folder, name,
-                                    "ring periods after settling"))
+    cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < osc.SOURCE_STEPPING_BELOW
+    found = ngspice.values(osc._run(settled_deck(points, periods=periods, quick=quick, source_stepping=cold), folder,
+                                    name, "ring periods after settling"))
     again = [point for point in points if not found.get(settled_name(*point).lower(), 0) > 0]
     if again:
         log = osc._run(settled_deck(again, periods=periods, usual_options=False, quick=quick), folder,
@@ -309,7 +315,7 @@ def read_cptable(path=CPTABLE):
             raise FitError(f"{path}: band {band} or icode {code} does not fit in 6 bits")
         table[band] = code
     loose = [line for line in text.splitlines() if re.search(r"\bicode\s*=\s*6'd", line)
-             and not CPTABLE_LINE.match(line + "\n")]
+             and not CPTABLE_LINE.match(line + "\n") and not line.strip().startswith("default")]
     if loose:
         raise FitError(f"{path}: line not of the form 6'dB: icode = 6'dC; ({loose[0].strip()})")
     if sorted(table) != list(range(64)):
