@@ -183,6 +183,7 @@ def test_settled_deck_times_after_settling():
     again = modelfit.settled_deck([(12, 0.6)], usual_options=False)
     assert modelfit.FIRST_OPTIONS not in again and "gminfactor=100" in again
     assert "option gminsteps=0" not in deck
+    assert f"* {modelfit.PERIODS + modelfit.FIRST_SPARE}" in deck and f"* {modelfit.PERIODS + modelfit.SPARE}" in deck
     assert "option gminsteps=0" in modelfit.settled_deck([(12, 0.6)], source_stepping=True)
     quick = modelfit.settled_deck([(12, 0.6)], periods=1, quick=True)
     assert f"let wait = {modelfit.QUICK_SETTLE} * " in quick and "rise=2" in quick

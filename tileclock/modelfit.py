@@ -32,6 +32,12 @@ class FitError(RuntimeError):
 # timed at 17 ns within about 0.1 %, and the gain between two points within about 1 %.
 SETTLE = 2.0e-9
 PERIODS = 3
+
+# A run lasts PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what the run
+# before measured. The first run has no such scale, and at the slow corner a band runs up to
+# 25 % slower than the guess, so it and every point run again last PERIODS + FIRST_SPARE.
+SPARE = 1.6
+FIRST_SPARE = 4.0
 STEPS_PER_CYCLE = 50
 
 
@@ -52,7 +58,8 @@ def settled_name(band, vctrl):
     return f"per_b{band:02d}_v{round(vctrl * 1000):03d}"
 
 
-def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, quick=False, source_stepping=False):
+def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, quick=False, source_stepping=False,
+                 spare=SPARE):
     """ngspice body that runs the ring with the osc bench's loads from its operating point at each
     (band, vctrl) of POINTS and prints the mean period of PERIODS periods after SETTLE (after
     QUICK_SETTLE periods with QUICK)."""
@@ -64,15 +71,16 @@ def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, qui
     lines = [bench, ".control", "save v(outp) v(outn)", "set scale = 1"]
     if source_stepping:
         lines.append("option gminsteps=0")
-    for band, vctrl in points:
+    for index, (band, vctrl) in enumerate(points):
         guess = osc.period_guess(band, vctrl)
         name = settled_name(band, vctrl)
         wait = f"{QUICK_SETTLE} * {guess:.4e} * $scale" if quick else f"{settle:.4e}"
+        length = periods + (FIRST_SPARE if index == 0 else spare)
         lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
         lines += [f"alter vctrl dc = {vctrl}",
                   f"let tstep = {guess:.4e} * $scale / {STEPS_PER_CYCLE}",
                   f"let wait = {wait}",
-                  f"let tstop = wait + {guess:.4e} * $scale * {periods + 1.6}",
+                  f"let tstop = wait + {guess:.4e} * $scale * {length}",
                   "tran $&tstep $&tstop",
                   "let ta = 0",
                   "let tb = 0",
@@ -100,7 +108,7 @@ def settled_frequencies(points, folder, name="ring_settled", quick=False):
                                     name, "ring periods after settling"))
     again = [point for point in points if not found.get(settled_name(*point).lower(), 0) > 0]
     if again:
-        log = osc._run(settled_deck(again, periods=periods, usual_options=False, quick=quick), folder,
+        log = osc._run(settled_deck(again, periods=periods, usual_options=False, quick=quick, spare=FIRST_SPARE), folder,
                        f"{name}_retry", "ring points run again with the osc bench's operating-point sequence")
         found.update(ngspice.values(log))
     result = {}
