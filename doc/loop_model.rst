@@ -77,15 +77,16 @@ Model bench
 netlist and then sweeps the linear gain.
 
 1. Bands 0 and 63 run at 0.6 V, timed over their second period. The bank is uniform in
-   period, so they place the bands that words from 16.0 to 31.0 can use, with three more
+   period, so they place the bands that words from 16.0 to 31.0 can use, with two more
    at each end. Those run at 0.6 V, each point from its own operating point and timed over
-   three periods after 2 ns, and two more bands are added beyond an end that a word still
+   two periods after 2 ns, and two more bands are added beyond an end that a word still
    uses. Each word goes to the band nearest its frequency at 0.6 V, as the band search
    keeps it.
-2. Each used band runs at 0.5 and 0.7 V in the same way. The ring's start kicks the
+2. Each used band runs at 0.55 and 0.65 V in the same way. The ring's start kicks the
    varactor bias rail, and periods timed in the second cycle read the gain of the window's
    upper part up to 9 % low. A band whose used part reaches past these points gets a point
-   at 0.4 or 0.8 V as well.
+   at 0.5 or 0.7 V as well. At the fast corner the slope triples from 0.5 to 0.7 V (band
+   43), so a parabola through 0.5, 0.6 and 0.7 V would bend back below 0.5 V.
 3. The pump runs at the lowest and highest code that the used bands take, with FB in step,
    500 ps late and 500 ps early, and Icp of every code lies on the line through the two.
 4. R, C1 and C2 are fitted to the lpf's admittance from 10 kHz to 300 MHz.

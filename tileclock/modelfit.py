@@ -15,8 +15,8 @@ REF_PERIOD = 10e-9
 WORDS = (16.0, 31.0)
 WORD_STEP = 0.005
 CPTABLE = Path(__file__).resolve().parent.parent / "rtl" / "cptable.sv"
-CURVE_POINTS = (0.5, 0.6, 0.7)
-EXTRA_POINTS = (0.4, 0.8)
+CURVE_POINTS = (0.55, 0.6, 0.65)
+EXTRA_POINTS = (0.5, 0.7)
 
 
 class FitError(RuntimeError):
@@ -31,7 +31,7 @@ class FitError(RuntimeError):
 # each point runs SETTLE first and then times PERIODS whole periods. These agree with periods
 # timed at 17 ns within about 0.1 %, and the gain between two points within about 1 %.
 SETTLE = 2.0e-9
-PERIODS = 3
+PERIODS = 2
 
 # A run lasts PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what the run
 # before measured. The first run has no such scale, and at the slow corner a band runs up to
@@ -122,7 +122,7 @@ def settled_frequencies(points, folder, name="ring_settled", quick=False):
 
 # band choice and the part of the window that each band is used in
 
-GUESS_MARGIN = 3
+GUESS_MARGIN = 2
 
 
 def bands_to_place(fastest, slowest, words=WORDS, margin=GUESS_MARGIN):
