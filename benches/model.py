@@ -49,11 +49,8 @@ if extra:
     frequencies.update(modelfit.settled_frequencies(extra, folder / "ring", "ring_extra"))
 curves = modelfit.curves_from({point: hertz for point, hertz in frequencies.items() if point[0] in used})
 
-# cptable, from the ROM when it exists
+# cptable ROM
 table = modelfit.read_cptable()
-if table is None:
-    table = {band: modelfit.icode_for(float(curves[band].gain(osc.MIDDLE)), middles[band] * modelfit.REF_PERIOD)
-             for band in used}
 codes = sorted({table[band] for band in used})
 
 # pump and filter
@@ -83,7 +80,6 @@ print(f"kvco_ratio_used_max = {max(ratios.values()):.4f}")
 print(f"kvco_ratio_used_band = {max(ratios, key=ratios.get)}")
 print(f"bands_used = {len(used)}")
 print(f"words_swept = {len(swept)}")
-print(f"cptable_rom = {int(modelfit.CPTABLE.exists())}")
 for band in sorted(table):
     print(f"icode_{band:02d} = {table[band]}")
 for code in sorted(pump):

@@ -92,8 +92,8 @@ netlist and then sweeps the linear gain.
 4. R, C1 and C2 are fitted to the lpf's admittance from 10 kHz to 300 MHz.
 5. Each word on a grid of 0.005, and each word beside a change of band, is placed on the
    band that is nearest the word's frequency at 0.6 V (as the band search keeps it), at the
-   vctrl where that band's curve reaches it. The pump code comes from the cptable ROM
-   (``rtl/cptable.sv``), or from the gain at 0.6 V while the ROM does not exist.
+   vctrl where that band's curve reaches it. The pump code of each band comes from the
+   cptable ROM (``rtl/cptable.sv``), and the bench fails without it.
 
 The bench prints the least phase margin and the least and greatest bandwidth with the band
 and word where each falls, the largest ratio of local gains inside the part of the window

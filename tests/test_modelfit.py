@@ -28,8 +28,14 @@ def test_cptable_reads_every_band(tmp_path):
     assert modelfit.read_cptable(path) == dict(enumerate(codes))
 
 
-def test_cptable_missing_file_is_none(tmp_path):
-    assert modelfit.read_cptable(tmp_path / "cptable.sv") is None
+def test_cptable_missing_file_raises(tmp_path):
+    with pytest.raises(modelfit.FitError):
+        modelfit.read_cptable(tmp_path / "cptable.sv")
+
+
+def test_cptable_of_the_project_reads():
+    table = modelfit.read_cptable()
+    assert sorted(table) == list(range(64))
 
 
 @pytest.mark.parametrize("damage", ["drop", "twice", "garble", "wide"])
@@ -48,11 +54,6 @@ def test_cptable_garbled_raises(tmp_path, damage):
     path.write_text(text)
     with pytest.raises(modelfit.FitError):
         modelfit.read_cptable(path)
-
-
-def test_icode_for_nominal_gain():
-    assert modelfit.icode_for(13e6 * 24.37, 24.37) == 15
-    assert modelfit.icode_for(26e6 * 24.37, 24.37) == 7
 
 
 # filter

@@ -309,10 +309,10 @@ CPTABLE_LINE = re.compile(r"^\s*6'd(\d+):\s*icode\s*=\s*6'd(\d+);\s*$", re.M)
 
 def read_cptable(path=CPTABLE):
     """{band: icode} of the cptable ROM, one line a band of the form 6'd12: icode = 6'd37;
-    None when the file does not exist; anything but 64 well-formed bands raises."""
+    a missing file, or anything but 64 well-formed bands, raises."""
     path = Path(path)
     if not path.exists():
-        return None
+        raise FitError(f"{path} does not exist")
     text = path.read_text()
     table = {}
     for band, code in CPTABLE_LINE.findall(text):
@@ -329,12 +329,6 @@ def read_cptable(path=CPTABLE):
     if sorted(table) != list(range(64)):
         raise FitError(f"{path}: {64 - len(table)} of the 64 bands are missing")
     return table
-
-
-def icode_for(kvco, word, target=13e6 * 100e-6):
-    """Code whose current makes Icp Kvco / N equal the nominal 100 uA x 13 MHz/V."""
-    current = target * word / kvco
-    return int(np.clip(round(current / 6.25e-6) - 1, 0, 63))
 
 
 # loop gain over every band and word
