@@ -77,9 +77,9 @@ Model bench
 netlist and then sweeps the linear gain.
 
 1. Bands 0 and 63 run at 0.6 V, timed over their second period. The bank is uniform in
-   period, so they place the bands that words from 16.0 to 31.0 can use, with two more
+   period, so they place the bands that words from 16.0 to 31.0 can use, with one more
    at each end. Those run at 0.6 V, each point from its own operating point and timed over
-   two periods after 2 ns, and two more bands are added beyond an end that a word still
+   two periods after 1.8 ns, and two more bands are added beyond an end that a word still
    uses. Each word goes to the band nearest its frequency at 0.6 V, as the band search
    keeps it.
 2. Each used band runs at 0.55 and 0.65 V in the same way. The ring's start kicks the

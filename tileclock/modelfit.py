@@ -30,7 +30,7 @@ class FitError(RuntimeError):
 # 0.3 % short and the gain of the window's upper part up to 9 % low (band 12 at typical), so
 # each point runs SETTLE first and then times PERIODS whole periods. These agree with periods
 # timed at 17 ns within about 0.1 %, and the gain between two points within about 1 %.
-SETTLE = 2.0e-9
+SETTLE = 1.8e-9
 PERIODS = 2
 
 # A run lasts PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what the run
@@ -122,7 +122,7 @@ def settled_frequencies(points, folder, name="ring_settled", quick=False):
 
 # band choice and the part of the window that each band is used in
 
-GUESS_MARGIN = 2
+GUESS_MARGIN = 1
 
 
 def bands_to_place(fastest, slowest, words=WORDS, margin=GUESS_MARGIN):
