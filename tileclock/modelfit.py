@@ -63,7 +63,7 @@ def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, qui
     """ngspice body that runs the ring with the osc bench's loads from its operating point at each
     (band, vctrl) of POINTS and prints the mean period of PERIODS periods after SETTLE (after
     QUICK_SETTLE periods with QUICK)."""
-    bench = osc.BENCH
+    bench = osc.BENCH.replace("{kick_siemens}", f"{osc.KICK_SIEMENS if usual_options else osc.KICK_SIEMENS_RETRY:g}")
     if usual_options:
         bench = re.sub(r"^\.options .*$", FIRST_OPTIONS, bench, count=1, flags=re.M)
         if FIRST_OPTIONS not in bench:
