@@ -45,9 +45,13 @@ Ring oscillator
 - A start-up sink out of the PTAT cell's PMOS gate node carried a flat share of current
   into the tails and still failed some operating points. A 2 uA start current into Q1's
   base node replaces it, and stays out of the tails.
-- At fast and 125 C, 6 of the osc bench's 192 transients stop at 50 fs with time step too
-  small at the PTAT cell's Q1 (bands 6 to 11 at 0.3 V, each after a 0.9 V point). Added
-  capacitance, a base resistor and self-heating did not help. It is listed.
+- At fast and 125 C, 6 of the osc bench's 192 transients stopped at 50 fs with time step
+  too small at the PTAT cell's Q1 (bands 6 to 11 at 0.3 V, each after a 0.9 V point).
+  Added capacitance, a base resistor and self-heating did not help. A point passes when
+  its transient starts from the guessed period's time step instead of the step that the
+  point before it measured (band 6 at 0.3 V alone, or after band 5 at 0.9 V with the step
+  reset). Such a point is now run again in the retry deck, where every point starts from
+  the guessed step. The cell's sensitivity to the first step is not understood yet.
 
 - At fast and 125 C about half of the osc bench's operating points failed, singular at
   stage 1's internal collector nodes, because the .ic kick pinned c1p and c1n too hard

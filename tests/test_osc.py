@@ -244,6 +244,30 @@ def test_measure_reruns_a_point_whose_operating_point_failed(monkeypatch, tmp_pa
     assert "1 * v(xring.c1p, kickp)" in runs[0] and "1000 * v(xring.c1p, kickp)" in runs[1]
 
 
+TRAN_FAILURE = ("doAnalyses: TRAN:  Timestep too small; time = 5.05126e-14, timestep = 6.31407e-24: "
+                "trouble with xring.xqp1:npn13g2_nx_vbic-instance q.xring.xqp1.qnpn13g2\n"
+                "tran simulation(s) aborted\n")
+
+
+def test_measure_reruns_a_transient_that_stopped_with_fresh_steps(monkeypatch, tmp_path):
+    first = ("period_b06_v900 = 2.3e-10\nspare_period_b06_v900 = 1e-10\n" + TRAN_FAILURE +
+             "period_b07_v300 = 2.5e-10\nspare_period_b07_v300 = 1e-10\n")
+    retry = "period_b07_v300 = 2.56e-10\nspare_period_b07_v300 = 9e-10\n"
+    runs = []
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, first, retry, runs))
+    found = osc.measure([(6, 0.9), (7, 0.3)], tmp_path)
+    assert found == {(6, 0.9): pytest.approx(1 / 230e-12), (7, 0.3): pytest.approx(1 / 256e-12)}
+    assert len(runs) == 2 and "period_b07_v300" in runs[1] and "period_b06_v900" not in runs[1]
+    assert runs[0].count("set scale = 1") == 1 and runs[1].count("set scale = 1") == 2
+
+
+def test_measure_raises_when_the_retry_transient_stops(monkeypatch, tmp_path):
+    first = TRAN_FAILURE + "period_b07_v300 = 0\nspare_period_b07_v300 = 1e-9\n"
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, first, first, []))
+    with pytest.raises(ngspice.SimulationError, match="period_b07_v300"):
+        osc.measure([(7, 0.3)], tmp_path)
+
+
 def test_measure_raises_when_the_retry_fails_its_operating_point(monkeypatch, tmp_path):
     first = OP_FAILURE + "period_b05_v300 = 0\nspare_period_b05_v300 = 1e-9\n"
     retry = OP_FAILURE + "period_b05_v300 = 0\nspare_period_b05_v300 = 1e-9\n"

@@ -147,11 +147,13 @@ def _check_points(points):
 
 
 def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_stepping=False,
-         kick_siemens=KICK_SIEMENS):
+         kick_siemens=KICK_SIEMENS, fresh_steps=False):
     """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
     and prints each period as point_name(band, vctrl) = seconds, with the time left in the
     run after the measurement as spare_NAME. With SOURCE_STEPPING, every operating point is
-    found by source stepping alone. KICK_SIEMENS holds the kick for the operating point."""
+    found by source stepping alone. KICK_SIEMENS holds the kick for the operating point. With
+    FRESH_STEPS every point starts from the guessed period's time step instead of the one the
+    point before it measured."""
     points = _check_points(points)
     if not kick_siemens > 0:
         raise ValueError(f"kick conductance {kick_siemens} S is not positive")
@@ -163,6 +165,8 @@ def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_steppi
         guess = period_guess(band, vctrl)
         length = cycles_first if index == 0 else cycles
         name = point_name(band, vctrl)
+        if fresh_steps:
+            lines.append("set scale = 1")
         lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
         lines += [f"alter vctrl dc = {vctrl}",
                   f"let tstep = {guess:.4e} * $scale / {STEPS_PER_CYCLE}",
@@ -194,6 +198,11 @@ OUT_OF_INTERVAL = re.compile(r"^\s*error:\s*measure\s+\w+\s+.*out of interval", 
 # alone (the failure and the measures it voids), and the point is run again in the second
 # deck, which starts afresh.
 OP_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+
+# At fast and 125 C a few transients have stopped in their first 0.1 ps with the time step
+# too small at the ring's PTAT cell, after a point whose measured period set a longer step,
+# and passed when started from the guessed step. Such a point is run again the same way.
+TRAN_FAILED = re.compile(r"doanalyses: tran:\s+timestep too small", re.I)
 AFTER_OP_FAILED = re.compile(r"rhs \"v\(\w+\)\" invalid|cannot evaluate|simulation\(s\) aborted|"
                              r"timestep too small; initial timepoint|incomplete or empty netlist", re.I)
 
@@ -217,6 +226,8 @@ def _run(body, folder, name, title):
         allowed = [OUT_OF_INTERVAL]
         if any(OP_FAILED.search(line) for line in errors):
             allowed += [OP_FAILED, AFTER_OP_FAILED]
+        if any(TRAN_FAILED.search(line) for line in errors):
+            allowed += [TRAN_FAILED, AFTER_OP_FAILED]
         if not errors or not all(any(pattern.search(line) for pattern in allowed) for line in errors):
             raise
         return log
@@ -234,7 +245,7 @@ def _read(log, points):
         end = re.compile(rf"^spare_{name}\s*=", re.I | re.M).search(log, start)
         if end is None:
             continue
-        failed = OP_FAILED.search(log, start, end.start())
+        failed = OP_FAILED.search(log, start, end.start()) or TRAN_FAILED.search(log, start, end.start())
         start = end.end()
         if not failed and name in found and f"spare_{name}" in found:
             result[(band, vctrl)] = (found[name], found[f"spare_{name}"])
@@ -254,7 +265,7 @@ def measure(points, folder, name="osc"):
     again = [point for point in points if point not in first or not min(first[point]) > 0]
     found = dict(first)
     if again:
-        log = _run(deck(again, CYCLES_RETRY, CYCLES_RETRY, kick_siemens=KICK_SIEMENS_RETRY),
+        log = _run(deck(again, CYCLES_RETRY, CYCLES_RETRY, kick_siemens=KICK_SIEMENS_RETRY, fresh_steps=True),
                    folder, f"{name}_retry",
                    "osc: points whose first run ended too early or failed its operating point")
         found.update(_read(log, again))

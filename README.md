@@ -31,11 +31,16 @@ VDDHV 2.5 V --> ldo --> VREG 1.65 V (ring only)        bias --> currents, VREF, 
 ## State of the design
 
 Every analog block of the loop except the ldo exists as a first-cut transistor schematic
-in `spice/`, sized at the typical corner. The fractional path of the logic (accumulator,
-LFSR and the DTC map with its dither) is SystemVerilog in `rtl/` and runs inside the
-transistor decks through ngspice's d_cosim on Icarus. The band search, lms, the sequencer,
-the lock detector, the registers, the ldo, the loop model and every layout are not built
-yet. `signoff/pending` lists each of them with every row that is not met.
+in `spice/`, sized at the typical corner. The logic, `tileclock_ctrl` in `rtl/`, is
+synthesisable SystemVerilog: the registers, the sequencer, the band search, the lock
+detector, lms and the cptable ROM around the fractional path (accumulator, LFSR and the
+DTC map with its dither). The fractional path runs inside the transistor decks through
+ngspice's d_cosim on Icarus, and the whole logic runs in its own cocotb bench
+(`doc/logic.rst`). The loop model is the package `loopmodel/` (`doc/loop_model.rst`):
+an edge-by-edge loop and its linear gain, with parameters that the model bench measures
+on the blocks at each corner. The ldo, the model's spur, jitter and relock figures, the
+logic's flow and every layout are not built yet. `signoff/pending` lists each of them with
+every row that is not met.
 
 The loop locks at the typical corner on the schematic: the settling run (ring, mmd and div2
 as behavioural models fitted at the corner, every other block on transistors) and the ten
