@@ -478,7 +478,9 @@ def phase_track(table, vdd):
 
 # settle
 
-SETTLE_CYCLES = 35
+# The loop undershoots by about 10 % near the 17th cycle and returns at about 1 ps a cycle,
+# so 35 cycles left the last 20 on that slope (-107 ppm at typical). 50 cycles end near its top.
+SETTLE_CYCLES = 50
 PHASE_START = 150e-12
 ANALYSIS_STEP = 100e-12
 DITHER = True
