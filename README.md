@@ -48,8 +48,9 @@ reference cycles of the whole transistor deck meet the four lock rows at typical
 
 ## Results
 
-Every figure below is from the schematic (kit models, junction areas, estimated wire
-loads); nothing is drawn or extracted yet, and the loop model does not exist yet. Each line
+Every transistor figure below is from the schematic (kit models, junction areas, estimated
+wire loads); nothing is drawn or extracted yet. Model figures come from the loop model with
+parameters that the model bench measured on the schematic blocks at that corner. Each line
 names the run that made it.
 
 At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.toml BENCH
@@ -57,17 +58,28 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 
 | Row or figure | Limit | Typical | Run |
 |---|---|---|---|
-| settle: frequency error, last 20 REF cycles | 100 ppm | -64.4 ppm | settle, commit c85397c: behavioural ring, mmd and div2 fitted at typical, every other block on transistors |
-| settle: largest REF-FB error, last 20 cycles | 40 ps | 20.9 ps | same run |
-| tenref: periods with a wrong count | 0 | 0 | tenref, commit 8f9e30c: whole deck on transistors |
-| tenref: cycles with a correction of the wrong sign | 0 | 0 (smallest correction 18 ps, at cycle 8 of 0 to 9) | same run |
-| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | 15.4 ppm (band 21, vctrl 0.5318 V, one placing run) | same run |
-| tenref: REF-FB error at the first cycle | | 0.1 ps | same run |
-| lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (the phase overshoots to -27 ps at cycle 16 and is still returning at about 1 ps a cycle) | `make lock-full`, commit c85397c: whole deck on transistors, started 193 ps from lock (150 ps placed, 43 ps more from the dtc bench's delay that commit placed REF by), 4,164 s of CPU |
-| lock-full: largest REF-FB error, last 20 cycles | | 27.1 ps | same run |
-| ring supply from vreg at 3.16 GHz | 3.0 mA | 2.68 mA | ring hand run, band 12 |
-| cp static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V | 10 ps | -18 / +19 / +59 ps | pump bench at typical, by hand |
-| ring drift with band and vctrl held, -40 to 125 C | | 11.2 % | ring hand run, band 21, 0.615 V |
+| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -32.1 ppm | settle, commit 3869b11 (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, 1,023 s of CPU |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 17.8 ps | same run |
+| settle: REF-FB error's mean and rms about it, last 20 cycles | | 11.6 ps, 3.6 ps | same run |
+| tenref: periods with a wrong count | 0 | 0 | tenref, commit 577c46e (schematic): whole deck on transistors, 1,491 s of CPU |
+| tenref: cycles with a correction of the wrong sign | 0 | 0 | same run |
+| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | 6.0 ppm (one placing run) | same run |
+| osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.167 / 1.168 GHz, 4.233 / 4.141 GHz | osc, commit 577c46e (schematic) |
+| osc: least band overlap, -40 C / 125 C | 10 % | 71.8 / 68.1 % | same run |
+| osc: least fine range of a band (ring_fine_range) | 8 % | 9.96 / 8.53 % | osc, commit 1f49343 (schematic) |
+| osc: margin of a band locked at one temperature and held at the others (ring_hold) | 1 % | 2.88 / 2.52 % | same run |
+| osc: largest over smallest local gain inside the window (kvco_ratio_max) | 1.05 (plan) | 1.22 / 1.35 | same run |
+| osc: Kvco / f spread over the bands | 10 % (plan) | 12.8 / 9.1 % | same run |
+| model: least phase margin over every band and word | 55 deg | 55.9 deg (band 17, W 26.459) | model, commit ad032be (model, block parameters from the schematic), 580 s of CPU |
+| model: least and greatest closed-loop bandwidth | 2.8 MHz, 5.2 MHz | 3.79 MHz, 6.79 MHz (not met) | same run |
+| model: largest over nominal loop gain | | 1.71 | same run |
+| pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset) | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
+| divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 9dcd2fa (schematic), 458 s of CPU |
+| fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0 | logic, commit 433fac1 (RTL in Icarus), 34 s of CPU |
+| logic: cells on sg13g2_stdcell at typical, 1.20 V | | 30,137 (2,486 flops, no latch) | `make logic-synth`, commit bf6fd1e |
+| ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
+| lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
 
 The lock transient of the settling run (`make lock`, the settle run above):
 
