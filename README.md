@@ -145,10 +145,12 @@ it needs and calls `make ci`. Other targets:
 |---|---|
 | `make osc`, `make dtc`, `make settle`, `make tenref` | one bench at the typical corner |
 | `make plots` | the osc bench and settle at typical, drawing `doc/tuning_curves.png` and `doc/lock_transient.png` |
+| `make logic-synth` | the logic mapped to sg13g2_stdcell by Yosys, with its cell count; fails on a latch or a logic loop |
 | `make lock-full` | the whole transistor deck settling at typical (about an hour, not in CI) |
 
 The tools used are ngspice 45 with the IHP SG13G2 models, Icarus Verilog 13 (through
-ngspice's d_cosim), Yosys with read_slang, and Python 3.11.
+ngspice's d_cosim, and under cocotb for the logic bench), Yosys with read_slang, and
+Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb.
 
 CPU time of one run of each bench, one thread a run, from the CI run named under Results,
 where up to eight runs share the machine's eight cores:
@@ -175,3 +177,5 @@ loop had not settled to 100 ppm by the last 20 cycles.
 - `doc/interfaces.rst`: block ports, levels, bias and the timing of the fractional path
 - `doc/design_review.rst`: the design review's findings and what covers each
 - `doc/failures.rst`: design failures met so far, with cause and fix
+- `doc/logic.rst`: the logic's registers, sequencer, calibration and its bench's cases
+- `doc/loop_model.rst`: the loop model's equations and the model bench's steps
