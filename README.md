@@ -61,9 +61,9 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -32.1 ppm | settle, commit 3869b11 (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, 1,023 s of CPU |
 | settle: largest REF-FB error, last 20 cycles | 40 ps | 17.8 ps | same run |
 | settle: REF-FB error's mean and rms about it, last 20 cycles | | 11.6 ps, 3.6 ps | same run |
-| tenref: periods with a wrong count | 0 | 0 | tenref, commit 577c46e (schematic): whole deck on transistors, 1,491 s of CPU |
+| tenref: periods with a wrong count | 0 | 0 | tenref, commit 8057f40 (schematic): whole deck on transistors, 1,436 s of CPU |
 | tenref: cycles with a correction of the wrong sign | 0 | 0 | same run |
-| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | 6.0 ppm (one placing run) | same run |
+| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | -10.0 ppm (one placing run, vctrl 0.5553 V) | same run |
 | osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.167 / 1.168 GHz, 4.233 / 4.141 GHz | osc, commit 577c46e (schematic) |
 | osc: least band overlap, -40 C / 125 C | 10 % | 71.8 / 68.1 % | same run |
 | osc: least fine range of a band (ring_fine_range) | 8 % | 9.96 / 8.53 % | osc, commit 1f49343 (schematic) |
