@@ -240,8 +240,9 @@ waveforms. Its findings L1 to L8 are kept here in the same way.
      - high
      - The osc bench loads the ring with the stages it drives instead of the whole mmd
        (437 to 586 s a run in CI, down from over 13 minutes).
-     - Not met yet, and listed in ``signoff/pending`` (ci-time) with the README's CPU
-       table of the last clean-clone run.
+     - Not met: the clean-clone CI run of commit a18352e took 81 minutes and 478 CPU
+       minutes with the model, pump and logic benches added. Listed in
+       ``signoff/pending`` (ci-time) with the README's CPU table.
    * - L8
      - The varactors' slope rises along the control window, so the local gain doubles
        from the lower half to the upper, where the plan allows 5 %.

@@ -85,36 +85,46 @@ The lock transient of the settling run (`make lock`, the settle run above):
 
 ![settle at typical](doc/lock_transient.png)
 
-At every corner, from the clean-clone CI run of commit 163b045 (`bash .ci/run` with an empty HOME,
-started at 16:51, verdict SIGNOFF OPEN):
+At every corner, from the clean-clone CI run of commit a18352e (`bash .ci/run` with an empty
+HOME, started at 21:43, exit 0, verdict SIGNOFF OPEN, both faults caught). Model rows come from the model with block
+parameters from the schematic; every other figure is from the schematic.
 
 | Row or figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| settle: frequency error, last 20 REF cycles | 100 ppm | -61.9 ppm | -88.8 ppm | -69.9 ppm |
-| settle: largest REF-FB error, last 20 cycles | 40 ps | 18.5 ps | 93.5 ps (not met) | 37.4 ps |
-| tenref: periods with a wrong count | 0 | 0 | 0 | no figure: the placing run's operating point failed |
-| tenref: cycles with a correction of the wrong sign | 0 | 0 | 0 | no figure |
-| tenref: start frequency error | 300 ppm | 15.4 ppm | 48.8 ppm | no figure |
-| osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.246 / 1.154 GHz | 1.058 / 0.985 GHz | 1.496 GHz / no figure |
-| osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.571 / 4.063 GHz | 3.956 / 3.514 GHz | 5.364 GHz / no figure |
-| osc: least band overlap, -40 C / 125 C | at least 10 % | 64.0 / 63.6 % | 62.2 / 62.2 % | 66.0 % / no figure |
-| osc: Kvco / f spread over the 64 bands, -40 C / 125 C | | 9.5 / 9.1 % | 10.7 / 8.8 % | 9.1 % / no figure |
+| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -32.1 ppm | -52.8 ppm | -53.9 ppm |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 17.8 ps | 73.1 ps (not met) | 13.4 ps |
+| settle: REF-FB error's mean and rms about it | | 11.6 ps, 3.6 ps | 66.9 ps, 4.0 ps | 7.6 ps, 3.3 ps |
+| tenref: periods with a wrong count | 0 | 0 | no figure: the placing run's operating point failed | no figure: the same |
+| tenref: cycles with a correction of the wrong sign | 0 | 0 | no figure | no figure |
+| tenref: start frequency error | 300 ppm | -10.0 ppm | no figure | no figure |
+| osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.167 / 1.168 GHz | 0.980 / 0.984 GHz | 1.419 / 1.419 GHz |
+| osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.233 / 4.141 GHz | 3.627 / 3.485 GHz | 5.026 / 5.086 GHz |
+| osc: least band overlap, -40 C / 125 C | at least 10 % | 71.8 / 68.2 % | 70.9 / 68.1 % | 73.0 / 68.7 % |
+| osc: least fine range of a band (ring_fine_range) | at least 8 % | 9.96 / 8.53 % | 9.67 / 8.51 % | 10.20 / 8.40 % |
+| osc: margin of a band locked at one temperature and held (ring_hold) | at least 1 % | 2.90 / 2.52 % | 0.53 % (not met) / 1.73 % | 0.85 / 0.47 % (not met) |
+| osc: largest frequency change of a held band, -40 to 125 C | | 1.46 / 1.32 % | 2.07 / 1.93 % | 4.06 / 3.79 % |
+| osc: largest over smallest local gain inside the window | 1.05 (plan) | 1.22 / 1.35 | 1.19 / 1.37 | 1.24 / 1.34 |
+| osc: Kvco / f spread over the 64 bands | 10 % (plan) | 12.9 / 9.1 % | 15.1 / 8.2 % | 10.9 / 13.9 % |
 | dtc: full scale at trim 0, -40 C and 125 C | at least 688 ps | 788 to 817 ps | 881 to 958 ps | 706 to 714 ps |
 | dtc: full scale at trim 1, -40 C and 125 C | | 450 to 476 ps | 534 to 571 ps | 398 to 410 ps |
 | dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.251 LSB | 0.243 LSB | 0.257 LSB |
-| divider: wrong counts at 3.1 GHz, moduli 16 to 32 | 0 | 0 | 0 | 0 |
-| divider: wrong counts at the top band, modulus 16 | 0 | 0 | 0 | 0 |
-| fcnt: count error, 32-cycle gate | 0 | 0 | 0 | 0 (only by the operating point's state, see `signoff/pending`) |
-| mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.99 mA |
+| dtc: largest distance of a code from the eight-segment grid | | 0.56 ps | 0.81 ps | 0.39 ps |
+| pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples (cp_offset) | 10 ps | 47.1 ps (not met) | 177.5 ps (not met) | 34.3 ps (not met) |
+| model: least phase margin over every band and word | 55 deg | 55.9 deg | 55.7 deg | 56.7 deg |
+| model: least closed-loop bandwidth | 2.8 MHz | 3.79 MHz | 4.50 MHz | 3.19 MHz |
+| model: greatest closed-loop bandwidth | 5.2 MHz | 6.79 MHz (not met) | 5.96 MHz (not met) | 7.31 MHz (not met) |
+| model: largest over nominal loop gain | | 1.71 | 1.31 | 2.14 |
+| divider: wrong counts at 3.1 GHz and the lowest band, and at the top band | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| fcnt: count error, and counts wrong after a late gate | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.84 mA | 2.67 mA | 2.99 mA |
+| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 | | |
 
-At fast and 125 C about 100 of the osc bench's 192 operating points fail with every method
-tried, so that run gives no figure. The osc bench loads the ring with the mmd's own input
-network, input amplifier and cell 0, and with div2, which moves no band by more than
-0.02 % against the whole mmd as load. It times the ring's second whole cycle, which reads
-0.9 to 2 % slow against a settled ring; that is listed in `signoff/pending`.
-
-The tuning curves of every band from the osc bench at typical, -40 C and 125 C, in the
-clean-clone CI run of commit 163b045 (schematic; `make plots` draws them again):
+The osc bench loads the ring with the mmd's own input network, input amplifier and cell 0,
+and with div2, which moves no band by more than 0.02 % against the whole mmd as load. It
+times the ring's second whole cycle, which reads 0.9 to 2 % slow against a settled ring;
+that is listed in `signoff/pending`. The tuning curves of every band from the osc bench at
+typical, -40 C and 125 C, from its run on commit 577c46e (schematic; `make plots` draws them
+again):
 
 ![tuning curves at typical](doc/tuning_curves.png)
 
@@ -153,20 +163,25 @@ ngspice's d_cosim, and under cocotb for the logic bench), Yosys with read_slang,
 Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb.
 
 CPU time of one run of each bench, one thread a run, from the CI run named under Results,
-where up to eight runs share the machine's eight cores:
+where up to eight runs share the machine's eight cores (the dtc bench prints none, so its
+figure is the run's wall time with every core busy):
 
 | Bench | Runs in CI | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|---|
-| osc (ngspice only) | 6 | 447 s at -40 C, 456 s at 125 C | 447 s, 586 s | 437 s, failed after 1,160 s of wall time at 125 C | 5 min |
-| dtc | 24 | about 320 s (2,574 s for its 8 runs in one `signoff sim` at typical) | not measured alone | not measured alone | |
-| divider | 3 | 373 s of wall time | 322 s of wall time | 384 s of wall time | |
-| settle (fits included) | 3 | 931 s | 864 s | 904 s | 10 min |
-| tenref (fits and placing runs included) | 3 | 1,580 s (1,241 s of it the placing run and the ten cycles) | 1,487 s (1,266 s) | failed in its placing run | 15 min |
+| osc (ngspice only), -40 C / 125 C | 6 | 453 s / 469 s | 456 s / 509 s | 477 s / 557 s | 5 min |
+| dtc | 24 | about 364 s a sample, 410 s a temperature run | | | |
+| divider (ngspice only) | 3 | 625 s | 618 s | 649 s | |
+| pump, a mismatch sample | 9 | 166 to 182 s | 158 to 161 s | 173 to 185 s | |
+| model | 3, and 3 more for the fault cp_bit3_mirror | 816 s | 1,315 s | 923 s | 10 min |
+| settle (fits included) | 3 | 1,325 s | 1,205 s | 1,303 s | 10 min |
+| tenref (fits and placing runs included) | 3 | 1,810 s | failed in its placing run after about 500 s | the same | 15 min |
+| logic (RTL) | 1, and 1 more for the fault lock_too_early | 47 s | | | |
 
-The whole CI run of commit 163b045 took 58 min 27 s of wall time and 358 CPU minutes on
-8 cores, against a budget of 45 minutes (aim 30) and 240 CPU minutes. Most of it is the dtc
-bench (24 runs of about 5 to 6 CPU minutes each) and tenref (about 25 CPU minutes at each
-corner). This stands in `signoff/pending`.
+The whole CI run of commit a18352e took 81 min 24 s of wall time and 478 CPU minutes on
+8 cores (`/usr/bin/time` around `.ci/run`), against a budget of 45 minutes (aim 30) and 240
+CPU minutes; on a machine with two cores it would pass the 120-minute limit. The dtc bench
+(24 runs), tenref, settle and the model bench with its fault runs are most of it. This
+stands in `signoff/pending`.
 
 `make lock-full` runs the whole transistor deck for 35 reference cycles from a 150 ps phase
 error at typical. Its run on commit c85397c is in the results table: 4,164 s of CPU, and the
