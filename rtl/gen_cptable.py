@@ -10,7 +10,6 @@ geometric mean of Kvco / N sets the code, so the gain error splits evenly betwee
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tileclock.loop import REF_PERIOD, icode_for  # noqa: E402
+from tileclock.osc import read_bands as read_band_table  # noqa: E402
 
 BANDS = 64
 VOLTS = (0.3, 0.6, 0.9)
@@ -29,23 +29,7 @@ MIDDLE = 0.6
 
 def read_bands(path):
     """Frequencies in Hz, shape (64, 3), of one osc_bands.txt."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines or lines[0][0] != "band" or len(lines[0]) != 4:
-        raise ValueError(f"{path}: no header of band and three frequencies")
-    rows = {}
-    for fields in lines[1:]:
-        if len(fields) != 4:
-            raise ValueError(f"{path}: a row needs a band and three frequencies: {fields}")
-        band = int(fields[0])
-        if band in rows or not 0 <= band < BANDS:
-            raise ValueError(f"{path}: band {band} repeated or out of range")
-        values = [float(field) * 1e9 for field in fields[1:]]
-        if not all(math.isfinite(value) and value > 0 for value in values):
-            raise ValueError(f"{path}: band {band} has a frequency that is not positive")
-        rows[band] = values
-    if sorted(rows) != list(range(BANDS)):
-        raise ValueError(f"{path}: bands missing, {BANDS - len(rows)} of {BANDS}")
-    return np.array([rows[band] for band in range(BANDS)])
+    return read_band_table(path, bands=BANDS)
 
 
 def gain_per_modulus(freq):

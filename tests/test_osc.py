@@ -433,3 +433,20 @@ def test_measure_at_runs_at_the_temperature_and_restores(monkeypatch, tmp_path):
     assert osc.measure_at([(5, 0.3)], -40, tmp_path, "hold_m40") == {(5, 0.3): pytest.approx(2.5e9)}
     assert seen[0][0] == ".temp -40\n" and seen[0][1] == "-40" and "option gminsteps=0" in seen[0][2]
     assert os.environ["SIGNOFF_HEADER"] == str(header) and os.environ["SIGNOFF_TEMP"] == "125"
+
+
+def test_failed_runs_names_the_run_after_a_failure_and_a_missing_one():
+    log = ("per_b01_v600 = 3e-10\n" + TRAN_FAILURE + "per_b02_v600 = 3.1e-10\n" + OP_FAILURE +
+           "per_b03_v600 = 3.2e-10\nper_b04_v600 = 3.3e-10\n")
+    markers = ["per_b01_v600", "per_b02_v600", "per_b03_v600", "per_b04_v600", "per_b05_v600"]
+
+    assert osc.failed_runs(log, markers) == {"per_b02_v600", "per_b03_v600", "per_b05_v600"}
+
+
+def test_read_bands_checks_the_number_of_bands(tmp_path):
+    path = tmp_path / "osc_bands.txt"
+    path.write_text("band  f_0.3V_GHz  f_0.6V_GHz  f_0.9V_GHz\n   0  4.0  4.2  4.5\n   1  3.9  4.1  4.4\n")
+
+    assert osc.read_bands(path).shape == (2, 3)
+    with pytest.raises(ValueError):
+        osc.read_bands(path, bands=64)

@@ -104,13 +104,20 @@ def settled_frequencies(points, folder, name="ring_settled", quick=False):
         raise FitError("no ring points to run")
     periods = 1 if quick else PERIODS
     cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < osc.SOURCE_STEPPING_BELOW
-    found = ngspice.values(osc._run(settled_deck(points, periods=periods, quick=quick, source_stepping=cold), folder,
-                                    name, "ring periods after settling"))
+    log = osc._run(settled_deck(points, periods=periods, quick=quick, source_stepping=cold), folder,
+                   name, "ring periods after settling")
+    found = ngspice.values(log)
+    failed = osc.failed_runs(log, [settled_name(*point).lower() for point in points])
+    for marker in failed:
+        found.pop(marker, None)
     again = [point for point in points if not found.get(settled_name(*point).lower(), 0) > 0]
     if again:
         log = osc._run(settled_deck(again, periods=periods, usual_options=False, quick=quick, spare=FIRST_SPARE), folder,
                        f"{name}_retry", "ring points run again with the osc bench's operating-point sequence")
-        found.update(ngspice.values(log))
+        retried = ngspice.values(log)
+        for marker in osc.failed_runs(log, [settled_name(*point).lower() for point in again]):
+            retried.pop(marker, None)
+        found.update(retried)
     result = {}
     for point in points:
         period = found.get(settled_name(*point).lower(), 0)

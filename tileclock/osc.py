@@ -233,23 +233,58 @@ def _run(body, folder, name, title):
         return log
 
 
-def _read(log, points):
-    """{(band, vctrl): (period, spare)} of POINTS as printed in LOG. A missing point is left
-    out, and so is a point whose operating point failed: its messages come after the spare
-    line of the point before it and before its own."""
-    found = ngspice.values(log)
-    result = {}
+def failed_runs(log, markers):
+    """The MARKERS, each the last line a run prints, in run order, whose run has no marker in
+    LOG or whose operating point failed or whose transient stopped: such messages come after
+    the marker of the run before it and before its own."""
+    failed = set()
     start = 0
-    for band, vctrl in points:
-        name = point_name(band, vctrl).lower()
-        end = re.compile(rf"^spare_{name}\s*=", re.I | re.M).search(log, start)
+    for marker in markers:
+        end = re.compile(rf"^{re.escape(marker)}\s*=", re.I | re.M).search(log, start)
         if end is None:
+            failed.add(marker)
             continue
-        failed = OP_FAILED.search(log, start, end.start()) or TRAN_FAILED.search(log, start, end.start())
+        if OP_FAILED.search(log, start, end.start()) or TRAN_FAILED.search(log, start, end.start()):
+            failed.add(marker)
         start = end.end()
-        if not failed and name in found and f"spare_{name}" in found:
-            result[(band, vctrl)] = (found[name], found[f"spare_{name}"])
-    return result
+    return failed
+
+
+def read_bands(path, bands=None):
+    """Frequencies in Hz of an osc_bands.txt table, one row a band from 0 in order and one
+    column for each vctrl of the window's ends and middle; BANDS rows where BANDS is given."""
+    path = Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or lines[0][0] != "band" or len(lines[0]) != 4:
+        raise ValueError(f"{path}: no osc band table")
+    rows = []
+    for number, fields in enumerate(lines[1:]):
+        if len(fields) != 4:
+            raise ValueError(f"{path}: row {number} has {len(fields)} fields, expected 4")
+        try:
+            band = int(fields[0])
+            values = [float(field) * 1e9 for field in fields[1:]]
+        except ValueError:
+            raise ValueError(f"{path}: row {number} is not a band and its frequencies") from None
+        if band != number:
+            raise ValueError(f"{path}: row {number} holds band {band}")
+        rows.append(values)
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError(f"{path}: a frequency is not a positive number")
+    if bands is not None and len(table) != bands:
+        raise ValueError(f"{path}: {len(table)} bands, expected {bands}")
+    return table
+
+
+def _read(log, points):
+    """{(band, vctrl): (period, spare)} of POINTS as printed in LOG, leaving out a point that
+    is missing or whose operating point failed or transient stopped."""
+    found = ngspice.values(log)
+    names = [point_name(band, vctrl).lower() for band, vctrl in points]
+    failed = failed_runs(log, [f"spare_{name}" for name in names])
+    return {point: (found[name], found[f"spare_{name}"]) for point, name in zip(points, names)
+            if f"spare_{name}" not in failed and name in found and f"spare_{name}" in found}
 
 
 def measure(points, folder, name="osc"):

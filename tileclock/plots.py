@@ -45,28 +45,11 @@ def lock_transient(path, time, vctrl, cycle_time, phase_ps, title=None):
 
 # tuning curves
 
-def read_bands(path, vctrl=(0.3, 0.6, 0.9)):
-    """Frequencies in Hz of the osc bench's table at PATH, one row a band, one column a vctrl."""
-    path = Path(path)
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or lines[0][0] != "band":
-        raise ValueError(f"{path}: no osc band table")
-    rows = []
-    for number, fields in enumerate(lines[1:]):
-        if len(fields) != len(vctrl) + 1:
-            raise ValueError(f"{path}: row {number} has {len(fields)} fields, expected {len(vctrl) + 1}")
-        try:
-            band = int(fields[0])
-            values = [float(field) * 1e9 for field in fields[1:]]
-        except ValueError:
-            raise ValueError(f"{path}: row {number} is not a band and its frequencies") from None
-        if band != number:
-            raise ValueError(f"{path}: row {number} holds band {band}")
-        rows.append(values)
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise ValueError(f"{path}: a frequency is not a positive number")
-    return np.asarray(vctrl, dtype=float), table
+def read_bands(path):
+    """(vctrl, frequencies in Hz) of the osc bench's table at PATH, one row a band."""
+    from tileclock import osc
+
+    return np.array([osc.WINDOW[0], osc.MIDDLE, osc.WINDOW[1]]), osc.read_bands(path)
 
 
 def tuning_curves(path, tables, title=None):
