@@ -212,47 +212,33 @@ module tileclock_ctrl #(
 
   // Fractional path
   logic [31:0] residue;
-  logic [11:0] dither;
   logic [19:0] position;
   logic        clip;
   logic [4:0]  loop_p;
   logic        loop_ext;
   logic [23:0] inv_w_scaled;
 
-  accum #(.LEAD(4)) accumulator (
-    .div     (div),
-    .rst_n   (div_rst_n),
-    .n_int   (n_int),
-    .frac    (frac),
-    .p       (loop_p),
-    .ext     (loop_ext),
-    .residue (residue)
-  );
-
-  // Modulus 16 during the search, so that div4 is a quarter of the oscillator
-  assign {ext, p} = searching ? 6'd16 : {loop_ext, loop_p};
-
-  lfsr dither_source (
-    .div    (div),
-    .rst_n  (div_rst_n),
-    .number (dither)
-  );
-
-  dtcmap mapper (
+  fracpath path (
     .div       (div),
     .rst_n     (div_rst_n),
     .ref_clk   (ref_clk),
     .ref_rst_n (rst_n),
-    .residue   (residue),
+    .n_int     (n_int),
+    .frac      (frac),
     .inv_w     (inv_w_scaled),
     .grid      (grid_copy),
     .dither_en (dither_enable),
-    .dither    (dither),
+    .p         (loop_p),
+    .ext       (loop_ext),
+    .residue   (residue),
     .code      (code),
     .clip      (clip),
     .position  (position),
     .ready     (slopes_ready)
   );
+
+  // Modulus 16 during the search, so that div4 is a quarter of the oscillator
+  assign {ext, p} = searching ? 6'd16 : {loop_ext, loop_p};
 
   lms calibration (
     .div          (div),

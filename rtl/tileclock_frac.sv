@@ -61,39 +61,25 @@ module tileclock_frac (
 
   // Fractional path
   logic [31:0] residue;
-  logic [11:0] dither;
   logic [19:0] position;
 
-  accum #(.LEAD(4)) accumulator (
-    .div           (div),
-    .rst_n         (div_rst_n),
-    .n_int         (n_int),
-    .frac          (frac),
-    .p             (p),
-    .ext           (ext),
-    .residue       (residue)
-  );
-
-  lfsr dither_source (
-    .div    (div),
-    .rst_n  (div_rst_n),
-    .number (dither)
-  );
-
-  dtcmap mapper (
-    .div           (div),
-    .rst_n         (div_rst_n),
-    .ref_clk       (ref_clk),
-    .ref_rst_n     (ref_rst_n),
-    .residue       (residue),
-    .inv_w         (inv_w),
-    .grid          (grid),
-    .dither_en     (dither_en),
-    .dither        (dither),
-    .code          (code),
-    .clip          (clip),
-    .position      (position),
-    .ready         (ready)
+  fracpath path (
+    .div       (div),
+    .rst_n     (div_rst_n),
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .n_int     (n_int),
+    .frac      (frac),
+    .inv_w     (inv_w),
+    .grid      (grid),
+    .dither_en (dither_en),
+    .p         (p),
+    .ext       (ext),
+    .residue   (residue),
+    .code      (code),
+    .clip      (clip),
+    .position  (position),
+    .ready     (ready)
   );
 
   // Analog settings

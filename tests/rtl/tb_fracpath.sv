@@ -128,7 +128,7 @@ module tb_fracpath;
     if (vectors == 0) $fatal(1, "FAIL cannot open %s", vector_path);
   end
 
-  always @(posedge div) position_before = dut.mapper.position;
+  always @(posedge div) position_before = dut.path.mapper.position;
 
   always @(negedge div) begin
     #100;
