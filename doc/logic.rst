@@ -5,8 +5,9 @@ Logic
 the band search and the lock detector run on REF. The accumulator, the DTC map with its
 dither and the lms calibration run on the falling edge of DIV. Everything that the DIV side
 reads from REF (word, 1/W, trim, grid hold) is changed only while seq holds the DIV side in
-reset, which it does from the start of each band search until sync falls. The fractional path
-alone (``tileclock_frac``) is kept for the transistor benches.
+reset, which it does from the start of each band search until sync falls. The accumulator,
+the lfsr and the DTC map form one module (``fracpath``). The transistor benches run it alone
+inside ``tileclock_frac``, with the word, grid and analog settings as presets.
 
 Registers
 ---------
