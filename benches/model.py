@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import modelfit, osc
+from tileclock import loopbench, modelfit, osc
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
@@ -101,5 +101,8 @@ with open(folder / "model_sweep.txt", "w") as out:
     for point in sorted(swept, key=lambda point: point.word):
         out.write(f"{point.word:.5f}  {point.band:2d}  {point.vctrl:.4f}  {point.kvco / 1e6:9.2f}  {point.icode:2d}  "
                   f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
+
+# relock and spur: the loop model around the logic
+loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump, filt, folder)
 
 print(f"cpu_s = {cpu_seconds():.1f}")

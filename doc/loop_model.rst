@@ -100,11 +100,87 @@ and word where each falls, the largest ratio of local gains inside the part of t
 that a band is used in, the pump code of each band and the CPU time. The tables
 ``model_bands.txt`` and ``model_sweep.txt`` are left in the run folder.
 
+Loop around the logic
+---------------------
+
+``loopmodel.closed.EventLoop`` runs the same blocks one event at a time, so that the loop
+can leave lock. REF reaches a tri-state pfd, which sets UP on a REF edge unless DN is on, and
+DN on an FB edge unless UP is on. A second REF edge while UP is on is a cycle slip, which
+the pfd ignores and the model counts. While hold is high the pump ties vctrl to vmid (0.6 V)
+and the pfd keeps running. The mmd's restart sets the ring's phase to zero at the REF edge
+where sync falls. Outside its measured points a tuning curve goes on straight with its end
+slope, and the model keeps the widest such excursion. The ring's phase is taken by
+four-point Gauss-Legendre quadrature over pieces of at most one inner time constant of the
+filter, and each edge by Newton's method, in plain floats, because this costs about a
+tenth of a millisecond an edge against one for the vector form of the edge loop.
+
+``tileclock.rtlloop`` closes this loop around ``tileclock_ctrl`` in Icarus through cocotb.
+Python acts only where the logic does:
+
+========== ========================================================================================
+Signal     What drives it
+========== ========================================================================================
+ref_clk    the simulator's own clock, 100 MHz, first rising edge at 5 ns
+div        one pulse a DIV cycle, 3.3 ns high, at the ring edge that ends the modulus the logic set
+           one falling edge earlier, plus the mmd delay; none while sync or the search holds the mmd
+sign       the sampler's level for the FB edge (code of that falling edge), set at the DIV edge
+count      the ring's phase at vmid over each gate, counted in div4 edges, from the band map below
+hold       from the logic; the model pins vctrl from its rise and releases it at its fall
+========== ========================================================================================
+
+The band search reads a map of every band at vmid: the bands the bench measured, and the
+others placed uniform in period between them. Only the bands the words use need a tuning
+curve, since the search holds vctrl. The harness counts its edges, searches and the seconds
+spent in the model.
+
+Relock and spur
+---------------
+
+Each step of a case writes a word through APB once the loop runs. The mean ring frequency of
+each DIV period (its modulus over its length) is compared with W x 100 MHz, and the relock
+time runs from the write to the end of the last period outside 100 ppm. Everything before the
+mmd's restart counts as outside.
+
+For the spur we take the ring's counted edges against the ideal train of periods T / W over a
+record that holds a whole number of residue periods (2,000 REF cycles for every word swept).
+This is FB - REF converted to CLK_OUT: the same error without the DTC's delay and with the
+residue's ideal delay put back. A straight line through the means of the first and the last
+residue period is taken out, which removes drift and none of the periodic error. A line of
+amplitude dt in its spectrum gives a spur of 20 log10(pi f dt) at CLK_OUT's frequency f
+(W x 50 MHz). For example, 2 ps at 24.01 gives -42.5 dBc at 1 MHz.
+
+The model bench measures the dtc with the pfd and sampler on its output, the bias cell and the
+loop's DIV high time. A sweep of all 256 codes that way costs about ten CPU minutes, so the
+bench runs codes 0 and 255, each bit alone and beside all the others, and the grid codes
+(26 codes with the warm-up), and composes every code as
+d0 + x + a2 x^2 / s + a3 x^3 / s^2, with x the sum of the code's bit weights and s their
+total. It fails if that leaves more than 0.5 ps at a measured code. A second short run at the
+temperature end farther from the corner's gives the gain's temperature coefficient.
+
+The bench then runs four cases in one Icarus process, each from reset through training at
+16.37:
+
+============== ==========================================================================================
+Case           Steps
+============== ==========================================================================================
+main           16.0, 31.0 and 16.0 again; words 0.001 to 0.1 from an integer on both sides across 16
+               to 31; 30.7; 30.88 then 16.3 (DR5); a dwell at 24.5025 then 24.01 (R2)
+sampler +5 ps  30.7, 24.005, 16.001 and 30.995 with the sampler's threshold 5 ps late (DR2)
+sampler -5 ps  the same, 5 ps early
+R1             trained with the dtc's gain at -40 C, then run with it at 125 C: 1,500 cycles at
+               24.5025, where the grid is held and every edge is a wrap, then 24.005, 30.995, 16.003
+============== ==========================================================================================
+
+It prints the longest relock (``relock_us``) and the worst spur (``spur_dbc``) with the
+words where they fall, the number of steps that did not settle, the widest vctrl excursion
+beyond a measured point, and the CPU time of the dtc runs and of the loop. The table
+``model_loop.txt`` in the run folder holds every step.
+
 Not modelled yet
 ----------------
 
 The varactor bias rail settles in about 11 ns after a step of vctrl, so the ring's gain
 above a few MHz differs from its static curve. The model uses the static curve. The pfd's
-reset pulse, UP and DN mismatch beyond the static offset, cycle slips and the frequency
-detection of the pfd outside lock are not modelled, and the model raises if edges come out
-of order.
+reset pulse and UP and DN mismatch beyond the static offset are not modelled. The model
+bench does not measure the mmd and refbuf delays, so its loop takes both as zero, and the
+dtc's gain that follows DIV's high time by modulus is not in the loop.

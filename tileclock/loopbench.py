@@ -1,0 +1,118 @@
+"""Relock and spur of the model bench: the loop model around the logic with this corner's blocks."""
+
+import resource
+
+import numpy as np
+
+from loopmodel import Dtc, LoopParameters, Pump, Ring, Sampler
+from loopmodel.closed import VMID
+from tileclock import dtcbits, rtlloop
+from tileclock.rtlloop import Case, Step
+
+RECORD = 2000           # a whole number of residue periods of every word below
+SETTLE = 300
+SAMPLER_OFFSET = 5e-12  # DR2
+
+# Steps across the range both ways, then words 0.001 to 0.1 from an integer on either side,
+# alternating between the ends of the range so that each write is a long step too
+RELOCK_WORDS = (16.0, 31.0, 16.0)
+NEAR_INTEGER = (30.999, 16.001, 29.998, 17.002, 28.995, 18.005, 27.99, 19.01, 26.98, 20.02, 25.95, 21.05, 24.9,
+                22.1, 24.005)
+OFFSET_WORDS = (30.7, 24.005, 16.001, 30.995)
+HOT_WORDS = (24.005, 30.995, 16.003)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def parameters(curves, icp, pump, filt, delays, offset=0.0):
+    balance = float(np.mean([measured[1] for measured in pump.values()]))
+    return LoopParameters(ring=Ring(dict(curves)), pump=Pump(dict(icp), [VMID], [balance]), filter=filt,
+                          dtc=Dtc(np.arange(len(delays)), delays), sampler=Sampler(offset=offset))
+
+
+def cases(curves, middles, icp, pump, filt, delays, tc, temperature):
+    """The cases of the sweep: the main one, DR2's sampler offsets, and R1's grid trained cold and run hot."""
+    bands = rtlloop.middle_map(middles)
+    nominal = parameters(curves, icp, pump, filt, delays)
+    main = [Step(word, note="relock") for word in RELOCK_WORDS]
+    main += [Step(word, RECORD, SETTLE, note="near integer") for word in NEAR_INTEGER]
+    main += [Step(30.7, RECORD, SETTLE, note="DR2 word"),
+             Step(30.88, 0, SETTLE, note="DR5 before"), Step(16.3, RECORD, SETTLE, note="DR5 after 30.88"),
+             Step(24.5025, RECORD, SETTLE, note="R2 dwell"), Step(24.01, RECORD, SETTLE, note="R2 after the dwell")]
+    result = [Case("main", nominal, bands, main)]
+    for sign, name in ((1, "sampler +5 ps"), (-1, "sampler -5 ps")):
+        shifted = parameters(curves, icp, pump, filt, delays, sign * SAMPLER_OFFSET)
+        result.append(Case(name, shifted, bands, [Step(word, RECORD, SETTLE, note="DR2") for word in OFFSET_WORDS]))
+    cold = 1 + tc * (dtcbits.COLD - temperature)
+    hot = 1 + tc * (dtcbits.HOT - temperature)
+    warm = [Step(24.5025, 0, 1500, dtc_scale=hot, note="R1 gain tracks at 125 C")]
+    warm += [Step(word, RECORD, SETTLE, dtc_scale=hot, note="R1 at 125 C") for word in HOT_WORDS]
+    result.append(Case("R1 trained at -40 C", nominal, bands, warm, train_scale=cold))
+    return result
+
+
+def report(curves, middles, icp, pump, filt, folder):
+    """Measure the dtc, run every case and print the relock and spur figures with what was swept."""
+    started = cpu_seconds()
+    every, misfit, tc, temperature = dtcbits.at_corner(folder / "dtc")
+    dtc_seconds = cpu_seconds() - started
+    run = cases(curves, middles, icp, pump, filt, every, tc, temperature)
+    records = rtlloop.run(run, folder / "loop")
+    steps = [record for record in records if "word" in record and record.get("note") != "trained"]
+    relocks = [record for record in steps if "relock_us" in record or "error" in record]
+    spurs = [record for record in steps if "spur_dbc" in record]
+    failed = [record for record in steps if "error" in record or record.get("relock_us") is None]
+
+    previous = {}
+    for record in records:
+        if "word" in record:
+            record["from"] = previous.get(record["case"])
+            previous[record["case"]] = record["word"]
+    worst_relock = max(relocks, key=lambda record: record.get("relock_us") or rtlloop.RUN_LIMIT * 1e6)
+    worst_spur = max(spurs, key=lambda record: record["spur_dbc"])
+    costs = [record for record in records if record.get("note") == "costs"]
+
+    print(f"relock_us = {worst_relock.get('relock_us') or rtlloop.RUN_LIMIT * 1e6:.4f}")
+    print(f"relock_from_word = {worst_relock['from']:.4f}")
+    print(f"relock_to_word = {worst_relock['word']:.4f}")
+    print(f"relock_steps = {len(relocks)}")
+    print(f"relock_failed = {len(failed)}")
+    print(f"spur_dbc = {worst_spur['spur_dbc']:.4f}")
+    print(f"spur_word = {worst_spur['word']:.4f}")
+    print(f"spur_offset_khz = {worst_spur['spur_offset_hz'] / 1e3:.4f}")
+    print(f"spur_words = {len(spurs)}")
+    print(f"loop_vctrl_outside_v = {max(record.get('outside_v', 0.0) for record in steps):.4f}")
+    print(f"loop_slips = {max(record.get('slips', 0) for record in steps)}")
+    print(f"dtc_compose_misfit_ps = {misfit * 1e12:.4f}")
+    print(f"dtc_full_scale_ps = {(every[-1] - every[0]) * 1e12:.4f}")
+    print(f"dtc_gain_tc_ppm_k = {tc * 1e6:.4f}")
+    print(f"loop_edges = {sum(record['edges'] for record in costs)}")
+    print(f"loop_model_cpu_s = {sum(record['model_s'] for record in costs):.1f}")
+    print(f"loop_sim_cpu_s = {sum(record['cpu_s'] for record in costs):.1f}")
+    print(f"dtc_cpu_s = {dtc_seconds:.1f}")
+    print(f"loop_cpu_s = {cpu_seconds() - started:.1f}")
+    print("loop swept: after training at 16.37, relock over " + ", ".join(f"{word:g}" for word in RELOCK_WORDS)
+          + f" and every word below; spur over {RECORD} REF cycles after {SETTLE} more than lock at "
+          + ", ".join(f"{word:g}" for word in NEAR_INTEGER) + ", 30.7, 30.88 then 16.3 (DR5), the dwell at 24.5025 "
+          f"then 24.01 (R2); sampler offsets of +-5 ps at " + ", ".join(f"{word:g}" for word in OFFSET_WORDS)
+          + f" (DR2); grid trained with the dtc gain at -40 C, then run with it at 125 C at 24.5025 "
+          f"for 1500 cycles and at " + ", ".join(f"{word:g}" for word in HOT_WORDS) + " (R1)")
+
+    with open(folder / "model_loop.txt", "w") as out:
+        out.write("case  from  word  note  relock_us  spur_dbc  spur_offset_kHz  clk_error_ps  fb_mean_ps  fb_rms_ps"
+                  "  band  slips  error\n")
+        for record in records:
+            if "word" not in record:
+                continue
+            relock = record.get("relock_us")
+            spur = record.get("spur_dbc")
+            out.write(f"{record['case']}  {record.get('from')}  {record['word']:g}  {record.get('note', '')}  "
+                      f"{'-' if relock is None else f'{relock:.3f}'}  {'-' if spur is None else f'{spur:.2f}'}  "
+                      f"{record.get('spur_offset_hz', 0) / 1e3:.1f}  {record.get('clk_error_ps', 0):.3f}  "
+                      f"{record.get('fb_mean_ps', 0):.3f}  {record.get('fb_rms_ps', 0):.3f}  {record.get('band', '-')}  "
+                      f"{record.get('slips', '-')}  {record.get('error', '')}\n")
+    return records
