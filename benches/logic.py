@@ -20,27 +20,23 @@ TOP = "tileclock_ctrl"
 RESULTS = "LOGIC_RESULTS"
 COUNT_SCALE = "LOGIC_COUNT_SCALE"
 
-# Cases that need the loop model, which the harness's stand-ins leave out
-LOOP_MODEL_CASES = {
-    "DR1": "band search through the model's band map over words and gate phases, every landing inside "
-           "the fine window, and the band step after a failed acquisition",
-    "DR2": "lms with sampler offsets of plus and minus 5 ps, grid against the model's DTC",
-    "DR4": "lms holding the grid at near-integer words (24.005, 16.003, 30.995) in closed loop",
-    "R1": "gain tracking while the grid is held, trained cold and run hot",
-    "R2": "dwell at 24.5025 then 24.01, the grid not made worse",
-}
+# The dtc's gain a kelvin at typical (dtc bench: 817.0 ps full scale at -40 C, 788.4 ps at 125 C)
+DTC_GAIN_PER_KELVIN = -211e-6
 
 
 # ---- cases (imported by cocotb) ----
 
 if os.environ.get(RESULTS):
     import cocotb
+    import numpy as np
+    from cocotb.clock import Clock
     from cocotb.triggers import FallingEdge, RisingEdge, Timer
     from cocotb.utils import get_sim_time
 
     from tileclock.logicbench import (CAL_EN, CTRL, DITHER_EN, EN, FRAC, GRID0, INT, STATES, STATUS,
                                       TRIM, BandMap, Checks, CountStandIn, Harness, LockedDiv, RandomSigns,
-                                      StuckSign, word_fields)
+                                      StuckSign, typical_loop, word_fields)
+    from tileclock.rtlloop import Case, Step, run_case
 
     STOP_WAIT = 8
     TRAINED_LIMIT = 12000
@@ -560,6 +556,97 @@ if os.environ.get(RESULTS):
         await h.ref_cycles(500)
         checks("grid frozen after CAL_FAIL", await h.grid() == kept)
 
+    # cases around the loop model, with the typical band map
+
+    async def around_model(dut, case):
+        Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
+        return await run_case(dut, case)
+
+    def steps_of(records):
+        return [record for record in records if "word" in record and record.get("note") != "trained"]
+
+    def grid_error_ps(record, parameters, points=6):
+        """Largest distance of GRID1 to GRID(POINTS) from the model dtc's delays at codes 32, 64, ...;
+        training at 16.37 reaches code 200 or so on this dtc, so the points above are barely taught."""
+        delays = parameters.dtc.delays - parameters.dtc.delays[0]
+        truth = np.array([delays[32 * point] for point in range(1, points + 1)])
+        grid = np.array(record["grid"][1:points + 1]) * 10e-9 / 2**24
+        return float(np.max(np.abs(grid - truth)) * 1e12)
+
+    def grid_apart_ps(first, second):
+        return float(np.max(np.abs(np.subtract(first["grid"], second["grid"]))) * 10e-9 / 2**24 * 1e12)
+
+    @case
+    async def model_band_landings(dut, checks):
+        """DR1: the search through the model's band map, twice over words across the range and
+        so at other gate phases, each word locking inside the fine window within 4 us."""
+        parameters, middles = typical_loop()
+        words = [16.0, 31.0, 16.37, 30.63, 17.9, 29.1, 19.45, 27.55, 21.2, 25.8, 23.3, 24.37]
+        steps = [Step(word, settle=50) for word in words + words[::-1]]
+        records = await around_model(dut, Case("landings", parameters, middles, steps, calibrate=False, seed=3))
+        for record in steps_of(records):
+            word = record["word"]
+            if not checks(f"{word} locks", "error" not in record, record.get("error", "")):
+                continue
+            checks(f"{word} inside the fine window", 0.3 <= record["vctrl"] <= 0.9,
+                   f"vctrl {record['vctrl']:.3f} V on band {record['band']}")
+            checks(f"{word} within 4 us", record["relock_us"] is not None and record["relock_us"] <= 4,
+                   f"{record['relock_us']} us")
+            checks(f"{word} no slip", record["slips"] == 0, f"{record['slips']} slips")
+
+    @case
+    async def model_sampler_offsets(dut, checks):
+        """DR2: training with the sampler 5 ps late and 5 ps early learns the dtc, not the offset,
+        and ofs moves against the offset."""
+        learned = {}
+        for offset in (5e-12, -5e-12):
+            parameters, middles = typical_loop(sampler_offset=offset)
+            records = await around_model(dut, Case(f"offset {offset * 1e12:+.0f} ps", parameters, middles,
+                                                   [Step(24.37, settle=500)]))
+            trained = learned[offset] = records[0]
+            error = grid_error_ps(trained, parameters)
+            checks(f"grid within 1.5 ps of the dtc at {offset * 1e12:+.0f} ps", error < 1.5, f"{error:.2f} ps")
+            moved = trained["ofs"] < 8 if offset > 0 else trained["ofs"] > 8
+            checks(f"ofs moves against {offset * 1e12:+.0f} ps", moved, f"ofs {trained['ofs']}")
+        apart = grid_apart_ps(learned[5e-12], learned[-5e-12])
+        checks("the 10 ps between the offsets stays out of the grid", apart < 1.0, f"grids {apart:.2f} ps apart")
+
+    @case
+    async def model_near_integer_hold(dut, checks):
+        """DR4 and R2: in closed loop lms holds the trained grid at 24.005, 16.003 and 30.995, and
+        through a dwell at 24.5025 followed by 24.01, with LOCK held at each."""
+        parameters, middles = typical_loop()
+        steps = [Step(word, record=2000) for word in (24.005, 16.003, 30.995)]
+        steps += [Step(24.5025, settle=3000), Step(24.01, record=2000)]
+        records = await around_model(dut, Case("near integer", parameters, middles, steps))
+        trained = records[0]
+        error = grid_error_ps(trained, parameters)
+        checks("trained grid within 1.5 ps of the dtc", error < 1.5, f"{error:.2f} ps")
+        for record in steps_of(records):
+            word = record["word"]
+            if not checks(f"{word} locks", "error" not in record, record.get("error", "")):
+                continue
+            checks(f"grid held at {word}", record["grid"] == record["grid_at_lock"],
+                   f"{record['grid']} against {record['grid_at_lock']} at lock")
+
+    @case
+    async def model_cold_to_hot(dut, checks):
+        """R1: a grid trained with the dtc's gain at -40 C, run with it at 125 C: lms's gain takes up
+        the ratio at 24.5025, where the grid is held and every edge is a wrap, and keeps it at 24.005."""
+        parameters, middles = typical_loop()
+        cold = 1 + DTC_GAIN_PER_KELVIN * (-40 - 27)
+        hot = 1 + DTC_GAIN_PER_KELVIN * (125 - 27)
+        steps = [Step(24.5025, settle=1500, dtc_scale=hot), Step(24.005, record=2000, dtc_scale=hot)]
+        records = await around_model(dut, Case("cold to hot", parameters, middles, steps, train_scale=cold))
+        for record in steps_of(records):
+            if not checks(f"{record['word']} locks", "error" not in record, record.get("error", "")):
+                continue
+            gain = record["gain"] / 65536
+            checks(f"gain at {record['word']} within 1 % of {cold / hot:.4f}", abs(gain / (cold / hot) - 1) < 0.01,
+                   f"gain {gain:.4f}")
+            checks(f"grid held at {record['word']}", record["grid"] == record["grid_at_lock"],
+                   f"{record['grid']} against {record['grid_at_lock']} at lock")
+
 
 
 # ---- runner ----
@@ -623,7 +710,6 @@ def main():
             print(f"  miss: {miss}")
     for name in missing:
         print(f"case {name}: no record")
-    print("cases needing the loop model, not run here: " + ", ".join(LOOP_MODEL_CASES))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"failures = {failures}")

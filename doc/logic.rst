@@ -147,11 +147,13 @@ Logic bench
 
 ``benches/logic.py`` runs the cases below in Icarus through cocotb and prints ``failures``
 (missed checks, and cases that did not finish) and ``unknown_outputs`` (outputs at X or Z
-during or after a reset). Stand-ins take the place of the loop: DIV is one pulse a REF cycle
-0.3 ns after the REF edge, with pulses dropped or added on demand, fcnt counts a 64-band map
-uniform in period from 4.3 to 1.2 GHz from a random gate phase, and the sampler gives random
-signs from a fixed seed or a stuck value. The loop model replaces these three objects in
-``tileclock/logicbench.py``.
+during or after a reset). In most cases stand-ins take the place of the loop: DIV is one
+pulse a REF cycle 0.3 ns after the REF edge, with pulses dropped or added on demand, fcnt
+counts a 64-band map uniform in period from 4.3 to 1.2 GHz from a random gate phase, and the
+sampler gives random signs from a fixed seed or a stuck value. The cases whose names begin
+with model close the loop model around the logic instead (``tileclock.rtlloop``), on the same
+band map with every band tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a
+dtc of 3.1 ps a code with a bow of 3 codes.
 
 .. list-table::
    :header-rows: 1
@@ -184,8 +186,11 @@ signs from a fixed seed or a stuck value. The loop model replaces these three ob
      - a grid made non-monotonic (TRIM 0) or too short for the period (TRIM 1) during training: CAL_FAIL, the grid from the start of the training put back, lock reached
    * - sampler_sticks_while_running
      - a sampler that sticks after training: CAL_FAIL, a last good grid kept and frozen, lock held
-
-The cases that need the loop model wait for it: the band search through the model's band
-map over words and gate phases with every landing inside the fine window (DR1), lms with
-sampler offsets of plus and minus 5 ps (DR2), lms in closed loop at near-integer words (DR4),
-the gain trained cold and run hot (R1), and the dwell at 24.5025 before 24.01 (R2).
+   * - model_band_landings
+     - DR1: twelve words across the range, twice, so at other gate phases: each locks within 4 us with vctrl inside 0.3 to 0.9 V and no slip
+   * - model_sampler_offsets
+     - DR2: training with the sampler 5 ps late and 5 ps early leaves GRID1 to GRID6 within 1.5 ps of the dtc and the two grids within 1 ps of each other, and ofs moves against the offset
+   * - model_near_integer_hold
+     - DR4 and R2: the trained grid (GRID1 to GRID6) within 1.5 ps of the dtc, and each grid from lock to the end of the step unchanged at 24.005, 16.003 and 30.995 and through a dwell at 24.5025 followed by 24.01
+   * - model_cold_to_hot
+     - R1: a grid trained with the dtc's gain at -40 C and run with it at 125 C (-211 ppm/K): lms's gain within 1 % of the ratio after 1,500 cycles at 24.5025 and still at 24.005, the grid held from lock on

@@ -200,9 +200,16 @@ def test_residue_period_of_near_integer_words():
 def test_period_ppm_of_a_known_offset():
     times, moduli = train(24.37, 100)
     ppm = rtlloop.period_ppm(times * (1 - 150e-6), moduli, 24.37)
-    assert np.allclose(ppm, 150.0225, atol=0.01)
+    assert ppm.size == 80 and np.allclose(ppm, 150.0225, atol=0.01)
+    # a step of one period in the middle shows in the 20 windows that hold it
+    late = times.copy()
+    late[50:] += 2e-12
+    ppm = rtlloop.period_ppm(late, moduli, 24.37)
+    assert np.allclose(ppm[30:50], -2e-12 / 200e-9 * 1e6, atol=0.05) and np.allclose(ppm[:30], 0, atol=1e-6)
     with pytest.raises(rtlloop.RtlLoopError):
         rtlloop.period_ppm(times, moduli, 33.0)
+    with pytest.raises(rtlloop.RtlLoopError):
+        rtlloop.period_ppm(times[:15], moduli[:15], 24.37)
 
 
 def test_relock_time_is_the_last_period_outside():

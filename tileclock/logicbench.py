@@ -10,9 +10,12 @@ import random
 from dataclasses import dataclass, field
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
+
+from loopmodel import Dtc, Filter, LoopParameters, Pump, Ring, Sampler, TuningCurve
 
 REF_NS = 10.0
 
@@ -70,6 +73,24 @@ class CountStandIn:
     def count(self, band, gate_ns):
         edges = self.bands.frequency(band) * self.scale / 4 * gate_ns * 1e-9
         return min(int(edges + self.random.random()), 1023)
+
+
+def typical_loop(bands=None, sampler_offset=0.0):
+    """Loop model parameters for the cases that close the loop around the logic, and the band map.
+
+    Every band of the typical map tunes straight at 13 % of its frequency a volt about 0.6 V
+    (Kvco / N of 13 MHz/V), the pump gives 6.25 uA a code, and the dtc runs 3.1 ps a code from
+    270 ps with a bow of 3 codes, about the INL that the dtc bench finds."""
+    bands = bands or BandMap()
+    middles = {band: bands.frequency(band) for band in range(bands.bands)}
+    volts = np.array([0.3, 0.6, 0.9])
+    curves = {band: TuningCurve(volts, hertz * (1 + 0.13 * (volts - 0.6))) for band, hertz in middles.items()}
+    codes = np.arange(256)
+    delays = 270e-12 + 3.1e-12 * codes + 3 * 3.1e-12 * np.sin(np.pi * codes / 255)
+    parameters = LoopParameters(ring=Ring(curves), pump=Pump({code: 6.25e-6 * (code + 1) for code in range(64)}),
+                                filter=Filter(12e3, 26e-12, 1.3e-12), dtc=Dtc(codes, delays),
+                                sampler=Sampler(offset=sampler_offset))
+    return parameters, middles
 
 
 class LockedDiv:

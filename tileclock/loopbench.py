@@ -20,6 +20,7 @@ NEAR_INTEGER = (30.999, 16.001, 29.998, 17.002, 28.995, 18.005, 27.99, 19.01, 26
                 22.1, 24.005)
 OFFSET_WORDS = (30.7, 24.005, 16.001, 30.995)
 HOT_WORDS = (24.005, 30.995, 16.003)
+CASE_KEYS = {"main": "main", "sampler +5 ps": "plus5", "sampler -5 ps": "minus5", "R1 trained at -40 C": "r1"}
 
 
 def cpu_seconds():
@@ -63,28 +64,45 @@ def report(curves, middles, icp, pump, filt, folder):
     run = cases(curves, middles, icp, pump, filt, every, tc, temperature)
     records = rtlloop.run(run, folder / "loop")
     steps = [record for record in records if "word" in record and record.get("note") != "trained"]
-    relocks = [record for record in steps if "relock_us" in record or "error" in record]
     spurs = [record for record in steps if "spur_dbc" in record]
-    failed = [record for record in steps if "error" in record or record.get("relock_us") is None]
+    trained = [record for record in records if record.get("note") == "trained"]
 
     previous = {}
     for record in records:
         if "word" in record:
             record["from"] = previous.get(record["case"])
             previous[record["case"]] = record["word"]
-    worst_relock = max(relocks, key=lambda record: record.get("relock_us") or rtlloop.RUN_LIMIT * 1e6)
+
+    def relock(record):
+        return record.get("relock_us") or rtlloop.RUN_LIMIT * 1e6
+
+    # relock over the main case's steps; the other cases run with a grid learned off the dtc on
+    # purpose, and their spurs show in the frequency, so they are printed apart
+    relocks = [record for record in steps if record["case"] == "main"]
+    others = [record for record in steps if record["case"] != "main"]
+    worst_relock = max(relocks, key=relock)
+    worst_other = max(others, key=relock)
+    failed = [record for record in relocks if record.get("relock_us") is None]
     worst_spur = max(spurs, key=lambda record: record["spur_dbc"])
     costs = [record for record in records if record.get("note") == "costs"]
 
-    print(f"relock_us = {worst_relock.get('relock_us') or rtlloop.RUN_LIMIT * 1e6:.4f}")
+    print(f"relock_us = {relock(worst_relock):.4f}")
     print(f"relock_from_word = {worst_relock['from']:.4f}")
     print(f"relock_to_word = {worst_relock['word']:.4f}")
     print(f"relock_steps = {len(relocks)}")
     print(f"relock_failed = {len(failed)}")
+    print(f"relock_offset_cases_us = {relock(worst_other):.4f}")
+    print(f"relock_offset_cases_word = {worst_other['word']:.4f}")
     print(f"spur_dbc = {worst_spur['spur_dbc']:.4f}")
     print(f"spur_word = {worst_spur['word']:.4f}")
     print(f"spur_offset_khz = {worst_spur['spur_offset_hz'] / 1e3:.4f}")
     print(f"spur_words = {len(spurs)}")
+    print(f"spur_case = {worst_spur['case'].replace(' ', '_')}")
+    for record in trained:
+        key = CASE_KEYS[record["case"]]
+        failed_here = max(step.get("cal_fail", 0) for step in records if step["case"] == record["case"])
+        print(f"lms_{key}_ofs = {record['ofs']}")
+        print(f"lms_{key}_cal_fail = {failed_here}")
     print(f"loop_vctrl_outside_v = {max(record.get('outside_v', 0.0) for record in steps):.4f}")
     print(f"loop_slips = {max(record.get('slips', 0) for record in steps)}")
     print(f"dtc_compose_misfit_ps = {misfit * 1e12:.4f}")
@@ -104,7 +122,7 @@ def report(curves, middles, icp, pump, filt, folder):
 
     with open(folder / "model_loop.txt", "w") as out:
         out.write("case  from  word  note  relock_us  spur_dbc  spur_offset_kHz  clk_error_ps  fb_mean_ps  fb_rms_ps"
-                  "  band  slips  error\n")
+                  "  band  slips  ofs  gain  cal_fail  error\n")
         for record in records:
             if "word" not in record:
                 continue
@@ -114,5 +132,6 @@ def report(curves, middles, icp, pump, filt, folder):
                       f"{'-' if relock is None else f'{relock:.3f}'}  {'-' if spur is None else f'{spur:.2f}'}  "
                       f"{record.get('spur_offset_hz', 0) / 1e3:.1f}  {record.get('clk_error_ps', 0):.3f}  "
                       f"{record.get('fb_mean_ps', 0):.3f}  {record.get('fb_rms_ps', 0):.3f}  {record.get('band', '-')}  "
-                      f"{record.get('slips', '-')}  {record.get('error', '')}\n")
+                      f"{record.get('slips', '-')}  {record.get('ofs', '-')}  {record.get('gain', '-')}  "
+                      f"{record.get('cal_fail', '-')}  {record.get('error', '')}\n")
     return records

@@ -11,9 +11,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import cocotb
 import numpy as np
+from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from loopmodel.closed import VMID, EventLoop
+from tileclock.logicbench import CTRL, DITHER_EN, EN, FRAC, GRID0, INT, STATUS, word_fields
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
@@ -25,6 +29,7 @@ REF_NS = 10.0
 FIRST_REF = 5e-9            # the first rising edge of a clock that starts low
 DIV_HIGH = 3.3e-9           # the mmd holds DIV high 3.28 or 3.69 ns by modulus
 SETTLED_PPM = 100.0
+WINDOW = 20
 RUN_LIMIT = 12e-6           # from a word write to RUN
 TRAIN_LIMIT = 200e-6        # from reset to RUN through the training
 
@@ -49,13 +54,19 @@ def _edges(times, moduli):
     return times, moduli
 
 
-def period_ppm(times, moduli, word, ref_period=10e-9):
-    """Mean ring frequency over each DIV period against WORD / REF_PERIOD, in ppm, for the periods
-    ending at the second edge onwards; MODULI[k] is the length of the period ending at TIMES[k]."""
+def period_ppm(times, moduli, word, ref_period=10e-9, window=WINDOW):
+    """Mean ring frequency over the WINDOW DIV periods ending at each edge from edge WINDOW on,
+    against WORD / REF_PERIOD, in ppm; MODULI[k] is the length of the period ending at TIMES[k].
+
+    A single period moves by a few hundred ppm with each pump pulse, so the frequency is taken
+    over 20 periods, as the settling run takes it."""
     times, moduli = _edges(times, moduli)
     if not 16 <= word <= 31:
         raise RtlLoopError(f"word {word} is outside 16 to 31")
-    frequency = moduli[1:] / np.diff(times)
+    if not isinstance(window, int) or not 1 <= window < times.size:
+        raise RtlLoopError(f"a window of {window} periods needs more than {times.size} edges")
+    cycles = np.cumsum(moduli)
+    frequency = (cycles[window:] - cycles[:-window]) / (times[window:] - times[:-window])
     return (frequency * ref_period / word - 1) * 1e6
 
 
@@ -178,6 +189,7 @@ class Case:
     train_scale: float = 1.0
     seed: int = 1
     trace: str = ""
+    calibrate: bool = True
 
 
 # the harness inside the simulator
@@ -204,20 +216,22 @@ class LoopHarness:
         self.costs = {"edges": 0, "searches": 0, "model_s": 0.0}
 
     def now(self):
-        from cocotb.utils import get_sim_time
         return get_sim_time(unit="ps") * 1e-12
 
     async def start(self):
         """Reset, with the REF clock already running from time 0."""
-        import cocotb
         dut = self.dut
         dut.rst_n.value = 0
         for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "div", "sign", "count"):
             getattr(dut, name).value = 0
+
+        # the tasks start once the reset holds the mmd, so none sees the loop of a case before
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        await RisingEdge(dut.ref_clk)
         self.tasks = [cocotb.start_soon(self._div()), cocotb.start_soon(self._fcnt()),
                       cocotb.start_soon(self._watch_hold())]
-        from cocotb.triggers import RisingEdge, Timer
-        for _ in range(3):
+        for _ in range(2):
             await RisingEdge(dut.ref_clk)
         await Timer(2, unit="ns")
         dut.rst_n.value = 1
@@ -229,7 +243,6 @@ class LoopHarness:
     # APB
 
     async def write(self, address, data):
-        from cocotb.triggers import FallingEdge, RisingEdge
         dut = self.dut
         await FallingEdge(dut.ref_clk)
         dut.psel.value = 1
@@ -249,8 +262,32 @@ class LoopHarness:
         if error:
             raise RtlLoopError(f"APB write of {data:#x} to {address:#x} refused")
 
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        dut.penable.value = 0
+        await FallingEdge(dut.ref_clk)
+        dut.penable.value = 1
+        await RisingEdge(dut.ref_clk)
+        value, error = int(dut.prdata.value), int(dut.pslverr.value)
+        await FallingEdge(dut.ref_clk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        if error:
+            raise RtlLoopError(f"APB read of {address:#x} refused")
+        return value
+
+    async def state(self):
+        """The learned grid (GRID0 to GRID8), ofs, lms's gain and CAL_FAIL, as the registers and lms hold them."""
+        grid = [await self.read(GRID0 + 4 * index) for index in range(9)]
+        status = await self.read(STATUS)
+        return {"grid": grid, "ofs": int(self.dut.ofs.value), "gain": int(self.dut.calibration.gain.value),
+                "cal_fail": status >> 2 & 1}
+
     async def write_word(self, word):
-        from tileclock.logicbench import FRAC, INT, word_fields
         n_int, frac = word_fields(word)
         await self.write(FRAC, frac)
         await self.write(INT, n_int)
@@ -266,13 +303,11 @@ class LoopHarness:
         return str(self.dut.sync.value) == "0" and str(self.dut.sequencer.searching.value) == "0"
 
     async def _watch_hold(self):
-        from cocotb.triggers import RisingEdge
         while True:
             await RisingEdge(self.dut.hold)
             self.hold_rose = self.now()
 
     async def _div(self):
-        from cocotb.triggers import First, FallingEdge, ReadOnly, Timer
         dut = self.dut
         searching = dut.sequencer.searching
         while True:
@@ -306,10 +341,12 @@ class LoopHarness:
                     raise RtlLoopError(f"DIV edge at {rise:.6g} s is not after the last one")
                 self.costs["model_s"] += time.perf_counter() - clock
                 await Timer(wait, unit="ps")
-                if self.hold_rose is not None and self.hold_rose > start and not self._running():
-                    # the mmd stopped at the REF edge that raised hold, before this edge
-                    # hold rises at the logic's REF edge, which the pump's last FB edge may follow by
-                    # less than the refbuf and mmd delays; the pin then starts at that FB edge
+                if not self._running():
+                    # The mmd stopped at the REF edge that raised hold, before this edge. The pump's
+                    # last FB edge may follow that REF edge by less than the refbuf and mmd delays,
+                    # and the pin then starts at that FB edge.
+                    if self.hold_rose is None or self.hold_rose <= start:
+                        raise RtlLoopError(f"the mmd stopped before {self.now():.6g} s with hold low")
                     self.loop.load(saved)
                     self.loop.hold(max(self.hold_rose, self.loop.t))
                     self.hold_rose = None
@@ -334,7 +371,6 @@ class LoopHarness:
                     self.reached.set()
 
     async def _fcnt(self):
-        from cocotb.triggers import FallingEdge, RisingEdge, Timer
         dut = self.dut
         while True:
             await RisingEdge(dut.gate)
@@ -358,7 +394,6 @@ class LoopHarness:
 
     async def edges_after(self, count):
         """Wait until COUNT more DIV edges have run."""
-        from cocotb.triggers import Event
         self.reached = Event()
         self.wanted = len(self.edges) + count
         await self.reached.wait()
@@ -366,19 +401,20 @@ class LoopHarness:
 
 async def run_case(dut, case):
     """One case from reset: the record of each step."""
-    from cocotb.triggers import First, RisingEdge, Timer
     started = time.process_time()
     h = LoopHarness(dut, case)
     await h.start()
     records = []
     try:
+        if not case.calibrate:
+            await h.write(CTRL, EN | DITHER_EN)
         lock = RisingEdge(dut.lock)
         if int(dut.lock.value) == 0:
             await First(lock, Timer(round(TRAIN_LIMIT * 1e12), unit="ps"))
         if int(dut.lock.value) == 0:
             raise RtlLoopError(f"{case.name}: no lock through the training within {TRAIN_LIMIT * 1e6:.0f} us")
         records.append({"case": case.name, "word": 16.37, "note": "trained", "edges": len(h.edges),
-                        "time_us": h.now() * 1e6})
+                        "time_us": h.now() * 1e6, **await h.state()})
         for step in case.steps:
             h.dtc_scale = step.dtc_scale
             await h.write_word(step.word)
@@ -391,16 +427,17 @@ async def run_case(dut, case):
                 record["error"] = f"no lock within {RUN_LIMIT * 1e6:.0f} us of the write"
                 records.append(record)
                 continue
+            locked = (await h.state())["grid"]
             await h.edges_after(step.settle + step.record)
             restart = h.restarts[-1]
             edges = [edge for edge in h.edges[first_edge:] if edge[0] > restart]
             times = [edge[0] for edge in edges]
             moduli = [edge[1] for edge in edges]
             ppm = period_ppm(times, moduli, step.word)
-            relock = relock_time(times[1:], ppm, written, restart)
+            relock = relock_time(times[WINDOW:], ppm, written, restart)
             record.update({"relock_us": None if relock is None else relock * 1e6,
                            "slips": h.loop.slips, "outside_v": h.loop.outside, "band": int(dut.band.value),
-                           "edges": len(edges)})
+                           "edges": len(edges), "vctrl": float(np.mean([edge[3] for edge in edges[-100:]]))})
             if step.record:
                 period = residue_period(step.word)
                 length = step.record - step.record % period
@@ -413,6 +450,8 @@ async def run_case(dut, case):
                                "clk_error_ps": float(np.max(np.abs(error)) * 1e12),
                                "fb_mean_ps": float(np.mean(fb_error) * 1e12),
                                "fb_rms_ps": float(np.std(fb_error) * 1e12)})
+            record.update(await h.state())
+            record["grid_at_lock"] = locked
             records.append(record)
     finally:
         h.stop()
