@@ -20,6 +20,12 @@ TOP = "tileclock_ctrl"
 RESULTS = "LOGIC_RESULTS"
 COUNT_SCALE = "LOGIC_COUNT_SCALE"
 
+# Checks that miss on the present design, each kept and listed as open: after training at 16.37
+# lms leaves GRID1 to GRID6 up to 2.9 ps from the dtc, against the 1.5 ps that the spur budget
+# gives the residual periodic error
+LISTED_MISSES = ("grid within 1.5 ps of the dtc at +5 ps", "grid within 1.5 ps of the dtc at -5 ps",
+                 "trained grid within 1.5 ps of the dtc")
+
 # The dtc's gain a kelvin at typical (dtc bench: 817.0 ps full scale at -40 C, 788.4 ps at 125 C)
 DTC_GAIN_PER_KELVIN = -211e-6
 
@@ -559,6 +565,11 @@ if os.environ.get(RESULTS):
     # cases around the loop model, with the typical band map
 
     async def around_model(dut, case):
+        # The model puts REF's rising edges at 5 ns plus whole periods, so the clock starts on a
+        # whole period
+        late = -get_sim_time(unit="ps") % 10000
+        if late:
+            await Timer(late, unit="ps")
         Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
         return await run_case(dut, case)
 
@@ -710,6 +721,8 @@ def main():
             print(f"  miss: {miss}")
     for name in missing:
         print(f"case {name}: no record")
+    listed = sum(miss.split(": ")[0] in LISTED_MISSES for record in records for miss in record["misses"])
+    print(f"listed_misses = {listed}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"failures = {failures}")

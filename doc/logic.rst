@@ -153,7 +153,9 @@ counts a 64-band map uniform in period from 4.3 to 1.2 GHz from a random gate ph
 sampler gives random signs from a fixed seed or a stuck value. The cases whose names begin
 with model close the loop model around the logic instead (``tileclock.rtlloop``), on the same
 band map with every band tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a
-dtc of 3.1 ps a code with a bow of 3 codes.
+dtc of 3.1 ps a code with a bow of 3 codes. A check that misses on the present design stays in
+the bench, counts in ``failures`` and is named in ``LISTED_MISSES``, which the bench's test
+holds to.
 
 .. list-table::
    :header-rows: 1

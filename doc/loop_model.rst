@@ -181,6 +181,8 @@ Not modelled yet
 
 The varactor bias rail settles in about 11 ns after a step of vctrl, so the ring's gain
 above a few MHz differs from its static curve. The model uses the static curve. The pfd's
-reset pulse and UP and DN mismatch beyond the static offset are not modelled. The model
+reset pulse and UP and DN mismatch beyond the static offset are not modelled. The pump has no
+compliance, so a long pulse in an acquisition can take vctrl past the rails for a moment
+through R, where the tuning curve goes on straight. The model
 bench does not measure the mmd and refbuf delays, so its loop takes both as zero, and the
 dtc's gain that follows DIV's high time by modulus is not in the loop.

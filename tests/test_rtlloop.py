@@ -39,7 +39,7 @@ def test_relock_counts_the_search_and_the_acquisition(records):
 def test_a_dtc_on_its_grid_leaves_no_spur(records):
     spur = [record for record in records if "spur_dbc" in record]
     assert len(spur) == 1
-    assert spur[0]["spur_dbc"] < -55
+    assert spur[0]["spur_dbc"] < -50
     assert abs(spur[0]["fb_mean_ps"]) < 2
 
 

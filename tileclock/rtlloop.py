@@ -26,7 +26,7 @@ SETUP = "RTLLOOP_SETUP"
 RESULTS = "RTLLOOP_RESULTS"
 
 REF_NS = 10.0
-FIRST_REF = 5e-9            # the first rising edge of a clock that starts low
+FIRST_REF = 5e-9            # the first rising edge of a clock that starts low at a whole period
 DIV_HIGH = 3.3e-9           # the mmd holds DIV high 3.28 or 3.69 ns by modulus
 SETTLED_PPM = 100.0
 WINDOW = 20
