@@ -691,13 +691,22 @@ def run(folder, cases=None, count_scale=None):
     return [json.loads(line) for line in results.read_text().splitlines()]
 
 
+def listed(miss):
+    return miss.split(": ")[0] in LISTED_MISSES
+
+
 def figures(records, cases):
-    """failures and unknown_outputs; a case that wrote no record counts as a failure."""
+    """failures and unknown_outputs; a case that wrote no record counts as a failure. A miss
+    named in LISTED_MISSES is kept out of failures and counted by listed_misses."""
     done = {record["case"] for record in records}
     missing = [name for name in cases if name not in done]
-    failures = sum(len(record["misses"]) for record in records) + len(missing)
+    failures = sum(not listed(miss) for record in records for miss in record["misses"]) + len(missing)
     unknown = sum(record["unknown"] for record in records)
     return failures, unknown, missing
+
+
+def listed_misses(records):
+    return sum(listed(miss) for record in records for miss in record["misses"])
 
 
 def case_names():
@@ -721,8 +730,7 @@ def main():
             print(f"  miss: {miss}")
     for name in missing:
         print(f"case {name}: no record")
-    listed = sum(miss.split(": ")[0] in LISTED_MISSES for record in records for miss in record["misses"])
-    print(f"listed_misses = {listed}")
+    print(f"listed_misses = {listed_misses(records)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"failures = {failures}")

@@ -59,10 +59,8 @@ def test_bench_passes_every_case(bench):
     failures, unknown, missing = logic.figures(bench, names)
     for record in bench:
         print(record["case"], record["checks"], record["misses"])
-    unlisted = [miss for record in bench for miss in record["misses"]
-                if miss.split(": ")[0] not in logic.LISTED_MISSES]
-    assert not missing and not unlisted and unknown == 0
-    assert failures <= len(logic.LISTED_MISSES)
+    assert not missing and failures == 0 and unknown == 0
+    assert logic.listed_misses(bench) <= len(logic.LISTED_MISSES)
     assert len(names) >= 15 and all(record["checks"] >= 3 for record in bench)
 
 
@@ -77,3 +75,10 @@ def test_figures_count_a_case_without_record():
     records = [{"case": "a", "checks": 4, "misses": [], "unknown": 0},
                {"case": "b", "checks": 4, "misses": ["x", "y"], "unknown": 3}]
     assert logic.figures(records, ["a", "b", "c"]) == (3, 3, ["c"])
+
+
+def test_a_listed_miss_is_counted_apart():
+    miss = f"{logic.LISTED_MISSES[0]}: 2.86 ps"
+    records = [{"case": "a", "checks": 4, "misses": [miss, "other: 1"], "unknown": 0}]
+    assert logic.figures(records, ["a"]) == (1, 0, [])
+    assert logic.listed_misses(records) == 1
