@@ -10,8 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tileclock import dtcmeas, ngspice  # noqa: E402
 
 
-# The sweeps load out with the kit flip-flop behind the pfd's fb pin and 10 fF, which costs a third of the
-# real pfd and sampler. A short run with the real loads checks the difference at the grid codes.
+# The sweeps load out with the clock input of the kit flip-flop behind the pfd's fb pin and 10 fF, which
+# costs a small part of the real pfd and sampler. A short run with the real loads checks the difference
+# at the grid codes.
 # grid_error_ps is the largest distance of a code's delay from the loop's eight-segment grid.
 
 def main():

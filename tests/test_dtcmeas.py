@@ -217,7 +217,25 @@ def test_deck_wires_the_ports_in_order():
     assert "vtrim ts 0 {1*vdd}" in text
     for bit in range(dtcmeas.BITS):
         assert f"rc{bit} cs{bit} code{bit} " in text
-    assert "sg13g2_dfrbp_1" in text and "pfd" not in text.split("xdtc")[1]
+    loads = text.split("xdtc")[1].splitlines()
+    assert not any(line.startswith(("xpfd", "xsmp", "xff")) for line in loads)
+
+
+def test_stand_in_load_is_the_clock_input_of_the_kit_flip_flop():
+    loads = dtcmeas.deck([5, 6], trim=0).split("xdtc")[1].splitlines()
+    gates = sorted((line.split()[5], line.split()[6]) for line in loads
+                   if line.startswith("x") and line.split()[2] == "out")
+    assert gates == [("sg13_lv_nmos", "w=0.74u"), ("sg13_lv_pmos", "w=1.12u")]
+    drains = {line.split()[1] for line in loads if line.startswith("x") and line.split()[2] == "out"}
+    assert drains == {"clkneg"}
+    assert "cclkneg clkneg 0 6f" in loads and "cload out 0 10f" in loads
+
+
+def test_real_load_replaces_the_stand_in(monkeypatch):
+    monkeypatch.setattr(dtcmeas, "cells", lambda: {"dtc", "pfd", "sampler"})
+    loads = dtcmeas.deck([5, 6], trim=0, real=True).split("xdtc")[1].splitlines()
+    assert "xpfd vdd 0 0 out up upb dn dnb pfd" in loads
+    assert not any(line.startswith(("xfbn", "xfbp", "cclkneg", "cload")) for line in loads)
 
 
 def bias_ports():
