@@ -1,5 +1,6 @@
 """Known answers for the dtc measurement."""
 
+import os
 import re
 from pathlib import Path
 
@@ -229,6 +230,23 @@ def test_stand_in_load_is_the_clock_input_of_the_kit_flip_flop():
     drains = {line.split()[1] for line in loads if line.startswith("x") and line.split()[2] == "out"}
     assert drains == {"clkneg"}
     assert "cclkneg clkneg 0 6f" in loads and "cload out 0 10f" in loads
+
+
+def test_stand_in_sizes_are_the_kit_flip_flop_clock_input():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is needed to read the kit's flip-flop")
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    cell = re.search(r"^\.subckt sg13g2_dfrbp_1 .*?^\.ends", kit, re.M | re.S | re.I).group(0)
+
+    def model_and_width(line):
+        model, width = line.split()[5:7]
+        number, unit = re.fullmatch(r"w=([0-9.]+)([nu])", width).groups()
+        return model, round(float(number) * {"n": 1e-3, "u": 1.0}[unit], 4)
+
+    on_clock = sorted(model_and_width(line) for line in cell.splitlines() if line.split()[2:3] == ["CLK"])
+    stand_in = sorted(model_and_width(line) for line in dtcmeas.CLOCK_INPUT if line.startswith("x"))
+    assert on_clock == [("sg13_lv_nmos", 0.74), ("sg13_lv_pmos", 1.12)]
+    assert stand_in == on_clock
 
 
 def test_real_load_replaces_the_stand_in(monkeypatch):

@@ -149,9 +149,10 @@ def cells():
     return {path.stem for path in (Path(__file__).resolve().parent.parent / "spice").glob("*.spice")}
 
 
-# The clock input of sg13g2_dfrbp_1 is one inverter (XN2, XP2 in the kit's netlist) driving clkneg. The
-# gates that clkneg drives inside the cell are about 6 fF, which puts the inverter's Miller charge within
-# 0.03 ps of the whole cell at every corner and saves the other 32 devices at every time point.
+# The clock pin of sg13g2_dfrbp_1 reaches only one inverter (XN2, XP2 in the kit's netlist), which drives
+# clkneg. The gates on clkneg inside the cell are about 6 fF. With them as a capacitor the mean delay stays
+# within 0.03 ps of the whole cell at every corner, and the other 32 devices of the cell, which cost half
+# of every time point, drop out of the sweeps.
 CLOCK_INPUT = [
     "* clock input of the kit flip-flop behind the pfd's fb pin",
     "xfbn clkneg out 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u",
