@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import osc
+from tileclock import modelfit, osc
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/osc"))
 points = [(band, vctrl) for band in range(osc.BANDS) for vctrl in (osc.WINDOW[0], osc.MIDDLE, osc.WINDOW[1])]
@@ -24,6 +24,19 @@ with open(folder / "osc_bands.txt", "w") as table:
     for band in range(osc.BANDS):
         row = [frequencies[(band, vctrl)] / 1e9 for vctrl in (osc.WINDOW[0], osc.MIDDLE, osc.WINDOW[1])]
         table.write(f"{band:4d}  " + "  ".join(f"{f:10.5f}" for f in row) + "\n")
+
+# local gain about the middle on a few bands, timed after settling
+local = modelfit.settled_frequencies([(band, vctrl) for band in osc.LOCAL_BANDS for vctrl in osc.LOCAL], folder,
+                                     "osc_local")
+with open(folder / "osc_local.txt", "w") as table:
+    table.write("band  " + "  ".join(f"f_{vctrl:g}V_GHz" for vctrl in osc.LOCAL) + "\n")
+    for band in osc.LOCAL_BANDS:
+        table.write(f"{band:4d}  " + "  ".join(f"{local[(band, vctrl)] / 1e9:10.5f}" for vctrl in osc.LOCAL) + "\n")
+window = osc.figures(frequencies)
+for band in osc.LOCAL_BANDS:
+    gain = osc.local_kvco_over_f(*(local[(band, vctrl)] for vctrl in osc.LOCAL))
+    print(f"kvco_local_f_{band:02d} = {gain:.6g}")
+    print(f"kvco_local_over_window_{band:02d} = {gain / window[f'kvco_f_{band:02d}']:.6g}")
 
 # bands locked here, held at their vctrl at the other temperatures
 own = float(os.environ.get("SIGNOFF_TEMP", 27))

@@ -3,10 +3,15 @@
 
     python3 rtl/gen_cptable.py --run "RUN" osc_bands.txt [osc_bands.txt ...] [-o rtl/cptable.sv]
 
-Each table has a header line and rows of band and frequency in GHz at 0.3, 0.6 and 0.9 V.
-Kvco is the slope at 0.6 V of the monotone cubic through the three points, the same curve as
-the loop's ring model, and N is f(0.6 V) / 100 MHz. With several tables (temperatures), the
-geometric mean of Kvco / N sets the code, so the gain error splits evenly between them.
+Each table has a header line and rows of band and frequency in GHz at 0.3, 0.6 and 0.9 V, and
+osc_local.txt of the same run beside it gives a few bands' frequencies at 0.55 and 0.65 V after
+settling. A band is used within about 0.06 V of 0.6 V, where the gain differs from the window's
+by the varactors' tiling. So Kvco / f of every band is its slope at 0.6 V on the monotone cubic
+through the three points (the loop's ring model) over f(0.6 V), scaled by the ratio of local to
+window Kvco / f of the local table's bands, interpolated over the bank. Kvco / N is then Kvco / f
+times 100 MHz. With several tables (temperatures), the geometric mean of Kvco / N sets the code,
+so the gain error splits evenly between them. The code is the pump's own, from its current at
+codes 11 and 12 at typical.
 """
 
 import argparse
@@ -19,12 +24,20 @@ from scipy.interpolate import PchipInterpolator
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tileclock.loop import REF_PERIOD, icode_for  # noqa: E402
+from tileclock.loop import REF_PERIOD  # noqa: E402
+from tileclock.osc import LOCAL_BANDS, local_kvco_over_f, read_local  # noqa: E402
 from tileclock.osc import read_bands as read_band_table  # noqa: E402
 
 BANDS = 64
 VOLTS = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
+TARGET = 100e-6 * 13e6
+
+# pump current at typical: 78.5 uA at code 11 and 84.7 uA at code 12 (model bench), about 4 %
+# above the nominal 6.25 uA a unit, which the code must not leave in the loop gain
+PUMP_CODE = 11
+PUMP_CURRENT = 78.5e-6
+PUMP_STEP = 6.2e-6
 
 
 def read_bands(path):
@@ -32,24 +45,41 @@ def read_bands(path):
     return read_band_table(path, bands=BANDS)
 
 
-def gain_per_modulus(freq):
-    """Kvco / N in Hz/V of each band: the local slope at 0.6 V over f(0.6 V) / 100 MHz."""
+def window_gain(freq):
+    """Kvco / f in 1/V of each band: the slope at 0.6 V of the cubic through the three points over f(0.6 V)."""
     gains = []
     for band, points in enumerate(freq):
         if np.any(np.diff(points) <= 0):
             raise ValueError(f"band {band}: frequency does not rise with vctrl")
-        slope = float(PchipInterpolator(VOLTS, points).derivative()(MIDDLE))
-        modulus = points[1] * REF_PERIOD
-        gains.append(slope / modulus)
+        gains.append(float(PchipInterpolator(VOLTS, points).derivative()(MIDDLE)) / points[1])
     return np.array(gains)
 
 
-def codes(tables):
-    """ICODE of each band for Icp Kvco / N = 100 uA x 13 MHz/V, over one or more tables."""
-    if not tables:
+def gain_per_modulus(freq, local):
+    """Kvco / N in Hz/V of each band about 0.6 V, from FREQ of read_bands and LOCAL of osc.read_local."""
+    window = window_gain(freq)
+    bands = sorted(local)
+    ratios = [local_kvco_over_f(*local[band]) / window[band] for band in bands]
+    return window * np.interp(np.arange(BANDS), bands, ratios) / REF_PERIOD
+
+
+def read_run(path):
+    """(band table, local table) of one osc run from the path of its osc_bands.txt."""
+    path = Path(path)
+    return read_bands(path), read_local(path.parent / "osc_local.txt", LOCAL_BANDS)
+
+
+def pump_code(current):
+    """Nearest pump code to CURRENT in A on the pump's line, within 0 to 63."""
+    return int(np.clip(round(PUMP_CODE + (current - PUMP_CURRENT) / PUMP_STEP), 0, 63))
+
+
+def codes(runs):
+    """ICODE of each band for Icp Kvco / N = 100 uA x 13 MHz/V, over one or more (band, local) tables."""
+    if not runs:
         raise ValueError("no band table given")
-    gains = np.exp(np.mean([np.log(gain_per_modulus(freq)) for freq in tables], axis=0))
-    return [icode_for(gain, word=1.0) for gain in gains]
+    gains = np.exp(np.mean([np.log(gain_per_modulus(freq, local)) for freq, local in runs], axis=0))
+    return [pump_code(TARGET / gain) for gain in gains]
 
 
 def rom(icodes, run):
@@ -76,7 +106,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the osc run that wrote the tables, for the ROM's first line")
     parser.add_argument("-o", "--output", type=Path, default=ROOT / "rtl" / "cptable.sv")
     args = parser.parse_args(argv)
-    icodes = codes([read_bands(path) for path in args.tables])
+    icodes = codes([read_run(path) for path in args.tables])
     args.output.write_text(rom(icodes, args.run))
     print(f"{args.output}: codes {min(icodes)} to {max(icodes)}")
 

@@ -16,11 +16,19 @@ import gen_cptable  # noqa: E402
 ENTRY = re.compile(r"^\s*6'd(\d+): icode = 6'd(\d+);$")
 
 
-def table(folder, rows, name="osc_bands.txt"):
+def table(folder, rows, name="osc_bands.txt", local=None):
+    """An osc run's band table, and beside it its local table: LOCAL {band: (GHz at 0.55 V, at 0.65 V)},
+    by default on the straight line through each band's middle and upper points."""
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / name
     lines = ["band  f_0.3V_GHz  f_0.6V_GHz  f_0.9V_GHz"]
     lines += [f"{band:4d} {low:11.5f} {middle:11.5f} {high:11.5f}" for band, (low, middle, high) in enumerate(rows)]
     path.write_text("\n".join(lines) + "\n")
+    if local is None:
+        local = {band: (rows[band][1] - (rows[band][2] - rows[band][1]) / 6, rows[band][1] + (rows[band][2] - rows[band][1]) / 6)
+                 for band in (0, 21, 42, 63)}
+    lines = ["band  f_0.55V_GHz  f_0.65V_GHz"] + [f"{band:4d} {low:11.6f} {high:11.6f}" for band, (low, high) in local.items()]
+    (folder / "osc_local.txt").write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -29,28 +37,39 @@ def straight(middle_ghz, gain_ghz_per_v):
 
 
 def test_straight_band_known_code(tmp_path):
-    # 2.4 GHz at 0.6 V and 312 MHz/V: Kvco / N = 13 MHz/V, so 100 uA, code 15
-    codes = gen_cptable.codes([gen_cptable.read_bands(table(tmp_path, straight(2.4, 0.312)))])
-    assert set(codes) == {15}
+    # 2.4 GHz at 0.6 V and 312 MHz/V: Kvco / N = 13 MHz/V, so 100 uA, code 14 on the pump's line
+    codes = gen_cptable.codes([gen_cptable.read_run(table(tmp_path, straight(2.4, 0.312)))])
+    assert set(codes) == {14}
     # half the gain needs twice the current, 200 uA, code 31
-    codes = gen_cptable.codes([gen_cptable.read_bands(table(tmp_path, straight(2.4, 0.156)))])
+    codes = gen_cptable.codes([gen_cptable.read_run(table(tmp_path, straight(2.4, 0.156)))])
     assert set(codes) == {31}
 
 
 def test_local_gain_not_window_gain(tmp_path):
     # flat below 0.6 V and steep above: the window's slope is 0.4 GHz/V, the local one lower
     rows = [(2.34, 2.40, 2.58)] * 64
-    code = gen_cptable.codes([gen_cptable.read_bands(table(tmp_path, rows))])[0]
-    window = round(13e6 * 100e-6 * 24.0 / 0.4e9 / 6.25e-6) - 1
+    local = {band: (2.39, 2.41) for band in (0, 21, 42, 63)}
+    code = gen_cptable.codes([gen_cptable.read_run(table(tmp_path, rows, local=local))])[0]
+    window = gen_cptable.pump_code(13e6 * 100e-6 * 24.0 / 0.4e9)
     assert code > window + 3
 
 
+def test_pump_codes_on_the_pump_line():
+    assert gen_cptable.pump_code(78.5e-6) == 11
+    assert gen_cptable.pump_code(84.7e-6) == 12
+    assert gen_cptable.pump_code(81.0e-6) == 11
+    assert gen_cptable.pump_code(82.0e-6) == 12
+    assert gen_cptable.pump_code(2 * 78.5e-6) == 24
+    assert gen_cptable.pump_code(1e-6) == 0
+    assert gen_cptable.pump_code(1e-3) == 63
+
+
 def test_two_temperatures_meet_in_the_middle(tmp_path):
-    cold = table(tmp_path, straight(2.4, 0.624), "cold.txt")
-    hot = table(tmp_path, straight(2.4, 0.156), "hot.txt")
+    cold = table(tmp_path / "cold", straight(2.4, 0.624))
+    hot = table(tmp_path / "hot", straight(2.4, 0.156))
     # geometric mean of 26 and 6.5 MHz/V is 13 MHz/V
-    codes = gen_cptable.codes([gen_cptable.read_bands(cold), gen_cptable.read_bands(hot)])
-    assert set(codes) == {15}
+    codes = gen_cptable.codes([gen_cptable.read_run(cold), gen_cptable.read_run(hot)])
+    assert set(codes) == {14}
 
 
 @pytest.mark.parametrize("garble", ["missing", "repeated", "falling", "header", "short", "negative"])
@@ -72,7 +91,44 @@ def test_garbled_tables_fail(tmp_path, garble):
         lines[20] = "  19    -2.30000     2.40000     2.50000"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
-        gen_cptable.codes([gen_cptable.read_bands(path)])
+        gen_cptable.codes([gen_cptable.read_run(path)])
+
+
+def test_local_gain_scales_every_band(tmp_path):
+    # the window says 13 MHz/V in every band; about 0.6 V bands 0 and 21 are twice as steep,
+    # bands 42 and 63 as steep as the window, so the current halves at the fast end only
+    rows = straight(2.4, 0.312)
+    steep = {0: (2.3688, 2.4312), 21: (2.3688, 2.4312), 42: (2.3844, 2.4156), 63: (2.3844, 2.4156)}
+    codes = gen_cptable.codes([gen_cptable.read_run(table(tmp_path, rows, local=steep))])
+    assert codes[0] == codes[21] == gen_cptable.pump_code(50e-6)
+    assert codes[42] == codes[63] == 14
+    # ten bands past 21 the ratio has fallen to 1 + 11 / 21
+    assert codes[31] == gen_cptable.pump_code(100e-6 / (1 + 11 / 21))
+    # the same local gains the other way round give the other order
+    flipped = {0: steep[63], 21: steep[42], 42: steep[21], 63: steep[0]}
+    codes = gen_cptable.codes([gen_cptable.read_run(table(tmp_path / "flipped", rows, local=flipped))])
+    assert codes[0] == 14 and codes[63] == gen_cptable.pump_code(50e-6)
+
+
+@pytest.mark.parametrize("garble", ["missing", "band", "falling", "header", "short"])
+def test_garbled_local_tables_fail(tmp_path, garble):
+    path = table(tmp_path, straight(2.4, 0.312))
+    local = path.parent / "osc_local.txt"
+    lines = local.read_text().splitlines()
+    if garble == "missing":
+        local.unlink()
+    else:
+        if garble == "band":
+            lines[2] = "  22     2.374000    2.426000"
+        elif garble == "falling":
+            lines[2] = "  21     2.426000    2.374000"
+        elif garble == "header":
+            lines[0] = "band  f_0.5V_GHz  f_0.7V_GHz"
+        elif garble == "short":
+            lines[2] = "  21     2.374000"
+        local.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        gen_cptable.codes([gen_cptable.read_run(path)])
 
 
 def test_no_table_fails():
@@ -88,7 +144,7 @@ def test_script_writes_the_rom(tmp_path):
     assert done.returncode == 0, done.stderr
     lines = output.read_text().splitlines()
     assert lines[0].startswith("// Generated by rtl/gen_cptable.py from a test run")
-    assert [ENTRY.match(line).groups() for line in lines if ENTRY.match(line)] == [(str(b), "15") for b in range(64)]
+    assert [ENTRY.match(line).groups() for line in lines if ENTRY.match(line)] == [(str(b), "14") for b in range(64)]
 
 
 def test_committed_rom():

@@ -450,3 +450,36 @@ def test_read_bands_checks_the_number_of_bands(tmp_path):
     assert osc.read_bands(path).shape == (2, 3)
     with pytest.raises(ValueError):
         osc.read_bands(path, bands=64)
+
+
+def test_local_kvco_over_f_known_answer():
+    # 2.0 to 2.2 GHz over 0.1 V about 2.1 GHz
+    assert osc.local_kvco_over_f(2.0e9, 2.2e9) == pytest.approx(2.0e9 / 2.1e9)
+    with pytest.raises(ValueError):
+        osc.local_kvco_over_f(2.2e9, 2.0e9)
+
+
+def local_table(path, rows):
+    path.write_text("band  f_0.55V_GHz  f_0.65V_GHz\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_read_local_reads_every_band(tmp_path):
+    rows = ["   0  4.10000  4.20000", "  21  2.40000  2.45000", "  42  1.80000  1.83000", "  63  1.20000  1.22000"]
+    table = osc.read_local(local_table(tmp_path / "osc_local.txt", rows))
+    assert table[21] == pytest.approx((2.4e9, 2.45e9))
+    assert sorted(table) == list(osc.LOCAL_BANDS)
+
+
+@pytest.mark.parametrize("rows", [
+    ["   0  4.10000  4.20000", "  21  2.40000  2.45000", "  42  1.80000  1.83000"],
+    ["   0  4.10000  4.20000", "  21  2.40000  2.45000", "  42  1.80000  1.83000", "  42  1.80000  1.83000"],
+    ["   0  4.10000  4.20000", "  21  2.45000  2.40000", "  42  1.80000  1.83000", "  63  1.20000  1.22000"],
+    ["   0  4.10000  4.20000", "  21  2.40000", "  42  1.80000  1.83000", "  63  1.20000  1.22000"],
+    ["   0  4.10000  4.20000", "  21  2.40000  nan", "  42  1.80000  1.83000", "  63  1.20000  1.22000"],
+])
+def test_read_local_refuses_garbled_tables(tmp_path, rows):
+    with pytest.raises(ValueError):
+        osc.read_local(local_table(tmp_path / "osc_local.txt", rows))
+    with pytest.raises(ValueError):
+        osc.read_local(tmp_path / "missing.txt")

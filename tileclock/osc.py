@@ -13,6 +13,13 @@ MIDDLE = 0.6
 BANDS = 64
 STEPS_PER_CYCLE = 50
 
+# A band is used within about 0.06 V of the middle, where the gain differs from the window's
+# by the varactors' tiling, so a few bands spread over the bank also get their local gain
+# from settled runs at LOCAL. The charge-pump table scales every band's window gain by the
+# local ratio of the nearest of these bands.
+LOCAL = (0.55, 0.65)
+LOCAL_BANDS = (0, 21, 42, 63)
+
 # Every point is a transient of its own from the operating point, because after a step of
 # vctrl the ring takes several nanoseconds to settle while the varactor gates relax through
 # their bias resistors, which costs more than a new operating point. The ring starts from
@@ -88,17 +95,12 @@ xrband4 bands4 band4 0 rppd w=0.5u l=1.9u b=0 m=1
 xrband5 bands5 band5 0 rppd w=0.5u l=1.9u b=0 m=1
 
 * The mmd's front end (coupling network and input amplifier) is the ring's whole load on
-* that side, and the amplifier drives cell 0's clock pairs. So only the bias, the front end
-* and cell 0 stand in for the mmd. g0b stands high as at modulus 16, so cell 0 divides by 2
-* as it does in the band search, and sync is low through 1 kohm.
-vmmd0 mmdlow 0 0
-xrsync mmdlow sync 0 rppd w=0.5u l=1.9u b=0 m=1
-xrg0b vdd g0b 0 rppd w=0.5u l=7.6u b=0 m=1
-
+* that side, so only the bias and the front end stand in for the mmd. Cell 0 behind the
+* amplifier moves the fastest band by 0.05 % and the slowest by 0.01 % through the amplifier's
+* Miller capacitance, and costs a fifth of each run, so it is left out.
 xring vreg 0 vctrl band0 band1 band2 band3 band4 band5 ibias outp outn out2p out2n ring
 xmmdbias vdd 0 ibmmd vref mmd_bias
 xmmdfront vdd 0 outp outn vcm ibmmd ck0p ck0n mmd_front
-xmmdcell0 vdd 0 ibmmd vref ck0p ck0n sync g0b q1_0 q1b_0 mmd_cell0
 xdiv2 vdd 0 out2p out2n vcm ibdiv2 div2p div2n div2
 
 * wire
@@ -275,6 +277,38 @@ def read_bands(path, bands=None):
     if bands is not None and len(table) != bands:
         raise ValueError(f"{path}: {len(table)} bands, expected {bands}")
     return table
+
+
+def read_local(path, bands=LOCAL_BANDS):
+    """{band: (Hz at LOCAL[0], Hz at LOCAL[1])} of an osc_local.txt table, which must hold BANDS."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header = ["band"] + [f"f_{vctrl:g}V_GHz" for vctrl in LOCAL]
+    if not lines or lines[0] != header:
+        raise ValueError(f"{path}: no local gain table")
+    table = {}
+    for number, fields in enumerate(lines[1:]):
+        try:
+            band, low, high = int(fields[0]), float(fields[1]) * 1e9, float(fields[2]) * 1e9
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}: row {number} is not a band and its two frequencies") from None
+        if len(fields) != 3 or band in table:
+            raise ValueError(f"{path}: row {number} is garbled or repeats band {band}")
+        if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+            raise ValueError(f"{path}: band {band} does not rise from {LOCAL[0]} to {LOCAL[1]} V")
+        table[band] = (low, high)
+    if sorted(table) != sorted(bands):
+        raise ValueError(f"{path}: bands {sorted(table)}, expected {sorted(bands)}")
+    return table
+
+
+def local_kvco_over_f(low, high, local=LOCAL):
+    """Kvco / f in 1/V about the middle of LOCAL from the frequencies at its two ends."""
+    if not 0 < low < high:
+        raise ValueError(f"the band does not rise from {low:.6g} to {high:.6g} Hz")
+    return (high - low) / (local[1] - local[0]) / (0.5 * (low + high))
 
 
 def _read(log, points):
