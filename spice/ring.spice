@@ -80,11 +80,13 @@ xmfn outn ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=8 ad=0.34p as=0.34p pd=
 xmf2p out2p ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmf2n out2n ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* varactor gate biases: six taps from 0.82 to 1.18 V in steps of 0.072 V at typical and 27 C,
-* with 20 uA from vreg. Each varactor turns from depletion to inversion over about 0.2 V of
-* vctrl. With one tap a stage (steps of 0.18 V) the slope rippled 1.4 times with a period of
-* 0.15 V of vctrl, which is the width of the part of the window that a band is used in, so
-* each stage now takes two adjacent taps, one for each side. The ladder stands on two nmos
+* varactor gate biases: six taps from 0.82 to 1.18 V at typical and 27 C, with 20 uA from
+* vreg. Each varactor turns from depletion to inversion over about 0.2 V of vctrl. With one
+* tap a stage (steps of 0.18 V) the slope rippled 1.4 times with a period of 0.15 V of vctrl,
+* which is the width of the part of the window that a band is used in, so each stage now
+* takes two adjacent taps, one for each side. The steps shrink from 0.082 V at the bottom to
+* 0.062 V at the top, because a varactor's swing falls as its source rises (body effect);
+* with even steps the slope fell 10 % across the used part. The ladder stands on two nmos
 * diodes near weak inversion, so the biases follow the varactors' threshold over process and
 * temperature (about 0.13 V either way from slow at -40 C to fast at 125 C) and the tiling
 * stays on the window; 0.6 pF each
