@@ -181,7 +181,7 @@ def mmd_timing(frequency, folder, modulus=16, periods=6):
               for bit in range(5)]
     levels.append(f"vext sext 0 {{{int(modulus == 32)}*vdd}}\nxbext ext sext vdd 0 sg13g2_buf_1")
     period = 1 / frequency
-    stop = 2e-9 + (periods + 3) * (modulus + 8) * period
+    stop = 2e-9 + (periods + 2) * (modulus + 8) * period
     newline = "\n"
     body = f"""
 vdd vdd 0 {{vdd}}

@@ -593,7 +593,7 @@ def settle_deck(folder, fits, behavioural=()):
         f".ic v(vctrl)={fits.vctrl:.6g}",
         ".control",
         "* ngspice's usual truncation tolerance; with XSPICE parts it otherwise drops to 1",
-        "set xtrtol=7", "option method=trap",
+        "set xtrtol=7", "option method=trap klu",
         f"tran {ANALYSIS_STEP:g} {stop:.7g}",
         "rusage tranpoints tranaccept tranreject traniter trantime",
         "wrdata settle.txt " + " ".join(PROBES),
