@@ -33,7 +33,7 @@ LOW_AMPLITUDE = {"typ": 0.09, "slow": 0.095, "fast": 0.083}
 STEPS = 25
 SYNC_FALL = 1.6e-9
 NODES = ["v(inp)-v(inn)", "v(div)", "v(div4)", "v(sync)", "v(gate)", "i(vdut)"]
-NODES += [f"v(q{bit})" for bit in range(10)]
+COUNT_NODES = [f"v(q{bit})" for bit in range(10)]
 
 
 def bits(modulus):
@@ -66,8 +66,18 @@ def div_load():
     return "xdtc dtcin div vdd 0 sg13g2_inv_2"
 
 
-def deck(frequency, stop, gate_start=None, gate_length=None, amplitude=AMPLITUDE):
+def div4_load(counter):
+    """fcnt on div4 where the run reads its count. Elsewhere fcnt's input inverter stands in,
+    with about the gate area that its output drives inside fcnt: it is all the load that fcnt
+    puts on div4, and the other 270 devices of fcnt would double the cost of every time point."""
+    if counter:
+        return "xfcnt vddut 0 div4 gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 fcnt"
+    return "xfcnt_in vddut 0 div4 div4b fcnt_inv\ncfcnt_in div4b 0 5f"
+
+
+def deck(frequency, stop, gate_start=None, gate_length=None, amplitude=AMPLITUDE, counter=False):
     period = 1 / frequency
+    nodes = NODES + (COUNT_NODES if counter else [])
     if gate_start is None:
         gate = "vgt sgate 0 0"
     else:
@@ -97,7 +107,7 @@ xbgate gate sgate vdd 0 sg13g2_buf_1
 {buffers}
 
 xmmd vddut 0 inp inn vcm p0 p1 p2 p3 p4 ext sync ibias div div4 mmd
-xfcnt vddut 0 div4 gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 fcnt
+{div4_load(counter)}
 {div_load()}
 
 * modulus logic: steps on each falling edge of div, 0.3 ns after it
@@ -114,11 +124,11 @@ aout [dp0 dp1 dp2 dp3 dp4 dext] [ap0 ap1 ap2 ap3 ap4 aext] levels
 
 * The XSPICE parts make ngspice drop trtol to 1, which costs about 30 % more CPU time for
 * the same figures, so it goes back to the default of 7.
-.options method=trap
+.options method=trap klu
 .control
 set xtrtol=7
 tran {period / STEPS:.4g} {stop:.4g}
-wrdata wave.txt {' '.join(NODES)}
+wrdata wave.txt {' '.join(nodes)}
 .endc
 """
 
@@ -128,7 +138,9 @@ def simulate(folder, name, frequency, moduli, stop, **options):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "moduli.txt").write_text(state_file(moduli))
     ngspice.run(deck(frequency, stop, **options), folder, name, title=f"divider {name}")
-    columns = ["input", "div", "div4", "sync", "gate", "idd"] + [f"q{bit}" for bit in range(10)]
+    columns = ["input", "div", "div4", "sync", "gate", "idd"]
+    if options.get("counter"):
+        columns += [f"q{bit}" for bit in range(10)]
     return ngspice.read_wrdata(folder / "wave.txt", columns)
 
 
@@ -172,7 +184,7 @@ def clear_deck(frequency, start):
     nodes += [f"v(q{bit}_{index})" for index in range(len(CLEAR_LEADS)) for bit in range(10)]
     return "\n".join(lines) + f"""
 
-.options method=trap
+.options method=trap klu
 .control
 tran {period / 40:.4g} {stop:.4g}
 wrdata clear.txt {' '.join(nodes)}
@@ -254,7 +266,8 @@ def main():
     gate_length = GATE_CYCLES * 4 / top
     stop = SYNC_FALL + (16 * TOP_PERIODS + 56) / top
     stop = max(stop, gate_start + gate_length + 4e-9)
-    wave = simulate(folder, "top", top, moduli, stop, gate_start=gate_start, gate_length=gate_length)
+    wave = simulate(folder, "top", top, moduli, stop, gate_start=gate_start, gate_length=gate_length,
+                    counter=True)
     errors, high, _, _ = periods(wave, top, moduli[:TOP_PERIODS], half)
     print(f"count_errors_top = {errors}")
     if high is not None:

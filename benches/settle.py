@@ -19,7 +19,7 @@ def main():
     behavioural = [name for name in os.environ.get("TILECLOCK_LOOP_MODELS", "").split(",") if name]
 
     fits = loop.measure_fits(folder)
-    start = loop.cpu_seconds()
+    fitted = start = loop.cpu_seconds()
     result = loop.settle(folder, fits, behavioural)
 
     print(f"freq_error_ppm = {result['freq_error_ppm']:.4g}")
@@ -32,6 +32,7 @@ def main():
     print(f"icode = {fits.icode}")
     print(f"vctrl_preset_v = {fits.vctrl:.5g}")
     print(f"time_points = {result['time_points']}")
+    print(f"fits_cpu_s = {fitted:.4g}")
     print(f"run_cpu_s = {loop.cpu_seconds() - start:.4g}")
     print(f"cpu_s = {loop.cpu_seconds():.4g}")
 

@@ -196,3 +196,38 @@ def test_gate_misses_refuses_garbled_input(levels, windows):
 def test_mmd_timing_refuses_bad_arguments(tmp_path, frequency, modulus):
     with pytest.raises(ValueError):
         divider.mmd_timing(frequency, tmp_path, modulus=modulus)
+
+
+# divider bench decks
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "divider.py"
+    spec = importlib.util.spec_from_file_location("divider_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_deck_reads_the_count_only_with_fcnt_in_place():
+    module = bench()
+    counting = module.deck(4.5e9, 40e-9, gate_start=10e-9, gate_length=28e-9, counter=True)
+    assert " fcnt\n" in counting and "v(q9)" in counting and "fcnt_inv" not in counting
+    loaded = module.deck(3.1e9, 90e-9)
+    assert " fcnt\n" not in loaded and "v(q0)" not in loaded
+    assert "xfcnt_in vddut 0 div4 div4b fcnt_inv" in loaded
+
+
+def test_fcnt_input_stand_in_is_fcnt_own_input_stage():
+    # the stand-in holds only while div4 enters fcnt through one fcnt_inv and nothing else
+    from pathlib import Path
+    import re
+
+    text = (Path(__file__).resolve().parent.parent / "spice" / "fcnt.spice").read_text()
+    assert re.search(r"^\.subckt fcnt_inv vdd vss a y\s*$", text, re.M)
+    body = re.search(r"^\.subckt fcnt vdd vss in gate .*?^\.ends", text, re.M | re.S).group(0)
+    lines = [line.split(";")[0].split() for line in body.splitlines()[1:] if line.startswith("x")]
+    on_input = [words for words in lines if "in" in words[1:-1]]
+    assert len(on_input) == 1 and on_input[0][-1] == "fcnt_inv" and on_input[0][3] == "in"

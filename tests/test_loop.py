@@ -254,3 +254,28 @@ def test_mmd_model_divides_by_the_latched_modulus(tmp_path):
     ring_edges = (np.arange(200) + 0.5) / target
     last_high = ring_edges[ring_edges < 2.05e-9][-1]
     assert rise[0] == pytest.approx(last_high + 24 / target + 0.5e-9, abs=3e-12)
+
+
+def test_div2_model_halves_the_ring_with_complementary_edges(tmp_path):
+    models = loop.LoopModels(ring=CURVE, mmd_latency=0.5e-9)
+    target = 2.437e9
+    body = "\n".join([
+        f'.include "{loop.MODELS / "ring_model.spice"}"', f'.include "{loop.MODELS / "div2_model.spice"}"',
+        models.params(), "vdd vdd 0 {vdd}", "vcm vcm 0 0.85",
+        f"vc vctrl 0 {CURVE.vctrl_for(target):.9f}",
+        "xring vctrl 0 0 0 0 0 0 0 ib ck ring_model",
+        "xdiv2 vdd 0 ck vcm ibd outp outn div2_model",
+        "cp outp 0 10f", "cn outn 0 10f",
+        ".control", "tran 10p 20n 0 5p", "wrdata div2.txt v(outp) v(outn)", ".endc"])
+    ngspice.run(body, tmp_path, "div2_model")
+    table = ngspice.read_wrdata(tmp_path / "div2.txt", ["outp", "outn"])
+    middle = 1.2 - models.div2_swing / 2
+    rise_p = measure.edges(table["time"], table["outp"], middle)
+    rise_n = measure.edges(table["time"], table["outn"], middle)
+    assert rise_p.size >= 20 and rise_n.size >= 20
+    assert 1 / np.mean(np.diff(rise_p)) == pytest.approx(target / 2, rel=1e-4)
+    # outn rises half a period after outp, at outp's falling edge
+    fall_p = measure.edges(table["time"], table["outp"], middle, rising=False)
+    pairs = [fall_p[np.argmin(np.abs(fall_p - edge))] - edge for edge in rise_n[2:]]
+    assert np.max(np.abs(pairs)) < 0.2e-12
+    assert rise_n[2] - rise_p[rise_p < rise_n[2]][-1] == pytest.approx(1 / target, rel=1e-3)
