@@ -124,7 +124,7 @@ aout [dp0 dp1 dp2 dp3 dp4 dext] [ap0 ap1 ap2 ap3 ap4 aext] levels
 
 * The XSPICE parts make ngspice drop trtol to 1, which costs about 30 % more CPU time for
 * the same figures, so it goes back to the default of 7.
-.options method=trap klu
+.options method=trap
 .control
 set xtrtol=7
 tran {period / STEPS:.4g} {stop:.4g}
@@ -184,7 +184,7 @@ def clear_deck(frequency, start):
     nodes += [f"v(q{bit}_{index})" for index in range(len(CLEAR_LEADS)) for bit in range(10)]
     return "\n".join(lines) + f"""
 
-.options method=trap klu
+.options method=trap
 .control
 tran {period / 40:.4g} {stop:.4g}
 wrdata clear.txt {' '.join(nodes)}

@@ -197,7 +197,7 @@ xbsy sync sy vdd 0 sg13g2_buf_1
 xdut vdd 0 inp inn vcm p0 p1 p2 p3 p4 ext sync ibias div div4 mmd
 xload dtcin div vdd 0 sg13g2_inv_2
 xl4 d4l div4 vdd 0 sg13g2_inv_1
-.options method=trap klu
+.options method=trap
 .control
 tran {period / 40:.4g} {stop:.4g}
 wrdata timing.txt {' '.join(CHAIN)} v(div)
