@@ -68,8 +68,9 @@ def div_load():
 
 def div4_load(counter):
     """fcnt on div4 where the run reads its count. Elsewhere fcnt's input inverter stands in,
-    with about the gate area that its output drives inside fcnt: it is all the load that fcnt
-    puts on div4, and the other 270 devices of fcnt would double the cost of every time point."""
+    loaded by 5 fF for the 3.8 um of gates that it drives inside fcnt. It is the whole load that
+    fcnt puts on div4, and the rest of fcnt's 278 transistors would almost double the devices
+    evaluated at every time point."""
     if counter:
         return "xfcnt vddut 0 div4 gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 fcnt"
     return "xfcnt_in vddut 0 div4 div4b fcnt_inv\ncfcnt_in div4b 0 5f"
