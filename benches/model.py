@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import modelfit, osc
+from tileclock import modelfit, noisefit, osc
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
@@ -101,5 +101,11 @@ with open(folder / "model_sweep.txt", "w") as out:
     for point in sorted(swept, key=lambda point: point.word):
         out.write(f"{point.word:.5f}  {point.band:2d}  {point.vctrl:.4f}  {point.kvco / 1e6:9.2f}  {point.icode:2d}  "
                   f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
+
+# jitter estimate, at the corner that the specification states it at
+if noisefit.jitter_corner():
+    estimate = noisefit.estimate(curves, middles, table, icp, filt, folder / "noise")
+    estimate.write_table(folder / "noise_sources.txt")
+    print("\n".join(estimate.lines()))
 
 print(f"cpu_s = {cpu_seconds():.1f}")
