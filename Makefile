@@ -43,6 +43,7 @@ osc dtc settle tenref: venv rtl
 # plots name the commit they come from
 RUN_LABEL = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches tileclock rtl signoff || echo ' with local changes')
 OSC_TYP := build/signoff/tileclock.sim.osc/spec/osc
+MODEL_SLOW := build/signoff/tileclock.sim.model/spec/model/slow
 
 lock: venv rtl
 	TILECLOCK_PLOT=$(CURDIR)/doc/lock_transient.png TILECLOCK_RUN="$(RUN_LABEL)" \
@@ -55,6 +56,9 @@ plots: venv rtl
 		"typical, -40 C=$(OSC_TYP)/typ_temp_-40/osc_bands.txt" "typical, 125 C=$(OSC_TYP)/typ_temp_125/osc_bands.txt"
 	TILECLOCK_PLOT=$(CURDIR)/doc/lock_transient.png TILECLOCK_RUN="$(RUN_LABEL)" \
 		signoff sim signoff/tileclock.toml settle --corner typ
+	signoff sim signoff/tileclock.toml model --corner slow
+	$(PYTHON) -m tileclock.plots doc/phase_noise.png --phase-noise $(MODEL_SLOW)/noise_sources.txt \
+		--title "model bench at slow, $(RUN_LABEL) (estimate from the schematic's device noise)"
 
 lock-full: venv rtl
 	$(PYTHON) benches/lock_full.py

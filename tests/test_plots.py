@@ -81,3 +81,42 @@ def test_tuning_curves_writes_a_png(tmp_path):
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     with pytest.raises(ValueError):
         tuning_curves(tmp_path / "tuning.svg", {"27 C": (vctrl, table)})
+
+
+# phase noise
+
+def noise_table(path, rows=None):
+    header = "# word 31.0000000, L(f) at CLK_OUT in dBc/Hz (estimate)\noffset_hz ring cp total\n"
+    rows = rows or ["1.0e4 -150.0 -120.0 -119.9\n", "1.0e6 -90.0 -125.0 -90.0\n", "5.0e7 -125.0 -160.0 -125.0\n"]
+    path.write_text(header + "".join(rows))
+    return path
+
+
+def test_read_noise_table_by_share(tmp_path):
+    from tileclock.plots import read_noise_table
+
+    offsets, shares = read_noise_table(noise_table(tmp_path / "noise_sources.txt"))
+    assert offsets == pytest.approx([1e4, 1e6, 5e7])
+    assert list(shares) == ["ring", "cp", "total"]
+    assert shares["cp"] == pytest.approx([-120.0, -125.0, -160.0])
+
+
+@pytest.mark.parametrize("rows", [["1.0e4 -150.0 -120.0\n"] * 3, ["1.0e4 -150.0 x -119.9\n"] * 3,
+                                  ["1.0e6 -150.0 -120.0 -119.9\n", "1.0e4 -150.0 -120.0 -119.9\n",
+                                   "5.0e7 -150.0 -120.0 -119.9\n"]])
+def test_read_noise_table_refuses_garbled_rows(tmp_path, rows):
+    from tileclock.plots import read_noise_table
+
+    with pytest.raises(ValueError):
+        read_noise_table(noise_table(tmp_path / "noise_sources.txt", rows))
+    with pytest.raises(ValueError):
+        read_noise_table(tmp_path / "none.txt")
+
+
+def test_phase_noise_writes_a_png(tmp_path):
+    from tileclock.plots import main
+
+    table = noise_table(tmp_path / "noise_sources.txt")
+    main([str(tmp_path / "phase_noise.png"), "--phase-noise", str(table), "--title", "model at slow"])
+    data = (tmp_path / "phase_noise.png").read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"

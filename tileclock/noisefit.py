@@ -1,14 +1,17 @@
 """Noise of the blocks at one corner for the jitter estimate: the ring's impulse sensitivity from
 charge kicks in a transient, and device noise from .noise at operating points."""
 
+import os
 import re
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from loopmodel import Gain
 from loopmodel import noise as loopnoise
-from tileclock import dtcmeas, ngspice, osc
+from tileclock import dtcmeas, modelfit, ngspice, osc
 
 NODES = ("c1p", "c1n", "c2p", "c2n", "c3p", "c3n")
 
@@ -27,15 +30,17 @@ KICK_WIDTH = 3e-12
 KICK_START = 1e-9
 ISF_STEPS = 50           # time steps a period at most
 
-# The kicked run is paired with a run of the same deck with the kicks scaled to zero, because the
-# ring's period still drifts by about 0.01 ps a period after the first nanosecond (the varactor
-# bias rail recovering from the start), which is as much as a kick moves an edge over 3 periods.
-# A kick's phase shift is the change of the kicked run's edges against the quiet run's, taken
-# from the last edge before the kick to the last before the next one. By then the shift has
-# settled within 0.3 %: the varactor gates take up part of a kick's charge and give it back
-# over about 2 periods.
+# The kicked ring and a quiet copy run side by side in one transient. Two separate runs took
+# different time steps once the kicks began, which at 50 steps a period moved their edges
+# apart by up to 1 ps at random, as much as a kick does. On one time grid the copies differ
+# only by the kicks, and the ring's slow drift after its start (about 0.01 ps a period after
+# the first nanosecond, the varactor bias rail recovering) cancels too. A kick's phase shift
+# is the change of the kicked copy's edges against the quiet copy's, from the last edge before
+# the kick to the last before the next one. By then the shift has settled within 0.3 %: the
+# varactor gates take up part of a kick's charge and give it back over about 2 periods.
 ISF_OPTIONS = ".options method=trap klu abstol=1e-10 vntol=1e-5"
-BIAS_POINTS = 12
+COPIES = ("xkicked", "xquiet")
+BIAS_POINTS = 8
 
 
 def kick_phases(count=KICKS, stride=KICK_STRIDE):
@@ -63,28 +68,40 @@ def kick_wave(times, charge=KICK_CHARGE, width=KICK_WIDTH):
     return "pwl(" + " ".join(points) + ")"
 
 
+def bench_cell(band, vctrl):
+    """The osc bench as a subcircuit with BAND and VCTRL set, and its .nodeset lines for COPIES."""
+    bench = osc.BENCH.replace("{kick_siemens}", f"{osc.KICK_SIEMENS:g}")
+    bench = re.sub(r"^\.options .*$", "", bench, count=1, flags=re.M)
+    nodeset = re.search(r"^\.nodeset .*(?:\n\+.*)*", bench, flags=re.M)
+    if nodeset is None:
+        raise NoiseFitError("the osc bench has no .nodeset to copy")
+    bench = bench.replace(nodeset.group(0), "")
+    for bit in range(6):
+        bench, found = re.subn(rf"^vband{bit} bands{bit} 0 0$", f"vband{bit} bands{bit} 0 {1.2 if band >> bit & 1 else 0}",
+                               bench, flags=re.M)
+        if found != 1:
+            raise NoiseFitError(f"the osc bench has no source vband{bit} to set")
+    bench, found = re.subn(r"^vctrl vctrls 0 \S+$", f"vctrl vctrls 0 {vctrl:.6f}", bench, flags=re.M)
+    if found != 1:
+        raise NoiseFitError("the osc bench has no source vctrl to set")
+    guesses = re.findall(r"v\(([\w.]+)\)=([\d.]+)", nodeset.group(0))
+    nodesets = [".nodeset " + " ".join(f"v({copy}.{node})={value}" for node, value in guesses) for copy in COPIES]
+    return ".subckt isfbench\n" + bench + "\n.ends isfbench\n", nodesets
+
+
 def isf_deck(band, vctrl, period, steps=ISF_STEPS):
-    """The osc bench's ring and loads at BAND and VCTRL, run once with charge kicks into c1p and once
-    with the kicks scaled to zero; the six collector nodes go to isf_kicked.txt and isf_quiet.txt."""
+    """Two copies of the osc bench's ring and loads at BAND and VCTRL in one transient, with charge
+    kicks into the first one's c1p; the six collector nodes of each go to isf_nodes.txt."""
     times = kick_times(period)
     stop = times[-1] + (KICK_SPACING + 1.2) * period
-    bench = osc.BENCH.replace("{kick_siemens}", f"{osc.KICK_SIEMENS:g}")
-    bench = re.sub(r"^\.options .*$", ISF_OPTIONS, bench, count=1, flags=re.M)
-    if ISF_OPTIONS not in bench:
-        raise NoiseFitError("the osc bench has no .options line to replace")
-    saved = " ".join(f"v(xring.{node})" for node in NODES)
-    lines = [bench, "* charge kicks into c1p, scaled by vscale",
-             f"vkick kick 0 {kick_wave(times)}", "vscale kickscale 0 dc 1",
-             "bkick 0 xring.c1p i = v(kick) * v(kickscale)", ".control", f"save {saved}"]
-    lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
-    lines += [f"alter vctrl dc = {vctrl}",
-              f"tran {period / steps:.4e} {stop:.4e} 0 {period / steps:.4e}",
-              f"wrdata isf_kicked.txt {saved}",
-              "destroy all",
-              "alter vscale dc = 0",
-              f"tran {period / steps:.4e} {stop:.4e} 0 {period / steps:.4e}",
-              f"wrdata isf_quiet.txt {saved}",
-              ".endc"]
+    cell, nodesets = bench_cell(band, vctrl)
+    saved = " ".join(f"v({copy}.xring.{node})" for copy in COPIES for node in NODES)
+    lines = [ISF_OPTIONS, cell, *(f"{copy} isfbench" for copy in COPIES), *nodesets,
+             "* charge kicks into the first copy's c1p",
+             f"vkick kick 0 {kick_wave(times)}", f"bkick 0 {COPIES[0]}.xring.c1p i = v(kick)",
+             ".control", f"save {saved}",
+             f"tran {period / steps:.4e} {stop:.4e} 0 {period / steps:.4e}",
+             f"wrdata isf_nodes.txt {saved}", ".endc"]
     return "\n".join(lines) + "\n", times
 
 
@@ -207,28 +224,30 @@ def bias_points(time, waves, edge, period, count=BIAS_POINTS):
 
 
 def read_nodes(path):
-    table = ngspice.read_wrdata(path, list(NODES))
-    return table["time"], {node: table[node] for node in NODES}
+    """Time and {copy: {node: volts}} of isf_nodes.txt."""
+    names = [f"{copy}.{node}" for copy in COPIES for node in NODES]
+    table = ngspice.read_wrdata(path, names)
+    return table["time"], {copy: {node: table[f"{copy}.{node}"] for node in NODES} for copy in COPIES}
 
 
 def measure_isf(band, vctrl, period, folder, steps=ISF_STEPS):
-    """Isf of c1p, the node lags and the quiet run's bias points for the ring at BAND and VCTRL."""
+    """Isf of c1p, the node lags and the quiet copy's bias points for the ring at BAND and VCTRL."""
     folder = Path(folder)
     body, times = isf_deck(band, vctrl, period, steps)
     ngspice.run(body, folder, "ring_isf", title=f"ring impulse sensitivity, band {band} at {vctrl:.4f} V")
-    kicked_time, kicked = read_nodes(folder / "isf_kicked.txt")
-    quiet_time, quiet = read_nodes(folder / "isf_quiet.txt")
-    kicked_edges = rising_crossings(kicked_time, kicked["c1p"] - kicked["c1n"])
-    quiet_edges = rising_crossings(quiet_time, quiet["c1p"] - quiet["c1n"])
+    time, copies = read_nodes(folder / "isf_nodes.txt")
+    kicked, quiet = (copies[copy] for copy in COPIES)
+    kicked_edges = rising_crossings(time, kicked["c1p"] - kicked["c1n"])
+    quiet_edges = rising_crossings(time, quiet["c1p"] - quiet["c1n"])
     phases, shifts = kick_shifts(kicked_edges, quiet_edges, times)
     late = quiet_edges[quiet_edges < times[-1]]
     if late.size < 3:
-        raise NoiseFitError("the quiet run has too few edges")
+        raise NoiseFitError("the quiet copy has too few edges")
     measured = float(np.median(np.diff(late[-3:])))
     isf = isf_from_shifts(phases, shifts, measured)
     edge = late[-2]
-    lags = node_lags(quiet_time, quiet, edge, measured)
-    points = bias_points(quiet_time, quiet, edge, measured)
+    lags = node_lags(time, quiet, edge, measured)
+    points = bias_points(time, quiet, edge, measured)
     return isf, lags, points
 
 
@@ -384,7 +403,7 @@ def edge_timing(edge, offsets, rate):
 
 # pump and filter
 
-REF_PERIOD = 10e-9
+REF_PERIOD = modelfit.REF_PERIOD
 
 
 def code_lines(code):
@@ -425,7 +444,7 @@ xcp vdd 0 up upb dn dnb icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibia
 
 .control
 option method=trap
-tran 5p 21.5n
+tran 20p 12.5n
 meas tran up_width trig v(up) val={vdd / 2:.4f} rise=2 targ v(up) val={vdd / 2:.4f} fall=2
 meas tran dn_width trig v(dn) val={vdd / 2:.4f} rise=2 targ v(dn) val={vdd / 2:.4f} fall=2
 print up_width dn_width
@@ -484,8 +503,6 @@ def measure_lpf_noise(vctrl, folder, offsets):
 # current that charges the node and the node's capacitance give the edge's timing noise.
 
 def supply():
-    import os
-
     value = float(os.environ.get("SIGNOFF_VDD", 1.2))
     if not 0.5 < value < 2:
         raise NoiseFitError(f"SIGNOFF_VDD = {value} is not a core supply")
@@ -595,8 +612,6 @@ SHARES = {
 
 def jitter_corner():
     """True at the corner that the specification states jitter at."""
-    import os
-
     return os.environ.get("SIGNOFF_CORNER") == JITTER_CORNER
 
 
@@ -616,9 +631,6 @@ class Locked:
 
 def locked_at(word, curves, middles, table, icp, filt):
     """Band, vctrl, Kvco and loop gain at WORD, on the band that the search keeps."""
-    from loopmodel import Gain
-    from tileclock import modelfit
-
     target = word / REF_PERIOD
     band = modelfit.chosen_band(middles, target)
     if band not in curves:
@@ -678,8 +690,6 @@ class Estimate:
 
 
 def cpu_seconds():
-    import resource
-
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return children.ru_utime + children.ru_stime
 
@@ -740,8 +750,17 @@ def estimate(curves, middles, table, icp, filt, folder):
                         for name, parts in SHARES.items()}
         totals[word] = loopnoise.jitter(offsets, sum(spectra.values()), shaping.output_hz)
 
+    # the ring's white part and its flicker bound, apart, at the worse word
+    worst = max(totals, key=lambda word: (totals[word], word))
+    shaping = loopnoise.Shaping(loops[worst].gain, loops[worst].ring_hz, loops[worst].kvco)
+    ring_parts = {part: loopnoise.jitter(offsets, shaping.output_phase(loopnoise.Source(part, loopnoise.RING, density),
+                                                                       offsets), shaping.output_hz)
+                  for part, density in (("white", ring_white), ("flicker_bound", ring_excess))}
+
     index = int(np.argmin(np.abs(offsets - 1e6)))
     notes = {
+        "jitter_ring_white_ps": ring_parts["white"] * 1e12,
+        "jitter_ring_flicker_bound_ps": ring_parts["flicker_bound"] * 1e12,
         "jitter_band": first.band,
         "jitter_vctrl": first.vctrl,
         "ring_period_ps": isf.period * 1e12,

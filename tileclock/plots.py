@@ -1,4 +1,4 @@
-"""Plots of loop transients."""
+"""Plots of loop transients, tuning curves and phase noise."""
 
 from pathlib import Path
 
@@ -79,6 +79,54 @@ def tuning_curves(path, tables, title=None):
     return path
 
 
+# phase noise by source
+
+def read_noise_table(path):
+    """(offsets in Hz, {share: L(f) in dBc/Hz}) from the model bench's noise_sources.txt."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path} does not exist")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if len(rows) < 3 or rows[0][0] != "offset_hz" or len(rows[0]) < 2:
+        raise ValueError(f"{path}: not a noise table with a header and two or more rows")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if data.shape[1] != len(rows[0]) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: rows must be complete, finite and in rising offset")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(rows[0][1:])}
+
+
+def phase_noise(path, offsets, shares, title=None, floor=-200.0):
+    """Draw L(f) of each share and of the total against offset, as a small PNG at PATH."""
+    path = Path(path)
+    if path.suffix.lower() != ".png":
+        raise ValueError(f"{path} is not a .png file")
+    if not shares:
+        raise ValueError("no phase noise to draw")
+
+    figure = Figure(figsize=(6, 4), dpi=90, layout="constrained")
+    axis = figure.subplots()
+    colors = plt_colors(len(shares))
+    for color, (name, level) in zip(colors, shares.items()):
+        if np.max(level) < floor:
+            continue
+        total = name == "total"
+        axis.semilogx(offsets, level, color="black" if total else color, linewidth=1.6 if total else 0.9,
+                      label=name)
+    axis.set_ylim(bottom=floor)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) at CLK_OUT (dBc/Hz), estimate")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=2)
+    if title:
+        axis.set_title(title, fontsize=8)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    return path
+
+
 def plt_colors(count):
     from matplotlib import colormaps
 
@@ -88,12 +136,20 @@ def plt_colors(count):
 def main(argv=None):
     import argparse
 
-    parser = argparse.ArgumentParser(description="Draw the osc bench's tuning curves.")
+    parser = argparse.ArgumentParser(description="Draw the osc bench's tuning curves, or the model bench's phase noise.")
     parser.add_argument("output")
-    parser.add_argument("tables", nargs="+", help="LABEL=osc_bands.txt")
+    parser.add_argument("tables", nargs="*", help="LABEL=osc_bands.txt")
+    parser.add_argument("--phase-noise", metavar="TABLE", help="the model bench's noise_sources.txt")
     parser.add_argument("--title")
     args = parser.parse_args(argv)
 
+    if args.phase_noise:
+        if args.tables:
+            parser.error("--phase-noise takes no osc tables")
+        phase_noise(args.output, *read_noise_table(args.phase_noise), title=args.title)
+        return
+    if not args.tables:
+        parser.error("no osc table given")
     tables = {}
     for item in args.tables:
         label, separator, name = item.partition("=")
