@@ -35,11 +35,21 @@ def test_rising_crossings_refuse_garbled_input():
 
 
 def test_kick_phases_visit_every_phase_once():
-    phases = noisefit.kick_phases()
+    assert sorted(noisefit.kick_phases()) == pytest.approx(np.arange(20) / 20)
+    phases = noisefit.kick_phases(20, 7)
     assert sorted(phases) == pytest.approx(np.arange(20) / 20)
-    assert abs(phases[1] - phases[0]) > 0.2
+    assert phases[1] == pytest.approx(0.35)
     with pytest.raises(noisefit.NoiseFitError):
         noisefit.kick_phases(20, 4)
+
+
+@pytest.mark.parametrize("error", [-0.009, 0.0, 0.0044, 0.009])
+def test_kicks_cover_the_cycle_for_a_ring_off_its_curve(error):
+    guess = 1 / 3.1e9
+    times = noisefit.kick_times(guess * noisefit.KICK_PERIOD_MARGIN)
+    phases = np.sort(np.mod(times / (guess * (1 + error)), 1.0))
+    gaps = np.diff(np.concatenate((phases, [phases[0] + 1])))
+    assert gaps.max() < 0.12
 
 
 def synthetic_edges(shifts, drift=2e-15):

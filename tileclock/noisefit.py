@@ -23,8 +23,15 @@ class NoiseFitError(RuntimeError):
 # ring: impulse sensitivity
 
 KICKS = 20
-KICK_STRIDE = 7          # kick k lands at phase (7 k mod 20) / 20, so neighbours in phase are far apart in time
+KICK_STRIDE = 1
 KICK_SPACING = 3         # whole periods between kicks, on top of the step in phase
+
+# The ring runs up to about 0.5 % slower over the kicks than the tuning curve's period, which
+# is timed early after the start. Kicks placed on that period drift back through the cycle, and
+# with kicks taken out of phase order they bunched and left gaps of a fifth of a period. So the
+# kicks go in phase order on a period 1 % longer than the curve's: a ring off by less than 1 %
+# either way spreads them over the whole cycle, 0.05 to 0.11 of a period apart.
+KICK_PERIOD_MARGIN = 1.01
 KICK_CHARGE = 1e-15      # about 1 % of the charge swing on c1p
 KICK_WIDTH = 3e-12
 KICK_START = 1e-9
@@ -92,7 +99,7 @@ def bench_cell(band, vctrl):
 def isf_deck(band, vctrl, period, steps=ISF_STEPS):
     """Two copies of the osc bench's ring and loads at BAND and VCTRL in one transient, with charge
     kicks into the first one's c1p; the six collector nodes of each go to isf_nodes.txt."""
-    times = kick_times(period)
+    times = kick_times(period * KICK_PERIOD_MARGIN)
     stop = times[-1] + (KICK_SPACING + 1.2) * period
     cell, nodesets = bench_cell(band, vctrl)
     saved = " ".join(f"v({copy}.xring.{node})" for copy in COPIES for node in NODES)
