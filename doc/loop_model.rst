@@ -100,6 +100,118 @@ and word where each falls, the largest ratio of local gains inside the part of t
 that a band is used in, the pump code of each band and the CPU time. The tables
 ``model_bands.txt`` and ``model_sweep.txt`` are left in the run folder.
 
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+jitter row is an estimate: the model bench measures each block's sensitivity and device noise
+at the slow corner, and ``loopmodel.noise`` shapes every source by the linear loop and
+integrates it from 10 kHz to 50 MHz at CLK_OUT. The bench does this at the slow corner only,
+where the specification states the row, for words 31.0 and 30.8765432 (the DTC path is idle
+at the first and busy at the second), and prints the worse as ``jitter_ps``.
+
+The ring's phase noise follows Hajimiri's impulse sensitivity function. Two copies of the
+ring with the osc bench's loads, on the band and at the vctrl that the model places 31.0 on,
+run side by side in one transient. The first gets 20 kicks of 1 fC into c1p, one every three
+periods plus a twentieth, so they step through the cycle. They are placed on a period 1 %
+longer than the tuning curve's, because the ring runs up to 0.5 % slower over the kicks than
+the curve, which is timed early after the start, and kicks placed on a short period leave
+part of the cycle without a kick. A kick's phase step is the shift of the
+kicked copy's edges against the quiet copy's, from the edge before it to the last edge
+before the next kick. On one time grid the ring's slow drift after its start and the
+integration error cancel between the copies. Two separate runs took different time steps
+once the kicks began and moved their edges apart by up to 1 ps at random. Kicks of 2 fC gave
+the same h within about 5 %. With T the period and a shift dt,
+
+.. math::
+
+   h(\tau) = \frac{\Delta\phi}{\Delta q} = -\frac{2\pi\,\Delta t}{T\,\Delta q},
+
+in radians per coulomb (Gamma = q_max h in Hajimiri's terms). The other five collector
+nodes repeat c1p's waveform with a delay d_n (at slow c2p 0.167, c3p 0.336, c1n 0.496, c2n
+0.663 and c3n 0.832 of a period, measured on the quiet copy), and we take
+h_n(tau) = h(tau - d_n). At 8 bias points tau_j over one quiet period the
+six collector nodes are held at their voltages, and ``.noise`` gives the density
+P_j(f) = W_j + E_j(f) of the weighted sum of the noise currents into them, sum over n of
+h_n(tau_j) i_n, split into a white level W_j (the least density above 100 MHz) and the excess
+E_j(f) of flicker and of the filtered tail bias below it. Then
+
+.. math::
+
+   S_\phi(f) = \frac{\overline{W_j} + \left(\overline{\sqrt{E_j(f)}}\right)^2}{(2\pi f)^2},
+
+with the bar the mean over the bias points. The first term is exact for white sources
+(Gamma_rms). The second takes every bias point's share with the same sign, where Gamma_dc
+would let the signs of h cancel over the cycle, so it is an upper bound of the upconverted
+flicker.
+
+Each other source enters the loop at one of three places, and with G(f) the open-loop gain of
+the linear model and N-fold division folded into the carrier,
+
+.. math::
+
+   S_{\phi,out} = \frac{1}{4}\left[\frac{S_{\phi,ring} + (K_{vco}/f)^2 S_{v}}{|1+G|^2}
+                + \frac{|G|^2}{|1+G|^2}(2\pi f_{ring})^2 S_t\right] + (2\pi f_{out})^2 S_{t,out},
+
+where S_v is open-loop voltage noise on vctrl, S_t timing noise of an edge at the PFD input
+and S_t,out timing noise added after the loop. The factor 1/4 is div2.
+
+=================== ========================================================================
+Source              How it is measured
+=================== ========================================================================
+cp                  ``.noise`` of the output current with UP and DN on and vctrl held; the
+                    pump is on for the PFD's reset pulse (measured with REF and FB in step), a
+                    duty d of the cycle, so white noise counts d S and slower noise d^2 S;
+                    S_v = S_i abs(Z)^2
+lpf                 ``.noise`` of vctrl with the filter alone (the zero resistor)
+refbuf, pfd, mmd,   the node that sets each edge, held at half the supply with the stage's
+dtc, outbuf         input switched: its noise current S_i, the current I that charges it and
+                    its capacitance C (from an ac point) give a window t = C V / I, a white
+                    timing error of S_i t / (2 I^2) each edge, and slow noise moving the edge by
+                    t dI / I. The dtc's ramp node counts at code 0 for 31.0 and at half a ring
+                    period for 30.8765432
+DTC quantization    dither picks code k + 1 with the fraction of x as its probability, an
+                    error of LSB^2 frac (1 - frac) in variance, LSB^2 / 6 over residues spread
+                    evenly, white at 100 MHz; none at an integer word. The LSB comes from the
+                    dtc at codes 0 and 255 with its loads
+=================== ========================================================================
+
+Not counted: the ldo, which is not built yet (its noise and the ring's supply pushing), and
+div2, which has no noise deck yet. The bench prints both as missing sources. The edges count
+only each path's last stage, so the stages inside the kit flip-flops, the mmd's chain ahead
+of its output inverter and the dtc's threshold detector are left out. The sampler only
+decides lms's sign, which lms averages, so it moves no edge. The two words share the ring's
+noise from 31.0's band.
+
+The bench prints ``jitter_ps``, each share (``jitter_ring_ps``, ``jitter_cp_ps`` and so on),
+both words, the missing sources, the ring's L(f) at 1 MHz and its ISF's rms and mean, and
+leaves ``noise_sources.txt`` (L(f) of each share at CLK_OUT) in the run folder, which
+``make plots`` draws as ``doc/phase_noise.png``. The ngspice runs of the estimate take
+163 s of CPU at slow.
+
+From the model bench at slow on commit 8c574c3 (estimate, every block from the schematic),
+against the budget of the plan:
+
+============================================ ========== ==========================================
+Source                                       Budget     Estimate (ps rms, 10 kHz to 50 MHz)
+============================================ ========== ==========================================
+ring, outside the loop bandwidth             4.0        9.42 (white 5.31, flicker bound 7.78)
+charge pump and filter resistor              2.5        0.61 and 0.36
+ldo noise and supply pushing                 2.0        not counted (not built)
+dtc, mmd, pfd, refbuf, in band               2.0        0.19, 0.12, 0.20, 0.07
+DTC quantization, dithered                   1.0        0 at 31.0, 0.53 at 30.875 (worked from the run)
+div2 and outbuf                              1.0        div2 not counted, outbuf 0.04
+total at the worse word (31.0)               5.6        9.45 (30.8765432: 9.22)
+============================================ ========== ==========================================
+
+The ring sits at -81.6 dBc/Hz of white phase noise at 1 MHz from 3.1 GHz (-72.6 dBc/Hz with
+the flicker bound), and the loop's closed-loop bandwidth there is 5.35 MHz. The flicker
+bound moved from 3.5 to 7.8 ps between two runs whose ISF differed by 8 % in rms, because the
+weighted sum over the six nodes cancels differently at each bias point, so the bound is loose
+and the white part is the firmer figure.
+
+.. image:: phase_noise.png
+
 Not modelled yet
 ----------------
 

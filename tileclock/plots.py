@@ -113,8 +113,9 @@ def phase_noise(path, offsets, shares, title=None, floor=-200.0):
         if np.max(level) < floor:
             continue
         total = name == "total"
-        axis.semilogx(offsets, level, color="black" if total else color, linewidth=1.6 if total else 0.9,
-                      label=name)
+        # the total is dashed, so the share under it still shows
+        axis.semilogx(offsets, level, color="black" if total else color, linewidth=1.2 if total else 1.0,
+                      linestyle="--" if total else "-", label=name)
     axis.set_ylim(bottom=floor)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) at CLK_OUT (dBc/Hz), estimate")
