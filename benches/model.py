@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import loopbench, modelfit, osc
+from tileclock import loopbench, modelfit, noisefit, osc
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
@@ -104,5 +104,11 @@ with open(folder / "model_sweep.txt", "w") as out:
 
 # relock and spur: the loop model around the logic
 loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump, filt, folder)
+
+# jitter estimate, at the corner that the specification states it at
+if noisefit.jitter_corner():
+    estimate = noisefit.estimate(curves, middles, table, icp, filt, folder / "noise")
+    estimate.write_table(folder / "noise_sources.txt")
+    print("\n".join(estimate.lines()))
 
 print(f"cpu_s = {cpu_seconds():.1f}")
