@@ -7,8 +7,10 @@
 * and the amplifier's own offset cannot hold the core at a low current.
 xm1 na pg vdd vdd sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=1 ; long L, outputs see 0.4 to 0.9 V across
 xm2 nb pg vdd vdd sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u m=1
-xq1 na na vss vss npn13G2 Nx=1
-xq2 ne ne vss vss npn13G2 Nx=1 m=8
+* no self-heating in the core's npn: at 26 uA it is negligible, and with it the whole deck's
+* operating point failed at slow on a NaN in the thermal node
+xq1 na na vss vss npn13G2 Nx=1 selft=0
+xq2 ne ne vss vss npn13G2 Nx=1 m=8 selft=0
 xr1 nb ne vss rppd w=1.0e-6 l=20.1e-6 b=0 m=1 ; R1
 xr2a na vss vss rppd w=0.5e-6 l=108e-6 b=0 m=1 ; R2
 xr2b nb vss vss rppd w=0.5e-6 l=97.5e-6 b=0 m=1 ; 0.9 R2

@@ -528,16 +528,13 @@ def logic(folder, fits, band, icode, warm=True, sync_until=0.0):
     driven = [name for name in cosim.OUTPUTS if name not in SETTINGS]
     resistors = [f"rl_{name} {name}_l {name} {LOGIC_OHMS}" for name in driven if not (name == "sync" and sync_until)]
     if sync_until:
+        # The OR is analog because every XSPICE output sits at 0 V in the first analog
+        # operating point, which then solved the mmd with sync low and no defined state.
         resistors += [
             "* sync held high through the operating point",
             f"vsync_start sync_start 0 pwl(0 {{vdd}} {sync_until:.4g} {{vdd}} {sync_until + 50e-12:.4g} 0)",
-            "async_in [sync_l sync_start] [sync_rtl_d sync_start_d] sync_adc",
-            "async_or [sync_rtl_d sync_start_d] sync_or_d sync_or",
-            "async_out [sync_or_d] [sync_a] sync_dac",
-            f"rl_sync sync_a sync {LOGIC_OHMS}",
-            ".model sync_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
-            ".model sync_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
-            ".model sync_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50e-12 t_fall=50e-12)"]
+            "bsync_or sync_a 0 v = max(v(sync_l), v(sync_start))",
+            f"rl_sync sync_a sync {LOGIC_OHMS}"]
     resistors += [f"rs_{name} {name}_l 0 1meg" for name in SETTINGS]
     presets = {"trim": 0}
     presets.update(bits(band, BAND_BITS))
@@ -624,10 +621,11 @@ TENREF_CYCLES = 10
 CONTROL_WINDOW = (0.3, 0.9)
 STEP_CYCLE = 2
 STEP = -50e-12
-TEN_RECORD = ["ref_pfd", "fb", "div", "vctrl", "outp", "outn", "up", "dn"] + [f"{name}_buf" for name in MODULUS_BITS]
+TEN_RECORD = (["ref_pfd", "fb", "div", "vctrl", "outp", "outn", "up", "dn"] + [f"{name}_buf" for name in MODULUS_BITS]
+              + CODE_BITS)
 TEN_PROBES = (["v(xtop.xcore.ref_pfd)", "v(xtop.xcore.fb)", "v(div)", "v(xtop.vctrl)", "v(xtop.outp)",
                "v(xtop.outn)", "v(xtop.xcore.up)", "v(xtop.xcore.dn)"]
-              + [f"v(xtop.{name}_buf)" for name in MODULUS_BITS])
+              + [f"v(xtop.{name}_buf)" for name in MODULUS_BITS] + [f"v({name})" for name in CODE_BITS])
 
 # Ring start in the whole deck: no kick. An .ic or .nodeset that unbalances stage 1 makes the
 # whole deck's operating point fail, and the ring starts within a nanosecond from its loads'
@@ -651,7 +649,13 @@ IN_PLACE_RUNS = 5
 # The whole deck's operating point failed with band 21 at 0.53 V (time step too small at the
 # bias core's npn) under ngspice's usual sequence. Skipping the direct Newton attempt and
 # stepping gmin down in finer steps finds it; neither option touches the transient.
-WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100"
+# KLU solves the whole deck about 1.4 times faster than the default sparse solver, with ring
+# edges within 1 fs of it over the first 6 ns at slow.
+WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100 klu"
+
+# The real mmd's first div edge comes about 37 ring cycles after sync falls, and fb follows
+# it by the dtc's delay, so a placing run ends PLACING_CYCLES ring cycles after sync falls.
+PLACING_CYCLES = 41
 
 # Ring in its place: rising crossings 12 to 30 of outp - outn, after START_SETTLED at any corner.
 IN_PLACE_CROSSINGS = (12, 30)
@@ -692,7 +696,7 @@ def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
 def placing_run(folder, fits, name, vctrl, enable, index):
     """First div and fb edges and start error of the whole deck from VCTRL, REF held low."""
     placed = dataclasses.replace(fits, vctrl=vctrl)
-    stop = SYNC_RELEASE + 2 * REF_PERIOD
+    stop = SYNC_RELEASE + PLACING_CYCLES / fits.frequency
     label = f"{name}_place{index}"
     body = lock_deck_lines(folder, placed, reference_line=reference(1e-6), control=[
         "set xtrtol=7", WHOLE_DECK_OPTIONS,
