@@ -100,6 +100,32 @@ and word where each falls, the largest ratio of local gains inside the part of t
 that a band is used in, the pump code of each band and the CPU time. The tables
 ``model_bands.txt`` and ``model_sweep.txt`` are left in the run folder.
 
+Comparison with tenref
+----------------------
+
+tenref runs the model beside its ten cycles on transistors (``tileclock/tenmodel.py``), with
+parameters it measures itself at its corner:
+
+========== ===================================================================================
+Parameter  Where tenref takes it from
+========== ===================================================================================
+ring       its own band's curve from the osc bench, scaled by the ratio of the ring in its
+           place (bias cell, mmd and div2 as loads) to the osc bench at mid-window
+pump       Icp and balance point of its pump code, from the pump deck with the filter held
+           at the start's control voltage
+lpf        R, C1 and C2 fitted to the lpf's admittance
+dtc        its own grid of delays at codes 0, 32, ..., 256
+mmd        the divider bench's latency at modulus 24
+refbuf     the refbuf's delay with its loads
+========== ===================================================================================
+
+The model starts where the transistors did. Its control voltage is the one at which its
+curve runs at the start frequency measured on the whole deck, and its first FB edge is
+placed on the deck's first FB edge. Each cycle then takes the modulus and the DTC code that
+the logic set in the deck, read from the record at the div edges, and REF moves by the same
+50 ps from the third cycle on. ``model_error_pct`` is the largest difference of FB minus REF
+between the model and the transistors from the step on, as a share of the step.
+
 Not modelled yet
 ----------------
 

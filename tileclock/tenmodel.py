@@ -16,10 +16,10 @@ class ComparisonError(ValueError):
 
 @dataclass
 class Cycles:
-    """What the transistors did over the recorded cycles: REF edges at the pfd (s), the first FB
+    """What the transistors did over the recorded cycles: REF edges at the pfd (s), the first div
     edge (s), and the modulus, DTC code and FB minus REF error (ps) of each cycle."""
     ref: np.ndarray
-    first_fb: float
+    first_div: float
     moduli: np.ndarray
     codes: np.ndarray
     phase_ps: np.ndarray
@@ -45,7 +45,6 @@ def transistor_cycles(table, vdd, cycles=loop.TENREF_CYCLES):
     ref_rise = ref_rise[:cycles]
     fb_rise = measure.edges(time, table["fb"], half)
     phase = np.asarray(measure.phase_errors_ps(ref_rise, fb_rise, cycles))
-    first_fb = ref_rise[0] + phase[0] * 1e-12
 
     div_rise = measure.edges(time, table["div"], half)
     div_rise = div_rise[div_rise > ref_rise[0] - loop.REF_PERIOD / 2][:cycles]
@@ -53,8 +52,17 @@ def transistor_cycles(table, vdd, cycles=loop.TENREF_CYCLES):
         raise ComparisonError(f"{div_rise.size} div edges from the first REF edge on, {cycles} needed")
     latched = loop.moduli_at(time, table, div_rise, half)
     moduli = np.concatenate(([latched[0]], latched[:-1]))
-    return Cycles(ref=ref_rise, first_fb=float(first_fb), moduli=moduli,
+    return Cycles(ref=ref_rise, first_div=float(div_rise[0]), moduli=moduli,
                   codes=codes_at(time, table, div_rise, half), phase_ps=phase)
+
+
+def near_points(volts, vctrl, count=3):
+    """Indices of COUNT neighbouring points of VOLTS (rising) centred as near VCTRL as they can be."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or volts.size < count or not math.isfinite(vctrl):
+        raise ComparisonError(f"need {count} or more control voltages and a finite vctrl")
+    first = int(np.clip(np.argmin(np.abs(volts - vctrl)) - (count - 1) // 2, 0, volts.size - count))
+    return np.arange(first, first + count)
 
 
 def parameters(ring, icode, pump, filt, dtc_delays, refbuf_delay, mmd_delay, vctrl):
@@ -63,7 +71,11 @@ def parameters(ring, icode, pump, filt, dtc_delays, refbuf_delay, mmd_delay, vct
     RING is the osc bench's curve scaled by the shift of the ring in its place, PUMP the Icp
     and balance point of ICODE measured at VCTRL, and DTC_DELAYS the dtc's delays at codes
     0, 32, ..., 256 (loop.dtc_fit)."""
-    curve = TuningCurve(ring.vctrl, np.asarray(ring.freq) * ring.shift)
+    # A spline through all seven points bends back at the fast corner, where the slope
+    # triples across the window, so the model takes the parabola through the three points
+    # around the start. Ten cycles move vctrl by millivolts.
+    near = near_points(ring.vctrl, vctrl)
+    curve = TuningCurve(np.asarray(ring.vctrl)[near], np.asarray(ring.freq)[near] * ring.shift)
     current, balance = pump
     return LoopParameters(ring=Ring({int(ring.band): curve}),
                           pump=Pump({int(icode): current}, offset_vctrl=[vctrl], offset=[balance]),
@@ -75,17 +87,20 @@ def model_phases(parameters, band, icode, start_hz, cycles, step_cycle, step):
     """FB minus REF (ps) of the model over CYCLES (transistor_cycles), from the transistors' start.
 
     The model starts at the control voltage where its curve runs at START_HZ, the frequency
-    the transistors started at, and its first FB edge is placed on theirs. From STEP_CYCLE on,
-    REF moves by STEP seconds."""
+    the transistors started at, and its first div edge is placed on theirs. The first FB edge
+    is left to the model's dtc, because the deck's first div pulse follows a long low time and
+    the dtc's delay depends on that (its ramp runs faster after a long pulse). From STEP_CYCLE
+    on, REF moves by STEP seconds."""
     curve = parameters.ring.curve(band)
     vctrl = curve.vctrl_for(start_hz)
     first_ref = cycles.ref[0] - parameters.refbuf_delay
+    code = int(cycles.codes[0])
 
-    # counted ring edge before cycle 0, so that cycle 0's FB edge is the transistors' own
+    # counted ring edge before cycle 0, so that cycle 0's div edge is the transistors' own
     ref_before = first_ref - parameters.ref_period + parameters.refbuf_delay
-    fb_before = cycles.first_fb - cycles.moduli[0] / curve.frequency(vctrl)
+    fb_before = cycles.first_div - cycles.moduli[0] / curve.frequency(vctrl) + parameters.dtc.delay(code)
     model = Loop(parameters, band, vctrl, first_ref=first_ref,
-                 phase_error=fb_before - ref_before - parameters.pump.offset_at(vctrl), code=int(cycles.codes[0]))
+                 phase_error=fb_before - ref_before - parameters.pump.offset_at(vctrl), code=code)
 
     phases = []
     for cycle, (modulus, code) in enumerate(zip(cycles.moduli, cycles.codes)):
