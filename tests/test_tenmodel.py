@@ -61,10 +61,9 @@ def fits():
 
 
 def cycles(count=10, phase_ps=0.0, codes=None):
-    """Cycles whose first div edge puts FB PHASE_PS after REF with the fit's dtc at code 0."""
     ref = 30e-9 + np.arange(count) * loop.REF_PERIOD
     codes = np.zeros(count, dtype=int) if codes is None else np.asarray(codes)
-    return tenmodel.Cycles(ref=ref, first_div=ref[0] + phase_ps * 1e-12 - 150e-12, moduli=np.full(count, 24),
+    return tenmodel.Cycles(ref=ref, first_fb=ref[0] + phase_ps * 1e-12, moduli=np.full(count, 24),
                            codes=codes, phase_ps=np.zeros(count))
 
 
@@ -73,7 +72,7 @@ def test_shifted_curve_runs_the_ring_in_its_place():
     assert curve.frequency(0.6) == pytest.approx(FREQUENCY, rel=1e-9)
 
 
-def test_model_starts_on_the_first_div_edge_and_answers_the_step():
+def test_model_starts_on_the_first_fb_edge_and_answers_the_step():
     phases = tenmodel.model_phases(fits(), 21, 15, FREQUENCY, cycles(phase_ps=3.0), 2, STEP_PS * 1e-12)
     assert phases[0] == pytest.approx(3.0, abs=0.01)
     # REF 50 ps early: the step shows whole in its own cycle, then the loop takes it back

@@ -16,10 +16,10 @@ class ComparisonError(ValueError):
 
 @dataclass
 class Cycles:
-    """What the transistors did over the recorded cycles: REF edges at the pfd (s), the first div
+    """What the transistors did over the recorded cycles: REF edges at the pfd (s), the first FB
     edge (s), and the modulus, DTC code and FB minus REF error (ps) of each cycle."""
     ref: np.ndarray
-    first_div: float
+    first_fb: float
     moduli: np.ndarray
     codes: np.ndarray
     phase_ps: np.ndarray
@@ -45,6 +45,7 @@ def transistor_cycles(table, vdd, cycles=loop.TENREF_CYCLES):
     ref_rise = ref_rise[:cycles]
     fb_rise = measure.edges(time, table["fb"], half)
     phase = np.asarray(measure.phase_errors_ps(ref_rise, fb_rise, cycles))
+    first_fb = ref_rise[0] + phase[0] * 1e-12
 
     div_rise = measure.edges(time, table["div"], half)
     div_rise = div_rise[div_rise > ref_rise[0] - loop.REF_PERIOD / 2][:cycles]
@@ -52,7 +53,7 @@ def transistor_cycles(table, vdd, cycles=loop.TENREF_CYCLES):
         raise ComparisonError(f"{div_rise.size} div edges from the first REF edge on, {cycles} needed")
     latched = loop.moduli_at(time, table, div_rise, half)
     moduli = np.concatenate(([latched[0]], latched[:-1]))
-    return Cycles(ref=ref_rise, first_div=float(div_rise[0]), moduli=moduli,
+    return Cycles(ref=ref_rise, first_fb=float(first_fb), moduli=moduli,
                   codes=codes_at(time, table, div_rise, half), phase_ps=phase)
 
 
@@ -87,18 +88,18 @@ def model_phases(parameters, band, icode, start_hz, cycles, step_cycle, step):
     """FB minus REF (ps) of the model over CYCLES (transistor_cycles), from the transistors' start.
 
     The model starts at the control voltage where its curve runs at START_HZ, the frequency
-    the transistors started at, and its first div edge is placed on theirs. The first FB edge
-    is left to the model's dtc, because the deck's first div pulse follows a long low time and
-    the dtc's delay depends on that (its ramp runs faster after a long pulse). From STEP_CYCLE
-    on, REF moves by STEP seconds."""
+    the transistors started at, and its first FB edge is placed on theirs. The dtc in the deck
+    runs 35 to 67 ps later than its fit from the dtc bench, by corner, so a start placed on the
+    first div edge would begin that far from lock. From STEP_CYCLE on, REF moves by STEP
+    seconds."""
     curve = parameters.ring.curve(band)
     vctrl = curve.vctrl_for(start_hz)
     first_ref = cycles.ref[0] - parameters.refbuf_delay
     code = int(cycles.codes[0])
 
-    # counted ring edge before cycle 0, so that cycle 0's div edge is the transistors' own
+    # counted ring edge before cycle 0, so that cycle 0's FB edge is the transistors' own
     ref_before = first_ref - parameters.ref_period + parameters.refbuf_delay
-    fb_before = cycles.first_div - cycles.moduli[0] / curve.frequency(vctrl) + parameters.dtc.delay(code)
+    fb_before = cycles.first_fb - cycles.moduli[0] / curve.frequency(vctrl)
     model = Loop(parameters, band, vctrl, first_ref=first_ref,
                  phase_error=fb_before - ref_before - parameters.pump.offset_at(vctrl), code=code)
 
