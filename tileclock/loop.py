@@ -649,9 +649,9 @@ IN_PLACE_RUNS = 5
 # The whole deck's operating point failed with band 21 at 0.53 V (time step too small at the
 # bias core's npn) under ngspice's usual sequence. Skipping the direct Newton attempt and
 # stepping gmin down in finer steps finds it; neither option touches the transient.
-# KLU solves the whole deck about 1.4 times faster than the default sparse solver, with ring
-# edges within 1 fs of it over the first 6 ns at slow.
-WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100 klu"
+# KLU ran the transient about 1.3 times faster, but the operating point at typical then failed
+# where the default sparse solver finds it, so the whole deck keeps the sparse solver.
+WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100"
 
 # The real mmd's first div edge comes about 37 ring cycles after sync falls, and fb follows
 # it by the dtc's delay, so a placing run ends PLACING_CYCLES ring cycles after sync falls.
