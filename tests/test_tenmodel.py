@@ -115,3 +115,46 @@ def test_codes_read_at_div_edges():
     for bit, name in enumerate(loop.CODE_BITS):
         table[name] = np.where(time < 15e-9, 1.2 * ((5 >> bit) & 1), 1.2 * ((130 >> bit) & 1))
     assert tenmodel.codes_at(time, table, div_rise, 0.6).tolist() == [5, 130, 130]
+
+
+def pulses(time, rises, width=2e-9, edge=20e-12):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += 1.2 * (np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1))
+    return wave
+
+
+def ten_record(moduli, codes, phase_ps):
+    """div edges after each modulus at 2.4 GHz, fb 300 ps after div, REF placed for PHASE_PS;
+    each modulus and code set 4 ns before the div edge that uses it."""
+    period = 1 / 2.4e9
+    div_rise = 5e-9 + np.concatenate(([0.0], np.cumsum(moduli[:-1]))) * period
+    fb_rise = div_rise + 300e-12
+    ref_rise = fb_rise - np.asarray(phase_ps) * 1e-12
+    time = np.arange(0, div_rise[-1] + 3e-9, 5e-12)
+    table = {"time": time, "ref_pfd": pulses(time, ref_rise), "fb": pulses(time, fb_rise), "div": pulses(time, div_rise)}
+    changes = np.concatenate(([0.0], div_rise[1:] - 4e-9))
+    index = np.searchsorted(changes, time, side="right") - 1
+    for bit, name in enumerate(loop.MODULUS_BITS):
+        table[f"{name}_buf"] = 1.2 * ((np.asarray(moduli)[index] >> bit) & 1)
+    for bit, name in enumerate(loop.CODE_BITS):
+        table[name] = 1.2 * ((np.asarray(codes)[index] >> bit) & 1)
+    return table
+
+
+def test_cycles_of_a_known_record():
+    moduli = [24, 25, 24, 24, 25]
+    codes = [10, 200, 37, 0, 255]
+    phase = [1.0, -2.0, 48.0, 40.0, 30.0]
+    found = tenmodel.transistor_cycles(ten_record(moduli, codes, phase), 1.2, cycles=5)
+    # cycle k ends on div edge k, so it counts the modulus latched at edge k - 1
+    assert found.moduli.tolist() == [24, 24, 25, 24, 24]
+    assert found.codes.tolist() == codes
+    assert found.phase_ps == pytest.approx(phase, abs=0.5)
+    assert found.first_fb == pytest.approx(found.ref[0] + 1e-12, abs=0.5e-12)
+
+
+def test_cycles_need_enough_edges():
+    table = ten_record([24, 25, 24], [0, 0, 0], [0.0, 0.0, 0.0])
+    with pytest.raises(tenmodel.ComparisonError):
+        tenmodel.transistor_cycles(table, 1.2, cycles=5)
