@@ -289,6 +289,32 @@ and the white part is the firmer figure.
 
 .. image:: phase_noise.png
 
+Comparison with tenref
+----------------------
+
+tenref runs the model beside its ten cycles on transistors (``tileclock/tenmodel.py``), with
+parameters it measures itself at its corner:
+
+========== ===================================================================================
+Parameter  Where tenref takes it from
+========== ===================================================================================
+ring       its band's curve, run by tenref with the osc bench's deck, scaled by the ratio of
+           the ring in its place (bias cell, mmd and div2 as loads) to that deck at mid-window
+pump       Icp and balance point of its pump code, from the pump deck with the filter held
+           at the start's control voltage
+lpf        R, C1 and C2 fitted to the lpf's admittance
+dtc        its own grid of delays at codes 0, 32, ..., 256
+mmd        the latency at modulus 24, from tenref's own run of the divider bench's deck
+refbuf     the refbuf's delay with its loads
+========== ===================================================================================
+
+The model starts where the transistors did. Its control voltage is the one at which its
+curve runs at the start frequency measured on the whole deck, and its first FB edge is
+placed on the deck's first FB edge. Each cycle then takes the modulus and the DTC code that
+the logic set in the deck, read from the record at the div edges, and REF moves by the same
+50 ps from the third cycle on. ``model_error_pct`` is the largest difference of FB minus REF
+between the model and the transistors from the step on, as a share of the step.
+
 Not modelled yet
 ----------------
 
