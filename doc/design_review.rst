@@ -29,49 +29,56 @@ First review
        on a REF edge, and a band step after a failed acquisition.
      - The divider bench counts div4 in fcnt at every corner, and the logic bench's case
        band_search lands on the nearest band for nine words from 16.0 to 31.0 against a
-       count stand-in. Not yet covered: landings over gate phases through the model's
-       band map, and the relock row.
+       count stand-in. Its case model_band_landings runs the search through the model's
+       typical band map for 12 words both ways (other gate phases), each landing inside
+       0.3 to 0.9 V within 4 us. Bench model's relock row: 3.29 us at typ, missed at slow
+       (listed in ``signoff/pending``).
    * - DR2
      - lms learns the offset between the sampler threshold and the charge pump's
        balance point into GRID_1 to GRID_8, amplified about tenfold.
      - high
      - The lms error is the sign minus its running mean, the mean drives ofs, and the
        cp keeps the static phase offset within 10 ps by replica matching.
-     - The sampler's ofs and the cp's offset are measured by their design benches.
-       Not yet covered: lms (the model's spur sweep with sampler offsets of plus and
-       minus 5 ps, and the logic bench).
+     - The logic bench's case model_sampler_offsets trains around the model with the
+       sampler 5 ps late and early (grids within 1 ps of each other, ofs moving against
+       the offset), and bench model's spur sweep runs both offsets. The pump's balance
+       point (27 ps at typ, 61 to 65 ps at slow) lies beyond ofs's 15 ps, so the model's
+       lms sets CAL_FAIL and the spur row misses; the project row cp_offset and the spur
+       row are listed in ``signoff/pending``.
    * - DR3
      - The planned filter gives 4.6 MHz once the sampling delay is counted, and a
        fixed varactor makes Kvco / N grow with f.
      - high
      - 3.8 MHz nominal (R 12 kOhm, C1 26 pF, C2 1.3 pF at 100 uA), varactor segments
        switched with the bank's upper bits, a 6-bit cp code from a generated table.
-     - The osc bench prints Kvco / f of every band. The 6-bit cp code and the
-       segments are built. The model bench prints phase_margin, bandwidth_low and
-       bandwidth_high from the blocks at each corner; see ``signoff/pending``.
+     - The osc bench prints Kvco / f of every band and the local gain at four bands.
+       The cptable takes each band's local gain near vmid. The model bench prints
+       phase_margin, bandwidth_low and bandwidth_high from the blocks at each corner
+       (3.27 to 4.30 MHz at typ and 3.22 to 4.21 MHz at fast on commit db22313).
    * - DR4
      - At near-integer words the residue sweeps inside the loop bandwidth and the
        sign-error update random-walks the grid.
      - high
      - lms holds the grid within 0.05 of an integer, training at 16.37, mu ending at
        2^-16.
-     - The logic bench's case grid_hold_words checks the hold. Not yet covered: the
-       model's near-integer spur sweep.
+     - The logic bench's cases grid_hold_words and model_near_integer_hold check the
+       hold, the second around the model. Bench model's spur sweep covers 15
+       near-integer words; the spur row misses for DR2's cause.
    * - DR5
      - A word step after training near 30.88 reaches untrained segments.
      - medium
      - Training at 16.37 reaches codes above 220, per-segment trained flags, and mu
        back to 2^-10 on an untrained segment.
-     - The logic bench's case trim_one_training checks mu's return to 2^-10. Not yet
-       covered: the model's step case.
+     - The logic bench's case trim_one_training checks mu's return to 2^-10, and bench
+       model's step from 30.88 to 16.3 after training gives -59.6 dBc at typ.
    * - DR6
      - The emitter followers sit at 0.60 to 0.69 V, too low for a 1.2 V CML input at
        the cold corner.
      - high
      - The mmd and div2 inputs are AC-coupled through cap_cmim and biased at vcm
        (about 0.85 V) through rppd.
-     - The osc bench loads the ring with the mmd's own input network, amplifier and
-       cell 0 and with div2, the divider bench drives the mmd like the ring at every
+     - The osc bench loads the ring with the mmd's own input network and amplifier
+       and with div2, the divider bench drives the mmd like the ring at every
        corner, and tenref runs every block on transistors.
    * - DR7
      - A bank of 1.3 to 3.9 GHz misses 1.6 GHz at the fast corner and has no margin
@@ -118,9 +125,10 @@ Second review
      - high
      - While the grid is held, lms still learns a single gain factor from the signs
        just after each residue wrap and scales the held grid by it.
-     - The logic bench's case grid_hold_words (gain steps while the grid is held). Not
-       yet covered: the model's spur case trained at -40 C and run at 125 C. Listed in
-       ``signoff/pending``.
+     - The logic bench's cases grid_hold_words (gain steps while the grid is held) and
+       model_cold_to_hot (the gain within 1 % of the cold-to-hot ratio around the model).
+       Bench model's R1 spur case gives -29.2 dBc at typ, because lms has set CAL_FAIL in
+       training (DR2's cause). Listed in ``signoff/pending``.
    * - R2
      - At fractions near 1/2, 1/3 and similar ratios the residue alternates between a
        few points that advance slowly, so a grid error repeating at that ratio falls
@@ -128,8 +136,9 @@ Second review
        near-integer word then freezes the damaged grid.
      - high
      - lms also holds when k FRAC is within 0.03 of an integer for any k from 2 to 8.
-     - The logic bench checks the hold on 11 words. Not yet covered: the model's dwell
-       at 24.5025, then the spur at 24.01. Listed in ``signoff/pending``.
+     - The logic bench checks the hold on 11 words and in model_near_integer_hold.
+       Bench model's dwell at 24.5025, then 24.01, gives -41.1 dBc at typ, inside the
+       row but not the stretch row.
    * - R3
      - A locked band follows a limited temperature drift. Locked cold with the tile
        idle, a tile that heats by much more than that pins VCTRL, sets LOL and stops
@@ -139,8 +148,8 @@ Second review
        fits the fine range of any band the search can choose.
      - The ring's tails rise with absolute temperature (a delta-VBE cell). The osc
        bench's project row ring_hold locks bands near 1.6, 2.4 and 3.1 GHz at each
-       temperature and holds them at the other two; it misses its 1 % margin at slow and
-       fast -40 C, which is listed.
+       temperature and holds them at the other two; it misses its 1 % margin at fast and
+       at slow 125 C with the six-tap varactor bias, which is listed.
    * - R4
      - No bench proved the mmd, fcnt, div2 and outbuf at 3.1 GHz at the slow and fast
        corners, and word 24.37 toggles only the lowest modulus bit.
@@ -184,8 +193,10 @@ waveforms. Its findings L1 to L8 are kept here in the same way.
        300 ppm, REF is placed on the deck's own first FB edge, and the baseline of
        sign_error is a line through the cycles before the step, with the measured start
        drift as its slope.
-     - tenref prints start_error_ppm. Clean-clone CI run of commit 163b045: count 0 and
-       sign 0 at typical (15.4 ppm start) and slow (48.8 ppm).
+     - tenref prints start_error_ppm. tenref on commits 37e7262 (typ, slow) and d231baa
+       (fast), schematic: count 0 and sign 0 at every corner, starts -4.9, +13.7 and
+       -43.3 ppm. sync is held high by an analog source in the operating point, so the
+       placing runs pass at slow and fast.
    * - L2
      - After lock, settle's REF-FB error swings from cycle to cycle (about 8 ps rms at
        typical, 11 ps rms about a constant 78 ps at slow) with vctrl flat, while the spur
@@ -210,7 +221,8 @@ waveforms. Its findings L1 to L8 are kept here in the same way.
        another pump topology.
      - The pump bench and the project's row cp_offset (vctrl 0.3, 0.6 and 0.9 V, every
        corner, with mismatch samples). Pump bench on commit 9daac8e: -0.1, +23.7 and +26.2 ps at
-       typical, -22, +75 and +149 ps at slow. The row is listed in ``signoff/pending``.
+       typical, -22, +75 and +149 ps at slow. A drain-steered pump was tried and not kept
+       (commit a4677ff, 78 to 224 ps at typ). The row is listed in ``signoff/pending``.
    * - L4
      - spice/mmd.spice and spice/fcnt.spice were flat netlists written by a script.
      - medium
@@ -232,25 +244,30 @@ waveforms. Its findings L1 to L8 are kept here in the same way.
      - low
      - ``make plots`` runs the osc bench and settle at typical and draws the tuning
        curves and the lock transient, each titled with its run.
-     - doc/tuning_curves.png and doc/lock_transient.png. Phase noise by source waits for
-       the model's jitter estimate.
+     - doc/tuning_curves.png, doc/lock_transient.png and doc/phase_noise.png (the model
+       bench's jitter estimate at slow, commit 8c574c3).
    * - L7
      - CI had no room left: 68.6 minutes and 330 CPU minutes at the review, with the osc
        runs at -40 C past their time-out.
      - high
-     - The osc bench loads the ring with the stages it drives instead of the whole mmd
-       (437 to 586 s a run in CI, down from over 13 minutes).
+     - The osc bench loads the ring with the stages it drives instead of the whole mmd.
+       The dtc sweeps load out with the flip-flop's clock input stage, the divider's
+       runs that do not read fcnt load div4 with fcnt's input inverter, and settle's
+       div2 model switches both outputs on one event.
      - Not met: the clean-clone CI run of commit a18352e took 81 minutes and 478 CPU
-       minutes with the model, pump and logic benches added. Listed in
-       ``signoff/pending`` (ci-time) with the README's CPU table.
+       minutes with the model, pump and logic benches added, and the model's loop,
+       spur and jitter parts add to it. Listed in ``signoff/pending`` (ci-time) with the
+       README's CPU table.
    * - L8
      - The varactors' slope rises along the control window, so the local gain doubles
        from the lower half to the upper, where the plan allows 5 %.
      - high
      - Each stage's varactors have their own gate bias (0.82, 1.00 and 1.18 V at
        typical) from a ladder that follows the varactor threshold, so their steep
-       regions tile the window. The settle and tenref benches still take the pump code
-       from the gain across the window, and the model bench uses the local gain at the
-       locked vctrl.
-     - The osc bench prints kvco_ratio of every band and kvco_ratio_max. osc on commit 1f49343: 1.19 to 1.37, from up to 5.27 before,
-       still above the plan's 5 % and listed.
+       regions tile the window. One tap a stage left a 1.4 times ripple, so each stage
+       now takes two of six taps. The cptable takes each band's local gain near vmid,
+       and the model bench uses the local gain at the locked vctrl.
+     - The osc bench prints kvco_ratio of every band, kvco_ratio_max and the local gain
+       at four bands. osc on commits 452f33e and db22313: kvco_ratio_max 1.23 to 1.53
+       over the window and 1.14 inside the part a band uses (model at typ), still above
+       the plan's 5 % and listed.

@@ -60,6 +60,19 @@ Ring oscillator
   (thermal runaway of stage 1's HBTs), so the retry deck holds through 1000 S, which
   behaves as the old .ic. Against the .ic, typical periods moved by at most 0.005 %.
 
+- With one varactor bias tap a stage (0.82, 1.00 and 1.18 V) the local gain rippled about
+  1.4 times with a period of 0.15 V of vctrl, about the width of the part of the window a
+  band is used in, so the loop gain at lock moved 1.7 times between bands. Each stage now
+  takes two of six taps from 0.82 to 1.18 V. Evenly spaced taps let the gain fall 10 %
+  across the used part because of the body effect, so the steps shrink from 0.082 V at the
+  bottom to 0.062 V at the top. The tuning is now S-shaped with flat ends, and a band
+  locked away from mid-window and held over temperature keeps less room: ring_hold fell to
+  -0.1 % at fast and 0.26 % at slow 125 C (osc at commit db22313), which is listed.
+- The jitter estimate gives the ring 9.4 ps against its 4.0 ps budget at slow. Most of it
+  lies below 1 MHz, where the tail-reference filter's 100 kOhm resistor moves all three
+  tails together. This is open. A lower resistance with a larger capacitor at the same
+  corner would cut that noise by about 10 dB.
+
 mmd and fcnt
 ------------
 
@@ -267,3 +280,33 @@ Closing the loop
   which was 4,900 ppm off on the whole deck because the varactor's gain falls toward the
   window's lower end. They now iterate until they are within 100 ppm, and the band is
   chosen after one run in place, since the osc bench's ring reads about 2 % slower.
+- The cptable took each band's gain over the whole window, but the tiled varactors make the
+  gain at vmid 1.3 to 1.5 times the window's, and the script's current map was 4 % below
+  the pump's. Every band got code 11 or 12 where 7 or 8 was right, so the loop ran up to
+  1.7 times hot and bandwidth_high missed. The table now scales the window gain by the
+  local-to-window ratio that the osc bench measures at four bands, and takes the pump's own
+  line.
+- A drain-steered pump (units switched at their drains, pass gates to a buffered copy of
+  vctrl while idle) did not meet cp_offset. Driven straight from the pfd's complementary
+  lines, both pass gates crossed mid-rail together and the steered node floated (-7 to
+  -15 fC a pulse), which make-before-break gates fixed. The idle-node buffer still sat 7 to
+  11 mV off at 0.3 V, and even with an ideal idle node the pass gates, weak about 0.1 V
+  either side of vctrl, left 2 to 5 fC a pulse. It gave 78 to 224 ps at typ over three
+  samples and moved settle at typ to 82.8 ps, so the source-switched pump stays.
+- The pump holds FB 27 ps late at typ and 61 to 65 ps late at slow, beyond the sampler's
+  ofs reach of 15 ps, so in the model the sign stays late, lms sets CAL_FAIL in training
+  and the reset grid runs. The spur row misses for this reason (listed with cp_offset).
+- tenref's operating point failed at slow and fast. The XSPICE OR that holds sync high sat
+  at 0 V in the first operating point, so the mmd was solved with sync low and no defined
+  state, and the bias core's npn put a NaN in their self-heating node during gmin stepping.
+  sync is now held by an analog source, and the bias core's two npn run with selft=0 (26 uA,
+  as in the ring's PTAT cell).
+- KLU failed the whole deck's operating point at typ and took 14 times the iterations in the
+  divider's lowest-band run, so those decks keep the default sparse solver. settle uses KLU.
+- div2's behavioural model switched outn 1 ps after outp, which doubled the breakpoints of
+  every edge in settle. Both outputs now pass one gate of equal delay.
+- tenref's model first started on the first div edge, but the dtc in the whole deck runs
+  35 to 67 ps later than its fit. The model starts on the deck's own first FB edge.
+- The ring's impulse sensitivity first came from kicks that bunched in phase and missed its
+  peaks (jitter 6.15 ps). The kicks are now in phase order on a ring copy beside a quiet one
+  on the same time grid (9.45 ps).
