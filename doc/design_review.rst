@@ -54,7 +54,8 @@ First review
      - The osc bench prints Kvco / f of every band and the local gain at four bands.
        The cptable takes each band's local gain near vmid. The model bench prints
        phase_margin, bandwidth_low and bandwidth_high from the blocks at each corner
-       (3.27 to 4.30 MHz at typ and 3.22 to 4.21 MHz at fast on commit db22313).
+       (3.27 to 4.30 MHz at typ and 3.22 to 4.21 MHz at fast on commit db22313, 2.94
+       to 4.17 MHz at slow on commit 60fa393).
    * - DR4
      - At near-integer words the residue sweeps inside the loop bandwidth and the
        sign-error update random-walks the grid.
@@ -266,7 +267,9 @@ waveforms. Its findings L1 to L8 are kept here in the same way.
        typical) from a ladder that follows the varactor threshold, so their steep
        regions tile the window. One tap a stage left a 1.4 times ripple, so each stage
        now takes two of six taps. The cptable takes each band's local gain near vmid,
-       and the model bench uses the local gain at the locked vctrl.
+       and the model bench uses the local gain at the locked vctrl. settle and tenref
+       still compute their own pump code from the gain across the window, which is
+       listed.
      - The osc bench prints kvco_ratio of every band, kvco_ratio_max and the local gain
        at four bands. osc on commits 452f33e and db22313: kvco_ratio_max 1.23 to 1.53
        over the window and 1.14 inside the part a band uses (model at typ), still above

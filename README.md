@@ -36,15 +36,20 @@ synthesisable SystemVerilog: the registers, the sequencer, the band search, the 
 detector, lms and the cptable ROM around the fractional path (accumulator, LFSR and the
 DTC map with its dither). The fractional path runs inside the transistor decks through
 ngspice's d_cosim on Icarus, and the whole logic runs in its own cocotb bench
-(`doc/logic.rst`). The loop model is the package `loopmodel/` (`doc/loop_model.rst`):
-an edge-by-edge loop and its linear gain, with parameters that the model bench measures
-on the blocks at each corner. The ldo, the model's spur, jitter and relock figures, the
-logic's flow and every layout are not built yet. `signoff/pending` lists each of them with
-every row that is not met.
+(`doc/logic.rst`). The loop model is the package `loopmodel/` (`doc/loop_model.rst`): an
+edge-by-edge loop that closes around the RTL through cocotb on Icarus, its linear gain and
+its noise shaping, with parameters that the model bench measures on the blocks at each
+corner. The model bench prints the loop-gain rows, relock and the spur sweep at every
+corner, and at slow a jitter estimate from simulated device noise. The ldo, the logic's
+flow and every layout are not built yet. `signoff/pending` lists each of them with every
+row that is not met.
 
-The loop locks at the typical corner on the schematic: the settling run (ring, mmd and div2
-as behavioural models fitted at the corner, every other block on transistors) and the ten
-reference cycles of the whole transistor deck meet the four lock rows at typical.
+On the schematic the whole transistor deck locks at every corner: its ten reference cycles
+count every period right and correct a 50 ps step with the right sign at typical, slow and
+fast. The settling run (ring, mmd and div2 as behavioural models fitted at the corner, every
+other block on transistors) meets its rows at typical and fast. At slow the pump's static
+offset holds the phase at 64 ps against 40, and the same offset, beyond the sampler's ofs
+reach, stops the model's calibration, so the spur row misses.
 
 ## Results
 
@@ -119,8 +124,9 @@ parameters from the schematic; every other figure is from the schematic.
 | mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.84 mA | 2.67 mA | 2.99 mA |
 | logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 | | |
 
-The osc bench loads the ring with the mmd's own input network, input amplifier and cell 0,
-and with div2, which moves no band by more than 0.02 % against the whole mmd as load. It
+The osc bench loads the ring with the mmd's own input network and input amplifier, and with
+div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
+bands by 0.01 to 0.05 %. It
 times the ring's second whole cycle, which reads 0.9 to 2 % slow against a settled ring;
 that is listed in `signoff/pending`. The tuning curves of every band from the osc bench at
 typical, -40 C and 125 C, from its run on commit 577c46e (schematic; `make plots` draws them
@@ -162,26 +168,26 @@ The tools used are ngspice 45 with the IHP SG13G2 models, Icarus Verilog 13 (thr
 ngspice's d_cosim, and under cocotb for the logic bench), Yosys with read_slang, and
 Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb.
 
-CPU time of one run of each bench, one thread a run, from the CI run named under Results,
-where up to eight runs share the machine's eight cores (the dtc bench prints none, so its
-figure is the run's wall time with every core busy):
+CPU time of one run of each bench, one thread a run, from single-bench runs on the commits
+named under Results, on a machine whose eight cores were all busy (load 7 to 10):
 
 | Bench | Runs in CI | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|---|
-| osc (ngspice only), -40 C / 125 C | 6 | 453 s / 469 s | 456 s / 509 s | 477 s / 557 s | 5 min |
-| dtc | 24 | about 364 s a sample, 410 s a temperature run | | | |
-| divider (ngspice only) | 3 | 625 s | 618 s | 649 s | |
+| osc (ngspice only), -40 C / 125 C | 6 | 548 s / 626 s | not run / 670 s | 626 s / 738 s | 5 min |
+| dtc | 24 | 244 to 309 s a run | 249 to 266 s | 251 to 280 s | |
+| divider (ngspice only) | 3 | 493 s | 461 s | 497 s | |
 | pump, a mismatch sample | 9 | 166 to 182 s | 158 to 161 s | 173 to 185 s | |
-| model | 3, and 3 more for the fault cp_bit3_mirror | 816 s | 1,315 s | 923 s | 10 min |
-| settle (fits included) | 3 | 1,325 s | 1,205 s | 1,303 s | 10 min |
-| tenref (fits and placing runs included) | 3 | 1,810 s | failed in its placing run after about 500 s | the same | 15 min |
-| logic (RTL) | 1, and 1 more for the fault lock_too_early | 47 s | | | |
+| model (block fits, loop around the logic, jitter at slow) | 3, and 3 more for the fault cp_bit3_mirror | 1,133 s | 1,617 s | about 1,160 s (909 s without the loop's 250 s) | 10 min |
+| settle (fits included) | 3 | 1,151 s | 1,137 s | 1,244 s | 10 min |
+| tenref (fits, placing runs and the model included) | 3 | 2,058 s | 2,147 s | 1,990 s | 15 min |
+| logic (RTL) | 1, and 1 more for the fault lock_too_early | 110 s | | | |
 
-The whole CI run of commit a18352e took 81 min 24 s of wall time and 478 CPU minutes on
-8 cores (`/usr/bin/time` around `.ci/run`), against a budget of 45 minutes (aim 30) and 240
-CPU minutes; on a machine with two cores it would pass the 120-minute limit. The dtc bench
-(24 runs), tenref, settle and the model bench with its fault runs are most of it. This
-stands in `signoff/pending`.
+The last whole CI run, of commit a18352e, took 81 min 24 s of wall time and 478 CPU minutes
+on 8 cores (`/usr/bin/time` around `.ci/run`), against a budget of 45 minutes (aim 30) and
+240 CPU minutes. The dtc bench's lighter load cut it by 1.8 times, settle and the divider by
+10 to 25 %, but tenref now runs at every corner and the model bench has its loop, spur and
+jitter parts, so the sum above is about 500 CPU minutes, and on a machine with two cores CI
+would pass the 120-minute limit. This stands in `signoff/pending` (ci-time).
 
 `make lock-full` runs the whole transistor deck for 35 reference cycles from a 150 ps phase
 error at typical. Its run on commit c85397c is in the results table: 4,164 s of CPU, and the
