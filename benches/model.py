@@ -102,8 +102,11 @@ with open(folder / "model_sweep.txt", "w") as out:
         out.write(f"{point.word:.5f}  {point.band:2d}  {point.vctrl:.4f}  {point.kvco / 1e6:9.2f}  {point.icode:2d}  "
                   f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
 
-# relock and spur: the loop model around the logic
-loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump, filt, folder)
+# relock and spur: the loop model around the logic, with the pump at the codes the ROM can give;
+# the line through the measured codes is not a current at codes far from them
+rom_icp = {code: icp[code] for code in sorted(set(table.values()))}
+loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, rom_icp, pump, filt,
+                 folder)
 
 # jitter estimate, at the corner that the specification states it at
 if noisefit.jitter_corner():

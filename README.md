@@ -63,32 +63,43 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 
 | Row or figure | Limit | Typical | Run |
 |---|---|---|---|
-| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -32.1 ppm | settle, commit 3869b11 (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, 1,023 s of CPU |
-| settle: largest REF-FB error, last 20 cycles | 40 ps | 17.8 ps | same run |
-| settle: REF-FB error's mean and rms about it, last 20 cycles | | 11.6 ps, 3.6 ps | same run |
-| tenref: periods with a wrong count | 0 | 0 | tenref, commit 8057f40 (schematic): whole deck on transistors, 1,436 s of CPU |
-| tenref: cycles with a correction of the wrong sign | 0 | 0 | same run |
-| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | -10.0 ppm (one placing run, vctrl 0.5553 V) | same run |
-| osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.167 / 1.168 GHz, 4.233 / 4.141 GHz | osc, commit 577c46e (schematic) |
-| osc: least band overlap, -40 C / 125 C | 10 % | 71.8 / 68.1 % | same run |
-| osc: least fine range of a band (ring_fine_range) | 8 % | 9.96 / 8.53 % | osc, commit 1f49343 (schematic) |
-| osc: margin of a band locked at one temperature and held at the others (ring_hold) | 1 % | 2.88 / 2.52 % | same run |
-| osc: largest over smallest local gain inside the window (kvco_ratio_max) | 1.05 (plan) | 1.22 / 1.35 | same run |
-| osc: Kvco / f spread over the bands | 10 % (plan) | 12.8 / 9.1 % | same run |
-| model: least phase margin over every band and word | 55 deg | 55.9 deg (band 17, W 26.459) | model, commit ad032be (model, block parameters from the schematic), 580 s of CPU |
-| model: least and greatest closed-loop bandwidth | 2.8 MHz, 5.2 MHz | 3.79 MHz, 6.79 MHz (not met) | same run |
-| model: largest over nominal loop gain | | 1.71 | same run |
+| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -35.4 ppm | settle, commit 60fa393 (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, 1,240 s of CPU |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 22.8 ps | same run |
+| settle: REF-FB error's mean and rms about it, last 20 cycles | | 13.7 ps, 4.1 ps | same run |
+| tenref: periods with a wrong count | 0 | TENREF_COUNT | TENREF_RUN |
+| tenref: cycles with a correction of the wrong sign | 0 | TENREF_SIGN | same run |
+| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | TENREF_START | same run |
+| tenref: largest gap of the model from the transistors after the step (model_agreement) | 20 % | TENREF_MODEL (not met) | same run (model against the schematic) |
+| osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.156 / 1.153 GHz, 4.206 / 4.113 GHz | osc, commit 452f33e (schematic), 548 / 626 s of CPU |
+| osc: least band overlap, -40 C / 125 C | 10 % | 71.7 / 68.3 % | same run |
+| osc: least fine range of a band (ring_fine_range) | 8 % | 9.54 / 8.36 % | same run |
+| osc: margin of a band locked at one temperature and held at the others (ring_hold) | 1 % | 2.71 / 2.63 % | same run |
+| osc: largest over smallest local gain inside the window (kvco_ratio_max) | 1.05 (plan) | 1.23 / 1.52 | same run |
+| osc: Kvco / f spread over the bands | 10 % (plan) | 19.0 / 10.9 % | same run |
+| model: least phase margin over every band and word | 55 deg | 60.6 deg | model, commit db22313 (model, block parameters from the schematic), 732 s of CPU |
+| model: least and greatest closed-loop bandwidth | 2.8 MHz, 5.2 MHz | 3.27 MHz, 4.30 MHz | same run |
+| model: largest over nominal loop gain | | 1.28 | same run |
+| model: longest relock to 100 ppm, band search included (relock) | 4 us | 3.29 us (16.001 to 29.998) | model, commit a33e780, before the cptable from the local gain |
+| model: worst fractional spur after calibration (spur) | -35 dBc | -29.2 dBc (not met: R1 case at 16.003) | same run |
+| model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 9.45 ps counted at slow, without the ldo and div2, so the row stays unmeasured | model at slow, commit 8c574c3 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset) | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
-| divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 9dcd2fa (schematic), 458 s of CPU |
+| dtc: full scale at trim 0, -40 C / 125 C (dtc_range) | 688 ps | 817.0 / 788.5 ps | dtc, commit 618ff4d (schematic) |
+| dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.251 LSB | same run |
+| divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 437b3f7 (schematic), 493 s of CPU |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
-| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0 | logic, commit 433fac1 (RTL in Icarus), 34 s of CPU |
-| logic: cells on sg13g2_stdcell at typical, 1.20 V | | 30,137 (2,486 flops, no latch) | `make logic-synth`, commit bf6fd1e |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0 (1 listed miss: lms's grid 2.86 ps from the model's dtc against 1.5) | logic, commit e5ce8bb (RTL in Icarus, model cases around the loop model), 110 s of CPU |
+| logic: cells on sg13g2_stdcell at typical, 1.20 V | | 30,229 (2,491 flops, no latch) | `make logic-synth`, commit 8cc72ea |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
 
 The lock transient of the settling run (`make lock`, the settle run above):
 
 ![settle at typical](doc/lock_transient.png)
+
+Phase noise at CLK_OUT by source, from the model bench's jitter estimate at slow (the run in
+the table above; an estimate, since ngspice has no periodic noise analysis):
+
+![phase noise by source at slow](doc/phase_noise.png)
 
 At every corner, from the clean-clone CI run of commit a18352e (`bash .ci/run` with an empty
 HOME, started at 21:43, exit 0, verdict SIGNOFF OPEN, both faults caught). Model rows come from the model with block
@@ -126,10 +137,9 @@ parameters from the schematic; every other figure is from the schematic.
 
 The osc bench loads the ring with the mmd's own input network and input amplifier, and with
 div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
-bands by 0.01 to 0.05 %. It
-times the ring's second whole cycle, which reads 0.9 to 2 % slow against a settled ring;
+bands by 0.01 to 0.05 %. It times the ring's second whole cycle, which reads 0.9 to 2 % slow against a settled ring;
 that is listed in `signoff/pending`. The tuning curves of every band from the osc bench at
-typical, -40 C and 125 C, from its run on commit 577c46e (schematic; `make plots` draws them
+typical, -40 C and 125 C, from its run on commit 452f33e (schematic; `make plots` draws them
 again):
 
 ![tuning curves at typical](doc/tuning_curves.png)
@@ -160,7 +170,7 @@ it needs and calls `make ci`. Other targets:
 | Target | What it runs |
 |---|---|
 | `make osc`, `make dtc`, `make settle`, `make tenref` | one bench at the typical corner |
-| `make plots` | the osc bench and settle at typical, drawing `doc/tuning_curves.png` and `doc/lock_transient.png` |
+| `make plots` | the osc bench and settle at typical and the model bench at slow, drawing `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` |
 | `make logic-synth` | the logic mapped to sg13g2_stdcell by Yosys, with its cell count; fails on a latch or a logic loop |
 | `make lock-full` | the whole transistor deck settling at typical (about an hour, not in CI) |
 
