@@ -66,10 +66,10 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -35.4 ppm | settle, commit 60fa393 (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, 1,240 s of CPU |
 | settle: largest REF-FB error, last 20 cycles | 40 ps | 22.8 ps | same run |
 | settle: REF-FB error's mean and rms about it, last 20 cycles | | 13.7 ps, 4.1 ps | same run |
-| tenref: periods with a wrong count | 0 | TENREF_COUNT | TENREF_RUN |
-| tenref: cycles with a correction of the wrong sign | 0 | TENREF_SIGN | same run |
-| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | TENREF_START | same run |
-| tenref: largest gap of the model from the transistors after the step (model_agreement) | 20 % | TENREF_MODEL (not met) | same run (model against the schematic) |
+| tenref: periods with a wrong count | 0 | 0 | tenref, commit 92fd79f (schematic): whole deck on transistors, 1,967 s of CPU |
+| tenref: cycles with a correction of the wrong sign | 0 | 0 | same run |
+| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | +44.9 ppm (one placing run) | same run |
+| tenref: largest gap of the model from the transistors after the step (model_agreement) | 20 % | 36.4 % (not met) | same run (model against the schematic) |
 | osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.156 / 1.153 GHz, 4.206 / 4.113 GHz | osc, commit 452f33e (schematic), 548 / 626 s of CPU |
 | osc: least band overlap, -40 C / 125 C | 10 % | 71.7 / 68.3 % | same run |
 | osc: least fine range of a band (ring_fine_range) | 8 % | 9.54 / 8.36 % | same run |
@@ -183,13 +183,13 @@ named under Results, on a machine whose eight cores were all busy (load 7 to 10)
 
 | Bench | Runs in CI | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|---|
-| osc (ngspice only), -40 C / 125 C | 6 | 548 s / 626 s | not run / 670 s | 626 s / 738 s | 5 min |
+| osc (ngspice only), -40 C / 125 C | 6 | 548 s / 626 s | 546 s / 670 s | 626 s / 738 s | 5 min |
 | dtc | 24 | 244 to 309 s a run | 249 to 266 s | 251 to 280 s | |
 | divider (ngspice only) | 3 | 493 s | 461 s | 497 s | |
 | pump, a mismatch sample | 9 | 166 to 182 s | 158 to 161 s | 173 to 185 s | |
 | model (block fits, loop around the logic, jitter at slow) | 3, and 3 more for the fault cp_bit3_mirror | 1,133 s | 1,617 s | about 1,160 s (909 s without the loop's 250 s) | 10 min |
-| settle (fits included) | 3 | 1,151 s | 1,137 s | 1,244 s | 10 min |
-| tenref (fits, placing runs and the model included) | 3 | 2,058 s | 2,147 s | 1,990 s | 15 min |
+| settle (fits included) | 3 | 1,240 s | 1,137 s | 1,244 s | 10 min |
+| tenref (fits, placing runs and the model included) | 3 | 1,967 s | 2,147 s | 1,990 s | 15 min |
 | logic (RTL) | 1, and 1 more for the fault lock_too_early | 110 s | | | |
 
 The last whole CI run, of commit a18352e, took 81 min 24 s of wall time and 478 CPU minutes
