@@ -101,39 +101,43 @@ the table above; an estimate, since ngspice has no periodic noise analysis):
 
 ![phase noise by source at slow](doc/phase_noise.png)
 
-At every corner, from the clean-clone CI run of commit a18352e (`bash .ci/run` with an empty
-HOME, started at 21:43, exit 0, verdict SIGNOFF OPEN, both faults caught). Model rows come from the model with block
-parameters from the schematic; every other figure is from the schematic.
+At every corner, from the clean-clone CI run of commit 859f44b (`bash .ci/run` with an empty
+HOME, started at 03:54, exit 0, verdict SIGNOFF OPEN, 529 tests passed, both faults caught).
+Model rows come from the model with block parameters from the schematic; every other figure
+is from the schematic.
 
 | Row or figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -32.1 ppm | -52.8 ppm | -53.9 ppm |
-| settle: largest REF-FB error, last 20 cycles | 40 ps | 17.8 ps | 73.1 ps (not met) | 13.4 ps |
-| settle: REF-FB error's mean and rms about it | | 11.6 ps, 3.6 ps | 66.9 ps, 4.0 ps | 7.6 ps, 3.3 ps |
-| tenref: periods with a wrong count | 0 | 0 | no figure: the placing run's operating point failed | no figure: the same |
-| tenref: cycles with a correction of the wrong sign | 0 | 0 | no figure | no figure |
-| tenref: start frequency error | 300 ppm | -10.0 ppm | no figure | no figure |
-| osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.167 / 1.168 GHz | 0.980 / 0.984 GHz | 1.419 / 1.419 GHz |
-| osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.233 / 4.141 GHz | 3.627 / 3.485 GHz | 5.026 / 5.086 GHz |
-| osc: least band overlap, -40 C / 125 C | at least 10 % | 71.8 / 68.2 % | 70.9 / 68.1 % | 73.0 / 68.7 % |
-| osc: least fine range of a band (ring_fine_range) | at least 8 % | 9.96 / 8.53 % | 9.67 / 8.51 % | 10.20 / 8.40 % |
-| osc: margin of a band locked at one temperature and held (ring_hold) | at least 1 % | 2.90 / 2.52 % | 0.53 % (not met) / 1.73 % | 0.85 / 0.47 % (not met) |
-| osc: largest frequency change of a held band, -40 to 125 C | | 1.46 / 1.32 % | 2.07 / 1.93 % | 4.06 / 3.79 % |
-| osc: largest over smallest local gain inside the window | 1.05 (plan) | 1.22 / 1.35 | 1.19 / 1.37 | 1.24 / 1.34 |
-| osc: Kvco / f spread over the 64 bands | 10 % (plan) | 12.9 / 9.1 % | 15.1 / 8.2 % | 10.9 / 13.9 % |
+| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -27.6 ppm | -42.5 ppm | -33.0 ppm |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 20.3 ps | 69.4 ps (not met) | 15.1 ps |
+| settle: REF-FB error's mean and rms about it | | 13.4 ps, 3.0 ps | 63.8 ps, 3.3 ps | 9.9 ps, 2.5 ps |
+| tenref: periods with a wrong count | 0 | 0 | 0 | 0 |
+| tenref: cycles with a correction of the wrong sign | 0 | 0 | 0 | 0 |
+| tenref: start frequency error | 300 ppm | +44.9 ppm | +164.1 ppm | +72.1 ppm |
+| tenref: largest gap of the model after the step (model_agreement) | 20 % | 36.4 % (not met) | 40.5 % (not met) | 37.0 % (not met) |
+| osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.156 / 1.153 GHz | 0.969 / 0.970 GHz | 1.405 / 1.403 GHz |
+| osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.206 / 4.113 GHz | 3.603 / 3.459 GHz | 4.994 / 5.056 GHz |
+| osc: least band overlap, -40 C / 125 C | at least 10 % | 71.7 / 68.3 % | 70.7 / 68.1 % | 72.9 / 69.2 % |
+| osc: least fine range of a band (ring_fine_range) | at least 8 % | 9.54 / 8.36 % | 9.27 / 8.15 % | 9.84 / 8.61 % |
+| osc: margin of a band locked at one temperature and held (ring_hold) | at least 1 % | 2.71 / 2.63 % | 2.42 / 0.26 % (not met) | -0.11 / -0.09 % (not met) |
+| osc: largest frequency change of a held band, -40 to 125 C | | 1.29 / 1.67 % | 1.18 / 2.36 % | 3.90 / 4.44 % |
+| osc: largest over smallest local gain inside the window | 1.05 (plan) | 1.23 / 1.52 | 1.20 / 1.51 | 1.27 / 1.53 |
 | dtc: full scale at trim 0, -40 C and 125 C | at least 688 ps | 788 to 817 ps | 881 to 958 ps | 706 to 714 ps |
-| dtc: full scale at trim 1, -40 C and 125 C | | 450 to 476 ps | 534 to 571 ps | 398 to 410 ps |
-| dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.251 LSB | 0.243 LSB | 0.257 LSB |
-| dtc: largest distance of a code from the eight-segment grid | | 0.56 ps | 0.81 ps | 0.39 ps |
+| dtc: full scale at trim 1, -40 C and 125 C | | 450 to 476 ps | 534 to 572 ps | 398 to 410 ps |
+| dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.251 LSB | 0.230 LSB | 0.258 LSB |
+| dtc: largest distance of a code from the eight-segment grid | | 0.80 ps | 0.83 ps | 0.67 ps |
 | pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples (cp_offset) | 10 ps | 47.1 ps (not met) | 177.5 ps (not met) | 34.3 ps (not met) |
-| model: least phase margin over every band and word | 55 deg | 55.9 deg | 55.7 deg | 56.7 deg |
-| model: least closed-loop bandwidth | 2.8 MHz | 3.79 MHz | 4.50 MHz | 3.19 MHz |
-| model: greatest closed-loop bandwidth | 5.2 MHz | 6.79 MHz (not met) | 5.96 MHz (not met) | 7.31 MHz (not met) |
-| model: largest over nominal loop gain | | 1.71 | 1.31 | 2.14 |
+| model: least phase margin over every band and word | 55 deg | 60.6 deg | 60.1 deg | 60.4 deg |
+| model: least closed-loop bandwidth | 2.8 MHz | 3.27 MHz | 2.94 MHz | 3.22 MHz |
+| model: greatest closed-loop bandwidth | 5.2 MHz | 4.30 MHz | 4.17 MHz | 4.21 MHz |
+| model: largest over nominal loop gain | | 1.28 | 1.38 | 1.29 |
+| model: longest relock to 100 ppm (relock) | 4 us | 22.2 us (not met: 30.999 to 16.001) | 26.5 us (not met) | 26.6 us (not met, 2 steps never settle) |
+| model: worst fractional spur after calibration (spur) | -35 dBc | -29.0 dBc (not met) | -18.5 dBc (not met) | -17.7 dBc (not met) |
+| model: jitter at 3.1 GHz, counted sources only (estimate) | 10 ps | | 12.6 ps (ring 12.6 ps), ldo and div2 not counted, so the row stays unmeasured | |
 | divider: wrong counts at 3.1 GHz and the lowest band, and at the top band | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | fcnt: count error, and counts wrong after a late gate | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.84 mA | 2.67 mA | 2.99 mA |
-| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 | | |
+| mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.98 mA |
+| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (1 listed miss) | | |
 
 The osc bench loads the ring with the mmd's own input network and input amplifier, and with
 div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
@@ -178,26 +182,26 @@ The tools used are ngspice 45 with the IHP SG13G2 models, Icarus Verilog 13 (thr
 ngspice's d_cosim, and under cocotb for the logic bench), Yosys with read_slang, and
 Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb.
 
-CPU time of one run of each bench, one thread a run, from single-bench runs on the commits
-named under Results, on a machine whose eight cores were all busy (load 7 to 10):
+CPU time of one run of each bench, one thread a run, from the CI run named under Results,
+where up to eight runs share the machine's eight cores (the dtc bench prints none, so its
+figure is the run's wall time):
 
 | Bench | Runs in CI | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|---|
-| osc (ngspice only), -40 C / 125 C | 6 | 548 s / 626 s | 546 s / 670 s | 626 s / 738 s | 5 min |
-| dtc | 24 | 244 to 309 s a run | 249 to 266 s | 251 to 280 s | |
-| divider (ngspice only) | 3 | 493 s | 461 s | 497 s | |
-| pump, a mismatch sample | 9 | 166 to 182 s | 158 to 161 s | 173 to 185 s | |
-| model (block fits, loop around the logic, jitter at slow) | 3, and 3 more for the fault cp_bit3_mirror | 1,133 s | 1,617 s | about 1,160 s (909 s without the loop's 250 s) | 10 min |
-| settle (fits included) | 3 | 1,240 s | 1,137 s | 1,244 s | 10 min |
-| tenref (fits, placing runs and the model included) | 3 | 1,967 s | 2,147 s | 1,990 s | 15 min |
-| logic (RTL) | 1, and 1 more for the fault lock_too_early | 110 s | | | |
+| osc (ngspice only), -40 C / 125 C | 6 | 547 s / 581 s | 546 s / 626 s | 558 s / 642 s | 5 min |
+| dtc | 24 | 174 to 214 s a run | 161 to 243 s | 185 to 247 s | |
+| divider (ngspice only) | 3 | 411 s | 388 s | 406 s | |
+| pump, a mismatch sample | 9 | 147 to 160 s | 114 to 126 s | 142 to 153 s | |
+| model (block fits, loop around the logic, jitter at slow) | 3, and 3 more for the fault cp_bit3_mirror | 641 s | 909 s | 795 s | 10 min |
+| settle (fits included) | 3 | 883 s | 809 s | 910 s | 10 min |
+| tenref (fits, placing runs and the model included) | 3 | 1,532 s | 1,562 s | 1,662 s | 15 min |
+| logic (RTL) | 1, and 1 more for the fault lock_too_early | 113 s | | | |
 
-The last whole CI run, of commit a18352e, took 81 min 24 s of wall time and 478 CPU minutes
-on 8 cores (`/usr/bin/time` around `.ci/run`), against a budget of 45 minutes (aim 30) and
-240 CPU minutes. The dtc bench's lighter load cut it by 1.8 times, settle and the divider by
-10 to 25 %, but tenref now runs at every corner and the model bench has its loop, spur and
-jitter parts, so the sum above is about 500 CPU minutes, and on a machine with two cores CI
-would pass the 120-minute limit. This stands in `signoff/pending` (ci-time).
+The whole CI run of commit 859f44b took 76 min 3 s of wall time and 392 CPU minutes on
+8 cores (`/usr/bin/time` around `.ci/run`), against a budget of 45 minutes (aim 30) and 240
+CPU minutes; on a machine with two cores it would pass the 120-minute limit. tenref, the dtc
+bench's 24 runs, settle, and the model bench with its fault runs are most of it. This stands
+in `signoff/pending` (ci-time).
 
 `make lock-full` runs the whole transistor deck for 35 reference cycles from a 150 ps phase
 error at typical. Its run on commit c85397c is in the results table: 4,164 s of CPU, and the
