@@ -2,22 +2,17 @@
 """model: ring, pump and filter at this corner, then the loop gain over every band and word."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import loopbench, modelfit, noisefit, osc
+from tileclock import loop, loopbench, modelfit, noisefit, osc
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # band choice: the bank's ends in quick runs place the bands around the words, which then run
@@ -51,11 +46,11 @@ curves = modelfit.curves_from({point: hertz for point, hertz in frequencies.item
 
 # cptable ROM
 table = modelfit.read_cptable()
-codes = sorted({table[band] for band in used})
+codes = sorted(set(table.values()))
 
-# pump and filter
+# pump and filter, at every code the ROM can give
 pump = modelfit.measure_pump([codes[0], codes[-1]], folder / "pump")
-icp = modelfit.pump_line(pump)
+icp = modelfit.pump_line(pump, codes)
 filt, misfit = modelfit.measure_filter(folder / "lpf")
 
 # loop gain
@@ -102,11 +97,8 @@ with open(folder / "model_sweep.txt", "w") as out:
         out.write(f"{point.word:.5f}  {point.band:2d}  {point.vctrl:.4f}  {point.kvco / 1e6:9.2f}  {point.icode:2d}  "
                   f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
 
-# relock and spur: the loop model around the logic, with the pump at the codes the ROM can give;
-# the line through the measured codes is not a current at codes far from them
-rom_icp = {code: icp[code] for code in sorted(set(table.values()))}
-loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, rom_icp, pump, filt,
-                 folder)
+# relock and spur: the loop model around the logic
+loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump, filt, folder)
 
 # jitter estimate, at the corner that the specification states it at
 if noisefit.jitter_corner():
@@ -114,4 +106,4 @@ if noisefit.jitter_corner():
     estimate.write_table(folder / "noise_sources.txt")
     print("\n".join(estimate.lines()))
 
-print(f"cpu_s = {cpu_seconds():.1f}")
+print(f"cpu_s = {loop.cpu_seconds():.1f}")

@@ -95,11 +95,19 @@ def test_pump_current_refuses_a_reversed_pump():
 
 
 def test_pump_line_through_two_codes():
-    line = modelfit.pump_line({7: (50e-6, 0.0), 31: (200e-6, 0.0)})
+    line = modelfit.pump_line({7: (50e-6, 0.0), 31: (200e-6, 0.0)}, [7, 15, 31])
+    assert sorted(line) == [7, 15, 31]
     assert line[15] == pytest.approx(100e-6)
-    assert line[63] == pytest.approx(400e-6)
+    assert line[31] == pytest.approx(200e-6)
     with pytest.raises(modelfit.FitError):
-        modelfit.pump_line({})
+        modelfit.pump_line({}, [7])
+
+
+def test_pump_line_refuses_a_code_beyond_the_measured_ones():
+    with pytest.raises(modelfit.FitError, match="outside"):
+        modelfit.pump_line({7: (50e-6, 0.0), 8: (55e-6, 0.0)}, [7, 9])
+    with pytest.raises(modelfit.FitError, match="outside"):
+        modelfit.pump_line({7: (50e-6, 0.0), 8: (55e-6, 0.0)}, [6, 8])
 
 
 # band choice and sweep

@@ -1,12 +1,10 @@
 """Relock and spur of the model bench: the loop model around the logic with this corner's blocks."""
 
-import resource
-
 import numpy as np
 
 from loopmodel import Dtc, LoopParameters, Pump, Ring, Sampler
 from loopmodel.closed import VMID
-from tileclock import dtcbits, rtlloop
+from tileclock import dtcbits, loop, rtlloop
 from tileclock.rtlloop import Case, Step
 
 RECORD = 2000           # a whole number of residue periods of every word below
@@ -21,12 +19,6 @@ NEAR_INTEGER = (30.999, 16.001, 29.998, 17.002, 28.995, 18.005, 27.99, 19.01, 26
 OFFSET_WORDS = (30.7, 24.005, 16.001, 30.995)
 HOT_WORDS = (24.005, 30.995, 16.003)
 CASE_KEYS = {"main": "main", "sampler +5 ps": "plus5", "sampler -5 ps": "minus5", "R1 trained at -40 C": "r1"}
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def parameters(curves, icp, pump, filt, delays, offset=0.0):
@@ -58,9 +50,9 @@ def cases(curves, middles, icp, pump, filt, delays, tc, temperature):
 
 def report(curves, middles, icp, pump, filt, folder):
     """Measure the dtc, run every case and print the relock and spur figures with what was swept."""
-    started = cpu_seconds()
+    started = loop.cpu_seconds()
     every, misfit, tc, temperature = dtcbits.at_corner(folder / "dtc")
-    dtc_seconds = cpu_seconds() - started
+    dtc_seconds = loop.cpu_seconds() - started
     run = cases(curves, middles, icp, pump, filt, every, tc, temperature)
     records = rtlloop.run(run, folder / "loop")
     steps = [record for record in records if "word" in record and record.get("note") != "trained"]
@@ -112,7 +104,7 @@ def report(curves, middles, icp, pump, filt, folder):
     print(f"loop_model_cpu_s = {sum(record['model_s'] for record in costs):.1f}")
     print(f"loop_sim_cpu_s = {sum(record['cpu_s'] for record in costs):.1f}")
     print(f"dtc_cpu_s = {dtc_seconds:.1f}")
-    print(f"loop_cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"loop_cpu_s = {loop.cpu_seconds() - started:.1f}")
     print("loop swept: after training at 16.37, relock over " + ", ".join(f"{word:g}" for word in RELOCK_WORDS)
           + f" and every word below; spur over {RECORD} REF cycles after {SETTLE} more than lock at "
           + ", ".join(f"{word:g}" for word in NEAR_INTEGER) + ", 30.7, 30.88 then 16.3 (DR5), the dwell at 24.5025 "

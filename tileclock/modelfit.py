@@ -232,28 +232,33 @@ def pump_current(q_late, q_early, q_zero, delay=PUMP_DELAY):
     return float(icp), float(-q_zero / icp)
 
 
-def measure_pump(codes, folder):
-    """{code: (Icp, balance point)} at vctrl 0.6 V."""
+def measure_pump(codes, folder, vctrl=0.6):
+    """{code: (Icp, balance point)} with the lpf held at VCTRL."""
     result = {}
     for code in sorted(set(codes)):
-        log = ngspice.run(pump_deck(code), folder, f"pump_c{code}", title=f"pump current of code {code}")
+        log = ngspice.run(pump_deck(code, vctrl=vctrl), Path(folder), f"pump_c{code}",
+                          title=f"pump current of code {code} at {vctrl:.4f} V")
         found = ngspice.values(log, ["q_zero", "q_late", "q_early"])
         result[code] = pump_current(found["q_late"], found["q_early"], found["q_zero"])
     return result
 
 
-def pump_line(measured):
-    """Icp of every code from the measured ones, on the line through them in (code + 1)."""
+def pump_line(measured, wanted):
+    """Icp of each code in WANTED on the line through the measured ones in (code + 1). A code
+    outside the measured span is refused, since the line says nothing of the pump there."""
     codes = sorted(measured)
     if not codes:
         raise FitError("no pump current measured")
+    outside = [code for code in wanted if not codes[0] <= code <= codes[-1]]
+    if outside:
+        raise FitError(f"pump codes {outside} lie outside the measured codes {codes[0]} to {codes[-1]}")
     units = np.array([code + 1 for code in codes], dtype=float)
     currents = np.array([measured[code][0] for code in codes])
     if len(codes) == 1:
         slope, offset = currents[0] / units[0], 0.0
     else:
         slope, offset = np.polyfit(units, currents, 1)
-    return {code: float(slope * (code + 1) + offset) for code in range(64)}
+    return {code: float(slope * (code + 1) + offset) for code in wanted}
 
 
 # filter

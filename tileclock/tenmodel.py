@@ -2,12 +2,11 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from loopmodel import Dtc, Loop, LoopParameters, Pump, Ring, TuningCurve
-from tileclock import loop, measure, modelfit, ngspice
+from tileclock import loop, measure, modelfit
 
 
 class ComparisonError(ValueError):
@@ -136,8 +135,5 @@ def model_error_pct(model_ps, measured_ps, step_cycle, step_ps):
 # block runs for the model's parameters
 
 def pump_at(folder, icode, vctrl):
-    """Icp and balance point of ICODE with the lpf held at VCTRL (modelfit's pump deck)."""
-    log = ngspice.run(modelfit.pump_deck(icode, vctrl=vctrl), Path(folder), f"pump_c{icode}",
-                      title=f"pump current of code {icode} at {vctrl:.4f} V")
-    found = ngspice.values(log, ["q_zero", "q_late", "q_early"])
-    return modelfit.pump_current(found["q_late"], found["q_early"], found["q_zero"])
+    """Icp and balance point of ICODE with the lpf held at VCTRL."""
+    return modelfit.measure_pump([icode], folder, vctrl)[icode]
