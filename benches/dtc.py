@@ -2,6 +2,7 @@
 """dtc bench: delay of every code at both trim settings, and the linearity figures."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +15,13 @@ from tileclock import dtcmeas, ngspice  # noqa: E402
 # costs a small part of the real pfd and sampler. A short run with the real loads checks the difference
 # at the grid codes.
 # grid_error_ps is the largest distance of a code's delay from the loop's eight-segment grid.
+
+def cpu_seconds():
+    """CPU time of this process and the ngspice runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc_bench"))
@@ -51,6 +59,7 @@ def main():
     table = "code delay_trim0_ps delay_trim1_ps\n" + "".join(
         f"{code} {d0 * 1e12:.4f} {d1 * 1e12:.4f}\n" for code, d0, d1 in zip(codes, delay_long, delay_short))
     (folder / "delays.txt").write_text(table)
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 
