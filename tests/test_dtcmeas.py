@@ -249,6 +249,14 @@ def test_stand_in_sizes_are_the_kit_flip_flop_clock_input():
     assert stand_in == on_clock
 
 
+def test_deck_saves_only_what_the_sweep_reads():
+    control = dtcmeas.deck([5, 6], trim=0).split(".control")[1].splitlines()
+    save = control.index("save v(in) v(out) v(vdd) i(vdtc)")
+    assert save < next(index for index, line in enumerate(control) if line.startswith("tran "))
+    assert any(line.startswith("wrdata ") and line.endswith(" v(in) v(out) v(vdd)") for line in control)
+    assert any("i(vdtc)" in line for line in control if line.startswith("meas "))
+
+
 def test_real_load_replaces_the_stand_in(monkeypatch):
     monkeypatch.setattr(dtcmeas, "cells", lambda: {"dtc", "pfd", "sampler"})
     loads = dtcmeas.deck([5, 6], trim=0, real=True).split("xdtc")[1].splitlines()

@@ -224,6 +224,7 @@ def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH):
         "",
         ".control",
         "option method=trap reltol=1e-4 trtol=1",
+        "save v(in) v(out) v(vdd) i(vdtc)",
         f"tran 1n {stop:.6g}",
         f"meas tran idtc avg i(vdtc) from={start:.6g} to={stop:.6g}",
         "print idtc",
