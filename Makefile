@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test check ci lock lock-full plots osc dtc settle tenref clean
+.PHONY: all venv rtl test check ci lock lock-full dtc-load plots osc dtc settle tenref clean
 
 all: rtl
 
@@ -62,6 +62,10 @@ plots: venv rtl
 
 lock-full: venv rtl
 	$(PYTHON) benches/lock_full.py
+
+# the real pfd and sampler on the dtc's out against the sweeps' stand-in, at typical
+dtc-load: venv
+	$(PYTHON) benches/dtc_load.py
 
 clean:
 	rm -rf build

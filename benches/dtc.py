@@ -12,8 +12,8 @@ from tileclock import dtcmeas, ngspice  # noqa: E402
 
 
 # The sweeps load out with the clock input of the kit flip-flop behind the pfd's fb pin and 10 fF, which
-# costs a small part of the real pfd and sampler. A short run with the real loads checks the difference
-# at the grid codes.
+# costs a small part of the real pfd and sampler. benches/dtc_load.py (make dtc-load) measures the
+# difference at the grid codes.
 # grid_error_ps is the largest distance of a code's delay from the loop's eight-segment grid.
 
 def cpu_seconds():
@@ -30,7 +30,6 @@ def main():
     try:
         delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0)
         delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1)
-        loaded = dtcmeas.grid(folder, trim=0, in_loop=False)
         long = dtcmeas.linearity(delay_long)
         short = dtcmeas.linearity(delay_short)
         grid_error = dtcmeas.worst(dtcmeas.grid_errors(delay_long), dtcmeas.grid_errors(delay_short))
@@ -49,7 +48,6 @@ def main():
         "offset_trim_ps": short["offset"] * 1e12,
         "monotonic": int(long["monotonic"] and short["monotonic"]),
         "idd_ua": current * 1e6,
-        "load_error_ps": dtcmeas.worst(loaded - delay_long[list(dtcmeas.GRID_CODES)]) * 1e12,
         "grid_error_ps": grid_error * 1e12,
     }
     for name, value in figures.items():
