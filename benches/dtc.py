@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""dtc bench: delay of every code at both trim settings, and the linearity figures."""
+"""dtc bench: delay of every code at both trim settings and the linearity figures, or the end codes alone."""
 
 import os
 import resource
@@ -15,6 +15,9 @@ from tileclock import dtcmeas, ngspice  # noqa: E402
 # costs a small part of the real pfd and sampler. benches/dtc_load.py (make dtc-load) measures the
 # difference at the grid codes.
 # grid_error_ps is the largest distance of a code's delay from the loop's eight-segment grid.
+#
+# Only a mismatch sample sweeps every code, because only dtc_dnl needs the steps. A plain run, which
+# in this configuration is one of dtc_range's temperature ends, times codes 0 and 255 at both trims.
 
 def cpu_seconds():
     """CPU time of this process and the ngspice runs it has waited for."""
@@ -23,19 +26,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc_bench"))
+def sweep_figures(folder):
     codes = list(range(2 ** dtcmeas.BITS))
-
-    try:
-        delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0)
-        delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1)
-        long = dtcmeas.linearity(delay_long)
-        short = dtcmeas.linearity(delay_short)
-        grid_error = dtcmeas.worst(dtcmeas.grid_errors(delay_long), dtcmeas.grid_errors(delay_short))
-    except (ngspice.SimulationError, dtcmeas.MeasurementError) as error:
-        print(f"dtc bench failed: {error}", file=sys.stderr)
-        return 1
+    delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0)
+    delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1)
+    long = dtcmeas.linearity(delay_long)
+    short = dtcmeas.linearity(delay_short)
+    grid_error = dtcmeas.worst(dtcmeas.grid_errors(delay_long), dtcmeas.grid_errors(delay_short))
 
     figures = {
         "full_scale_ps": long["full_scale"] * 1e12,
@@ -50,6 +47,36 @@ def main():
         "idd_ua": current * 1e6,
         "grid_error_ps": grid_error * 1e12,
     }
+    return figures, codes, delay_long, delay_short
+
+
+def end_figures(folder):
+    long_ends = dtcmeas.ends(folder, "ends_trim0", trim=0)
+    short_ends = dtcmeas.ends(folder, "ends_trim1", trim=1)
+    long = dtcmeas.end_points(*long_ends)
+    short = dtcmeas.end_points(*short_ends)
+
+    figures = {
+        "full_scale_ps": long["full_scale"] * 1e12,
+        "full_scale_trim_ps": short["full_scale"] * 1e12,
+        "lsb_ps": long["lsb"] * 1e12,
+        "lsb_trim_ps": short["lsb"] * 1e12,
+        "offset_ps": long["offset"] * 1e12,
+        "offset_trim_ps": short["offset"] * 1e12,
+    }
+    return figures, [0, 2 ** dtcmeas.BITS - 1], long_ends, short_ends
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc_bench"))
+
+    try:
+        measure = sweep_figures if dtcmeas.every_code(os.environ) else end_figures
+        figures, codes, delay_long, delay_short = measure(folder)
+    except (ngspice.SimulationError, dtcmeas.MeasurementError) as error:
+        print(f"dtc bench failed: {error}", file=sys.stderr)
+        return 1
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

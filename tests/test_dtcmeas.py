@@ -125,6 +125,26 @@ def test_too_few_or_broken_delays_raise():
         dtcmeas.linearity([1e-12, np.nan, 3e-12])
 
 
+def test_end_points_match_the_sweep_of_a_known_line():
+    delay = 270 * PS + 3.2 * PS * np.arange(256)
+    sweep = dtcmeas.linearity(delay)
+    ends = dtcmeas.end_points(delay[0], delay[-1])
+    assert ends["full_scale"] == pytest.approx(816 * PS)
+    assert ends["lsb"] == pytest.approx(3.2 * PS)
+    assert ends["offset"] == pytest.approx(270 * PS)
+    for name in ("full_scale", "lsb", "offset"):
+        assert ends[name] == pytest.approx(sweep[name])
+
+
+def test_end_points_refuse_swapped_or_broken_delays():
+    with pytest.raises(MeasurementError, match="not above"):
+        dtcmeas.end_points(1085 * PS, 269 * PS)
+    with pytest.raises(MeasurementError, match="not finite"):
+        dtcmeas.end_points(269 * PS, np.inf)
+    with pytest.raises(MeasurementError, match="not finite"):
+        dtcmeas.end_points(np.nan, 1085 * PS)
+
+
 def test_grid_errors_find_a_bow_inside_a_segment():
     codes = np.arange(256)
     bow = np.where(codes // 32 == 2, 0.01 * (codes % 32) * (32 - codes % 32), 0.0)
@@ -300,3 +320,38 @@ def test_grid_for_the_loop_uses_the_bias_cell_and_the_long_pulse(monkeypatch):
     dtcmeas.grid("unused", trim=1, in_loop=False)
     assert calls[0] == ("grid_trim0", dtcmeas.GRID_CODES, True, True, dtcmeas.LOOP_HIGH)
     assert calls[1] == ("grid_trim1_sweep_bias", dtcmeas.GRID_CODES, True, False, dtcmeas.HIGH)
+
+
+# run kinds
+
+def test_a_mismatch_sample_or_a_hand_run_sweeps_every_code():
+    assert dtcmeas.every_code({"SIGNOFF_DIR": "run", "SIGNOFF_SEED": "3"}) is True
+    assert dtcmeas.every_code({"SIGNOFF_DIR": "run", "SIGNOFF_SEED": "10001"}) is True
+    assert dtcmeas.every_code({}) is True
+
+
+def test_a_plain_signoff_run_takes_the_ends_alone():
+    assert dtcmeas.every_code({"SIGNOFF_DIR": "run", "SIGNOFF_SEED": ""}) is False
+    assert dtcmeas.every_code({"SIGNOFF_DIR": "run", "SIGNOFF_SEED": " "}) is False
+
+
+def test_a_signoff_run_without_a_seed_variable_fails():
+    with pytest.raises(MeasurementError, match="SIGNOFF_SEED"):
+        dtcmeas.every_code({"SIGNOFF_DIR": "run"})
+
+
+def test_ends_take_code_0_and_the_settled_code_255(monkeypatch):
+    asked = {}
+
+    def sweep(folder, name, codes, trim):
+        asked.update(codes=list(codes), trim=trim)
+        # code 255 creeps up over its first cycles, as the ramp current settles
+        delay = [270 * PS] + [(1086 - 2.3 * 0.3 ** cycle) * PS for cycle in range(len(codes) - 1)]
+        return np.array(delay), 60e-6
+
+    monkeypatch.setattr(dtcmeas, "sweep", sweep)
+    first, last = dtcmeas.ends("unused", "ends_trim1", trim=1)
+    assert asked["trim"] == 1
+    assert asked["codes"] == [0] + [255] * (dtcmeas.WARMUP + 1)
+    assert first == pytest.approx(270 * PS)
+    assert last == pytest.approx(1086 * PS, abs=0.01 * PS)

@@ -83,6 +83,17 @@ def linearity(delay):
     }
 
 
+def end_points(first, last, codes=2 ** BITS):
+    """Offset, full scale and end-point LSB from the delays of the lowest and highest of CODES codes."""
+    first, last = float(first), float(last)
+    if not (np.isfinite(first) and np.isfinite(last)):
+        raise MeasurementError("a delay is not finite")
+    full_scale = last - first
+    if full_scale <= 0:
+        raise MeasurementError(f"delay of the last code is not above the first ({full_scale:.3e} s)")
+    return {"offset": first, "full_scale": full_scale, "lsb": full_scale / (codes - 1)}
+
+
 def grid_errors(delay, codes=GRID_CODES):
     """Delay of every code minus the straight line between the grid codes around it.
 
@@ -248,6 +259,28 @@ def sweep(folder, name, codes, trim, real=False, bias_cell=False, high=HIGH):
     level = float(np.median(table["vdd"])) / 2
     kept = table["time"] >= rising_edge(WARMUP) - SETUP
     return delays(table["time"][kept], table["in"][kept], table["out"][kept], level, len(codes)), current
+
+
+def every_code(environ):
+    """True for a mismatch sample (signoff sets SIGNOFF_SEED) or a run outside signoff, False for
+    a plain signoff run, which sets SIGNOFF_SEED empty."""
+    if "SIGNOFF_DIR" not in environ:
+        return True
+    if "SIGNOFF_SEED" not in environ:
+        raise MeasurementError("signoff gave no SIGNOFF_SEED, so a sample cannot be told from a plain run")
+    return environ["SIGNOFF_SEED"].strip() != ""
+
+
+def ends(folder, name, trim):
+    """Delays (s) of codes 0 and 255 at TRIM, each after the bias has settled at that code.
+
+    The ramp current keeps a memory of the last few cycles' load, so code 255 right after code 0
+    reads 2.3 ps short of its value in a sweep (schematic, typical at -40 C, decks of commit
+    6b8c35d). Code 255 is held for WARMUP more cycles and its last cycle is taken, which came
+    within 0.01 ps of the sweep there at both trims."""
+    codes = [0] + [2 ** BITS - 1] * (WARMUP + 1)
+    delay, _ = sweep(folder, name, codes, trim)
+    return delay[0], delay[-1]
 
 
 def grid(folder, trim=0, in_loop=True):
