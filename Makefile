@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test check ci lock lock-full plots osc dtc settle tenref clean
+.PHONY: all venv rtl test check ci lock lock-full plots cptable osc dtc settle tenref clean
 
 all: rtl
 
@@ -62,6 +62,18 @@ plots: venv rtl
 
 lock-full: venv rtl
 	$(PYTHON) benches/lock_full.py
+
+# The cptable ROM from the ring's band and local-gain runs at typical, -40 C and 125 C. Each
+# temperature is a run of its own, so `make -j2 cptable` runs the two side by side.
+CPTABLE_RUNS := build/work/cptable
+CPTABLE_TEMPS := -40 125
+
+cptable: $(foreach temp,$(CPTABLE_TEMPS),$(CPTABLE_RUNS)/temp_$(temp)/osc_local.txt)
+	$(PYTHON) rtl/gen_cptable.py --run "the osc bench at typical, -40 C and 125 C, make cptable on $(RUN_LABEL) (schematic)" \
+		$(foreach temp,$(CPTABLE_TEMPS),$(CPTABLE_RUNS)/temp_$(temp)/osc_bands.txt)
+
+$(CPTABLE_RUNS)/temp_%/osc_local.txt: venv
+	$(PYTHON) benches/cptable.py $* $(@D)
 
 clean:
 	rm -rf build

@@ -2,41 +2,20 @@
 """osc: every band of the ring at both ends and the middle of the control window, with its loads."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import modelfit, osc
+from tileclock import loop, osc
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/osc"))
-points = [(band, vctrl) for band in range(osc.BANDS) for vctrl in (osc.WINDOW[0], osc.MIDDLE, osc.WINDOW[1])]
 
-start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-frequencies = osc.measure(points, folder)
+frequencies = osc.measure(osc.window_points(), folder)
 for name, value in osc.figures(frequencies).items():
     print(f"{name} = {value:.6g}")
 print(f"fine_range_min_pct = {osc.fine_range_pct(frequencies):.6g}")
-
-with open(folder / "osc_bands.txt", "w") as table:
-    table.write("band  f_0.3V_GHz  f_0.6V_GHz  f_0.9V_GHz\n")
-    for band in range(osc.BANDS):
-        row = [frequencies[(band, vctrl)] / 1e9 for vctrl in (osc.WINDOW[0], osc.MIDDLE, osc.WINDOW[1])]
-        table.write(f"{band:4d}  " + "  ".join(f"{f:10.5f}" for f in row) + "\n")
-
-# local gain about the middle on a few bands, timed after settling
-local = modelfit.settled_frequencies([(band, vctrl) for band in osc.LOCAL_BANDS for vctrl in osc.LOCAL], folder,
-                                     "osc_local")
-with open(folder / "osc_local.txt", "w") as table:
-    table.write("band  " + "  ".join(f"f_{vctrl:g}V_GHz" for vctrl in osc.LOCAL) + "\n")
-    for band in osc.LOCAL_BANDS:
-        table.write(f"{band:4d}  " + "  ".join(f"{local[(band, vctrl)] / 1e9:10.5f}" for vctrl in osc.LOCAL) + "\n")
-window = osc.figures(frequencies)
-for band in osc.LOCAL_BANDS:
-    gain = osc.local_kvco_over_f(*(local[(band, vctrl)] for vctrl in osc.LOCAL))
-    print(f"kvco_local_f_{band:02d} = {gain:.6g}")
-    print(f"kvco_local_over_window_{band:02d} = {gain / window[f'kvco_f_{band:02d}']:.6g}")
+osc.write_bands(folder / "osc_bands.txt", frequencies)
 
 # bands locked here, held at their vctrl at the other temperatures
 own = float(os.environ.get("SIGNOFF_TEMP", 27))
@@ -57,5 +36,4 @@ with open(folder / "osc_hold.txt", "w") as table:
         row = [held[temp][(band, vctrl)] / 1e9 for temp in sorted(held)]
         table.write(f"{band:4d}  {vctrl:7.4f}  " + "  ".join(f"{f:10.5f}" for f in row) + "\n")
 
-used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-print(f"ngspice CPU time: {used:.0f} s")
+print(f"cpu_s = {loop.cpu_seconds():.1f}")

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
-"""Writes rtl/cptable.sv, the band to charge-pump code ROM, from the osc bench's band tables.
+"""Writes rtl/cptable.sv, the band to charge-pump code ROM, from the ring's band tables.
 
+    make cptable
     python3 rtl/gen_cptable.py --run "RUN" osc_bands.txt [osc_bands.txt ...] [-o rtl/cptable.sv]
 
-Each table has a header line and rows of band and frequency in GHz at 0.3, 0.6 and 0.9 V, and
-osc_local.txt of the same run beside it gives a few bands' frequencies at 0.55 and 0.65 V after
-settling. A band is used within about 0.06 V of 0.6 V, where the gain differs from the window's
-by the varactors' tiling. So Kvco / f of every band is its slope at 0.6 V on the monotone cubic
-through the three points (the loop's ring model) over f(0.6 V), scaled by the ratio of local to
-window Kvco / f of the local table's bands, interpolated over the bank. Kvco / N is then Kvco / f
+benches/cptable.py writes the tables at one temperature, and `make cptable` runs it at -40 and
+125 C and then this script. Each osc_bands.txt has a header line and rows of band and frequency
+in GHz at 0.3, 0.6 and 0.9 V, and osc_local.txt of the same run beside it gives a few bands'
+frequencies at 0.55 and 0.65 V after settling.
+
+A band is used within about 0.06 V of 0.6 V, where the gain differs from the window's by the
+varactors' tiling. So Kvco / f of every band is its slope at 0.6 V on the monotone cubic through
+the three points (the loop's ring model) over f(0.6 V), scaled by the ratio of local to window
+Kvco / f of the local table's bands, interpolated over the bank. Kvco / N is then Kvco / f
 times 100 MHz. With several tables (temperatures), the geometric mean of Kvco / N sets the code,
 so the gain error splits evenly between them. The code is the pump's own, from its current at
 codes 11 and 12 at typical.

@@ -1,5 +1,7 @@
 """The band to charge-pump code ROM and the script that writes it."""
 
+import importlib.util
+import os
 import re
 import subprocess
 import sys
@@ -159,3 +161,59 @@ def test_committed_rom():
     # Kvco / f is within about 15 % over the bands, so the currents are too
     currents = codes + 1
     assert codes.min() >= 4 and currents.max() / currents.min() <= 1.25
+
+
+def cptable_bench():
+    spec = importlib.util.spec_from_file_location("cptable_bench", ROOT / "benches" / "cptable.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_writes_tables_the_script_reads(monkeypatch, tmp_path):
+    from tileclock import modelfit, osc
+
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    seen = []
+
+    def line(band, vctrl):
+        return (2.4e9 + 0.312e9 * (vctrl - 0.6)) * (1 - 1e-3 * band)
+
+    def measure(points, folder, name="osc"):
+        seen.append(Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        return {point: line(*point) for point in points}
+
+    def settled(points, folder, name="ring_settled", quick=False):
+        seen.append(os.environ["SIGNOFF_TEMP"])
+        return {point: line(*point) for point in points}
+
+    monkeypatch.setattr(osc, "measure", measure)
+    monkeypatch.setattr(modelfit, "settled_frequencies", settled)
+    assert cptable_bench().main(["-40", str(tmp_path / "cold")]) == 0
+    assert ".temp -40" in seen[0] and seen[1] == "-40"
+    assert os.environ["SIGNOFF_HEADER"] == str(header) and "SIGNOFF_TEMP" not in os.environ
+    # Kvco / f of 0.13 / V in every band, locally too: code 14 as for 2.4 GHz and 312 MHz/V
+    assert set(gen_cptable.codes([gen_cptable.read_run(tmp_path / "cold" / "osc_bands.txt")])) == {14}
+
+
+def test_bench_fails_without_its_tables(monkeypatch, tmp_path):
+    from tileclock import ngspice, osc
+
+    folder = tmp_path / "hot"
+    table(folder, straight(2.4, 0.312))
+
+    def measure(points, folder, name="osc"):
+        raise ngspice.SimulationError("measures missing or failed: period_b00_v300")
+
+    monkeypatch.setattr(osc, "measure", measure)
+    bench = cptable_bench()
+    with pytest.raises(ngspice.SimulationError):
+        bench.main(["125", str(folder)])
+    # the tables of an earlier run are gone, so the ROM cannot be written from them
+    assert not (folder / "osc_bands.txt").exists() and not (folder / "osc_local.txt").exists()
+    with pytest.raises(OSError):
+        gen_cptable.read_run(folder / "osc_bands.txt")
+    assert bench.main(["125"]) == 2

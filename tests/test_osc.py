@@ -483,3 +483,37 @@ def test_read_local_refuses_garbled_tables(tmp_path, rows):
         osc.read_local(local_table(tmp_path / "osc_local.txt", rows))
     with pytest.raises(ValueError):
         osc.read_local(tmp_path / "missing.txt")
+
+
+def test_window_points_run_band_by_band():
+    points = osc.window_points()
+    assert len(points) == 3 * osc.BANDS == len(set(points))
+    assert points[:4] == [(0, 0.3), (0, 0.6), (0, 0.9), (1, 0.3)]
+    assert points[-1] == (osc.BANDS - 1, 0.9)
+
+
+def test_band_table_reads_back(tmp_path):
+    bands = synthetic()
+    path = tmp_path / "osc_bands.txt"
+    osc.write_bands(path, bands)
+    table = osc.read_bands(path, bands=osc.BANDS)
+    assert table[0] == pytest.approx([bands[(0, 0.3)], bands[(0, 0.6)], bands[(0, 0.9)]], rel=1e-5)
+    assert table[63][0] == pytest.approx(bands[(63, 0.3)], rel=1e-4)
+    # columns in window order, so the slowest end of a band is on the left
+    assert np.all(table[:, 0] < table[:, 1]) and np.all(table[:, 1] < table[:, 2])
+    del bands[(40, 0.9)]
+    with pytest.raises(ValueError, match="40"):
+        osc.write_bands(tmp_path / "short.txt", bands)
+
+
+def test_local_table_reads_back(tmp_path):
+    local = {(band, vctrl): 2.4e9 / (1 + 0.01 * band) * (1 + 0.2 * (vctrl - 0.6))
+             for band in osc.LOCAL_BANDS for vctrl in osc.LOCAL}
+    path = tmp_path / "osc_local.txt"
+    osc.write_local(path, local)
+    table = osc.read_local(path)
+    assert table[42] == pytest.approx((local[(42, 0.55)], local[(42, 0.65)]), rel=1e-5)
+    assert osc.local_kvco_over_f(*table[0]) == pytest.approx(0.2, rel=1e-3)
+    del local[(21, 0.65)]
+    with pytest.raises(ValueError, match="21"):
+        osc.write_local(tmp_path / "short.txt", local)

@@ -2,6 +2,7 @@
 
 import os
 import re
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,8 @@ STEPS_PER_CYCLE = 50
 # A band is used within about 0.06 V of the middle, where the gain differs from the window's
 # by the varactors' tiling, so a few bands spread over the bank also get their local gain
 # from settled runs at LOCAL. The charge-pump table scales every band's window gain by the
-# local ratio of the nearest of these bands.
+# local ratio of the nearest of these bands. No row reads them, so they are run by
+# `make cptable` and not by the osc bench.
 LOCAL = (0.55, 0.65)
 LOCAL_BANDS = (0, 21, 42, 63)
 
@@ -134,6 +136,11 @@ def period_guess(band, vctrl):
 def point_name(band, vctrl):
     """Name of the printed period of one run, e.g. period_b07_v600 for band 7 at 0.6 V."""
     return f"period_b{band:02d}_v{round(vctrl * 1000):03d}"
+
+
+def window_points():
+    """(band, vctrl) of every band at the window's ends and middle, band by band."""
+    return [(band, vctrl) for band in range(BANDS) for vctrl in (WINDOW[0], MIDDLE, WINDOW[1])]
 
 
 def _check_points(points):
@@ -277,6 +284,29 @@ def read_bands(path, bands=None):
     if bands is not None and len(table) != bands:
         raise ValueError(f"{path}: {len(table)} bands, expected {bands}")
     return table
+
+
+def write_bands(path, frequencies):
+    """osc_bands.txt from {(band, vctrl): Hz} over window_points(), as read_bands reads it."""
+    try:
+        rows = [[frequencies[(band, vctrl)] / 1e9 for vctrl in (WINDOW[0], MIDDLE, WINDOW[1])]
+                for band in range(BANDS)]
+    except KeyError as missing:
+        raise ValueError(f"no frequency for band and vctrl {missing}") from None
+    lines = ["band  f_0.3V_GHz  f_0.6V_GHz  f_0.9V_GHz"]
+    lines += [f"{band:4d}  " + "  ".join(f"{f:10.5f}" for f in row) for band, row in enumerate(rows)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_local(path, frequencies, bands=LOCAL_BANDS):
+    """osc_local.txt from {(band, vctrl): Hz} at LOCAL, as read_local reads it."""
+    try:
+        rows = [[frequencies[(band, vctrl)] / 1e9 for vctrl in LOCAL] for band in bands]
+    except KeyError as missing:
+        raise ValueError(f"no local frequency for band and vctrl {missing}") from None
+    lines = ["band  " + "  ".join(f"f_{vctrl:g}V_GHz" for vctrl in LOCAL)]
+    lines += [f"{band:4d}  " + "  ".join(f"{f:10.5f}" for f in row) for band, row in zip(bands, rows)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_local(path, bands=LOCAL_BANDS):
@@ -479,8 +509,9 @@ def header_at(temp):
     return text
 
 
-def measure_at(points, temp, folder, name):
-    """{(band, vctrl): Hz} as measure() gives them, with the ring at TEMP in C."""
+@contextmanager
+def temperature(temp, folder, name):
+    """Runs inside it are at TEMP in C, through a header FOLDER/NAME_header.spice."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}_header.spice"
@@ -488,13 +519,19 @@ def measure_at(points, temp, folder, name):
     saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_TEMP")}
     os.environ.update(SIGNOFF_HEADER=str(path), SIGNOFF_TEMP=f"{temp:g}")
     try:
-        return measure(points, folder, name)
+        yield
     finally:
         for key, value in saved.items():
             if value is None:
                 os.environ.pop(key, None)
             else:
                 os.environ[key] = value
+
+
+def measure_at(points, temp, folder, name):
+    """{(band, vctrl): Hz} as measure() gives them, with the ring at TEMP in C."""
+    with temperature(temp, folder, name):
+        return measure(points, Path(folder).resolve(), name)
 
 
 def hold_points(frequencies, targets=HOLD_TARGETS):
