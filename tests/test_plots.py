@@ -83,6 +83,20 @@ def test_tuning_curves_writes_a_png(tmp_path):
         tuning_curves(tmp_path / "tuning.svg", {"27 C": (vctrl, table)})
 
 
+def test_tuning_curves_from_the_command_line_in_the_makefile_order(tmp_path):
+    from tileclock.plots import main
+
+    rows = [f"{band:4d}  {4.3 - 0.05 * band:10.5f}  {4.4 - 0.05 * band:10.5f}  {4.5 - 0.05 * band:10.5f}\n"
+            for band in range(64)]
+    cold = band_table(tmp_path / "cold.txt", rows)
+    hot = band_table(tmp_path / "hot.txt", rows)
+    output = tmp_path / "tuning.png"
+    main([str(output), "--title", "osc at typical", f"typical, -40 C={cold}", f"typical, 125 C={hot}"])
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(SystemExit):
+        main([str(tmp_path / "bare.png"), "--title", "no tables"])
+
+
 # phase noise
 
 def noise_table(path, rows=None):

@@ -142,7 +142,8 @@ def main(argv=None):
     parser.add_argument("tables", nargs="*", help="LABEL=osc_bands.txt")
     parser.add_argument("--phase-noise", metavar="TABLE", help="the model bench's noise_sources.txt")
     parser.add_argument("--title")
-    args = parser.parse_args(argv)
+    # the Makefile gives the title between the output and the tables
+    args = parser.parse_intermixed_args(argv)
 
     if args.phase_noise:
         if args.tables:
