@@ -51,11 +51,11 @@ First review
      - high
      - 3.8 MHz nominal (R 12 kOhm, C1 26 pF, C2 1.3 pF at 100 uA), varactor segments
        switched with the bank's upper bits, a 6-bit cp code from a generated table.
-     - The osc bench prints Kvco / f of every band and the local gain at four bands.
-       The cptable takes each band's local gain near vmid. The model bench prints
-       phase_margin, bandwidth_low and bandwidth_high from the blocks at each corner
-       (3.27 to 4.30 MHz at typ and 3.22 to 4.21 MHz at fast on commit db22313, 2.94
-       to 4.17 MHz at slow on commit 60fa393).
+     - The osc bench prints Kvco / f of every band, and ``make cptable`` prints the local
+       gain at four bands. The cptable takes each band's local gain near vmid. The model
+       bench prints phase_margin, bandwidth_low and bandwidth_high from the blocks at
+       each corner (3.27 to 4.30 MHz at typ and 3.22 to 4.21 MHz at fast on commit
+       db22313, 2.94 to 4.17 MHz at slow on commit 60fa393).
    * - DR4
      - At near-integer words the residue sweeps inside the loop bandwidth and the
        sign-error update random-walks the grid.
@@ -270,7 +270,7 @@ waveforms. Its findings L1 to L8 are kept here in the same way.
        and the model bench uses the local gain at the locked vctrl. settle and tenref
        still compute their own pump code from the gain across the window, which is
        listed.
-     - The osc bench prints kvco_ratio of every band, kvco_ratio_max and the local gain
-       at four bands. osc on commits 452f33e and db22313: kvco_ratio_max 1.23 to 1.53
-       over the window and 1.14 inside the part a band uses (model at typ), still above
-       the plan's 5 % and listed.
+     - The osc bench prints kvco_ratio of every band and kvco_ratio_max, and ``make
+       cptable`` the local gain at four bands. osc on commits 452f33e and db22313:
+       kvco_ratio_max 1.23 to 1.53 over the window and 1.14 inside the part a band uses
+       (model at typ), still above the plan's 5 % and listed.
