@@ -279,3 +279,35 @@ def test_div2_model_halves_the_ring_with_complementary_edges(tmp_path):
     pairs = [fall_p[np.argmin(np.abs(fall_p - edge))] - edge for edge in rise_n[2:]]
     assert np.max(np.abs(pairs)) < 0.2e-12
     assert rise_n[2] - rise_p[rise_p < rise_n[2]][-1] == pytest.approx(1 / target, rel=1e-3)
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_held_outputs_stop_div2_and_div4_but_not_div(tmp_path, held):
+    models = loop.LoopModels(ring=CURVE, mmd_latency=0.5e-9, held_outputs=held)
+    target = 2.437e9
+    modulus = {"p0": 0, "p1": 0, "p2": 0, "p3": 1, "p4": 1, "ext": 0}
+    body = "\n".join([
+        loop.loop_models(tmp_path, models).rstrip(),
+        "vdd vdd 0 {vdd}", "vcm vcm 0 0.85",
+        f"vc vctrl 0 {CURVE.vctrl_for(target):.9f}",
+        *[f"vb{bit} band{bit}_buf 0 0" for bit in range(6)],
+        *[f"v{name} {name}_buf 0 {{{level}*vdd}}" for name, level in modulus.items()],
+        "vsync sync_buf 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+        "cp div2p 0 10f", "cn div2n 0 10f", "c4 div4 0 10f",
+        ".control", "tran 10p 40n", "wrdata out.txt v(div) v(div4) v(div2p) v(div2n)", ".endc"])
+    ngspice.run(body, tmp_path, "held")
+    table = ngspice.read_wrdata(tmp_path / "out.txt", ["div", "div4", "div2p", "div2n"])
+
+    div = measure.edges(table["time"], table["div"], 0.6)
+    assert div.size >= 3
+    assert np.diff(div) * target == pytest.approx(24, abs=0.01)
+
+    div4 = measure.edges(table["time"], table["div4"], 0.6)
+    div2 = measure.edges(table["time"], table["div2p"], 1.2 - models.div2_swing / 2)
+    if held:
+        assert div4.size == 0 and div2.size == 0
+        for name in ("div4", "div2p", "div2n"):
+            assert np.ptp(table[name][table["time"] > 1e-9]) < 1e-3
+    else:
+        assert 1 / np.mean(np.diff(div4)) == pytest.approx(target / 4, rel=1e-4)
+        assert 1 / np.mean(np.diff(div2)) == pytest.approx(target / 2, rel=1e-4)

@@ -181,22 +181,28 @@ class LoopModels:
     div2_edge: float = 40e-12
     div2_swing: float = 0.4
     ring_phase: float = 0.0
+    held_outputs: bool = False
 
     def params(self):
         volts, freq = self.ring.table()
         lines = [".param " + " ".join(f"ring_v{index}={value:.6g}" for index, value in enumerate(volts)),
                  ".param " + " ".join(f"ring_f{index}={value:.10g}" for index, value in enumerate(freq)),
                  f".param ring_cvctrl={self.ring.cvctrl:.4g} ring_phase={self.ring_phase:.6g}",
-                 f".param mmd_latency={self.mmd_latency:.6g} mmd_edge={self.mmd_edge:.6g}",
+                 f".param mmd_latency={self.mmd_latency:.6g} mmd_edge={self.mmd_edge:.6g} "
+                 f"mmd_div4_on={int(not self.held_outputs)}",
                  f".param div2_delay={self.div2_delay:.6g} div2_edge={self.div2_edge:.6g} "
                  f"div2_swing={self.div2_swing:.6g}"]
         return "\n".join(lines) + "\n"
 
 
 def loop_models(folder, models):
-    """Model includes, parameters and instances of ring, mmd and div2 around the core's nets."""
+    """Model includes, parameters and instances of ring, mmd and div2 around the core's nets.
+
+    With models.held_outputs, div2 runs from a clock held low and the mmd holds div4 low, so
+    that outbuf and fcnt, which the loop never reads, stay at rest."""
     bands = " ".join(f"band{bit}_buf" for bit in range(6))
     modulus = " ".join(f"{name}_buf" for name in MODULUS_BITS)
+    clock = "div2_clock" if models.held_outputs else "osc"
     lines = [
         f'.include "{MODELS / "ring_model.spice"}"',
         f'.include "{MODELS / "mmd_model.spice"}"',
@@ -206,8 +212,10 @@ def loop_models(folder, models):
         "* ring, mmd and div2 as bench models",
         f"xring vctrl 0 {bands} ib_ring osc ring_model",
         f"xmmd vdd 0 osc vcm {modulus} sync_buf ib_mmd div div4 mmd_model",
-        "xdiv2 vdd 0 osc vcm ib_div2 div2p div2n div2_model",
+        f"xdiv2 vdd 0 {clock} vcm ib_div2 div2p div2n div2_model",
     ]
+    if models.held_outputs:
+        lines += ["* div2's clock held low", "adiv2_clock div2_clock clock_low", ".model clock_low d_pulldown(load=1e-15)"]
     return "\n".join(lines) + "\n"
 
 
@@ -574,7 +582,10 @@ def settle_deck(folder, fits, behavioural=()):
     stop = first_ref + SETTLE_CYCLES * REF_PERIOD + 1e-9
 
     core_lines, core_name = core_netlist(folder, behavioural)
-    models = LoopModels(ring=fits.ring, mmd_latency=fits.mmd_latency)
+    # en and gate low stop only outbuf's gated clock and fcnt's count, while their input stages
+    # and flops still switched at div2's and div4's rates. Neither block feeds the loop, so both
+    # models hold these outputs still, which halves the run's time points.
+    models = LoopModels(ring=fits.ring, mmd_latency=fits.mmd_latency, held_outputs=True)
     if behavioural:
         delays = fits.dtc_delays
         core_lines += f".param dtc_offset={delays[0]:.6g} dtc_lsb={(delays[-1] - delays[0]) / 256:.6g}\n"

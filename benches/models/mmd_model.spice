@@ -46,14 +46,19 @@ anext [syncd tc divq s8] [divx] hold
 .model hold d_genlut(rise_delay=[1e-12] fall_delay=[1e-12] input_delay=[0] table_values="0010101000100010")
 adiv divx ck null null divq divqb ff
 
-* div4 from the ring directly
-aquarter ck div4q quarter
+* div4 from the ring directly, held low while mmd_div4_on is 0
+vdiv4on div4on_a vss {mmd_div4_on*vdd}
+adiv4on [div4on_a] [div4on] bits
+aclk4 [ck div4on] ck4 gated
+.model gated d_and(rise_delay=1e-12 fall_delay=1e-12)
+aquarter ck4 div4q quarter
 .model quarter d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 
 * latency from the ring edge to the 50 % point of div
 alatency divq divl latency
-alatency4 div4q div4l latency
+alatency4 div4q div4l latency4
 .model latency d_buffer(rise_delay={mmd_latency - mmd_edge/2} fall_delay={mmd_latency - mmd_edge/2})
+.model latency4 d_buffer(rise_delay={mmd_latency - mmd_edge/2 - 1e-12} fall_delay={mmd_latency - mmd_edge/2 - 1e-12})
 
 aout [divl div4l] [divi div4i] out
 .model out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={mmd_edge} t_fall={mmd_edge})
