@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test check ci lock lock-full plots osc dtc settle tenref clean
+.PHONY: all venv rtl test check ci lock lock-full plots osc dtc settle tenref pump-design clean
 
 all: rtl
 
@@ -62,6 +62,10 @@ plots: venv rtl
 
 lock-full: venv rtl
 	$(PYTHON) benches/lock_full.py
+
+# the pump's DC currents and the charge of each side alone, at typical (not in sign-off)
+pump-design: venv rtl
+	$(PYTHON) benches/pump_design.py
 
 clean:
 	rm -rf build
