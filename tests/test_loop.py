@@ -1,5 +1,7 @@
 """Tests of the loop benches' shared code and of the ring and mmd bench models."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -311,3 +313,15 @@ def test_held_outputs_stop_div2_and_div4_but_not_div(tmp_path, held):
     else:
         assert 1 / np.mean(np.diff(div4)) == pytest.approx(target / 4, rel=1e-4)
         assert 1 / np.mean(np.diff(div2)) == pytest.approx(target / 2, rel=1e-4)
+
+
+def test_settle_deck_holds_outbuf_and_fcnt_and_keeps_the_tight_tolerance(tmp_path):
+    fits = loop.Fits(ring=CURVE, vctrl=0.5, icode=11, dtc_delays=np.linspace(100e-12, 900e-12, 9),
+                     refbuf_delay=80e-12, mmd_latency=1.0e-9)
+    body, stop = loop.settle_deck(tmp_path, fits)
+    assert "mmd_div4_on=0" in body
+    assert re.search(r"^xdiv2 vdd 0 div2_clock .* div2_model$", body, re.M)
+    assert re.search(r"^adiv2_clock div2_clock \w+$", body, re.M)
+    assert "set xtrtol=1\n" in body
+    assert f"tran 1e-10 {stop:.7g} 0 2e-10\n" in body
+    assert stop > loop.SETTLE_CYCLES * loop.REF_PERIOD

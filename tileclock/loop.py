@@ -491,6 +491,13 @@ def phase_track(table, vdd):
 SETTLE_CYCLES = 50
 PHASE_START = 150e-12
 ANALYSIS_STEP = 100e-12
+
+# The pump's charge a cycle sets the static REF to FB error, and it needs the truncation
+# tolerance of 1 that ngspice takes with XSPICE parts. At 7, settle at typ read REF to FB
+# 8.4 ps high in the mean over the last 20 cycles (18.4 against 10.0 ps with 1 and 50 ps
+# steps). Between the clusters of edges only the filter moves, so the step grows to MAX_STEP.
+TRUNCATION_TOLERANCE = 1
+MAX_STEP = 200e-12
 DITHER = True
 OFS = 8
 RECORD = ["ref_pfd", "fb", "div", "vctrl"] + [f"{name}_buf" for name in MODULUS_BITS]
@@ -600,9 +607,8 @@ def settle_deck(folder, fits, behavioural=()):
         "", "* preset control voltage on the filter",
         f".ic v(vctrl)={fits.vctrl:.6g}",
         ".control",
-        "* ngspice's usual truncation tolerance; with XSPICE parts it otherwise drops to 1",
-        "set xtrtol=7", "option method=trap klu",
-        f"tran {ANALYSIS_STEP:g} {stop:.7g}",
+        f"set xtrtol={TRUNCATION_TOLERANCE}", "option method=trap klu",
+        f"tran {ANALYSIS_STEP:g} {stop:.7g} 0 {MAX_STEP:g}",
         "rusage tranpoints tranaccept tranreject traniter trantime",
         "wrdata settle.txt " + " ".join(PROBES),
         "echo run_complete = 1",
