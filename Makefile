@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test check ci lock lock-full dtc-load plots cptable osc dtc settle tenref clean
+.PHONY: all venv rtl test check ci lock lock-full dtc-load pump-design plots cptable osc dtc settle tenref clean
 
 all: rtl
 
@@ -83,6 +83,10 @@ cptable: $(foreach temp,$(CPTABLE_TEMPS),$(CPTABLE_RUNS)/temp_$(temp)/osc_local.
 
 $(CPTABLE_RUNS)/temp_%/osc_local.txt: venv
 	$(PYTHON) benches/cptable.py $* $(@D)
+
+# the pump's DC currents and the charge of each side alone, at typical (not in sign-off)
+pump-design: venv rtl
+	$(PYTHON) benches/pump_design.py
 
 clean:
 	rm -rf build
