@@ -12,13 +12,20 @@ from tileclock import loop, loopbench, modelfit, noisefit, osc
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
 
+laps = {"last": loop.cpu_seconds()}
 
+
+def lap(part):
+    now = loop.cpu_seconds()
+    print(f"cpu_{part}_s = {now - laps['last']:.1f}")
+    laps["last"] = now
 
 
 # band choice: the bank's ends in quick runs place the bands around the words, which then run
 # at mid-window after settling, until the bands that the words use lie inside those placed
 ends = modelfit.settled_frequencies([(0, osc.MIDDLE), (osc.BANDS - 1, osc.MIDDLE)], folder / "ring", "ring_ends",
                                     quick=True)
+lap("ring_ends")
 placed = modelfit.bands_to_place(ends[(0, osc.MIDDLE)], ends[(osc.BANDS - 1, osc.MIDDLE)])
 frequencies = modelfit.settled_frequencies([(band, osc.MIDDLE) for band in placed], folder / "ring", "ring_middle")
 for attempt in range(osc.BANDS):
@@ -30,6 +37,7 @@ for attempt in range(osc.BANDS):
     frequencies.update(modelfit.settled_frequencies([(band, osc.MIDDLE) for band in more], folder / "ring",
                                                     f"ring_middle_more{attempt}"))
     placed = sorted(placed + more)
+lap("ring_middle")
 
 # tuning curves of the used bands, after settling
 points = [(band, vctrl) for band in sorted(used) for vctrl in modelfit.CURVE_POINTS if vctrl != osc.MIDDLE]
@@ -43,6 +51,7 @@ for band, (low, high) in used.items():
 if extra:
     frequencies.update(modelfit.settled_frequencies(extra, folder / "ring", "ring_extra"))
 curves = modelfit.curves_from({point: hertz for point, hertz in frequencies.items() if point[0] in used})
+lap("ring_curves")
 
 # cptable ROM
 table = modelfit.read_cptable()
@@ -51,13 +60,16 @@ codes = sorted(set(table.values()))
 # pump and filter, at every code the ROM can give
 pump = modelfit.measure_pump([codes[0], codes[-1]], folder / "pump")
 icp = modelfit.pump_line(pump, codes)
+lap("pump")
 filt, misfit = modelfit.measure_filter(folder / "lpf")
+lap("filter")
 
 # loop gain
 swept = modelfit.sweep(curves, middles, table, icp, filt)
 least_pm, least_bw, most_bw = modelfit.worst(swept)
 ratios = modelfit.gain_ratio_used(curves, used)
 loop_gains = [point.icp * point.kvco / point.word for point in swept]
+lap("sweep")
 
 print(f"pm_deg = {least_pm.pm_deg:.4f}")
 print(f"pm_band = {least_pm.band}")
@@ -99,11 +111,13 @@ with open(folder / "model_sweep.txt", "w") as out:
 
 # relock and spur: the loop model around the logic
 loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump, filt, folder)
+lap("loop")
 
 # jitter estimate, at the corner that the specification states it at
 if noisefit.jitter_corner():
     estimate = noisefit.estimate(curves, middles, table, icp, filt, folder / "noise")
     estimate.write_table(folder / "noise_sources.txt")
     print("\n".join(estimate.lines()))
+    lap("jitter")
 
 print(f"cpu_s = {loop.cpu_seconds():.1f}")

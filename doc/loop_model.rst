@@ -97,7 +97,9 @@ netlist and then sweeps the linear gain.
 
 The bench prints the least phase margin and the least and greatest bandwidth with the band
 and word where each falls, the largest ratio of local gains inside the part of the window
-that a band is used in, the pump code of each band and the CPU time. The tables
+that a band is used in, the pump code of each band, and the CPU time of each part
+(``cpu_ring_middle_s``, ``cpu_ring_curves_s``, ``cpu_pump_s`` and so on) and of the whole
+run (``cpu_s``), each with its ngspice and Icarus runs. The tables
 ``model_bands.txt`` and ``model_sweep.txt`` are left in the run folder.
 
 Loop around the logic
