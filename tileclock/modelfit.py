@@ -34,20 +34,25 @@ SETTLE = 1.8e-9
 PERIODS = 2
 
 # A run lasts PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what the run
-# before measured. The first run has no such scale, and at the slow corner a band runs up to
-# 25 % slower than the guess, so it and every point run again last PERIODS + FIRST_SPARE.
-SPARE = 1.6
+# before measured. The scale moved by at most 2 % from one point to the next in the model
+# bench at typical (commit fb3b05b), and 1.25 spare periods cover 7 %. The run's end does not
+# move its time steps, so the periods do not change with it. The first run has no such scale,
+# and at the slow corner a band runs up to 25 % slower than the guess, so it and every point
+# run again last PERIODS + FIRST_SPARE.
+SPARE = 1.25
 FIRST_SPARE = 4.0
 STEPS_PER_CYCLE = 50
 
 
-# ngspice's usual operating-point sequence costs about 1 s a point here against 1.7 s for the
-# osc bench's, which skips the direct Newton attempt and steps gmin finely. Source stepping
-# alone failed at typical, but below 0 C gmin stepping fails at every point first and source
-# stepping finds them, so there the first deck goes straight to source stepping, as the osc
-# bench does. A point whose operating point fails is run again in a second deck with the osc
-# bench's sequence.
-FIRST_OPTIONS = ".options method=trap klu abstol=1e-10 vntol=1e-5"
+# The direct Newton attempt at the operating point failed at every point of the model bench at
+# typical (commit fb3b05b) after 100 iterations, and ngspice's coarse gmin steps then found it
+# in about 85. So the first deck skips the attempt (noopiter), which halves the operating
+# point's cost and gives the same periods. The osc bench's finer gmin steps cost more. Source
+# stepping alone failed at typical, but below 0 C gmin stepping fails at every point first and
+# source stepping finds them, so there the first deck goes straight to source stepping, as the
+# osc bench does. A point whose operating point fails is run again in a second deck with the
+# osc bench's sequence.
+FIRST_OPTIONS = ".options method=trap klu noopiter abstol=1e-10 vntol=1e-5"
 
 # The band choice needs only the bands' order and spacing at mid-window, so those points are
 # timed over the second period (the first reads about 3 % long).
