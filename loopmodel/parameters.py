@@ -83,13 +83,27 @@ class TuningCurve:
         if not self.freq[0] <= frequency <= self.freq[-1]:
             raise ParameterError(f"{frequency / 1e9:.5g} GHz is outside this band's "
                                  f"{self.freq[0] / 1e9:.5g} to {self.freq[-1] / 1e9:.5g} GHz")
-        low, high = self.vctrl[0], self.vctrl[-1]
+        return float(self.vctrls_for([frequency])[0])
+
+    def vctrls_for(self, frequencies):
+        """vctrl_for of each of FREQUENCIES, bisected together."""
+        try:
+            frequencies = np.asarray(frequencies, dtype=float)
+        except (TypeError, ValueError):
+            raise ParameterError("frequencies must be numbers") from None
+        if frequencies.ndim != 1 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+            raise ParameterError("frequencies must be a list of finite positive numbers")
+        outside = frequencies[(frequencies < self.freq[0]) | (frequencies > self.freq[-1])]
+        if outside.size:
+            raise ParameterError(f"{outside[0] / 1e9:.5g} GHz is outside this band's "
+                                 f"{self.freq[0] / 1e9:.5g} to {self.freq[-1] / 1e9:.5g} GHz")
+        low = np.full(frequencies.size, self.vctrl[0])
+        high = np.full(frequencies.size, self.vctrl[-1])
         for _ in range(100):
             middle = 0.5 * (low + high)
-            if self.frequency(middle) < frequency:
-                low = middle
-            else:
-                high = middle
+            below = self._curve(middle) < frequencies
+            low = np.where(below, middle, low)
+            high = np.where(below, high, middle)
         return 0.5 * (low + high)
 
 

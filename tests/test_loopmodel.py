@@ -39,6 +39,25 @@ def step_trace(params, shift, cycles, word=24.0):
     return edges, times, 1 + np.array([edge.error for edge in edges]) / shift
 
 
+# tuning curve
+
+def test_vctrls_for_inverts_the_curve_in_any_order():
+    curve = TuningCurve([0.5, 0.6, 0.7], [2.0e9, 2.1e9, 2.15e9])
+    targets = [2.12e9, 2.0e9, 2.05e9, 2.15e9]
+    volts = curve.vctrls_for(targets)
+    assert curve.frequency(volts) == pytest.approx(targets, rel=1e-12)
+    assert volts[2] == pytest.approx(0.55, abs=0.01)
+    assert [curve.vctrl_for(target) for target in targets] == list(volts)
+    assert list(curve.vctrls_for(targets[::-1])) == list(volts[::-1])
+
+
+def test_vctrls_for_refuses_what_the_curve_cannot_give():
+    curve = TuningCurve([0.5, 0.6, 0.7], [2.0e9, 2.1e9, 2.15e9])
+    for bad in ([2.2e9], [1.9e9, 2.1e9], [float("nan")], [[2.1e9]], ["fast"]):
+        with pytest.raises(ParameterError):
+            curve.vctrls_for(bad)
+
+
 # linear gain
 
 def test_nominal_loop_gain():

@@ -374,10 +374,11 @@ def sweep(curves, middles, icodes, icp, filt, words=WORDS, step=WORD_STEP):
                                             * step / REF_PERIOD)))
         targets = targets[(targets >= low) & (targets <= high)]
         curve = curves[band]
-        for target in targets:
+        volts = curve.vctrls_for(targets)
+        gains = curve.gain(volts)
+        for target, vctrl, kvco in zip(targets, volts, gains):
             word = target * REF_PERIOD
-            vctrl = curve.vctrl_for(target)
-            kvco = float(curve.gain(vctrl))
+            vctrl, kvco = float(vctrl), float(kvco)
             code = icodes[band]
             gain = Gain(icp=icp[code], kvco_n=kvco / word, filter=filt, ref_period=REF_PERIOD)
             points.append(Point(band, float(word), vctrl, kvco, code, icp[code], gain.phase_margin(), gain.bandwidth()))
