@@ -12,7 +12,7 @@ from loopmodel.edges import LoopModelError
 from loopmodel.parameters import LoopParameters, ParameterError
 
 VMID = 0.6
-NODES = list(zip(*np.polynomial.legendre.leggauss(4)))
+NODES = [(float(node), float(weight)) for node, weight in zip(*np.polynomial.legendre.leggauss(4))]
 NEWTON_STEPS = 30
 TIME_TOLERANCE = 1e-16
 CLEAR_MARGIN = 0.01
@@ -145,13 +145,29 @@ class EventLoop:
         curve = self.curve
         phase = 0.0
         lowest = highest = self.vctrl
+
+        # the curve's frequency written out, because this loop is most of the model's time
+        q, exp = self.q, math.exp
+        low, high, knots, coefficients = curve.low, curve.high, curve.knots, curve.coefficients
         for piece in range(pieces):
             middle = (2 * piece + 1) * half
             for node, weight in NODES:
                 time = middle + half * node
-                vctrl = (self.q + current * time + c1 * (settled + start * math.exp(-time / tau))) / total
-                lowest, highest = min(lowest, vctrl), max(highest, vctrl)
-                phase += weight * curve.frequency(vctrl)[0]
+                vctrl = (q + current * time + c1 * (settled + start * exp(-time / tau))) / total
+                if vctrl < lowest:
+                    lowest = vctrl
+                if vctrl > highest:
+                    highest = vctrl
+                if vctrl <= low:
+                    frequency = curve.f_low + curve.slope_low * (vctrl - low)
+                elif vctrl >= high:
+                    frequency = curve.f_high + curve.slope_high * (vctrl - high)
+                else:
+                    index = bisect.bisect_right(knots, vctrl) - 1
+                    a, b, c, d = coefficients[index]
+                    x = vctrl - knots[index]
+                    frequency = ((a * x + b) * x + c) * x + d
+                phase += weight * frequency
         self.frequency(lowest)
         self.frequency(highest)
         return phase * half
