@@ -1,16 +1,19 @@
 // Start-up, training and relock sequencer on ref. From reset it enables the bias and then the
 // regulator, stops CLK_OUT, searches the band with the modulus at 16, restarts the mmd on a
 // ref edge and lets the loop acquire. The first lock after reset or a TRIM change is at the
-// training word, with CLK_OUT stopped until lms has trained the grid; the loop then relocks at
-// the requested word, or stays at the training word with WORD_ERR if the requested word's
-// period does not fit in the range just learned. A word write or a slip goes back through the
-// stop, so CLK_OUT never shows a trial band, and a slip during acquisition moves the band one
-// step toward the count.
+// training word, where bal searches once the counts agree and lms then trains the grid, with
+// CLK_OUT stopped. The loop then relocks at the requested word, or stays at the training word
+// with WORD_ERR if the requested word's period does not fit in the range just learned. A word
+// write or a slip goes back through the stop, so CLK_OUT never shows a trial band, and a slip
+// during acquisition moves the band one step toward the count. A lock that has not come within
+// LOCK_WAIT cycles of the end of the band search (at start-up, of the end of bal's search)
+// gives LOL and a new search.
 module seq #(
   parameter int BIAS_WAIT = 200,
   parameter int LDO_WAIT = 500,
   parameter int STOP_WAIT = 8,
-  parameter int SYNC_CYCLES = 2
+  parameter int SYNC_CYCLES = 2,
+  parameter int LOCK_WAIT = 2000
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -32,12 +35,16 @@ module seq #(
 
   output logic        lockdet_enable,
   input  logic        locked,
+  input  logic        counted,
   input  logic        slip,
   input  logic        fast,
 
   output logic        lms_train,
   output logic        lms_run,
   input  logic        lms_done,
+  output logic        acquired,
+  input  logic        bal_searched,
+  output logic        lock_timeout,
   input  logic        request_fits,
   output logic        word_refused,
 
@@ -65,7 +72,8 @@ module seq #(
     SYNC    = 4'd5,
     ACQUIRE = 4'd6,
     TRAIN   = 4'd7,
-    RUN     = 4'd8
+    RUN     = 4'd8,
+    BALANCE = 4'd9
   } state_t;
 
   // Training words 16.37 (long range) and 30.37 (short range)
@@ -75,13 +83,26 @@ module seq #(
   logic [9:0]  timer;
   logic        pending_train, search_seen, done_sync_1, lms_finished;
   logic        trim_applied;
+  logic [1:0]  searched_sync;
+  logic        watching;
+  logic [10:0] watchdog;
 
   assign state = current;
 
-  // lms done crosses from div
+  // lms done and bal's search cross from div
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) {lms_finished, done_sync_1} <= '0;
-    else {lms_finished, done_sync_1} <= {done_sync_1, lms_done};
+    if (!rst_n) begin
+      {lms_finished, done_sync_1} <= '0;
+      searched_sync <= '0;
+    end else begin
+      {lms_finished, done_sync_1} <= {done_sync_1, lms_done};
+      searched_sync <= {searched_sync[0], bal_searched};
+    end
+
+  // bal searches and tracks from the end of each acquisition
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) acquired <= 1'b0;
+    else acquired <= current == BALANCE || current == TRAIN || current == RUN || (current == ACQUIRE && counted);
 
   // R2: lms holds the grid while k FRAC is within 0.03 of an integer for k = 2 to 8, or
   // FRAC within 0.05 of one, so the grid is learned only where the residue sweeps fast
@@ -137,11 +158,16 @@ module seq #(
       lms_train <= 1'b0;
       lms_run <= 1'b0;
       word_refused <= 1'b0;
+      watching <= 1'b0;
+      watchdog <= '0;
+      lock_timeout <= 1'b0;
     end else begin
       search_start <= 1'b0;
       reciprocal_start <= 1'b0;
       word_refused <= 1'b0;
+      lock_timeout <= 1'b0;
       timer <= timer + 1'b1;
+      if (watching) watchdog <= watchdog + 1'b1;
 
       // A TRIM change is trained again, and a word write moves the loop, from any state
       if (trim_request != trim_applied && cal_enable) pending_train <= 1'b1;
@@ -158,6 +184,17 @@ module seq #(
         lms_train <= 1'b0;
         lms_run <= 1'b0;
         pending_train <= cal_enable;
+        watching <= 1'b0;
+        timer <= '0;
+      end else if (watching && watchdog == 11'(LOCK_WAIT - 1)) begin
+        // No lock in time: LOL, and the search again
+        lock_timeout <= 1'b1;
+        watching <= 1'b0;
+        current <= STOP;
+        lock <= 1'b0;
+        lockdet_enable <= 1'b0;
+        lms_train <= 1'b0;
+        lms_run <= 1'b0;
         timer <= '0;
       end else if ((word_written || trim_request != trim_applied) && current > STOP) begin
         // Every later state stops CLK_OUT first
@@ -165,6 +202,7 @@ module seq #(
         lock <= 1'b0;
         lms_train <= 1'b0;
         lms_run <= 1'b0;
+        watching <= 1'b0;
         timer <= '0;
       end else begin
         case (current)
@@ -195,6 +233,7 @@ module seq #(
               trim_applied <= trim_request;
               if (!cal_enable) pending_train <= 1'b0;
               lockdet_enable <= 1'b0;
+              watching <= 1'b0;
               searching <= 1'b1;
               sync <= 1'b0;
               div_reset <= 1'b1;
@@ -210,6 +249,8 @@ module seq #(
               band <= search_band;
               searching <= 1'b0;
               sync <= 1'b1;
+              watching <= 1'b1;
+              watchdog <= '0;
               timer <= '0;
               current <= SYNC;
             end
@@ -237,15 +278,30 @@ module seq #(
               lockdet_enable <= 1'b0;
               timer <= '0;
               current <= SYNC;
-            end else if (locked) begin
-              if (pending_train) begin
-                lms_train <= 1'b1;
-                current <= TRAIN;
-              end else begin
-                lock <= 1'b1;
-                lms_run <= cal_enable;
-                current <= RUN;
+            end else if (pending_train) begin
+              // At the training word bal searches first, since a static offset can flag wide
+              if (counted) begin
+                watching <= 1'b0;
+                current <= BALANCE;
               end
+            end else if (locked) begin
+              watching <= 1'b0;
+              lock <= 1'b1;
+              lms_run <= cal_enable;
+              current <= RUN;
+            end
+
+          // bal's search at the training word; lockdet then qualifies again over the training
+          BALANCE:
+            if (slip) begin
+              timer <= '0;
+              current <= STOP;
+            end else if (searched_sync[1]) begin
+              lockdet_enable <= 1'b0;
+              lms_train <= 1'b1;
+              watching <= 1'b1;
+              watchdog <= '0;
+              current <= TRAIN;
             end
 
           TRAIN:
@@ -253,12 +309,18 @@ module seq #(
               lms_train <= 1'b0;
               timer <= '0;
               current <= STOP;
-            end else if (lms_finished) begin
-              // Trained: on to the requested word
-              lms_train <= 1'b0;
-              pending_train <= 1'b0;
-              timer <= '0;
-              current <= STOP;
+            end else begin
+              // The lock detector restarts one cycle after bal's search
+              lockdet_enable <= 1'b1;
+              if (lockdet_enable && locked) watching <= 1'b0;
+              if (lms_finished) begin
+                // Trained: on to the requested word
+                lms_train <= 1'b0;
+                pending_train <= 1'b0;
+                watching <= 1'b0;
+                timer <= '0;
+                current <= STOP;
+              end
             end
 
           RUN: begin
