@@ -185,8 +185,8 @@ held for 64 cycles in ACQUIRE, whatever LOCK says. Each band keeps the value it 
 at (the end of a search, or a tracking window inside the dead zone). A band with no value
 of its own starts from band - 1, then band + 1, then the last value settled in any band. As
 an example, a pump that balances 60 ps late with OFS at 8 (threshold 1 ps) settles near code
-256 - 59 / 0.5 = 138. STATUS shows bal through a copy on REF that is taken when three
-samples agree.
+256 - 59 / 0.5 = 138. STATUS shows bal through a copy on REF, taken through two flops when
+two samples in a row agree.
 
 The grid reaches the DTC map and the registers through a copy on REF. lms publishes it every
 16 DIV cycles with a toggle that crosses through two flops, and the copy follows the grid
@@ -196,7 +196,9 @@ Synthesis
 ---------
 
 ``make logic-synth`` maps the logic to sg13g2_stdcell at typical and 1.20 V with Yosys and
-prints its cell count. It fails on a latch, a combinational loop or an error.
+prints its cell count. It fails on a latch, a combinational loop or an error. With bal and its
+value for each of the 64 bands the logic maps to 35,289 cells, 3,255 of them flops
+(``make logic-synth`` at commit a6e7b95), against 30,229 at commit 8cc72ea.
 
 Logic bench
 -----------
