@@ -94,12 +94,12 @@ Sequencer
    * - ACQUIRE
      - 6
      - hold released at the first DIV fall, lock detector running
-     - LOCK, or at the training word the counts within plus or minus 1 for 64 cycles; a slip
-       steps the band toward the count and goes back to SYNC
+     - LOCK, or (at the training word, or while no band has a bal value) the counts within
+       plus or minus 1 for 64 cycles; a slip steps the band toward the count and goes back to SYNC
    * - BALANCE
      - 9
-     - bal searches at the training word, CLK_OUT stopped
-     - the end of bal's search
+     - bal searches its whole range, CLK_OUT stopped
+     - the end of bal's search, to TRAIN at the training word and otherwise back to ACQUIRE
    * - TRAIN
      - 7
      - lms trains at 16.37 (TRIM 0) or 30.37 (TRIM 1), CLK_OUT stopped
@@ -124,11 +124,15 @@ seen high. ``wide`` is taken on REF through two flops, and the pfd holds it for 
 any UP or DN pulse longer than its reset pulse plus 30 ps. The count test alone would pass a
 loop that is still 0.8 % off, and at an integer word the residue is zero, so the sampler sees
 no dither and ``wide`` is the only phase test left. Once LOCK is set, ``wide`` is ignored. A
-slip (the counts 2 apart) after LOCK is LOL. LOL is also set, and the band searched again,
-when LOCK has not come 2000 cycles (20 us) after the end of the band search. At the training
-word that time runs from the end of bal's search instead, because the loop there enters
-BALANCE once the counts alone have held for 64 cycles: a pump offset beyond 30 ps flags
-``wide`` until bal has moved it.
+slip (the counts 2 apart) after LOCK is LOL.
+
+LOL is also set, and the band searched again, when LOCK has not come 2000 cycles (20 us)
+after the end of the band search. Slips that step the band or restart the search on the
+way do not restart that time. At the training word, and at any acquisition while no band
+has a bal value yet (after a reset with CAL_EN low), the loop enters BALANCE once the counts
+alone have held for 64 cycles, because a pump offset beyond 30 ps flags ``wide`` until bal has
+moved it. The 20 us then run from the end of bal's search, and the watchdog does not end
+inside BALANCE.
 
 Calibration
 -----------

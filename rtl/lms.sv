@@ -35,6 +35,7 @@ module lms #(
   output logic [23:0]      inv_w_scaled,
   output logic [BAL_BITS-1:0] bal,
   output logic             bal_searched,
+  output logic             bal_known,
   output logic             done,
   output logic             failed
 );
@@ -149,6 +150,7 @@ module lms #(
   assign bal_at_end = bal == '0 || bal == BAL_TOP;
   assign late = mean > 12'sd0;
   assign bal_searched = bal_mode == TRACKING;
+  assign bal_known = any_settled;
   assign ofs_written = ofs_sync[2] != ofs_sync[1];
 
   // Start of a band: its own value, a neighbour's, the last one settled, or the middle code

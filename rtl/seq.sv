@@ -2,12 +2,14 @@
 // regulator, stops CLK_OUT, searches the band with the modulus at 16, restarts the mmd on a
 // ref edge and lets the loop acquire. The first lock after reset or a TRIM change is at the
 // training word, where bal searches once the counts agree and lms then trains the grid, with
-// CLK_OUT stopped. The loop then relocks at the requested word, or stays at the training word
-// with WORD_ERR if the requested word's period does not fit in the range just learned. A word
-// write or a slip goes back through the stop, so CLK_OUT never shows a trial band, and a slip
-// during acquisition moves the band one step toward the count. A lock that has not come within
-// LOCK_WAIT cycles of the end of the band search (at start-up, of the end of bal's search)
-// gives LOL and a new search.
+// CLK_OUT stopped. bal searches in the same way, before LOCK, at any acquisition while no band
+// has a bal value yet. The loop then relocks at the requested word, or stays at the training
+// word with WORD_ERR if the requested word's period does not fit in the range just learned. A
+// word write or a slip goes back through the stop, so CLK_OUT never shows a trial band, and a
+// slip during acquisition moves the band one step toward the count. LOCK must come within
+// LOCK_WAIT cycles of the end of the band search, or of the end of bal's search where it runs,
+// or LOL is set and the band is searched again. Slips during the acquisition or bal's search
+// do not restart that time.
 module seq #(
   parameter int BIAS_WAIT = 200,
   parameter int LDO_WAIT = 500,
@@ -44,6 +46,7 @@ module seq #(
   input  logic        lms_done,
   output logic        acquired,
   input  logic        bal_searched,
+  input  logic        bal_known,
   output logic        lock_timeout,
   input  logic        request_fits,
   output logic        word_refused,
@@ -83,7 +86,7 @@ module seq #(
   logic [9:0]  timer;
   logic        pending_train, search_seen, done_sync_1, lms_finished;
   logic        trim_applied;
-  logic [1:0]  searched_sync;
+  logic [1:0]  searched_sync, known_sync;
   logic        watching;
   logic [10:0] watchdog;
 
@@ -94,9 +97,11 @@ module seq #(
     if (!rst_n) begin
       {lms_finished, done_sync_1} <= '0;
       searched_sync <= '0;
+      known_sync <= '0;
     end else begin
       {lms_finished, done_sync_1} <= {done_sync_1, lms_done};
       searched_sync <= {searched_sync[0], bal_searched};
+      known_sync <= {known_sync[0], bal_known};
     end
 
   // bal searches and tracks from the end of each acquisition
@@ -167,7 +172,7 @@ module seq #(
       word_refused <= 1'b0;
       lock_timeout <= 1'b0;
       timer <= timer + 1'b1;
-      if (watching) watchdog <= watchdog + 1'b1;
+      if (watching && !(&watchdog)) watchdog <= watchdog + 1'b1;
 
       // A TRIM change is trained again, and a word write moves the loop, from any state
       if (trim_request != trim_applied && cal_enable) pending_train <= 1'b1;
@@ -185,11 +190,13 @@ module seq #(
         lms_run <= 1'b0;
         pending_train <= cal_enable;
         watching <= 1'b0;
+        watchdog <= '0;
         timer <= '0;
-      end else if (watching && watchdog == 11'(LOCK_WAIT - 1)) begin
+      end else if (watching && watchdog >= 11'(LOCK_WAIT - 1) && current != BALANCE) begin
         // No lock in time: LOL, and the search again
         lock_timeout <= 1'b1;
         watching <= 1'b0;
+        watchdog <= '0;
         current <= STOP;
         lock <= 1'b0;
         lockdet_enable <= 1'b0;
@@ -203,6 +210,7 @@ module seq #(
         lms_train <= 1'b0;
         lms_run <= 1'b0;
         watching <= 1'b0;
+        watchdog <= '0;
         timer <= '0;
       end else begin
         case (current)
@@ -233,7 +241,6 @@ module seq #(
               trim_applied <= trim_request;
               if (!cal_enable) pending_train <= 1'b0;
               lockdet_enable <= 1'b0;
-              watching <= 1'b0;
               searching <= 1'b1;
               sync <= 1'b0;
               div_reset <= 1'b1;
@@ -250,7 +257,6 @@ module seq #(
               searching <= 1'b0;
               sync <= 1'b1;
               watching <= 1'b1;
-              watchdog <= '0;
               timer <= '0;
               current <= SYNC;
             end
@@ -268,7 +274,9 @@ module seq #(
             end
           end
 
-          ACQUIRE:
+          // The lock detector restarts one cycle after bal's search, so its old flags are not taken
+          ACQUIRE: begin
+            lockdet_enable <= 1'b1;
             if (slip) begin
               // A fast div needs a lower frequency, which is a higher band
               if (fast && band != 6'd63) band <= band + 1'b1;
@@ -278,30 +286,33 @@ module seq #(
               lockdet_enable <= 1'b0;
               timer <= '0;
               current <= SYNC;
-            end else if (pending_train) begin
-              // At the training word bal searches first, since a static offset can flag wide
-              if (counted) begin
-                watching <= 1'b0;
-                current <= BALANCE;
-              end
-            end else if (locked) begin
+            end else if (pending_train || !known_sync[1]) begin
+              // bal searches first, since a static offset can flag wide until bal has moved it
+              if (counted && lockdet_enable) current <= BALANCE;
+            end else if (locked && lockdet_enable) begin
               watching <= 1'b0;
+              watchdog <= '0;
               lock <= 1'b1;
               lms_run <= cal_enable;
               current <= RUN;
             end
+          end
 
-          // bal's search at the training word; lockdet then qualifies again over the training
+          // bal's whole search; lockdet then qualifies again, over the training or the acquisition
           BALANCE:
             if (slip) begin
               timer <= '0;
               current <= STOP;
             end else if (searched_sync[1]) begin
               lockdet_enable <= 1'b0;
-              lms_train <= 1'b1;
               watching <= 1'b1;
               watchdog <= '0;
-              current <= TRAIN;
+              if (pending_train) begin
+                lms_train <= 1'b1;
+                current <= TRAIN;
+              end else begin
+                current <= ACQUIRE;
+              end
             end
 
           TRAIN:
@@ -310,14 +321,17 @@ module seq #(
               timer <= '0;
               current <= STOP;
             end else begin
-              // The lock detector restarts one cycle after bal's search
               lockdet_enable <= 1'b1;
-              if (lockdet_enable && locked) watching <= 1'b0;
+              if (lockdet_enable && locked) begin
+                watching <= 1'b0;
+                watchdog <= '0;
+              end
               if (lms_finished) begin
                 // Trained: on to the requested word
                 lms_train <= 1'b0;
                 pending_train <= 1'b0;
                 watching <= 1'b0;
+                watchdog <= '0;
                 timer <= '0;
                 current <= STOP;
               end

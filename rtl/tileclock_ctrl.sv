@@ -101,7 +101,7 @@ module tileclock_ctrl #(
   logic [37:0] request_reach;
   logic        reciprocal_start, reciprocal_ready, slopes_ready;
   logic        locked, counted, slip, fast, lockdet_lol, lock_timeout;
-  logic        lms_train, lms_run, lms_done, lms_failed, acquired, bal_searched;
+  logic        lms_train, lms_run, lms_done, lms_failed, acquired, bal_searched, bal_known;
   logic [5:0]  n_int;
   logic [31:0] frac;
   logic [23:0] inv_w;
@@ -136,6 +136,7 @@ module tileclock_ctrl #(
     .lms_done         (lms_done),
     .acquired         (acquired),
     .bal_searched     (bal_searched),
+    .bal_known        (bal_known),
     .lock_timeout     (lock_timeout),
     .request_fits     (request_fits),
     .word_refused     (word_refused),
@@ -279,6 +280,7 @@ module tileclock_ctrl #(
     .inv_w_scaled (inv_w_scaled),
     .bal          (bal),
     .bal_searched (bal_searched),
+    .bal_known    (bal_known),
     .done         (lms_done),
     .failed       (lms_failed)
   );
