@@ -217,8 +217,8 @@ loop in lock whose pump balance point is given, moved by bal and taken against O
 threshold with 3 ps rms of jitter. The cases whose names begin with model close the loop
 model around the logic instead (``tileclock.rtlloop``), on the same band map with every band
 tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a dtc of 3.1 ps a code with
-a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the present design stays in
-the bench, counts in ``failures`` and is named in ``LISTED_MISSES``, which the bench's test
+a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the
+present design stays in the bench, counts in ``failures`` and is named in ``LISTED_MISSES``, which the bench's test
 holds to.
 
 .. list-table::
@@ -243,9 +243,9 @@ holds to.
    * - band_search
      - nine words from 16.0 to 31.0 land on the nearest band within 25 MHz, gates of 8 and 32 cycles, hold and modulus 16 throughout
    * - lock_detector
-     - LOCK 80 to 84 cycles after enable, a difference of 1 kept, 2 gives LOL both ways, a slip in acquisition steps the band
+     - on a relock, LOCK 80 to 84 cycles after enable, a difference of 1 kept, 2 gives LOL both ways, a slip in acquisition steps the band
    * - lock_wide_flag
-     - B2, B5: a wide flag in the qualification restarts its 64 cycles, wide on every cycle keeps LOCK away and gives LOL 2000 cycles after the search, wide after LOCK is ignored
+     - B2, B5: on a relock, a wide flag in the qualification restarts its 64 cycles, wide on every cycle keeps LOCK away and gives LOL 2000 cycles after the search, wide after LOCK is ignored
    * - bal_ends_and_hold
      - bal on the balance point from reset, held from the search through the acquisition of a relock, then 16 codes down with late signs; early signs take it to its top and keep it there
    * - ofs_writes
@@ -261,7 +261,7 @@ holds to.
    * - model_band_landings
      - DR1: twelve words across the range, twice, so at other gate phases: each locks within 4 us with vctrl inside 0.3 to 0.9 V and no slip
    * - model_off_frequency
-     - M6: every band of the ring 0.5 % above the word (16.37) and flat: the counts hold for 64 cycles but LOCK never comes, and LOL follows 2000 cycles after the search
+     - M6: every band of the ring 0.5 % above the word (16.37) and flat: the counts hold for 64 cycles but LOCK never comes, and LOL follows 2000 to 4400 cycles after the first search (bal's search can hold it back)
    * - model_word_locks
      - B2: with the pump 20 ps late, 24.0, 24.0001 and 24.37 each get LOCK within 4 us of the write, no slip
    * - model_other_band
