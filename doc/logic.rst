@@ -218,8 +218,8 @@ threshold with 3 ps rms of jitter. The cases whose names begin with model close 
 model around the logic instead (``tileclock.rtlloop``), on the same band map with every band
 tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a dtc of 3.1 ps a code with
 a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the
-present design stays in the bench, counts in ``failures`` and is named in ``LISTED_MISSES``, which the bench's test
-holds to.
+present design stays in the bench, counts in ``failures`` and is named in ``LISTED_MISSES``,
+which the bench's test holds to.
 
 .. list-table::
    :header-rows: 1
