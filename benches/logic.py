@@ -21,8 +21,8 @@ RESULTS = "LOGIC_RESULTS"
 COUNT_SCALE = "LOGIC_COUNT_SCALE"
 
 # Checks that miss on the present design, each kept and listed as open: after training at 16.37
-# lms leaves GRID1 to GRID6 up to 2.9 ps from the dtc, against the 1.5 ps that the spur budget
-# gives the residual periodic error
+# lms leaves GRID1 to GRID6 1.55 to 1.57 ps from the dtc (logic bench at commit 473af3c), against
+# the 1.5 ps that the spur budget gives the residual periodic error
 LISTED_MISSES = ("grid within 1.5 ps of the dtc at +5 ps", "grid within 1.5 ps of the dtc at -5 ps",
                  "trained grid within 1.5 ps of the dtc")
 
