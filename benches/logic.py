@@ -809,6 +809,37 @@ if os.environ.get(RESULTS):
                f"LOL after {lol_at} cycles")
 
     @case
+    async def model_cycle_slip(dut, checks):
+        """A ring that loses two cycles in lock (its phase set back by two DIV periods) slips the
+        counts by 2: LOL, LOCK and CLK_OUT's enable low at once, and the loop locks again."""
+        parameters, middles = typical_loop()
+        late = -get_sim_time(unit="ps") % 10000
+        if late:
+            await Timer(late, unit="ps")
+        Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
+        h = LoopHarness(dut, Case("cycle slip", parameters, middles, calibrate=False, seed=11))
+        await h.start()
+        try:
+            await h.write(CTRL, EN | DITHER_EN)
+            await First(RisingEdge(dut.lock), Timer(60, unit="us"))
+            if not checks("locks before the slip", int(dut.lock.value) == 1):
+                return
+            await Timer(3, unit="us")
+            h.loop.theta -= 2 * (int(dut.p.value) + 32 * int(dut.ext.value))
+            lol_at = None
+            for cycle in range(40):
+                await RisingEdge(dut.ref_clk)
+                if int(dut.lol.value):
+                    lol_at = cycle
+                    break
+            checks("the slip gives LOL", lol_at is not None, "no LOL within 40 cycles")
+            checks("LOCK and enable low after the slip", int(dut.lock.value) == 0 and int(dut.en.value) == 0)
+            await First(RisingEdge(dut.lock), Timer(20, unit="us"))
+            checks("locks again", int(dut.lock.value) == 1)
+        finally:
+            h.stop()
+
+    @case
     async def model_word_locks(dut, checks):
         """B2: with the pump's balance 20 ps late, an integer word (no residue, so every code 0),
         a near-integer word and 24.37 each get LOCK within 4 us of the write."""

@@ -262,6 +262,8 @@ which the bench's test holds to.
      - DR1: twelve words across the range, twice, so at other gate phases: each locks within 4 us with vctrl inside 0.3 to 0.9 V and no slip
    * - model_off_frequency
      - M6: every band of the ring 0.5 % above the word (16.37) and flat: the counts hold for 64 cycles but LOCK never comes, and LOL follows 2000 to 4400 cycles after the first search (bal's search can hold it back)
+   * - model_cycle_slip
+     - the ring's phase set back by two DIV periods in lock: LOL within 40 cycles, LOCK and CLK_OUT's enable low, and LOCK again
    * - model_word_locks
      - B2: with the pump 20 ps late, 24.0, 24.0001 and 24.37 each get LOCK within 4 us of the write, no slip
    * - model_other_band
