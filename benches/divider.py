@@ -30,8 +30,17 @@ AMPLITUDE = 0.06  # the ring followers give about 0.17 V peak to peak a side
 # ring's own, which is nearer a square wave this far down.
 LOW_FREQUENCY = {"typ": 1.16e9, "slow": 0.95e9, "fast": 1.44e9}
 LOW_AMPLITUDE = {"typ": 0.09, "slow": 0.095, "fast": 0.083}
-STEPS = 25
+# The time step is held at this share of an input cycle almost throughout, so it sets the cost.
+# Ten steps a cycle give the counts of 25, and div's widths, latency and supply within 0.3 %
+# (divider bench at typical on the schematic, against 25 steps on commit 8264859).
+STEPS = 10
 SYNC_FALL = 1.6e-9
+# After sync the first div edge takes the first modulus and 8 blanked cycles. A run stops two
+# input cycles and 2 ns after the last counted edge is due, which covers the chain latency
+# (about 1 ns at typical) and an input edge taken one cycle late.
+BLANKED = 8
+TAIL_CYCLES = 2
+TAIL = 2e-9
 NODES = ["v(inp)-v(inn)", "v(div)", "v(div4)", "v(sync)", "v(gate)", "i(vdut)"]
 COUNT_NODES = [f"v(q{bit})" for bit in range(10)]
 
@@ -49,6 +58,11 @@ def state_file(moduli):
         outputs = " ".join(f"{bit}s" for bit in bits(modulus))
         lines += [f"{state} {outputs} 0 -> {following}", f"{state} {outputs} 1 -> {following}"]
     return "\n".join(lines) + "\n"
+
+
+def counted_stop(frequency, moduli):
+    """End of a run whose periods of moduli are counted, after the last counted div edge."""
+    return SYNC_FALL + (moduli[0] + BLANKED + sum(moduli) + TAIL_CYCLES) / frequency + TAIL
 
 
 def netlist_text():
@@ -180,7 +194,7 @@ def clear_deck(frequency, start):
                   f"xbg{index} g{index} sg{index} vdd 0 sg13g2_buf_1",
                   f"xfcnt{index} vdd 0 div4 g{index} {outputs} fcnt"]
         closings.append(second_close)
-    stop = max(closings) + 3 * period + 1e-9
+    stop = max(closings) + 2 * period
     nodes = ["v(div4)"] + [f"v(g{index})" for index in range(len(CLEAR_LEADS))]
     nodes += [f"v(q{bit}_{index})" for index in range(len(CLEAR_LEADS)) for bit in range(10)]
     return "\n".join(lines) + f"""
@@ -230,18 +244,32 @@ def periods(wave, frequency, moduli, half):
     return errors, high, first, rise
 
 
+def cpu_seconds():
+    """CPU time of this process and the ngspice runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "divider"))
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
     half = 0.5 * vdd
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    laps = {}
+    mark = cpu_seconds()
+
+    def lap(name):
+        nonlocal mark
+        now = cpu_seconds()
+        laps[name] = now - mark
+        mark = now
 
     # every modulus step at the top of the lock range and at the lowest band
-    stop = SYNC_FALL + (sum(SEQUENCE) + SEQUENCE[0] + 16) / LOCK_FREQUENCY
-    wave = simulate(folder, "lock", LOCK_FREQUENCY, SEQUENCE, stop)
-    errors, high, first, rise = periods(wave, LOCK_FREQUENCY, SEQUENCE[:-1], half)
+    counted = SEQUENCE[:-1]
+    wave = simulate(folder, "lock", LOCK_FREQUENCY, SEQUENCE, counted_stop(LOCK_FREQUENCY, counted))
+    errors, high, first, rise = periods(wave, LOCK_FREQUENCY, counted, half)
+    lap("lock")
     if high is not None:
         print(f"div_high_min_ns = {high * 1e9:.4f}")
     if first is not None:
@@ -251,25 +279,28 @@ def main():
         print(f"supply_ma = {np.mean(wave['idd'][steady]) * 1e3:.4f}")
 
     low = LOW_FREQUENCY[corner]
-    stop = SYNC_FALL + (sum(LOW_SEQUENCE) + LOW_SEQUENCE[0] + 16) / low
-    wave = simulate(folder, "low", low, LOW_SEQUENCE, stop, amplitude=LOW_AMPLITUDE[corner])
-    errors_low, high, _, _ = periods(wave, low, LOW_SEQUENCE[:-1], half)
+    counted = LOW_SEQUENCE[:-1]
+    wave = simulate(folder, "low", low, LOW_SEQUENCE, counted_stop(low, counted),
+                    amplitude=LOW_AMPLITUDE[corner])
+    errors_low, high, _, _ = periods(wave, low, counted, half)
+    lap("low")
     if high is not None:
         print(f"div_high_min_low_ns = {high * 1e9:.4f}")
     print(f"count_errors_lock = {errors}")
     print(f"count_errors_low = {errors_low}")
     print(f"count_errors = {errors + errors_low}")
 
-    # band search: modulus 16 at the top band, fcnt gated for 32 cycles of div4
+    # band search: modulus 16 at the top band, fcnt gated for 32 cycles of div4 from the
+    # fourth div4 cycle after sync, inside the counted periods
     top = TOP_FREQUENCY[corner]
     moduli = [16] * (TOP_PERIODS + 1)
-    gate_start = SYNC_FALL + 40 / top
+    gate_start = SYNC_FALL + 16 / top
     gate_length = GATE_CYCLES * 4 / top
-    stop = SYNC_FALL + (16 * TOP_PERIODS + 56) / top
-    stop = max(stop, gate_start + gate_length + 4e-9)
+    stop = max(counted_stop(top, moduli[:TOP_PERIODS]), gate_start + gate_length + 2e-9)
     wave = simulate(folder, "top", top, moduli, stop, gate_start=gate_start, gate_length=gate_length,
                     counter=True)
     errors, high, _, _ = periods(wave, top, moduli[:TOP_PERIODS], half)
+    lap("top")
     print(f"count_errors_top = {errors}")
     if high is not None:
         print(f"div_high_min_top_ns = {high * 1e9:.4f}")
@@ -291,12 +322,14 @@ def main():
 
     # fcnt's clear with the gate opening just before a falling edge of div4
     misses, least, greatest = clear_case(folder, top, vdd)
+    lap("clear")
     print(f"fcnt_clear_misses = {misses}")
     print(f"fcnt_clear_lead_min_ps = {least * 1e12:.1f}")
     print(f"fcnt_clear_lead_max_ps = {greatest * 1e12:.1f}")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    print(f"ngspice CPU time: {used:.0f} s")
+    for name, seconds in laps.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -231,3 +231,41 @@ def test_fcnt_input_stand_in_is_fcnt_own_input_stage():
     lines = [line.split(";")[0].split() for line in body.splitlines()[1:] if line.startswith("x")]
     on_input = [words for words in lines if "in" in words[1:-1]]
     assert len(on_input) == 1 and on_input[0][-1] == "fcnt_inv" and on_input[0][3] == "in"
+
+
+def test_counted_stop_follows_the_last_counted_edge():
+    module = bench()
+    # 1.6 ns, then 20 + 8 blanked + 36 counted + 2 cycles of 1 ns, then 2 ns
+    assert module.counted_stop(1e9, [20, 16]) == pytest.approx(69.6e-9)
+    for frequency, sequence in [(module.LOCK_FREQUENCY, module.SEQUENCE),
+                                (module.LOW_FREQUENCY["slow"], module.LOW_SEQUENCE),
+                                (module.TOP_FREQUENCY["fast"], [16] * (module.TOP_PERIODS + 1))]:
+        counted = sequence[:-1]
+        due = module.SYNC_FALL + (counted[0] + 8 + sum(counted)) / frequency
+        stop = module.counted_stop(frequency, counted)
+        # room for the chain latency, but not for the next period
+        assert due + 2e-9 < stop < due + sequence[-1] / frequency
+
+
+def test_clear_deck_stops_two_cycles_after_the_last_gate_closes():
+    import re
+
+    module = bench()
+    frequency = 4.5e9
+    period = 4 / frequency
+    text = module.clear_deck(frequency, 0.5e-9)
+    stop = float(re.search(r"^tran \S+ (\S+)$", text, re.M).group(1))
+    rising = 0.5e-9 + module.EDGE / 2
+    closing = rising + (module.CLEAR_OPEN_CYCLE + module.CLEAR_SECOND) * period + period / 4
+    assert stop == pytest.approx(closing + 2 * period, rel=1e-3)
+
+
+def test_cpu_seconds_counts_the_runs_waited_for():
+    import subprocess
+    import sys
+
+    module = bench()
+    before = module.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\n"
+                    "while time.process_time() < end: pass"], check=True)
+    assert 0.45 < module.cpu_seconds() - before < 2.0
