@@ -138,7 +138,8 @@ aout [dp0 dp1 dp2 dp3 dp4 dext] [ap0 ap1 ap2 ap3 ap4 aext] levels
 .model levels dac_bridge(out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p)
 
 * The XSPICE parts make ngspice drop trtol to 1, which costs about 30 % more CPU time for
-* the same figures, so it goes back to the default of 7.
+* the same figures, so it goes back to the default of 7. KLU took five times the CPU time of
+* the default sparse solver on the 3.1 GHz run (typical, commit 8264859 at 12 steps a cycle).
 .options method=trap
 .control
 set xtrtol=7
@@ -199,6 +200,8 @@ def clear_deck(frequency, start):
     nodes += [f"v(q{bit}_{index})" for index in range(len(CLEAR_LEADS)) for bit in range(10)]
     return "\n".join(lines) + f"""
 
+* 40 steps a div4 cycle: at 28 the gate's lead at the counter pins reads 2 ps longer (typical,
+* commit 102222b), because the crossing is interpolated across fewer points of its edge.
 .options method=trap
 .control
 tran {period / 40:.4g} {stop:.4g}
