@@ -649,9 +649,25 @@ IN_PLACE_RUNS = 5
 # The whole deck's operating point failed with band 21 at 0.53 V (time step too small at the
 # bias core's npn) under ngspice's usual sequence. Skipping the direct Newton attempt and
 # stepping gmin down in finer steps finds it; neither option touches the transient.
-# KLU ran the transient about 1.3 times faster, but the operating point at typical then failed
-# where the default sparse solver finds it, so the whole deck keeps the sparse solver.
+# KLU failed this operating point at typical. From the saved operating point below it converges,
+# but only with the nodes that touch nothing but rppd ends left out of the .nodeset (KLU has no
+# diagonal element there), and it ran a placing run just 1.13 times faster, so the whole deck
+# keeps the sparse solver.
 WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100"
+
+# The runs after the first start from its operating point, given back as .nodeset, so their own
+# operating point needs a few Newton steps and no gmin stepping. Their currents converge to
+# 0.1 nA and their nodes to 10 uV, which takes about 3.3 Newton steps a time point instead of 4.1.
+STATE_OPTIONS = "option method=trap gminfactor=100 abstol=1e-10 vntol=1e-5"
+
+# vctrl is held by its own .ic, which moves between placing runs
+STATE_SKIP = ("xtop.vctrl",)
+
+WHOLE_DECK_STEPS = 50
+
+# The record ends this long after the last REF edge, which its fb edge and the pfd's reset
+# follow within a few hundred ps.
+RECORD_END = 1e-9
 
 # The real mmd's first div edge comes about 37 ring cycles after sync falls, and fb follows
 # it by the dtc's delay, so a placing run ends PLACING_CYCLES ring cycles after sync falls.
@@ -667,11 +683,13 @@ def top_ports():
 
 @dataclass
 class Start:
-    """Where the whole deck starts: preset vctrl, its first fb edge and its frequency error."""
+    """Where the whole deck starts: preset vctrl, its first fb edge and its frequency error, and
+    the .nodeset lines of its operating point."""
     vctrl: float
     first_fb: float
     error_ppm: float
     runs: int
+    state: str = ""
 
 
 def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
@@ -693,16 +711,36 @@ def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
     return float(rises[0]), float(fb_rises[0]), error
 
 
-def placing_run(folder, fits, name, vctrl, enable, index):
+def nodeset_lines(volts, skip=STATE_SKIP, per_line=6):
+    """.nodeset lines of {node: volts}, leaving out the nodes in SKIP."""
+    pairs = [f"v({node})={value:.9g}" for node, value in sorted(volts.items()) if node not in skip]
+    if not pairs:
+        raise LoopError("no node voltage to give as .nodeset")
+    return "".join(".nodeset " + " ".join(pairs[index:index + per_line]) + "\n"
+                   for index in range(0, len(pairs), per_line))
+
+
+def whole_deck_state(folder, fits, name, enable=1):
+    """.nodeset lines of the whole deck's operating point at fits.vctrl, REF held low."""
+    label = f"{name}_op"
+    body = lock_deck_lines(folder, fits, reference_line=reference(1e-6), control=[
+        WHOLE_DECK_OPTIONS, "op", "set filetype=ascii", f"write {label}.raw", "echo run_complete = 1"],
+        enable=enable)
+    log = run(body, folder, label, title=f"{name}: operating point of the whole deck at vctrl {fits.vctrl:.5f} V")
+    ngspice.values(log, ["run_complete"])
+    return nodeset_lines(ngspice.read_operating_point(Path(folder) / f"{label}.raw"))
+
+
+def placing_run(folder, fits, name, vctrl, enable, index, state):
     """First div and fb edges and start error of the whole deck from VCTRL, REF held low."""
     placed = dataclasses.replace(fits, vctrl=vctrl)
     stop = SYNC_RELEASE + PLACING_CYCLES / fits.frequency
     label = f"{name}_place{index}"
     body = lock_deck_lines(folder, placed, reference_line=reference(1e-6), control=[
-        "set xtrtol=7", WHOLE_DECK_OPTIONS,
-        f"tran {REF_PERIOD / WORD / 50:.4g} {stop:.7g}",
+        "set xtrtol=7", STATE_OPTIONS,
+        f"tran {REF_PERIOD / WORD / WHOLE_DECK_STEPS:.4g} {stop:.7g}",
         f"wrdata {label}.txt v(div) v(xtop.xcore.fb) v(xtop.outp) v(xtop.outn)",
-        "echo run_complete = 1"], enable=enable)
+        "echo run_complete = 1"], enable=enable, state=state)
     log = run(body, folder, label, title=f"{name}: start of the whole deck from vctrl {vctrl:.5f} V")
     ngspice.values(log, ["run_complete"])
     table = ngspice.read_wrdata(Path(folder) / f"{label}.txt", ["div", "fb", "outp", "outn"])
@@ -715,14 +753,19 @@ def place_start(folder, fits, name, enable=1):
     Each placing run is the main run's own start, REF held low, so its first div and fb edges
     are the main run's. While the start misses, vctrl moves along the gain measured between the
     last two runs (the ring fit's gain after the first). ngspice's stop and resume were tried for
-    this inside one run, and the run failed with a time step too small at every resume."""
+    this inside one run, and the run failed with a time step too small at every resume.
+
+    The operating point is found once, at the fits' vctrl, and every placing run and the main
+    run start from it."""
+    state = whole_deck_state(folder, fits, name, enable)
+
     def placing(vctrl, index):
-        _, first_fb, error = placing_run(folder, fits, name, vctrl, enable, index)
+        _, first_fb, error = placing_run(folder, fits, name, vctrl, enable, index, state)
         return error, first_fb
 
     vctrl, error, first_fb, runs = iterate_vctrl(placing, fits.vctrl, fits.ring.gain_in_place_ppm(fits.frequency),
                                                  START_TOLERANCE_PPM, PLACING_RUNS, "the whole deck's start")
-    return Start(vctrl=vctrl, first_fb=first_fb, error_ppm=error, runs=runs)
+    return Start(vctrl=vctrl, first_fb=first_fb, error_ppm=error, runs=runs, state=state)
 
 
 def ring_in_place(folder, band, points, modulus=int(WORD), name="ring_in_place"):
@@ -819,8 +862,9 @@ def next_vctrl(tried, first_gain_ppm):
     return vctrl
 
 
-def lock_deck_lines(folder, fits, reference_line, control, enable=1):
-    """Deck body of the whole transistor deck with the given REF source and .control lines."""
+def lock_deck_lines(folder, fits, reference_line, control, enable=1, state=""):
+    """Deck body of the whole transistor deck with the given REF source and .control lines, and
+    STATE (.nodeset lines of an earlier operating point) in place of the ring's start."""
     body = [
         top_include(), supplies(), reference_line, tile_load(),
         "* no band search; clk_out running when enable is 1",
@@ -829,7 +873,8 @@ def lock_deck_lines(folder, fits, reference_line, control, enable=1):
         instance("xtop", "tileclock", top_ports(), {"vss": "0"}),
         "", "* preset control voltage on the filter",
         f".ic v(xtop.vctrl)={fits.vctrl:.6g}",
-        RING_START.rstrip(),
+        "* operating point of the first run" if state else "",
+        (state or RING_START).rstrip(),
         ".control", *control, ".endc",
     ]
     return "\n".join(body)
@@ -839,16 +884,16 @@ def lock_deck(folder, fits, start, cycles, name, step=None, phase=0.0, enable=1)
     """Deck body of the whole transistor deck from START (place_start): REF reaches the pfd PHASE
     ahead of the first fb edge and moves by STEP = (cycle, shift)."""
     first_ref = start.first_fb - phase - fits.refbuf_delay
-    stop = first_ref + (cycles + 0.6) * REF_PERIOD
+    stop = first_ref + cycles * REF_PERIOD + RECORD_END
     control = [
-        "set xtrtol=7", WHOLE_DECK_OPTIONS,
-        f"tran {REF_PERIOD / WORD / 50:.4g} {stop:.7g}",
+        "set xtrtol=7", STATE_OPTIONS if start.state else WHOLE_DECK_OPTIONS,
+        f"tran {REF_PERIOD / WORD / WHOLE_DECK_STEPS:.4g} {stop:.7g}",
         "rusage tranpoints tranaccept tranreject traniter trantime",
         f"wrdata {name}.txt " + " ".join(TEN_PROBES),
         "echo run_complete = 1",
     ]
     placed = dataclasses.replace(fits, vctrl=start.vctrl)
-    return lock_deck_lines(folder, placed, reference(first_ref, step), control, enable)
+    return lock_deck_lines(folder, placed, reference(first_ref, step), control, enable, start.state)
 
 
 def lock_record(folder, body, name):
