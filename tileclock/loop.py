@@ -663,6 +663,8 @@ STATE_OPTIONS = "option method=trap gminfactor=100 abstol=1e-10 vntol=1e-5"
 # vctrl is held by its own .ic, which moves between placing runs
 STATE_SKIP = ("xtop.vctrl",)
 
+# Steps a ring period. At 25 the ring in the whole deck ran 4,900 ppm slower than at 50 (tenref's
+# placing run at typical), which the runs in place at 50 would no longer predict.
 WHOLE_DECK_STEPS = 50
 
 # The record ends this long after the last REF edge, which its fb edge and the pfd's reset
