@@ -71,13 +71,26 @@ dtc (``vdd vss in code0 ... code7 trim ibias out``)
    that grows with code. trim = 1 halves the range. The code changes only while in is
    low, at least 2 ns before its next rising edge.
 
-pfd (``vdd vss ref fb up upb dn dnb``)
+pfd (``vdd vss ref fb bal0 ... bal7 up upb dn dnb wide``)
    Tri-state phase-frequency detector: up while ref leads, dn while fb leads, both
-   reset after a delay. upb and dnb are the complements.
+   reset together once both are up. upb and dnb are the complements. In lock both are
+   high for the reset pulse alone, about 210 ps at typical.
+
+   bal trims UP's turn-off against DN's. Code 128 gives both the same reset, each code
+   above it turns UP off one step later and each code below turns DN off one step
+   later, so the pump's balance point moves one step earlier per code. A step is about
+   0.39 ps at typical. bal is static between the logic's updates.
+
+   wide is a level that the logic samples on the falling edge of REF. It is set in a
+   cycle whose UP or DN pulse ran more than about 30 ps longer than the reset pulse,
+   and cleared in the next cycle that does not, each time on the later of the two
+   rising edges. It does not change after that edge until the next REF cycle.
 
 cp (``vdd vss up upb dn dnb icode0 ... icode5 hold vmid ibias vctrl``)
    Pump current (icode + 1) x 6.25 uA, from 6.25 to 400 uA. up sources current into
-   vctrl and dn sinks it. hold ties vctrl to vmid and stops the pump.
+   vctrl and dn sinks it. While a side is off its current flows into an internal node
+   that follows vctrl. hold ties vctrl to vmid and steers both sides there, with the
+   mirrors and the replica loop still biased, so vctrl moves little when hold opens.
 
 lpf (``vctrl vss``)
    R in series with C1, with C2 in parallel.

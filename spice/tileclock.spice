@@ -4,8 +4,8 @@
 .subckt tileclock_core vdd vss ref
 + p0 p1 p2 p3 p4 ext sync code0 code1 code2 code3 code4 code5 code6 code7 trim
 + band0 band1 band2 band3 band4 band5 icode0 icode1 icode2 icode3 icode4 icode5 hold
-+ ofs0 ofs1 ofs2 ofs3 en gate
-+ ref_logic div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out
++ ofs0 ofs1 ofs2 ofs3 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 en gate
++ ref_logic div sign wide q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out
 + vctrl div4 div2p div2n vcm ib_ring ib_mmd ib_div2
 + p0_buf p1_buf p2_buf p3_buf p4_buf ext_buf sync_buf
 + band0_buf band1_buf band2_buf band3_buf band4_buf band5_buf
@@ -47,13 +47,23 @@ xbuf_ofs0 ofs0_buf ofs0 vdd vss sg13g2_buf_1
 xbuf_ofs1 ofs1_buf ofs1 vdd vss sg13g2_buf_1
 xbuf_ofs2 ofs2_buf ofs2 vdd vss sg13g2_buf_1
 xbuf_ofs3 ofs3_buf ofs3 vdd vss sg13g2_buf_1
+xbuf_bal0 bal0_buf bal0 vdd vss sg13g2_buf_1
+xbuf_bal1 bal1_buf bal1 vdd vss sg13g2_buf_1
+xbuf_bal2 bal2_buf bal2 vdd vss sg13g2_buf_1
+xbuf_bal3 bal3_buf bal3 vdd vss sg13g2_buf_1
+xbuf_bal4 bal4_buf bal4 vdd vss sg13g2_buf_1
+xbuf_bal5 bal5_buf bal5 vdd vss sg13g2_buf_1
+xbuf_bal6 bal6_buf bal6 vdd vss sg13g2_buf_1
+xbuf_bal7 bal7_buf bal7 vdd vss sg13g2_buf_1
 xbuf_en en_buf en vdd vss sg13g2_buf_1
 xbuf_gate gate_buf gate vdd vss sg13g2_buf_1
 
 * phase path
 xdtc vdd vss div code0_buf code1_buf code2_buf code3_buf code4_buf code5_buf code6_buf code7_buf
 + trim_buf ib_dtc fb dtc
-xpfd vdd vss ref_pfd fb up upb dn dnb pfd
+xpfd vdd vss ref_pfd fb bal0_buf bal1_buf bal2_buf bal3_buf bal4_buf bal5_buf bal6_buf bal7_buf
++ up upb dn dnb wide_pfd pfd
+xbuf_wide wide wide_pfd vdd vss sg13g2_buf_1
 xsampler vdd vss ref_smp fb ofs0_buf ofs1_buf ofs2_buf ofs3_buf sign sampler
 xcp vdd vss up upb dn dnb icode0_buf icode1_buf icode2_buf icode3_buf icode4_buf icode5_buf
 + hold_buf vmid ib_cp vctrl cp
@@ -85,14 +95,14 @@ cw_div2n div2n vss 10f
 .subckt tileclock vdd vss vreg ref
 + p0 p1 p2 p3 p4 ext sync code0 code1 code2 code3 code4 code5 code6 code7 trim
 + band0 band1 band2 band3 band4 band5 icode0 icode1 icode2 icode3 icode4 icode5 hold
-+ ofs0 ofs1 ofs2 ofs3 en gate
-+ ref_logic div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out
++ ofs0 ofs1 ofs2 ofs3 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 en gate
++ ref_logic div sign wide q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out
 
 xcore vdd vss ref
 + p0 p1 p2 p3 p4 ext sync code0 code1 code2 code3 code4 code5 code6 code7 trim
 + band0 band1 band2 band3 band4 band5 icode0 icode1 icode2 icode3 icode4 icode5 hold
-+ ofs0 ofs1 ofs2 ofs3 en gate
-+ ref_logic div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out
++ ofs0 ofs1 ofs2 ofs3 bal0 bal1 bal2 bal3 bal4 bal5 bal6 bal7 en gate
++ ref_logic div sign wide q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 clk_out
 + vctrl div4 div2p div2n vcm ib_ring ib_mmd ib_div2
 + p0_buf p1_buf p2_buf p3_buf p4_buf ext_buf sync_buf
 + band0_buf band1_buf band2_buf band3_buf band4_buf band5_buf tileclock_core

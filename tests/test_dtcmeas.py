@@ -252,7 +252,7 @@ def test_stand_in_sizes_are_the_kit_flip_flop_clock_input():
 def test_real_load_replaces_the_stand_in(monkeypatch):
     monkeypatch.setattr(dtcmeas, "cells", lambda: {"dtc", "pfd", "sampler"})
     loads = dtcmeas.deck([5, 6], trim=0, real=True).split("xdtc")[1].splitlines()
-    assert "xpfd vdd 0 0 out up upb dn dnb pfd" in loads
+    assert "xpfd vdd 0 0 out 0 0 0 0 0 0 0 vdd up upb dn dnb wide pfd" in loads
     assert not any(line.startswith(("xfbn", "xfbp", "cclkneg", "cload")) for line in loads)
 
 

@@ -198,7 +198,7 @@ def test_mixed_core_swaps_only_the_named_blocks(tmp_path):
     assert name == "tileclock_core_mixed"
     core = (tmp_path / "tileclock_core_mixed.spice").read_text()
     assert " pfd_model" in core and " cp_model" in core
-    assert " dtc_model" not in core and core.count("sg13g2_buf_1") == 35
+    assert " dtc_model" not in core and core.count("sg13g2_buf_1") == 44
     with pytest.raises(loop.LoopError):
         loop.core_netlist(tmp_path, ["ring"])
 

@@ -143,3 +143,117 @@ def test_excess_charge_scales_with_width_and_current():
 def test_excess_charge_rejects_garbled_input(charge, current, width):
     with pytest.raises(ValueError):
         pump.excess_charge(charge, current, width)
+
+
+def test_bal_sources_hold_a_code():
+    lines = pump.bal_sources([(0, 0b10000001)]).splitlines()
+    assert lines[0] == "vbal0 bal0 0 {1*vdd}"
+    assert lines[1] == "vbal1 bal1 0 {0*vdd}"
+    assert lines[7] == "vbal7 bal7 0 {1*vdd}"
+    assert len(lines) == pump.BAL_BITS
+
+
+def test_bal_sources_step_only_the_bits_that_change():
+    lines = pump.bal_sources([(0, 64), (20e-9, 192)]).splitlines()
+    assert lines[6] == "vbal6 bal6 0 {1*vdd}"
+    assert lines[7] == "vbal7 bal7 0 pwl(0 {0*vdd} 2.000000e-08 {0*vdd} 2.005000e-08 {1*vdd})"
+
+
+@pytest.mark.parametrize("steps", [[], [(1e-9, 128)], [(0, 256)], [(0, -1)], [(0, 1.5)], [(0, 1), (0, 2)]])
+def test_bal_sources_reject_garbled_steps(steps):
+    with pytest.raises(ValueError):
+        pump.bal_sources(steps)
+
+
+def test_bal_tied_is_the_code_on_the_rails():
+    assert pump.bal_tied() == "0 0 0 0 0 0 0 vdd"
+    assert pump.bal_tied(3) == "vdd vdd 0 0 0 0 0 0"
+
+
+def test_bal_line_known_answer():
+    # 0.4 ps a code, balance falling as the code rises
+    assert pump.bal_line((64, 192), [25.6e-12, -25.6e-12]) == (pytest.approx(0.0), pytest.approx(-0.4e-12))
+    assert pump.bal_line((192, 64), [-20.6e-12, 30.6e-12]) == (pytest.approx(5e-12), pytest.approx(-0.4e-12))
+
+
+@pytest.mark.parametrize("codes, balances", [
+    ((64, 64), [1e-12, 2e-12]),
+    ((64, 192), [1e-12, 1e-12]),
+    ((64,), [1e-12]),
+    ((64, 192), [1e-12, np.nan]),
+    ((64, 300), [1e-12, 2e-12]),
+])
+def test_bal_line_rejects_garbled_input(codes, balances):
+    with pytest.raises(ValueError):
+        pump.bal_line(codes, balances)
+
+
+def test_codes_toward_known_answer():
+    # the target 2.1 ps after the middle code's balance, 0.4 ps a code earlier per code
+    assert pump.codes_toward(2.1e-12, 0.0, -0.4e-12) == (123, 122)
+    assert pump.codes_toward(1.9e-12, 0.0, -0.4e-12) == (123, 124)
+    assert pump.codes_toward(2.1e-12, 0.0, 0.4e-12) == (133, 134)
+
+
+def test_codes_toward_stays_inside_the_codes():
+    assert pump.codes_toward(1e-9, 0.0, -0.4e-12) == (0, 0)
+    assert pump.codes_toward(-1e-9, 0.0, -0.4e-12) == (255, 255)
+
+
+def test_codes_toward_rejects_a_flat_line():
+    with pytest.raises(ValueError):
+        pump.codes_toward(0.0, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        pump.codes_toward(np.nan, 0.0, 1e-12)
+
+
+def test_nearest_picks_the_smaller_residual_in_either_order():
+    assert pump.nearest(1e-12, {120: 1.3e-12, 121: 0.9e-12}) == (121, pytest.approx(-0.1e-12))
+    assert pump.nearest(1e-12, {121: 0.9e-12, 120: 1.3e-12}) == (121, pytest.approx(-0.1e-12))
+    assert pump.nearest(-1e-12, {7: 2e-12}) == (7, pytest.approx(3e-12))
+
+
+def test_nearest_rejects_missing_input():
+    with pytest.raises(ValueError):
+        pump.nearest(0.0, {})
+    with pytest.raises(ValueError):
+        pump.nearest(0.0, {3: np.inf})
+
+
+def release_trace(first, second):
+    time = np.linspace(0, 500e-9, 5001)
+    volts = 0.6 + np.where(time > 100e-9, first * np.sin(np.pi * (time - 100e-9) / 100e-9), 0.0)
+    volts = np.where(time > 200e-9, 0.6 + second * np.sin(np.pi * (time - 200e-9) / 100e-9), volts)
+    volts = np.where(time > 300e-9, 0.6, volts)
+    return time, volts
+
+
+def test_excursion_known_answer_and_sign():
+    time, volts = release_trace(-5e-3, 2e-3)
+    assert pump.excursion(time, volts, 50e-9, 400e-9) == pytest.approx(-5e-3, rel=1e-3)
+    time, volts = release_trace(2e-3, -5e-3)
+    assert pump.excursion(time, volts, 50e-9, 400e-9) == pytest.approx(-5e-3, rel=1e-3)
+    time, volts = release_trace(5e-3, -2e-3)
+    assert pump.excursion(time, volts, 50e-9, 400e-9) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_excursion_is_taken_from_the_level_at_start():
+    time = np.linspace(0, 500e-9, 501)
+    assert pump.excursion(time, 0.6 + 1e-3 * time / 500e-9, 100e-9, 300e-9) == pytest.approx(0.6e-3)
+
+
+@pytest.mark.parametrize("start, span", [(-1e-9, 100e-9), (200e-9, 400e-9), (0.0, 0.0)])
+def test_excursion_needs_its_span_inside_the_record(start, span):
+    time, volts = release_trace(1e-3, 1e-3)
+    with pytest.raises(ValueError):
+        pump.excursion(time, volts, start, span)
+
+
+def test_excursion_rejects_garbled_traces():
+    time, volts = release_trace(1e-3, 1e-3)
+    with pytest.raises(ValueError):
+        pump.excursion(time[::-1], volts, 0.0, 100e-9)
+    volts = volts.copy()
+    volts[10] = np.nan
+    with pytest.raises(ValueError):
+        pump.excursion(time, volts, 0.0, 100e-9)

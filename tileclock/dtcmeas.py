@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tileclock import ngspice
+from tileclock import ngspice, pump
 
 PERIOD = 10e-9          # DIV at 100 MHz
 HIGH = 1.3e-9           # shortest DIV high time
@@ -171,7 +171,7 @@ def load_lines(real):
     known = cells() if real else set()
     lines = ["* out load"]
     if "pfd" in known:
-        lines.append("xpfd vdd 0 0 out up upb dn dnb pfd")
+        lines.append(f"xpfd vdd 0 0 out {pump.bal_tied()} up upb dn dnb wide pfd")
     else:
         lines += CLOCK_INPUT
     if "sampler" in known:

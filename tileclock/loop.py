@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tileclock import measure, ngspice
+from tileclock import measure, ngspice, pump
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "benches" / "models"
@@ -32,10 +32,11 @@ CODE_BITS = [f"code{bit}" for bit in range(8)]
 BAND_BITS = [f"band{bit}" for bit in range(6)]
 ICODE_BITS = [f"icode{bit}" for bit in range(6)]
 OFS_BITS = [f"ofs{bit}" for bit in range(4)]
+BAL_BITS = [f"bal{bit}" for bit in range(pump.BAL_BITS)]
 LOGIC_OUTPUTS = (MODULUS_BITS + ["sync"] + CODE_BITS + ["trim"] + BAND_BITS + ICODE_BITS + ["hold"]
-                 + OFS_BITS + ["en", "gate"])
+                 + OFS_BITS + BAL_BITS + ["en", "gate"])
 COUNT_BITS = [f"q{bit}" for bit in range(10)]
-LOGIC_INPUTS = ["ref_logic", "div", "sign"] + COUNT_BITS
+LOGIC_INPUTS = ["ref_logic", "div", "sign", "wide"] + COUNT_BITS
 SHARED = (["vctrl", "div4", "div2p", "div2n", "vcm", "ib_ring", "ib_mmd", "ib_div2"]
           + [f"{name}_buf" for name in MODULUS_BITS + ["sync"] + BAND_BITS])
 
@@ -294,7 +295,7 @@ def refbuf_delay(folder):
     lines = [supplies(), reference(2e-9), "xbias vdd 0 ib_ring ib_mmd ib_div2 ib_dtc ib_cp ib_ldo vref vmid vcm bias"
              if "bias" in known else "",
              "xrefbuf vdd 0 ref ref_pfd ref_smp ref_logic refbuf",
-             "xpfd vdd 0 ref_pfd fb up upb dn dnb pfd" if "pfd" in known else "cpfd ref_pfd 0 5f",
+             f"xpfd vdd 0 ref_pfd fb {pump.bal_tied()} up upb dn dnb wide pfd" if "pfd" in known else "cpfd ref_pfd 0 5f",
              "vfb fb 0 0",
              "xsmp vdd 0 ref_smp fb 0 0 0 0 sign sampler" if "sampler" in known else "csmp ref_smp 0 5f",
              "* wire", "cw_ref_pfd ref_pfd 0 10f", "* wire", "cw_ref_smp ref_smp 0 10f",
@@ -510,7 +511,8 @@ def rtl_image(folder):
 
 
 # The cosim wrapper's band, icode, trim and ofs outputs stay at zero in the deck (their value
-# is set before the shim watches the port), so the benches hold these presets themselves.
+# is set before the shim watches the port), so the benches hold these presets themselves. The
+# logic has no bal output yet, so bal is held at its middle code beside them.
 SETTINGS = tuple(BAND_BITS + ICODE_BITS + ["trim"] + OFS_BITS)
 
 
@@ -540,8 +542,9 @@ def logic(folder, fits, band, icode, warm=True, sync_until=0.0):
     presets.update(bits(band, BAND_BITS))
     presets.update(bits(icode, ICODE_BITS))
     presets.update(bits(OFS, OFS_BITS))
+    presets.update(bits(pump.BAL_MIDDLE, BAL_BITS))
     return "\n".join(["* fractional path RTL, started warm", "vrst rst_n 0 {vdd}", text.rstrip(), *resistors,
-                      "* band, icode, trim and ofs presets", static_logic(presets).rstrip()]) + "\n"
+                      "* band, icode, trim, ofs and bal presets", static_logic(presets).rstrip()]) + "\n"
 
 
 def train(fits, cycles=8):

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from loopmodel import Filter, Gain, ParameterError, TuningCurve
-from tileclock import ngspice, osc
+from tileclock import ngspice, osc, pump
 
 REF_PERIOD = 10e-9
 WORDS = (16.0, 31.0)
@@ -209,7 +209,7 @@ vfb fbs 0 pwl({' '.join(points)})
 rref refs ref 100
 rfb fbs fb 100
 
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb {pump.bal_tied()} up upb dn dnb wide pfd
 xcp vdd 0 up upb dn dnb icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl cp
 xlpf vctrl 0 lpf
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from loopmodel import Gain
 from loopmodel import noise as loopnoise
-from tileclock import dtcmeas, modelfit, ngspice, osc
+from tileclock import dtcmeas, modelfit, ngspice, osc, pump
 
 NODES = ("c1p", "c1n", "c2p", "c2n", "c3p", "c3n")
 
@@ -446,7 +446,7 @@ vfb fbs 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
 rref refs ref 100
 rfb fbs fb 100
 
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb {pump.bal_tied()} up upb dn dnb wide pfd
 xcp vdd 0 up upb dn dnb icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl cp
 
 .control
@@ -520,18 +520,18 @@ def refbuf_lines():
     """refbuf after a rising REF, with its own loads: the pfd, the sampler's clock and the logic."""
     return ["vdd vdd 0 {vdd}", "vref ref 0 {vdd}", "vfb fb 0 0",
             "xrefbuf vdd 0 ref ref_pfd ref_smp ref_logic refbuf",
-            "xpfd vdd 0 ref_pfd fb up upb dn dnb pfd",
+            f"xpfd vdd 0 ref_pfd fb {pump.bal_tied()} up upb dn dnb wide pfd",
             "xsmp vdd 0 ref_smp 0 0 0 0 0 sign sampler",
             "cwl ref_logic 0 10f"]
 
 
 def pfd_lines(up):
-    """pfd with Q of one flip-flop held high (UP's with UP), the other low, and the cp as its load."""
+    """pfd with the state of one side held high (UP's with UP), the other low, and the cp as its load."""
     return ["vdd vdd 0 {vdd}", "vref ref 0 {vdd}", "vfb fb 0 0", "ibias 0 ibias 50u", "vctrl vctrl 0 0.6",
             "vmid vmid 0 0.6", "vhold hold 0 0", *code_lines(16),
-            "xpfd vdd 0 ref fb up upb dn dnb pfd",
+            f"xpfd vdd 0 ref fb {pump.bal_tied()} up upb dn dnb wide pfd",
             "xcp vdd 0 up upb dn dnb icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl cp",
-            f"vqu xpfd.qu 0 {{{int(up)}*vdd}}", f"vqd xpfd.qd 0 {{{int(not up)}*vdd}}"]
+            f"vsu xpfd.su 0 {{{int(up)}*vdd}}", f"vsd xpfd.sd 0 {{{int(not up)}*vdd}}"]
 
 
 def dtc_lines(code):

@@ -100,3 +100,101 @@ def step_threshold(delays, late):
     if late[0] or not late[-1]:
         raise ValueError("step_threshold: decisions do not turn from early to late within the sweep")
     return float(delays[0] + (np.count_nonzero(~late) - 0.5) * step[0])
+
+
+# bal, the pfd's turn-off trim: UP's turn-off moves later by one step a code
+BAL_BITS = 8
+BAL_MIDDLE = 1 << (BAL_BITS - 1)
+
+
+def bal_code(code):
+    """CODE checked as a bal code."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 1 << BAL_BITS:
+        raise ValueError(f"bal code {code!r} is not an integer from 0 to {(1 << BAL_BITS) - 1}")
+    return int(code)
+
+
+def bal_nets(prefix="bal"):
+    return " ".join(f"{prefix}{bit}" for bit in range(BAL_BITS))
+
+
+def bal_sources(steps, prefix="bal"):
+    """Sources of the bal lines through STEPS [(time, code)], the first at time 0; a line changes
+    over 50 ps at each later time."""
+    if not steps or steps[0][0] != 0:
+        raise ValueError("bal_sources: the first code must start at time 0")
+    times = [time for time, _ in steps]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("bal_sources: times must rise")
+    codes = [bal_code(code) for _, code in steps]
+    lines = []
+    for bit in range(BAL_BITS):
+        levels = [(code >> bit) & 1 for code in codes]
+        if len(set(levels)) == 1:
+            lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {{{levels[0]}*vdd}}")
+            continue
+        points = [f"0 {{{levels[0]}*vdd}}"]
+        for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
+            points += [f"{time:.6e} {{{before}*vdd}}", f"{time + 50e-12:.6e} {{{after}*vdd}}"]
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def bal_line(codes, balances):
+    """(balance at the middle code, balance per code) on the line through two (code, balance) points."""
+    codes = [bal_code(code) for code in codes]
+    balances = np.asarray(balances, dtype=float)
+    if len(codes) != 2 or balances.shape != (2,) or codes[0] == codes[1]:
+        raise ValueError("bal_line: need two different codes, each with its balance")
+    if not np.all(np.isfinite(balances)):
+        raise ValueError("bal_line: balances must be finite")
+    slope = (balances[1] - balances[0]) / (codes[1] - codes[0])
+    if slope == 0:
+        raise ValueError("bal_line: bal does not move the balance")
+    return float(balances[0] + slope * (BAL_MIDDLE - codes[0])), float(slope)
+
+
+def codes_toward(target, middle, slope):
+    """The bal code whose balance lies nearest TARGET on the line (MIDDLE, SLOPE), and its neighbour
+    on the side where the line puts TARGET, both inside the codes."""
+    if not all(np.isfinite([target, middle, slope])) or slope == 0:
+        raise ValueError("codes_toward: target, middle and slope must be finite, the slope not zero")
+    exact = BAL_MIDDLE + (target - middle) / slope
+    top = (1 << BAL_BITS) - 1
+    code = int(np.clip(np.round(exact), 0, top))
+    neighbour = int(np.clip(code + (1 if exact > code else -1), 0, top))
+    return code, neighbour
+
+
+def nearest(target, balances):
+    """(code, residual) of the {code: balance} entry nearest TARGET; residual is balance - target."""
+    if not balances:
+        raise ValueError("nearest: no balances")
+    found = {bal_code(code): float(value) for code, value in balances.items()}
+    if not all(np.isfinite(list(found.values()))) or not np.isfinite(target):
+        raise ValueError("nearest: balances and target must be finite")
+    code = min(found, key=lambda key: (abs(found[key] - target), key))
+    return code, found[code] - target
+
+
+def excursion(time, volts, start, span):
+    """Largest |volts - volts(START)| from START over SPAN seconds, with its sign."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 3:
+        raise ValueError("excursion: need matching time and voltage samples")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(volts)) or np.any(np.diff(time) <= 0):
+        raise ValueError("excursion: time must rise and every sample be finite")
+    if span <= 0 or start < time[0] or start + span > time[-1]:
+        raise ValueError(f"excursion: {start:g} s + {span:g} s is not inside the record")
+    inside = (time >= start) & (time <= start + span)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("excursion: too few samples after start")
+    moved = volts[inside] - np.interp(start, time, volts)
+    return float(moved[np.argmax(np.abs(moved))])
+
+
+def bal_tied(code=BAL_MIDDLE, high="vdd", low="0"):
+    """The bal nets of a pfd instance whose code is tied to the rails HIGH and LOW."""
+    code = bal_code(code)
+    return " ".join(high if (code >> bit) & 1 else low for bit in range(BAL_BITS))
