@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""pump bench: static phase offset of the cp with its pfd against vctrl, and the pump currents."""
+"""pump bench: static phase offset of the cp with its pfd against vctrl, the pump currents, the bal
+trim's residual against the sampler and vctrl after hold opens."""
 
 import os
 import resource
@@ -8,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import pump  # noqa: E402
+from tileclock import balance, pump  # noqa: E402
 from tileclock.ngspice import SimulationError, run, values  # noqa: E402
 
 PERIOD = 10e-9
@@ -78,6 +79,7 @@ vctrl vctrl 0 {vctrl}
 vmid vmid 0 0.6
 vhold hold 0 0
 {code_sources(CODE)}
+{pump.bal_sources([(0, pump.BAL_MIDDLE)])}
 
 * ref and fb with 100 ps edges through 100 Ohm
 vref refs 0 pulse(0 {{vdd}} {START - EDGE / 2:.6e} {EDGE:.6e} {EDGE:.6e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
@@ -85,7 +87,8 @@ vfb fbs 0 pwl({fb_edges(delays)})
 rref refs ref 100
 rfb fbs fb 100
 
-xpfd vddp 0 ref fb up upb dn dnb pfd
+xpfd vddp 0 ref fb {pump.bal_nets()} up upb dn dnb wide pfd
+xwide wide_b wide vddp 0 sg13g2_buf_1
 xcp vddc 0 {LINES[lines]} icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl cp
 xlpf vctrl 0 lpf
 
@@ -156,6 +159,7 @@ def main():
         results = {vctrl: offset(folder, vctrl) for vctrl in VCTRL}
         charge_up = one_sided(folder, "up")
         charge_dn = -one_sided(folder, "dn")
+        trimmed = balance.figures(folder, {vctrl: results[vctrl][0] for vctrl in VCTRL})
     except (SimulationError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
@@ -203,6 +207,10 @@ def main():
     print(f"charge_dn_fc = {charge_dn * 1e15:.3f}")
     print(f"excess_up_fc = {pump.excess_charge(charge_up, up, widths['upb']) * 1e15:.3f}")
     print(f"excess_dn_fc = {pump.excess_charge(charge_dn, down, widths['dn']) * 1e15:.3f}")
+
+    # bal's residual against the sampler, and hold's release
+    for name, value in trimmed.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
