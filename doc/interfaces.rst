@@ -74,17 +74,17 @@ dtc (``vdd vss in code0 ... code7 trim ibias out``)
 pfd (``vdd vss ref fb bal0 ... bal7 up upb dn dnb wide``)
    Tri-state phase-frequency detector: up while ref leads, dn while fb leads, both
    reset together once both are up. upb and dnb are the complements. In lock both are
-   high for the reset pulse alone, about 210 ps at typical.
+   high for the reset pulse alone (the pump bench prints its width).
 
    bal trims UP's turn-off against DN's. Code 128 gives both the same reset, each code
    above it turns UP off one step later and each code below turns DN off one step
-   later, so the pump's balance point moves one step earlier per code. A step is about
-   0.39 ps at typical. bal is static between the logic's updates.
+   later, so the pump's balance point moves one step earlier per code (the pump bench
+   prints the step as bal_step_ps). bal is static between the logic's updates.
 
-   wide is a level that the logic samples on the falling edge of REF. It is set in a
-   cycle whose UP or DN pulse ran more than about 30 ps longer than the reset pulse,
-   and cleared in the next cycle that does not, each time on the later of the two
-   rising edges. It does not change after that edge until the next REF cycle.
+   wide is a level that the logic samples on the falling edge of REF. On the later of
+   the two rising edges of a cycle it is set if the earlier side had been up for longer
+   than the flag's threshold, meant as 30 ps, and cleared otherwise. It then holds until
+   the next cycle's later edge.
 
 cp (``vdd vss up upb dn dnb icode0 ... icode5 hold vmid ibias vctrl``)
    Pump current (icode + 1) x 6.25 uA, from 6.25 to 400 uA. up sources current into

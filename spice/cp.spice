@@ -55,7 +55,7 @@ xip5 icodeb5 icode5 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u
 
 * steering: each sum goes to vctrl or to the dump, whose voltage follows vctrl, so the sums
 * hardly move when the current changes path
-xsno vctrl gno dsum vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1 ; 100 uA with 0.2 V to spare at vctrl 0.9
+xsno vctrl gno dsum vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1 ; 16 units at a small drop, little gate charge
 xsni dump gni dsum vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xspo vctrl gpo usum vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1 ; twice the NMOS for equal drops
 xspi dump gpi usum vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=1
@@ -70,7 +70,7 @@ xui vdd vss upb gpo vdd gpi cp_oai
 * DN the same, then one inverter each for the NMOS switches
 xdo vdd vss dn hni holdb hno cp_oai
 xdi vdd vss dnb hno vdd hni cp_oai
-xdop gno hno vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+xdop gno hno vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1 ; rises as fast as the gates' pairs
 xdon gno hno vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
 xdip gni hni vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 xdin gni hni vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
@@ -81,7 +81,7 @@ xrp rps pgate rpc vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.6
 xrps rep vss rps vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1 ; the steering switch at 16 units a switch
 xrnc rnc vdd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 xrn rns ngate rnc vss sg13_lv_nmos w=0.75u l=2u ad=0.255p as=0.255p pd=2.18u ps=2.18u m=1
-xrns rep vdd rns vss sg13_lv_nmos w=0.25u l=0.13u ad=0.085p as=0.085p pd=1.18u ps=1.18u m=1
+xrns rep vdd rns vss sg13_lv_nmos w=0.25u l=0.13u ad=0.085p as=0.085p pd=1.18u ps=1.18u m=1 ; likewise
 
 * vctrl reaches the amplifier through a 0.2 us low-pass, so the replica loop cannot ring with the filter
 xrf vctrl vsense vss rppd w=0.5e-6 l=194e-6 b=0 m=1 ; about 100 kOhm
@@ -105,7 +105,7 @@ xrl rep rl vss rppd w=0.5e-6 l=77e-6 b=0 m=1 ; 40 kOhm sets the replica gain nea
 xcl rl vss cap_cmim w=36.5u l=36.5u m=1 ; 2 pF puts the zero well below the crossover
 
 * dump: follower of vsense, the replica amplifier's pairs with dump as the other input
-xb1 ba vsense btn vss sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=1 ; wide pairs keep the offset near 1 mV
+xb1 ba vsense btn vss sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=1 ; the replica amplifier's pairs, for a small offset
 xb2 dump dump btn vss sg13_lv_nmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=1
 xb3 ba ba vdd vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=1
 xb4 dump ba vdd vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=1

@@ -48,11 +48,11 @@ xwo wide qa qb vdd vss sg13g2_or2_1
 
 * one side: true single-phase flip-flop with D at vdd, state s high from clk rising until rst
 .subckt pfd_cell vdd vss clk rst s
-xp1 a rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xp1 a rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; precharge of x has the low half of clk
 xp2 x clk a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xn1 x rst vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-xp3 sb x vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-xn2 sb clk b vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+xn1 x rst vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; x only has to fall below p3's threshold
+xp3 sb x vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; the reset's last stage, against n2 while clk is high
+xn2 sb clk b vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1 ; the clock edge to s, a light load on ref and fb
 xn3 b x vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 * keepers: sb is otherwise left floating for up to a REF cycle
 xk1 sb s vdd vdd sg13_lv_pmos w=0.15u l=0.5u ad=0.06p as=0.06p pd=1.1u ps=1.1u m=1 ; weak, so clk overrides it
@@ -80,7 +80,7 @@ xkn c cb vss vss sg13_lv_nmos w=0.15u l=0.5u ad=0.06p as=0.06p pd=1.1u ps=1.1u m
 xdp rst c vdd vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u m=1 ; sets the step with the unit
 xdn rst c vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; the fall has a whole cycle
 xs0 rst l0 u0 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=1
-xc0 vdd u0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=1 ; about 0.45 ps a unit at slow
+xc0 vdd u0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=1 ; one step of bal with the driver above
 xs1 rst l1 u1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=2
 xc1 vdd u1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=2
 xs2 rst l2 u2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=4
@@ -110,7 +110,7 @@ xd8 l8 vss cap_cmim w=8u l=8u m=1
 
 * output lines of one side
 .subckt pfd_out s o ob vdd vss
-xap sb s vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+xap sb s vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1 ; half the output stage, as the pass gate
 xan sb s vss vss sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u m=1
 xgn s vdd sd vss sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u m=1 ; stands in for the inverter
 xgp s vss sd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
@@ -120,13 +120,14 @@ xcp ob sd vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u 
 xcn ob sd vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
 .ends pfd_out
 
-* tap of one side for the wide flag: w follows s, wd lags it by about 30 ps less the setup time
+* tap of one side for the wide flag: w follows s, wd lags w by two small inverters, which with
+* the flip-flop's setup time make the flag's threshold
 .subckt pfd_tap vdd vss s w wd
 xap sb s vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u m=1 ; light load on s
 xan sb s vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=1
-xbp w sb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xbp w sb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; one flip-flop's clock and the other's data
 xbn w sb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
-xcp wb w vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u m=1
+xcp wb w vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u m=1 ; small, for delay
 xcn wb w vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=1
 xdp wd wb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u m=1
 xdn wd wb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u m=1
