@@ -170,41 +170,39 @@ def test_bal_tied_is_the_code_on_the_rails():
     assert pump.bal_tied(3) == "vdd vdd 0 0 0 0 0 0"
 
 
-def test_bal_line_known_answer():
-    # 0.4 ps a code, balance falling as the code rises
-    assert pump.bal_line((64, 192), [25.6e-12, -25.6e-12]) == (pytest.approx(0.0), pytest.approx(-0.4e-12))
-    assert pump.bal_line((192, 64), [-20.6e-12, 30.6e-12]) == (pytest.approx(5e-12), pytest.approx(-0.4e-12))
+def test_code_at_zero_known_answer():
+    # 0.05 fC of UP charge a code: zero 20 codes above 64 whichever code is first
+    assert pump.code_at_zero((64, 192), [-1e-15, 5.4e-15]) == pytest.approx(84)
+    assert pump.code_at_zero((192, 64), [5.4e-15, -1e-15]) == pytest.approx(84)
 
 
-@pytest.mark.parametrize("codes, balances", [
-    ((64, 64), [1e-12, 2e-12]),
-    ((64, 192), [1e-12, 1e-12]),
-    ((64,), [1e-12]),
-    ((64, 192), [1e-12, np.nan]),
-    ((64, 300), [1e-12, 2e-12]),
+def test_code_at_zero_beyond_the_two_codes():
+    assert pump.code_at_zero((64, 192), [1e-15, 2e-15]) == pytest.approx(-64)
+    assert pump.code_at_zero((64, 192), [-2e-15, -1e-15]) == pytest.approx(320)
+
+
+@pytest.mark.parametrize("codes, values", [
+    ((64, 64), [1e-15, 2e-15]),
+    ((64, 192), [1e-15, 1e-15]),
+    ((64,), [1e-15]),
+    ((64, 192), [1e-15, np.nan]),
+    ((64, 300), [1e-15, 2e-15]),
 ])
-def test_bal_line_rejects_garbled_input(codes, balances):
+def test_code_at_zero_rejects_garbled_input(codes, values):
     with pytest.raises(ValueError):
-        pump.bal_line(codes, balances)
+        pump.code_at_zero(codes, values)
 
 
-def test_codes_toward_known_answer():
-    # the target 2.1 ps after the middle code's balance, 0.4 ps a code earlier per code
-    assert pump.codes_toward(2.1e-12, 0.0, -0.4e-12) == (123, 122)
-    assert pump.codes_toward(1.9e-12, 0.0, -0.4e-12) == (123, 124)
-    assert pump.codes_toward(2.1e-12, 0.0, 0.4e-12) == (133, 134)
+def test_codes_around_known_answer():
+    assert pump.codes_around(122.6) == (123, 122)
+    assert pump.codes_around(123.4) == (123, 124)
 
 
-def test_codes_toward_stays_inside_the_codes():
-    assert pump.codes_toward(1e-9, 0.0, -0.4e-12) == (0, 0)
-    assert pump.codes_toward(-1e-9, 0.0, -0.4e-12) == (255, 255)
-
-
-def test_codes_toward_rejects_a_flat_line():
+def test_codes_around_stays_inside_the_codes():
+    assert pump.codes_around(-64.0) == (0, 1)
+    assert pump.codes_around(320.0) == (255, 254)
     with pytest.raises(ValueError):
-        pump.codes_toward(0.0, 0.0, 0.0)
-    with pytest.raises(ValueError):
-        pump.codes_toward(np.nan, 0.0, 1e-12)
+        pump.codes_around(np.nan)
 
 
 def test_nearest_picks_the_smaller_residual_in_either_order():

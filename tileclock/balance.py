@@ -18,11 +18,9 @@ OFS = 8
 SETTLE = 5
 SETTLE_BAL = 2
 
-# The line over bal comes from codes either side of the middle with FB FIRST_SPAN either side
-# of the sampler's threshold; each check brackets the threshold by CHECK_SPAN. A second check
-# follows only when the first leaves both codes on one side of the threshold.
-LINE_CODES = (112, 144)
-FIRST_SPAN = 25e-12
+# The charge per cycle with FB at the sampler's threshold is linear in bal, so two codes place
+# the code of zero charge; each check brackets the threshold by CHECK_SPAN.
+LINE_CODES = (64, 192)
 CHECK_SPAN = 4e-12
 CHECKS = 2
 
@@ -141,56 +139,62 @@ tran 20p {stop:.6e}
     return float(centre)
 
 
-def balances(folder, name, vctrl, codes, delays):
-    """{code: FB delay (s) at which the pump's charge per cycle is zero} at a held VCTRL, each code
-    in turn with FB at DELAYS."""
+def charges(folder, name, vctrl, codes, delays):
+    """{code: [charge per cycle (C) with FB at each of DELAYS]} at a held VCTRL, each code in turn."""
+    if any(delay == 0.0 for delay in delays):
+        raise ValueError("charges: a zero delay would stall on the REF edge")
     cycles, steps, measured = [0.0] * SETTLE, [], {}
     for code in codes:
         steps.append((0 if not steps else START + (len(cycles) - 0.5) * PERIOD, code))
         cycles += [0.0] * (SETTLE_BAL if len(steps) > 1 else 0)
         measured[code] = list(range(len(cycles), len(cycles) + len(delays)))
         cycles += list(delays)
-    if any(cycle == 0.0 for cycle in delays):
-        raise ValueError("balances: a zero delay would stall on the REF edge")
     lines = []
-    for code, indices in measured.items():
+    for indices in measured.values():
         for index in indices:
             begin, end = window(index)
             lines.append(f"meas tran charge{index} integ i(vctrl) from={begin:.6e} to={end:.6e}")
-    lines.append("print " + " ".join(f"charge{index}" for indices in measured.values() for index in indices))
+    names = [f"charge{index}" for indices in measured.values() for index in indices]
+    lines.append("print " + " ".join(names))
     body = front(cycles, steps, vctrl=vctrl) + f"""
 .control
 {STEP.format(stop=window(len(cycles) - 1)[1])}
 {chr(10).join(lines)}
 .endc
 """
-    found = values(run(body, folder, name), [f"charge{index}" for indices in measured.values() for index in indices])
-    return {code: pump.zero_crossing(delays, [found[f"charge{index}"] for index in indices], extrapolate=True)
-            for code, indices in measured.items()}
+    found = values(run(body, folder, name), names)
+    return {code: [found[f"charge{index}"] for index in indices] for code, indices in measured.items()}
 
 
-def residual(folder, vctrl, target, line=None):
-    """(code, residual s) at VCTRL against TARGET, the sampler's threshold, and the line used:
-    (balance at the middle code, balance per code). Without LINE, a run at LINE_CODES gives it.
-    The code the line puts nearest the target and its neighbour toward the target are checked."""
+def balances(folder, name, vctrl, codes, delays):
+    """{code: FB delay (s) at which the pump's charge per cycle is zero}, FB at DELAYS."""
+    found = charges(folder, name, vctrl, codes, delays)
+    return {code: pump.zero_crossing(delays, found[code], extrapolate=True) for code in codes}
+
+
+def residual(folder, vctrl, target):
+    """(code, residual s) at VCTRL against TARGET, the sampler's threshold, and the step (s a code).
+
+    With FB at the target, the charge per cycle at LINE_CODES places the code of zero charge; that
+    code and its neighbour toward it are then checked with FB either side of the target. A second
+    check follows only if both land on one side of it."""
     tag = f"v{round(vctrl * 10):02d}"
-    if line is None:
-        first = balances(folder, f"balance_{tag}_line", vctrl, LINE_CODES, (target - FIRST_SPAN, target + FIRST_SPAN))
-        line = pump.bal_line(LINE_CODES, [first[code] for code in LINE_CODES])
+    first = charges(folder, f"balance_{tag}_line", vctrl, LINE_CODES, (target,))
+    exact = pump.code_at_zero(LINE_CODES, [first[code][0] for code in LINE_CODES])
     found = {}
-    middle, slope = line
     for check in range(CHECKS):
-        codes = tuple(sorted(set(pump.codes_toward(target, middle, slope)) - set(found)))
+        codes = tuple(sorted(set(pump.codes_around(exact)) - set(found)))
         if not codes:
             break
         found.update(balances(folder, f"balance_{tag}_check{check}", vctrl, codes, (target - CHECK_SPAN, target + CHECK_SPAN)))
         signs = {np.sign(value - target) for value in found.values()}
         if len(signs) > 1 or 0 in signs:
             break
-        # both on one side of the target: move the line onto the nearest check
-        code, _ = pump.nearest(target, found)
-        middle = found[code] - slope * (code - pump.BAL_MIDDLE)
-    return pump.nearest(target, found), line
+        # both on one side: the line through the two checks nearest the target
+        near = sorted(found, key=lambda key: abs(found[key] - target))[:2]
+        exact = pump.code_at_zero(near, [found[key] - target for key in near])
+    low, high = min(found), max(found)
+    return pump.nearest(target, found), (found[high] - found[low]) / (high - low)
 
 
 def hold_release(folder, delay, code=pump.BAL_MIDDLE):
@@ -233,23 +237,16 @@ wrdata hold_release.txt v(vctrl)
 
 def figures(folder, offsets):
     """The bal and hold figures of one sample: {name: value}. OFFSETS {vctrl: s} are the pump's own
-    balance at bal's middle code, from the offset runs; one of them is at MIDDLE.
-
-    The line over bal is run at MIDDLE only. At the other vctrl it is moved by the offset runs'
-    change of balance, since bal and refbuf add the same delay at every vctrl."""
+    balance at bal's middle code, from the offset runs; hold_release places FB at MIDDLE's."""
     target = threshold(folder)
     found = {"sampler_threshold_ps": target * 1e12}
-    (code, rest), (middle, slope) = residual(folder, MIDDLE, target)
-    results = {MIDDLE: (code, rest)}
-    for vctrl in offsets:
-        if vctrl != MIDDLE:
-            shifted = middle + offsets[vctrl] - offsets[MIDDLE]
-            results[vctrl], _ = residual(folder, vctrl, target, (shifted, slope))
-    for vctrl, (code, rest) in sorted(results.items()):
+    left = []
+    for vctrl in sorted(offsets):
         tag = f"v{round(vctrl * 10):02d}"
-        found.update({f"bal_code_{tag}": code, f"bal_residual_ps_{tag}": rest * 1e12})
-    found["bal_step_ps"] = -slope * 1e12
-    found["bal_residual_ps"] = abs(pump.worst([rest for _, rest in results.values()])) * 1e12
+        (code, rest), step = residual(folder, vctrl, target)
+        left.append(rest)
+        found.update({f"bal_code_{tag}": code, f"bal_residual_ps_{tag}": rest * 1e12, f"bal_step_ps_{tag}": -step * 1e12})
+    found["bal_residual_ps"] = abs(pump.worst(left)) * 1e12
 
     time, volts, release = hold_release(folder, offsets[MIDDLE])
     moved = pump.excursion(time, volts, release, RELEASE_SPAN)

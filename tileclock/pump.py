@@ -140,29 +140,30 @@ def bal_sources(steps, prefix="bal"):
     return "\n".join(lines)
 
 
-def bal_line(codes, balances):
-    """(balance at the middle code, balance per code) on the line through two (code, balance) points."""
+def code_at_zero(codes, values):
+    """The bal code (fractional) at which VALUES, a charge or a balance less its target, crosses
+    zero on the line through two (code, value) points."""
     codes = [bal_code(code) for code in codes]
-    balances = np.asarray(balances, dtype=float)
-    if len(codes) != 2 or balances.shape != (2,) or codes[0] == codes[1]:
-        raise ValueError("bal_line: need two different codes, each with its balance")
-    if not np.all(np.isfinite(balances)):
-        raise ValueError("bal_line: balances must be finite")
-    slope = (balances[1] - balances[0]) / (codes[1] - codes[0])
-    if slope == 0:
-        raise ValueError("bal_line: bal does not move the balance")
-    return float(balances[0] + slope * (BAL_MIDDLE - codes[0])), float(slope)
+    values = np.asarray(values, dtype=float)
+    if len(codes) != 2 or values.shape != (2,) or codes[0] == codes[1]:
+        raise ValueError("code_at_zero: need two different codes, each with its value")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("code_at_zero: values must be finite")
+    if values[0] == values[1]:
+        raise ValueError("code_at_zero: bal does not move the pump")
+    return float(codes[0] - values[0] * (codes[1] - codes[0]) / (values[1] - values[0]))
 
 
-def codes_toward(target, middle, slope):
-    """The bal code whose balance lies nearest TARGET on the line (MIDDLE, SLOPE), and its neighbour
-    on the side where the line puts TARGET, both inside the codes."""
-    if not all(np.isfinite([target, middle, slope])) or slope == 0:
-        raise ValueError("codes_toward: target, middle and slope must be finite, the slope not zero")
-    exact = BAL_MIDDLE + (target - middle) / slope
+def codes_around(exact):
+    """The bal code nearest EXACT and its neighbour toward EXACT; at an end of the codes, the end
+    and the code inside it."""
+    if not np.isfinite(exact):
+        raise ValueError("codes_around: the code must be finite")
     top = (1 << BAL_BITS) - 1
     code = int(np.clip(np.round(exact), 0, top))
-    neighbour = int(np.clip(code + (1 if exact > code else -1), 0, top))
+    neighbour = code + (1 if exact > code else -1)
+    if not 0 <= neighbour <= top:
+        neighbour = code - 1 if code == top else code + 1
     return code, neighbour
 
 
