@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases through it, and reported faults that
 they could show. A second reading of the plan and the specification later added the
-cases R1 to R5. The table keeps each finding with its fix and the test or run that
-covers it. A finding whose test belongs to a part that is not built yet says so, and
-the part stands in ``signoff/pending``.
+cases R1 to R5, a review of the first loop L1 to L8, a review of the corners M1 to M8
+and a review of the balance trim B1 to B5. The tables keep each finding with its fix and
+the test or run that covers it. A finding whose test belongs to a part that is not built
+yet says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -38,13 +39,12 @@ First review
        balance point into GRID_1 to GRID_8, amplified about tenfold.
      - high
      - The lms error is the sign minus its running mean, the mean drives ofs, and the
-       cp keeps the static phase offset within 10 ps by replica matching.
+       cp keeps the static phase offset within 10 ps by replica matching. M2 moves the
+       mean onto bal.
      - The logic bench's case model_sampler_offsets trains around the model with the
-       sampler 5 ps late and early (grids within 1 ps of each other, ofs moving against
-       the offset), and bench model's spur sweep runs both offsets. The pump's balance
-       point (27 ps at typ, 61 to 65 ps at slow) lies beyond ofs's 15 ps, so the model's
-       lms sets CAL_FAIL and the spur row misses; the project row cp_offset and the spur
-       row are listed in ``signoff/pending``.
+       sampler 5 ps late and early, and bench model's spur sweep runs both offsets. The
+       pump's balance point lies beyond ofs's 15 ps, so the model's lms sets CAL_FAIL and
+       the spur row misses; cp_offset and spur are listed in ``signoff/pending``.
    * - DR3
      - The planned filter gives 4.6 MHz once the sampling delay is counted, and a
        fixed varactor makes Kvco / N grow with f.
@@ -274,3 +274,146 @@ waveforms. Its findings L1 to L8 are kept here in the same way.
        cptable`` the local gain at four bands. osc on commits 452f33e and db22313:
        kvco_ratio_max 1.23 to 1.53 over the window and 1.14 inside the part a band uses
        (model at typ), still above the plan's 5 % and listed.
+
+Review of the corners
+---------------------
+
+The landed logic, model and corner runs were read as netlists, benches and waveforms, with
+short runs at slow and typical. Its findings M1 to M8 are kept here in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The pump bench at slow gave -22, +75 and +149 ps of static offset at vctrl 0.3,
+       0.6 and 0.9 V (177 ps over mismatch samples). DN left 43 fC of tail charge a pulse
+       against UP's 31 fC, and the 540 to 580 ps reset pulse of the kit flip-flops turned
+       the 5 % current gap at 0.9 V into about 30 ps more.
+     - high
+     - Units switched at their drains with the sources always on, and a reset pulse of
+       about 150 ps (cp_offset's third attempt).
+     - Third attempt built and measured on the pump bench, not yet in the landed design:
+       24.1 ps at typ and 32.7 ps at slow with one mismatch sample each, against 10 ps, and
+       its loop benches were not run (``doc/failures.rst``). cp_offset stays in
+       ``signoff/pending``.
+   * - M2
+     - The pump's balance point lay far beyond ofs's plus or minus 15 ps, so the sign
+       stayed constant, lms set CAL_FAIL and ran its reset grid: spur -18.5 to -29.0 dBc
+       and relock 22 to 27 us.
+     - high
+     - bal, a trim of one pfd output's turn-off, driven by lms from the sign's running
+       mean. ofs becomes the register field CAL.OFS, and CAL_FAIL's stuck test looks at
+       bal's ends.
+     - Built in the logic and the model: bench model at typ on commit 473af3c trained
+       without CAL_FAIL (bal 210 against 209 from the pump's +24.5 ps), spur -46.5 dBc and
+       relock 3.36 us. Taken out again (commit 2159343), because at fast and slow the model
+       found no lock through the training (``doc/failures.rst``). The pfd's trim circuit was
+       measured on the pump bench (commit cbcbbe2) but is not landed. Both stand in
+       ``signoff/pending``.
+   * - M3
+     - The ring's share of the jitter estimate at slow is 12.6 ps against its 4.0 ps
+       budget. The tail filter's 100 kOhm moves all three tails together.
+     - high
+     - A low-noise tail path and the flicker part from the measured sensitivity.
+     - Fixed in later work. The jitter row stands in ``signoff/pending``.
+   * - M4
+     - tenref's model misses the transistors by 36 to 40 %. Its pump balance comes from a
+       deck without the bias cell or real edges, read on its second cycle.
+     - high
+     - Take the balance in place, the pump bench's way.
+     - Not built yet. model_agreement stands in ``signoff/pending`` (36.3 % at typ, tenref
+       on commit c3c2bad).
+   * - M5
+     - hold parked the pump's gate lines, so after release the pump ran DN alone for about
+       130 ns and vctrl dipped 23 mV. The model's hold set C1 at once.
+     - medium
+     - Mirrors and replica loop biased through hold, only the switches open. The model
+       releases C1 toward vmid over about 0.65 us.
+     - Not landed. A pump that stays biased through hold read 4.44 mV at typ against 3 mV
+       (pump bench at commit cbcbbe2), and the model's release over 0.65 us went out with
+       bal (commit 2159343). Listed in ``signoff/pending``.
+   * - M6
+     - lockdet counted edges only, so a loop 0.8 % off its frequency ran 128 cycles without
+       a slip and got LOCK.
+     - high
+     - A phase test from the pfd's wide flag (B2).
+     - Built with logic bench cases model_off_frequency and lock_wide_flag (logic on commit
+       6fc130e: failures 0), then taken out with bal (commit 2159343). Listed in
+       ``signoff/pending``.
+   * - M7
+     - The clean-clone CI run took 76 minutes and 392 CPU minutes, with the flow, the ldo,
+       power and the drawn DTC still to come.
+     - high
+     - Every bench costed, the existing ones within 150 CPU minutes.
+     - Each bench prints cpu_s, recorded a corner in the README. The cuts are listed in
+       ``doc/failures.rst``. The CI figure against 150 CPU minutes stands in
+       ``signoff/pending`` (ci-time).
+   * - M8
+     - The logic maps to about 30,000 cells, 12,000 of them in parallel multipliers.
+     - medium
+     - Serial or narrower arithmetic, at most 12,000 cells.
+     - Fixed in later work. With bal's band table the logic mapped to 35,621 cells
+       (``make logic-synth`` on commit 473af3c). Listed in ``signoff/pending``.
+
+Review of the balance trim
+--------------------------
+
+The plan's change for M1, M2, M5 and M6 was read once more against the specification and
+the whole plan. Its findings B1 to B5 are kept here in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - After training at 16.37 the loop moves to 24.37 in another band with bal frozen at
+       a value that band never locked with, so the sign stays pinned and CLK_OUT stays
+       stopped with no flag.
+     - high
+     - bal tracks from the end of every acquisition, a band that never locked starts from
+       its neighbour's value with a search of plus or minus 16 codes, and LOL is set when
+       LOCK has not come within 20 us.
+     - Logic bench cases model_other_band and the watchdog case on commit 6fc130e, taken
+       out with bal (commit 2159343). Listed in ``signoff/pending``.
+   * - B2
+     - At an integer word the residue is zero, so a lock rule that waits for sign changes
+       never sets LOCK in a noiseless run.
+     - high
+     - lockdet's phase test comes from the pfd's wide flag. The sign serves bal and lms
+       only.
+     - Logic bench case model_word_locks at 24.0, 24.0001 and 24.37 on commit 6fc130e,
+       taken out with bal (commit 2159343). Listed in ``signoff/pending``.
+   * - B3
+     - bal sized for the pump alone reaches about plus or minus 12 ps, but ofs moves the
+       lock point by plus or minus 15 ps, so a legal OFS stops the clock.
+     - high
+     - bal's range covers the pump's offset, ofs, the sampler's offset and the skew, with
+       20 % to spare, in steps of at most 0.5 ps.
+     - Logic bench case ofs_writes at both ends of OFS on commit 6fc130e, with bal's 9 bits
+       of 0.5 ps in the model, taken out with bal (commit 2159343). The pfd's trim (commit
+       cbcbbe2) has 8 bits of 0.32 to 0.51 ps. Listed in ``signoff/pending``.
+   * - B4
+     - With 2 ps steps and no dead zone bal hunts, and lms carries each step into GRID_1.
+     - medium
+     - 0.5 ps steps, a dead zone of plus or minus 0.25 on the mean, and lms blanked after
+       each bal step or OFS write.
+     - Logic bench case bal_ends_and_hold and bench model's spur sweep (-46.5 dBc at typ,
+       commit 473af3c), taken out with bal (commit 2159343).
+   * - B5
+     - A lockdet held through acquisition and then counting 128 cycles brings the tile's
+       clock back at 4.23 us.
+     - medium
+     - lockdet starts when hold opens and qualifies over 64 cycles.
+     - Bench model printed lock_us for a project row lock_time, 3.86 us at typ (commit
+       473af3c), taken out with bal (commit 2159343). Listed in ``signoff/pending``.

@@ -222,6 +222,19 @@ Fractional path logic
 - The logic bench first took 179 s of CPU, almost all of it Icarus resolving the LFSR's
   chain, which had one net driver for each shift step. The chain is a function now, with
   the same output.
+- With bal driven from the sign's mean, a word written during the first whole bal search
+  made the next acquisition search the whole range again, and its wide flags held LOCK at
+  24.0 to 4.000 us in the logic bench. seq got a BALANCE state, entered whenever no band
+  has a bal value yet, after which lockdet qualifies again (logic at commit 473af3c).
+- bal and the wide phase test were built in the logic and the model (merged at commit
+  4d875a2) and taken out again (commit 2159343). At typ the model trained without CAL_FAIL
+  (spur -46.5 dBc, relock 3.36 us), but at fast and slow it found no lock through the
+  training. The training at 16.37 starts from the reset grid, 12 to 15 % off the dtc at those
+  corners (706 ps at fast, 881 to 958 ps at slow, against 794 ps), and its periodic error
+  flagged wide for longer than the 20 us watchdog. With the training word qualified by the
+  count test alone the training ran to its end at fast, but the grid it left still gave
+  about 53 ps of periodic error at 16.37 (4 ps at typ), so wide was up in about 11 of every
+  100 cycles and LOCK never came. Why lms does not learn the grid at fast is not found yet.
 
 Closing the loop
 ----------------
@@ -293,6 +306,25 @@ Closing the loop
   11 mV off at 0.3 V, and even with an ideal idle node the pass gates, weak about 0.1 V
   either side of vctrl, left 2 to 5 fC a pulse. It gave 78 to 224 ps at typ over three
   samples and moved settle at typ to 82.8 ps, so the source-switched pump stays.
+- cp_offset's third attempt, on the cause found at the corners: the mirrors stay on, summed
+  a side, and one switch pair a side steers the current into vctrl or into a dump node that
+  a follower holds at the filtered vctrl. Both sides turn on from their true pfd line and
+  off from the complement, hold opens only the switches, and the pfd has single-phase state
+  cells of its own with one shared C-element for the reset and bal's trim on each side's
+  reset. cp_offset fell from 47.1 ps at typ and 177 ps at slow to 24.1 ps at typ and 32.7 ps
+  at slow, with one mismatch sample each at bal's middle code (pump bench at commits
+  cbcbbe2 and 4bb696f), still against 10 ps. What is left: the one-unit replica's own
+  mismatch sets UP against DN at every code (-5.5 % at typ), the reset pulse is 210 ps at
+  typ and 290 to 300 ps at slow, and UP gains at 0.3 V and DN at 0.9 V (-24 / -6 / +21 ps
+  at typ). hold_release read 4.44 mV at typ against 3 mV. The pump bench with its bal
+  search and hold runs cost 22 to 25 CPU minutes a sample, and settle, tenref and the model
+  were not run on it, so it is not in the landed design. Four faults were met on the way.
+  One C-element a side, each carrying its side's trim, locked up when the other side fell
+  first, so one C-element feeds both trims. Trim capacitors whose channels ended on the bal
+  lines kicked the gates driving them (43 ps between UP and DN), so each unit is a switch
+  and a capacitor to the rail. A NAND on one side and an OAI on the other gave DN 23 ps
+  more width, so the gates are equal. The steering gates lifted holdb on every edge, so it
+  is decoupled.
 - The pump holds FB 27 ps late at typ and 61 to 65 ps late at slow, beyond the sampler's
   ofs reach of 15 ps, so in the model the sign stays late, lms sets CAL_FAIL in training
   and the reset grid runs. The spur row misses for this reason (listed with cp_offset).
@@ -310,3 +342,41 @@ Closing the loop
 - The ring's impulse sensitivity first came from kicks that bunched in phase and missed its
   peaks (jitter 6.15 ps). The kicks are now in phase order on a ring copy beside a quiet one
   on the same time grid (9.45 ps).
+- settle read REF to FB 3.4 ps high in the mean at typ under xtrtol=7, and 8.4 ps high once
+  div2 and div4 were held still, since the pump's charge a cycle depends on the step inside
+  its pulses and the extra time points had hidden it. settle now runs at truncation
+  tolerance 1 with steps up to 200 ps, within 1.3 ppm and 0.3 ps of a run with 50 ps steps
+  (settle at commit 1790fbd). The xtrtol=7 that known traps give for XSPICE decks no longer
+  holds for settle.
+
+Bench cost
+----------
+
+- The divider's mmd decks ran 25 steps a cycle at the largest time step, so they cost 2.5
+  times what the counts need. They run 10, and every figure agrees with 25 within 0.3 %
+  (divider at commit 102222b). At 8 steps the lowest band cost more, since each step took
+  more iterations. KLU took five times the sparse solver's CPU on the 3.1 GHz run (406 s
+  against 79 s). A coarser step in fcnt's clear deck moved the gate's lead at the counter
+  pins by 2 to 3 ps, so that deck keeps 40 steps a div4 cycle.
+- The dtc bench's load_error_ps read about 0.4 ps of code history as load, because its
+  real-load deck stepped 32 codes a cycle while the stand-in delays came from the sweep of
+  one code a step (0.725 ps against 0.329 ps like for like at typ and -40 C). Both decks in
+  ``make dtc-load`` now run the same grid codes.
+- The osc bench's band points cannot take fewer steps: at 25 steps a cycle every frequency
+  moved by -0.36 to -0.66 % and at 100 by +0.09 to +0.14 % (osc deck at typ and 125 C,
+  commit a9a681e). Node guesses from a run's own operating point cut the iterations at
+  125 C from 366 to 278 a point but are untested at slow and fast, so they are not used.
+- The model bench's ring points cannot be timed over one period or after a 1.2 ns settle:
+  at typ either moved bw_max by 0.03 to 0.08 MHz against the bench's own 0.04 MHz
+  (model at commit 0d6539d).
+- ``make plots`` stopped at the tuning curves with 'unrecognized arguments', because
+  ``tileclock.plots`` parsed with parse_args and the Makefile gives --title between the
+  output and the tables. It parses intermixed arguments now (commit 50a21ef).
+- In the whole deck, KLU stopped a run whose .nodeset held a node that touches only rppd
+  ends (xtop.xmmd.xfront.pa_top and xtop.xmmd.xshift.ls_top) with "KLU mode cannot create
+  a new element". Without those nodes it converged but ran only 1.13 times faster, so the
+  whole deck keeps the sparse solver and the operating point found once is passed on as
+  .nodeset (tenref at commit c3c2bad).
+- At 25 steps a ring period the whole deck's ring ran 4,879 ppm slower than at 50, and its
+  first FB edge came 60 ps later (tenref placing run at typ), so the whole-deck runs keep
+  50 steps a period.

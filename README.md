@@ -161,7 +161,7 @@ everything that failed stands in `signoff/pending`, which CI prints.
 On a fresh clone, two commands are all the set-up a user needs:
 
 ```
-make lock     # the loop at typical: settle and tenref, their figures and doc/lock_transient.png
+make lock     # the loop at typical: settle and tenref, a summary of the lock rows, doc/lock_transient.png
 make ci       # the unit tests and the whole sign-off, then the open items
 ```
 
@@ -174,6 +174,10 @@ it needs and calls `make ci`. Other targets:
 | Target | What it runs |
 |---|---|
 | `make osc`, `make dtc`, `make settle`, `make tenref` | one bench at the typical corner |
+| `make lock` | settle and tenref at typical in one `signoff sim` run, then a summary of the lock rows (`tileclock/locksummary.py` reads signoff's table); it fails only when a lock row misses or did not run, so tenref's model_agreement is printed but does not decide it |
+| `make cptable` | the ring's band and local-gain runs at typical, -40 C and 125 C (`make -j2 cptable` runs the two side by side), then `rtl/gen_cptable.py` rewrites `rtl/cptable.sv` |
+| `make dtc-load` | the dtc's delays at the grid codes with the real pfd and sampler on its output, against the sweeps' stand-in load, at typical (about 1 CPU minute) |
+| `make pump-design` | the pump's DC currents held in each state and the charge of each side alone, at typical |
 | `make plots` | the osc bench and settle at typical and the model bench at slow, drawing `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` |
 | `make logic-synth` | the logic mapped to sg13g2_stdcell by Yosys, with its cell count; fails on a latch or a logic loop |
 | `make lock-full` | the whole transistor deck settling at typical (about an hour, not in CI) |
