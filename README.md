@@ -51,6 +51,15 @@ other block on transistors) meets its rows at typical and fast. At slow the pump
 offset holds the phase at 64 ps against 40, and the same offset, beyond the sampler's ofs
 reach, stops the model's calibration, so the spur row misses.
 
+The cure is bal, a trim of the pfd's turn-off that lms drives from the sampler's running
+mean, with a lock detector that also watches the pfd's wide flag. Both were built in the
+logic and the model, and at typical the model then trained without CAL_FAIL and met spur
+and relock. At fast and slow the grid trained at 16.37 still left about 53 ps of periodic
+error, the wide flag stayed up and LOCK never came, so they are not in the landed design yet
+(`doc/failures.rst`). A drain-switched pump with a pfd of its own cells, cp_offset's third
+attempt, cut the pump's offset to 24 ps at typical and 33 ps at slow but is not landed
+either. Each stands in `signoff/pending`.
+
 ## Results
 
 Every transistor figure below is from the schematic (kit models, junction areas, estimated
@@ -63,36 +72,39 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 
 | Row or figure | Limit | Typical | Run |
 |---|---|---|---|
-| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -35.4 ppm | settle, commit 60fa393 (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, 1,240 s of CPU |
-| settle: largest REF-FB error, last 20 cycles | 40 ps | 22.8 ps | same run |
-| settle: REF-FB error's mean and rms about it, last 20 cycles | | 13.7 ps, 4.1 ps | same run |
-| tenref: periods with a wrong count | 0 | 0 | tenref, commit 92fd79f (schematic): whole deck on transistors, 1,967 s of CPU |
+| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -33.0 ppm | settle, commit 1790fbd (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, outbuf and fcnt held still, truncation tolerance 1, 868 s of CPU with the other cores busy |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 14.4 ps | same run |
+| settle: REF-FB error's mean and rms about it, last 20 cycles | | 10.0 ps, 2.3 ps | same run |
+| tenref: periods with a wrong count | 0 | 0 | tenref, commit c3c2bad (schematic): whole deck on transistors, its operating point found once, 1,726 s of CPU with the other cores busy |
 | tenref: cycles with a correction of the wrong sign | 0 | 0 | same run |
-| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | +44.9 ppm (one placing run) | same run |
-| tenref: largest gap of the model from the transistors after the step (model_agreement) | 20 % | 36.4 % (not met) | same run (model against the schematic) |
-| osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.156 / 1.153 GHz, 4.206 / 4.113 GHz | osc, commit 452f33e (schematic), 548 / 626 s of CPU |
+| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | +33.4 ppm | same run |
+| tenref: largest gap of the model from the transistors after the step (model_agreement) | 20 % | 36.3 % (not met) | same run (model against the schematic) |
+| osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.156 / 1.153 GHz, 4.206 / 4.113 GHz | osc, commit a9a681e (schematic), 510 / 557 s of CPU with the other cores busy |
 | osc: least band overlap, -40 C / 125 C | 10 % | 71.7 / 68.3 % | same run |
 | osc: least fine range of a band (ring_fine_range) | 8 % | 9.54 / 8.36 % | same run |
 | osc: margin of a band locked at one temperature and held at the others (ring_hold) | 1 % | 2.71 / 2.63 % | same run |
 | osc: largest over smallest local gain inside the window (kvco_ratio_max) | 1.05 (plan) | 1.23 / 1.52 | same run |
 | osc: Kvco / f spread over the bands | 10 % (plan) | 19.0 / 10.9 % | same run |
-| model: least phase margin over every band and word | 55 deg | 60.6 deg | model, commit db22313 (model, block parameters from the schematic), 732 s of CPU |
+| model: least phase margin over every band and word | 55 deg | 60.6 deg | model, commit 0d6539d (model, block parameters from the schematic), 822 s of CPU with the other cores busy |
 | model: least and greatest closed-loop bandwidth | 2.8 MHz, 5.2 MHz | 3.27 MHz, 4.30 MHz | same run |
 | model: largest over nominal loop gain | | 1.28 | same run |
-| model: longest relock to 100 ppm, band search included (relock) | 4 us | 3.29 us (16.001 to 29.998) | model, commit a33e780, before the cptable from the local gain |
-| model: worst fractional spur after calibration (spur) | -35 dBc | -29.2 dBc (not met: R1 case at 16.003) | same run |
+| model: longest relock to 100 ppm, band search included (relock) | 4 us | 22.2 us (not met: 30.999 to 16.001) | same run |
+| model: worst fractional spur after calibration (spur) | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run |
+| model with bal in the logic and the wide phase test (not landed): relock, spur, and the longest time from a word write to LOCK | 4 us, -35 dBc, 4 us | 3.36 us, -46.5 dBc, 3.86 us; at slow and fast no lock through the training | model, commit 473af3c (model, block parameters from the schematic), 969 s of CPU |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 9.45 ps counted at slow, without the ldo and div2, so the row stays unmeasured | model at slow, commit 8c574c3 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset) | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
-| dtc: full scale at trim 0, -40 C / 125 C (dtc_range) | 688 ps | 817.0 / 788.5 ps | dtc, commit 618ff4d (schematic) |
-| dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.251 LSB | same run |
-| divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 437b3f7 (schematic), 493 s of CPU |
+| pump: cp_offset's third attempt, drain-switched cp and a pfd of its own cells, at bal's middle code (not landed) | 10 ps | 24.1 ps (-24.1 / -5.8 / +20.9 ps), one mismatch sample; slow 32.7 ps | pump, commits cbcbbe2 (typ) and 4bb696f (slow) (schematic), 1,481 and 1,319 s of CPU a sample |
+| dtc: delays at the grid codes with the real pfd and sampler against the stand-in load | | 0.37 ps at 27 C | `make dtc-load`, commit 4c5b739 (schematic), 51 s of CPU |
+| dtc: full scale at trim 0, -40 C / 125 C (dtc_range) | 688 ps | 817.0 / 788.4 ps | dtc, commit 089e868 (schematic): codes 0 and 255 alone at both trims, 12 / 13 s of CPU |
+| dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.251 LSB | same commit, every code at both trims, 191 to 198 s of CPU a sample |
+| divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
 | logic: failed checks, and outputs unknown after reset | 0 | 0 and 0 (1 listed miss: lms's grid 2.86 ps from the model's dtc against 1.5) | logic, commit e5ce8bb (RTL in Icarus, model cases around the loop model), 110 s of CPU |
 | logic: cells on sg13g2_stdcell at typical, 1.20 V | | 30,229 (2,491 flops, no latch) | `make logic-synth`, commit 8cc72ea |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
 
-The lock transient of the settling run (`make lock`, the settle run above):
+The lock transient of the settling run (`make lock`), drawn from settle on commit 60fa393, before outbuf and fcnt were held still and the truncation tolerance was set to 1:
 
 ![settle at typical](doc/lock_transient.png)
 
