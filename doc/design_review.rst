@@ -351,9 +351,9 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
        power and the drawn DTC still to come.
      - high
      - Every bench costed, the existing ones within 150 CPU minutes.
-     - Each bench prints cpu_s, recorded a corner in the README. The cuts are listed in
-       ``doc/failures.rst``. The CI figure against 150 CPU minutes stands in
-       ``signoff/pending`` (ci-time).
+     - Each bench prints cpu_s, recorded a corner in the README, and the cuts that were
+       tried are in ``doc/failures.rst``. Not met: the clean-clone CI run of commit ccffe8e
+       took 70 minutes and 337 CPU minutes, listed in ``signoff/pending`` (ci-time).
    * - M8
      - The logic maps to about 30,000 cells, 12,000 of them in parallel multipliers.
      - medium

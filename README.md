@@ -113,20 +113,20 @@ the table above; an estimate, since ngspice has no periodic noise analysis):
 
 ![phase noise by source at slow](doc/phase_noise.png)
 
-At every corner, from the clean-clone CI run of commit 859f44b (`bash .ci/run` with an empty
-HOME, started at 03:54, exit 0, verdict SIGNOFF OPEN, 529 tests passed, both faults caught).
+At every corner, from the clean-clone CI run of commit ccffe8e (`bash .ci/run` with an empty
+HOME, started at 11:16, exit 0, verdict SIGNOFF OPEN, 580 tests passed, both faults caught).
 Model rows come from the model with block parameters from the schematic; every other figure
 is from the schematic.
 
 | Row or figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -27.6 ppm | -42.5 ppm | -33.0 ppm |
-| settle: largest REF-FB error, last 20 cycles | 40 ps | 20.3 ps | 69.4 ps (not met) | 15.1 ps |
-| settle: REF-FB error's mean and rms about it | | 13.4 ps, 3.0 ps | 63.8 ps, 3.3 ps | 9.9 ps, 2.5 ps |
+| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -33.0 ppm | -24.3 ppm | -30.2 ppm |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 14.4 ps | 67.1 ps (not met) | 9.0 ps |
+| settle: REF-FB error's mean and rms about it | | 10.0 ps, 2.3 ps | 63.3 ps, 1.9 ps | 6.6 ps, 1.9 ps |
 | tenref: periods with a wrong count | 0 | 0 | 0 | 0 |
 | tenref: cycles with a correction of the wrong sign | 0 | 0 | 0 | 0 |
-| tenref: start frequency error | 300 ppm | +44.9 ppm | +164.1 ppm | +72.1 ppm |
-| tenref: largest gap of the model after the step (model_agreement) | 20 % | 36.4 % (not met) | 40.5 % (not met) | 37.0 % (not met) |
+| tenref: start frequency error | 300 ppm | +33.4 ppm | +152.3 ppm | +73.3 ppm |
+| tenref: largest gap of the model after the step (model_agreement) | 20 % | 36.3 % (not met) | 40.4 % (not met) | 36.7 % (not met) |
 | osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.156 / 1.153 GHz | 0.969 / 0.970 GHz | 1.405 / 1.403 GHz |
 | osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.206 / 4.113 GHz | 3.603 / 3.459 GHz | 4.994 / 5.056 GHz |
 | osc: least band overlap, -40 C / 125 C | at least 10 % | 71.7 / 68.3 % | 70.7 / 68.1 % | 72.9 / 69.2 % |
@@ -198,26 +198,30 @@ The tools used are ngspice 45 with the IHP SG13G2 models, Icarus Verilog 13 (thr
 ngspice's d_cosim, and under cocotb for the logic bench), Yosys with read_slang, and
 Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb.
 
-CPU time of one run of each bench, one thread a run, from the CI run named under Results,
-where up to eight runs share the machine's eight cores (the dtc bench prints none, so its
-figure is the run's wall time):
+CPU time of one run of each bench (its cpu_s: user and system time of the bench and its
+ngspice and Icarus children), one thread a run, from the clean-clone CI run of commit ccffe8e
+named under Results, where up to eight runs share the machine's eight cores:
 
-| Bench | Runs in CI | Typical | Slow | Fast | Budget |
+| Bench | Runs in CI | Typical | Slow | Fast | All runs |
 |---|---|---|---|---|---|
-| osc (ngspice only), -40 C / 125 C | 6 | 547 s / 581 s | 546 s / 626 s | 558 s / 642 s | 5 min |
-| dtc | 24 | 174 to 214 s a run | 161 to 243 s | 185 to 247 s | |
-| divider (ngspice only) | 3 | 411 s | 388 s | 406 s | |
-| pump, a mismatch sample | 9 | 147 to 160 s | 114 to 126 s | 142 to 153 s | |
-| model (block fits, loop around the logic, jitter at slow) | 3, and 3 more for the fault cp_bit3_mirror | 641 s | 909 s | 795 s | 10 min |
-| settle (fits included) | 3 | 883 s | 809 s | 910 s | 10 min |
-| tenref (fits, placing runs and the model included) | 3 | 1,532 s | 1,562 s | 1,662 s | 15 min |
-| logic (RTL) | 1, and 1 more for the fault lock_too_early | 113 s | | | |
+| osc, -40 C / 125 C | 6 | 511 s / 552 s | 508 s / 592 s | 528 s / 628 s | 55.3 min |
+| dtc, a mismatch sample | 18 | 190 to 202 s | 147 to 176 s | 170 to 177 s | 55.0 min with the ends |
+| dtc, a temperature end | 6 | 13 s | 13 to 14 s | 13 to 14 s | |
+| divider | 3 | 268 s | 261 s | 279 s | 13.5 min |
+| pump, a mismatch sample | 9 | 100 to 118 s | 101 to 116 s | 96 to 103 s | 15.9 min |
+| model (block fits, loop around the logic, jitter at slow) | 3 | 688 s | 1,017 s | 832 s | 42.3 min |
+| model under the fault cp_bit3_mirror | 3 | 526 s | 709 s | 615 s | 30.8 min |
+| settle (fits included) | 3 | 711 s | 693 s | 712 s | 35.3 min |
+| tenref (fits, placing runs and the model included) | 3 | 1,453 s | 1,683 s | 1,759 s | 81.6 min |
+| logic (RTL), and under the fault lock_too_early | 2 | 85 s and 62 s | | | 2.5 min |
 
-The whole CI run of commit 859f44b took 76 min 3 s of wall time and 392 CPU minutes on
-8 cores (`/usr/bin/time` around `.ci/run`), against a budget of 45 minutes (aim 30) and 240
-CPU minutes; on a machine with two cores it would pass the 120-minute limit. tenref, the dtc
-bench's 24 runs, settle, and the model bench with its fault runs are most of it. This stands
-in `signoff/pending` (ci-time).
+The whole CI run of commit ccffe8e took 70 min 3 s of wall time and 337 CPU minutes on 8
+cores (`/usr/bin/time` around `.ci/run`, user 20,122 s and system 124 s), against 76 min and
+392 CPU minutes for commit 859f44b, and against a budget of 45 minutes (aim 30) and, for
+the benches that exist now, 150 CPU minutes. The unit tests took 3 min 42 s. tenref, the osc
+and dtc benches and the model with its fault runs are most of it, and the last tenref run
+started late and set the wall time. On a machine with two cores the run would pass the
+120-minute limit. This stands in `signoff/pending` (ci-time).
 
 `make lock-full` runs the whole transistor deck for 35 reference cycles from a 150 ps phase
 error at typical. Its run on commit c85397c is in the results table: 4,164 s of CPU, and the
