@@ -2,7 +2,6 @@
 """Divider bench: mmd moduli at 3.1 GHz and the lowest band, modulus 16 and fcnt at the top band, fcnt's clear."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tileclock import divider, ngspice  # noqa: E402
+from tileclock.loop import cpu_seconds  # noqa: E402
 
 # modulus at sync first, then one value for each falling edge of div; the steps
 # 23 -> 24 and 31 -> 32 -> 31 flip many bits at once
@@ -246,12 +246,6 @@ def periods(wave, frequency, moduli, half):
     first = rise[0] - sync[0] - moduli[0] / frequency if len(rise) and len(sync) else None
     return errors, high, first, rise
 
-
-def cpu_seconds():
-    """CPU time of this process and the ngspice runs it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -2,13 +2,13 @@
 """dtc bench: delay of every code at both trim settings and the linearity figures, or the end codes alone."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclock import dtcmeas, ngspice  # noqa: E402
+from tileclock.loop import cpu_seconds  # noqa: E402
 
 
 # The sweeps load out with the clock input of the kit flip-flop behind the pfd's fb pin and 10 fF, which
@@ -18,12 +18,6 @@ from tileclock import dtcmeas, ngspice  # noqa: E402
 #
 # Only a mismatch sample sweeps every code, because only dtc_dnl needs the steps. A plain run, which
 # in this configuration is one of dtc_range's temperature ends, times codes 0 and 255 at both trims.
-
-def cpu_seconds():
-    """CPU time of this process and the ngspice runs it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def sweep_figures(folder):

@@ -264,8 +264,10 @@ def test_cpu_seconds_counts_the_runs_waited_for():
     import subprocess
     import sys
 
-    module = bench()
-    before = module.cpu_seconds()
+    from tileclock.loop import cpu_seconds
+
+    assert bench().cpu_seconds is cpu_seconds
+    before = cpu_seconds()
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.5\n"
                     "while time.process_time() < end: pass"], check=True)
-    assert 0.45 < module.cpu_seconds() - before < 2.0
+    assert 0.45 < cpu_seconds() - before < 2.0
