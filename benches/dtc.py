@@ -22,8 +22,8 @@ from tileclock.loop import cpu_seconds  # noqa: E402
 
 def sweep_figures(folder):
     codes = list(range(2 ** dtcmeas.BITS))
-    delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0)
-    delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1)
+    delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0, loose=True)
+    delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1, loose=True)
     long = dtcmeas.linearity(delay_long)
     short = dtcmeas.linearity(delay_short)
     grid_error = dtcmeas.worst(dtcmeas.grid_errors(delay_long), dtcmeas.grid_errors(delay_short))

@@ -277,6 +277,76 @@ def test_deck_saves_only_what_the_sweep_reads():
     assert any("i(vdtc)" in line for line in control if line.startswith("meas "))
 
 
+def pwl_times(text):
+    return {round(float(time), 15) for time, _ in re.findall(r"([-+0-9.eE]+) \{([0-9.]+)\*vdd\}", text)}
+
+
+def test_loose_deck_runs_the_tran_card_and_reads_after_the_last_resume():
+    text = dtcmeas.deck([5, 6, 7], trim=0, loose=True)
+    netlist, control = text.split(".control")
+    assert re.search(r"^\.tran 1n \S+$", netlist, re.M)
+    control = control.splitlines()
+    assert not any(line.startswith("tran ") for line in control)
+    assert control.index("save v(in) v(out) v(vdd) i(vdtc)") < control.index("run")
+    last = max(index for index, line in enumerate(control) if line == "resume")
+    assert control[last - 1] == f"option {dtcmeas.LOOSE}"
+    reads = [index for index, line in enumerate(control) if line.startswith(("meas ", "wrdata "))]
+    assert len(reads) == 2 and min(reads) > last
+    assert "stop " not in dtcmeas.deck([5, 6, 7], trim=0)
+
+
+def test_tight_window_opens_on_the_div_edge_and_closes_by_its_fall():
+    cycles = 12
+    control = dtcmeas.idle_control(cycles, high=dtcmeas.LOOP_HIGH)
+    edges = pwl_times(dtcmeas.div_source(cycles, high=dtcmeas.LOOP_HIGH))
+
+    def times(name):
+        base, step = re.search(rf"^let {name} = (\S+) \+ cycle \* (\S+)$", "\n".join(control), re.M).groups()
+        return [round(float(base) + cycle * float(step), 15) for cycle in range(cycles)]
+
+    opens, closes = times("edge"), times("fall")
+    for cycle in range(cycles):
+        rise = dtcmeas.rising_edge(cycle)
+        assert opens[cycle] == pytest.approx(rise - dtcmeas.EDGE / 2, abs=1e-15) and opens[cycle] in edges
+        assert closes[cycle] == pytest.approx(rise + dtcmeas.LOOP_HIGH + dtcmeas.EDGE / 2, abs=1e-15)
+        assert closes[cycle] in edges
+    assert f"stop when time = {opens[0]:.6g}" not in control
+    assert f"stop when time = {closes[0]:.6g}" in control
+    assert control.index(f"option {dtcmeas.LOOSE}") < control.index(f"option {dtcmeas.TIGHT}")
+    assert 1.26 / 2 < dtcmeas.OUT_HIGH < 1.14
+
+
+def test_idle_control_pauses_twice_a_cycle():
+    control = dtcmeas.idle_control(5)
+    loop = control[control.index("while cycle < 5") + 1:control.index("end")]
+    assert control[:control.index("run")].count("resume") == 0
+    assert sum(line.startswith("stop ") for line in control[:control.index("run")]) == 2
+    assert sum(line.startswith("stop ") for line in loop) == 3
+    assert loop.count("resume") == 2 and loop.count("delete all") == 2
+
+
+def pause_log(pauses, starts=1, restart=False):
+    lines = ["Initial Transient Solution"] * starts
+    lines += [f"{number} : condition met: stop  when time = 1e-09" for number in range(pauses)]
+    return "\n".join(lines + (["Note: run starting"] if restart else []))
+
+
+def test_pauses_are_counted():
+    dtcmeas.check_pauses(pause_log(9), 5)
+    for pauses in (8, 10, 0):
+        with pytest.raises(MeasurementError, match="paused"):
+            dtcmeas.check_pauses(pause_log(pauses), 5)
+
+
+def test_a_restarted_or_garbled_sweep_fails():
+    with pytest.raises(MeasurementError, match="more than once"):
+        dtcmeas.check_pauses(pause_log(9, restart=True), 5)
+    with pytest.raises(MeasurementError, match="more than once"):
+        dtcmeas.check_pauses(pause_log(9, starts=2), 5)
+    with pytest.raises(MeasurementError):
+        dtcmeas.check_pauses("", 5)
+
+
 def test_real_load_replaces_the_stand_in(monkeypatch):
     monkeypatch.setattr(dtcmeas, "cells", lambda: {"dtc", "pfd", "sampler"})
     loads = dtcmeas.deck([5, 6], trim=0, real=True).split("xdtc")[1].splitlines()
@@ -311,7 +381,7 @@ def test_ideal_bias_is_50_ua_and_a_missing_bias_cell_fails(monkeypatch):
 def test_grid_for_the_loop_uses_the_bias_cell_and_the_long_pulse(monkeypatch):
     calls = []
 
-    def fake_sweep(folder, name, codes, trim, real=False, bias_cell=False, high=dtcmeas.HIGH):
+    def fake_sweep(folder, name, codes, trim, real=False, bias_cell=False, high=dtcmeas.HIGH, loose=False):
         calls.append((name, tuple(codes), real, bias_cell, high))
         return np.arange(len(codes)) * PS, 60e-6
 

@@ -1,6 +1,7 @@
 """Delay of the dtc against its code: stimulus, edge times, DNL and the coarse grid."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,9 @@ WARMUP = 8              # cycles at the first code while the bias settles
 BITS = 8
 GRID_CODES = tuple(range(0, 256, 32)) + (255,)
 DRIVER = "3k"           # output resistance of sg13g2_buf_1
+TIGHT = "reltol=1e-4 trtol=1"
+LOOSE = "reltol=1e-3 trtol=7"
+OUT_HIGH = 0.9          # V, above half of every corner's rail and below the lowest rail
 
 
 class MeasurementError(ValueError):
@@ -206,9 +210,12 @@ def bias_lines(cell):
             "vbias vbias 0 {vdd}", "xbias vbias 0 0 0 0 ibias 0 0 vref vmid vcm bias"]
 
 
-def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH):
+def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH, loose=False):
     """Deck body of one code sweep at one trim, writing in, out and the supply to DATA, with the
-    loads of load_lines(REAL), the bias of bias_lines(BIAS_CELL) and DIV high for HIGH."""
+    loads of load_lines(REAL), the bias of bias_lines(BIAS_CELL) and DIV high for HIGH.
+
+    LOOSE keeps the tight tolerances from the start of each rising edge of DIV until out is high
+    and takes the rest of the cycle at looser ones (idle_control)."""
     codes = [codes[0]] * WARMUP + list(codes)
     cycles = len(codes)
     start = rising_edge(WARMUP) - SETUP - 2 * EDGE
@@ -231,12 +238,16 @@ def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH):
     lines += [f"vtrim ts 0 {{{int(bool(trim))}*vdd}}", f"rtrim ts trim {DRIVER}", ""]
     lines += ["xdtc vddtc 0 in " + " ".join(f"code{bit}" for bit in range(BITS)) + " trim ibias out dtc", ""]
     lines += load_lines(real)
+    run = [f"tran 1n {stop:.6g}"]
+    if loose:
+        lines += ["", f".tran 1n {stop:.6g}"]
+        run = idle_control(cycles, high)
     lines += [
         "",
         ".control",
-        "option method=trap reltol=1e-4 trtol=1",
+        f"option method=trap {TIGHT}",
         "save v(in) v(out) v(vdd) i(vdtc)",
-        f"tran 1n {stop:.6g}",
+        *run,
         f"meas tran idtc avg i(vdtc) from={start:.6g} to={stop:.6g}",
         "print idtc",
         f"wrdata {data} v(in) v(out) v(vdd)",
@@ -245,15 +256,66 @@ def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH):
     return "\n".join(lines)
 
 
+# Two thirds of a sweep's time points fall outside the window from the rising edge of DIV until out is
+# high (217 a cycle, 75 inside, dtc bench at typical, sample 1, commit da652a0, schematic): the code
+# change, the reset of the ramp and the fall of out. Only that window sets the delay, so the transient
+# is paused at its ends and the tolerances are switched. An option reaches a paused run only if it was
+# started by run from a .tran card, because the tran command takes its own copy of the options. A
+# resume after the end starts the run again, so every pause is counted.
+def idle_control(cycles, high=HIGH):
+    """Control lines that run the deck's .tran card at TIGHT from each rising edge of DIV until out
+    passes OUT_HIGH or DIV has fallen, whichever comes first, and at LOOSE for the rest of the cycle."""
+    edge = rising_edge(0) - EDGE / 2
+    fall = rising_edge(0) + high + EDGE / 2
+    lines = [
+        "set numdgt=10",
+        f"stop when v(out) > {OUT_HIGH:g} when time > {edge:.6g}",
+        f"stop when time = {fall:.6g}",
+        "run",
+        "let cycle = 1",
+        f"while cycle < {cycles}",
+        "delete all",
+        f"option {LOOSE}",
+        f"let edge = {edge:.6g} + cycle * {PERIOD:.6g}",
+        "stop when time = $&edge",
+        "resume",
+        "delete all",
+        f"option {TIGHT}",
+        f"let fall = {fall:.6g} + cycle * {PERIOD:.6g}",
+        f"stop when v(out) > {OUT_HIGH:g} when time > $&edge",
+        "stop when time = $&fall",
+        "resume",
+        "let cycle = cycle + 1",
+        "end",
+        "delete all",
+        f"option {LOOSE}",
+        "resume",
+    ]
+    return lines
+
+
+def check_pauses(log, cycles):
+    """Raise unless the log of an idle_control run paused twice a cycle but once in the last and ran once."""
+    pauses = len(re.findall(r"condition met: stop", log))
+    if pauses != 2 * cycles - 1:
+        raise MeasurementError(f"the sweep paused {pauses} times, expected {2 * cycles - 1}")
+    if re.search(r"run starting", log, re.I) or len(re.findall(r"^Initial Transient Solution", log, re.M)) != 1:
+        raise MeasurementError("the sweep's transient was started more than once")
+
+
 # runs
 
-def sweep(folder, name, codes, trim, real=False, bias_cell=False, high=HIGH):
+def sweep(folder, name, codes, trim, real=False, bias_cell=False, high=HIGH, loose=False):
     """Run one transient over CODES at TRIM and return the delay of each (s) and the dtc's mean supply current (A).
 
-    The bias current comes from another source, so the current is the dtc's own."""
+    The bias current comes from another source, so the current is the dtc's own. LOOSE takes the
+    idle part of every cycle at looser tolerances (deck)."""
     folder = Path(folder)
     data = f"{name}.txt"
-    log = ngspice.run(deck(codes, trim, data, real, bias_cell, high), folder, name, title=f"dtc code sweep, trim {trim}")
+    log = ngspice.run(deck(codes, trim, data, real, bias_cell, high, loose), folder, name,
+                      title=f"dtc code sweep, trim {trim}")
+    if loose:
+        check_pauses(log, WARMUP + len(codes))
     current = -ngspice.values(log, ["idtc"])["idtc"]
     table = ngspice.read_wrdata(folder / data, ["in", "out", "vdd"])
     level = float(np.median(table["vdd"])) / 2
