@@ -267,6 +267,7 @@ def idle_control(cycles, high=HIGH):
     passes OUT_HIGH or DIV has fallen, whichever comes first, and at LOOSE for the rest of the cycle."""
     edge = rising_edge(0) - EDGE / 2
     fall = rising_edge(0) + high + EDGE / 2
+    # $& writes numdgt digits, and a pause must land on the breakpoint of the DIV source exactly
     lines = [
         "set numdgt=10",
         f"stop when v(out) > {OUT_HIGH:g} when time > {edge:.6g}",
