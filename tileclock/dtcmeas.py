@@ -259,9 +259,13 @@ def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH, lo
 # Two thirds of a sweep's time points fall outside the window from the rising edge of DIV until out is
 # high (217 a cycle, 75 inside, dtc bench at typical, sample 1, commit da652a0, schematic): the code
 # change, the reset of the ramp and the fall of out. Only that window sets the delay, so the transient
-# is paused at its ends and the tolerances are switched. An option reaches a paused run only if it was
-# started by run from a .tran card, because the tran command takes its own copy of the options. A
-# resume after the end starts the run again, so every pause is counted.
+# is paused at its ends and the tolerances are switched. Against sweeps at reltol 1e-5 the delays came
+# out 0.046 and 0.064 ps rms at trim 0, against 0.058 and 0.070 ps with the tight tolerances
+# throughout (typical, samples 1 and 2, commit 18923a0, schematic).
+#
+# An option reaches a paused run only if it was started by run from a .tran card, because the tran
+# command takes its own copy of the options. A resume after the end starts the run again, so every
+# pause is counted.
 def idle_control(cycles, high=HIGH):
     """Control lines that run the deck's .tran card at TIGHT from each rising edge of DIV until out
     passes OUT_HIGH or DIV has fallen, whichever comes first, and at LOOSE for the rest of the cycle."""
