@@ -297,6 +297,26 @@ def test_cold_runs_use_source_stepping_first(monkeypatch, tmp_path):
     assert "option gminsteps=0" in runs[0] and "option gminsteps=0" not in runs[1]
 
 
+def test_hot_first_decks_step_gmin_by_10(monkeypatch, tmp_path):
+    first = OP_FAILURE + "period_b05_v300 = 0\nspare_period_b05_v300 = 1e-9\n"
+    retry = "period_b05_v300 = 4.0e-10\nspare_period_b05_v300 = 1e-10\n"
+    runs = []
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, first, retry, runs))
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert osc.measure([(5, 0.3)], tmp_path) == {(5, 0.3): pytest.approx(2.5e9)}
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    osc.measure([(5, 0.3)], tmp_path)
+    assert len(runs) == 4
+    assert "option gminfactor=10\n" in runs[0] and "gminfactor=100" in runs[0]
+    assert not any("option gminfactor" in run for run in runs[1:])
+    assert all(".options method=trap klu noopiter gminfactor=100 " in run for run in runs)
+
+
+def test_gmin_step_must_rise():
+    with pytest.raises(ValueError, match="gmin step"):
+        osc.deck([(5, 0.3)], gmin_factor=1)
+
+
 def test_measure_overrun_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", fake_run({(5, 0.3): 400e-12}, spare=-2e-12))
     with pytest.raises(ngspice.SimulationError, match="ran past the end"):

@@ -43,6 +43,15 @@ CYCLES_RETRY = 5
 # stepping, then source stepping).
 SOURCE_STEPPING_BELOW = 0.0
 
+# Gmin steps of 100 (BENCH) find an operating point at 27 C in about 53 iterations against 87
+# for steps of 10, but at 125 C they take 330 on average and up to 1,500, where steps of 10
+# take 157 (every band at typical and 125 C, commit da652a0, schematic). So above 75 C the first
+# deck steps gmin by 10. Its periods moved by at most 1.2e-5 at typical, and by 8.6e-5 at slow
+# over every fourth band, which is how far apart two operating points within ngspice's
+# tolerances start the ring. The second deck keeps steps of 100.
+FINE_GMIN_ABOVE = 75.0
+FINE_GMIN_FACTOR = 10
+
 PERIOD_FAST = 230e-12
 PERIOD_SLOW = 830e-12
 
@@ -58,10 +67,10 @@ KICK_SIEMENS = 1.0
 KICK_SIEMENS_RETRY = 1000.0
 
 BENCH = """
-* No direct Newton attempt at the operating point (it fails from where the run before ended),
-* gmin stepped down 100 times at each step rather than 10 (at 125 C the finer steps cost 450
-* iterations a point and still failed at some), and abstol and vntol well below the ring's
-* currents and swings. No period moves by more than 0.002 %.
+* No direct Newton attempt at the operating point (it stops on a singular matrix, and from a
+* .nodeset of every node of the same point's operating point it has not converged after 2,000
+* iterations), gmin stepped down 100 times at each step rather than 10 below 75 C, and abstol
+* and vntol well below the ring's currents and swings. No period moves by more than 0.002 %.
 .options method=trap klu noopiter gminfactor=100 abstol=1e-10 vntol=1e-5
 
 * vreg: 1.65 V through about 7 ohm, decoupled
@@ -156,20 +165,24 @@ def _check_points(points):
 
 
 def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_stepping=False,
-         kick_siemens=KICK_SIEMENS, fresh_steps=False):
+         kick_siemens=KICK_SIEMENS, fresh_steps=False, gmin_factor=None):
     """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
     and prints each period as point_name(band, vctrl) = seconds, with the time left in the
     run after the measurement as spare_NAME. With SOURCE_STEPPING, every operating point is
     found by source stepping alone. KICK_SIEMENS holds the kick for the operating point. With
     FRESH_STEPS every point starts from the guessed period's time step instead of the one the
-    point before it measured."""
+    point before it measured. GMIN_FACTOR replaces BENCH's gmin step where given."""
     points = _check_points(points)
     if not kick_siemens > 0:
         raise ValueError(f"kick conductance {kick_siemens} S is not positive")
+    if gmin_factor is not None and not gmin_factor > 1:
+        raise ValueError(f"gmin step {gmin_factor} is not above 1")
     lines = [BENCH.replace("{kick_siemens}", f"{kick_siemens:g}"), ".control", "save v(outp) v(outn)",
              "set scale = 1"]
     if source_stepping:
         lines.append("option gminsteps=0")
+    if gmin_factor is not None:
+        lines.append(f"option gminfactor={gmin_factor:g}")
     for index, (band, vctrl) in enumerate(points):
         guess = period_guess(band, vctrl)
         length = cycles_first if index == 0 else cycles
@@ -354,8 +367,9 @@ def _read(log, points):
 def measure(points, folder, name="osc"):
     """{(band, vctrl): frequency in Hz} from ngspice runs over POINTS, in FOLDER."""
     points = _check_points(points)
-    cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < SOURCE_STEPPING_BELOW
-    log = _run(deck(points, source_stepping=cold), folder, name,
+    temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+    gmin_factor = FINE_GMIN_FACTOR if temp > FINE_GMIN_ABOVE else None
+    log = _run(deck(points, source_stepping=temp < SOURCE_STEPPING_BELOW, gmin_factor=gmin_factor), folder, name,
                "osc: ring with its loads over bands and vctrl")
     first = _read(log, points)
     failed = len(re.findall(r"transient op failed", log, re.I))
