@@ -44,11 +44,12 @@ CYCLES_RETRY = 5
 SOURCE_STEPPING_BELOW = 0.0
 
 # Gmin steps of 100 (BENCH) find an operating point at 27 C in about 53 iterations against 87
-# for steps of 10, but at 125 C they take 330 on average and up to 1,500, where steps of 10
-# take 157 (every band at typical and 125 C, commit da652a0, schematic). So above 75 C the first
-# deck steps gmin by 10. Its periods moved by at most 1.2e-5 at typical, and by 8.6e-5 at slow
-# over every fourth band, which is how far apart two operating points within ngspice's
-# tolerances start the ring. The second deck keeps steps of 100.
+# for steps of 10, but at 125 C they take 330 on average at typical and 400 at slow, and up to
+# 3,500 at one point, where steps of 10 take 157 and 317 (osc deck at 125 C, every band at
+# typical and slow, commit da652a0, schematic). So above 75 C the first deck steps gmin by 10.
+# Its periods moved by at most 1.2e-5 at typical and 8.6e-5 at slow (every fourth band), which
+# is how far apart two operating points within ngspice's tolerances start the ring. The second
+# deck keeps steps of 100.
 FINE_GMIN_ABOVE = 75.0
 FINE_GMIN_FACTOR = 10
 
@@ -68,9 +69,10 @@ KICK_SIEMENS_RETRY = 1000.0
 
 BENCH = """
 * No direct Newton attempt at the operating point (it stops on a singular matrix, and from a
-* .nodeset of every node of the same point's operating point it has not converged after 2,000
-* iterations), gmin stepped down 100 times at each step rather than 10 below 75 C, and abstol
-* and vntol well below the ring's currents and swings. No period moves by more than 0.002 %.
+* .nodeset of the same point's node voltages it has not converged after 2,000 iterations, since
+* the device-internal nodes cannot take one), gmin stepped down 100 times at each step rather
+* than 10 below 75 C, and abstol and vntol well below the ring's currents and swings. No
+* period moves by more than 0.002 %.
 .options method=trap klu noopiter gminfactor=100 abstol=1e-10 vntol=1e-5
 
 * vreg: 1.65 V through about 7 ohm, decoupled
