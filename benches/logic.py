@@ -21,8 +21,8 @@ RESULTS = "LOGIC_RESULTS"
 COUNT_SCALE = "LOGIC_COUNT_SCALE"
 
 # Checks that miss on the present design, each kept and listed as open: after training at 16.37
-# lms leaves GRID1 to GRID6 up to 2.9 ps from the dtc, against the 1.5 ps that the spur budget
-# gives the residual periodic error
+# lms leaves GRID1 to GRID6 1.55 to 1.57 ps from the dtc (logic bench at commit 473af3c), against
+# the 1.5 ps that the spur budget gives the residual periodic error
 LISTED_MISSES = ("grid within 1.5 ps of the dtc at +5 ps", "grid within 1.5 ps of the dtc at -5 ps",
                  "trained grid within 1.5 ps of the dtc")
 
@@ -39,10 +39,16 @@ if os.environ.get(RESULTS):
     from cocotb.triggers import FallingEdge, RisingEdge, Timer
     from cocotb.utils import get_sim_time
 
-    from tileclock.logicbench import (CAL_EN, CTRL, DITHER_EN, EN, FRAC, GRID0, INT, STATES, STATUS,
-                                      TRIM, BandMap, Checks, CountStandIn, Harness, LockedDiv, RandomSigns,
-                                      StuckSign, typical_loop, word_fields)
-    from tileclock.rtlloop import Case, Step, run_case
+    import dataclasses
+
+    from cocotb.triggers import First
+
+    from loopmodel import Ring, TuningCurve
+    from tileclock.logicbench import (BAL_MIDDLE, BAL_SHIFT, BAL_TOP, CAL, CAL_EN, CTRL, DITHER_EN, EN, FRAC,
+                                      GRID0, INT, STATES, STATUS, TRIM, BalanceSampler, BandMap, Checks,
+                                      CountStandIn, Harness, LockedDiv, RandomSigns, StuckSign, typical_loop,
+                                      word_fields)
+    from tileclock.rtlloop import Case, LoopHarness, Step, run_case
 
     STOP_WAIT = 8
     TRAINED_LIMIT = 12000
@@ -186,10 +192,10 @@ if os.environ.get(RESULTS):
             return
         before = await h.registers()
         state = h.state
-        for address in (0x38, 0x3C, 0x01, 0x06, 0x0B, 0x3F, 0x10, 0x30, 0x34):
+        for address in (0x3C, 0x01, 0x06, 0x0B, 0x3A, 0x3F, 0x10, 0x30, 0x34):
             error = await h.write(address, 0xFFFFFFFF)
             checks(f"write {address:#04x} gets PSLVERR", error == 1)
-        for address in (0x38, 0x3C, 0x02, 0x3F):
+        for address in (0x3C, 0x02, 0x39, 0x3F):
             value, error = await h.read(address)
             checks(f"read {address:#04x} gets PSLVERR", error == 1 and value == 0, f"{value:#x}")
         after = await h.registers()
@@ -389,18 +395,21 @@ if os.environ.get(RESULTS):
 
     @case
     async def lock_detector(dut, checks):
-        """LOCK after 128 reference cycles within plus or minus 1; LOL when the counts part by 2,
+        """LOCK after 64 reference cycles within plus or minus 1; LOL when the counts part by 2,
         never by 1; LOL armed only once LOCK is set."""
         div = LockedDiv()
         h = harness(dut, div=div)
         await h.start()
-        await h.write(CTRL, EN | DITHER_EN)
+        if not await running(h, checks, cal=False):
+            return
+        await h.write_word(20.5)
+        await h.ref_cycles(3)
         await h.wait_state("ACQUIRE", RUN_LIMIT)
         enabled = h.cycle
         while int(dut.lock_detector.lock.value) == 0 and h.cycle - enabled < 400:
             await RisingEdge(dut.ref_clk)
-        # 16 cycles of baseline, then 128 within the window
-        checks("LOCK after 128 cycles", 128 + 16 <= h.cycle - enabled <= 128 + 20, f"{h.cycle - enabled} cycles")
+        # 16 cycles of baseline, then 64 within the window
+        checks("LOCK after 64 cycles", 64 + 16 <= h.cycle - enabled <= 64 + 20, f"{h.cycle - enabled} cycles")
         await h.wait_state("RUN", 10)
 
         # One missing pulse is a difference of 1
@@ -439,6 +448,152 @@ if os.environ.get(RESULTS):
                f"band {dut.band.value} from {band}")
         checks("no LOL before LOCK", int(dut.lol.value) == 0)
 
+    # the 20 us watchdog, in reference cycles from the end of the band search
+    LOCK_WAIT = 2000
+
+    @case
+    async def lock_wide_flag(dut, checks):
+        """B2 and B5: a wide flag in the qualification starts its 64 cycles again, a flag on every
+        cycle keeps LOCK away and gives LOL 20 us after the search, and after LOCK the flag is
+        ignored."""
+        div = LockedDiv()
+        h = harness(dut, div=div)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return
+        await h.write_word(20.5)
+        await h.ref_cycles(3)
+        await h.wait_state("ACQUIRE", RUN_LIMIT)
+        enabled = h.cycle
+        div.wide_cycles = {enabled + 50}
+        while int(dut.lock_detector.lock.value) == 0 and h.cycle - enabled < 400:
+            await RisingEdge(dut.ref_clk)
+        waited = h.cycle - enabled
+        checks("a wide flag restarts the 64 cycles", 50 + 64 <= waited <= 50 + 64 + 6, f"LOCK after {waited} cycles")
+        checks("LOCK reached", await h.wait_state("RUN", 10) is not None)
+
+        # After LOCK a flag on every cycle changes nothing
+        div.wide_always = True
+        await h.ref_cycles(300)
+        checks("wide ignored after LOCK", int(dut.lock.value) == 1 and int(dut.lol.value) == 0
+               and h.state == STATES["RUN"], f"state {h.state}, lock {dut.lock.value}, lol {dut.lol.value}")
+
+        # A relock with a flag on every cycle never gets LOCK, and LOL follows the watchdog
+        await h.write_word(24.37)
+        await h.wait_state("SEARCH", 100)
+        await h.wait_leave("SEARCH", 600)
+        searched = h.cycle
+        locked, lol_at = False, None
+        while h.cycle - searched < LOCK_WAIT + 200:
+            await RisingEdge(dut.ref_clk)
+            locked |= int(dut.lock.value) == 1 or int(dut.lock_detector.lock.value) == 1
+            if lol_at is None and int(dut.lol.value) == 1:
+                lol_at = h.cycle - searched
+        checks("no LOCK with wide on every cycle", not locked)
+        checks("LOL 20 us after the search", lol_at is not None and LOCK_WAIT <= lol_at <= LOCK_WAIT + 5,
+               f"LOL after {lol_at} cycles")
+        checks("a new search after the watchdog", h.state in (STATES["STOP"], STATES["SEARCH"], STATES["SYNC"],
+                                                              STATES["ACQUIRE"]), f"state {h.state}")
+
+        # Without the flag the next attempt locks
+        div.wide_always = False
+        await h.write(STATUS, 0x2)
+        checks("locks once the flag is gone", await h.wait_state("RUN", 1000) is not None, f"state {h.state}")
+
+    # bal
+
+    def status_bal(status):
+        return status >> BAL_SHIFT & BAL_TOP
+
+    async def bal_searched(h, limit=60):
+        for _ in range(limit):
+            if int(h.dut.calibration.bal_searched.value):
+                return True
+            await h.ref_cycles(100)
+        return False
+
+    @case
+    async def bal_ends_and_hold(dut, checks):
+        """bal holds still from the search through the acquisition of a relock and only then
+        moves, and it reaches its top end and stays there with a sampler that always calls FB early."""
+        h = harness(dut, signs=BalanceSampler(dut, 20e-12))
+        await h.start()
+        checks("bal resets to its middle code", int(dut.bal.value) == BAL_MIDDLE, f"bal {dut.bal.value}")
+        if not await running(h, checks, cal=False):
+            return
+        checks("bal searched", await bal_searched(h))
+        expected = BalanceSampler.balance_code(20e-12, 8)
+        checks("bal on the threshold", abs(int(dut.bal.value) - expected) <= 3, f"bal {dut.bal.value}, expected {expected:.1f}")
+
+        # Late signs from the word write on: nothing moves until the acquisition has ended
+        h.signs = StuckSign(1)
+        await h.write_word(24.37)
+        await h.wait_state("SEARCH", 100)
+        before = int(dut.bal.value)
+        held, acquiring = set(), set()
+        for _ in range(5000):
+            await FallingEdge(dut.ref_clk)
+            (held if int(dut.hold.value) else acquiring).add(int(dut.bal.value))
+            if h.state == STATES["ACQUIRE"] and int(dut.lock_detector.counted.value):
+                break
+        checks("bal frozen in HOLD", held == {before}, f"{sorted(held)} against {before}")
+        checks("bal frozen through the acquisition", len(acquiring) == 1, f"{sorted(acquiring)}")
+        start = min(acquiring, default=before)
+        await h.wait_state("RUN", 1000)
+        await bal_searched(h)
+        checks("late signs move bal down after the acquisition", int(dut.bal.value) == start - 16,
+               f"bal {dut.bal.value} from {start}")
+
+        # From reset with early signs: the top end, and no wrap past it
+        h.signs = StuckSign(0)
+        await h.reset()
+        if not await running(h, checks, cal=False):
+            return
+        checks("bal searched from reset", await bal_searched(h))
+        await h.ref_cycles(5)
+        status, _ = await h.read(STATUS)
+        checks("early signs take bal to its top", int(dut.bal.value) == BAL_TOP and status_bal(status) == BAL_TOP,
+               f"bal {dut.bal.value}, STATUS {status:#x}")
+        await h.ref_cycles(2100)
+        checks("bal stays at its top", int(dut.bal.value) == BAL_TOP, f"bal {dut.bal.value}")
+
+    @case
+    async def ofs_writes(dut, checks):
+        """B3: with the pump's balance 100 ps late, OFS at either end of its range still leaves bal a
+        balance point on the threshold, lock held and no CAL_FAIL; an OFS write blanks lms's grid
+        updates and bal follows it."""
+        for ofs in (0, 15):
+            h = harness(dut, signs=BalanceSampler(dut, 100e-12))
+            await h.start()
+            error = await h.write(CAL, ofs)
+            value, _ = await h.read(CAL)
+            checks(f"CAL reads back OFS {ofs}", error == 0 and value == ofs and int(dut.ofs.value) == ofs,
+                   f"{value}, ofs {dut.ofs.value}")
+            if not await running(h, checks, cal=False):
+                return
+            checks(f"OFS {ofs}: bal searched", await bal_searched(h))
+            await h.ref_cycles(5)
+            expected = BalanceSampler.balance_code(100e-12, ofs)
+            bal = int(dut.bal.value)
+            status, _ = await h.read(STATUS)
+            checks(f"OFS {ofs}: bal on the threshold", abs(bal - expected) <= 3, f"bal {bal}, expected {expected:.1f}")
+            checks(f"OFS {ofs}: lock held, no CAL_FAIL", int(dut.lock.value) == 1 and status >> 2 & 1 == 0,
+                   f"STATUS {status:#x}")
+
+        # A write of OFS from the end: grid updates wait, and bal steps toward the new threshold
+        before = int(dut.bal.value)
+        await h.write(CAL, 8)
+        await FallingEdge(dut.div)
+        await FallingEdge(dut.div)
+        await FallingEdge(dut.div)
+        await FallingEdge(dut.div)
+        checks("an OFS write blanks lms", int(dut.calibration.blank_timer.value) > 200,
+               f"blank timer {dut.calibration.blank_timer.value}")
+        await h.ref_cycles(3 * 1024 + 50)
+        checks("bal follows OFS down by one code a window", before - 4 <= int(dut.bal.value) <= before - 3,
+               f"bal {dut.bal.value} from {before}")
+        checks("lock held after the OFS write", int(dut.lock.value) == 1)
+
     # R2 and R1, the rules alone
 
     # Gain steps in 1500 edges: one a residue step of a quarter period or more while the grid
@@ -459,6 +614,10 @@ if os.environ.get(RESULTS):
         for word, held in cases:
             await h.write_word(word)
             await relock(h)
+            # bal's search after the relock blanks lms, so the count starts once it has ended
+            await bal_searched(h)
+            while int(dut.calibration.blank_timer.value):
+                await FallingEdge(dut.div)
             checks(f"{word}: hold flag", int(dut.sequencer.grid_hold.value) == int(held))
             start_bank = h.bank(0)
             steps = 0
@@ -484,8 +643,12 @@ if os.environ.get(RESULTS):
         await h.start()
         before = await h.grid()
         waited = await h.wait_state("RUN", RUN_LIMIT)
+        await bal_searched(h)
+        await h.ref_cycles(5)
         status, _ = await h.read(STATUS)
         checks("failed training sets CAL_FAIL", status >> 2 & 1 == 1, f"STATUS {status:#x}")
+        checks("late signs take bal to zero", int(dut.bal.value) == 0 and status_bal(status) == 0,
+               f"bal {dut.bal.value}, STATUS {status:#x}")
         checks("failed training keeps the grid", await h.grid() == before, f"{await h.grid()} against {before}")
         checks("lock after the failed training", waited is not None and int(dut.lock.value) == 1)
 
@@ -517,7 +680,7 @@ if os.environ.get(RESULTS):
                 words = words & ~((2**30 - 1) << shift) | point << shift
             dut.calibration.bank.value = words
             waited = None
-            for cycle in range(1500):
+            for cycle in range(3000):
                 await RisingEdge(dut.ref_clk)
                 if int(dut.calibration.failed.value):
                     waited = cycle
@@ -545,7 +708,10 @@ if os.environ.get(RESULTS):
         await h.ref_cycles(2000)
         trained = await h.grid()
         checks("lms moves the grid while running", trained != first)
+        # bal tracks one code per 1024 edges, so it is placed two codes from the end that the
+        # stuck sign drives it to
         h.signs = StuckSign(0)
+        dut.calibration.bal.value = BAL_TOP - 2
         lock_dropped = False
         for _ in range(700):
             await h.ref_cycles(10)
@@ -554,6 +720,7 @@ if os.environ.get(RESULTS):
             if status >> 2 & 1:
                 break
         checks("stuck sign while running sets CAL_FAIL", status >> 2 & 1 == 1, f"STATUS {status:#x}")
+        checks("bal at its top end", int(dut.bal.value) == BAL_TOP, f"bal {dut.bal.value}")
         checks("lock held", not lock_dropped and int(dut.en.value) == 1)
         kept = await h.grid()
         drift = max(abs(a - b) for a, b in zip(kept, trained))
@@ -606,9 +773,110 @@ if os.environ.get(RESULTS):
             checks(f"{word} no slip", record["slips"] == 0, f"{record['slips']} slips")
 
     @case
+    async def model_off_frequency(dut, checks):
+        """M6: a ring held 0.5 % above the word in every band, whose counts stay within one for
+        hundreds of cycles, never gets LOCK, and LOL follows 20 us after the first band search,
+        through the slips that restart the acquisition."""
+        parameters, middles = typical_loop()
+        volts = np.array([0.3, 0.6, 0.9])
+        target = 16.37 * 100e6 * 1.005
+        curves = {band: TuningCurve(volts, target * (1 + 1e-6 * (volts - 0.6))) for band in middles}
+        held = dataclasses.replace(parameters, ring=Ring(curves))
+        late = -get_sim_time(unit="ps") % 10000
+        if late:
+            await Timer(late, unit="ps")
+        Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
+        h = LoopHarness(dut, Case("off frequency", held, middles, calibrate=False, seed=5))
+        await h.start()
+        cycles, searched, lol_at, locked, counted = 0, None, None, False, False
+        try:
+            await h.write(CTRL, EN | DITHER_EN)
+            while cycles < 5000:
+                await RisingEdge(dut.ref_clk)
+                cycles += 1
+                if searched is None and int(dut.sequencer.current.value) == STATES["SYNC"]:
+                    searched = cycles
+                locked |= int(dut.lock.value) == 1
+                counted |= int(dut.lock_detector.counted.value) == 1
+                if lol_at is None and searched is not None and int(dut.lol.value) == 1:
+                    lol_at = cycles - searched
+        finally:
+            h.stop()
+        checks("counts within one for 64 cycles", counted)
+        checks("no LOCK 0.5 % off", not locked)
+        # bal's first search can hold the watchdog's end by up to 2304 edges
+        checks("LOL 20 us after the search", lol_at is not None and LOCK_WAIT - 2 <= lol_at <= LOCK_WAIT + 2400,
+               f"LOL after {lol_at} cycles")
+
+    @case
+    async def model_cycle_slip(dut, checks):
+        """A ring that loses two cycles in lock (its phase set back by two DIV periods) slips the
+        counts by 2: LOL, LOCK and CLK_OUT's enable low at once, and the loop locks again."""
+        parameters, middles = typical_loop()
+        late = -get_sim_time(unit="ps") % 10000
+        if late:
+            await Timer(late, unit="ps")
+        Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
+        h = LoopHarness(dut, Case("cycle slip", parameters, middles, calibrate=False, seed=11))
+        await h.start()
+        try:
+            await h.write(CTRL, EN | DITHER_EN)
+            await First(RisingEdge(dut.lock), Timer(60, unit="us"))
+            if not checks("locks before the slip", int(dut.lock.value) == 1):
+                return
+            await Timer(3, unit="us")
+            h.loop.theta -= 2 * (int(dut.p.value) + 32 * int(dut.ext.value))
+            lol_at = None
+            for cycle in range(40):
+                await RisingEdge(dut.ref_clk)
+                if int(dut.lol.value):
+                    lol_at = cycle
+                    break
+            checks("the slip gives LOL", lol_at is not None, "no LOL within 40 cycles")
+            checks("LOCK and enable low after the slip", int(dut.lock.value) == 0 and int(dut.en.value) == 0)
+            await First(RisingEdge(dut.lock), Timer(20, unit="us"))
+            checks("locks again", int(dut.lock.value) == 1)
+        finally:
+            h.stop()
+
+    @case
+    async def model_word_locks(dut, checks):
+        """B2: with the pump's balance 20 ps late, an integer word (no residue, so every code 0),
+        a near-integer word and 24.37 each get LOCK within 4 us of the write."""
+        parameters, middles = typical_loop(pump_offset=20e-12)
+        steps = [Step(word, settle=300) for word in (24.0, 24.0001, 24.37)]
+        records = await around_model(dut, Case("words", parameters, middles, steps, calibrate=False, seed=7))
+        for record in steps_of(records):
+            word = record["word"]
+            if not checks(f"{word} gets LOCK", "error" not in record, record.get("error", "")):
+                continue
+            checks(f"{word} LOCK within 4 us", record["lock_us"] <= 4, f"{record['lock_us']:.3f} us")
+            checks(f"{word} no slip", record["slips"] == 0, f"{record['slips']} slips")
+
+    @case
+    async def model_other_band(dut, checks):
+        """B1: with the pump's balance 60 ps late, beyond ofs's reach, bal takes it up in training
+        without CAL_FAIL, and words in other bands get LOCK from the trained value."""
+        parameters, middles = typical_loop(pump_offset=60e-12)
+        steps = [Step(24.37, settle=300), Step(30.7, settle=300)]
+        records = await around_model(dut, Case("other band", parameters, middles, steps, seed=9))
+        expected = BalanceSampler.balance_code(60e-12, 8)
+        trained = records[0]
+        checks("trained without CAL_FAIL", trained["cal_fail"] == 0)
+        checks("bal balances the pump in training", abs(trained["bal"] - expected) <= 8,
+               f"bal {trained['bal']}, expected {expected:.1f}")
+        for record in steps_of(records):
+            word = record["word"]
+            if not checks(f"{word} gets LOCK", "error" not in record, record.get("error", "")):
+                continue
+            checks(f"{word} LOCK within 4 us", record["lock_us"] <= 4, f"{record['lock_us']:.3f} us")
+            checks(f"{word} bal kept", abs(record["bal"] - expected) <= 8, f"bal {record['bal']}")
+            checks(f"{word} no CAL_FAIL", record["cal_fail"] == 0)
+
+    @case
     async def model_sampler_offsets(dut, checks):
         """DR2: training with the sampler 5 ps late and 5 ps early learns the dtc, not the offset,
-        and ofs moves against the offset."""
+        and bal moves the pump's balance point after it."""
         learned = {}
         for offset in (5e-12, -5e-12):
             parameters, middles = typical_loop(sampler_offset=offset)
@@ -617,8 +885,8 @@ if os.environ.get(RESULTS):
             trained = learned[offset] = records[0]
             error = grid_error_ps(trained, parameters)
             checks(f"grid within 1.5 ps of the dtc at {offset * 1e12:+.0f} ps", error < 1.5, f"{error:.2f} ps")
-            moved = trained["ofs"] < 8 if offset > 0 else trained["ofs"] > 8
-            checks(f"ofs moves against {offset * 1e12:+.0f} ps", moved, f"ofs {trained['ofs']}")
+            moved = trained["bal"] > BAL_MIDDLE if offset > 0 else trained["bal"] < BAL_MIDDLE
+            checks(f"bal follows {offset * 1e12:+.0f} ps", moved, f"bal {trained['bal']}")
         apart = grid_apart_ps(learned[5e-12], learned[-5e-12])
         checks("the 10 ps between the offsets stays out of the grid", apart < 1.0, f"grids {apart:.2f} ps apart")
 

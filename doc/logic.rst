@@ -37,7 +37,8 @@ misaligned one, or a write to a read-only register gets PSLVERR and changes noth
    * - 0x0C
      - STATUS
      - read, write ones to clear
-     - bit 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 WORD_ERR, 7:4 state, 13:8 band, 19:14 icode, 23:20 ofs
+     - bit 0 LOCK, 1 LOL, 2 CAL_FAIL, 3 WORD_ERR, 7:4 state, 13:8 band, 19:14 icode, and bal from
+       bit 20 up (28:20 with ``BAL_BITS`` = 9)
    * - 0x10 to 0x30
      - GRID0 to GRID8
      - read
@@ -46,6 +47,10 @@ misaligned one, or a write to a read-only register gets PSLVERR and changes noth
      - COUNT
      - read
      - last fcnt count of the band search
+   * - 0x38
+     - CAL
+     - read, write
+     - bits 3:0 OFS, the sampler's decision offset (2 ps a step); reset 8
 
 The word after reset is 16.37. A write of INT is refused, with WORD_ERR set and the running
 word kept, when the word is outside 16.0 to 31.0 (any INT bit above bit 5 counts) or when its
@@ -89,7 +94,12 @@ Sequencer
    * - ACQUIRE
      - 6
      - hold released at the first DIV fall, lock detector running
-     - LOCK, or a slip, which steps the band toward the count and goes back to SYNC
+     - LOCK, or (at the training word, or while no band has a bal value) the counts within
+       plus or minus 1 for 64 cycles; a slip steps the band toward the count and goes back to SYNC
+   * - BALANCE
+     - 9
+     - bal searches its whole range, CLK_OUT stopped
+     - the end of bal's search, to TRAIN at the training word and otherwise back to ACQUIRE
    * - TRAIN
      - 7
      - lms trains at 16.37 (TRIM 0) or 30.37 (TRIM 1), CLK_OUT stopped
@@ -105,9 +115,24 @@ at the training word and WORD_ERR is set.
 
 A search takes three 8-cycle gates for the upper band bits, three 32-cycle gates for the
 lower ones and one 32-cycle gate of the neighbour on the other side of the target, each gate
-with two cycles of settling before it and two cycles for the read after it. The lock detector
-takes its baseline 16 cycles after it is enabled, sets LOCK after 128 more cycles within
-plus or minus 1, and reports a slip when the counts part by 2. A slip after LOCK is LOL.
+with two cycles of settling before it and two cycles for the read after it.
+
+The lock detector is enabled when hold opens, so it qualifies during the acquisition. It
+takes its baseline 16 cycles after it is enabled and sets LOCK after 64 more cycles in which
+the REF and DIV counts stayed within plus or minus 1 and the pfd's ``wide`` input was never
+seen high. ``wide`` is taken on REF through two flops, and the pfd holds it for a cycle after
+any UP or DN pulse longer than its reset pulse plus 30 ps. The count test alone would pass a
+loop that is still 0.8 % off, and at an integer word the residue is zero, so the sampler sees
+no dither and ``wide`` is the only phase test left. Once LOCK is set, ``wide`` is ignored. A
+slip (the counts 2 apart) after LOCK is LOL.
+
+LOL is also set, and the band searched again, when LOCK has not come 2000 cycles (20 us)
+after the end of the band search. Slips that step the band or restart the search on the
+way do not restart that time. At the training word, and at any acquisition while no band
+has a bal value yet (after a reset with CAL_EN low), the loop enters BALANCE once the counts
+alone have held for 64 cycles, because a pump offset beyond 30 ps flags ``wide`` until bal has
+moved it. The 20 us then run from the end of bal's search, and the watchdog does not end
+inside BALANCE.
 
 Calibration
 -----------
@@ -122,16 +147,50 @@ back to 2^-10.
 The grid is held while FRAC is within 0.05 of 0 or 1, or k FRAC within 0.03 of an integer for
 any k from 2 to 8. While it is held, a gain between 0.75 and 1.25 scales phi instead, and it
 steps by 2^-12 times the error on each edge that follows a residue step of a quarter period
-or more (down for a wrap down, so a late edge after it raises the gain). The running mean
-moves ofs up by one step every 256 edges while it is above 1/8, and down while it is below
--1/8.
+or more (down for a wrap down, so a late edge after it raises the gain).
 
 Every 1024 updates the grid is checked. A grid that is monotonic and whose GRID8 covers the
 oscillator period becomes the candidate, and the previous candidate becomes the last good
-grid if no sign stayed the same for 256 edges in the window and ofs was not at an end. A
-check that fails, or a sign that stays the same for 4096 edges with ofs at an end, sets
+grid if no sign stayed the same for 256 edges in the window and bal was not at an end. A
+check that fails, or a sign that stays the same for 4096 edges with bal at an end, sets
 CAL_FAIL, puts the last good grid back and stops lms until the next training. Lock is not
 touched.
+
+lms's grid and gain updates wait 256 edges (four time constants of the mean) after each bal
+step and each write of CAL, because the mean lags a step and the error would carry it into
+the grid.
+
+Balance trim
+------------
+
+The loop holds FB at the charge pump's balance point, and lms wants the sign's mean at zero
+about the sampler's threshold, which sits where OFS puts it. The output ``bal``
+(``BAL_BITS`` wide, 9 today) trims the turn-off of one pfd output, so it moves the pump's
+balance point onto that threshold. A higher code moves the balance point later, which makes
+the loop hold FB later against REF, by about 0.5 ps a code. bal resets to its middle code
+(256), and lms drives it on DIV from the running mean of the sign (time constant 64 edges).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - What bal does
+   * - from the DIV reset (hold) to the end of the acquisition
+     - loads the band's start value at the first DIV edge and holds it
+   * - search, when no band has settled since reset
+     - binary search over every code from the middle code, 256 edges a bit, a bit cleared when the mean shows FB late
+   * - search, otherwise
+     - binary search over 32 codes, from 16 below the start value (kept inside the range), 256 edges a bit
+   * - tracking
+     - every 1024 edges one code down while the mean is above 1/4, one up while it is below -1/4, and none inside
+
+The acquisition ends when the loop enters BALANCE, TRAIN or RUN, or when the counts have
+held for 64 cycles in ACQUIRE, whatever LOCK says. Each band keeps the value it last settled
+at (the end of a search, or a tracking window inside the dead zone). A band with no value
+of its own starts from band - 1, then band + 1, then the last value settled in any band. As
+an example, a pump that balances 60 ps late with OFS at 8 (threshold 1 ps) settles near code
+256 - 59 / 0.5 = 138. STATUS shows bal through a copy on REF, taken through two flops when
+two samples in a row agree.
 
 The grid reaches the DTC map and the registers through a copy on REF. lms publishes it every
 16 DIV cycles with a toggle that crosses through two flops, and the copy follows the grid
@@ -141,7 +200,9 @@ Synthesis
 ---------
 
 ``make logic-synth`` maps the logic to sg13g2_stdcell at typical and 1.20 V with Yosys and
-prints its cell count. It fails on a latch, a combinational loop or an error.
+prints its cell count. It fails on a latch, a combinational loop or an error. With bal and its
+value for each of the 64 bands the logic maps to 35,621 cells, 3,257 of them flops
+(``make logic-synth`` at commit 473af3c), against 30,229 at commit 8cc72ea.
 
 Logic bench
 -----------
@@ -149,14 +210,16 @@ Logic bench
 ``benches/logic.py`` runs the cases below in Icarus through cocotb and prints ``failures``
 (missed checks, and cases that did not finish) and ``unknown_outputs`` (outputs at X or Z
 during or after a reset). In most cases stand-ins take the place of the loop: DIV is one
-pulse a REF cycle 0.3 ns after the REF edge, with pulses dropped or added on demand, fcnt
-counts a 64-band map uniform in period from 4.3 to 1.2 GHz from a random gate phase, and the
-sampler gives random signs from a fixed seed or a stuck value. The cases whose names begin
-with model close the loop model around the logic instead (``tileclock.rtlloop``), on the same
-band map with every band tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a
-dtc of 3.1 ps a code with a bow of 3 codes. A check that misses on the present design stays in
-the bench, counts in ``failures`` and is named in ``LISTED_MISSES``, which the bench's test
-holds to.
+pulse a REF cycle 0.3 ns after the REF edge, with pulses dropped or added and ``wide`` raised
+on demand, fcnt counts a 64-band map uniform in period from 4.3 to 1.2 GHz from a random gate
+phase, and the sampler gives random signs from a fixed seed, a stuck value, or the sign of a
+loop in lock whose pump balance point is given, moved by bal and taken against OFS's
+threshold with 3 ps rms of jitter. The cases whose names begin with model close the loop
+model around the logic instead (``tileclock.rtlloop``), on the same band map with every band
+tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a dtc of 3.1 ps a code with
+a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the
+present design stays in the bench, counts in ``failures`` and is named in ``LISTED_MISSES``,
+which the bench's test holds to.
 
 .. list-table::
    :header-rows: 1
@@ -180,19 +243,33 @@ holds to.
    * - band_search
      - nine words from 16.0 to 31.0 land on the nearest band within 25 MHz, gates of 8 and 32 cycles, hold and modulus 16 throughout
    * - lock_detector
-     - LOCK 144 to 148 cycles after enable, a difference of 1 kept, 2 gives LOL both ways, a slip in acquisition steps the band
+     - on a relock, LOCK 80 to 84 cycles after enable, a difference of 1 kept, 2 gives LOL both ways, a slip in acquisition steps the band
+   * - lock_wide_flag
+     - B2, B5: on a relock, a wide flag in the qualification restarts its 64 cycles, wide on every cycle keeps LOCK away and gives LOL 2000 cycles after the search, wide after LOCK is ignored
+   * - bal_ends_and_hold
+     - bal on the balance point from reset, held from the search through the acquisition of a relock, then 16 codes down with late signs; early signs take it to its top and keep it there
+   * - ofs_writes
+     - B3: a pump balance 100 ps late with OFS 0 and 15: bal within 3 codes of the balance point, lock held, no CAL_FAIL; an OFS write blanks lms and bal follows by one code a window
    * - grid_hold_words
      - R2's hold rule on eleven words, and R1's gain steps at the residue's wraps
    * - calibration_cannot_succeed
-     - a sampler stuck from the start: CAL_FAIL, the grid before training kept, lock reached
+     - a sampler stuck from the start: bal at zero, CAL_FAIL, the grid before training kept, lock reached
    * - grid_checks_fail
      - a grid made non-monotonic (TRIM 0) or too short for the period (TRIM 1) during training: CAL_FAIL, the grid from the start of the training put back, lock reached
    * - sampler_sticks_while_running
-     - a sampler that sticks after training: CAL_FAIL, a last good grid kept and frozen, lock held
+     - a sampler that sticks after training, with bal placed two codes from its top: bal at the top, CAL_FAIL, a last good grid kept and frozen, lock held
    * - model_band_landings
      - DR1: twelve words across the range, twice, so at other gate phases: each locks within 4 us with vctrl inside 0.3 to 0.9 V and no slip
+   * - model_off_frequency
+     - M6: every band of the ring 0.5 % above the word (16.37) and flat: the counts hold for 64 cycles but LOCK never comes, and LOL follows 2000 to 4400 cycles after the first search (bal's search can hold it back)
+   * - model_cycle_slip
+     - the ring's phase set back by two DIV periods in lock: LOL within 40 cycles, LOCK and CLK_OUT's enable low, and LOCK again
+   * - model_word_locks
+     - B2: with the pump 20 ps late, 24.0, 24.0001 and 24.37 each get LOCK within 4 us of the write, no slip
+   * - model_other_band
+     - B1: with the pump 60 ps late, training ends without CAL_FAIL and bal within 8 codes of the balance point; 24.37 and 30.7 in other bands get LOCK within 4 us and keep that bal
    * - model_sampler_offsets
-     - DR2: training with the sampler 5 ps late and 5 ps early leaves GRID1 to GRID6 within 1.5 ps of the dtc and the two grids within 1 ps of each other, and ofs moves against the offset
+     - DR2: training with the sampler 5 ps late and 5 ps early leaves GRID1 to GRID6 within 1.5 ps of the dtc and the two grids within 1 ps of each other, and bal follows the offset
    * - model_near_integer_hold
      - DR4 and R2: the trained grid (GRID1 to GRID6) within 1.5 ps of the dtc, and each grid from lock to the end of the step unchanged at 24.005, 16.003 and 30.995 and through a dwell at 24.5025 followed by 24.01
    * - model_cold_to_hot

@@ -2,5 +2,5 @@
 
 from loopmodel.edges import Edge, Loop, LoopModelError, locked
 from loopmodel.linear import Gain, gain_at
-from loopmodel.parameters import (Dtc, Filter, LoopParameters, ParameterError, Pump, Ring, Sampler,
+from loopmodel.parameters import (Dtc, Filter, LoopParameters, ParameterError, Pfd, Pump, Ring, Sampler,
                                   TuningCurve)

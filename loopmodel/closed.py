@@ -1,4 +1,5 @@
-"""The loop one event at a time, with a tri-state pfd that takes cycle slips, the pump's hold and the mmd's restart."""
+"""The loop one event at a time, with a tri-state pfd that takes cycle slips and flags wide pulses, its
+bal trim, the pump's hold and the mmd's restart."""
 
 import bisect
 import math
@@ -47,12 +48,14 @@ class _Curve:
 
 @dataclass
 class Feedback:
-    """One FB edge: its time, the REF edge nearest it at the sampler, FB minus REF and the sampler's level."""
+    """One FB edge: its time, the REF edge nearest it at the sampler, FB minus REF, the sampler's level
+    and the pfd's wide flag."""
     fb: float
     ref: float
     error: float
     sign: int
     vctrl: float
+    wide: int = 0
 
 
 class EventLoop:
@@ -61,8 +64,9 @@ class EventLoop:
     REF edges reach the pfd at FIRST_REF + k T + the refbuf delay, and the pfd is the usual
     tri-state one: REF sets UP unless DN is on, which it clears, and FB the other way round,
     so a second REF edge while UP is on is a cycle slip that the pfd ignores. FB reaches the
-    pump less its static phase offset. While hold is high the pump ties vctrl to vmid, and
-    the pfd keeps running. The ring's phase counts cycles since the last counted edge or the
+    pump less its static phase offset and less bal's shift of the balance point. While hold
+    is high the pump ties vctrl to vmid, C1 settles toward vmid through R1 and the vmid path,
+    and the pfd keeps running. On release C1 keeps the voltage it reached. The ring's phase counts cycles since the last counted edge or the
     mmd's restart. Outside its measured points a tuning curve goes on straight with its end
     slope, and the widest excursion is kept in `outside`."""
 
@@ -84,6 +88,7 @@ class EventLoop:
         self.settled_per_amp = filt.r * filt.c1 / self.total
         self.q = (filt.c1 + filt.c2) * vctrl
         self.d = 0.0
+        self.c1_held = float(vctrl)
         self.set_band(band)
         self.set_icode(icode)
         period = parameters.ref_period
@@ -109,6 +114,8 @@ class EventLoop:
 
     @property
     def vctrl(self):
+        if self.held:
+            return self.vmid
         filt = self.parameters.filter
         return (self.q + filt.c1 * self.d) / (filt.c1 + filt.c2)
 
@@ -178,7 +185,9 @@ class EventLoop:
             raise LoopModelError(f"events out of order by {-h:.3g} s")
         current = self.current
         self.theta += self._phase(current, h) if phase is None else phase
-        if not self.held:
+        if self.held:
+            self.c1_held = self.vmid + (self.c1_held - self.vmid) * math.exp(-h / self.parameters.hold_tau)
+        else:
             settled = current * self.settled_per_amp
             self.q += current * h
             self.d = settled + (self.d - settled) * math.exp(-h / self.tau)
@@ -228,12 +237,16 @@ class EventLoop:
 
     def hold(self, time):
         self.advance_to(time)
-        filt = self.parameters.filter
+        if not self.held:
+            self.c1_held = self.vctrl - self.d
         self.held = True
-        self.q, self.d = (filt.c1 + filt.c2) * self.vmid, 0.0
 
     def release(self, time):
         self.advance_to(time)
+        if self.held:
+            filt = self.parameters.filter
+            self.q = filt.c2 * self.vmid + filt.c1 * self.c1_held
+            self.d = self.vmid - self.c1_held
         self.held = False
 
     def restart(self, time):
@@ -262,10 +275,13 @@ class EventLoop:
         self.theta -= modulus
         return self.t
 
-    def feedback(self, time, ofs=8):
-        """The FB edge at TIME: the pump sees it less its static phase offset, the sampler as it is."""
+    def feedback(self, time, ofs=8, bal=None):
+        """The FB edge at TIME: the pump sees it less its static phase offset and bal's shift, the
+        sampler and the pfd's wide flag as it is."""
         parameters = self.parameters
-        self.advance_to(time - parameters.pump.offset_at(self.vctrl))
+        pfd = parameters.pfd
+        shift = pfd.shift(pfd.middle if bal is None else bal)
+        self.advance_to(time - parameters.pump.offset_at(self.vctrl) - shift)
         if self.pfd == -1 and not self.held:
             self.slips += 1
         self.pfd = 0 if self.pfd == 1 else -1
@@ -273,4 +289,4 @@ class EventLoop:
         ref = self.ref_time(round((time - self.first_ref - parameters.refbuf_delay) / period))
         error = time - ref
         return Feedback(fb=time, ref=ref, error=error, sign=int(error > parameters.sampler.threshold(ofs)),
-                        vctrl=self.vctrl)
+                        vctrl=self.vctrl, wide=int(pfd.wide(error)))

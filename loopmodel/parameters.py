@@ -12,6 +12,7 @@ ICODES = 64
 ICP_STEP = 6.25e-6
 DTC_CODES = 256
 OFS_CODES = 16
+BAL_BITS = 9
 
 
 class ParameterError(ValueError):
@@ -215,6 +216,40 @@ class Sampler:
 
 
 @dataclass
+class Pfd:
+    """pfd: its reset pulse, the margin past it at which an UP or DN pulse flags wide, and the bal trim.
+
+    A higher bal code moves the pump's balance point later, so the loop holds FB later against
+    REF, by BAL_STEP a code from the middle code (no shift)."""
+    reset_pulse: float = 150e-12
+    wide_margin: float = 30e-12
+    bal_step: float = 0.5e-12
+    bal_bits: int = BAL_BITS
+
+    def __post_init__(self):
+        self.reset_pulse = _number(self.reset_pulse, "reset pulse", 0, 2e-9, open_low=True)
+        self.wide_margin = _number(self.wide_margin, "wide margin", 0, 1e-9, open_low=True)
+        self.bal_step = _number(self.bal_step, "bal step", 0, 10e-12, open_low=True)
+        if isinstance(self.bal_bits, bool) or not isinstance(self.bal_bits, (int, np.integer)) or not 2 <= self.bal_bits <= 16:
+            raise ParameterError(f"bal bits {self.bal_bits!r} is not one of 2 to 16")
+
+    @property
+    def middle(self):
+        return 1 << (self.bal_bits - 1)
+
+    def shift(self, bal):
+        """Seconds by which bal moves the pump's balance point later."""
+        if isinstance(bal, bool) or not isinstance(bal, (int, np.integer)) or not 0 <= bal < 1 << self.bal_bits:
+            raise ParameterError(f"bal {bal!r} is not one of 0 to {(1 << self.bal_bits) - 1}")
+        return (int(bal) - self.middle) * self.bal_step
+
+    def wide(self, error):
+        """Whether an FB - REF of ERROR at the pfd's inputs gives an UP or DN pulse longer than the
+        reset pulse plus the margin."""
+        return abs(error) + self.reset_pulse > self.reset_pulse + self.wide_margin
+
+
+@dataclass
 class LoopParameters:
     """Every block parameter of the loop model at one corner."""
     ring: Ring
@@ -222,14 +257,18 @@ class LoopParameters:
     filter: Filter
     dtc: Dtc
     sampler: Sampler = field(default_factory=Sampler)
+    pfd: Pfd = field(default_factory=Pfd)
     refbuf_delay: float = 0.0
     mmd_delay: float = 0.0
     ref_period: float = REF_PERIOD
+    hold_tau: float = 0.65e-6       # C1 through R1 and the vmid path while hold ties vctrl to vmid
 
     def __post_init__(self):
-        for name, kind in (("ring", Ring), ("pump", Pump), ("filter", Filter), ("dtc", Dtc), ("sampler", Sampler)):
+        for name, kind in (("ring", Ring), ("pump", Pump), ("filter", Filter), ("dtc", Dtc), ("sampler", Sampler),
+                           ("pfd", Pfd)):
             if not isinstance(getattr(self, name), kind):
                 raise ParameterError(f"{name} is missing or not a {kind.__name__}")
         self.refbuf_delay = _number(self.refbuf_delay, "refbuf delay", 0, 5e-9)
         self.mmd_delay = _number(self.mmd_delay, "mmd delay", 0, 5e-9)
         self.ref_period = _number(self.ref_period, "reference period", 0, 1e-6, open_low=True)
+        self.hold_tau = _number(self.hold_tau, "hold time constant", 0, 1e-4, open_low=True)

@@ -1,18 +1,30 @@
-// Grid and gain calibration from the sampler sign, on the falling edge of div. Each edge
-// moves GRID(j) and GRID(j+1) of its segment by mu (s - mean s), weighted by its position in
-// the segment, where s is +1 when FB was late. While the word holds the grid (near-integer
-// words and small ratios), a single gain instead scales phi by the signs just after each wrap
-// of the residue, and the running mean steps ofs in the background. A segment is trained
-// once it has taken 64 updates since the training started. Every 1024 updates mu
-// moves down from 2^-10 toward 2^-16, the grid is checked, and a grid that passed over a
-// healthy window becomes the last good grid, which a failed check puts back.
-module lms (
+// Grid and gain calibration and the pfd's balance trim from the sampler sign, on the falling
+// edge of div. Each edge moves GRID(j) and GRID(j+1) of its segment by mu (s - mean s),
+// weighted by its position in the segment, where s is +1 when FB was late. While the word
+// holds the grid (near-integer words and small ratios), a single gain instead scales phi by the
+// signs just after each wrap of the residue. A segment is trained once it has taken 64 updates
+// since the training started. Every 1024 updates mu moves down from 2^-10 toward 2^-16, the
+// grid is checked, and a grid that passed over a healthy window becomes the last good grid,
+// which a failed check puts back.
+//
+// The running mean of s drives bal, which moves the pump's balance point onto the sampler's
+// threshold. A higher bal moves the balance point later, so the loop holds FB later against
+// REF. bal holds still from the div reset through the acquisition, then searches (a binary
+// search over the whole range while no band has settled, otherwise plus or minus 16 codes
+// around the band's start value), and then tracks by one code per 1024 edges outside a dead
+// zone of plus or minus 1/4 on the mean. Each band keeps the value it last settled at.
+module lms #(
+  parameter int BAL_BITS = 9
+) (
   input  logic             div,
   input  logic             rst_n,
   input  logic             div_rst_n,
   input  logic             train,
   input  logic             run,
   input  logic             grid_hold,
+  input  logic             acquired,
+  input  logic             ofs_toggle,
+  input  logic [5:0]       band,
   input  logic             trim,
   input  logic             sign,
   input  logic [19:0]      position,
@@ -21,7 +33,9 @@ module lms (
   input  logic [23:0]      inv_w,
   output logic [8:0][21:0] grid,
   output logic [23:0]      inv_w_scaled,
-  output logic [3:0]       ofs,
+  output logic [BAL_BITS-1:0] bal,
+  output logic             bal_searched,
+  output logic             bal_known,
   output logic             done,
   output logic             failed
 );
@@ -32,8 +46,13 @@ module lms (
   localparam int TRAINED_UPDATES = 64;
   localparam int STUCK_EDGES = 4096;
   localparam int UNHEALTHY_RUN = 256;
-  localparam int OFS_PERIOD = 256;
-  localparam logic signed [11:0] OFS_THRESHOLD = 12'sd128;
+  localparam int SEARCH_EDGES = 256;
+  localparam int TRACK_EDGES = 1024;
+  localparam int BLANK_EDGES = 256;
+  localparam int LOCAL_REACH = 16;
+  localparam logic signed [11:0] DEAD_ZONE = 12'sd256;
+  localparam logic [BAL_BITS-1:0] BAL_MIDDLE = 1 << (BAL_BITS - 1);
+  localparam logic [BAL_BITS-1:0] BAL_TOP = '1;
   localparam logic [16:0] GAIN_ONE = 17'd65536;
   localparam logic [16:0] GAIN_LOW = 17'd49152;
   localparam logic [16:0] GAIN_HIGH = 17'd81920;
@@ -44,19 +63,27 @@ module lms (
   localparam logic [29:0] SEGMENT_SHORT = 30'd96637 << 8;
 
   // Modes from ref
-  logic [1:0] train_sync, run_sync;
+  logic [1:0] train_sync, run_sync, acquired_sync;
+  logic [2:0] ofs_sync;
   logic       train_prev, training, starting, active;
 
   always_ff @(negedge div or negedge div_rst_n)
     if (!div_rst_n) begin
       train_sync <= '0;
       run_sync <= '0;
+      acquired_sync <= '0;
       train_prev <= 1'b0;
     end else begin
       train_sync <= {train_sync[0], train};
       run_sync <= {run_sync[0], run};
+      acquired_sync <= {acquired_sync[0], acquired};
       train_prev <= train_sync[1];
     end
+
+  // OFS writes cross as a toggle, whose history survives the div reset
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) ofs_sync <= '0;
+    else ofs_sync <= {ofs_sync[1:0], ofs_toggle};
 
   assign training = train_sync[1];
   assign starting = training && !train_prev;
@@ -95,6 +122,140 @@ module lms (
 
   assign target = sign_taken ? 13'sd1024 : -13'sd1024;
   assign error = target - 13'(mean);
+
+  // The mean runs on every edge once the positions are aligned, so it is fresh when bal
+  // starts to search at the end of an acquisition
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) mean <= '0;
+    else if (&filled) mean <= mean + 12'(error >>> 6);
+
+  // Balance trim
+  typedef enum logic [1:0] {HELD, SEARCHING, TRACKING} bal_mode_t;
+
+  localparam int PROBE_BITS = $clog2(BAL_BITS);
+
+  bal_mode_t                 bal_mode;
+  logic [63:0][BAL_BITS-1:0] settled_value;
+  logic [63:0]               settled;
+  logic                      any_settled;
+  logic [BAL_BITS-1:0]       last_settled, start, base, trial, trial_kept, window_base;
+  logic [PROBE_BITS-1:0]     probe_bit;
+  logic [9:0]                bal_timer;
+  logic [7:0]                blank_timer;
+  logic                      bal_at_end, late, bal_step, ofs_written;
+  logic [5:0]                below, above;
+
+  assign below = band - 6'd1;
+  assign above = band + 6'd1;
+  assign bal_at_end = bal == '0 || bal == BAL_TOP;
+  assign late = mean > 12'sd0;
+  assign bal_searched = bal_mode == TRACKING;
+  assign bal_known = any_settled;
+  assign ofs_written = ofs_sync[2] != ofs_sync[1];
+
+  // Start of a band: its own value, a neighbour's, the last one settled, or the middle code
+  always_comb
+    if (settled[band]) start = settled_value[band];
+    else if (band != 6'd0 && settled[below]) start = settled_value[below];
+    else if (band != 6'd63 && settled[above]) start = settled_value[above];
+    else if (any_settled) start = last_settled;
+    else start = BAL_MIDDLE;
+
+  // Window of the search around the start, kept inside the range
+  always_comb
+    if (start < BAL_BITS'(LOCAL_REACH)) window_base = '0;
+    else if (start > BAL_TOP - BAL_BITS'(2 * LOCAL_REACH - 1)) window_base = BAL_TOP - BAL_BITS'(2 * LOCAL_REACH - 1);
+    else window_base = start - BAL_BITS'(LOCAL_REACH);
+
+  // The probed bit stays when FB came early on the mean
+  assign trial_kept = late ? trial & ~(BAL_BITS'(1) << probe_bit) : trial;
+
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) begin
+      bal_mode <= HELD;
+      bal <= BAL_MIDDLE;
+      base <= '0;
+      trial <= '0;
+      probe_bit <= '0;
+      bal_timer <= '0;
+      bal_step <= 1'b0;
+      settled <= '0;
+      settled_value <= '0;
+      any_settled <= 1'b0;
+      last_settled <= BAL_MIDDLE;
+    end else begin
+      bal_step <= 1'b0;
+      if (acquired_sync[1]) bal_timer <= bal_timer + 1'b1;
+
+      if (filled == '0) begin
+        // First edge after the div reset: the band's start, held through the acquisition
+        bal_mode <= HELD;
+        bal_step <= bal != start;
+        bal <= start;
+      end else if (bal_mode == HELD) begin
+        if (acquired_sync[1] && &filled) begin
+          if (any_settled) begin
+            base <= window_base;
+            trial <= BAL_BITS'(LOCAL_REACH);
+            probe_bit <= PROBE_BITS'($clog2(LOCAL_REACH));
+            bal <= window_base + BAL_BITS'(LOCAL_REACH);
+          end else begin
+            base <= '0;
+            trial <= BAL_MIDDLE;
+            probe_bit <= PROBE_BITS'(BAL_BITS - 1);
+            bal <= BAL_MIDDLE;
+          end
+          bal_step <= bal != (any_settled ? window_base + BAL_BITS'(LOCAL_REACH) : BAL_MIDDLE);
+          bal_timer <= '0;
+          bal_mode <= SEARCHING;
+        end
+      end else if (!acquired_sync[1]) begin
+        // Stopped, and held until the next acquisition has ended
+      end else if (bal_mode == SEARCHING) begin
+        if (bal_timer == 10'(SEARCH_EDGES - 1)) begin
+          bal_timer <= '0;
+          if (probe_bit == '0) begin
+            bal_step <= trial_kept != trial;
+            bal <= base + trial_kept;
+            settled[band] <= 1'b1;
+            settled_value[band] <= base + trial_kept;
+            any_settled <= 1'b1;
+            last_settled <= base + trial_kept;
+            bal_mode <= TRACKING;
+          end else begin
+            bal_step <= 1'b1;
+            trial <= trial_kept | BAL_BITS'(1) << (probe_bit - 1'b1);
+            bal <= base + (trial_kept | BAL_BITS'(1) << (probe_bit - 1'b1));
+            probe_bit <= probe_bit - 1'b1;
+          end
+        end
+      end else if (bal_timer == 10'(TRACK_EDGES - 1)) begin
+        // Tracking: one code a window outside the dead zone; inside it the band has settled
+        bal_timer <= '0;
+        if (mean > DEAD_ZONE) begin
+          if (bal != '0) begin
+            bal <= bal - 1'b1;
+            bal_step <= 1'b1;
+          end
+        end else if (mean < -DEAD_ZONE) begin
+          if (bal != BAL_TOP) begin
+            bal <= bal + 1'b1;
+            bal_step <= 1'b1;
+          end
+        end else begin
+          settled[band] <= 1'b1;
+          settled_value[band] <= bal;
+          any_settled <= 1'b1;
+          last_settled <= bal;
+        end
+      end
+    end
+
+  // Grid updates wait four time constants of the mean after a bal step or an OFS write
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) blank_timer <= '0;
+    else if (bal_step || ofs_written) blank_timer <= 8'(BLANK_EDGES - 1);
+    else if (blank_timer != '0) blank_timer <= blank_timer - 1'b1;
 
   // Segment, weight and the two steps at mu = 2^-10, in 2^-32 reference periods
   logic [2:0]         segment;
@@ -140,7 +301,6 @@ module lms (
   logic [16:0]           gain;
   logic [4:0]            mu;
   logic [9:0]            updates;
-  logic [7:0]            ofs_timer;
   logic [12:0]           run_length;
   logic                  window_unhealthy, frozen, trained_done, sign_before;
 
@@ -167,16 +327,16 @@ module lms (
   end
 
   assign covered = {1'b0, current[8]} >= {2'b0, inv_w_scaled[23:3]};
-  assign healthy = !window_unhealthy && ofs != 4'd0 && ofs != 4'd15;
+  assign healthy = !window_unhealthy && !bal_at_end;
 
   // An update of the grid needs an aligned, unclipped edge and a word that does not hold it
   logic use_edge, update, tune_gain, checkpoint, stuck;
 
-  assign use_edge = active && !frozen && &filled && !clip_aligned;
+  assign use_edge = active && !frozen && &filled && !clip_aligned && blank_timer == '0;
   assign update = use_edge && !grid_hold;
   assign tune_gain = use_edge && grid_hold && (jump_down || jump_up);
   assign checkpoint = update && updates == 10'(WINDOW - 1);
-  assign stuck = run_length >= 13'(STUCK_EDGES) && (ofs == 4'd0 || ofs == 4'd15);
+  assign stuck = run_length >= 13'(STUCK_EDGES) && bal_at_end;
   assign shift = 3'(mu - 5'(MU_FIRST));
 
   logic signed [18:0] gain_next;
@@ -205,9 +365,6 @@ module lms (
       gain <= GAIN_ONE;
       mu <= 5'(MU_FIRST);
       updates <= '0;
-      mean <= '0;
-      ofs <= 4'd8;
-      ofs_timer <= '0;
       run_length <= '0;
       sign_before <= 1'b0;
       window_unhealthy <= 1'b0;
@@ -228,14 +385,7 @@ module lms (
       failed <= 1'b0;
       trained_done <= 1'b0;
     end else if (active && !frozen && &filled) begin
-      // Running mean, ofs and the stuck-sign watch
-      mean <= mean + 12'(error >>> 6);
-      ofs_timer <= ofs_timer + 1'b1;
-      if (ofs_timer == 8'(OFS_PERIOD - 1)) begin
-        if (mean > OFS_THRESHOLD && ofs != 4'd15) ofs <= ofs + 1'b1;
-        if (mean < -OFS_THRESHOLD && ofs != 4'd0) ofs <= ofs - 1'b1;
-      end
-
+      // Stuck-sign watch
       if (sign_taken != sign_before) run_length <= '0;
       else if (!(&run_length)) run_length <= run_length + 1'b1;
       sign_before <= sign_taken;

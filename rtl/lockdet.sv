@@ -1,17 +1,23 @@
-// Lock detector: running counts of ref and div edges compared on ref. The div count crosses
-// in Gray code through two flops, and a baseline taken a few cycles after enable removes
-// the synchronizer's lag, so in lock the difference is 0 or 1 by the sampling of two
-// edges that are close together. LOCK is set after the difference has stayed within plus
-// or minus 1 for LOCK_CYCLES ref cycles. A difference of 2 is a slip: it clears LOCK, gives
-// LOL if LOCK was set, tells which clock was ahead, and takes a new baseline.
+// Lock detector: running counts of ref and div edges compared on ref, and the pfd's wide flag.
+// The div count crosses in Gray code through two flops, and a baseline taken a few cycles
+// after enable removes the synchronizer's lag, so in lock the difference is 0 or 1 by the
+// sampling of two edges that are close together. LOCK is set after the difference has stayed
+// within plus or minus 1 with no wide flag for LOCK_CYCLES ref cycles, since a count alone
+// passes a loop that is still 0.8 % off. A difference of 2 is a slip: it clears LOCK, gives
+// LOL if LOCK was set, tells which clock was ahead, and takes a new baseline. Once LOCK is
+// set, wide flags are ignored. counted is the same test without the wide flag; it marks the
+// end of the acquisition, from which bal may search even while a static offset still flags
+// wide.
 module lockdet #(
-  parameter int LOCK_CYCLES = 128
+  parameter int LOCK_CYCLES = 64
 ) (
   input  logic ref_clk,
   input  logic div,
   input  logic rst_n,
   input  logic enable,
+  input  logic wide,
   output logic lock,
+  output logic counted,
   output logic lol,
   output logic slip,
   output logic fast
@@ -38,10 +44,11 @@ module lockdet #(
 
   // ref side
   logic [1:0][BITS-1:0] gray_sync;
+  logic [1:0]           wide_sync;
   logic [BITS-1:0]      div_seen, ref_count, baseline, difference;
   logic [3:0]           settle;
   logic                 armed, inside_window, apart;
-  logic [7:0]           steady;
+  logic [7:0]           steady, steady_count;
 
   logic [BITS-1:0] gray_seen;
 
@@ -57,29 +64,36 @@ module lockdet #(
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
+      wide_sync <= '0;
       gray_sync <= '0;
       ref_count <= '0;
       baseline <= '0;
       settle <= '0;
       armed <= 1'b0;
       steady <= '0;
+      steady_count <= '0;
       lock <= 1'b0;
+      counted <= 1'b0;
       lol <= 1'b0;
       slip <= 1'b0;
       fast <= 1'b0;
     end else if (!enable) begin
+      wide_sync <= '0;
       gray_sync <= '0;
       ref_count <= '0;
       baseline <= '0;
       settle <= '0;
       armed <= 1'b0;
       steady <= '0;
+      steady_count <= '0;
       lock <= 1'b0;
+      counted <= 1'b0;
       lol <= 1'b0;
       slip <= 1'b0;
       fast <= 1'b0;
     end else begin
       gray_sync <= {gray_sync[0], div_gray};
+      wide_sync <= {wide_sync[0], wide};
       ref_count <= ref_count + 1'b1;
       lol <= 1'b0;
       slip <= 1'b0;
@@ -91,17 +105,30 @@ module lockdet #(
           baseline <= ref_count - div_seen;
           armed <= 1'b1;
           steady <= '0;
+          steady_count <= '0;
         end
       end else if (apart) begin
         slip <= 1'b1;
         fast <= difference[BITS-1];
         lol <= lock;
         lock <= 1'b0;
+        counted <= 1'b0;
         baseline <= ref_count - div_seen;
         steady <= '0;
-      end else if (!lock) begin
-        steady <= steady + 1'b1;
-        if (steady == 8'(LOCK_CYCLES - 1)) lock <= 1'b1;
+        steady_count <= '0;
+      end else begin
+        if (!counted) begin
+          steady_count <= steady_count + 1'b1;
+          if (steady_count == 8'(LOCK_CYCLES - 1)) counted <= 1'b1;
+        end
+        if (!lock) begin
+          if (wide_sync[1]) begin
+            steady <= '0;
+          end else begin
+            steady <= steady + 1'b1;
+            if (steady == 8'(LOCK_CYCLES - 1)) lock <= 1'b1;
+          end
+        end
       end
     end
 

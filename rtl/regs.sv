@@ -2,8 +2,11 @@
 // FRAC written, but only if the word lies in 16.0 to 31.0 and its oscillator period fits in
 // the learned range of the DTC (GRID(8) of the current trim). A refused word sets WORD_ERR and
 // the running word stays. An access to an offset outside the map, or a write to a read-only
-// register, gets PSLVERR and changes nothing.
-module regs (
+// register, gets PSLVERR and changes nothing. CAL holds the sampler's decision offset, and
+// each write of it flips ofs_toggle, which lms takes in to blank its grid updates.
+module regs #(
+  parameter int BAL_BITS = 9
+) (
   input  logic             ref_clk,
   input  logic             rst_n,
 
@@ -24,6 +27,8 @@ module regs (
   output logic [5:0]       n_int,
   output logic [31:0]      frac,
   output logic             word_written,
+  output logic [3:0]       ofs,
+  output logic             ofs_toggle,
 
   input  logic             lock,
   input  logic             lol_event,
@@ -32,14 +37,14 @@ module regs (
   input  logic [3:0]       state,
   input  logic [5:0]       band,
   input  logic [5:0]       icode,
-  input  logic [3:0]       ofs,
+  input  logic [BAL_BITS-1:0] bal,
   input  logic [8:0][21:0] grid,
   input  logic [9:0]       count,
   output logic             lol
 );
 
   localparam logic [5:0] CTRL = 6'h00, FRAC = 6'h04, INT = 6'h08, STATUS = 6'h0C,
-                         GRID0 = 6'h10, GRID8 = 6'h30, COUNT = 6'h34;
+                         GRID0 = 6'h10, GRID8 = 6'h30, COUNT = 6'h34, CAL = 6'h38;
 
   // Reset word 16.37, the training word of the long range
   localparam logic [5:0]  RESET_INT = 6'd16;
@@ -58,8 +63,8 @@ module regs (
   logic [3:0] grid_index;
 
   assign grid_index = 4'((paddr - GRID0) >> 2);
-  assign known = paddr[1:0] == 2'b00 && paddr <= COUNT;
-  assign writable = paddr == CTRL || paddr == FRAC || paddr == INT || paddr == STATUS;
+  assign known = paddr[1:0] == 2'b00 && paddr <= CAL;
+  assign writable = paddr == CTRL || paddr == FRAC || paddr == INT || paddr == STATUS || paddr == CAL;
   assign pslverr = psel && penable && (!known || (pwrite && !writable));
 
   // Word check: 16 <= W <= 31, and GRID(8) at least one oscillator period, which is
@@ -78,6 +83,8 @@ module regs (
       n_int <= RESET_INT;
       frac <= RESET_FRAC;
       word_written <= 1'b0;
+      ofs <= 4'd8;
+      ofs_toggle <= 1'b0;
       lol <= 1'b0;
       cal_fail <= 1'b0;
       word_err <= 1'b0;
@@ -86,6 +93,10 @@ module regs (
 
       if (write && paddr == CTRL) {out_force, trim, dither_enable, cal_enable, enable} <= pwdata[4:0];
       if (write && paddr == FRAC) frac_staged <= pwdata;
+      if (write && paddr == CAL) begin
+        ofs <= pwdata[3:0];
+        ofs_toggle <= !ofs_toggle;
+      end
 
       if (write && paddr == INT) begin
         if (in_range && covered) begin
@@ -116,8 +127,9 @@ module regs (
         CTRL:    prdata = {27'd0, out_force, trim, dither_enable, cal_enable, enable};
         FRAC:    prdata = frac;
         INT:     prdata = {26'd0, n_int};
-        STATUS:  prdata = {8'd0, ofs, icode, band, state, word_err, cal_fail, lol, lock};
+        STATUS:  prdata = 32'({bal, icode, band, state, word_err, cal_fail, lol, lock});
         COUNT:   prdata = {22'd0, count};
+        CAL:     prdata = {28'd0, ofs};
         default: prdata = {10'd0, grid[grid_index]};
       endcase
   end

@@ -1,16 +1,21 @@
 // Start-up, training and relock sequencer on ref. From reset it enables the bias and then the
 // regulator, stops CLK_OUT, searches the band with the modulus at 16, restarts the mmd on a
 // ref edge and lets the loop acquire. The first lock after reset or a TRIM change is at the
-// training word, with CLK_OUT stopped until lms has trained the grid; the loop then relocks at
-// the requested word, or stays at the training word with WORD_ERR if the requested word's
-// period does not fit in the range just learned. A word write or a slip goes back through the
-// stop, so CLK_OUT never shows a trial band, and a slip during acquisition moves the band one
-// step toward the count.
+// training word, where bal searches once the counts agree and lms then trains the grid, with
+// CLK_OUT stopped. bal searches in the same way, before LOCK, at any acquisition while no band
+// has a bal value yet. The loop then relocks at the requested word, or stays at the training
+// word with WORD_ERR if the requested word's period does not fit in the range just learned. A
+// word write or a slip goes back through the stop, so CLK_OUT never shows a trial band, and a
+// slip during acquisition moves the band one step toward the count. LOCK must come within
+// LOCK_WAIT cycles of the end of the band search, or of the end of bal's search where it runs,
+// or LOL is set and the band is searched again. Slips during the acquisition or bal's search
+// do not restart that time.
 module seq #(
   parameter int BIAS_WAIT = 200,
   parameter int LDO_WAIT = 500,
   parameter int STOP_WAIT = 8,
-  parameter int SYNC_CYCLES = 2
+  parameter int SYNC_CYCLES = 2,
+  parameter int LOCK_WAIT = 2000
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -32,12 +37,17 @@ module seq #(
 
   output logic        lockdet_enable,
   input  logic        locked,
+  input  logic        counted,
   input  logic        slip,
   input  logic        fast,
 
   output logic        lms_train,
   output logic        lms_run,
   input  logic        lms_done,
+  output logic        acquired,
+  input  logic        bal_searched,
+  input  logic        bal_known,
+  output logic        lock_timeout,
   input  logic        request_fits,
   output logic        word_refused,
 
@@ -65,7 +75,8 @@ module seq #(
     SYNC    = 4'd5,
     ACQUIRE = 4'd6,
     TRAIN   = 4'd7,
-    RUN     = 4'd8
+    RUN     = 4'd8,
+    BALANCE = 4'd9
   } state_t;
 
   // Training words 16.37 (long range) and 30.37 (short range)
@@ -75,13 +86,28 @@ module seq #(
   logic [9:0]  timer;
   logic        pending_train, search_seen, done_sync_1, lms_finished;
   logic        trim_applied;
+  logic [1:0]  searched_sync, known_sync;
+  logic        watching;
+  logic [10:0] watchdog;
 
   assign state = current;
 
-  // lms done crosses from div
+  // lms done and bal's search cross from div
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) {lms_finished, done_sync_1} <= '0;
-    else {lms_finished, done_sync_1} <= {done_sync_1, lms_done};
+    if (!rst_n) begin
+      {lms_finished, done_sync_1} <= '0;
+      searched_sync <= '0;
+      known_sync <= '0;
+    end else begin
+      {lms_finished, done_sync_1} <= {done_sync_1, lms_done};
+      searched_sync <= {searched_sync[0], bal_searched};
+      known_sync <= {known_sync[0], bal_known};
+    end
+
+  // bal searches and tracks from the end of each acquisition
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) acquired <= 1'b0;
+    else acquired <= current == BALANCE || current == TRAIN || current == RUN || (current == ACQUIRE && counted);
 
   // R2: lms holds the grid while k FRAC is within 0.03 of an integer for k = 2 to 8, or
   // FRAC within 0.05 of one, so the grid is learned only where the residue sweeps fast
@@ -137,11 +163,16 @@ module seq #(
       lms_train <= 1'b0;
       lms_run <= 1'b0;
       word_refused <= 1'b0;
+      watching <= 1'b0;
+      watchdog <= '0;
+      lock_timeout <= 1'b0;
     end else begin
       search_start <= 1'b0;
       reciprocal_start <= 1'b0;
       word_refused <= 1'b0;
+      lock_timeout <= 1'b0;
       timer <= timer + 1'b1;
+      if (watching && !(&watchdog)) watchdog <= watchdog + 1'b1;
 
       // A TRIM change is trained again, and a word write moves the loop, from any state
       if (trim_request != trim_applied && cal_enable) pending_train <= 1'b1;
@@ -158,6 +189,19 @@ module seq #(
         lms_train <= 1'b0;
         lms_run <= 1'b0;
         pending_train <= cal_enable;
+        watching <= 1'b0;
+        watchdog <= '0;
+        timer <= '0;
+      end else if (watching && watchdog >= 11'(LOCK_WAIT - 1) && current != BALANCE) begin
+        // No lock in time: LOL, and the search again
+        lock_timeout <= 1'b1;
+        watching <= 1'b0;
+        watchdog <= '0;
+        current <= STOP;
+        lock <= 1'b0;
+        lockdet_enable <= 1'b0;
+        lms_train <= 1'b0;
+        lms_run <= 1'b0;
         timer <= '0;
       end else if ((word_written || trim_request != trim_applied) && current > STOP) begin
         // Every later state stops CLK_OUT first
@@ -165,6 +209,8 @@ module seq #(
         lock <= 1'b0;
         lms_train <= 1'b0;
         lms_run <= 1'b0;
+        watching <= 1'b0;
+        watchdog <= '0;
         timer <= '0;
       end else begin
         case (current)
@@ -210,6 +256,7 @@ module seq #(
               band <= search_band;
               searching <= 1'b0;
               sync <= 1'b1;
+              watching <= 1'b1;
               timer <= '0;
               current <= SYNC;
             end
@@ -227,7 +274,9 @@ module seq #(
             end
           end
 
-          ACQUIRE:
+          // The lock detector restarts one cycle after bal's search, so its old flags are not taken
+          ACQUIRE: begin
+            lockdet_enable <= 1'b1;
             if (slip) begin
               // A fast div needs a lower frequency, which is a higher band
               if (fast && band != 6'd63) band <= band + 1'b1;
@@ -237,14 +286,32 @@ module seq #(
               lockdet_enable <= 1'b0;
               timer <= '0;
               current <= SYNC;
-            end else if (locked) begin
+            end else if (pending_train || !known_sync[1]) begin
+              // bal searches first, since a static offset can flag wide until bal has moved it
+              if (counted && lockdet_enable) current <= BALANCE;
+            end else if (locked && lockdet_enable) begin
+              watching <= 1'b0;
+              watchdog <= '0;
+              lock <= 1'b1;
+              lms_run <= cal_enable;
+              current <= RUN;
+            end
+          end
+
+          // bal's whole search; lockdet then qualifies again, over the training or the acquisition
+          BALANCE:
+            if (slip) begin
+              timer <= '0;
+              current <= STOP;
+            end else if (searched_sync[1]) begin
+              lockdet_enable <= 1'b0;
+              watching <= 1'b1;
+              watchdog <= '0;
               if (pending_train) begin
                 lms_train <= 1'b1;
                 current <= TRAIN;
               end else begin
-                lock <= 1'b1;
-                lms_run <= cal_enable;
-                current <= RUN;
+                current <= ACQUIRE;
               end
             end
 
@@ -253,12 +320,21 @@ module seq #(
               lms_train <= 1'b0;
               timer <= '0;
               current <= STOP;
-            end else if (lms_finished) begin
-              // Trained: on to the requested word
-              lms_train <= 1'b0;
-              pending_train <= 1'b0;
-              timer <= '0;
-              current <= STOP;
+            end else begin
+              lockdet_enable <= 1'b1;
+              if (lockdet_enable && locked) begin
+                watching <= 1'b0;
+                watchdog <= '0;
+              end
+              if (lms_finished) begin
+                // Trained: on to the requested word
+                lms_train <= 1'b0;
+                pending_train <= 1'b0;
+                watching <= 1'b0;
+                watchdog <= '0;
+                timer <= '0;
+                current <= STOP;
+              end
             end
 
           RUN: begin

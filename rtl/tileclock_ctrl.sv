@@ -6,7 +6,8 @@
 // table and the segment search, so a multi-bit grid word never crosses while it moves.
 module tileclock_ctrl #(
   parameter int BIAS_WAIT = 200,
-  parameter int LDO_WAIT = 500
+  parameter int LDO_WAIT = 500,
+  parameter int BAL_BITS = 9
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -22,6 +23,7 @@ module tileclock_ctrl #(
 
   input  logic        div,
   input  logic        sign,
+  input  logic        wide,
   input  logic [9:0]  count,
 
   output logic [4:0]  p,
@@ -33,6 +35,7 @@ module tileclock_ctrl #(
   output logic [5:0]  icode,
   output logic        hold,
   output logic [3:0]  ofs,
+  output logic [BAL_BITS-1:0] bal,
   output logic        en,
   output logic        gate,
   output logic        bias_en,
@@ -51,8 +54,12 @@ module tileclock_ctrl #(
   logic [9:0]  last_count;
   logic        lol_sticky;
   logic        request_fits, word_refused;
+  logic        ofs_toggle;
+  logic [BAL_BITS-1:0] bal_seen;
 
-  regs registers (
+  regs #(
+    .BAL_BITS (BAL_BITS)
+  ) registers (
     .ref_clk        (ref_clk),
     .rst_n          (rst_n),
     .psel           (psel),
@@ -71,6 +78,8 @@ module tileclock_ctrl #(
     .n_int          (request_int),
     .frac           (request_frac),
     .word_written   (word_written),
+    .ofs            (ofs),
+    .ofs_toggle     (ofs_toggle),
     .lock           (lock),
     .lol_event      (lol_event),
     .cal_fail_event (cal_fail_event),
@@ -78,7 +87,7 @@ module tileclock_ctrl #(
     .state          (state),
     .band           (band),
     .icode          (icode),
-    .ofs            (ofs),
+    .bal            (bal_seen),
     .grid           (grid_copy),
     .count          (last_count),
     .lol            (lol_sticky)
@@ -91,8 +100,8 @@ module tileclock_ctrl #(
   logic [5:0]  search_band, table_icode, loop_band;
   logic [37:0] request_reach;
   logic        reciprocal_start, reciprocal_ready, slopes_ready;
-  logic        locked, slip, fast;
-  logic        lms_train, lms_run, lms_done, lms_failed;
+  logic        locked, counted, slip, fast, lockdet_lol, lock_timeout;
+  logic        lms_train, lms_run, lms_done, lms_failed, acquired, bal_searched, bal_known;
   logic [5:0]  n_int;
   logic [31:0] frac;
   logic [23:0] inv_w;
@@ -119,11 +128,16 @@ module tileclock_ctrl #(
     .table_icode      (table_icode),
     .lockdet_enable   (lockdet_enable),
     .locked           (locked),
+    .counted          (counted),
     .slip             (slip),
     .fast             (fast),
     .lms_train        (lms_train),
     .lms_run          (lms_run),
     .lms_done         (lms_done),
+    .acquired         (acquired),
+    .bal_searched     (bal_searched),
+    .bal_known        (bal_known),
+    .lock_timeout     (lock_timeout),
     .request_fits     (request_fits),
     .word_refused     (word_refused),
     .state            (state),
@@ -183,11 +197,15 @@ module tileclock_ctrl #(
     .div     (div),
     .rst_n   (rst_n),
     .enable  (lockdet_enable),
+    .wide    (wide),
     .lock    (locked),
-    .lol     (lol_event),
+    .counted (counted),
+    .lol     (lockdet_lol),
     .slip    (slip),
     .fast    (fast)
   );
+
+  assign lol_event = lockdet_lol || lock_timeout;
 
   // CAL_FAIL crosses from div as a level and sets the sticky flag on its rise
   logic [2:0] failed_sync;
@@ -240,13 +258,18 @@ module tileclock_ctrl #(
   // Modulus 16 during the search, so that div4 is a quarter of the oscillator
   assign {ext, p} = searching ? 6'd16 : {loop_ext, loop_p};
 
-  lms calibration (
+  lms #(
+    .BAL_BITS (BAL_BITS)
+  ) calibration (
     .div          (div),
     .rst_n        (rst_n),
     .div_rst_n    (div_rst_n),
     .train        (lms_train),
     .run          (lms_run),
     .grid_hold    (grid_hold),
+    .acquired     (acquired),
+    .ofs_toggle   (ofs_toggle),
+    .band         (loop_band),
     .trim         (trim),
     .sign         (sign),
     .position     (position),
@@ -255,10 +278,24 @@ module tileclock_ctrl #(
     .inv_w        (inv_w),
     .grid         (grid),
     .inv_w_scaled (inv_w_scaled),
-    .ofs          (ofs),
+    .bal          (bal),
+    .bal_searched (bal_searched),
+    .bal_known    (bal_known),
     .done         (lms_done),
     .failed       (lms_failed)
   );
+
+  // bal for STATUS, taken when two samples on ref agree; it moves at most once in 256 div cycles
+  logic [2:0][BAL_BITS-1:0] bal_samples;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      bal_samples <= '0;
+      bal_seen <= '0;
+    end else begin
+      bal_samples <= {bal_samples[1:0], bal};
+      if (bal_samples[2] == bal_samples[1]) bal_seen <= bal_samples[2];
+    end
 
   // Grid handshake. The copy on ref follows the grid directly while div is held, because
   // lms moves it only while div runs. Otherwise the published grid holds still for 16 div

@@ -4,7 +4,9 @@
 // rising edge of ref that follows the rise of rst_n, so the mmd restarts on a reference
 // edge. The div-domain logic is held in reset for as long as sync is high, and hold
 // falls at the first falling edge of div after that.
-module tileclock_frac (
+module tileclock_frac #(
+  parameter int BAL_BITS = 9
+) (
   input  logic             ref_clk,
   input  logic             div,
   input  logic             rst_n,
@@ -17,6 +19,7 @@ module tileclock_frac (
   input  logic [5:0]       icode_in,
   input  logic             trim_in,
   input  logic [3:0]       ofs_in,
+  input  logic [BAL_BITS-1:0] bal_in,
   output logic [4:0]       p,
   output logic             ext,
   output logic [7:0]       code,
@@ -25,6 +28,7 @@ module tileclock_frac (
   output logic [5:0]       icode,
   output logic             trim,
   output logic [3:0]       ofs,
+  output logic [BAL_BITS-1:0] bal,
   output logic             sync,
   output logic             hold
 );
@@ -87,5 +91,6 @@ module tileclock_frac (
   assign icode = icode_in;
   assign trim = trim_in;
   assign ofs = ofs_in;
+  assign bal = bal_in;
 
 endmodule

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from loopmodel import Dtc, Filter, LoopModelError, LoopParameters, ParameterError, Pump, Ring, Sampler, TuningCurve
+from loopmodel import (Dtc, Filter, LoopModelError, LoopParameters, ParameterError, Pfd, Pump, Ring, Sampler,
+                       TuningCurve)
 from loopmodel.closed import EventLoop
 from tileclock import rtlloop
 
@@ -78,15 +79,59 @@ def test_pfd_takes_cycle_slips():
 
 def test_hold_pins_vctrl_and_release_lets_the_pump_act():
     params = parameters()
-    # modulus 23 on a ring at 24 periods makes every FB edge early, which the held pump ignores
+    # modulus 23 on a ring at 24 periods makes every FB edge early, which the held pump ignores;
+    # 10 us of hold lets C1 settle at vmid
     loop = in_lock(params, vctrl=0.7)
     loop.hold(loop.t + 1e-9)
     assert loop.vctrl == pytest.approx(0.6, abs=1e-12)
     run(loop, 23, 20)
     assert loop.vctrl == pytest.approx(0.6, abs=1e-12)
+    loop.advance_to(loop.t + 10e-6)
     loop.release(loop.t)
     run(loop, 23, 5)
     assert loop.vctrl < 0.59
+
+
+def test_release_keeps_what_c1_reached():
+    # one time constant of hold takes C1 from 0.7 V to 0.6 + 0.1 / e; at release vctrl is vmid
+    # and the charge on C1 stays
+    params = parameters()
+    filt = params.filter
+    loop = in_lock(params, vctrl=0.7)
+    start = loop.t
+    loop.hold(start)
+    loop.advance_to(start + params.hold_tau)
+    loop.release(loop.t)
+    c1 = 0.6 + 0.1 * math.exp(-1)
+    assert loop.vctrl == pytest.approx(0.6, abs=1e-12)
+    assert loop.q == pytest.approx(filt.c2 * 0.6 + filt.c1 * c1, rel=1e-9)
+    assert loop.d == pytest.approx(0.6 - c1, rel=1e-9)
+
+
+def test_pfd_bal_shift_and_wide_flag():
+    pfd = Pfd()
+    assert pfd.shift(256) == 0.0
+    assert pfd.shift(257) == pytest.approx(0.5e-12)
+    assert pfd.shift(0) == pytest.approx(-128e-12)
+    assert pfd.shift(511) == pytest.approx(127.5e-12)
+    assert [pfd.wide(error) for error in (29e-12, 31e-12, -29e-12, -31e-12)] == [False, True, False, True]
+    for bad in (-1, 512, 3.0, True):
+        with pytest.raises(ParameterError):
+            pfd.shift(bad)
+    with pytest.raises(ParameterError):
+        Pfd(reset_pulse=-1e-12)
+
+
+@pytest.mark.parametrize("bal, error, wide", [(276, 10e-12, 0), (176, -40e-12, 1)])
+def test_bal_moves_where_the_loop_holds_fb(bal, error, wide):
+    # a higher code holds FB later; 40 ps early is past the reset pulse plus 30 ps
+    params = parameters()
+    loop = in_lock(params)
+    for _ in range(800):
+        ring = loop.ring_edge(24)
+        feedback = loop.feedback(ring + params.mmd_delay + 270e-12, bal=bal)
+    assert feedback.error == pytest.approx(error, abs=0.2e-12)
+    assert feedback.wide == wide
 
 
 def test_restart_counts_from_the_given_time():

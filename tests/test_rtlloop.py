@@ -21,7 +21,8 @@ def parameters(bands=BANDS, bow=0.0):
 
 @pytest.fixture(scope="module")
 def records(tmp_path_factory):
-    steps = [rtlloop.Step(27.0), rtlloop.Step(24.01, record=1000)]
+    # bal searches for 5 x 256 edges after the relock, so the record starts after it
+    steps = [rtlloop.Step(27.0), rtlloop.Step(24.01, record=1000, settle=1500)]
     cases = [rtlloop.Case("ideal", parameters(), BANDS, steps)]
     return rtlloop.run(cases, tmp_path_factory.mktemp("rtlloop"))
 
@@ -40,7 +41,8 @@ def test_a_dtc_on_its_grid_leaves_no_spur(records):
     spur = [record for record in records if "spur_dbc" in record]
     assert len(spur) == 1
     assert spur[0]["spur_dbc"] < -50
-    assert abs(spur[0]["fb_mean_ps"]) < 2
+    # bal holds FB on the sampler's threshold, 1 ps late at OFS 8
+    assert abs(spur[0]["fb_mean_ps"] - 1) < 1
 
 
 def test_costs_are_counted(records):

@@ -1,9 +1,10 @@
 """cocotb harness of tileclock_ctrl in Icarus: clocks, APB, and what stands in for the analog side.
 
 Three objects stand in for the loop around the logic, and the loop model replaces them:
-the DIV source (pulses of div in each reference cycle), fcnt (the count of a gate) and the
-sampler (the sign of each edge). The harness calls them once a reference cycle, at each fall
-of gate and once per falling edge of div, with what the logic drives at that moment.
+the DIV source (pulses of div in each reference cycle, and the pfd's wide flag), fcnt (the
+count of a gate) and the sampler (the sign of each edge). The harness calls them once a
+reference cycle, at each fall of gate and once per falling edge of div, with what the logic
+drives at that moment.
 """
 
 import random
@@ -21,17 +22,23 @@ REF_NS = 10.0
 
 # APB offsets
 CTRL, FRAC, INT, STATUS = 0x00, 0x04, 0x08, 0x0C
-GRID0, COUNT = 0x10, 0x34
+GRID0, COUNT, CAL = 0x10, 0x34, 0x38
 
 # CTRL bits
 EN, CAL_EN, DITHER_EN, TRIM, OUT_FORCE = 1, 2, 4, 8, 16
 
 # seq states
 STATES = {"OFF": 0, "BIAS": 1, "LDO": 2, "STOP": 3, "SEARCH": 4, "SYNC": 5, "ACQUIRE": 6, "TRAIN": 7,
-          "RUN": 8}
+          "RUN": 8, "BALANCE": 9}
+
+# bal's codes, and its field in STATUS
+BAL_BITS = 9
+BAL_MIDDLE = 1 << (BAL_BITS - 1)
+BAL_TOP = (1 << BAL_BITS) - 1
+BAL_SHIFT = 20
 
 OUTPUTS = ("prdata", "pready", "pslverr", "p", "ext", "sync", "code", "trim", "band", "icode", "hold", "ofs",
-           "en", "gate", "bias_en", "ldo_en", "lock", "lol")
+           "bal", "en", "gate", "bias_en", "ldo_en", "lock", "lol")
 
 
 def word_fields(word):
@@ -75,31 +82,38 @@ class CountStandIn:
         return min(int(edges + self.random.random()), 1023)
 
 
-def typical_loop(bands=None, sampler_offset=0.0):
+def typical_loop(bands=None, sampler_offset=0.0, pump_offset=0.0):
     """Loop model parameters for the cases that close the loop around the logic, and the band map.
 
     Every band of the typical map tunes straight at 13 % of its frequency a volt about 0.6 V
     (Kvco / N of 13 MHz/V), the pump gives 6.25 uA a code, and the dtc runs 3.1 ps a code from
-    270 ps with a bow of 3 codes, about the INL that the dtc bench finds."""
+    270 ps with a bow of 3 codes, about the INL that the dtc bench finds. PUMP_OFFSET places the
+    pump's balance point (FB later than REF by that much at bal's middle code)."""
     bands = bands or BandMap()
     middles = {band: bands.frequency(band) for band in range(bands.bands)}
     volts = np.array([0.3, 0.6, 0.9])
     curves = {band: TuningCurve(volts, hertz * (1 + 0.13 * (volts - 0.6))) for band, hertz in middles.items()}
     codes = np.arange(256)
     delays = 270e-12 + 3.1e-12 * codes + 3 * 3.1e-12 * np.sin(np.pi * codes / 255)
-    parameters = LoopParameters(ring=Ring(curves), pump=Pump({code: 6.25e-6 * (code + 1) for code in range(64)}),
+    parameters = LoopParameters(ring=Ring(curves), pump=Pump({code: 6.25e-6 * (code + 1) for code in range(64)}, [0.6], [pump_offset]),
                                 filter=Filter(12e3, 26e-12, 1.3e-12), dtc=Dtc(codes, delays),
                                 sampler=Sampler(offset=sampler_offset))
     return parameters, middles
 
 
 class LockedDiv:
-    """div in lock: one pulse a reference cycle, OFFSET_NS after the ref edge, with slips on demand."""
+    """div in lock: one pulse a reference cycle, OFFSET_NS after the ref edge, with slips and the
+    pfd's wide flag on demand."""
 
     def __init__(self, offset_ns=0.3, high_ns=3.0):
         self.offset_ns = offset_ns
         self.high_ns = high_ns
         self.extra = {}
+        self.wide_cycles = set()
+        self.wide_always = False
+
+    def wide(self, cycle):
+        return int(self.wide_always or cycle in self.wide_cycles)
 
     def slip(self, cycle, pulses):
         """Give PULSES pulses (0 or 2) in reference cycle CYCLE instead of one."""
@@ -120,6 +134,28 @@ class RandomSigns:
 
     def sign(self, edge):
         return self.random.getrandbits(1)
+
+
+class BalanceSampler:
+    """A sampler around a loop in lock: FB - REF sits at the pump's balance point, OFFSET plus
+    bal's shift (0.5 ps a code, later for a higher code), with JITTER rms from a fixed seed, and
+    the sign is taken against ofs's threshold ((ofs - 7.5) 2 ps)."""
+
+    def __init__(self, dut, offset, jitter=3e-12, seed=5):
+        self.dut = dut
+        self.offset = offset
+        self.jitter = jitter
+        self.random = random.Random(seed)
+
+    @staticmethod
+    def balance_code(offset, ofs):
+        """bal code that puts the balance point on the threshold."""
+        return BAL_MIDDLE + ((ofs - 7.5) * 2e-12 - offset) / 0.5e-12
+
+    def sign(self, edge):
+        bal, ofs = int(self.dut.bal.value), int(self.dut.ofs.value)
+        error = self.offset + (bal - BAL_MIDDLE) * 0.5e-12 + self.random.gauss(0, self.jitter)
+        return int(error > (ofs - 7.5) * 2e-12)
 
 
 class StuckSign:
@@ -177,7 +213,7 @@ class Harness:
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "div", "sign", "count"):
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "div", "sign", "wide", "count"):
             getattr(dut, name).value = 0
         Clock(dut.ref_clk, REF_NS, unit="ns").start(start_high=False)
         cocotb.start_soon(self._cycles())
@@ -210,9 +246,11 @@ class Harness:
             if not self.div_running or str(dut.sync.value) != "0":
                 continue
             start = get_sim_time(unit="ns")
+            wide = self.div.wide(self.cycle)
             for offset, high in self.div.pulses(self.cycle):
                 now = get_sim_time(unit="ns") - start
                 await Timer(round(offset - now, 3), unit="ns")
+                dut.wide.value = wide
                 dut.div.value = 1
                 await Timer(high, unit="ns")
                 dut.div.value = 0
@@ -279,7 +317,7 @@ class Harness:
     async def registers(self):
         """Every register of the map, offset to value."""
         values = {}
-        for address in [CTRL, FRAC, INT, STATUS] + [GRID0 + 4 * j for j in range(9)] + [COUNT]:
+        for address in [CTRL, FRAC, INT, STATUS] + [GRID0 + 4 * j for j in range(9)] + [COUNT, CAL]:
             values[address], _ = await self.read(address)
         return values
 

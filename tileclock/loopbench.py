@@ -68,11 +68,15 @@ def report(curves, middles, icp, pump, filt, folder):
     def relock(record):
         return record.get("relock_us") or rtlloop.RUN_LIMIT * 1e6
 
+    def lock_time(record):
+        return record.get("lock_us") or rtlloop.RUN_LIMIT * 1e6
+
     # relock over the main case's steps; the other cases run with a grid learned off the dtc on
     # purpose, and their spurs show in the frequency, so they are printed apart
     relocks = [record for record in steps if record["case"] == "main"]
     others = [record for record in steps if record["case"] != "main"]
     worst_relock = max(relocks, key=relock)
+    worst_lock = max(relocks, key=lock_time)
     worst_other = max(others, key=relock)
     failed = [record for record in relocks if record.get("relock_us") is None]
     worst_spur = max(spurs, key=lambda record: record["spur_dbc"])
@@ -83,6 +87,8 @@ def report(curves, middles, icp, pump, filt, folder):
     print(f"relock_to_word = {worst_relock['word']:.4f}")
     print(f"relock_steps = {len(relocks)}")
     print(f"relock_failed = {len(failed)}")
+    print(f"lock_us = {lock_time(worst_lock):.4f}")
+    print(f"lock_to_word = {worst_lock['word']:.4f}")
     print(f"relock_offset_cases_us = {relock(worst_other):.4f}")
     print(f"relock_offset_cases_word = {worst_other['word']:.4f}")
     print(f"spur_dbc = {worst_spur['spur_dbc']:.4f}")
@@ -93,7 +99,7 @@ def report(curves, middles, icp, pump, filt, folder):
     for record in trained:
         key = CASE_KEYS[record["case"]]
         failed_here = max(step.get("cal_fail", 0) for step in records if step["case"] == record["case"])
-        print(f"lms_{key}_ofs = {record['ofs']}")
+        print(f"lms_{key}_bal = {record['bal']}")
         print(f"lms_{key}_cal_fail = {failed_here}")
     print(f"loop_vctrl_outside_v = {max(record.get('outside_v', 0.0) for record in steps):.4f}")
     print(f"loop_slips = {max(record.get('slips', 0) for record in steps)}")
@@ -114,7 +120,7 @@ def report(curves, middles, icp, pump, filt, folder):
 
     with open(folder / "model_loop.txt", "w") as out:
         out.write("case  from  word  note  relock_us  spur_dbc  spur_offset_kHz  clk_error_ps  fb_mean_ps  fb_rms_ps"
-                  "  band  slips  ofs  gain  cal_fail  error\n")
+                  "  band  slips  ofs  bal  gain  cal_fail  lock_us  error\n")
         for record in records:
             if "word" not in record:
                 continue
@@ -124,6 +130,7 @@ def report(curves, middles, icp, pump, filt, folder):
                       f"{'-' if relock is None else f'{relock:.3f}'}  {'-' if spur is None else f'{spur:.2f}'}  "
                       f"{record.get('spur_offset_hz', 0) / 1e3:.1f}  {record.get('clk_error_ps', 0):.3f}  "
                       f"{record.get('fb_mean_ps', 0):.3f}  {record.get('fb_rms_ps', 0):.3f}  {record.get('band', '-')}  "
-                      f"{record.get('slips', '-')}  {record.get('ofs', '-')}  {record.get('gain', '-')}  "
-                      f"{record.get('cal_fail', '-')}  {record.get('error', '')}\n")
+                      f"{record.get('slips', '-')}  {record.get('ofs', '-')}  {record.get('bal', '-')}  "
+                      f"{record.get('gain', '-')}  {record.get('cal_fail', '-')}  {record.get('lock_us', '-')}  "
+                      f"{record.get('error', '')}\n")
     return records

@@ -222,7 +222,7 @@ class LoopHarness:
         """Reset, with the REF clock already running from time 0."""
         dut = self.dut
         dut.rst_n.value = 0
-        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "div", "sign", "count"):
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "div", "sign", "wide", "count"):
             getattr(dut, name).value = 0
 
         # the tasks start once the reset holds the mmd, so none sees the loop of a case before
@@ -281,11 +281,11 @@ class LoopHarness:
         return value
 
     async def state(self):
-        """The learned grid (GRID0 to GRID8), ofs, lms's gain and CAL_FAIL, as the registers and lms hold them."""
+        """The learned grid (GRID0 to GRID8), ofs, bal, lms's gain and CAL_FAIL, as the registers and lms hold them."""
         grid = [await self.read(GRID0 + 4 * index) for index in range(9)]
         status = await self.read(STATUS)
-        return {"grid": grid, "ofs": int(self.dut.ofs.value), "gain": int(self.dut.calibration.gain.value),
-                "cal_fail": status >> 2 & 1}
+        return {"grid": grid, "ofs": int(self.dut.ofs.value), "bal": int(self.dut.bal.value),
+                "gain": int(self.dut.calibration.gain.value), "cal_fail": status >> 2 & 1}
 
     async def write_word(self, word):
         n_int, frac = word_fields(word)
@@ -353,10 +353,11 @@ class LoopHarness:
                     break
                 clock = time.perf_counter()
                 code = int(dut.code.value)
-                ofs = int(dut.ofs.value)
-                feedback = self.loop.feedback(rise + self.dtc_delay(code), ofs)
+                ofs, bal = int(dut.ofs.value), int(dut.bal.value)
+                feedback = self.loop.feedback(rise + self.dtc_delay(code), ofs, bal)
                 self.costs["model_s"] += time.perf_counter() - clock
                 dut.sign.value = feedback.sign
+                dut.wide.value = feedback.wide
                 dut.div.value = 1
                 self.edges.append((ring, modulus, feedback.error, feedback.vctrl, self.loop.pfd))
                 self.costs["edges"] += 1
@@ -427,6 +428,7 @@ async def run_case(dut, case):
                 record["error"] = f"no lock within {RUN_LIMIT * 1e6:.0f} us of the write"
                 records.append(record)
                 continue
+            record["lock_us"] = (h.now() - written) * 1e6
             locked = (await h.state())["grid"]
             await h.edges_after(step.settle + step.record)
             restart = h.restarts[-1]

@@ -13,7 +13,7 @@ module frac_cosim (
   output logic [16:0] settings    // band5..band0 icode5..icode0 trim ofs3..ofs0
 );
 
-  int               n_int, dither, band_in, icode_in, trim_in, ofs_in, warm, grid_word;
+  int               n_int, dither, band_in, icode_in, trim_in, ofs_in, bal_in, warm, grid_word;
   longint           frac, inv_w;
   real              tco;
   logic [8:0][21:0] grid;
@@ -38,6 +38,9 @@ module frac_cosim (
         !$value$plusargs("trim=%d", trim_in) || !$value$plusargs("ofs=%d", ofs_in) ||
         !$value$plusargs("warm=%d", warm) || !$value$plusargs("tco=%f", tco))
       $fatal(1, "frac_cosim needs +nint +frac +invw +dither +band +icode +trim +ofs +warm +tco");
+
+    // bal has no port in the deck yet, so its preset may be left out
+    if (!$value$plusargs("bal=%d", bal_in)) bal_in = 256;
 
     // ngspice splits sim_args at commas, so each grid word has its own plusarg
     for (int j = 0; j < 9; j++) begin
@@ -90,6 +93,7 @@ module frac_cosim (
     .icode_in  (icode_in[5:0]),
     .trim_in   (trim_in[0]),
     .ofs_in    (ofs_in[3:0]),
+    .bal_in    (bal_in[8:0]),
     .p         (p),
     .ext       (ext),
     .code      (code),
@@ -98,6 +102,7 @@ module frac_cosim (
     .icode     (icode),
     .trim      (trim),
     .ofs       (ofs),
+    .bal       (),
     .sync      (sync),
     .hold      (hold)
   );
