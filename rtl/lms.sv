@@ -343,6 +343,41 @@ module lms #(
 
   assign gain_next = $signed({2'b00, gain}) + (jump_down ? 19'(error >>> 6) : -19'(error >>> 6));
 
+  // Steps of GRID(1) to GRID(8) for one edge: the segment's two points take the usual
+  // split by position. GRID(0) stays at zero, so its share moves every other point the other
+  // way. While training, the points above the segment that holds the period follow its lower
+  // point, and they take the top segment's width step on top, so that segment learns its
+  // width rather than the position of a point that its edges barely reach. Without these two
+  // rules a reset grid of the wrong gain leaves GRID(1) to GRID(8) shifted and the top segment
+  // off, which only the end segments can see and which outlasts the training.
+  logic [2:0]         top;
+  logic signed [21:0] point_step [1:8];
+
+  always_comb begin
+    top = '0;
+    for (int j = 1; j <= 7; j++)
+      if ({1'b0, current[j]} <= {2'b0, inv_w_scaled[23:3]}) top = 3'(j);
+  end
+
+  always_comb begin
+    logic signed [21:0] top_step;
+    logic               follow;
+
+    for (int j = 1; j <= 8; j++)
+      if (j == segment) point_step[j] = lower_step;
+      else if (j == segment + 1) point_step[j] = upper_step;
+      else point_step[j] = '0;
+
+    follow = training && top != 3'd0;
+    top_step = segment == top ? lower_step + upper_step : point_step[top];
+    for (int j = 1; j <= 8; j++)
+      if (follow && j == top) point_step[j] = top_step;
+      else if (follow && j > top) point_step[j] = top_step + (segment == top ? upper_step : 22'sd0);
+
+    if (segment == 3'd0)
+      for (int j = 1; j <= 8; j++) point_step[j] = point_step[j] - lower_step;
+  end
+
   function automatic logic [29:0] moved(input logic [29:0] point, input logic signed [21:0] step,
                                         input logic [2:0] by);
     logic signed [31:0] sum;
@@ -393,11 +428,12 @@ module lms #(
       if (checkpoint) window_unhealthy <= 1'b0;
       else if (run_length >= 13'(UNHEALTHY_RUN)) window_unhealthy <= 1'b1;
 
-      // Grid, in the segment's two points; GRID(0) stays at zero
+      // Grid
+      if (update)
+        for (int j = 1; j <= 8; j++)
+          bank[{trim, 3'(j - 1)}] <= moved(bank[{trim, 3'(j - 1)}], point_step[j], shift);
+
       if (update) begin
-        if (segment != 3'd0)
-          bank[lower_point] <= moved(bank[lower_point], lower_step, shift);
-        bank[upper_point] <= moved(bank[upper_point], upper_step, shift);
         if (!(&visits[segment])) visits[segment] <= visits[segment] + 1'b1;
         if (visits[segment] >= 7'(TRAINED_UPDATES - 1)) trained[{trim, segment}] <= 1'b1;
         updates <= updates + 1'b1;
