@@ -891,6 +891,38 @@ if os.environ.get(RESULTS):
         checks("the 10 ps between the offsets stays out of the grid", apart < 1.0, f"grids {apart:.2f} ps apart")
 
     @case
+    async def model_dtc_gains(dut, checks):
+        """A dtc 20 % faster and 15 % slower than the reset grid, as at the fast and slow corners:
+        training gets LOCK without CAL_FAIL, GRID1 to GRID8 learn the dtc with no shift common to
+        them, and 24.37 then gets LOCK within 4 us."""
+        parameters, middles = typical_loop()
+        for scale in (0.8, 1.15):
+            steps = [Step(24.37, settle=300, dtc_scale=scale)]
+            records = await around_model(dut, Case(f"dtc gain {scale}", parameters, middles, steps,
+                                                   train_scale=scale, seed=13))
+            trained = records[0]
+            delays = (parameters.dtc.delays - parameters.dtc.delays[0]) * scale
+            reached = int(np.searchsorted(delays, 10e-9 / 16.37))
+            points = min(reached // 32, 7)
+            truth = np.array([delays[32 * point] for point in range(1, points + 1)])
+            grid = np.array(trained["grid"][1:points + 1]) * 10e-9 / 2**24
+            shift = float(np.mean(grid - truth) * 1e12)
+            error = float(np.max(np.abs(grid - truth)) * 1e12)
+            dut._log.info("dtc gain %s: GRID1 to GRID%d %+.2f ps from the dtc on the mean, %.2f ps at most",
+                          scale, points, shift, error)
+            checks(f"trained at a dtc gain of {scale} without CAL_FAIL", trained["cal_fail"] == 0)
+            checks(f"no common shift of the grid at a dtc gain of {scale}", abs(shift) < 1.5,
+                   f"GRID1 to GRID{points} {shift:+.2f} ps from the dtc on the mean")
+            checks(f"grid within 3 ps of the dtc at a dtc gain of {scale}", error < 3,
+                   f"GRID1 to GRID{points} up to {error:.2f} ps from the dtc")
+            for record in steps_of(records):
+                if not checks(f"{record['word']} gets LOCK at a dtc gain of {scale}", "error" not in record,
+                              record.get("error", "")):
+                    continue
+                checks(f"{record['word']} LOCK within 4 us at a dtc gain of {scale}", record["lock_us"] <= 4,
+                       f"{record['lock_us']:.3f} us")
+
+    @case
     async def model_near_integer_hold(dut, checks):
         """DR4 and R2: in closed loop lms holds the trained grid at 24.005, 16.003 and 30.995, and
         through a dwell at 24.5025 followed by 24.01, with LOCK held at each."""

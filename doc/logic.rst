@@ -144,6 +144,20 @@ segment, and mu steps down by one every 1024 updates until 2^-16. A segment coun
 after 64 updates since the training started, and an update in an untrained segment sets mu
 back to 2^-10.
 
+GRID0 stays at zero, so the share of an edge in segment 0 that would move it moves GRID1 to
+GRID8 the other way instead. A shift common to GRID1 to GRID8 is taken up by the loop's phase
+in every segment but segment 0, so without this rule such a shift leaves far more slowly than
+the training runs. A reset grid of the wrong gain makes one at once: at the fast corner the dtc
+runs about 2.5 ps a code against the reset grid's 3.1 ps. The loop centres the error of the
+reset grid, so the grid first settles with GRID1 to GRID8 about a fifth of half the period
+(60 ps at 16.37) above the dtc.
+
+The training word reaches only part of the segment that holds its period (codes 224 to 245 of
+segment 7 at 16.37 on a dtc of 2.5 ps a code), so that segment's upper point is barely seen.
+While training, the points above the segment's lower point therefore move with it, and an
+edge inside the segment moves the lower point by its whole step and the points above by the
+whole step plus the upper share. The segment then learns its width.
+
 The grid is held while FRAC is within 0.05 of 0 or 1, or k FRAC within 0.03 of an integer for
 any k from 2 to 8. While it is held, a gain between 0.75 and 1.25 scales phi instead, and it
 steps by 2^-12 times the error on each edge that follows a residue step of a quarter period
@@ -270,6 +284,8 @@ which the bench's test holds to.
      - B1: with the pump 60 ps late, training ends without CAL_FAIL and bal within 8 codes of the balance point; 24.37 and 30.7 in other bands get LOCK within 4 us and keep that bal
    * - model_sampler_offsets
      - DR2: training with the sampler 5 ps late and 5 ps early leaves GRID1 to GRID6 within 1.5 ps of the dtc and the two grids within 1 ps of each other, and bal follows the offset
+   * - model_dtc_gains
+     - a dtc 20 % faster and 15 % slower than the reset grid: training without CAL_FAIL, the trained grid up to the period within 3 ps of the dtc with a mean shift below 1.5 ps, and LOCK at 24.37 within 4 us
    * - model_near_integer_hold
      - DR4 and R2: the trained grid (GRID1 to GRID6) within 1.5 ps of the dtc, and each grid from lock to the end of the step unchanged at 24.005, 16.003 and 30.995 and through a dwell at 24.5025 followed by 24.01
    * - model_cold_to_hot

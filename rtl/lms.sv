@@ -1,8 +1,9 @@
 // Grid and gain calibration and the pfd's balance trim from the sampler sign, on the falling
 // edge of div. Each edge moves GRID(j) and GRID(j+1) of its segment by mu (s - mean s),
-// weighted by its position in the segment, where s is +1 when FB was late. While the word
-// holds the grid (near-integer words and small ratios), a single gain instead scales phi by the
-// signs just after each wrap of the residue. A segment is trained once it has taken 64 updates
+// weighted by its position in the segment, where s is +1 when FB was late, and GRID(0)'s
+// share moves GRID(1) to GRID(8) the other way. While the word holds the grid (near-integer
+// words and small ratios), a single gain instead scales phi by the signs just after each wrap
+// of the residue. A segment is trained once it has taken 64 updates
 // since the training started. Every 1024 updates mu moves down from 2^-10 toward 2^-16, the
 // grid is checked, and a grid that passed over a healthy window becomes the last good grid,
 // which a failed check puts back.
@@ -343,13 +344,12 @@ module lms #(
 
   assign gain_next = $signed({2'b00, gain}) + (jump_down ? 19'(error >>> 6) : -19'(error >>> 6));
 
-  // Steps of GRID(1) to GRID(8) for one edge: the segment's two points take the usual
-  // split by position. GRID(0) stays at zero, so its share moves every other point the other
-  // way. While training, the points above the segment that holds the period follow its lower
-  // point, and they take the top segment's width step on top, so that segment learns its
-  // width rather than the position of a point that its edges barely reach. Without these two
-  // rules a reset grid of the wrong gain leaves GRID(1) to GRID(8) shifted and the top segment
-  // off, which only the end segments can see and which outlasts the training.
+  // Steps of GRID(1) to GRID(8) for one edge. GRID(0) stays at zero, so its share of an edge
+  // in segment 0 moves every other point the other way. In training, the points above the
+  // segment that holds the period move with that segment's lower point, and its upper point
+  // learns the segment's width, because the training word reaches only part of it. Without
+  // both, a reset grid of the wrong dtc gain leaves GRID(1) to GRID(8) shifted by tens of ps,
+  // which only segment 0 sees and which outlasts the training.
   logic [2:0]         top;
   logic signed [21:0] point_step [1:8];
 
