@@ -20,9 +20,10 @@ TOP = "tileclock_ctrl"
 RESULTS = "LOGIC_RESULTS"
 COUNT_SCALE = "LOGIC_COUNT_SCALE"
 
-# Checks that miss on the present design, each kept and listed as open: after training at 16.37
-# lms leaves GRID1 to GRID6 1.55 to 1.57 ps from the dtc (logic bench at commit 473af3c), against
-# the 1.5 ps that the spur budget gives the residual periodic error
+# Checks listed as open in signoff/pending: after training at 16.37 lms left GRID1 to GRID6 1.55
+# to 1.57 ps from the dtc (logic bench at commit 473af3c), against the 1.5 ps that the spur
+# budget gives the residual periodic error. All three pass once GRID0's share moves the other
+# points (logic bench at commit f05996d, listed_misses 0).
 LISTED_MISSES = ("grid within 1.5 ps of the dtc at +5 ps", "grid within 1.5 ps of the dtc at -5 ps",
                  "trained grid within 1.5 ps of the dtc")
 
