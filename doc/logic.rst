@@ -216,7 +216,9 @@ Synthesis
 ``make logic-synth`` maps the logic to sg13g2_stdcell at typical and 1.20 V with Yosys and
 prints its cell count. It fails on a latch, a combinational loop or an error. With bal and its
 value for each of the 64 bands the logic maps to 35,621 cells, 3,257 of them flops
-(``make logic-synth`` at commit 473af3c), against 30,229 at commit 8cc72ea.
+(``make logic-synth`` at commit 473af3c), against 30,229 at commit 8cc72ea. lms's step of
+every grid point on each edge takes it to 37,349 cells with the same flops (``make
+logic-synth`` at commit ba4e406).
 
 Logic bench
 -----------
