@@ -235,6 +235,20 @@ Fractional path logic
   count test alone the training ran to its end at fast, but the grid it left still gave
   about 53 ps of periodic error at 16.37 (4 ps at typ), so wide was up in about 11 of every
   100 cycles and LOCK never came. Why lms does not learn the grid at fast is not found yet.
+- The cause was lms's grid, not the pump. The reset grid runs 3.1 ps a code while the dtc
+  runs about 2.5 ps a code at fast and 3.6 ps at slow, and the loop centres the reset grid's
+  error, so the first trained grid had GRID1 to GRID8 shifted together by some 60 ps at
+  16.37. The loop's phase takes up a shift common to GRID1 to GRID8 in every segment but
+  segment 0, where GRID0 is held at zero, so only segment 0 saw it, and too slowly for the
+  step schedule. At fast GRID1 to GRID7 ended 40 to 50 ps above the dtc and wide was up in 7
+  to 11 of every 100 cycles (loop around the logic at commit 3e1b972, fast blocks of the
+  model bench at commit ccffe8e). The segment that holds the period, only partly reached by
+  the training word, also moved its width the wrong way. GRID0's share of a segment-0 edge
+  now moves GRID1 to GRID8 the other way, and in training the segment holding the period
+  learns its width (commit 9d6617f). The model bench then met spur, relock and lock_time
+  with no CAL_FAIL at fast (-45.1 dBc, 3.16 us, 3.61 us, commit f05996d) and typ (-47.3 dBc,
+  3.29 us, 3.79 us, commit ba4e406). At slow relock is met (3.59 us) but spur (-32.7 dBc)
+  and lock_time (4.15 us) are not.
 
 Closing the loop
 ----------------
@@ -380,3 +394,25 @@ Bench cost
 - At 25 steps a ring period the whole deck's ring ran 4,879 ppm slower than at 50, and its
   first FB edge came 60 ps later (tenref placing run at typ), so the whole-deck runs keep
   50 steps a period.
+- Two thirds of a dtc sweep's time points lie outside the window from DIV's rising edge
+  until out is high, yet the whole sweep ran at reltol 1e-4 and trtol 1. The sweep now
+  pauses at each end of that window and runs the rest of the cycle at reltol 1e-3 and
+  trtol 7, which halves a sample's CPU (167 to 89 s at typ, dtc at commit 18923a0) and comes
+  closer to a reltol 1e-5 reference than before. An option set while a transient is paused
+  had no effect at first, because the tran command keeps its own copy of the options. The
+  run now starts with run from a .tran card, and since a resume after the last pause starts
+  the whole run again, the sweep counts its pauses.
+- The osc deck cannot take a .nodeset for its operating point: 1,956 of its 2,294
+  unknowns are inside devices (the varactors' NQS nodes and PSP's internal nodes), which a
+  .nodeset cannot reach, and Newton from the point's own node voltages did not converge in
+  2,000 iterations (typ, 125 C, band 31 at 0.6 V). Neither does one converged state seed the
+  next point, since every op or tran finds its operating point again. Gmin steps of 10 in
+  place of 100 cut the operating point at 125 C by 7 to 21 % (commit 37776f5), and only
+  there, because at -40 and 27 C steps of 100 or source stepping are cheaper.
+- In the pump bench, tight tolerances only around each REF edge cut the iterations by 7 %
+  and moved the offset at 0.9 V by 0.36 ps (typ, sample 3), because the 50 ps largest step,
+  which a run cannot change midway, sets most of the points between pulses. Going straight
+  to source stepping cut 9.6 % but moved the offset by 0.1 ps, because the pfd's latches
+  reach their operating point by different routes. Neither was taken. The same runs found
+  that eight settling cycles leave the offset 3 to 7 ps short of settled at typ (sample 1 at
+  0.6 V: 43.3 ps against 46.5 ps after thirty cycles).
