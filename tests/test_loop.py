@@ -139,6 +139,16 @@ def test_start_reads_the_frequency_before_the_first_div_edge(error_ppm):
     assert error == pytest.approx(error_ppm, abs=20)
 
 
+def test_start_reads_a_placing_run_stopped_with_div_and_fb_high():
+    target = loop.WORD / loop.REF_PERIOD
+    table = start_record(target * (1 + 150e-6), 14.3e-9)
+    last = np.argmax((table["div"] > 0.6) & (table["fb"] > 0.6))
+    stopped = {name: values[:last + 1] for name, values in table.items()}
+    first_div, first_fb, error = loop.start_of(stopped, 1.2)
+    assert first_fb == pytest.approx(14.6e-9, abs=1e-12)
+    assert (first_div, error) == pytest.approx(loop.start_of(table, 1.2)[::2], rel=1e-9)
+
+
 def test_start_needs_a_div_edge_after_the_settling_time():
     with pytest.raises(loop.LoopError, match="no rising edge"):
         loop.start_of(start_record(2.437e9, None), 1.2)
@@ -161,6 +171,21 @@ def test_next_vctrl_along_the_first_gain_then_the_measured_one():
     assert loop.next_vctrl([(0.5, 1000.0)], 10000.0) == pytest.approx(0.4)
     assert loop.next_vctrl([(0.5, 1000.0), (0.4, -500.0)], 10000.0) == pytest.approx(0.4 + 500 / 15000)
     assert loop.next_vctrl([(0.4, -500.0), (0.5, 1000.0)], 10000.0) == pytest.approx(0.4 + 500 / 15000)
+
+
+def test_corrected_vctrl_keeps_a_close_start_and_moves_a_far_one_along_the_gain():
+    assert loop.corrected_vctrl(0.5, 80.0, 10000.0, 100) == 0.5
+    assert loop.corrected_vctrl(0.5, -80.0, 10000.0, 100) == 0.5
+    assert loop.corrected_vctrl(0.5, 1000.0, 10000.0, 100) == pytest.approx(0.4)
+    assert loop.corrected_vctrl(0.5, -1000.0, 10000.0, 100) == pytest.approx(0.6)
+    assert loop.corrected_vctrl(0.5, 1000.0, 20000.0, 100) == pytest.approx(0.45)
+
+
+def test_corrected_vctrl_refuses_a_missing_error_and_the_window_ends():
+    with pytest.raises(loop.LoopError, match="not a number"):
+        loop.corrected_vctrl(0.5, float("nan"), 10000.0, 100)
+    with pytest.raises(loop.LoopError, match="outside the control window"):
+        loop.corrected_vctrl(0.4, 2000.0, 10000.0, 100)
 
 
 def test_iterate_vctrl_converges_on_a_curved_ring():

@@ -661,7 +661,6 @@ START_SETTLED = 4e-9
 START_TOLERANCE_PPM = 300
 PLACING_RUNS = 3
 IN_PLACE_TOLERANCE_PPM = 100
-IN_PLACE_RUNS = 5
 
 # The whole deck's operating point failed with band 21 at 0.53 V (time step too small at the
 # bias core's npn) under ngspice's usual sequence. Skipping the direct Newton attempt and
@@ -689,7 +688,9 @@ WHOLE_DECK_STEPS = 50
 RECORD_END = 1e-9
 
 # The real mmd's first div edge comes about 37 ring cycles after sync falls, and fb follows
-# it by the dtc's delay, so a placing run ends PLACING_CYCLES ring cycles after sync falls.
+# it by the dtc's delay. A placing run stops at the first time point with div and fb both
+# high, which is past the only edges it needs, and ends PLACING_CYCLES ring cycles after
+# sync falls at the latest.
 PLACING_CYCLES = 41
 
 # Ring in its place: rising crossings 12 to 30 of outp - outn, after START_SETTLED at any corner.
@@ -755,8 +756,10 @@ def placing_run(folder, fits, name, vctrl, enable, index, state):
     placed = dataclasses.replace(fits, vctrl=vctrl)
     stop = SYNC_RELEASE + PLACING_CYCLES / fits.frequency
     label = f"{name}_place{index}"
+    half = half_vdd()
     body = lock_deck_lines(folder, placed, reference_line=reference(1e-6), control=[
         "set xtrtol=7", STATE_OPTIONS,
+        f"stop when v(div)>{half:g} when v(xtop.xcore.fb)>{half:g}",
         f"tran {REF_PERIOD / WORD / WHOLE_DECK_STEPS:.4g} {stop:.7g}",
         f"wrdata {label}.txt v(div) v(xtop.xcore.fb) v(xtop.outp) v(xtop.outn)",
         "echo run_complete = 1"], enable=enable, state=state)
@@ -826,24 +829,31 @@ def measure_lock_fits(folder):
     """Fits for runs of the whole transistor deck: band, vctrl, icode, dtc grid and refbuf delay.
 
     The band and curve come from the osc bench, the band chosen after one run of the ring in its
-    place. vctrl then moves along the gain between the last two runs in place (the curve's gain
-    after the first) until the ring there is within IN_PLACE_TOLERANCE_PPM of the word's
-    frequency. place_start checks it on the whole deck."""
+    place. One more run in place at the curve's vctrl for the word gives its error, and vctrl
+    moves along the curve's gain to cancel it. That vctrl is not run in place again, because
+    place_start runs it on the whole deck and moves it from there if it misses."""
     folder = Path(folder)
     target = WORD / REF_PERIOD
 
     def in_place(band, vctrl, name="ring_in_place_band"):
         return ring_in_place(folder / "place", band, [vctrl], name=name)[vctrl]
 
-    def error_in_place(vctrl, index):
-        return (in_place(ring.band, vctrl, f"ring_in_place{index}") / target - 1) * 1e6, None
-
     ring = ring_fit(folder / "ring", target, in_place)
-    vctrl, _, _, _ = iterate_vctrl(error_in_place, ring.vctrl_for(target / ring.shift), ring.gain_in_place_ppm(target),
-                                   IN_PLACE_TOLERANCE_PPM, IN_PLACE_RUNS, "the ring in place")
+    guess = ring.vctrl_for(target / ring.shift)
+    error = (in_place(ring.band, guess, "ring_in_place0") / target - 1) * 1e6
+    vctrl = corrected_vctrl(guess, error, ring.gain_in_place_ppm(target), IN_PLACE_TOLERANCE_PPM)
     return Fits(ring=ring, vctrl=vctrl, icode=icode_for(ring.window_gain()),
                 dtc_delays=np.asarray(dtc_fit(folder / "dtc"), dtype=float),
                 refbuf_delay=refbuf_delay(folder / "refbuf"), mmd_latency=float("nan"))
+
+
+def corrected_vctrl(vctrl, error_ppm, gain_ppm, tolerance_ppm):
+    """VCTRL if its ERROR_PPM is within TOLERANCE_PPM, else the vctrl that cancels it along GAIN_PPM (ppm/V)."""
+    if not np.isfinite(error_ppm):
+        raise LoopError(f"the ring's error at {vctrl:.5f} V is not a number")
+    if abs(error_ppm) <= tolerance_ppm:
+        return vctrl
+    return next_vctrl([(vctrl, error_ppm)], gain_ppm)
 
 
 def iterate_vctrl(error_at, vctrl, first_gain_ppm, tolerance_ppm, runs, what):
