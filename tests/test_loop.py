@@ -211,61 +211,6 @@ def test_next_vctrl_refuses_a_falling_gain_and_the_window_ends():
         loop.next_vctrl([(0.4, 2000.0)], 10000.0)
 
 
-# operating point given back as .nodeset
-
-OP_RAW = """Title: * op
-Date: Mon Dec 21 08:36:48  2026
-Plotname: Operating Point
-Flags: real
-No. Variables: 5
-No. Points: 1
-Variables:
-\t0\tv(vdd)\tvoltage
-\t1\tv(xtop.vctrl)\tvoltage
-\t2\ti(vvdd)\tcurrent
-\t3\tv(xtop.xring.c2p)\tvoltage
-\t4\tv(n.xtop.xr1.nr1#i1)\tvoltage
-Values:
- 0\t1.200000000000000e+00
-\t6.000000000000000e-01
-\t-3.700000000000000e-03
-\t1.450000000000000e+00
-\t2.000000000000000e-01
-"""
-
-
-def test_operating_point_keeps_node_voltages_only(tmp_path):
-    (tmp_path / "op.raw").write_text(OP_RAW)
-    volts = ngspice.read_operating_point(tmp_path / "op.raw")
-    assert volts == {"vdd": 1.2, "xtop.vctrl": 0.6, "xtop.xring.c2p": 1.45}
-
-
-@pytest.mark.parametrize("garble", [
-    lambda text: text.replace("No. Points: 1", "No. Points: 2"),
-    lambda text: text.replace("\t1.450000000000000e+00\n", ""),
-    lambda text: text.replace("1.450000000000000e+00", "1.45x"),
-    lambda text: text.replace("Values:", "Data:"),
-    lambda text: text.replace("\t3\tv(xtop.xring.c2p)", "\t7\tv(xtop.xring.c2p)"),
-    lambda text: text.replace("6.000000000000000e-01", "nan"),
-])
-def test_operating_point_refuses_a_garbled_file(tmp_path, garble):
-    (tmp_path / "op.raw").write_text(garble(OP_RAW))
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.read_operating_point(tmp_path / "op.raw")
-
-
-def test_operating_point_must_exist(tmp_path):
-    with pytest.raises(ngspice.SimulationError, match="not written"):
-        ngspice.read_operating_point(tmp_path / "op.raw")
-
-
-def test_nodesets_leave_out_vctrl():
-    lines = loop.nodeset_lines({"xtop.vctrl": 0.6, "vdd": 1.2, "xtop.xring.c2p": 1.45}, per_line=1)
-    assert lines == ".nodeset v(vdd)=1.2\n.nodeset v(xtop.xring.c2p)=1.45\n"
-    with pytest.raises(loop.LoopError):
-        loop.nodeset_lines({"xtop.vctrl": 0.6})
-
-
 # core netlist
 
 def test_core_ports_match_the_top_netlist():

@@ -664,20 +664,15 @@ IN_PLACE_TOLERANCE_PPM = 100
 
 # The whole deck's operating point failed with band 21 at 0.53 V (time step too small at the
 # bias core's npn) under ngspice's usual sequence. Skipping the direct Newton attempt and
-# stepping gmin down in finer steps finds it; neither option touches the transient.
-# KLU failed this operating point at typical. From the saved operating point below it converges,
-# but only with the nodes that touch nothing but rppd ends left out of the .nodeset (KLU has no
-# diagonal element there), and it ran a placing run just 1.13 times faster, so the whole deck
-# keeps the sparse solver.
-WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100"
-
-# The runs after the first start from its operating point, given back as .nodeset, so their own
-# operating point needs a few Newton steps and no gmin stepping. Their currents converge to
-# 0.1 nA and their nodes to 10 uV, which takes about 3.3 Newton steps a time point instead of 4.1.
-STATE_OPTIONS = "option method=trap gminfactor=100 abstol=1e-10 vntol=1e-5"
-
-# vctrl is held by its own .ic, which moves between placing runs
-STATE_SKIP = ("xtop.vctrl",)
+# stepping gmin down in finer steps finds it. Currents converge to 0.1 nA and nodes to 10 uV,
+# which takes about 3.3 Newton steps a time point instead of 4.1.
+# Every run finds its own operating point from the ring's start, in about 28 s at typical and
+# 17 s at slow. An operating point saved once and given back as .nodeset converged in about
+# 1 s at typical, but at slow and fast it fell back to gmin stepping for about 90 s a run,
+# because the models' internal nodes take no .nodeset (tenref decks of commit ccffe8e).
+# KLU failed this operating point at typical, and from a .nodeset it ran a placing run just
+# 1.13 times faster, so the whole deck keeps the sparse solver.
+WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100 abstol=1e-10 vntol=1e-5"
 
 # Steps a ring period. At 25 the ring in the whole deck ran 4,900 ppm slower than at 50 (tenref's
 # placing run at typical), which the runs in place at 50 would no longer predict.
@@ -693,6 +688,9 @@ RECORD_END = 1e-9
 # sync falls at the latest.
 PLACING_CYCLES = 41
 
+# Only the probes are kept in memory, which took 7 % off the whole deck's time.
+PLACING_PROBES = "v(div) v(xtop.xcore.fb) v(xtop.outp) v(xtop.outn)"
+
 # Ring in its place: rising crossings 12 to 30 of outp - outn, after START_SETTLED at any corner.
 IN_PLACE_CROSSINGS = (12, 30)
 
@@ -703,13 +701,11 @@ def top_ports():
 
 @dataclass
 class Start:
-    """Where the whole deck starts: preset vctrl, its first fb edge and its frequency error, and
-    the .nodeset lines of its operating point."""
+    """Where the whole deck starts: preset vctrl, its first fb edge and its frequency error."""
     vctrl: float
     first_fb: float
     error_ppm: float
     runs: int
-    state: str = ""
 
 
 def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
@@ -731,38 +727,19 @@ def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
     return float(rises[0]), float(fb_rises[0]), error
 
 
-def nodeset_lines(volts, skip=STATE_SKIP, per_line=6):
-    """.nodeset lines of {node: volts}, leaving out the nodes in SKIP."""
-    pairs = [f"v({node})={value:.9g}" for node, value in sorted(volts.items()) if node not in skip]
-    if not pairs:
-        raise LoopError("no node voltage to give as .nodeset")
-    return "".join(".nodeset " + " ".join(pairs[index:index + per_line]) + "\n"
-                   for index in range(0, len(pairs), per_line))
-
-
-def whole_deck_state(folder, fits, name, enable=1):
-    """.nodeset lines of the whole deck's operating point at fits.vctrl, REF held low."""
-    label = f"{name}_op"
-    body = lock_deck_lines(folder, fits, reference_line=reference(1e-6), control=[
-        WHOLE_DECK_OPTIONS, "op", "set filetype=ascii", f"write {label}.raw", "echo run_complete = 1"],
-        enable=enable)
-    log = run(body, folder, label, title=f"{name}: operating point of the whole deck at vctrl {fits.vctrl:.5f} V")
-    ngspice.values(log, ["run_complete"])
-    return nodeset_lines(ngspice.read_operating_point(Path(folder) / f"{label}.raw"))
-
-
-def placing_run(folder, fits, name, vctrl, enable, index, state):
+def placing_run(folder, fits, name, vctrl, enable, index):
     """First div and fb edges and start error of the whole deck from VCTRL, REF held low."""
     placed = dataclasses.replace(fits, vctrl=vctrl)
     stop = SYNC_RELEASE + PLACING_CYCLES / fits.frequency
     label = f"{name}_place{index}"
     half = half_vdd()
     body = lock_deck_lines(folder, placed, reference_line=reference(1e-6), control=[
-        "set xtrtol=7", STATE_OPTIONS,
+        "set xtrtol=7", WHOLE_DECK_OPTIONS,
         f"stop when v(div)>{half:g} when v(xtop.xcore.fb)>{half:g}",
+        f"save {PLACING_PROBES}",
         f"tran {REF_PERIOD / WORD / WHOLE_DECK_STEPS:.4g} {stop:.7g}",
-        f"wrdata {label}.txt v(div) v(xtop.xcore.fb) v(xtop.outp) v(xtop.outn)",
-        "echo run_complete = 1"], enable=enable, state=state)
+        f"wrdata {label}.txt {PLACING_PROBES}",
+        "echo run_complete = 1"], enable=enable)
     log = run(body, folder, label, title=f"{name}: start of the whole deck from vctrl {vctrl:.5f} V")
     ngspice.values(log, ["run_complete"])
     table = ngspice.read_wrdata(Path(folder) / f"{label}.txt", ["div", "fb", "outp", "outn"])
@@ -775,19 +752,15 @@ def place_start(folder, fits, name, enable=1):
     Each placing run is the main run's own start, REF held low, so its first div and fb edges
     are the main run's. While the start misses, vctrl moves along the gain measured between the
     last two runs (the ring fit's gain after the first). ngspice's stop and resume were tried for
-    this inside one run, and the run failed with a time step too small at every resume.
-
-    The operating point is found once, at the fits' vctrl, and every placing run and the main
-    run start from it."""
-    state = whole_deck_state(folder, fits, name, enable)
+    this inside one run, and the run failed with a time step too small at every resume."""
 
     def placing(vctrl, index):
-        _, first_fb, error = placing_run(folder, fits, name, vctrl, enable, index, state)
+        _, first_fb, error = placing_run(folder, fits, name, vctrl, enable, index)
         return error, first_fb
 
     vctrl, error, first_fb, runs = iterate_vctrl(placing, fits.vctrl, fits.ring.gain_in_place_ppm(fits.frequency),
                                                  START_TOLERANCE_PPM, PLACING_RUNS, "the whole deck's start")
-    return Start(vctrl=vctrl, first_fb=first_fb, error_ppm=error, runs=runs, state=state)
+    return Start(vctrl=vctrl, first_fb=first_fb, error_ppm=error, runs=runs)
 
 
 def ring_in_place(folder, band, points, modulus=int(WORD), name="ring_in_place"):
@@ -891,9 +864,8 @@ def next_vctrl(tried, first_gain_ppm):
     return vctrl
 
 
-def lock_deck_lines(folder, fits, reference_line, control, enable=1, state=""):
-    """Deck body of the whole transistor deck with the given REF source and .control lines, and
-    STATE (.nodeset lines of an earlier operating point) in place of the ring's start."""
+def lock_deck_lines(folder, fits, reference_line, control, enable=1):
+    """Deck body of the whole transistor deck with the given REF source and .control lines."""
     body = [
         top_include(), supplies(), reference_line, tile_load(),
         "* no band search; clk_out running when enable is 1",
@@ -902,8 +874,7 @@ def lock_deck_lines(folder, fits, reference_line, control, enable=1, state=""):
         instance("xtop", "tileclock", top_ports(), {"vss": "0"}),
         "", "* preset control voltage on the filter",
         f".ic v(xtop.vctrl)={fits.vctrl:.6g}",
-        "* operating point of the first run" if state else "",
-        (state or RING_START).rstrip(),
+        RING_START.rstrip(),
         ".control", *control, ".endc",
     ]
     return "\n".join(body)
@@ -915,14 +886,15 @@ def lock_deck(folder, fits, start, cycles, name, step=None, phase=0.0, enable=1)
     first_ref = start.first_fb - phase - fits.refbuf_delay
     stop = first_ref + cycles * REF_PERIOD + RECORD_END
     control = [
-        "set xtrtol=7", STATE_OPTIONS if start.state else WHOLE_DECK_OPTIONS,
+        "set xtrtol=7", WHOLE_DECK_OPTIONS,
+        "save " + " ".join(TEN_PROBES),
         f"tran {REF_PERIOD / WORD / WHOLE_DECK_STEPS:.4g} {stop:.7g}",
         "rusage tranpoints tranaccept tranreject traniter trantime",
         f"wrdata {name}.txt " + " ".join(TEN_PROBES),
         "echo run_complete = 1",
     ]
     placed = dataclasses.replace(fits, vctrl=start.vctrl)
-    return lock_deck_lines(folder, placed, reference(first_ref, step), control, enable, start.state)
+    return lock_deck_lines(folder, placed, reference(first_ref, step), control, enable)
 
 
 def lock_record(folder, body, name):

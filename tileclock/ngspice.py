@@ -93,56 +93,6 @@ def read_wrdata(path, columns):
     return table
 
 
-def read_operating_point(path):
-    """{node: volts} of an ASCII raw file that ngspice's write left after an op, node names as in
-    the deck (hierarchical, lower case); branch currents and device-internal nodes are left out."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path} was not written")
-    lines = path.read_text(errors="replace").splitlines()
-    head = {}
-    for line in lines:
-        if line in ("Variables:", "Values:"):
-            break
-        key, _, value = line.partition(":")
-        head[key.strip()] = value.strip()
-    try:
-        count = int(head["No. Variables"])
-        points = int(head["No. Points"])
-        first = lines.index("Variables:") + 1
-        values_at = lines.index("Values:")
-    except (KeyError, ValueError):
-        raise SimulationError(f"{path} is not an ASCII raw file") from None
-    if points != 1 or values_at - first != count:
-        raise SimulationError(f"{path}: {points} points and {values_at - first} of {count} variables, "
-                              f"one operating point expected")
-
-    names = []
-    for line in lines[first:values_at]:
-        words = line.split()
-        if len(words) != 3 or words[0] != str(len(names)):
-            raise SimulationError(f"{path}: unreadable variable line {line.strip()!r}")
-        names.append((words[1], words[2]))
-    words = " ".join(lines[values_at + 1:]).split()
-    if len(words) != count + 1 or words[0] != "0":
-        raise SimulationError(f"{path}: {len(words) - 1} values for {count} variables")
-    try:
-        numbers = [float(word) for word in words[1:]]
-    except ValueError:
-        raise SimulationError(f"{path}: a value is not a number") from None
-
-    volts = {}
-    for (name, kind), value in zip(names, numbers):
-        node = re.fullmatch(r"v\(([^()#]+)\)", name)
-        if kind == "voltage" and node:
-            if not np.isfinite(value):
-                raise SimulationError(f"{path}: {name} is {value}")
-            volts[node[1].lower()] = value
-    if not volts:
-        raise SimulationError(f"{path} holds no node voltage")
-    return volts
-
-
 def _spiceinit():
     osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
