@@ -350,3 +350,17 @@ def test_settle_deck_holds_outbuf_and_fcnt_and_keeps_the_tight_tolerance(tmp_pat
     assert "set xtrtol=1\n" in body
     assert f"tran 1e-10 {stop:.7g} 0 2e-10\n" in body
     assert stop > loop.SETTLE_CYCLES * loop.REF_PERIOD
+
+
+def test_whole_deck_keeps_its_probes_and_starts_from_the_ring(tmp_path):
+    fits = loop.Fits(ring=CURVE, vctrl=0.5, icode=12, dtc_delays=np.linspace(100e-12, 900e-12, 9),
+                     refbuf_delay=140e-12, mmd_latency=float("nan"))
+    start = loop.Start(vctrl=0.52, first_fb=14.68e-9, error_ppm=33.0, runs=1)
+    body = loop.lock_deck(tmp_path, fits, start, loop.TENREF_CYCLES, "tenref",
+                          step=(loop.STEP_CYCLE, loop.STEP))
+    control = body[body.index(".control"):].splitlines()
+    assert control[2] == loop.WHOLE_DECK_OPTIONS and "noopiter" in control[2]
+    assert control[3] == "save " + " ".join(loop.TEN_PROBES)
+    assert control[4].startswith("tran ")
+    assert control.index(f"wrdata tenref.txt {' '.join(loop.TEN_PROBES)}") > 4
+    assert loop.RING_START.splitlines()[0] in body and ".ic v(xtop.vctrl)=0.52\n" in body
