@@ -688,7 +688,9 @@ RECORD_END = 1e-9
 # sync falls at the latest.
 PLACING_CYCLES = 41
 
-# Only the probes are kept in memory, which took 7 % off the whole deck's time.
+# Only the probes are kept in memory. With every node kept, a run of the whole deck holds some
+# 6,000 vectors, and its first 6 ns at typical took 45 s of transient against 42 s with the
+# probes alone (tenref deck of commit ccffe8e, both run side by side).
 PLACING_PROBES = "v(div) v(xtop.xcore.fb) v(xtop.outp) v(xtop.outn)"
 
 # Ring in its place: rising crossings 12 to 30 of outp - outn, after START_SETTLED at any corner.
