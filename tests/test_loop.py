@@ -139,6 +139,16 @@ def test_start_reads_the_frequency_before_the_first_div_edge(error_ppm):
     assert error == pytest.approx(error_ppm, abs=20)
 
 
+def test_start_reads_a_placing_run_stopped_with_div_and_fb_high():
+    target = loop.WORD / loop.REF_PERIOD
+    table = start_record(target * (1 + 150e-6), 14.3e-9)
+    last = np.argmax((table["div"] > 0.6) & (table["fb"] > 0.6))
+    stopped = {name: values[:last + 1] for name, values in table.items()}
+    first_div, first_fb, error = loop.start_of(stopped, 1.2)
+    assert first_fb == pytest.approx(14.6e-9, abs=1e-12)
+    assert (first_div, error) == pytest.approx(loop.start_of(table, 1.2)[::2], rel=1e-9)
+
+
 def test_start_needs_a_div_edge_after_the_settling_time():
     with pytest.raises(loop.LoopError, match="no rising edge"):
         loop.start_of(start_record(2.437e9, None), 1.2)
@@ -163,6 +173,21 @@ def test_next_vctrl_along_the_first_gain_then_the_measured_one():
     assert loop.next_vctrl([(0.4, -500.0), (0.5, 1000.0)], 10000.0) == pytest.approx(0.4 + 500 / 15000)
 
 
+def test_corrected_vctrl_keeps_a_close_start_and_moves_a_far_one_along_the_gain():
+    assert loop.corrected_vctrl(0.5, 80.0, 10000.0, 100) == 0.5
+    assert loop.corrected_vctrl(0.5, -80.0, 10000.0, 100) == 0.5
+    assert loop.corrected_vctrl(0.5, 1000.0, 10000.0, 100) == pytest.approx(0.4)
+    assert loop.corrected_vctrl(0.5, -1000.0, 10000.0, 100) == pytest.approx(0.6)
+    assert loop.corrected_vctrl(0.5, 1000.0, 20000.0, 100) == pytest.approx(0.45)
+
+
+def test_corrected_vctrl_refuses_a_missing_error_and_the_window_ends():
+    with pytest.raises(loop.LoopError, match="not a number"):
+        loop.corrected_vctrl(0.5, float("nan"), 10000.0, 100)
+    with pytest.raises(loop.LoopError, match="outside the control window"):
+        loop.corrected_vctrl(0.4, 2000.0, 10000.0, 100)
+
+
 def test_iterate_vctrl_converges_on_a_curved_ring():
     # 0 ppm at 0.55 V, the gain rising toward the window's top as the varactors' does
     def error_at(vctrl, index):
@@ -184,61 +209,6 @@ def test_next_vctrl_refuses_a_falling_gain_and_the_window_ends():
         loop.next_vctrl([(0.5, 1000.0), (0.4, 2000.0)], 10000.0)
     with pytest.raises(loop.LoopError, match="outside the control window"):
         loop.next_vctrl([(0.4, 2000.0)], 10000.0)
-
-
-# operating point given back as .nodeset
-
-OP_RAW = """Title: * op
-Date: Mon Dec 21 08:36:48  2026
-Plotname: Operating Point
-Flags: real
-No. Variables: 5
-No. Points: 1
-Variables:
-\t0\tv(vdd)\tvoltage
-\t1\tv(xtop.vctrl)\tvoltage
-\t2\ti(vvdd)\tcurrent
-\t3\tv(xtop.xring.c2p)\tvoltage
-\t4\tv(n.xtop.xr1.nr1#i1)\tvoltage
-Values:
- 0\t1.200000000000000e+00
-\t6.000000000000000e-01
-\t-3.700000000000000e-03
-\t1.450000000000000e+00
-\t2.000000000000000e-01
-"""
-
-
-def test_operating_point_keeps_node_voltages_only(tmp_path):
-    (tmp_path / "op.raw").write_text(OP_RAW)
-    volts = ngspice.read_operating_point(tmp_path / "op.raw")
-    assert volts == {"vdd": 1.2, "xtop.vctrl": 0.6, "xtop.xring.c2p": 1.45}
-
-
-@pytest.mark.parametrize("garble", [
-    lambda text: text.replace("No. Points: 1", "No. Points: 2"),
-    lambda text: text.replace("\t1.450000000000000e+00\n", ""),
-    lambda text: text.replace("1.450000000000000e+00", "1.45x"),
-    lambda text: text.replace("Values:", "Data:"),
-    lambda text: text.replace("\t3\tv(xtop.xring.c2p)", "\t7\tv(xtop.xring.c2p)"),
-    lambda text: text.replace("6.000000000000000e-01", "nan"),
-])
-def test_operating_point_refuses_a_garbled_file(tmp_path, garble):
-    (tmp_path / "op.raw").write_text(garble(OP_RAW))
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.read_operating_point(tmp_path / "op.raw")
-
-
-def test_operating_point_must_exist(tmp_path):
-    with pytest.raises(ngspice.SimulationError, match="not written"):
-        ngspice.read_operating_point(tmp_path / "op.raw")
-
-
-def test_nodesets_leave_out_vctrl():
-    lines = loop.nodeset_lines({"xtop.vctrl": 0.6, "vdd": 1.2, "xtop.xring.c2p": 1.45}, per_line=1)
-    assert lines == ".nodeset v(vdd)=1.2\n.nodeset v(xtop.xring.c2p)=1.45\n"
-    with pytest.raises(loop.LoopError):
-        loop.nodeset_lines({"xtop.vctrl": 0.6})
 
 
 # core netlist
@@ -380,3 +350,17 @@ def test_settle_deck_holds_outbuf_and_fcnt_and_keeps_the_tight_tolerance(tmp_pat
     assert "set xtrtol=1\n" in body
     assert f"tran 1e-10 {stop:.7g} 0 2e-10\n" in body
     assert stop > loop.SETTLE_CYCLES * loop.REF_PERIOD
+
+
+def test_whole_deck_keeps_its_probes_and_starts_from_the_ring(tmp_path):
+    fits = loop.Fits(ring=CURVE, vctrl=0.5, icode=12, dtc_delays=np.linspace(100e-12, 900e-12, 9),
+                     refbuf_delay=140e-12, mmd_latency=float("nan"))
+    start = loop.Start(vctrl=0.52, first_fb=14.68e-9, error_ppm=33.0, runs=1)
+    body = loop.lock_deck(tmp_path, fits, start, loop.TENREF_CYCLES, "tenref",
+                          step=(loop.STEP_CYCLE, loop.STEP))
+    control = body[body.index(".control"):].splitlines()
+    assert control[2] == loop.WHOLE_DECK_OPTIONS and "noopiter" in control[2]
+    assert control[3] == "save " + " ".join(loop.TEN_PROBES)
+    assert control[4].startswith("tran ")
+    assert control.index(f"wrdata tenref.txt {' '.join(loop.TEN_PROBES)}") > 4
+    assert loop.RING_START.splitlines()[0] in body and ".ic v(xtop.vctrl)=0.52\n" in body
