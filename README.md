@@ -75,11 +75,11 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -33.0 ppm | settle, commit 1790fbd (schematic): behavioural ring, mmd and div2 fitted at typical, every other block on transistors, outbuf and fcnt held still, truncation tolerance 1, 868 s of CPU with the other cores busy |
 | settle: largest REF-FB error, last 20 cycles | 40 ps | 14.4 ps | same run |
 | settle: REF-FB error's mean and rms about it, last 20 cycles | | 10.0 ps, 2.3 ps | same run |
-| tenref: periods with a wrong count | 0 | 0 | tenref, commit c3c2bad (schematic): whole deck on transistors, its operating point found once, 1,726 s of CPU with the other cores busy |
+| tenref: periods with a wrong count | 0 | 0 | tenref, commit 2681755 (schematic): whole deck on transistors, each run's operating point found from the ring's start, 1,317 s of CPU with the other cores busy (slow: commit 100bc9b, 1,129 s) |
 | tenref: cycles with a correction of the wrong sign | 0 | 0 | same run |
-| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | +33.4 ppm | same run |
-| tenref: largest gap of the model from the transistors after the step (model_agreement) | 20 % | 36.3 % (not met) | same run (model against the schematic) |
-| osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.156 / 1.153 GHz, 4.206 / 4.113 GHz | osc, commit a9a681e (schematic), 510 / 557 s of CPU with the other cores busy |
+| tenref: start frequency error, 4 ns to the first div edge | 300 ppm | +33.6 ppm | same run |
+| tenref: largest gap of the model from the transistors after the step (model_agreement) | 20 % | 36.4 % (not met) | same run (model against the schematic) |
+| osc: lowest and highest frequency, -40 C / 125 C | 1.6 GHz, 3.1 GHz | 1.156 / 1.153 GHz, 4.206 / 4.113 GHz | osc, commit a9a681e (schematic), 510 / 557 s of CPU with the other cores busy; every figure the same at commit 0e12b41 (gmin steps of 10 above 75 C), 417 / 379 s |
 | osc: least band overlap, -40 C / 125 C | 10 % | 71.7 / 68.3 % | same run |
 | osc: least fine range of a band (ring_fine_range) | 8 % | 9.54 / 8.36 % | same run |
 | osc: margin of a band locked at one temperature and held at the others (ring_hold) | 1 % | 2.71 / 2.63 % | same run |
@@ -88,19 +88,20 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: least phase margin over every band and word | 55 deg | 60.6 deg | model, commit 0d6539d (model, block parameters from the schematic), 822 s of CPU with the other cores busy |
 | model: least and greatest closed-loop bandwidth | 2.8 MHz, 5.2 MHz | 3.27 MHz, 4.30 MHz | same run |
 | model: largest over nominal loop gain | | 1.28 | same run |
-| model: longest relock to 100 ppm, band search included (relock) | 4 us | 22.2 us (not met: 30.999 to 16.001) | same run |
-| model: worst fractional spur after calibration (spur) | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run |
-| model with bal in the logic and the wide phase test (not landed): relock, spur, and the longest time from a word write to LOCK | 4 us, -35 dBc, 4 us | 3.36 us, -46.5 dBc, 3.86 us; at slow and fast no lock through the training | model, commit 473af3c (model, block parameters from the schematic), 969 s of CPU |
+| model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | same run |
+| model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.29 us, -47.3 dBc, 3.79 us; slow 3.59 us, -32.7 dBc (not met), 4.15 us (not met); fast 3.16 us, -45.1 dBc, 3.61 us | model, commit ba4e406 at typ and slow, f05996d at fast (model, block parameters from the schematic), 720 / 963 / 880 s of CPU |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 9.45 ps counted at slow, without the ldo and div2, so the row stays unmeasured | model at slow, commit 8c574c3 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset) | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset's third attempt, drain-switched cp and a pfd of its own cells, at bal's middle code (not landed) | 10 ps | 24.1 ps (-24.1 / -5.8 / +20.9 ps), one mismatch sample; slow 32.7 ps | pump, commits cbcbbe2 (typ) and 4bb696f (slow) (schematic), 1,481 and 1,319 s of CPU a sample |
 | dtc: delays at the grid codes with the real pfd and sampler against the stand-in load | | 0.37 ps at 27 C | `make dtc-load`, commit 4c5b739 (schematic), 51 s of CPU |
 | dtc: full scale at trim 0, -40 C / 125 C (dtc_range) | 688 ps | 817.0 / 788.4 ps | dtc, commit 089e868 (schematic): codes 0 and 255 alone at both trims, 12 / 13 s of CPU |
 | dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.251 LSB | same commit, every code at both trims, 191 to 198 s of CPU a sample |
+| dtc: DNL of samples 1 and 2, tight tolerances only from each DIV edge until out is high | 0.5 LSB | 0.187 and 0.097 LSB (0.188 and 0.101 at reltol 1e-5) | dtc, commit 18923a0 (schematic), 89 and 97 s of CPU a sample; slow 83 to 91 s |
 | divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
-| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0 (1 listed miss: lms's grid 2.86 ps from the model's dtc against 1.5) | logic, commit e5ce8bb (RTL in Icarus, model cases around the loop model), 110 s of CPU |
-| logic: cells on sg13g2_stdcell at typical, 1.20 V | | 30,229 (2,491 flops, no latch) | `make logic-synth`, commit 8cc72ea |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss (lms's grid within 1.5 ps of the model's dtc, also on a dtc 0.8 and 1.15 times as fast) | logic, commit 578db02 (RTL in Icarus, model cases around the loop model, bal and the lock cases), 219 s of CPU |
+| logic: cells on sg13g2_stdcell at typical, 1.20 V | | 37,349 (3,257 flops, no latch) | `make logic-synth`, commit ba4e406 |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
 
@@ -186,7 +187,7 @@ it needs and calls `make ci`. Other targets:
 | Target | What it runs |
 |---|---|
 | `make osc`, `make dtc`, `make settle`, `make tenref` | one bench at the typical corner |
-| `make lock` | settle and tenref at typical in one `signoff sim` run, then a summary of the lock rows (`tileclock/locksummary.py` reads signoff's table); it fails only when a lock row misses or did not run, so tenref's model_agreement is printed but does not decide it |
+| `make lock` | settle and tenref at typical in one `signoff sim` run, then a summary of the lock rows (`tileclock/locksummary.py` reads signoff's table); it fails only when a lock row misses or did not run, so tenref's model_agreement is printed but does not decide it. In a fresh clone of commit 985055f with an empty HOME it built its venv, ran both benches, printed every lock row met and model_agreement missed, and ended with exit 0 (22 min 22 s of wall time and 2,027 CPU s on two cores) |
 | `make cptable` | the ring's band and local-gain runs at typical, -40 C and 125 C (`make -j2 cptable` runs the two side by side), then `rtl/gen_cptable.py` rewrites `rtl/cptable.sv` |
 | `make dtc-load` | the dtc's delays at the grid codes with the real pfd and sampler on its output, against the sweeps' stand-in load, at typical (about 1 CPU minute) |
 | `make pump-design` | the pump's DC currents held in each state and the charge of each side alone, at typical |
