@@ -310,12 +310,11 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
      - bal, a trim of one pfd output's turn-off, driven by lms from the sign's running
        mean. ofs becomes the register field CAL.OFS, and CAL_FAIL's stuck test looks at
        bal's ends.
-     - Built in the logic and the model: bench model at typ on commit 473af3c trained
-       without CAL_FAIL (bal 210 against 209 from the pump's +24.5 ps), spur -46.5 dBc and
-       relock 3.36 us. Taken out again (commit 2159343), because at fast and slow the model
-       found no lock through the training (``doc/failures.rst``). The pfd's trim circuit was
-       measured on the pump bench (commit cbcbbe2) but is not landed. Both stand in
-       ``signoff/pending``.
+     - In the logic and the model, with lms learning the grid at every corner (commit
+       9d6617f). Bench model trains without CAL_FAIL in every case at every corner: relock
+       3.29 / 3.59 / 3.16 us and spur -47.3 / -32.7 / -45.1 dBc at typ / slow / fast (commits
+       ba4e406 and f05996d). Spur at slow stays in ``signoff/pending``. The pfd's trim circuit
+       was measured on the pump bench (commit cbcbbe2) but is not landed.
    * - M3
      - The ring's share of the jitter estimate at slow is 12.6 ps against its 4.0 ps
        budget. The tail filter's 100 kOhm moves all three tails together.
@@ -336,16 +335,17 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
      - Mirrors and replica loop biased through hold, only the switches open. The model
        releases C1 toward vmid over about 0.65 us.
      - Not landed. A pump that stays biased through hold read 4.44 mV at typ against 3 mV
-       (pump bench at commit cbcbbe2), and the model's release over 0.65 us went out with
-       bal (commit 2159343). Listed in ``signoff/pending``.
+       (pump bench at commit cbcbbe2). The model's release is a fixed 0.65 us time constant
+       (commit 3e1b972), not yet taken from R1 and the vmid path. Listed in
+       ``signoff/pending``.
    * - M6
      - lockdet counted edges only, so a loop 0.8 % off its frequency ran 128 cycles without
        a slip and got LOCK.
      - high
      - A phase test from the pfd's wide flag (B2).
-     - Built with logic bench cases model_off_frequency and lock_wide_flag (logic on commit
-       6fc130e: failures 0), then taken out with bal (commit 2159343). Listed in
-       ``signoff/pending``.
+     - Logic bench cases model_off_frequency and lock_wide_flag (logic on commit 578db02:
+       failures 0). The wide flag is in the model and the logic; the pfd circuit's flag is
+       not landed, listed in ``signoff/pending``.
    * - M7
      - The clean-clone CI run took 76 minutes and 392 CPU minutes, with the flow, the ldo,
        power and the drawn DTC still to come.
@@ -384,36 +384,37 @@ the whole plan. Its findings B1 to B5 are kept here in the same way.
      - bal tracks from the end of every acquisition, a band that never locked starts from
        its neighbour's value with a search of plus or minus 16 codes, and LOL is set when
        LOCK has not come within 20 us.
-     - Logic bench cases model_other_band and the watchdog case on commit 6fc130e, taken
-       out with bal (commit 2159343). Listed in ``signoff/pending``.
+     - Logic bench cases model_other_band and the watchdog case (logic on commit 578db02:
+       failures 0).
    * - B2
      - At an integer word the residue is zero, so a lock rule that waits for sign changes
        never sets LOCK in a noiseless run.
      - high
      - lockdet's phase test comes from the pfd's wide flag. The sign serves bal and lms
        only.
-     - Logic bench case model_word_locks at 24.0, 24.0001 and 24.37 on commit 6fc130e,
-       taken out with bal (commit 2159343). Listed in ``signoff/pending``.
+     - Logic bench case model_word_locks at 24.0, 24.0001 and 24.37 (logic on commit
+       578db02: failures 0).
    * - B3
      - bal sized for the pump alone reaches about plus or minus 12 ps, but ofs moves the
        lock point by plus or minus 15 ps, so a legal OFS stops the clock.
      - high
      - bal's range covers the pump's offset, ofs, the sampler's offset and the skew, with
        20 % to spare, in steps of at most 0.5 ps.
-     - Logic bench case ofs_writes at both ends of OFS on commit 6fc130e, with bal's 9 bits
-       of 0.5 ps in the model, taken out with bal (commit 2159343). The pfd's trim (commit
-       cbcbbe2) has 8 bits of 0.32 to 0.51 ps. Listed in ``signoff/pending``.
+     - Logic bench case ofs_writes at both ends of OFS, with bal's 9 bits of 0.5 ps in the
+       model (logic on commit 578db02: failures 0). The pfd's trim (commit cbcbbe2, not
+       landed) has 8 bits of 0.32 to 0.51 ps. Listed in ``signoff/pending``.
    * - B4
      - With 2 ps steps and no dead zone bal hunts, and lms carries each step into GRID_1.
      - medium
      - 0.5 ps steps, a dead zone of plus or minus 0.25 on the mean, and lms blanked after
        each bal step or OFS write.
-     - Logic bench case bal_ends_and_hold and bench model's spur sweep (-46.5 dBc at typ,
-       commit 473af3c), taken out with bal (commit 2159343).
+     - Logic bench case bal_ends_and_hold (logic on commit 578db02) and bench model's spur
+       sweep (-47.3 dBc at typ, commit ba4e406).
    * - B5
      - A lockdet held through acquisition and then counting 128 cycles brings the tile's
        clock back at 4.23 us.
      - medium
      - lockdet starts when hold opens and qualifies over 64 cycles.
-     - Bench model printed lock_us for a project row lock_time, 3.86 us at typ (commit
-       473af3c), taken out with bal (commit 2159343). Listed in ``signoff/pending``.
+     - Bench model's lock_us for the project's row lock_time: 3.79 us at typ, 3.61 us at
+       fast and 4.15 us at slow (commits ba4e406 and f05996d). The slow figure stands in
+       ``signoff/pending``.
