@@ -215,6 +215,10 @@ class LoopHarness:
         self.reached = None
         self.costs = {"edges": 0, "searches": 0, "model_s": 0.0}
 
+        # handles of every pin that the DIV task touches once an edge, looked up once
+        self.sync, self.searching = dut.sync, dut.sequencer.searching
+        self.sign = None
+
     def now(self):
         return get_sim_time(unit="ps") * 1e-12
 
@@ -300,7 +304,7 @@ class LoopHarness:
         return float(first + (self.dtc_delays[code] - first) * self.dtc_scale)
 
     def _running(self):
-        return str(self.dut.sync.value) == "0" and str(self.dut.sequencer.searching.value) == "0"
+        return str(self.sync.value) == "0" and str(self.searching.value) == "0"
 
     async def _watch_hold(self):
         while True:
@@ -309,12 +313,14 @@ class LoopHarness:
 
     async def _div(self):
         dut = self.dut
-        searching = dut.sequencer.searching
+        searching = self.searching
+        div, sign, code_pin, ofs_pin, p_pin, ext_pin = dut.div, dut.sign, dut.code, dut.ofs, dut.p, dut.ext
+        high = round(DIV_HIGH * 1e12)
         while True:
             while not self._running():
                 # searching falls with the same REF edge that raises sync, so both are read
                 # once every update of that edge is in
-                await First(FallingEdge(dut.sync), FallingEdge(searching))
+                await First(FallingEdge(self.sync), FallingEdge(searching))
                 await ReadOnly()
             start = self.now()
             band, icode = int(dut.band.value), int(dut.icode.value)
@@ -329,7 +335,7 @@ class LoopHarness:
                 self.loop.set_icode(icode)
             self.loop.theta = 0.0
             self.restarts.append(start)
-            modulus = int(dut.p.value) + 32 * int(dut.ext.value)
+            modulus = int(p_pin.value) + 32 * int(ext_pin.value)
             first = True
             while True:
                 clock = time.perf_counter()
@@ -352,17 +358,20 @@ class LoopHarness:
                     self.hold_rose = None
                     break
                 clock = time.perf_counter()
-                code = int(dut.code.value)
-                ofs = int(dut.ofs.value)
+                code = int(code_pin.value)
+                ofs = int(ofs_pin.value)
                 feedback = self.loop.feedback(rise + self.dtc_delay(code), ofs)
                 self.costs["model_s"] += time.perf_counter() - clock
-                dut.sign.value = feedback.sign
-                dut.div.value = 1
+                # sign changes only at DIV edges, so an equal value is not written again
+                if feedback.sign != self.sign:
+                    sign.value = feedback.sign
+                    self.sign = feedback.sign
+                div.value = 1
                 self.edges.append((ring, modulus, feedback.error, feedback.vctrl, self.loop.pfd))
                 self.costs["edges"] += 1
-                modulus = int(dut.p.value) + 32 * int(dut.ext.value)
-                await Timer(round(DIV_HIGH * 1e12), unit="ps")
-                dut.div.value = 0
+                modulus = int(p_pin.value) + 32 * int(ext_pin.value)
+                await Timer(high, unit="ps")
+                div.value = 0
                 if first:
                     self.loop.release(self.now())
                     first = False
