@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from tileclock import dtcbits
+from tileclock import dtcbits, dtcmeas
 
 
 def bank(codes, weights, bend=0.0):
@@ -58,3 +58,16 @@ def test_deck_sets_the_temperature_only_when_asked():
     assert "option temp=125" in dtcbits.deck([0, 255], 125.0)
     assert "option temp" not in dtcbits.deck([0, 255])
     assert "xbias" in dtcbits.deck([0, 255]) and "xsmp" in dtcbits.deck([0, 255])
+
+
+def test_deck_loads_out_with_the_pfd_clock_input_alone():
+    body = dtcbits.deck([0, 255])
+    assert dtcbits.PFD_LOAD not in body.split("\n")
+    assert all(line in body.split("\n") for line in dtcmeas.CLOCK_INPUT)
+    assert body.count("xfbn clkneg out") == 1
+
+
+def test_deck_without_a_pfd_load_fails(monkeypatch):
+    monkeypatch.setattr(dtcmeas, "load_lines", lambda real: ["* out load", "cload out 0 10f"])
+    with pytest.raises(dtcbits.ComposeError):
+        dtcbits.deck([0, 255])
