@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclock import loop, loopbench, modelfit, noisefit, osc
+from tileclock.pump import measure_loop_pump
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
@@ -58,7 +59,7 @@ table = modelfit.read_cptable()
 codes = sorted(set(table.values()))
 
 # pump and filter, at every code the ROM can give
-pump = modelfit.measure_pump([codes[0], codes[-1]], folder / "pump")
+pump = measure_loop_pump([codes[0], codes[-1]], folder / "pump")
 icp = modelfit.pump_line(pump, codes)
 lap("pump")
 filt, misfit = modelfit.measure_filter(folder / "lpf")

@@ -143,3 +143,41 @@ def test_excess_charge_scales_with_width_and_current():
 def test_excess_charge_rejects_garbled_input(charge, current, width):
     with pytest.raises(ValueError):
         pump.excess_charge(charge, current, width)
+
+
+def test_loop_pump_deck_lets_the_truncation_error_set_the_step():
+    body = pump.loop_pump_deck(7)
+    assert "tran 10p 39.5n\n" not in body
+    assert "option chgtol=1e-18 trtol=1\ntran 10p 39.5n 0 300p\n" in body
+    assert "vcode0 icode0 0 {1*vdd}" in body and "vcode3 icode3 0 {0*vdd}" in body
+
+
+def test_loop_pump_deck_refuses_a_deck_it_cannot_edit(monkeypatch):
+    monkeypatch.setattr(pump.modelfit, "pump_deck", lambda code, vctrl=0.6: "tran 20p 39.5n\n")
+    with pytest.raises(ValueError):
+        pump.loop_pump_deck(7)
+
+
+def fake_run(charges):
+    def run(body, folder, name, title=None):
+        code = int(name.removeprefix("pump_c"))
+        return "\n".join(f"{key} = {value:.6e}" for key, value in charges[code].items()) + "\n"
+    return run
+
+
+def test_measure_loop_pump_known_answer(monkeypatch, tmp_path):
+    # 50 uA, FB 20 ps late at balance: in step the pump drives 1 fC down
+    icp, delay = 50e-6, pump.modelfit.PUMP_DELAY
+    charges = {7: {"q_zero": -icp * 20e-12, "q_late": icp * delay, "q_early": -icp * delay},
+               8: {"q_zero": icp * 5e-12, "q_late": 2 * icp * delay, "q_early": -2 * icp * delay}}
+    monkeypatch.setattr(pump.ngspice, "run", fake_run(charges))
+    found = pump.measure_loop_pump([8, 7, 7], tmp_path)
+    assert sorted(found) == [7, 8]
+    assert found[7] == (pytest.approx(50e-6, rel=1e-6), pytest.approx(20e-12, rel=1e-6))
+    assert found[8] == (pytest.approx(100e-6, rel=1e-6), pytest.approx(-2.5e-12, rel=1e-6))
+
+
+def test_measure_loop_pump_missing_charge_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump.ngspice, "run", fake_run({7: {"q_zero": 0.0, "q_late": 1e-14}}))
+    with pytest.raises(pump.ngspice.SimulationError):
+        pump.measure_loop_pump([7], tmp_path)
