@@ -111,12 +111,13 @@ with open(folder / "model_sweep.txt", "w") as out:
                   f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
 
 # relock and spur: the loop model around the logic
-loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump, filt, folder)
+dtc_delays, _ = loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump,
+                                 filt, folder)
 lap("loop")
 
 # jitter estimate, at the corner that the specification states it at
 if noisefit.jitter_corner():
-    estimate = noisefit.estimate(curves, middles, table, icp, filt, folder / "noise")
+    estimate = noisefit.estimate(curves, middles, table, icp, filt, dtc_delays, folder / "noise")
     estimate.write_table(folder / "noise_sources.txt")
     print("\n".join(estimate.lines()))
     lap("jitter")

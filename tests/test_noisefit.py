@@ -150,6 +150,25 @@ def test_pump_noise_white_by_duty_and_slow_by_duty_squared():
         noisefit.pump_current_noise(frequency, np.full(13, 1e-22), 12e-9, offsets)
 
 
+def test_dtc_lsb_from_the_loop_delays():
+    delays = 260e-12 + 3e-12 * np.arange(256)
+    assert noisefit.dtc_lsb(delays) == pytest.approx(3e-12, rel=1e-9)
+    bent = delays + 40e-12 * (np.arange(256) / 255) ** 2
+    assert noisefit.dtc_lsb(bent) == pytest.approx(3e-12 + 40e-12 / 255, rel=1e-9)
+
+
+def test_dtc_lsb_refuses_falling_short_or_garbled_delays():
+    delays = 260e-12 + 3e-12 * np.arange(256)
+    with pytest.raises(noisefit.NoiseFitError):
+        noisefit.dtc_lsb(delays[::-1])
+    with pytest.raises(noisefit.NoiseFitError):
+        noisefit.dtc_lsb(delays[:255])
+    garbled = delays.copy()
+    garbled[7] = np.nan
+    with pytest.raises(noisefit.NoiseFitError):
+        noisefit.dtc_lsb(garbled)
+
+
 def test_edge_window_is_charge_over_current():
     edge = noisefit.EdgeNoise(np.geomspace(1e3, 1e9, 13), np.full(13, 1e-22), -400e-6, 100e-15, 0.6)
     assert edge.window == pytest.approx(150e-12)

@@ -49,7 +49,8 @@ def cases(curves, middles, icp, pump, filt, delays, tc, temperature):
 
 
 def report(curves, middles, icp, pump, filt, folder):
-    """Measure the dtc, run every case and print the relock and spur figures with what was swept."""
+    """Measure the dtc, run every case and print the relock and spur figures with what was swept.
+    Returns the delay of every dtc code and the records of every step."""
     started = loop.cpu_seconds()
     every, misfit, tc, temperature = dtcbits.at_corner(folder / "dtc")
     dtc_seconds = loop.cpu_seconds() - started
@@ -126,4 +127,4 @@ def report(curves, middles, icp, pump, filt, folder):
                       f"{record.get('fb_mean_ps', 0):.3f}  {record.get('fb_rms_ps', 0):.3f}  {record.get('band', '-')}  "
                       f"{record.get('slips', '-')}  {record.get('ofs', '-')}  {record.get('gain', '-')}  "
                       f"{record.get('cal_fail', '-')}  {record.get('error', '')}\n")
-    return records
+    return every, records

@@ -587,13 +587,15 @@ def measure_edges(cases, folder):
             for name, case in cases.items()}
 
 
-def measure_dtc_lsb(folder):
-    """(delay at code 0, LSB) in seconds of the dtc at trim 0 with its loads, from codes 0 and 255."""
-    delay, _ = dtcmeas.sweep(folder, "dtc_ends", [0, 255], trim=0, real=True)
-    lsb = (delay[1] - delay[0]) / 255
+def dtc_lsb(delays):
+    """LSB (s) of the dtc from the delays of codes 0 to 255 that the loop bench measured as the dtc sits in the loop."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (256,) or not np.all(np.isfinite(delays)):
+        raise NoiseFitError("the dtc's LSB needs one finite delay for each of the 256 codes")
+    lsb = (delays[-1] - delays[0]) / 255
     if not lsb > 0:
-        raise NoiseFitError(f"the dtc's delay does not rise from code 0 to 255 ({delay[0]:.3g}, {delay[1]:.3g} s)")
-    return float(delay[0]), float(lsb)
+        raise NoiseFitError(f"the dtc's delay does not rise from code 0 to 255 ({delays[0]:.3g}, {delays[-1]:.3g} s)")
+    return float(lsb)
 
 
 # the estimate
@@ -704,8 +706,9 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime
 
 
-def estimate(curves, middles, table, icp, filt, folder):
-    """Jitter at CLK_OUT over loopnoise.BAND at each of WORDS, from the blocks at this corner."""
+def estimate(curves, middles, table, icp, filt, dtc_delays, folder):
+    """Jitter at CLK_OUT over loopnoise.BAND at each of WORDS, from the blocks at this corner and
+    the delay of every dtc code that the loop ran with."""
     folder = Path(folder)
     start = cpu_seconds()
     offsets = loopnoise.offsets()
@@ -718,8 +721,8 @@ def estimate(curves, middles, table, icp, filt, folder):
     ring_white, ring_excess = loopnoise.ring_phase_noise(offsets, white_rate, excess_rate)
     ring = ring_white + ring_excess
 
-    # dtc grid ends, and the code at half a ring period
-    dtc_start, lsb = measure_dtc_lsb(folder)
+    # dtc LSB, and the code at half a ring period
+    lsb = dtc_lsb(dtc_delays)
     mid_code = int(np.clip(round(0.5 / first.ring_hz / lsb), 0, 255))
 
     # edges
