@@ -489,10 +489,13 @@ def run(cases, folder):
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "rtlloop_build.log")
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
+    # cocotb rewrites the asserts of every module that is imported under it, and since it writes
+    # no bytecode there, scipy was compiled afresh on every run (about 10 s of CPU). The cases
+    # raise their own errors, so the rewriting is turned off.
+    environment = {SETUP: str(setup), RESULTS: str(results), "COCOTB_REWRITE_ASSERTION_FILES": ""}
     try:
         runner.test(test_module="tileclock.rtlcases", hdl_toplevel=TOP, build_dir=folder / "rtlloop_build",
-                    test_dir=folder, seed=1, extra_env={SETUP: str(setup), RESULTS: str(results)},
-                    log_file=folder / "rtlloop_sim.log")
+                    test_dir=folder, seed=1, extra_env=environment, log_file=folder / "rtlloop_sim.log")
     except SystemExit:
         pass
     if not results.exists():
