@@ -89,6 +89,9 @@ netlist and then sweeps the linear gain.
    43), so a parabola through 0.5, 0.6 and 0.7 V would bend back below 0.5 V.
 3. The pump runs at the lowest and highest code that the used bands take, with FB in step,
    500 ps late and 500 ps early, and Icp of every code lies on the line through the two.
+   Its step is set by the truncation error, with the charge tolerance at 1e-18 C because the
+   charges on the pfd and cp nodes are a few fC. A fixed 10 ps step left the balance point
+   0.8 ps short of a 2.5 ps run at typical.
 4. R, C1 and C2 are fitted to the lpf's admittance from 10 kHz to 300 MHz.
 5. Each word on a grid of 0.005, and each word beside a change of band, is placed on the
    band that is nearest the word's frequency at 0.6 V (as the band search keeps it), at the
@@ -151,10 +154,12 @@ residue period is taken out, which removes drift and none of the periodic error.
 amplitude dt in its spectrum gives a spur of 20 log10(pi f dt) at CLK_OUT's frequency f
 (W x 50 MHz). For example, 2 ps at 24.01 gives -42.5 dBc at 1 MHz.
 
-The model bench measures the dtc with the pfd and sampler on its output, the bias cell and the
-loop's DIV high time. A sweep of all 256 codes that way costs about ten CPU minutes, so the
-bench runs codes 0 and 255, each bit alone and beside all the others, and the grid codes
-(26 codes with the warm-up), and composes every code as
+The model bench measures the dtc with the sampler and the pfd's fb input on its output, the
+bias cell and the loop's DIV high time. The pfd's REF is held low there, so only the clock
+input of its DN flip-flop switches, and the kit flip-flop's stand-in takes the pfd's place
+(within 0.09 ps of the whole pfd at every code at typical). A sweep of all 256 codes that way
+costs several CPU minutes, so the bench runs codes 0 and 255, each bit alone and beside all
+the others, and the grid codes (22 codes after 8 warm-up cycles), and composes every code as
 d0 + x + a2 x^2 / s + a3 x^3 / s^2, with x the sum of the code's bit weights and s their
 total. It fails if that leaves more than 0.5 ps at a measured code. A second short run at the
 temperature end farther from the corner's gives the gain's temperature coefficient.
@@ -250,8 +255,8 @@ dtc, outbuf         input switched: its noise current S_i, the current I that ch
                     period for 30.8765432
 DTC quantization    dither picks code k + 1 with the fraction of x as its probability, an
                     error of LSB^2 frac (1 - frac) in variance, LSB^2 / 6 over residues spread
-                    evenly, white at 100 MHz; none at an integer word. The LSB comes from the
-                    dtc at codes 0 and 255 with its loads
+                    evenly, white at 100 MHz; none at an integer word. The LSB is the full
+                    scale of the dtc delays that the loop ran with, over 255
 =================== ========================================================================
 
 Not counted: the ldo, which is not built yet (its noise and the ring's supply pushing), and
