@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclock import loop, loopbench, modelfit, noisefit, osc
+from tileclock.pump import measure_loop_pump
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
@@ -58,7 +59,7 @@ table = modelfit.read_cptable()
 codes = sorted(set(table.values()))
 
 # pump and filter, at every code the ROM can give
-pump = modelfit.measure_pump([codes[0], codes[-1]], folder / "pump")
+pump = measure_loop_pump([codes[0], codes[-1]], folder / "pump")
 icp = modelfit.pump_line(pump, codes)
 lap("pump")
 filt, misfit = modelfit.measure_filter(folder / "lpf")
@@ -110,12 +111,13 @@ with open(folder / "model_sweep.txt", "w") as out:
                   f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
 
 # relock and spur: the loop model around the logic
-loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump, filt, folder)
+dtc_delays, _ = loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump,
+                                 filt, folder)
 lap("loop")
 
 # jitter estimate, at the corner that the specification states it at
 if noisefit.jitter_corner():
-    estimate = noisefit.estimate(curves, middles, table, icp, filt, folder / "noise")
+    estimate = noisefit.estimate(curves, middles, table, icp, filt, dtc_delays, folder / "noise")
     estimate.write_table(folder / "noise_sources.txt")
     print("\n".join(estimate.lines()))
     lap("jitter")

@@ -49,7 +49,8 @@ def cases(curves, middles, icp, pump, filt, delays, tc, temperature):
 
 
 def report(curves, middles, icp, pump, filt, folder):
-    """Measure the dtc, run every case and print the relock and spur figures with what was swept."""
+    """Measure the dtc, run every case and print the relock and spur figures with what was swept.
+    Returns the delay of every dtc code and the records of every step."""
     started = loop.cpu_seconds()
     every, misfit, tc, temperature = dtcbits.at_corner(folder / "dtc")
     dtc_seconds = loop.cpu_seconds() - started
@@ -133,4 +134,4 @@ def report(curves, middles, icp, pump, filt, folder):
                       f"{record.get('slips', '-')}  {record.get('ofs', '-')}  {record.get('bal', '-')}  "
                       f"{record.get('gain', '-')}  {record.get('cal_fail', '-')}  {record.get('lock_us', '-')}  "
                       f"{record.get('error', '')}\n")
-    return records
+    return every, records

@@ -215,6 +215,11 @@ class LoopHarness:
         self.reached = None
         self.costs = {"edges": 0, "searches": 0, "model_s": 0.0}
 
+        # handles of every pin that the DIV task touches once an edge, looked up once
+        self.sync, self.searching = dut.sync, dut.sequencer.searching
+        self.sign = None
+        self.wide = None
+
     def now(self):
         return get_sim_time(unit="ps") * 1e-12
 
@@ -224,6 +229,7 @@ class LoopHarness:
         dut.rst_n.value = 0
         for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "div", "sign", "wide", "count"):
             getattr(dut, name).value = 0
+        self.sign = self.wide = 0
 
         # the tasks start once the reset holds the mmd, so none sees the loop of a case before
         await RisingEdge(dut.ref_clk)
@@ -300,7 +306,7 @@ class LoopHarness:
         return float(first + (self.dtc_delays[code] - first) * self.dtc_scale)
 
     def _running(self):
-        return str(self.dut.sync.value) == "0" and str(self.dut.sequencer.searching.value) == "0"
+        return str(self.sync.value) == "0" and str(self.searching.value) == "0"
 
     async def _watch_hold(self):
         while True:
@@ -309,12 +315,15 @@ class LoopHarness:
 
     async def _div(self):
         dut = self.dut
-        searching = dut.sequencer.searching
+        searching = self.searching
+        div, sign, wide, p_pin, ext_pin = dut.div, dut.sign, dut.wide, dut.p, dut.ext
+        code_pin, ofs_pin, bal_pin = dut.code, dut.ofs, dut.bal
+        high = round(DIV_HIGH * 1e12)
         while True:
             while not self._running():
                 # searching falls with the same REF edge that raises sync, so both are read
                 # once every update of that edge is in
-                await First(FallingEdge(dut.sync), FallingEdge(searching))
+                await First(FallingEdge(self.sync), FallingEdge(searching))
                 await ReadOnly()
             start = self.now()
             band, icode = int(dut.band.value), int(dut.icode.value)
@@ -329,7 +338,7 @@ class LoopHarness:
                 self.loop.set_icode(icode)
             self.loop.theta = 0.0
             self.restarts.append(start)
-            modulus = int(dut.p.value) + 32 * int(dut.ext.value)
+            modulus = int(p_pin.value) + 32 * int(ext_pin.value)
             first = True
             while True:
                 clock = time.perf_counter()
@@ -352,18 +361,23 @@ class LoopHarness:
                     self.hold_rose = None
                     break
                 clock = time.perf_counter()
-                code = int(dut.code.value)
-                ofs, bal = int(dut.ofs.value), int(dut.bal.value)
+                code = int(code_pin.value)
+                ofs, bal = int(ofs_pin.value), int(bal_pin.value)
                 feedback = self.loop.feedback(rise + self.dtc_delay(code), ofs, bal)
                 self.costs["model_s"] += time.perf_counter() - clock
-                dut.sign.value = feedback.sign
-                dut.wide.value = feedback.wide
-                dut.div.value = 1
+                # sign and wide change only at DIV edges, so an equal value is not written again
+                if feedback.sign != self.sign:
+                    sign.value = feedback.sign
+                    self.sign = feedback.sign
+                if feedback.wide != self.wide:
+                    wide.value = feedback.wide
+                    self.wide = feedback.wide
+                div.value = 1
                 self.edges.append((ring, modulus, feedback.error, feedback.vctrl, self.loop.pfd))
                 self.costs["edges"] += 1
-                modulus = int(dut.p.value) + 32 * int(dut.ext.value)
-                await Timer(round(DIV_HIGH * 1e12), unit="ps")
-                dut.div.value = 0
+                modulus = int(p_pin.value) + 32 * int(ext_pin.value)
+                await Timer(high, unit="ps")
+                div.value = 0
                 if first:
                     self.loop.release(self.now())
                     first = False
@@ -482,10 +496,13 @@ def run(cases, folder):
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "rtlloop_build.log")
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
+    # cocotb rewrites the asserts of every module that is imported under it, and since it writes
+    # no bytecode there, scipy was compiled afresh on every run (about 10 s of CPU). The cases
+    # raise their own errors, so the rewriting is turned off.
+    environment = {SETUP: str(setup), RESULTS: str(results), "COCOTB_REWRITE_ASSERTION_FILES": ""}
     try:
         runner.test(test_module="tileclock.rtlcases", hdl_toplevel=TOP, build_dir=folder / "rtlloop_build",
-                    test_dir=folder, seed=1, extra_env={SETUP: str(setup), RESULTS: str(results)},
-                    log_file=folder / "rtlloop_sim.log")
+                    test_dir=folder, seed=1, extra_env=environment, log_file=folder / "rtlloop_sim.log")
     except SystemExit:
         pass
     if not results.exists():
