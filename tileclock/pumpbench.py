@@ -13,8 +13,12 @@ CODES = (0, 15, 63)
 VCTRL = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
 
-# The charge per cycle drifts for several cycles after the operating point while the replica
-# loop and the gate lines settle, so the delays come after eight cycles.
+# The charge per cycle drifts after the operating point while the replica loop and the gate
+# lines settle, and eight cycles do not finish it. At typ, vctrl 0.6 V (pump bench, commit
+# da652a0, schematic) the zero-delay charge of sample 1 reads -5.16 fC after eight cycles and
+# -5.61 fC after thirty, 43.3 against 46.5 ps of offset, and sample 3 reads 32.8 against
+# 37.2 ps. Sample 3's operating point also leaves the UP latch of the pfd set, so its first
+# cycle pumps 184 fC where sample 1's pumps -9.7 fC.
 SETTLE = 8
 DELAYS = (-100e-12, 0.0, 100e-12)
 
