@@ -43,12 +43,126 @@ def test_static_deck_drives_each_instance_in_its_state():
 
 
 def test_one_sided_transient_holds_the_other_side_off():
-    up = pumpbench.transient(0.6, (0.0,), "up")
-    down = pumpbench.transient(0.6, (0.0,), "dn")
+    start = {"vctrl": 0.6}
+    up = pumpbench.transient(0.6, (0.0,), start, "up")
+    down = pumpbench.transient(0.6, (0.0,), start, "dn")
     assert re.search(r"^xcp vddc 0 up upb 0 vddp icode0", up, re.M)
     assert re.search(r"^xcp vddc 0 0 vddp dn dnb icode0", down, re.M)
     assert up.count("meas tran charge") == 1
-    assert pumpbench.transient(0.6, pumpbench.DELAYS).count("meas tran charge") == 3
+    assert pumpbench.transient(0.6, pumpbench.DELAYS, start).count("meas tran charge") == 3
+    assert re.search(r"^xcp vddc 0 0 vddp dn dnb icode0", pumpbench.settle_deck(0.6, "a.raw", "dn"), re.M)
+
+
+def test_settle_deck_clears_the_latches_and_ends_on_a_cycle():
+    deck = pumpbench.settle_deck(0.3, "settle.raw")
+    stop = pumpbench.SETTLE * pumpbench.PERIOD
+    assert ".ic v(xpfd.rstb)=0" in deck
+    assert re.search(rf"^tran 0.5n {stop:.6e} \S+ 500p$", deck, re.M)
+    assert "write settle.raw" in deck
+    # four corners of fb in every cycle, every one before the end
+    edges = re.search(r"pwl\((.*)\)", deck)[1].split()[2::2]
+    assert len(edges) == 4 * pumpbench.SETTLE
+    assert float(edges[-1]) < stop - 3e-9
+
+
+def test_transient_starts_every_node_and_measures_after_the_tight_cycles():
+    start = {f"n{k}": k / 10 for k in range(10)}
+    deck = pumpbench.transient(0.9, pumpbench.DELAYS, start)
+    assert deck.count(".ic ") == 2
+    assert ".ic v(n0)=0 v(n1)=0.1" in deck
+    assert "let start9 = v(n9)[0]" in deck
+    begin = pumpbench.START - pumpbench.PERIOD / 2 + pumpbench.TIGHT * pumpbench.PERIOD
+    assert f"charge0 integ i(vctrl) from={begin:.6e} to={begin + pumpbench.PERIOD:.6e}" in deck
+
+
+# joining the two runs
+
+def raw_file(path, points, names=("v(a)", "v(xcp.b)", "i(vctrl)", "v(n.xcp.xm1.nsg13_lv_nmos#gp)")):
+    """ASCII raw file of a transient: time and NAMES at each of POINTS (tuples, time first)."""
+    lines = ["Title: * t", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(points)}", "Variables:", "\t0\ttime\ttime"]
+    for index, name in enumerate(names, 1):
+        lines.append(f"\t{index}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}")
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{point[0]:.16e}")
+        lines += [f"\t{value:.16e}" for value in point[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_last_point_known_answer(tmp_path):
+    path = raw_file(tmp_path / "s.raw", [(1e-9, 0.1, 0.2, 1e-6, 0.3), (2e-9, 0.75, -0.5, 2e-6, 0.5)])
+    assert pumpbench.read_last_point(path, 2e-9) == {"a": 0.75, "xcp.b": -0.5}
+
+
+def test_last_point_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.read_last_point(tmp_path / "none.raw", 2e-9)
+    path = raw_file(tmp_path / "s.raw", [(1e-9, 0.1, 0.2, 1e-6, 0.3), (2e-9, 0.75, -0.5, 2e-6, 0.5)])
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.read_last_point(path, 3e-9)
+    text = path.read_text()
+    for broken in (text.rsplit("\n", 2)[0], text.replace("7.5000000000000000e-01", "7.5000000000000000e-0x"),
+                   text.replace("No. Points: 2", "No. Points: 3"), text.replace("Values:", ""),
+                   text.replace("7.5000000000000000e-01", "nan")):
+        path.write_text(broken)
+        with pytest.raises(ngspice.SimulationError):
+            pumpbench.read_last_point(path, 2e-9)
+
+
+def test_initial_conditions_keep_every_node():
+    volts = {f"x{k}": 0.1 * k for k in range(9)}
+    lines = pumpbench.initial_conditions(volts).splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith(".ic v(x0)=0 v(x1)=0.1 ")
+    assert lines[1] == ".ic v(x8)=0.8"
+    assert pumpbench.initial_conditions({"a": -1.23456789012}) == ".ic v(a)=-1.23456789"
+    with pytest.raises(ValueError):
+        pumpbench.initial_conditions({})
+    with pytest.raises(ValueError):
+        pumpbench.initial_conditions({"a": float("nan")})
+
+
+def test_join_reports_the_worst_node_in_either_order():
+    volts = {"a": 0.5, "b": 0.7}
+    assert pumpbench.check_join(volts, {"start0": 0.5002, "start1": 0.7005}) == pytest.approx((5e-4, "b"))
+    assert pumpbench.check_join(volts, {"start0": 0.4995, "start1": 0.7002}) == pytest.approx((5e-4, "a"))
+
+
+def test_join_fails_on_a_jump_or_a_missing_point():
+    volts = {"a": 0.5, "b": 0.7}
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.check_join(volts, {"start0": 0.5, "start1": 0.702})
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.check_join(volts, {"start0": 0.5, "start1": -0.7})
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.check_join(volts, {"start0": 0.5})
+
+
+def test_offset_fails_when_the_first_run_leaves_no_raw(tmp_path, monkeypatch):
+    monkeypatch.setattr(pumpbench, "run", lambda *args, **kwargs: "")
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.offset(tmp_path, 0.6)
+
+
+def test_offset_fails_when_the_runs_do_not_join(tmp_path, monkeypatch):
+    stop = pumpbench.SETTLE * pumpbench.PERIOD
+
+    def fake(body, folder, name, title=None):
+        if name.endswith("_settle"):
+            raw_file(tmp_path / f"{name}.raw", [(stop, 0.6, 0.3, 0.0, 0.0)])
+            return ""
+        found = {f"charge{k}": (k - 1) * 1e-15 for k in range(3)}
+        found.update({f"{line}_{edge}": 1e-9 for line in pumpbench.PULSE_LINES for edge in ("on", "off")})
+        return "\n".join(f"{key} = {value}" for key, value in found.items()) + f"\nstart0 = 0.6\nstart1 = {joined}\n"
+
+    monkeypatch.setattr(pumpbench, "run", fake)
+    joined = 0.3
+    assert pumpbench.offset(tmp_path, 0.6)[0] == pytest.approx(0.0, abs=1e-15)
+    joined = 0.35
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.offset(tmp_path, 0.6)
 
 
 # figures

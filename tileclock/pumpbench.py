@@ -1,9 +1,13 @@
 """Decks and runs of the pump benches: cp with its pfd at held vctrl, and the cp held in each state."""
 
 import os
+import re
+from pathlib import Path
+
+import numpy as np
 
 from tileclock import pump
-from tileclock.ngspice import run, values
+from tileclock.ngspice import SimulationError, run, values
 
 PERIOD = 10e-9
 EDGE = 100e-12
@@ -13,18 +17,22 @@ CODES = (0, 15, 63)
 VCTRL = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
 
-# The charge per cycle drifts after the operating point while the replica loop and the gate
-# lines settle, and eight cycles do not finish it. At typ, vctrl 0.6 V (pump bench, commit
-# da652a0, schematic) the zero-delay charge of sample 1 reads -5.16 fC after eight cycles and
-# -5.61 fC after thirty, 43.3 against 46.5 ps of offset, and sample 3 reads 32.8 against
-# 37.2 ps. Sample 3's operating point also leaves the UP latch of the pfd set, so its first
-# cycle pumps 184 fC where sample 1's pumps -9.7 fC.
-SETTLE = 8
+# The charge per cycle drifts for tens of cycles after the operating point while the replica
+# loop and the gate lines settle. At typ, vctrl 0.6 V (pump bench, commit da652a0, schematic)
+# sample 1 reads 43.3 ps of offset after eight cycles and 46.5 ps after thirty. So each vctrl
+# takes two runs: SETTLE cycles at loose tolerances and a long step, whose last point starts
+# the second run through .ic on every node, then TIGHT cycles and the measured ones at STEP.
+SETTLE = 24
+TIGHT = 1
 DELAYS = (-100e-12, 0.0, 100e-12)
+LOOSE = "option method=trap reltol=1e-3 trtol=7\ntran 0.5n {stop:.6e} {start:.6e} 500p"
 
 # Offsets of 1 fC need the step held within the pulses. trtol = 1 with 50 ps at most agreed
 # with a 5 ps step to 0.1 fC at typical, where the default control was 2 fC off.
 STEP = "option method=trap trtol=1 reltol=1e-4\ntran 5p {stop:.6e} 0 50p"
+
+# The second run's first point must repeat the first run's last to this (V)
+JOIN = 1e-3
 
 LINES = {"both": "up upb dn dnb", "up": "up upb 0 vddp", "dn": "0 vddp dn dnb"}
 PULSE_LINES = ("up", "upb", "dn", "dnb")
@@ -43,10 +51,10 @@ def code_sources(code, prefix=""):
     return "\n".join(f"vcode{prefix}{k} icode{prefix}{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(6))
 
 
-def fb_edges(delays):
+def fb_edges(settle, delays):
     """fb: SETTLE cycles in step with ref, then one cycle at each delay."""
     points = ["0 0"]
-    for cycle, delay in enumerate([0.0] * SETTLE + list(delays)):
+    for cycle, delay in enumerate([0.0] * settle + list(delays)):
         start = START + cycle * PERIOD - EDGE / 2 + delay
         for time, level in ((start, 0), (start + EDGE, 1), (start + PERIOD / 2, 1), (start + PERIOD / 2 + EDGE, 0)):
             points.append(f"{time:.6e} {{{level}*vdd}}")
@@ -60,25 +68,11 @@ def window(cycle):
 
 # transients of the cp with its pfd
 
-def transient(vctrl, delays, lines="both"):
-    """ref, fb, pfd, cp and lpf with vctrl held; the charge into vctrl in every measured cycle.
+def circuit(vctrl, settle, delays, lines):
+    """ref, fb, pfd, cp and lpf with vctrl held, fb in step for SETTLE cycles and then at each delay.
 
     LINES picks the switch lines the pfd drives (LINES): both sides, or UP or DN alone with
     the other side held off."""
-    half = half_vdd()
-    measures = []
-    for index in range(len(delays)):
-        begin, end = window(SETTLE + index)
-        measures.append(f"meas tran charge{index} integ i(vctrl) from={begin:.6e} to={end:.6e}")
-    zero = SETTLE + list(delays).index(0.0)
-    begin = window(zero)[0]
-    for name, first in (("up", "rise"), ("upb", "fall"), ("dn", "rise"), ("dnb", "fall")):
-        last = "fall" if first == "rise" else "rise"
-        measures.append(f"meas tran {name}_on when v({name})={half:.4f} {first}=1 from={begin:.6e}")
-        measures.append(f"meas tran {name}_off when v({name})={half:.4f} {last}=1 from={begin:.6e}")
-    names = [line.split()[2] for line in measures]
-    measures.append("print " + " ".join(names))
-    stop = window(SETTLE + len(delays) - 1)[1]
     return f"""
 vddp vddp 0 {{vdd}}
 vddc vddc 0 {{vdd}}
@@ -90,27 +84,161 @@ vhold hold 0 0
 
 * ref and fb with 100 ps edges through 100 Ohm
 vref refs 0 pulse(0 {{vdd}} {START - EDGE / 2:.6e} {EDGE:.6e} {EDGE:.6e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
-vfb fbs 0 pwl({fb_edges(delays)})
+vfb fbs 0 pwl({fb_edges(settle, delays)})
 rref refs ref 100
 rfb fbs fb 100
 
 xpfd vddp 0 ref fb up upb dn dnb pfd
 xcp vddc 0 {LINES[lines]} icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl cp
 xlpf vctrl 0 lpf
+"""
+
+
+def settle_deck(vctrl, raw, lines="both"):
+    """First run: SETTLE cycles in step at loose tolerances, its last point written to RAW (ASCII)."""
+    stop = SETTLE * PERIOD
+    # The operating point can leave the pfd's UP latch set (typ sample 3 at commit 08bcb29), which
+    # pumps 184 fC in the first cycle and costs 1,901 Newton iterations against 246. Holding the
+    # reset low through the operating point starts both latches cleared at every sample.
+    return f"""{circuit(vctrl, SETTLE, (), lines)}
+.ic v(xpfd.rstb)=0
+
+.control
+{LOOSE.format(stop=stop, start=stop - EDGE)}
+set filetype=ascii
+write {raw}
+.endc
+"""
+
+
+def transient(vctrl, delays, start, lines="both"):
+    """Second run from the node voltages START: TIGHT cycles in step, then one at each delay, with
+    the charge into vctrl in every measured cycle and the first point of every started node."""
+    half = half_vdd()
+    measures = []
+    for index in range(len(delays)):
+        begin, end = window(TIGHT + index)
+        measures.append(f"meas tran charge{index} integ i(vctrl) from={begin:.6e} to={end:.6e}")
+    zero = TIGHT + list(delays).index(0.0)
+    begin = window(zero)[0]
+    for name, first in (("up", "rise"), ("upb", "fall"), ("dn", "rise"), ("dnb", "fall")):
+        last = "fall" if first == "rise" else "rise"
+        measures.append(f"meas tran {name}_on when v({name})={half:.4f} {first}=1 from={begin:.6e}")
+        measures.append(f"meas tran {name}_off when v({name})={half:.4f} {last}=1 from={begin:.6e}")
+    names = [line.split()[2] for line in measures]
+    measures.append("print " + " ".join(names))
+    stop = window(TIGHT + len(delays) - 1)[1]
+    return f"""{circuit(vctrl, TIGHT, delays, lines)}
+{initial_conditions(start)}
 
 .control
 {STEP.format(stop=stop)}
 {chr(10).join(measures)}
+{first_points(start)}
 .endc
 """
+
+
+# joining the two runs
+
+def read_last_point(path, stop):
+    """{node: volts} at the last point of an ASCII raw file of a transient, which must end at STOP (s).
+
+    Node names are as in the deck (hierarchical, lower case); branch currents and the nodes
+    inside a device model are left out."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+        count = int(next(line for line in lines[:first] if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines[:first] if line.startswith("No. Points:")).split(":")[1])
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+
+    names = []
+    for line in lines[first:values_at]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(names)):
+            raise SimulationError(f"{path}: unreadable variable line {line.strip()!r}")
+        names.append((words[1], words[2]))
+    if len(names) != count or not names or names[0][0] != "time":
+        raise SimulationError(f"{path}: {len(names)} of {count} variables, time first expected")
+
+    words = " ".join(lines[values_at + 1:]).split()
+    if points < 1 or len(words) != points * (count + 1) or words[-count - 1] != str(points - 1):
+        raise SimulationError(f"{path}: {len(words)} words for {points} points of {count} variables")
+    try:
+        numbers = [float(word) for word in words[-count:]]
+    except ValueError:
+        raise SimulationError(f"{path}: a value of the last point is not a number") from None
+    if not all(np.isfinite(numbers)):
+        raise SimulationError(f"{path}: the last point holds a value that is not finite")
+    if abs(numbers[0] - stop) > 1e-12:
+        raise SimulationError(f"{path}: the last point is at {numbers[0]:.6e} s, not {stop:.6e} s")
+
+    volts = {}
+    for (name, kind), value in zip(names[1:], numbers[1:]):
+        node = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if kind == "voltage" and node:
+            volts[node[1].lower()] = value
+    if not volts:
+        raise SimulationError(f"{path} holds no node voltage")
+    return volts
+
+
+def initial_conditions(volts):
+    """.ic lines setting every node of VOLTS, eight to a line."""
+    if not volts:
+        raise ValueError("no node voltages to start from")
+    terms = []
+    for node, value in volts.items():
+        if not np.isfinite(value):
+            raise ValueError(f"node {node} is {value}")
+        terms.append(f"v({node})={value:.9g}")
+    return "\n".join(".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8))
+
+
+def first_points(volts):
+    """Control lines printing the first point of every node of VOLTS as start0, start1, ..."""
+    lines = [f"let start{index} = v({node})[0]" for index, node in enumerate(volts)]
+    names = [f"start{index}" for index in range(len(volts))]
+    lines += ["print " + " ".join(names[k:k + 16]) for k in range(0, len(names), 16)]
+    return "\n".join(lines)
+
+
+def check_join(volts, found, tolerance=JOIN):
+    """Raise unless the second run's first point (start0, ... in FOUND) repeats VOLTS to TOLERANCE (V)."""
+    worst, where = 0.0, None
+    for index, (node, value) in enumerate(volts.items()):
+        key = f"start{index}"
+        if key not in found:
+            raise SimulationError(f"the second run printed no first point of {node}")
+        error = abs(found[key] - value)
+        if not error <= tolerance:
+            raise SimulationError(f"the second run starts {node} at {found[key]:.6g} V, the first ended it at {value:.6g} V")
+        if error > worst:
+            worst, where = error, node
+    return worst, where
+
+
+def settled(folder, name, vctrl, delays, lines="both", needed=()):
+    """Both runs at VCTRL; the values the second run printed, with NEEDED checked present."""
+    raw = f"{name}_settle.raw"
+    run(settle_deck(vctrl, raw, lines), folder, f"{name}_settle")
+    start = read_last_point(Path(folder) / raw, SETTLE * PERIOD)
+    found = values(run(transient(vctrl, delays, start, lines), folder, name), needed)
+    check_join(start, found)
+    return found
 
 
 def offset(folder, vctrl):
     """Static phase offset (s) at VCTRL, the charge of each delay, and the width and start of
     each pfd line at zero delay."""
-    name = f"pump_{tag(vctrl)}"
-    found = values(run(transient(vctrl, DELAYS), folder, name), [f"charge{k}" for k in range(len(DELAYS))]
-                   + [f"{line}_{edge}" for line in PULSE_LINES for edge in ("on", "off")])
+    needed = [f"charge{k}" for k in range(len(DELAYS))] + [f"{line}_{edge}" for line in PULSE_LINES for edge in ("on", "off")]
+    found = settled(folder, f"pump_{tag(vctrl)}", vctrl, DELAYS, needed=needed)
     charges = [found[f"charge{k}"] for k in range(len(DELAYS))]
     widths = {line: found[f"{line}_off"] - found[f"{line}_on"] for line in PULSE_LINES}
     starts = {line: found[f"{line}_on"] for line in PULSE_LINES}
@@ -119,8 +247,7 @@ def offset(folder, vctrl):
 
 def one_sided(folder, lines):
     """Charge per pulse with only the UP or only the DN switches driven, at zero delay and vctrl 0.6 V."""
-    found = values(run(transient(MIDDLE, (0.0,), lines), folder, f"pump_{lines}_only"), ["charge0"])
-    return found["charge0"]
+    return settled(folder, f"pump_{lines}_only", MIDDLE, (0.0,), lines, ["charge0"])["charge0"]
 
 
 # cp held in one state, DC
