@@ -53,16 +53,18 @@ def test_one_sided_transient_holds_the_other_side_off():
     assert re.search(r"^xcp vddc 0 0 vddp dn dnb icode0", pumpbench.settle_deck(0.6, "a.raw", "dn"), re.M)
 
 
-def test_settle_deck_clears_the_latches_and_ends_on_a_cycle():
+def test_settle_deck_clears_the_latches_and_keeps_the_span_ends():
     deck = pumpbench.settle_deck(0.3, "settle.raw")
-    stop = pumpbench.SETTLE * pumpbench.PERIOD
+    first, middle, last = (end * pumpbench.PERIOD for end in pumpbench.spans())
     assert ".ic v(xpfd.rstb)=0" in deck
-    assert re.search(rf"^tran 0.5n {stop:.6e} \S+ 500p$", deck, re.M)
+    assert re.search(rf"^tran 0.5n {last:.6e} {first - pumpbench.EDGE:.6e} 500p$", deck, re.M)
     assert "write settle.raw" in deck
-    # four corners of fb in every cycle, every one before the end
-    edges = re.search(r"pwl\((.*)\)", deck)[1].split()[2::2]
-    assert len(edges) == 4 * pumpbench.SETTLE
-    assert float(edges[-1]) < stop - 3e-9
+    # four corners of fb in every cycle and a point at each span end, every one in order
+    times = [float(word) for word in re.search(r"pwl\((.*)\)", deck)[1].split()[0::2]]
+    assert times == sorted(times)
+    assert len(times) == 1 + 4 * pumpbench.SETTLE + 2
+    assert f"{first:.6e} {{0*vdd}}" in deck and f"{middle:.6e} {{0*vdd}}" in deck
+    assert times[-1] < last - 3e-9
 
 
 def test_transient_starts_every_node_and_measures_after_the_tight_cycles():
@@ -91,24 +93,45 @@ def raw_file(path, points, names=("v(a)", "v(xcp.b)", "i(vctrl)", "v(n.xcp.xm1.n
     return path
 
 
-def test_last_point_known_answer(tmp_path):
-    path = raw_file(tmp_path / "s.raw", [(1e-9, 0.1, 0.2, 1e-6, 0.3), (2e-9, 0.75, -0.5, 2e-6, 0.5)])
-    assert pumpbench.read_last_point(path, 2e-9) == {"a": 0.75, "xcp.b": -0.5}
+def test_points_known_answer(tmp_path):
+    path = raw_file(tmp_path / "s.raw", [(1e-9, 0.1, 0.2, 1e-6, 0.3), (1.5e-9, 0.2, 0.1, 0, 0), (2e-9, 0.75, -0.5, 2e-6, 0.5)])
+    assert pumpbench.read_points(path, [1e-9, 2e-9]) == [{"a": 0.1, "xcp.b": 0.2}, {"a": 0.75, "xcp.b": -0.5}]
 
 
-def test_last_point_fails_on_a_missing_or_garbled_file(tmp_path):
+def test_points_fail_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        pumpbench.read_last_point(tmp_path / "none.raw", 2e-9)
+        pumpbench.read_points(tmp_path / "none.raw", [2e-9])
     path = raw_file(tmp_path / "s.raw", [(1e-9, 0.1, 0.2, 1e-6, 0.3), (2e-9, 0.75, -0.5, 2e-6, 0.5)])
-    with pytest.raises(ngspice.SimulationError):
-        pumpbench.read_last_point(path, 3e-9)
+    for times in ([3e-9], [1.2e-9, 2e-9]):
+        with pytest.raises(ngspice.SimulationError):
+            pumpbench.read_points(path, times)
     text = path.read_text()
     for broken in (text.rsplit("\n", 2)[0], text.replace("7.5000000000000000e-01", "7.5000000000000000e-0x"),
                    text.replace("No. Points: 2", "No. Points: 3"), text.replace("Values:", ""),
-                   text.replace("7.5000000000000000e-01", "nan")):
+                   text.replace("7.5000000000000000e-01", "nan"), text.replace(" 1\t", " 0\t")):
         path.write_text(broken)
         with pytest.raises(ngspice.SimulationError):
-            pumpbench.read_last_point(path, 2e-9)
+            pumpbench.read_points(path, [2e-9])
+
+
+def test_extrapolation_finds_the_end_of_a_decay():
+    # a at 1 V less 80, 40 and 20 mV; b rising to 0.5 V by 8, 4 and 2 mV
+    states = [{"a": 1 - 0.08 * 0.5 ** k, "b": 0.5 - 0.008 * 0.5 ** k} for k in range(3)]
+    start, decay = pumpbench.extrapolate(states)
+    assert decay == pytest.approx(0.5)
+    assert start["a"] == pytest.approx(1.0)
+    assert start["b"] == pytest.approx(0.5)
+    quiet = [{"a": 0.3 + 1e-6 * k} for k in (0, 2, 1)]
+    assert pumpbench.extrapolate(quiet) == ({"a": 0.3 + 1e-6}, 0.0)
+
+
+def test_extrapolation_fails_on_a_growing_or_turning_drift_or_missing_node():
+    growing = [{"a": 0.1}, {"a": 0.2}, {"a": 0.35}]
+    turning = [{"a": 0.1}, {"a": 0.2}, {"a": 0.15}]
+    slow = [{"a": 0.1}, {"a": 0.2}, {"a": 0.295}]
+    for states in (growing, turning, slow, [{"a": 0.1}, {"a": 0.2}, {"b": 0.3}], [{}, {}, {}]):
+        with pytest.raises(ngspice.SimulationError):
+            pumpbench.extrapolate(states)
 
 
 def test_initial_conditions_keep_every_node():
@@ -147,20 +170,21 @@ def test_offset_fails_when_the_first_run_leaves_no_raw(tmp_path, monkeypatch):
 
 
 def test_offset_fails_when_the_runs_do_not_join(tmp_path, monkeypatch):
-    stop = pumpbench.SETTLE * pumpbench.PERIOD
+    ends = [end * pumpbench.PERIOD for end in pumpbench.spans()]
 
     def fake(body, folder, name, title=None):
         if name.endswith("_settle"):
-            raw_file(tmp_path / f"{name}.raw", [(stop, 0.6, 0.3, 0.0, 0.0)])
+            raw_file(tmp_path / f"{name}.raw", [(ends[0], 0.6, 0.1, 0, 0), (ends[1], 0.6, 0.2, 0, 0), (ends[2], 0.6, 0.25, 0, 0)])
             return ""
         found = {f"charge{k}": (k - 1) * 1e-15 for k in range(3)}
         found.update({f"{line}_{edge}": 1e-9 for line in pumpbench.PULSE_LINES for edge in ("on", "off")})
         return "\n".join(f"{key} = {value}" for key, value in found.items()) + f"\nstart0 = 0.6\nstart1 = {joined}\n"
 
+    # xcp.b decays by half a span towards 0.3 V, where the second run must start
     monkeypatch.setattr(pumpbench, "run", fake)
     joined = 0.3
     assert pumpbench.offset(tmp_path, 0.6)[0] == pytest.approx(0.0, abs=1e-15)
-    joined = 0.35
+    joined = 0.25
     with pytest.raises(ngspice.SimulationError):
         pumpbench.offset(tmp_path, 0.6)
 

@@ -17,12 +17,17 @@ CODES = (0, 15, 63)
 VCTRL = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
 
-# The charge per cycle drifts for tens of cycles after the operating point while the replica
-# loop and the gate lines settle. At typ, vctrl 0.6 V (pump bench, commit da652a0, schematic)
-# sample 1 reads 43.3 ps of offset after eight cycles and 46.5 ps after thirty. So each vctrl
-# takes two runs: SETTLE cycles at loose tolerances and a long step, whose last point starts
-# the second run through .ic on every node, then TIGHT cycles and the measured ones at STEP.
-SETTLE = 24
+# The charge per cycle drifts for hundreds of cycles after the operating point, mostly through
+# the floating sources of the units that are switched off (cp5, sp5, cp6 and sp6 at code 15),
+# which still move by 7 mV in cycles 90 to 120. At typ sample 1, vctrl 0.3 V (pump bench,
+# commit 2655932, schematic) the offset reads 26.7 ps after 16 cycles, 29.3 ps after 60 and
+# 29.9 ps after 120. So each vctrl takes two runs. The first runs SETTLE cycles at loose
+# tolerances and a long step, and the node voltages at the ends of its last two spans of SPAN
+# cycles are extrapolated as one geometric decay (28.7 ps from 16 cycles in that case). The
+# second run starts there through .ic on every node and runs TIGHT cycles and the measured
+# ones at STEP.
+SETTLE = 16
+SPAN = 4
 TIGHT = 1
 DELAYS = (-100e-12, 0.0, 100e-12)
 LOOSE = "option method=trap reltol=1e-3 trtol=7\ntran 0.5n {stop:.6e} {start:.6e} 500p"
@@ -31,8 +36,13 @@ LOOSE = "option method=trap reltol=1e-3 trtol=7\ntran 0.5n {stop:.6e} {start:.6e
 # with a 5 ps step to 0.1 fC at typical, where the default control was 2 fC off.
 STEP = "option method=trap trtol=1 reltol=1e-4\ntran 5p {stop:.6e} 0 50p"
 
-# The second run's first point must repeat the first run's last to this (V)
+# The second run's first point must repeat its start to this (V)
 JOIN = 1e-3
+
+# A decay slower than this per span, or a growing drift, is not extrapolated but fails. A drift
+# below FLOOR (V) in the last span is taken as settled.
+RATIO = 0.9
+FLOOR = 1e-4
 
 LINES = {"both": "up upb dn dnb", "up": "up upb 0 vddp", "dn": "0 vddp dn dnb"}
 PULSE_LINES = ("up", "upb", "dn", "dnb")
@@ -51,10 +61,13 @@ def code_sources(code, prefix=""):
     return "\n".join(f"vcode{prefix}{k} icode{prefix}{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(6))
 
 
-def fb_edges(settle, delays):
-    """fb: SETTLE cycles in step with ref, then one cycle at each delay."""
+def fb_edges(settle, delays, marks=()):
+    """fb: SETTLE cycles in step with ref, then one cycle at each delay. The cycles in MARKS
+    also get a point at their start, where fb is low, so that a time point falls there."""
     points = ["0 0"]
     for cycle, delay in enumerate([0.0] * settle + list(delays)):
+        if cycle in marks:
+            points.append(f"{cycle * PERIOD:.6e} {{0*vdd}}")
         start = START + cycle * PERIOD - EDGE / 2 + delay
         for time, level in ((start, 0), (start + EDGE, 1), (start + PERIOD / 2, 1), (start + PERIOD / 2 + EDGE, 0)):
             points.append(f"{time:.6e} {{{level}*vdd}}")
@@ -68,7 +81,7 @@ def window(cycle):
 
 # transients of the cp with its pfd
 
-def circuit(vctrl, settle, delays, lines):
+def circuit(vctrl, settle, delays, lines, marks=()):
     """ref, fb, pfd, cp and lpf with vctrl held, fb in step for SETTLE cycles and then at each delay.
 
     LINES picks the switch lines the pfd drives (LINES): both sides, or UP or DN alone with
@@ -84,7 +97,7 @@ vhold hold 0 0
 
 * ref and fb with 100 ps edges through 100 Ohm
 vref refs 0 pulse(0 {{vdd}} {START - EDGE / 2:.6e} {EDGE:.6e} {EDGE:.6e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
-vfb fbs 0 pwl({fb_edges(settle, delays)})
+vfb fbs 0 pwl({fb_edges(settle, delays, marks)})
 rref refs ref 100
 rfb fbs fb 100
 
@@ -94,17 +107,22 @@ xlpf vctrl 0 lpf
 """
 
 
+def spans():
+    """Cycle ends of the first run whose node voltages are extrapolated."""
+    return (SETTLE - 2 * SPAN, SETTLE - SPAN, SETTLE)
+
+
 def settle_deck(vctrl, raw, lines="both"):
-    """First run: SETTLE cycles in step at loose tolerances, its last point written to RAW (ASCII)."""
-    stop = SETTLE * PERIOD
+    """First run: SETTLE cycles in step at loose tolerances, its last two spans written to RAW (ASCII)."""
+    ends = spans()
     # The operating point can leave the pfd's UP latch set (typ sample 3 at commit 08bcb29), which
     # pumps 184 fC in the first cycle and costs 1,901 Newton iterations against 246. Holding the
     # reset low through the operating point starts both latches cleared at every sample.
-    return f"""{circuit(vctrl, SETTLE, (), lines)}
+    return f"""{circuit(vctrl, SETTLE, (), lines, ends[:2])}
 .ic v(xpfd.rstb)=0
 
 .control
-{LOOSE.format(stop=stop, start=stop - EDGE)}
+{LOOSE.format(stop=ends[2] * PERIOD, start=ends[0] * PERIOD - EDGE)}
 set filetype=ascii
 write {raw}
 .endc
@@ -141,8 +159,9 @@ def transient(vctrl, delays, start, lines="both"):
 
 # joining the two runs
 
-def read_last_point(path, stop):
-    """{node: volts} at the last point of an ASCII raw file of a transient, which must end at STOP (s).
+def read_points(path, times):
+    """{node: volts} at each of TIMES (s) in an ASCII raw file of a transient, which must hold a
+    point at each and end at the last.
 
     Node names are as in the deck (hierarchical, lower case); branch currents and the nodes
     inside a device model are left out."""
@@ -168,25 +187,52 @@ def read_last_point(path, stop):
         raise SimulationError(f"{path}: {len(names)} of {count} variables, time first expected")
 
     words = " ".join(lines[values_at + 1:]).split()
-    if points < 1 or len(words) != points * (count + 1) or words[-count - 1] != str(points - 1):
+    if points < 1 or len(words) != points * (count + 1):
         raise SimulationError(f"{path}: {len(words)} words for {points} points of {count} variables")
     try:
-        numbers = [float(word) for word in words[-count:]]
+        table = np.array(words, dtype=float).reshape(points, count + 1)
     except ValueError:
-        raise SimulationError(f"{path}: a value of the last point is not a number") from None
-    if not all(np.isfinite(numbers)):
-        raise SimulationError(f"{path}: the last point holds a value that is not finite")
-    if abs(numbers[0] - stop) > 1e-12:
-        raise SimulationError(f"{path}: the last point is at {numbers[0]:.6e} s, not {stop:.6e} s")
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SimulationError(f"{path}: the points are not numbered in order")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    table = table[:, 1:]
+    if abs(table[-1, 0] - times[-1]) > 1e-13:
+        raise SimulationError(f"{path}: the last point is at {table[-1, 0]:.6e} s, not {times[-1]:.6e} s")
 
-    volts = {}
-    for (name, kind), value in zip(names[1:], numbers[1:]):
+    nodes = []
+    for index, (name, kind) in enumerate(names):
         node = re.fullmatch(r"v\(([^()#]+)\)", name)
         if kind == "voltage" and node:
-            volts[node[1].lower()] = value
-    if not volts:
+            nodes.append((node[1].lower(), index))
+    if not nodes:
         raise SimulationError(f"{path} holds no node voltage")
-    return volts
+    found = []
+    for time in times:
+        row = int(np.argmin(abs(table[:, 0] - time)))
+        if abs(table[row, 0] - time) > 1e-13:
+            raise SimulationError(f"{path} holds no point at {time:.6e} s")
+        found.append({node: float(table[row, index]) for node, index in nodes})
+    return found
+
+
+def extrapolate(states, ratio=RATIO, floor=FLOOR):
+    """Node voltages where a geometric decay through the three equally spaced STATES ends, and
+    its ratio per span (least squares over every node, so the largest drifts set it)."""
+    first, middle, last = states
+    if not first or first.keys() != middle.keys() or first.keys() != last.keys():
+        raise SimulationError("the settling states do not hold the same nodes")
+    nodes = list(last)
+    before = np.array([middle[node] - first[node] for node in nodes])
+    after = np.array([last[node] - middle[node] for node in nodes])
+    if np.max(np.abs(after)) < floor:
+        return dict(last), 0.0
+    decay = float(before @ after / (before @ before)) if before @ before > 0 else float("inf")
+    if not 0 <= decay <= ratio:
+        raise SimulationError(f"the settling drift falls by {decay:.3f} a span, not a decay to extrapolate")
+    gain = decay / (1 - decay)
+    return {node: last[node] + gain * step for node, step in zip(nodes, after)}, decay
 
 
 def initial_conditions(volts):
@@ -228,7 +274,8 @@ def settled(folder, name, vctrl, delays, lines="both", needed=()):
     """Both runs at VCTRL; the values the second run printed, with NEEDED checked present."""
     raw = f"{name}_settle.raw"
     run(settle_deck(vctrl, raw, lines), folder, f"{name}_settle")
-    start = read_last_point(Path(folder) / raw, SETTLE * PERIOD)
+    states = read_points(Path(folder) / raw, [end * PERIOD for end in spans()])
+    start, _ = extrapolate(states)
     found = values(run(transient(vctrl, delays, start, lines), folder, name), needed)
     check_join(start, found)
     return found
