@@ -19,15 +19,15 @@ MIDDLE = 0.6
 
 # The charge per cycle drifts for hundreds of cycles after the operating point, mostly through
 # the floating sources of the units that are switched off (cp5, sp5, cp6 and sp6 at code 15),
-# which still move by 7 mV in cycles 90 to 120. At typ sample 1, vctrl 0.3 V (pump bench,
-# commit 2655932, schematic) the offset reads 26.7 ps after 16 cycles, 29.3 ps after 60 and
+# which still move by 7 mV in cycles 90 to 120. At typ sample 1, vctrl 0.3 V (pump bench decks,
+# commit 7fd8eb0, schematic) the offset reads 26.7 ps after 16 cycles, 29.3 ps after 60 and
 # 29.9 ps after 120. So each vctrl takes two runs. The first runs SETTLE cycles at loose
 # tolerances and a long step, and the node voltages at the ends of its last two spans of SPAN
-# cycles are extrapolated as one geometric decay (28.7 ps from 16 cycles in that case). The
+# cycles are extrapolated as one geometric decay (29.0 ps from 20 cycles in that case). The
 # second run starts there through .ic on every node and runs TIGHT cycles and the measured
 # ones at STEP.
-SETTLE = 16
-SPAN = 4
+SETTLE = 20
+SPAN = 5
 TIGHT = 1
 DELAYS = (-100e-12, 0.0, 100e-12)
 LOOSE = "option method=trap reltol=1e-3 trtol=7\ntran 0.5n {stop:.6e} {start:.6e} 500p"
