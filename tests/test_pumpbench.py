@@ -115,21 +115,30 @@ def test_points_fail_on_a_missing_or_garbled_file(tmp_path):
 
 
 def test_extrapolation_finds_the_end_of_a_decay():
-    # a at 1 V less 80, 40 and 20 mV; b rising to 0.5 V by 8, 4 and 2 mV
-    states = [{"a": 1 - 0.08 * 0.5 ** k, "b": 0.5 - 0.008 * 0.5 ** k} for k in range(3)]
+    # a at 1 V less 80, 40 and 20 mV; b rising to 0.5 V by 8, 4 and 2 mV; c turns and stays
+    states = [{"a": 1 - 0.08 * 0.5 ** k, "b": 0.5 - 0.008 * 0.5 ** k, "c": (0.3, -0.2, 0.25)[k]} for k in range(3)]
     start, decay = pumpbench.extrapolate(states)
     assert decay == pytest.approx(0.5)
-    assert start["a"] == pytest.approx(1.0)
-    assert start["b"] == pytest.approx(0.5)
+    assert start == pytest.approx({"a": 1.0, "b": 0.5, "c": 0.25})
     quiet = [{"a": 0.3 + 1e-6 * k} for k in (0, 2, 1)]
     assert pumpbench.extrapolate(quiet) == ({"a": 0.3 + 1e-6}, 0.0)
 
 
-def test_extrapolation_fails_on_a_growing_or_turning_drift_or_missing_node():
+def test_extrapolation_ratio_follows_the_largest_drift_in_either_order():
+    # a falls by a quarter a span and b by three quarters; b's larger drift sets the ratio
+    first = {"a": 0.0, "b": 0.0}
+    middle = {"a": 0.004, "b": 0.04}
+    last = {"a": 0.005, "b": 0.07}
+    _, decay = pumpbench.extrapolate([first, middle, last])
+    assert 0.7 < decay < 0.75
+    swapped = [{"a": state["b"], "b": state["a"]} for state in (first, middle, last)]
+    assert pumpbench.extrapolate(swapped)[1] == pytest.approx(decay)
+
+
+def test_extrapolation_fails_on_a_growing_or_slow_drift_or_missing_node():
     growing = [{"a": 0.1}, {"a": 0.2}, {"a": 0.35}]
-    turning = [{"a": 0.1}, {"a": 0.2}, {"a": 0.15}]
     slow = [{"a": 0.1}, {"a": 0.2}, {"a": 0.295}]
-    for states in (growing, turning, slow, [{"a": 0.1}, {"a": 0.2}, {"b": 0.3}], [{}, {}, {}]):
+    for states in (growing, slow, [{"a": 0.1}, {"a": 0.2}, {"b": 0.3}], [{}, {}, {}]):
         with pytest.raises(ngspice.SimulationError):
             pumpbench.extrapolate(states)
 

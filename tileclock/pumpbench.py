@@ -219,20 +219,28 @@ def read_points(path, times):
 
 def extrapolate(states, ratio=RATIO, floor=FLOOR):
     """Node voltages where a geometric decay through the three equally spaced STATES ends, and
-    its ratio per span (least squares over every node, so the largest drifts set it)."""
+    its ratio per span.
+
+    Only nodes that drift by FLOOR or more in the last span, in the same direction as in the
+    first, are extrapolated, all by one ratio weighted by the square of that drift, so the slow
+    nodes set it. A node whose drift turns (an internal node of a gate, which the next edge sets
+    again) keeps its last value."""
     first, middle, last = states
     if not first or first.keys() != middle.keys() or first.keys() != last.keys():
         raise SimulationError("the settling states do not hold the same nodes")
     nodes = list(last)
     before = np.array([middle[node] - first[node] for node in nodes])
     after = np.array([last[node] - middle[node] for node in nodes])
-    if np.max(np.abs(after)) < floor:
+    drifting = (np.abs(after) >= floor) & (before * after > 0)
+    if not drifting.any():
         return dict(last), 0.0
-    decay = float(before @ after / (before @ before)) if before @ before > 0 else float("inf")
-    if not 0 <= decay <= ratio:
-        raise SimulationError(f"the settling drift falls by {decay:.3f} a span, not a decay to extrapolate")
+    weights = after[drifting] ** 2
+    decay = float(np.sum(weights * after[drifting] / before[drifting]) / np.sum(weights))
+    if decay > ratio:
+        raise SimulationError(f"the settling drift falls by {decay:.3f} a span, too slow a decay to extrapolate")
     gain = decay / (1 - decay)
-    return {node: last[node] + gain * step for node, step in zip(nodes, after)}, decay
+    return {node: last[node] + (gain * step if moving else 0.0)
+            for node, step, moving in zip(nodes, after, drifting)}, decay
 
 
 def initial_conditions(volts):
