@@ -120,8 +120,8 @@ def test_extrapolation_finds_the_end_of_a_decay():
     start, decay = pumpbench.extrapolate(states)
     assert decay == pytest.approx(0.5)
     assert start == pytest.approx({"a": 1.0, "b": 0.5, "c": 0.25})
-    quiet = [{"a": 0.3 + 1e-6 * k} for k in (0, 2, 1)]
-    assert pumpbench.extrapolate(quiet) == ({"a": 0.3 + 1e-6}, 0.0)
+    quiet = [{"a": 0.3 + 1e-7 * k} for k in range(3)]
+    assert pumpbench.extrapolate(quiet) == ({"a": 0.3 + 2e-7}, 0.0)
 
 
 def test_extrapolation_ratio_follows_the_largest_drift_in_either_order():

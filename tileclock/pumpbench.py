@@ -42,7 +42,7 @@ JOIN = 1e-3
 # A decay slower than this per span, or a growing drift, is not extrapolated but fails. A drift
 # below FLOOR (V) in the last span is taken as settled.
 RATIO = 0.9
-FLOOR = 1e-4
+FLOOR = 1e-6
 
 LINES = {"both": "up upb dn dnb", "up": "up upb 0 vddp", "dn": "0 vddp dn dnb"}
 PULSE_LINES = ("up", "upb", "dn", "dnb")
