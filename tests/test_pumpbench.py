@@ -115,11 +115,13 @@ def test_points_fail_on_a_missing_or_garbled_file(tmp_path):
 
 
 def test_extrapolation_finds_the_end_of_a_decay():
-    # a at 1 V less 80, 40 and 20 mV; b rising to 0.5 V by 8, 4 and 2 mV; c turns and stays
-    states = [{"a": 1 - 0.08 * 0.5 ** k, "b": 0.5 - 0.008 * 0.5 ** k, "c": (0.3, -0.2, 0.25)[k]} for k in range(3)]
+    # a at 1 V less 80, 40 and 20 mV; b rising to 0.5 V by 8, 4 and 2 mV; c turns and d grows,
+    # and both stay
+    states = [{"a": 1 - 0.08 * 0.5 ** k, "b": 0.5 - 0.008 * 0.5 ** k, "c": (0.3, -0.2, 0.25)[k],
+               "d": (0.1, 0.1, 0.2)[k]} for k in range(3)]
     start, decay = pumpbench.extrapolate(states)
     assert decay == pytest.approx(0.5)
-    assert start == pytest.approx({"a": 1.0, "b": 0.5, "c": 0.25})
+    assert start == pytest.approx({"a": 1.0, "b": 0.5, "c": 0.25, "d": 0.2})
     quiet = [{"a": 0.3 + 1e-7 * k} for k in range(3)]
     assert pumpbench.extrapolate(quiet) == ({"a": 0.3 + 2e-7}, 0.0)
 
@@ -135,10 +137,9 @@ def test_extrapolation_ratio_follows_the_largest_drift_in_either_order():
     assert pumpbench.extrapolate(swapped)[1] == pytest.approx(decay)
 
 
-def test_extrapolation_fails_on_a_growing_or_slow_drift_or_missing_node():
-    growing = [{"a": 0.1}, {"a": 0.2}, {"a": 0.35}]
-    slow = [{"a": 0.1}, {"a": 0.2}, {"a": 0.295}]
-    for states in (growing, slow, [{"a": 0.1}, {"a": 0.2}, {"b": 0.3}], [{}, {}, {}]):
+def test_extrapolation_fails_on_a_slow_drift_or_missing_node():
+    slow = [{"a": 0.1, "b": 0.5}, {"a": 0.2, "b": 0.49}, {"a": 0.298, "b": 0.485}]
+    for states in (slow, [{"a": 0.1}, {"a": 0.2}, {"b": 0.3}], [{}, {}, {}]):
         with pytest.raises(ngspice.SimulationError):
             pumpbench.extrapolate(states)
 

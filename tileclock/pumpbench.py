@@ -39,8 +39,8 @@ STEP = "option method=trap trtol=1 reltol=1e-4\ntran 5p {stop:.6e} 0 50p"
 # The second run's first point must repeat its start to this (V)
 JOIN = 1e-3
 
-# A decay slower than this per span, or a growing drift, is not extrapolated but fails. A drift
-# below FLOOR (V) in the last span is taken as settled.
+# A decay slower than this per span is not extrapolated but fails. A drift below FLOOR (V) in
+# the last span is taken as settled.
 RATIO = 0.9
 FLOOR = 1e-6
 
@@ -221,17 +221,18 @@ def extrapolate(states, ratio=RATIO, floor=FLOOR):
     """Node voltages where a geometric decay through the three equally spaced STATES ends, and
     its ratio per span.
 
-    Only nodes that drift by FLOOR or more in the last span, in the same direction as in the
-    first, are extrapolated, all by one ratio weighted by the square of that drift, so the slow
-    nodes set it. A node whose drift turns (an internal node of a gate, which the next edge sets
-    again) keeps its last value."""
+    Only nodes whose drift shrinks from the first span to the last, in one direction and by
+    FLOOR or more, are extrapolated, all by one ratio weighted by the square of the last drift,
+    so the slow nodes set it. A node whose drift turns or grows keeps its last value. Those are
+    internal nodes of the pfd's gates, which the next edge sets again, or nodes such as pgate
+    that follow the slow ones."""
     first, middle, last = states
     if not first or first.keys() != middle.keys() or first.keys() != last.keys():
         raise SimulationError("the settling states do not hold the same nodes")
     nodes = list(last)
     before = np.array([middle[node] - first[node] for node in nodes])
     after = np.array([last[node] - middle[node] for node in nodes])
-    drifting = (np.abs(after) >= floor) & (before * after > 0)
+    drifting = (np.abs(after) >= floor) & (before * after > 0) & (np.abs(after) < np.abs(before))
     if not drifting.any():
         return dict(last), 0.0
     weights = after[drifting] ** 2
