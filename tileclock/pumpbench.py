@@ -1,9 +1,13 @@
 """Decks and runs of the pump benches: cp with its pfd at held vctrl, and the cp held in each state."""
 
 import os
+import re
+from pathlib import Path
+
+import numpy as np
 
 from tileclock import pump
-from tileclock.ngspice import run, values
+from tileclock.ngspice import SimulationError, run, values
 
 PERIOD = 10e-9
 EDGE = 100e-12
@@ -13,14 +17,32 @@ CODES = (0, 15, 63)
 VCTRL = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
 
-# The charge per cycle drifts for several cycles after the operating point while the replica
-# loop and the gate lines settle, so the delays come after eight cycles.
-SETTLE = 8
+# The charge per cycle drifts for hundreds of cycles after the operating point, mostly through
+# the floating sources of the units that are switched off (cp5, sp5, cp6 and sp6 at code 15),
+# which still move by 7 mV in cycles 90 to 120. At typ sample 1, vctrl 0.3 V (pump bench decks,
+# commit 7fd8eb0, schematic) the offset reads 26.7 ps after 16 cycles, 29.3 ps after 60 and
+# 29.9 ps after 120. So each vctrl takes two runs. The first runs SETTLE cycles at loose
+# tolerances and a long step, and the node voltages at the ends of its last two spans of SPAN
+# cycles are extrapolated as one geometric decay (29.0 ps from 20 cycles in that case). The
+# second run starts there through .ic on every node and runs TIGHT cycles and the measured
+# ones at STEP.
+SETTLE = 20
+SPAN = 5
+TIGHT = 1
 DELAYS = (-100e-12, 0.0, 100e-12)
+LOOSE = "option method=trap reltol=1e-3 trtol=7\ntran 0.5n {stop:.6e} {start:.6e} 500p"
 
 # Offsets of 1 fC need the step held within the pulses. trtol = 1 with 50 ps at most agreed
 # with a 5 ps step to 0.1 fC at typical, where the default control was 2 fC off.
 STEP = "option method=trap trtol=1 reltol=1e-4\ntran 5p {stop:.6e} 0 50p"
+
+# The second run's first point must repeat its start to this (V)
+JOIN = 1e-3
+
+# A decay slower than this per span is not extrapolated but fails. A drift below FLOOR (V) in
+# the last span is taken as settled.
+RATIO = 0.9
+FLOOR = 1e-6
 
 LINES = {"both": "up upb dn dnb", "up": "up upb 0 vddp", "dn": "0 vddp dn dnb"}
 PULSE_LINES = ("up", "upb", "dn", "dnb")
@@ -39,10 +61,13 @@ def code_sources(code, prefix=""):
     return "\n".join(f"vcode{prefix}{k} icode{prefix}{k} 0 {{{(code >> k) & 1}*vdd}}" for k in range(6))
 
 
-def fb_edges(delays):
-    """fb: SETTLE cycles in step with ref, then one cycle at each delay."""
+def fb_edges(settle, delays, marks=()):
+    """fb: SETTLE cycles in step with ref, then one cycle at each delay. The cycles in MARKS
+    also get a point at their start, where fb is low, so that a time point falls there."""
     points = ["0 0"]
-    for cycle, delay in enumerate([0.0] * SETTLE + list(delays)):
+    for cycle, delay in enumerate([0.0] * settle + list(delays)):
+        if cycle in marks:
+            points.append(f"{cycle * PERIOD:.6e} {{0*vdd}}")
         start = START + cycle * PERIOD - EDGE / 2 + delay
         for time, level in ((start, 0), (start + EDGE, 1), (start + PERIOD / 2, 1), (start + PERIOD / 2 + EDGE, 0)):
             points.append(f"{time:.6e} {{{level}*vdd}}")
@@ -56,25 +81,11 @@ def window(cycle):
 
 # transients of the cp with its pfd
 
-def transient(vctrl, delays, lines="both"):
-    """ref, fb, pfd, cp and lpf with vctrl held; the charge into vctrl in every measured cycle.
+def circuit(vctrl, settle, delays, lines, marks=()):
+    """ref, fb, pfd, cp and lpf with vctrl held, fb in step for SETTLE cycles and then at each delay.
 
     LINES picks the switch lines the pfd drives (LINES): both sides, or UP or DN alone with
     the other side held off."""
-    half = half_vdd()
-    measures = []
-    for index in range(len(delays)):
-        begin, end = window(SETTLE + index)
-        measures.append(f"meas tran charge{index} integ i(vctrl) from={begin:.6e} to={end:.6e}")
-    zero = SETTLE + list(delays).index(0.0)
-    begin = window(zero)[0]
-    for name, first in (("up", "rise"), ("upb", "fall"), ("dn", "rise"), ("dnb", "fall")):
-        last = "fall" if first == "rise" else "rise"
-        measures.append(f"meas tran {name}_on when v({name})={half:.4f} {first}=1 from={begin:.6e}")
-        measures.append(f"meas tran {name}_off when v({name})={half:.4f} {last}=1 from={begin:.6e}")
-    names = [line.split()[2] for line in measures]
-    measures.append("print " + " ".join(names))
-    stop = window(SETTLE + len(delays) - 1)[1]
     return f"""
 vddp vddp 0 {{vdd}}
 vddc vddc 0 {{vdd}}
@@ -86,27 +97,204 @@ vhold hold 0 0
 
 * ref and fb with 100 ps edges through 100 Ohm
 vref refs 0 pulse(0 {{vdd}} {START - EDGE / 2:.6e} {EDGE:.6e} {EDGE:.6e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
-vfb fbs 0 pwl({fb_edges(delays)})
+vfb fbs 0 pwl({fb_edges(settle, delays, marks)})
 rref refs ref 100
 rfb fbs fb 100
 
 xpfd vddp 0 ref fb up upb dn dnb pfd
 xcp vddc 0 {LINES[lines]} icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibias vctrl cp
 xlpf vctrl 0 lpf
+"""
+
+
+def spans():
+    """Cycle ends of the first run whose node voltages are extrapolated."""
+    return (SETTLE - 2 * SPAN, SETTLE - SPAN, SETTLE)
+
+
+def settle_deck(vctrl, raw, lines="both"):
+    """First run: SETTLE cycles in step at loose tolerances, its last two spans written to RAW (ASCII)."""
+    ends = spans()
+    # The operating point can leave the pfd's UP latch set (typ sample 3 at commit 08bcb29), which
+    # pumps 184 fC in the first cycle and costs 1,901 Newton iterations against 246. Holding the
+    # reset low through the operating point starts both latches cleared at every sample.
+    return f"""{circuit(vctrl, SETTLE, (), lines, ends[:2])}
+.ic v(xpfd.rstb)=0
+
+.control
+{LOOSE.format(stop=ends[2] * PERIOD, start=ends[0] * PERIOD - EDGE)}
+set filetype=ascii
+write {raw}
+.endc
+"""
+
+
+def transient(vctrl, delays, start, lines="both"):
+    """Second run from the node voltages START: TIGHT cycles in step, then one at each delay, with
+    the charge into vctrl in every measured cycle and the first point of every started node."""
+    half = half_vdd()
+    measures = []
+    for index in range(len(delays)):
+        begin, end = window(TIGHT + index)
+        measures.append(f"meas tran charge{index} integ i(vctrl) from={begin:.6e} to={end:.6e}")
+    zero = TIGHT + list(delays).index(0.0)
+    begin = window(zero)[0]
+    for name, first in (("up", "rise"), ("upb", "fall"), ("dn", "rise"), ("dnb", "fall")):
+        last = "fall" if first == "rise" else "rise"
+        measures.append(f"meas tran {name}_on when v({name})={half:.4f} {first}=1 from={begin:.6e}")
+        measures.append(f"meas tran {name}_off when v({name})={half:.4f} {last}=1 from={begin:.6e}")
+    names = [line.split()[2] for line in measures]
+    measures.append("print " + " ".join(names))
+    stop = window(TIGHT + len(delays) - 1)[1]
+    return f"""{circuit(vctrl, TIGHT, delays, lines)}
+{initial_conditions(start)}
 
 .control
 {STEP.format(stop=stop)}
 {chr(10).join(measures)}
+{first_points(start)}
 .endc
 """
+
+
+# joining the two runs
+
+def read_points(path, times):
+    """{node: volts} at each of TIMES (s) in an ASCII raw file of a transient, which must hold a
+    point at each and end at the last.
+
+    Node names are as in the deck (hierarchical, lower case); branch currents and the nodes
+    inside a device model are left out."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+        count = int(next(line for line in lines[:first] if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines[:first] if line.startswith("No. Points:")).split(":")[1])
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+
+    names = []
+    for line in lines[first:values_at]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(names)):
+            raise SimulationError(f"{path}: unreadable variable line {line.strip()!r}")
+        names.append((words[1], words[2]))
+    if len(names) != count or not names or names[0][0] != "time":
+        raise SimulationError(f"{path}: {len(names)} of {count} variables, time first expected")
+
+    words = " ".join(lines[values_at + 1:]).split()
+    if points < 1 or len(words) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(words)} words for {points} points of {count} variables")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SimulationError(f"{path}: the points are not numbered in order")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    table = table[:, 1:]
+    if abs(table[-1, 0] - times[-1]) > 1e-13:
+        raise SimulationError(f"{path}: the last point is at {table[-1, 0]:.6e} s, not {times[-1]:.6e} s")
+
+    nodes = []
+    for index, (name, kind) in enumerate(names):
+        node = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if kind == "voltage" and node:
+            nodes.append((node[1].lower(), index))
+    if not nodes:
+        raise SimulationError(f"{path} holds no node voltage")
+    found = []
+    for time in times:
+        row = int(np.argmin(abs(table[:, 0] - time)))
+        if abs(table[row, 0] - time) > 1e-13:
+            raise SimulationError(f"{path} holds no point at {time:.6e} s")
+        found.append({node: float(table[row, index]) for node, index in nodes})
+    return found
+
+
+def extrapolate(states, ratio=RATIO, floor=FLOOR):
+    """Node voltages where a geometric decay through the three equally spaced STATES ends, and
+    its ratio per span.
+
+    Only nodes whose drift shrinks from the first span to the last, in one direction and by
+    FLOOR or more, are extrapolated, all by one ratio weighted by the square of the last drift,
+    so the slow nodes set it. A node whose drift turns or grows keeps its last value. Those are
+    internal nodes of the pfd's gates, which the next edge sets again, or nodes such as pgate
+    that follow the slow ones."""
+    first, middle, last = states
+    if not first or first.keys() != middle.keys() or first.keys() != last.keys():
+        raise SimulationError("the settling states do not hold the same nodes")
+    nodes = list(last)
+    before = np.array([middle[node] - first[node] for node in nodes])
+    after = np.array([last[node] - middle[node] for node in nodes])
+    drifting = (np.abs(after) >= floor) & (before * after > 0) & (np.abs(after) < np.abs(before))
+    if not drifting.any():
+        return dict(last), 0.0
+    weights = after[drifting] ** 2
+    decay = float(np.sum(weights * after[drifting] / before[drifting]) / np.sum(weights))
+    if decay > ratio:
+        raise SimulationError(f"the settling drift falls by {decay:.3f} a span, too slow a decay to extrapolate")
+    gain = decay / (1 - decay)
+    return {node: last[node] + (gain * step if moving else 0.0)
+            for node, step, moving in zip(nodes, after, drifting)}, decay
+
+
+def initial_conditions(volts):
+    """.ic lines setting every node of VOLTS, eight to a line."""
+    if not volts:
+        raise ValueError("no node voltages to start from")
+    terms = []
+    for node, value in volts.items():
+        if not np.isfinite(value):
+            raise ValueError(f"node {node} is {value}")
+        terms.append(f"v({node})={value:.9g}")
+    return "\n".join(".ic " + " ".join(terms[k:k + 8]) for k in range(0, len(terms), 8))
+
+
+def first_points(volts):
+    """Control lines printing the first point of every node of VOLTS as start0, start1, ..."""
+    lines = [f"let start{index} = v({node})[0]" for index, node in enumerate(volts)]
+    names = [f"start{index}" for index in range(len(volts))]
+    lines += ["print " + " ".join(names[k:k + 16]) for k in range(0, len(names), 16)]
+    return "\n".join(lines)
+
+
+def check_join(volts, found, tolerance=JOIN):
+    """Raise unless the second run's first point (start0, ... in FOUND) repeats VOLTS to TOLERANCE (V)."""
+    worst, where = 0.0, None
+    for index, (node, value) in enumerate(volts.items()):
+        key = f"start{index}"
+        if key not in found:
+            raise SimulationError(f"the second run printed no first point of {node}")
+        error = abs(found[key] - value)
+        if not error <= tolerance:
+            raise SimulationError(f"the second run starts {node} at {found[key]:.6g} V, the first ended it at {value:.6g} V")
+        if error > worst:
+            worst, where = error, node
+    return worst, where
+
+
+def settled(folder, name, vctrl, delays, lines="both", needed=()):
+    """Both runs at VCTRL; the values the second run printed, with NEEDED checked present."""
+    raw = f"{name}_settle.raw"
+    run(settle_deck(vctrl, raw, lines), folder, f"{name}_settle")
+    states = read_points(Path(folder) / raw, [end * PERIOD for end in spans()])
+    start, _ = extrapolate(states)
+    found = values(run(transient(vctrl, delays, start, lines), folder, name), needed)
+    check_join(start, found)
+    return found
 
 
 def offset(folder, vctrl):
     """Static phase offset (s) at VCTRL, the charge of each delay, and the width and start of
     each pfd line at zero delay."""
-    name = f"pump_{tag(vctrl)}"
-    found = values(run(transient(vctrl, DELAYS), folder, name), [f"charge{k}" for k in range(len(DELAYS))]
-                   + [f"{line}_{edge}" for line in PULSE_LINES for edge in ("on", "off")])
+    needed = [f"charge{k}" for k in range(len(DELAYS))] + [f"{line}_{edge}" for line in PULSE_LINES for edge in ("on", "off")]
+    found = settled(folder, f"pump_{tag(vctrl)}", vctrl, DELAYS, needed=needed)
     charges = [found[f"charge{k}"] for k in range(len(DELAYS))]
     widths = {line: found[f"{line}_off"] - found[f"{line}_on"] for line in PULSE_LINES}
     starts = {line: found[f"{line}_on"] for line in PULSE_LINES}
@@ -115,8 +303,7 @@ def offset(folder, vctrl):
 
 def one_sided(folder, lines):
     """Charge per pulse with only the UP or only the DN switches driven, at zero delay and vctrl 0.6 V."""
-    found = values(run(transient(MIDDLE, (0.0,), lines), folder, f"pump_{lines}_only"), ["charge0"])
-    return found["charge0"]
+    return settled(folder, f"pump_{lines}_only", MIDDLE, (0.0,), lines, ["charge0"])["charge0"]
 
 
 # cp held in one state, DC
