@@ -416,3 +416,12 @@ Bench cost
   reach their operating point by different routes. Neither was taken. The same runs found
   that eight settling cycles leave the offset 3 to 7 ps short of settled at typ (sample 1 at
   0.6 V: 43.3 ps against 46.5 ps after thirty cycles).
+- Eight settling cycles under-read the pump's offset by up to 9 ps (typ sample 2 at 0.3 V),
+  because the floating sources of the switched-off units settle over hundreds of cycles
+  (still 7 mV between cycles 90 and 120). Plain settling to within 0.5 ps would take about
+  42 cycles. Each vctrl now settles for 20 cycles at loose tolerances, the nodes that still
+  drift steadily are carried forward along their geometric decay, and the measured run
+  starts from there through .ic, which costs about 50 CPU s a sample against 85 s and
+  comes within 0.75 ps of a 60-cycle run (pump bench at commit a57ea92). The operating point
+  could also leave the pfd's UP latch set (typ sample 3), so the pfd's reset is held through
+  it.
