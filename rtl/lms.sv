@@ -49,6 +49,7 @@ module lms #(
   localparam int UNHEALTHY_RUN = 256;
   localparam int SEARCH_EDGES = 256;
   localparam int TRACK_EDGES = 1024;
+  localparam int TRAIN_TRACK_EDGES = 256;
   localparam int BLANK_EDGES = 256;
   localparam int LOCAL_REACH = 16;
   localparam logic signed [11:0] DEAD_ZONE = 12'sd256;
@@ -230,8 +231,10 @@ module lms #(
             probe_bit <= probe_bit - 1'b1;
           end
         end
-      end else if (bal_timer == 10'(TRACK_EDGES - 1)) begin
-        // Tracking: one code a window outside the dead zone; inside it the band has settled
+      end else if (bal_timer == 10'(TRACK_EDGES - 1) || (training && bal_timer == 10'(TRAIN_TRACK_EDGES - 1))) begin
+        // Tracking: one code a window outside the dead zone; inside it the band has settled.
+        // The search before training sees the reset grid's wide spread of FB and lands a few
+        // codes off, so training tracks four times faster and the grid learns about the balance.
         bal_timer <= '0;
         if (mean > DEAD_ZONE) begin
           if (bal != '0) begin
@@ -253,10 +256,19 @@ module lms #(
     end
 
   // Grid updates wait four time constants of the mean after a bal step or an OFS write
+  logic blank_ofs;
+
   always_ff @(negedge div or negedge rst_n)
-    if (!rst_n) blank_timer <= '0;
-    else if (bal_step || ofs_written) blank_timer <= 8'(BLANK_EDGES - 1);
-    else if (blank_timer != '0) blank_timer <= blank_timer - 1'b1;
+    if (!rst_n) begin
+      blank_timer <= '0;
+      blank_ofs <= 1'b0;
+    end else begin
+      if (bal_step || ofs_written) blank_timer <= 8'(BLANK_EDGES - 1);
+      else if (blank_timer != '0) blank_timer <= blank_timer - 1'b1;
+
+      if (ofs_written) blank_ofs <= 1'b1;
+      else if (blank_timer == '0) blank_ofs <= 1'b0;
+    end
 
   // Segment, weight and the two steps at mu = 2^-10, in 2^-32 reference periods
   logic [2:0]         segment;
@@ -335,7 +347,11 @@ module lms #(
 
   assign use_edge = active && !frozen && &filled && !clip_aligned && blank_timer == '0;
   assign update = use_edge && !grid_hold;
-  assign tune_gain = use_edge && grid_hold && (jump_down || jump_up);
+  // The gain does not wait for bal's steps. bal's search after a relock lasts 1280 edges,
+  // most of a dwell, while the mean's lag after one step reaches only a few wrap edges and
+  // moves the gain by well under 0.2 %.
+  assign tune_gain = active && !frozen && &filled && !clip_aligned && !(blank_ofs && blank_timer != '0)
+                     && grid_hold && (jump_down || jump_up);
   assign checkpoint = update && updates == 10'(WINDOW - 1);
   assign stuck = run_length >= 13'(STUCK_EDGES) && bal_at_end;
   assign shift = 3'(mu - 5'(MU_FIRST));
