@@ -53,6 +53,7 @@ module lms #(
   localparam int BLANK_EDGES = 256;
   localparam int LOCAL_REACH = 16;
   localparam logic signed [11:0] DEAD_ZONE = 12'sd256;
+  localparam logic signed [11:0] FAR_OFF = 12'sd512;
   localparam logic [BAL_BITS-1:0] BAL_MIDDLE = 1 << (BAL_BITS - 1);
   localparam logic [BAL_BITS-1:0] BAL_TOP = '1;
   localparam logic [16:0] GAIN_ONE = 17'd65536;
@@ -231,10 +232,11 @@ module lms #(
             probe_bit <= probe_bit - 1'b1;
           end
         end
-      end else if (bal_timer == 10'(TRACK_EDGES - 1) || (training && bal_timer == 10'(TRAIN_TRACK_EDGES - 1))) begin
+      end else if (bal_timer == 10'(TRACK_EDGES - 1)
+                   || (training && bal_timer == 10'(TRAIN_TRACK_EDGES - 1) && (mean > FAR_OFF || mean < -FAR_OFF))) begin
         // Tracking: one code a window outside the dead zone; inside it the band has settled.
-        // The search before training sees the reset grid's wide spread of FB and lands a few
-        // codes off, so training tracks four times faster and the grid learns about the balance.
+        // The search before training sees the reset grid's wide spread of FB and can land
+        // several codes off, so in training a mean beyond 1/2 ends the window four times sooner.
         bal_timer <= '0;
         if (mean > DEAD_ZONE) begin
           if (bal != '0) begin
