@@ -255,8 +255,12 @@ module tileclock_ctrl #(
     .ready     (slopes_ready)
   );
 
-  // Modulus 16 during the search, so that div4 is a quarter of the oscillator
-  assign {ext, p} = searching ? 6'd16 : {loop_ext, loop_p};
+  // Modulus 16 during the search, so that div4 is a quarter of the oscillator. The first
+  // periods after sync run one oscillator period long when FRAC is 1/4 or more. They carry no
+  // residue yet, so the first FB edge would otherwise come up to a period before its REF edge,
+  // clear the pfd's UP left from sync, and let that REF edge raise UP again before hold falls.
+  // The loop would then start one REF cycle off and pump the wrong way.
+  assign {ext, p} = searching ? 6'd16 : {loop_ext, loop_p} + 6'(hold && frac[31:30] != 2'b00);
 
   lms #(
     .BAL_BITS (BAL_BITS)
