@@ -117,6 +117,16 @@ A search takes three 8-cycle gates for the upper band bits, three 32-cycle gates
 lower ones and one 32-cycle gate of the neighbour on the other side of the target, each gate
 with two cycles of settling before it and two cycles for the read after it.
 
+The pfd keeps running while hold is high, so it holds UP from the REF edges of SYNC, and the
+first FB edge is meant to clear it before hold falls at the first DIV fall. The first periods
+after sync carry no residue yet, so the first FB edge comes early by up to one oscillator period
+(FRAC periods, less the mmd and dtc delays). When it comes before its REF edge, that REF edge
+raises UP again, and the loop starts one REF cycle off and pumps the wrong way until it has
+gained a cycle. The modulus is therefore one higher while hold is high when FRAC is 1/4 or
+more, which puts the first FB edge after its REF edge. This covers the first period and, since
+the mmd takes its modulus at the DIV rise, the second. In the model bench at slow (commit
+ba4e406) every lock_us above 4 us was at a word with FRAC of 0.7 or more (4.02 to 4.28 us).
+
 The lock detector is enabled when hold opens, so it qualifies during the acquisition. It
 takes its baseline 16 cycles after it is enabled and sets LOCK after 64 more cycles in which
 the REF and DIV counts stayed within plus or minus 1 and the pfd's ``wide`` input was never
@@ -170,9 +180,13 @@ check that fails, or a sign that stays the same for 4096 edges with bal at an en
 CAL_FAIL, puts the last good grid back and stops lms until the next training. Lock is not
 touched.
 
-lms's grid and gain updates wait 256 edges (four time constants of the mean) after each bal
-step and each write of CAL, because the mean lags a step and the error would carry it into
-the grid.
+lms's grid updates wait 256 edges (four time constants of the mean) after each bal step and
+each write of CAL, because the mean lags a step and the error would carry it into the grid.
+The gain waits after a write of CAL only. bal's search after a relock takes 1280 edges, which
+at a held word would be most of the time the gain has to follow a temperature change, while
+the lag after one bal step reaches only a few of the edges that step the gain. In the model
+bench at slow (commit ba4e406) the gain reached 1.10 against the 1.147 that the R1 case needs
+after its dwell at 24.5025, and the spur at 24.005 was -32.7 dBc.
 
 Balance trim
 ------------
@@ -196,12 +210,22 @@ the loop hold FB later against REF, by about 0.5 ps a code. bal resets to its mi
    * - search, otherwise
      - binary search over 32 codes, from 16 below the start value (kept inside the range), 256 edges a bit
    * - tracking
-     - every 1024 edges one code down while the mean is above 1/4, one up while it is below -1/4, and none inside
+     - every 1024 edges one code down while the mean is above 1/4, one up while it is below -1/4, and none inside; in training after 256 edges while the mean is beyond plus or minus 1/2
 
 The acquisition ends when the loop enters BALANCE, TRAIN or RUN, or when the counts have
 held for 64 cycles in ACQUIRE, whatever LOCK says. Each band keeps the value it last settled
 at (the end of a search, or a tracking window inside the dead zone). A band with no value
-of its own starts from band - 1, then band + 1, then the last value settled in any band. As
+of its own starts from band - 1, then band + 1, then the last value settled in any band.
+
+The first search runs before training, on the reset grid. Its error spreads FB over tens of
+ps (about 30 ps rms at slow), so the sign's mean hardly moves with bal and the search can end
+several codes from the balance that the trained grid needs. With the sampler 5 ps late the
+model bench at slow (commit ba4e406) ended the search at 174 against about 185, and the grid
+then trained with the sign mostly early. In training a mean beyond plus or minus 1/2 therefore
+ends bal's tracking window after 256 edges, so bal reaches the balance while mu is still high.
+A sampler at balance keeps the mean far inside 1/2, so there tracking is as slow as in RUN.
+
+As
 an example, a pump that balances 60 ps late with OFS at 8 (threshold 1 ps) settles near code
 256 - 59 / 0.5 = 138. STATUS shows bal through a copy on REF, taken through two flops when
 two samples in a row agree.
