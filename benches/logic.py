@@ -802,6 +802,9 @@ if os.environ.get(RESULTS):
                 if lol_at is None and searched is not None and int(dut.lol.value) == 1:
                     lol_at = cycles - searched
         finally:
+            # sync and gate change on REF's rising edge, and cocotb refuses to cancel a task whose
+            # First has fired in the same time step, so the tasks stop on a falling edge
+            await FallingEdge(dut.ref_clk)
             h.stop()
         checks("counts within one for 64 cycles", counted)
         checks("no LOCK 0.5 % off", not locked)
@@ -989,7 +992,33 @@ def run(folder, cases=None, count_scale=None):
         pass
     if not results.exists():
         raise RuntimeError(f"the logic bench wrote no results, see {folder / 'sim.log'}")
-    return [json.loads(line) for line in results.read_text().splitlines()]
+    records = [json.loads(line) for line in results.read_text().splitlines()]
+    return with_cocotb_failures(records, failed_cases(folder / "results.xml"))
+
+
+def failed_cases(path):
+    """Names of the cases that cocotb's results file marks failed or errored."""
+    import xml.etree.ElementTree as ElementTree
+
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise RuntimeError(f"cocotb's results {path} cannot be read: {error}") from None
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise RuntimeError(f"cocotb's results {path} hold no case")
+    return [case.get("name") for case in cases if case.find("failure") is not None or case.find("error") is not None]
+
+
+def with_cocotb_failures(records, failed):
+    """A case that cocotb failed after its checks had all passed (a task error at its end, for
+    example) gets a miss of its own."""
+    records = [dict(record) for record in records]
+    for name in failed:
+        mine = [record for record in records if record["case"] == name]
+        if mine and not any(record["misses"] for record in mine):
+            mine[-1]["misses"] = ["failed in cocotb after its checks"]
+    return records
 
 
 def listed(miss):

@@ -82,3 +82,35 @@ def test_a_listed_miss_is_counted_apart():
     records = [{"case": "a", "checks": 4, "misses": [miss, "other: 1"], "unknown": 0}]
     assert logic.figures(records, ["a"]) == (1, 0, [])
     assert logic.listed_misses(records) == 1
+
+
+def results_xml(tmp_path, text):
+    path = tmp_path / "results.xml"
+    path.write_text(text)
+    return path
+
+
+def test_a_case_failed_in_cocotb_counts():
+    records = [{"case": "a", "checks": 4, "misses": [], "unknown": 0},
+               {"case": "b", "checks": 4, "misses": [], "unknown": 0},
+               {"case": "c", "checks": 4, "misses": ["x"], "unknown": 0}]
+    marked = logic.with_cocotb_failures(records, ["b", "c"])
+    assert logic.figures(marked, ["a", "b", "c"]) == (2, 0, [])
+    assert logic.figures(logic.with_cocotb_failures(records, ["c", "b"]), ["a", "b", "c"]) == (2, 0, [])
+    assert records[1]["misses"] == []
+
+
+def test_failed_cases_from_the_results_file(tmp_path):
+    path = results_xml(tmp_path, """<testsuites><testsuite name="all">
+<testcase name="a" classname="logic"/>
+<testcase name="b" classname="logic"><failure message="x"/></testcase>
+<testcase name="c" classname="logic"><error message="y"/></testcase>
+</testsuite></testsuites>""")
+    assert logic.failed_cases(path) == ["b", "c"]
+
+
+@pytest.mark.parametrize("text", [None, "<testsuites><testsuite", "<testsuites></testsuites>"])
+def test_failed_cases_refuses_a_missing_or_garbled_file(tmp_path, text):
+    path = tmp_path / "results.xml" if text is None else results_xml(tmp_path, text)
+    with pytest.raises(RuntimeError):
+        logic.failed_cases(path)
