@@ -248,7 +248,8 @@ Logic bench
 -----------
 
 ``benches/logic.py`` runs the cases below in Icarus through cocotb and prints ``failures``
-(missed checks, and cases that did not finish) and ``unknown_outputs`` (outputs at X or Z
+(missed checks, cases that did not finish, and cases that cocotb failed after their checks, as
+it does for a task that ends in an error) and ``unknown_outputs`` (outputs at X or Z
 during or after a reset). In most cases stand-ins take the place of the loop: DIV is one
 pulse a REF cycle 0.3 ns after the REF edge, with pulses dropped or added and ``wide`` raised
 on demand, fcnt counts a 64-band map uniform in period from 4.3 to 1.2 GHz from a random gate
