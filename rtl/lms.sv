@@ -13,7 +13,8 @@
 // REF. bal holds still from the div reset through the acquisition, then searches (a binary
 // search over the whole range while no band has settled, otherwise plus or minus 16 codes
 // around the band's start value), and then tracks by one code per 1024 edges outside a dead
-// zone of plus or minus 1/4 on the mean. Each band keeps the value it last settled at.
+// zone of plus or minus 1/4 on the mean (per 256 edges in training while the mean is beyond
+// 1/2). Each band keeps the value it last settled at.
 module lms #(
   parameter int BAL_BITS = 9
 ) (
