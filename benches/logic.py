@@ -802,8 +802,12 @@ if os.environ.get(RESULTS):
                 if lol_at is None and searched is not None and int(dut.lol.value) == 1:
                     lol_at = cycles - searched
         finally:
-            # sync and gate change on REF's rising edge, and cocotb refuses to cancel a task whose
-            # First has fired in the same time step, so the tasks stop on a falling edge
+            # cocotb fails a task cancelled while it waits on First, which the DIV task does from
+            # the search until sync falls, so the tasks stop while the mmd runs
+            for _ in range(1000):
+                if h._running():
+                    break
+                await FallingEdge(dut.ref_clk)
             await FallingEdge(dut.ref_clk)
             h.stop()
         checks("counts within one for 64 cycles", counted)
