@@ -978,6 +978,7 @@ def run(folder, cases=None, count_scale=None):
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     results.unlink(missing_ok=True)
+    (folder / "results.xml").unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder / "build", build_args=["-g2012"],
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
@@ -990,7 +991,8 @@ def run(folder, cases=None, count_scale=None):
         environment[COUNT_SCALE] = str(count_scale)
     try:
         runner.test(test_module="logic", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
-                    testcase=cases, seed=1, extra_env=environment, log_file=folder / "sim.log")
+                    testcase=cases, seed=1, extra_env=environment, log_file=folder / "sim.log",
+                    results_xml=str(folder / "results.xml"))
     except SystemExit:
         # The runner exits when a case fails; the records carry the misses
         pass
