@@ -802,6 +802,13 @@ if os.environ.get(RESULTS):
                 if lol_at is None and searched is not None and int(dut.lol.value) == 1:
                     lol_at = cycles - searched
         finally:
+            # cocotb fails a task cancelled while it waits on First, which the DIV task does from
+            # the search until sync falls, so the tasks stop while the mmd runs
+            for _ in range(1000):
+                if h._running():
+                    break
+                await FallingEdge(dut.ref_clk)
+            await FallingEdge(dut.ref_clk)
             h.stop()
         checks("counts within one for 64 cycles", counted)
         checks("no LOCK 0.5 % off", not locked)
@@ -971,6 +978,7 @@ def run(folder, cases=None, count_scale=None):
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     results.unlink(missing_ok=True)
+    (folder / "results.xml").unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder / "build", build_args=["-g2012"],
                  timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
@@ -983,13 +991,40 @@ def run(folder, cases=None, count_scale=None):
         environment[COUNT_SCALE] = str(count_scale)
     try:
         runner.test(test_module="logic", hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
-                    testcase=cases, seed=1, extra_env=environment, log_file=folder / "sim.log")
+                    testcase=cases, seed=1, extra_env=environment, log_file=folder / "sim.log",
+                    results_xml=str(folder / "results.xml"))
     except SystemExit:
         # The runner exits when a case fails; the records carry the misses
         pass
     if not results.exists():
         raise RuntimeError(f"the logic bench wrote no results, see {folder / 'sim.log'}")
-    return [json.loads(line) for line in results.read_text().splitlines()]
+    records = [json.loads(line) for line in results.read_text().splitlines()]
+    return with_cocotb_failures(records, failed_cases(folder / "results.xml"))
+
+
+def failed_cases(path):
+    """Names of the cases that cocotb's results file marks failed or errored."""
+    import xml.etree.ElementTree as ElementTree
+
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise RuntimeError(f"cocotb's results {path} cannot be read: {error}") from None
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise RuntimeError(f"cocotb's results {path} hold no case")
+    return [case.get("name") for case in cases if case.find("failure") is not None or case.find("error") is not None]
+
+
+def with_cocotb_failures(records, failed):
+    """A case that cocotb failed after its checks had all passed (a task error at its end, for
+    example) gets a miss of its own."""
+    records = [dict(record) for record in records]
+    for name in failed:
+        mine = [record for record in records if record["case"] == name]
+        if mine and not any(record["misses"] for record in mine):
+            mine[-1]["misses"] = ["failed in cocotb after its checks"]
+    return records
 
 
 def listed(miss):
