@@ -249,6 +249,25 @@ Fractional path logic
   with no CAL_FAIL at fast (-45.1 dBc, 3.16 us, 3.61 us, commit f05996d) and typ (-47.3 dBc,
   3.29 us, 3.79 us, commit ba4e406). At slow relock is met (3.59 us) but spur (-32.7 dBc)
   and lock_time (4.15 us) are not.
+- At slow lms's gain waited 256 edges after every bal step, so bal's search after a relock
+  (1,280 edges) took most of the 1,500-cycle dwell of the R1 case. The gain ended at 1.10
+  against the 1.147 needed and the spur at 24.005 was -32.7 dBc (model at slow, commit
+  ba4e406). The gain now waits only after a CAL write (commit 43c64e8).
+- bal's first search runs on the reset grid, which spreads FB by about 29 ps rms at slow, so
+  with the sampler at +5 ps it ended 11 codes low and training ran with the signs mostly
+  early (-33.6 dBc at 30.995). In training a mean beyond plus or minus 1/2 now ends bal's
+  tracking window after 256 edges (commit 23d6dca). A 256-edge window throughout training
+  failed the logic bench's trim_one_training.
+- At high FRAC the loop started one REF cycle off. The first FB edge after sync comes about
+  FRAC oscillator periods early, and it cleared the pfd's UP left from SYNC before its REF
+  edge, so lock_us was 4.02 to 4.28 us at slow for FRAC of 0.7 and more. While hold is high
+  and FRAC is 1/4 or more the modulus is now one higher (commit 5b1891d), and at slow the
+  step to 30.7 locked in 3.77 us against 4.15 us. The model bench at slow then met spur
+  (-46.0 dBc), relock (3.23 us) and lock_time (3.80 us) with no CAL_FAIL (commit f8fdd24).
+- The logic bench printed 0 failures while cocotb had failed a case after its checks, with
+  "Task was cancelled, but continued running" in the off-frequency case. The bench now reads
+  cocotb's results file and counts a case that cocotb failed, and that case stops its tasks
+  while the mmd runs (commits f8fdd24 and cd32e67).
 
 Closing the loop
 ----------------
