@@ -242,7 +242,8 @@ prints its cell count. It fails on a latch, a combinational loop or an error. Wi
 value for each of the 64 bands the logic maps to 35,621 cells, 3,257 of them flops
 (``make logic-synth`` at commit 473af3c), against 30,229 at commit 8cc72ea. lms's step of
 every grid point on each edge takes it to 37,349 cells with the same flops (``make
-logic-synth`` at commit ba4e406).
+logic-synth`` at commit ba4e406), and the slow corner's changes to lms and the sequencer to
+37,378 (commit 629bf46).
 
 Logic bench
 -----------

@@ -101,8 +101,8 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | dtc: DNL of samples 1 and 2, tight tolerances only from each DIV edge until out is high | 0.5 LSB | 0.187 and 0.097 LSB (0.188 and 0.101 at reltol 1e-5) | dtc, commit 18923a0 (schematic), 89 and 97 s of CPU a sample; slow 83 to 91 s |
 | divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
-| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss (lms's grid within 1.5 ps of the model's dtc, also on a dtc 0.8 and 1.15 times as fast) | logic, commit 578db02 (RTL in Icarus, model cases around the loop model, bal and the lock cases), 219 s of CPU |
-| logic: cells on sg13g2_stdcell at typical, 1.20 V | | 37,349 (3,257 flops, no latch) | `make logic-synth`, commit ba4e406 |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss (lms's grid within 1.5 ps of the model's dtc, also on a dtc 0.8 and 1.15 times as fast; a case that cocotb fails is counted) | logic, commit 629bf46 (RTL in Icarus, model cases around the loop model, bal and the lock cases), 150 s of CPU |
+| logic: cells on sg13g2_stdcell at typical, 1.20 V | | 37,378 (no latch) | `make logic-synth`, commit 629bf46 |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
 
