@@ -87,6 +87,19 @@ if os.environ.get(RESULTS):
                f"state {h.state} after {limit} cycles")
         return waited is not None
 
+    async def acquiring_at(dut, checks, word):
+        """A harness on a LockedDiv, from reset to RUN without training and then to ACQUIRE after
+        a write of WORD; returns it, the div and the cycle ACQUIRE began, or None before RUN."""
+        div = LockedDiv()
+        h = harness(dut, div=div)
+        await h.start()
+        if not await running(h, checks, cal=False):
+            return None
+        await h.write_word(word)
+        await h.ref_cycles(3)
+        await h.wait_state("ACQUIRE", RUN_LIMIT)
+        return h, div, h.cycle
+
     async def relock(h, limit=RUN_LIMIT):
         """Cycles from a word write until seq is back in RUN, or None."""
         await h.ref_cycles(3)
@@ -398,15 +411,10 @@ if os.environ.get(RESULTS):
     async def lock_detector(dut, checks):
         """LOCK after 64 reference cycles within plus or minus 1; LOL when the counts part by 2,
         never by 1; LOL armed only once LOCK is set."""
-        div = LockedDiv()
-        h = harness(dut, div=div)
-        await h.start()
-        if not await running(h, checks, cal=False):
+        started = await acquiring_at(dut, checks, 20.5)
+        if started is None:
             return
-        await h.write_word(20.5)
-        await h.ref_cycles(3)
-        await h.wait_state("ACQUIRE", RUN_LIMIT)
-        enabled = h.cycle
+        h, div, enabled = started
         while int(dut.lock_detector.lock.value) == 0 and h.cycle - enabled < 400:
             await RisingEdge(dut.ref_clk)
         # 16 cycles of baseline, then 64 within the window
@@ -457,15 +465,10 @@ if os.environ.get(RESULTS):
         """B2 and B5: a wide flag in the qualification starts its 64 cycles again, a flag on every
         cycle keeps LOCK away and gives LOL 20 us after the search, and after LOCK the flag is
         ignored."""
-        div = LockedDiv()
-        h = harness(dut, div=div)
-        await h.start()
-        if not await running(h, checks, cal=False):
+        started = await acquiring_at(dut, checks, 20.5)
+        if started is None:
             return
-        await h.write_word(20.5)
-        await h.ref_cycles(3)
-        await h.wait_state("ACQUIRE", RUN_LIMIT)
-        enabled = h.cycle
+        h, div, enabled = started
         div.wide_cycles = {enabled + 50}
         while int(dut.lock_detector.lock.value) == 0 and h.cycle - enabled < 400:
             await RisingEdge(dut.ref_clk)
