@@ -90,7 +90,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: largest over nominal loop gain | | 1.28 | same run |
 | model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | same run |
 | model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.08 us, -46.0 dBc, 3.57 us; slow 3.23 us, -46.0 dBc, 3.80 us; fast 3.13 us, -45.6 dBc, 3.58 us (before the slow fixes) | model at typ on commit cd32e67 and at slow on f8fdd24, 598 / 902 s of CPU; fast on commit 213cd00, before the slow fixes (model, block parameters from the schematic) |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.08 us, -46.0 dBc, 3.57 us; slow 3.23 us, -46.0 dBc, 3.80 us; fast 2.88 us, -46.0 dBc, 3.33 us | model at typ on commit cd32e67 and at slow on f8fdd24, 598 / 902 s of CPU, and at fast on commit 629bf46 (model, block parameters from the schematic) |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 9.45 ps counted at slow, without the ldo and div2, so the row stays unmeasured | model at slow, commit 8c574c3 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
