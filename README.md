@@ -48,17 +48,15 @@ On the schematic the whole transistor deck locks at every corner: its ten refere
 count every period right and correct a 50 ps step with the right sign at typical, slow and
 fast. The settling run (ring, mmd and div2 as behavioural models fitted at the corner, every
 other block on transistors) meets its rows at typical and fast. At slow the pump's static
-offset holds the phase at 64 ps against 40, and the same offset, beyond the sampler's ofs
-reach, stops the model's calibration, so the spur row misses.
+offset holds the phase at 63 ps against 40.
 
-The cure is bal, a trim of the pfd's turn-off that lms drives from the sampler's running
-mean, with a lock detector that also watches the pfd's wide flag. Both were built in the
-logic and the model, and at typical the model then trained without CAL_FAIL and met spur
-and relock. At fast and slow the grid trained at 16.37 still left about 53 ps of periodic
-error, the wide flag stayed up and LOCK never came, so they are not in the landed design yet
-(`doc/failures.rst`). A drain-switched pump with a pfd of its own cells, cp_offset's third
-attempt, cut the pump's offset to 24 ps at typical and 33 ps at slow but is not landed
-either. Each stands in `signoff/pending`.
+The model carries bal, a trim of the pfd's turn-off that lms drives from the sampler's
+running mean, and a lock detector that also watches the pfd's wide flag. With them the model
+trains without CAL_FAIL at every corner and meets spur, relock and lock_time there. The pfd's
+trim and wide flag exist in the logic and the model but not yet in the transistor pfd, so
+the settling run at slow still sits on the pump's offset. A drain-switched pump with a pfd of
+its own cells, cp_offset's third attempt, cut the pump's offset to 24 ps at typical and 33 ps
+at slow but is not landed. Each stands in `signoff/pending`.
 
 ## Results
 
@@ -115,8 +113,9 @@ the table above; an estimate, since ngspice has no periodic noise analysis):
 
 ![phase noise by source at slow](doc/phase_noise.png)
 
-At every corner, from the clean-clone CI run of commit ccffe8e (`bash .ci/run` with an empty
-HOME, started at 11:16, exit 0, verdict SIGNOFF OPEN, 580 tests passed, both faults caught).
+At every corner, from the clean-clone CI run of commit 7fa891b (`bash .ci/run` with an empty
+HOME, started at 16:43, exit 0, verdict SIGNOFF OPEN, 611 tests passed, both faults caught:
+cp_bit3_mirror gave bw_min 1.06 / 1.07 / 1.10 MHz and lock_too_early 5 failures).
 Model rows come from the model with block parameters from the schematic; every other figure
 is from the schematic.
 
@@ -127,8 +126,8 @@ is from the schematic.
 | settle: REF-FB error's mean and rms about it | | 10.0 ps, 2.3 ps | 63.3 ps, 1.9 ps | 6.6 ps, 1.9 ps |
 | tenref: periods with a wrong count | 0 | 0 | 0 | 0 |
 | tenref: cycles with a correction of the wrong sign | 0 | 0 | 0 | 0 |
-| tenref: start frequency error | 300 ppm | +33.4 ppm | +152.3 ppm | +73.3 ppm |
-| tenref: largest gap of the model after the step (model_agreement) | 20 % | 36.3 % (not met) | 40.4 % (not met) | 36.7 % (not met) |
+| tenref: start frequency error | 300 ppm | +33.6 ppm | +152.4 ppm | +73.3 ppm |
+| tenref: largest gap of the model after the step (model_agreement) | 20 % | 36.4 % (not met) | 40.3 % (not met) | 37.1 % (not met) |
 | osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.156 / 1.153 GHz | 0.969 / 0.970 GHz | 1.405 / 1.403 GHz |
 | osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.206 / 4.113 GHz | 3.603 / 3.459 GHz | 4.994 / 5.056 GHz |
 | osc: least band overlap, -40 C / 125 C | at least 10 % | 71.7 / 68.3 % | 70.7 / 68.1 % | 72.9 / 69.2 % |
@@ -138,20 +137,21 @@ is from the schematic.
 | osc: largest over smallest local gain inside the window | 1.05 (plan) | 1.23 / 1.52 | 1.20 / 1.51 | 1.27 / 1.53 |
 | dtc: full scale at trim 0, -40 C and 125 C | at least 688 ps | 788 to 817 ps | 881 to 958 ps | 706 to 714 ps |
 | dtc: full scale at trim 1, -40 C and 125 C | | 450 to 476 ps | 534 to 572 ps | 398 to 410 ps |
-| dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.251 LSB | 0.230 LSB | 0.258 LSB |
-| dtc: largest distance of a code from the eight-segment grid | | 0.80 ps | 0.83 ps | 0.67 ps |
-| pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples (cp_offset) | 10 ps | 47.1 ps (not met) | 177.5 ps (not met) | 34.3 ps (not met) |
-| model: least phase margin over every band and word | 55 deg | 60.6 deg | 60.1 deg | 60.4 deg |
-| model: least closed-loop bandwidth | 2.8 MHz | 3.27 MHz | 2.94 MHz | 3.22 MHz |
-| model: greatest closed-loop bandwidth | 5.2 MHz | 4.30 MHz | 4.17 MHz | 4.21 MHz |
+| dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.269 LSB | 0.236 LSB | 0.255 LSB |
+| dtc: largest distance of a code from the eight-segment grid | | 0.74 ps | 0.84 ps | 0.68 ps |
+| pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples, read settled (cp_offset) | 10 ps | 47.2 ps (not met) | 174.7 ps (not met) | 37.8 ps (not met) |
+| model: least phase margin over every band and word | 55 deg | 60.6 deg | 60.1 deg | 60.3 deg |
+| model: least closed-loop bandwidth | 2.8 MHz | 3.27 MHz | 2.94 MHz | 3.21 MHz |
+| model: greatest closed-loop bandwidth | 5.2 MHz | 4.30 MHz | 4.17 MHz | 4.20 MHz |
 | model: largest over nominal loop gain | | 1.28 | 1.38 | 1.29 |
-| model: longest relock to 100 ppm (relock) | 4 us | 22.2 us (not met: 30.999 to 16.001) | 26.5 us (not met) | 26.6 us (not met, 2 steps never settle) |
-| model: worst fractional spur after calibration (spur) | -35 dBc | -29.0 dBc (not met) | -18.5 dBc (not met) | -17.7 dBc (not met) |
+| model: longest relock to 100 ppm (relock) | 4 us | 3.08 us | 3.21 us | 2.88 us |
+| model: longest time from a word write to LOCK (lock_time) | 4 us | 3.57 us | 3.77 us | 3.33 us |
+| model: worst fractional spur after calibration (spur), no case ending in CAL_FAIL | -35 dBc | -46.3 dBc | -46.1 dBc | -46.0 dBc |
 | model: jitter at 3.1 GHz, counted sources only (estimate) | 10 ps | | 12.6 ps (ring 12.6 ps), ldo and div2 not counted, so the row stays unmeasured | |
 | divider: wrong counts at 3.1 GHz and the lowest band, and at the top band | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | fcnt: count error, and counts wrong after a late gate | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.98 mA |
-| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (1 listed miss) | | |
+| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss) | | |
 
 The osc bench loads the ring with the mmd's own input network and input amplifier, and with
 div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
@@ -201,29 +201,30 @@ ngspice's d_cosim, and under cocotb for the logic bench), Yosys with read_slang,
 Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb.
 
 CPU time of one run of each bench (its cpu_s: user and system time of the bench and its
-ngspice and Icarus children), one thread a run, from the clean-clone CI run of commit ccffe8e
+ngspice and Icarus children), one thread a run, from the clean-clone CI run of commit 7fa891b
 named under Results, where up to eight runs share the machine's eight cores:
 
 | Bench | Runs in CI | Typical | Slow | Fast | All runs |
 |---|---|---|---|---|---|
-| osc, -40 C / 125 C | 6 | 511 s / 552 s | 508 s / 592 s | 528 s / 628 s | 55.3 min |
-| dtc, a mismatch sample | 18 | 190 to 202 s | 147 to 176 s | 170 to 177 s | 55.0 min with the ends |
-| dtc, a temperature end | 6 | 13 s | 13 to 14 s | 13 to 14 s | |
-| divider | 3 | 268 s | 261 s | 279 s | 13.5 min |
-| pump, a mismatch sample | 9 | 100 to 118 s | 101 to 116 s | 96 to 103 s | 15.9 min |
-| model (block fits, loop around the logic, jitter at slow) | 3 | 688 s | 1,017 s | 832 s | 42.3 min |
-| model under the fault cp_bit3_mirror | 3 | 526 s | 709 s | 615 s | 30.8 min |
-| settle (fits included) | 3 | 711 s | 693 s | 712 s | 35.3 min |
-| tenref (fits, placing runs and the model included) | 3 | 1,453 s | 1,683 s | 1,759 s | 81.6 min |
-| logic (RTL), and under the fault lock_too_early | 2 | 85 s and 62 s | | | 2.5 min |
+| osc, -40 C / 125 C | 6 | 292 s / 265 s | 302 s / 315 s | 311 s / 344 s | 30.5 min |
+| dtc, a mismatch sample | 18 | 63 to 76 s | 73 to 76 s | 74 to 94 s | 23.7 min with the ends |
+| dtc, a temperature end | 6 | 8 to 9 s | 7 to 9 s | 8 to 9 s | |
+| divider | 3 | 219 s | 211 s | 227 s | 11.0 min |
+| pump, a mismatch sample | 9 | 78 to 83 s | 73 to 79 s | 80 to 86 s | 12.1 min |
+| model (block fits, loop around the logic, jitter at slow) | 3 | 575 s | 764 s | 695 s | 33.9 min |
+| model under the fault cp_bit3_mirror | 3 | 532 s | 688 s | 618 s | 30.6 min |
+| settle (fits included) | 3 | 621 s | 587 s | 623 s | 30.5 min |
+| tenref (fits, placing runs and the model included) | 3 | 1,225 s | 1,213 s | 1,350 s | 63.1 min |
+| logic (RTL), and under the fault lock_too_early | 2 | 190 s and 167 s | | | 6.0 min |
 
-The whole CI run of commit ccffe8e took 70 min 3 s of wall time and 337 CPU minutes on 8
-cores (`/usr/bin/time` around `.ci/run`, user 20,122 s and system 124 s), against 76 min and
-392 CPU minutes for commit 859f44b, and against a budget of 45 minutes (aim 30) and, for
-the benches that exist now, 150 CPU minutes. The unit tests took 3 min 42 s. tenref, the osc
-and dtc benches and the model with its fault runs are most of it, and the last tenref run
-started late and set the wall time. On a machine with two cores the run would pass the
-120-minute limit. This stands in `signoff/pending` (ci-time).
+The whole CI run of commit 7fa891b took 54 min 39 s of wall time and 247 CPU minutes on 8
+cores (`/usr/bin/time` around `.ci/run`, user 14,706 s and system 93 s), against 70 min and
+337 CPU minutes for commit ccffe8e, and against a budget of 45 minutes (aim 30) and, for
+the benches that exist now, 150 CPU minutes. The unit tests took 4 min 4 s. tenref, the model
+with its fault runs, osc and settle are most of it. On a machine with two cores the run would
+take about two hours, at the 120-minute limit. This stands in `signoff/pending` (ci-time).
+The same runs cost more on a busier machine: osc took 510 to 628 s a run in the run of
+ccffe8e, with the same decks apart from the gmin step above 75 C.
 
 `make lock-full` runs the whole transistor deck for 35 reference cycles from a 150 ps phase
 error at typical. Its run on commit c85397c is in the results table: 4,164 s of CPU, and the
