@@ -128,8 +128,9 @@ Second review
        just after each residue wrap and scales the held grid by it.
      - The logic bench's cases grid_hold_words (gain steps while the grid is held) and
        model_cold_to_hot (the gain within 1 % of the cold-to-hot ratio around the model).
-       Bench model's R1 spur case gives -29.2 dBc at typ, because lms has set CAL_FAIL in
-       training (DR2's cause). Listed in ``signoff/pending``.
+       Bench model's R1 case, with bal, gives spurs of -49.6 to -54.6 dBc at typ, -48.3 to
+       -51.9 dBc at slow and -46.1 to -49.5 dBc at fast (clean-clone CI run of commit
+       7fa891b).
    * - R2
      - At fractions near 1/2, 1/3 and similar ratios the residue alternates between a
        few points that advance slowly, so a grid error repeating at that ratio falls
@@ -138,8 +139,8 @@ Second review
      - high
      - lms also holds when k FRAC is within 0.03 of an integer for any k from 2 to 8.
      - The logic bench checks the hold on 11 words and in model_near_integer_hold.
-       Bench model's dwell at 24.5025, then 24.01, gives -41.1 dBc at typ, inside the
-       row but not the stretch row.
+       Bench model's dwell at 24.5025, then 24.01, gives -48.8, -49.4 and -48.7 dBc at
+       typ, slow and fast, inside the stretch row (clean-clone CI run of commit 7fa891b).
    * - R3
      - A locked band follows a limited temperature drift. Locked cold with the tile
        idle, a tile that heats by much more than that pins VCTRL, sets LOL and stops
@@ -352,8 +353,8 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
      - high
      - Every bench costed, the existing ones within 150 CPU minutes.
      - Each bench prints cpu_s, recorded a corner in the README, and the cuts that were
-       tried are in ``doc/failures.rst``. Not met: the clean-clone CI run of commit ccffe8e
-       took 70 minutes and 337 CPU minutes, listed in ``signoff/pending`` (ci-time).
+       tried are in ``doc/failures.rst``. Not met: the clean-clone CI run of commit 7fa891b
+       took 55 minutes and 247 CPU minutes, listed in ``signoff/pending`` (ci-time).
    * - M8
      - The logic maps to about 30,000 cells, 12,000 of them in parallel multipliers.
      - medium
