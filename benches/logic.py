@@ -735,13 +735,16 @@ if os.environ.get(RESULTS):
 
     # cases around the loop model, with the typical band map
 
-    async def around_model(dut, case):
+    async def model_clock(dut):
         # The model puts REF's rising edges at 5 ns plus whole periods, so the clock starts on a
         # whole period
         late = -get_sim_time(unit="ps") % 10000
         if late:
             await Timer(late, unit="ps")
         Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
+
+    async def around_model(dut, case):
+        await model_clock(dut)
         return await run_case(dut, case)
 
     def steps_of(records):
@@ -786,10 +789,7 @@ if os.environ.get(RESULTS):
         target = 16.37 * 100e6 * 1.005
         curves = {band: TuningCurve(volts, target * (1 + 1e-6 * (volts - 0.6))) for band in middles}
         held = dataclasses.replace(parameters, ring=Ring(curves))
-        late = -get_sim_time(unit="ps") % 10000
-        if late:
-            await Timer(late, unit="ps")
-        Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
+        await model_clock(dut)
         h = LoopHarness(dut, Case("off frequency", held, middles, calibrate=False, seed=5))
         await h.start()
         cycles, searched, lol_at, locked, counted = 0, None, None, False, False
@@ -824,10 +824,7 @@ if os.environ.get(RESULTS):
         """A ring that loses two cycles in lock (its phase set back by two DIV periods) slips the
         counts by 2: LOL, LOCK and CLK_OUT's enable low at once, and the loop locks again."""
         parameters, middles = typical_loop()
-        late = -get_sim_time(unit="ps") % 10000
-        if late:
-            await Timer(late, unit="ps")
-        Clock(dut.ref_clk, 10, unit="ns", impl="gpi").start(start_high=False)
+        await model_clock(dut)
         h = LoopHarness(dut, Case("cycle slip", parameters, middles, calibrate=False, seed=11))
         await h.start()
         try:
