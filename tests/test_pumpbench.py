@@ -95,23 +95,23 @@ def raw_file(path, points, names=("v(a)", "v(xcp.b)", "i(vctrl)", "v(n.xcp.xm1.n
 
 def test_points_known_answer(tmp_path):
     path = raw_file(tmp_path / "s.raw", [(1e-9, 0.1, 0.2, 1e-6, 0.3), (1.5e-9, 0.2, 0.1, 0, 0), (2e-9, 0.75, -0.5, 2e-6, 0.5)])
-    assert pumpbench.read_points(path, [1e-9, 2e-9]) == [{"a": 0.1, "xcp.b": 0.2}, {"a": 0.75, "xcp.b": -0.5}]
+    assert ngspice.read_points(path, [1e-9, 2e-9]) == [{"a": 0.1, "xcp.b": 0.2}, {"a": 0.75, "xcp.b": -0.5}]
 
 
 def test_points_fail_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        pumpbench.read_points(tmp_path / "none.raw", [2e-9])
+        ngspice.read_points(tmp_path / "none.raw", [2e-9])
     path = raw_file(tmp_path / "s.raw", [(1e-9, 0.1, 0.2, 1e-6, 0.3), (2e-9, 0.75, -0.5, 2e-6, 0.5)])
     for times in ([3e-9], [1.2e-9, 2e-9]):
         with pytest.raises(ngspice.SimulationError):
-            pumpbench.read_points(path, times)
+            ngspice.read_points(path, times)
     text = path.read_text()
     for broken in (text.rsplit("\n", 2)[0], text.replace("7.5000000000000000e-01", "7.5000000000000000e-0x"),
                    text.replace("No. Points: 2", "No. Points: 3"), text.replace("Values:", ""),
                    text.replace("7.5000000000000000e-01", "nan"), text.replace(" 1\t", " 0\t")):
         path.write_text(broken)
         with pytest.raises(ngspice.SimulationError):
-            pumpbench.read_points(path, [2e-9])
+            ngspice.read_points(path, [2e-9])
 
 
 def test_extrapolation_finds_the_end_of_a_decay():

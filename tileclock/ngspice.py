@@ -93,6 +93,64 @@ def read_wrdata(path, columns):
     return table
 
 
+def read_points(path, times):
+    """{node: volts} at each of TIMES (s) in an ASCII raw file of a transient, which must hold a
+    point at each and end at the last.
+
+    Node names are as in the deck (hierarchical, lower case); branch currents and the nodes
+    inside a device model are left out."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+        count = int(next(line for line in lines[:first] if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines[:first] if line.startswith("No. Points:")).split(":")[1])
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+
+    names = []
+    for line in lines[first:values_at]:
+        words = line.split()
+        if len(words) != 3 or words[0] != str(len(names)):
+            raise SimulationError(f"{path}: unreadable variable line {line.strip()!r}")
+        names.append((words[1], words[2]))
+    if len(names) != count or not names or names[0][0] != "time":
+        raise SimulationError(f"{path}: {len(names)} of {count} variables, time first expected")
+
+    words = " ".join(lines[values_at + 1:]).split()
+    if points < 1 or len(words) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(words)} words for {points} points of {count} variables")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SimulationError(f"{path}: the points are not numbered in order")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    table = table[:, 1:]
+    if abs(table[-1, 0] - times[-1]) > 1e-13:
+        raise SimulationError(f"{path}: the last point is at {table[-1, 0]:.6e} s, not {times[-1]:.6e} s")
+
+    nodes = []
+    for index, (name, kind) in enumerate(names):
+        node = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if kind == "voltage" and node:
+            nodes.append((node[1].lower(), index))
+    if not nodes:
+        raise SimulationError(f"{path} holds no node voltage")
+    found = []
+    for time in times:
+        row = int(np.argmin(abs(table[:, 0] - time)))
+        if abs(table[row, 0] - time) > 1e-13:
+            raise SimulationError(f"{path} holds no point at {time:.6e} s")
+        found.append({node: float(table[row, index]) for node, index in nodes})
+    return found
+
+
 def _spiceinit():
     osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
