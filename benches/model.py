@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclock import loop, loopbench, modelfit, noisefit, osc
-from tileclock.pump import measure_loop_pump
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
@@ -59,7 +58,7 @@ table = modelfit.read_cptable()
 codes = sorted(set(table.values()))
 
 # pump and filter, at every code the ROM can give
-pump = measure_loop_pump([codes[0], codes[-1]], folder / "pump")
+pump = modelfit.measure_pump([codes[0], codes[-1]], folder / "pump", step=modelfit.TRUNCATION_STEP)
 icp = modelfit.pump_line(pump, codes)
 lap("pump")
 filt, misfit = modelfit.measure_filter(folder / "lpf")

@@ -213,3 +213,37 @@ def test_bands_beyond_a_used_end():
     assert modelfit.bands_beyond({9: (), 10: ()}, [9, 10, 11]) == [7, 8]
     assert modelfit.bands_beyond({10: (), 11: ()}, [9, 10, 11]) == [12, 13]
     assert modelfit.bands_beyond({1: (), 62: ()}, [1, 62]) == [0, 63]
+
+
+def test_pump_deck_takes_its_step_lines():
+    fixed = modelfit.pump_deck(7)
+    truncation = modelfit.pump_deck(7, step=modelfit.TRUNCATION_STEP)
+    assert ".control\ntran 10p 39.5n\nmeas tran q_zero" in fixed
+    assert "chgtol" not in fixed
+    assert ".control\noption chgtol=1e-18 trtol=1\ntran 10p 39.5n 0 300p\nmeas tran q_zero" in truncation
+    assert "vcode0 icode0 0 {1*vdd}" in truncation and "vcode3 icode3 0 {0*vdd}" in truncation
+
+
+def fake_run(charges):
+    def run(body, folder, name, title=None):
+        code = int(name.removeprefix("pump_c"))
+        return "\n".join(f"{key} = {value:.6e}" for key, value in charges[code].items()) + "\n"
+    return run
+
+
+def test_measure_pump_known_answer(monkeypatch, tmp_path):
+    # 50 uA, FB 20 ps late at balance: in step the pump drives 1 fC down
+    icp, delay = 50e-6, modelfit.PUMP_DELAY
+    charges = {7: {"q_zero": -icp * 20e-12, "q_late": icp * delay, "q_early": -icp * delay},
+               8: {"q_zero": icp * 5e-12, "q_late": 2 * icp * delay, "q_early": -2 * icp * delay}}
+    monkeypatch.setattr(modelfit.ngspice, "run", fake_run(charges))
+    found = modelfit.measure_pump([8, 7, 7], tmp_path, step=modelfit.TRUNCATION_STEP)
+    assert sorted(found) == [7, 8]
+    assert found[7] == (pytest.approx(50e-6, rel=1e-6), pytest.approx(20e-12, rel=1e-6))
+    assert found[8] == (pytest.approx(100e-6, rel=1e-6), pytest.approx(-2.5e-12, rel=1e-6))
+
+
+def test_measure_pump_missing_charge_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(modelfit.ngspice, "run", fake_run({7: {"q_zero": 0.0, "q_late": 1e-14}}))
+    with pytest.raises(modelfit.ngspice.SimulationError):
+        modelfit.measure_pump([7], tmp_path, step=modelfit.TRUNCATION_STEP)

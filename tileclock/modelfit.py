@@ -191,9 +191,22 @@ def used_targets(middles, words=WORDS, step=WORD_STEP):
 PUMP_DELAY = 500e-12
 
 
-def pump_deck(code, vctrl=0.6):
+# The fixed 10 ps step takes about 4000 points for the deck's four cycles. ngspice's charge
+# tolerance (1e-14 C by default) is above the charges on the pfd and cp nodes, so the truncation
+# error does not set the step, and a longer step moved the balance point by up to 8 ps. With the
+# tolerance at 1e-18 C it does, up to 300 ps between the pulses. Against a 2.5 ps run (5 ps for
+# code 8) the balance point then came within 0.14 ps where the 10 ps run was 0.8 ps short, the
+# current within 0.03 %, and each code took about 17 s instead of 27 (schematic, typical, codes
+# 7 and 8, decks of commit da652a0). The model bench takes TRUNCATION_STEP; tenref's model keeps
+# FIXED_STEP, with which its figures were taken.
+FIXED_STEP = "tran 10p 39.5n\n"
+TRUNCATION_STEP = "option chgtol=1e-18 trtol=1\ntran 10p 39.5n 0 300p\n"
+
+
+def pump_deck(code, vctrl=0.6, step=FIXED_STEP):
     """pfd, cp and lpf with REF and FB at 100 MHz: FB in step with REF for two cycles, then
-    PUMP_DELAY late, then PUMP_DELAY early; prints the charge into vctrl of the last three."""
+    PUMP_DELAY late, then PUMP_DELAY early; prints the charge into vctrl of the last three.
+    STEP holds the transient's control lines."""
     points = ["0 0"]
     for cycle, delay in enumerate((0.0, 0.0, PUMP_DELAY, -PUMP_DELAY)):
         start = 1e-9 + cycle * REF_PERIOD + delay
@@ -219,8 +232,7 @@ xcp vdd 0 up upb dn dnb icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ibia
 xlpf vctrl 0 lpf
 
 .control
-tran 10p 39.5n
-meas tran q_zero integ i(vctrl) from=9.5n to=19.5n
+{step}meas tran q_zero integ i(vctrl) from=9.5n to=19.5n
 meas tran q_late integ i(vctrl) from=19.5n to=29.5n
 meas tran q_early integ i(vctrl) from=29.5n to=39.5n
 print q_zero q_late q_early
@@ -237,11 +249,11 @@ def pump_current(q_late, q_early, q_zero, delay=PUMP_DELAY):
     return float(icp), float(-q_zero / icp)
 
 
-def measure_pump(codes, folder, vctrl=0.6):
-    """{code: (Icp, balance point)} with the lpf held at VCTRL."""
+def measure_pump(codes, folder, vctrl=0.6, step=FIXED_STEP):
+    """{code: (Icp, balance point)} with the lpf held at VCTRL, the deck's transient from STEP."""
     result = {}
     for code in sorted(set(codes)):
-        log = ngspice.run(pump_deck(code, vctrl=vctrl), Path(folder), f"pump_c{code}",
+        log = ngspice.run(pump_deck(code, vctrl=vctrl, step=step), Path(folder), f"pump_c{code}",
                           title=f"pump current of code {code} at {vctrl:.4f} V")
         found = ngspice.values(log, ["q_zero", "q_late", "q_early"])
         result[code] = pump_current(found["q_late"], found["q_early"], found["q_zero"])

@@ -1,10 +1,6 @@
 """Charge-pump and sampler measurements from simulated charges and decisions."""
 
-from pathlib import Path
-
 import numpy as np
-
-from tileclock import modelfit, ngspice
 
 
 def _pairs(delays, values, what):
@@ -105,34 +101,3 @@ def step_threshold(delays, late):
         raise ValueError("step_threshold: decisions do not turn from early to late within the sweep")
     return float(delays[0] + (np.count_nonzero(~late) - 0.5) * step[0])
 
-
-# the pump at the model bench's codes
-
-# modelfit's pump deck steps a fixed 10 ps, about 4000 points for its four cycles. ngspice's
-# charge tolerance (1e-14 C by default) is above the charges on the pfd and cp nodes, so the
-# truncation error did not set the step, and a longer step moved the balance point by up to
-# 8 ps. With the tolerance at 1e-18 C it does, up to 300 ps between the pulses. Against a 2.5 ps
-# run (5 ps for code 8) the balance point then came within 0.14 ps where the 10 ps run was
-# 0.8 ps short, the current within 0.03 %, and each code took about 17 s instead of 27
-# (schematic, typical, codes 7 and 8, decks of commit da652a0).
-FIXED_STEP = "tran 10p 39.5n\n"
-TRUNCATION_STEP = "option chgtol=1e-18 trtol=1\ntran 10p 39.5n 0 300p\n"
-
-
-def loop_pump_deck(code, vctrl=0.6):
-    """modelfit's pump deck at CODE and VCTRL, its step set by the truncation error."""
-    body = modelfit.pump_deck(code, vctrl=vctrl)
-    if body.count(FIXED_STEP) != 1:
-        raise ValueError("loop_pump_deck: the pump deck has no single 10 ps transient to replace")
-    return body.replace(FIXED_STEP, TRUNCATION_STEP)
-
-
-def measure_loop_pump(codes, folder, vctrl=0.6):
-    """{code: (Icp, balance point)} with the lpf held at VCTRL, as modelfit.measure_pump gives them."""
-    result = {}
-    for code in sorted(set(codes)):
-        log = ngspice.run(loop_pump_deck(code, vctrl), Path(folder), f"pump_c{code}",
-                          title=f"pump current of code {code} at {vctrl:.4f} V")
-        found = ngspice.values(log, ["q_zero", "q_late", "q_early"])
-        result[code] = modelfit.pump_current(found["q_late"], found["q_early"], found["q_zero"])
-    return result
