@@ -61,13 +61,14 @@ def test_deck_sets_the_temperature_only_when_asked():
 
 
 def test_deck_loads_out_with_the_pfd_clock_input_alone():
-    body = dtcbits.deck([0, 255])
-    assert dtcbits.PFD_LOAD not in body.split("\n")
-    assert all(line in body.split("\n") for line in dtcmeas.CLOCK_INPUT)
-    assert body.count("xfbn clkneg out") == 1
+    lines = dtcbits.deck([0, 255]).split("\n")
+    assert not any(line.startswith("xpfd ") for line in lines)
+    assert all(line in lines for line in dtcmeas.CLOCK_INPUT)
+    assert "\n".join(lines).count("xfbn clkneg out") == 1
+    assert "xsmp" in "\n".join(lines)
 
 
-def test_deck_without_a_pfd_load_fails(monkeypatch):
-    monkeypatch.setattr(dtcmeas, "load_lines", lambda real: ["* out load", "cload out 0 10f"])
-    with pytest.raises(dtcbits.ComposeError):
-        dtcbits.deck([0, 255])
+def test_sweep_deck_keeps_the_real_pfd():
+    lines = dtcmeas.deck([0, 255], 0, real=True).split("\n")
+    assert "xpfd vdd 0 0 out up upb dn dnb pfd" in lines
+    assert not any(line in lines for line in dtcmeas.CLOCK_INPUT[1:])

@@ -64,23 +64,14 @@ def compose(codes, delays, limit=FIT_LIMIT):
     return every, misfit
 
 
-# The pfd's ref pin is held low here, so its DN flip-flop stays set after the first edge and only
-# that flip-flop's clock input loads out. The kit flip-flop's clock input (dtcmeas.CLOCK_INPUT)
-# stands in for the whole pfd. That moved no code by more than 0.09 ps and the gain's coefficient
-# by 0.8 ppm/K, and halved the CPU time (schematic, typical, decks of commit da652a0).
-PFD_LOAD = "xpfd vdd 0 0 out up upb dn dnb pfd"
-
-
 def deck(codes, temperature=None):
     """dtcmeas's deck with the loop's loads, the bias cell and DIV high for the loop's time, at TEMPERATURE."""
+    # The pfd's ref pin is held low here, so its DN flip-flop stays set after the first edge and
+    # only that flip-flop's clock input loads out. The kit flip-flop's clock input stands in for
+    # the whole pfd. That moved no code by more than 0.09 ps and the gain's coefficient by
+    # 0.8 ppm/K, and halved the CPU time (schematic, typical, decks of commit da652a0).
     body = dtcmeas.deck(codes, 0, "dtc_bits.txt" if temperature is None else f"dtc_bits_{temperature:g}.txt",
-                        real=True, bias_cell=True, high=dtcmeas.LOOP_HIGH)
-    lines = body.split("\n")
-    if PFD_LOAD in lines:
-        index = lines.index(PFD_LOAD)
-        body = "\n".join(lines[:index] + dtcmeas.CLOCK_INPUT + lines[index + 1:])
-    elif dtcmeas.CLOCK_INPUT[1] not in lines:
-        raise ComposeError("the dtc deck has no pfd load on out")
+                        real=True, bias_cell=True, high=dtcmeas.LOOP_HIGH, pfd=False)
     if temperature is not None:
         if "\n.control\n" not in body:
             raise ComposeError("the dtc deck has no control section")

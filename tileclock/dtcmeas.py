@@ -176,16 +176,16 @@ CLOCK_INPUT = [
 ]
 
 
-def load_lines(real):
+def load_lines(real, pfd=True):
     """The load on out: the pfd's fb input and the sampler (REAL), or the clock input of the kit flip-flop
-    behind fb and 10 fF.
+    behind fb and 10 fF. With PFD false the clock input stands in for the pfd of a real load too.
 
     The pfd's fb pin is the clock pin of one sg13g2_dfrbp_1, so the stand-in differs from the real load
     only by the sampler's input. The sampler's clock is held low, so its input stage loads out without a
     decision in every cycle. A real load falls back to the stand-in part for a cell that is not built."""
     known = cells() if real else set()
     lines = ["* out load"]
-    if "pfd" in known:
+    if "pfd" in known and pfd:
         lines.append("xpfd vdd 0 0 out up upb dn dnb pfd")
     else:
         lines += CLOCK_INPUT
@@ -210,9 +210,9 @@ def bias_lines(cell):
             "vbias vbias 0 {vdd}", "xbias vbias 0 0 0 0 ibias 0 0 vref vmid vcm bias"]
 
 
-def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH, loose=False):
+def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH, loose=False, pfd=True):
     """Deck body of one code sweep at one trim, writing in, out and the supply to DATA, with the
-    loads of load_lines(REAL), the bias of bias_lines(BIAS_CELL) and DIV high for HIGH.
+    loads of load_lines(REAL, PFD), the bias of bias_lines(BIAS_CELL) and DIV high for HIGH.
 
     LOOSE keeps the tight tolerances from the start of each rising edge of DIV until out is high
     and takes the rest of the cycle at looser ones (idle_control)."""
@@ -237,7 +237,7 @@ def deck(codes, trim, data="dtc.txt", real=False, bias_cell=False, high=HIGH, lo
         lines += [f"vc{bit} cs{bit} 0 {code_source(codes, bit)}", f"rc{bit} cs{bit} code{bit} {DRIVER}"]
     lines += [f"vtrim ts 0 {{{int(bool(trim))}*vdd}}", f"rtrim ts trim {DRIVER}", ""]
     lines += ["xdtc vddtc 0 in " + " ".join(f"code{bit}" for bit in range(BITS)) + " trim ibias out dtc", ""]
-    lines += load_lines(real)
+    lines += load_lines(real, pfd)
     run = [f"tran 1n {stop:.6g}"]
     if loose:
         lines += ["", f".tran 1n {stop:.6g}"]
