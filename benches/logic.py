@@ -1032,11 +1032,13 @@ def listed(miss):
 
 
 def figures(records, cases):
-    """failures and unknown_outputs; a case that wrote no record counts as a failure. A miss
-    named in LISTED_MISSES is kept out of failures and counted by listed_misses."""
+    """failures and unknown_outputs; a case that wrote no record, or a record without a single
+    check, counts as a failure. A miss named in LISTED_MISSES is kept out of failures and
+    counted by listed_misses."""
     done = {record["case"] for record in records}
     missing = [name for name in cases if name not in done]
-    failures = sum(not listed(miss) for record in records for miss in record["misses"]) + len(missing)
+    empty = sum(record["checks"] < 1 for record in records)
+    failures = sum(not listed(miss) for record in records for miss in record["misses"]) + len(missing) + empty
     unknown = sum(record["unknown"] for record in records)
     return failures, unknown, missing
 
