@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import loop, pump  # noqa: E402
+from tileclock import loop, pump, pumpbench  # noqa: E402
 from tileclock.ngspice import SimulationError  # noqa: E402
 from tileclock.pumpbench import DELAYS, MIDDLE, PULSE_LINES, VCTRL, offset, tag  # noqa: E402
 
@@ -15,7 +15,8 @@ from tileclock.pumpbench import DELAYS, MIDDLE, PULSE_LINES, VCTRL, offset, tag 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/pump/bench_pump"))
     try:
-        results = {vctrl: offset(folder, vctrl) for vctrl in VCTRL}
+        volts = pumpbench.starts(folder, "pump", VCTRL)
+        results = {vctrl: offset(folder, vctrl, volts[vctrl]) for vctrl in VCTRL}
     except (SimulationError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1

@@ -50,21 +50,58 @@ def test_one_sided_transient_holds_the_other_side_off():
     assert re.search(r"^xcp vddc 0 0 vddp dn dnb icode0", down, re.M)
     assert up.count("meas tran charge") == 1
     assert pumpbench.transient(0.6, pumpbench.DELAYS, start).count("meas tran charge") == 3
-    assert re.search(r"^xcp vddc 0 0 vddp dn dnb icode0", pumpbench.settle_deck(0.6, "a.raw", "dn"), re.M)
+    assert re.search(r"^xcp vddc 0 0 vddp dn dnb icode0", pumpbench.settle_deck((0.6,), ("a.raw",), "dn"), re.M)
 
 
 def test_settle_deck_clears_the_latches_and_keeps_the_span_ends():
-    deck = pumpbench.settle_deck(0.3, "settle.raw")
+    deck = pumpbench.settle_deck((0.3,), ("settle.raw",))
     first, middle, last = (end * pumpbench.PERIOD for end in pumpbench.spans())
     assert ".ic v(xpfd.rstb)=0" in deck
     assert re.search(rf"^tran 0.5n {last:.6e} {first - pumpbench.EDGE:.6e} 500p$", deck, re.M)
-    assert "write settle.raw" in deck
+    assert "write settle.raw" in deck and "alter" not in deck
     # four corners of fb in every cycle and a point at each span end, every one in order
     times = [float(word) for word in re.search(r"pwl\((.*)\)", deck)[1].split()[0::2]]
     assert times == sorted(times)
     assert len(times) == 1 + 4 * pumpbench.SETTLE + 2
     assert f"{first:.6e} {{0*vdd}}" in deck and f"{middle:.6e} {{0*vdd}}" in deck
     assert times[-1] < last - 3e-9
+
+
+def test_settle_deck_settles_each_vctrl_in_turn():
+    deck = pumpbench.settle_deck((0.9, 0.3, 0.6), ("a.raw", "b.raw", "c.raw"))
+    assert re.search(r"^vctrl vctrl 0 0.9$", deck, re.M)
+    control = deck.split(".control")[1].splitlines()
+    tran = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert len(tran) == 3
+    assert control[tran[0] + 1] == "write a.raw"
+    assert control[tran[1] - 2:tran[1] + 2] == ["alter vctrl dc=0.3", "option method=trap reltol=1e-3 trtol=7",
+                                                control[tran[0]], "write b.raw"]
+    assert control[tran[2] - 2] == "alter vctrl dc=0.6" and control[tran[2] + 1] == "write c.raw"
+    assert control.index("set filetype=ascii") < tran[0]
+    for vctrls, raws in (((), ()), ((0.3, 0.6), ("a.raw",))):
+        with pytest.raises(ValueError):
+            pumpbench.settle_deck(vctrls, raws)
+
+
+def test_starts_reads_each_vctrl_from_its_own_file(tmp_path, monkeypatch):
+    ends = [end * pumpbench.PERIOD for end in pumpbench.spans()]
+    # a decays by half a span towards 0.4 V at vctrl 0.3 and towards 0.8 V at 0.9, b is still
+    finals = {"v03": 0.4, "v09": 0.8}
+    decks = []
+
+    def fake(body, folder, name, title=None):
+        decks.append(name)
+        for tag, final in finals.items():
+            raw_file(tmp_path / f"{name}_{tag}.raw", [(time, final - 0.04 * 0.5 ** k, 0.2, 0, 0) for k, time in enumerate(ends)])
+        return ""
+
+    monkeypatch.setattr(pumpbench, "run", fake)
+    volts = pumpbench.starts(tmp_path, "pump", (0.9, 0.3))
+    assert decks == ["pump_settle"]
+    assert volts[0.3] == pytest.approx({"a": 0.4, "xcp.b": 0.2})
+    assert volts[0.9] == pytest.approx({"a": 0.8, "xcp.b": 0.2})
+    with pytest.raises(ngspice.SimulationError):
+        pumpbench.starts(tmp_path, "pump", (0.3, 0.6))
 
 
 def test_transient_starts_every_node_and_measures_after_the_tight_cycles():
@@ -184,7 +221,7 @@ def test_offset_fails_when_the_runs_do_not_join(tmp_path, monkeypatch):
 
     def fake(body, folder, name, title=None):
         if name.endswith("_settle"):
-            raw_file(tmp_path / f"{name}.raw", [(ends[0], 0.6, 0.1, 0, 0), (ends[1], 0.6, 0.2, 0, 0), (ends[2], 0.6, 0.25, 0, 0)])
+            raw_file(tmp_path / f"{name}_v06.raw", [(ends[0], 0.6, 0.1, 0, 0), (ends[1], 0.6, 0.2, 0, 0), (ends[2], 0.6, 0.25, 0, 0)])
             return ""
         found = {f"charge{k}": (k - 1) * 1e-15 for k in range(3)}
         found.update({f"{line}_{edge}": 1e-9 for line in pumpbench.PULSE_LINES for edge in ("on", "off")})

@@ -111,19 +111,26 @@ def spans():
     return (SETTLE - 2 * SPAN, SETTLE - SPAN, SETTLE)
 
 
-def settle_deck(vctrl, raw, lines="both"):
-    """First run: SETTLE cycles in step at loose tolerances, its last two spans written to RAW (ASCII)."""
+def settle_deck(vctrls, raws, lines="both"):
+    """First run: SETTLE cycles in step at loose tolerances at each of VCTRLS in turn, the last two
+    spans of each written to its file in RAWS (ASCII)."""
+    if not vctrls or len(vctrls) != len(raws):
+        raise ValueError("need one raw file for each vctrl")
     ends = spans()
+    runs = []
+    for index, (vctrl, raw) in enumerate(zip(vctrls, raws)):
+        if index:
+            runs.append(f"alter vctrl dc={vctrl}")
+        runs += [LOOSE.format(stop=ends[2] * PERIOD, start=ends[0] * PERIOD - EDGE), f"write {raw}"]
     # The operating point can leave the pfd's UP latch set (typ sample 3 at commit 08bcb29), which
     # pumps 184 fC in the first cycle and costs 1,901 Newton iterations against 246. Holding the
     # reset low through the operating point starts both latches cleared at every sample.
-    return f"""{circuit(vctrl, SETTLE, (), lines, ends[:2])}
+    return f"""{circuit(vctrls[0], SETTLE, (), lines, ends[:2])}
 .ic v(xpfd.rstb)=0
 
 .control
-{LOOSE.format(stop=ends[2] * PERIOD, start=ends[0] * PERIOD - EDGE)}
 set filetype=ascii
-write {raw}
+{chr(10).join(runs)}
 .endc
 """
 
@@ -220,22 +227,38 @@ def check_join(volts, found, tolerance=JOIN):
     return worst, where
 
 
-def settled(folder, name, vctrl, delays, lines="both", needed=()):
-    """Both runs at VCTRL; the values the second run printed, with NEEDED checked present."""
-    raw = f"{name}_settle.raw"
-    run(settle_deck(vctrl, raw, lines), folder, f"{name}_settle")
-    states = read_points(Path(folder) / raw, [end * PERIOD for end in spans()])
-    start, _ = extrapolate(states)
+# Each run of ngspice spends 2.2 s reading the kit's models and expanding the cells before its
+# transient, against 15 s for a settling transient, so one run settles every vctrl in turn. The
+# netlist is read once and only vctrl is altered between them, so every vctrl keeps the same
+# mismatch draw. The states at the span ends came out bit for bit those of a run of their own
+# (typ, sample 1, commit 613397a, schematic).
+def starts(folder, name, vctrls, lines="both"):
+    """{vctrl: node voltages} to start the second run from at each of VCTRLS, all settled by one
+    first run, NAME_settle, which writes NAME_settle_TAG.raw for each."""
+    raws = [f"{name}_settle_{tag(vctrl)}.raw" for vctrl in vctrls]
+    run(settle_deck(vctrls, raws, lines), folder, f"{name}_settle")
+    volts = {}
+    for vctrl, raw in zip(vctrls, raws):
+        states = read_points(Path(folder) / raw, [end * PERIOD for end in spans()])
+        volts[vctrl], _ = extrapolate(states)
+    return volts
+
+
+def settled(folder, name, vctrl, delays, lines="both", needed=(), start=None):
+    """The second run at VCTRL from START, or from a first run of its own; the values it printed,
+    with NEEDED checked present."""
+    if start is None:
+        start = starts(folder, name, (vctrl,), lines)[vctrl]
     found = values(run(transient(vctrl, delays, start, lines), folder, name), needed)
     check_join(start, found)
     return found
 
 
-def offset(folder, vctrl):
+def offset(folder, vctrl, start=None):
     """Static phase offset (s) at VCTRL, the charge of each delay, and the width and start of
-    each pfd line at zero delay."""
+    each pfd line at zero delay. START holds the node voltages from starts(), if taken."""
     needed = [f"charge{k}" for k in range(len(DELAYS))] + [f"{line}_{edge}" for line in PULSE_LINES for edge in ("on", "off")]
-    found = settled(folder, f"pump_{tag(vctrl)}", vctrl, DELAYS, needed=needed)
+    found = settled(folder, f"pump_{tag(vctrl)}", vctrl, DELAYS, needed=needed, start=start)
     charges = [found[f"charge{k}"] for k in range(len(DELAYS))]
     widths = {line: found[f"{line}_off"] - found[f"{line}_on"] for line in PULSE_LINES}
     starts = {line: found[f"{line}_on"] for line in PULSE_LINES}
