@@ -32,7 +32,10 @@ DELAYS = (-100e-12, 0.0, 100e-12)
 LOOSE = "option method=trap reltol=1e-3 trtol=7\ntran 0.5n {stop:.6e} {start:.6e} 500p"
 
 # Offsets of 1 fC need the step held within the pulses. trtol = 1 with 50 ps at most agreed
-# with a 5 ps step to 0.1 fC at typical, where the default control was 2 fC off.
+# with a 5 ps step to 0.1 fC at typical, where the default control was 2 fC off. At typ sample 2,
+# vctrl 0.9 V it came 0.14 fC off (0.737 against 0.593 fC at zero delay), which moves that
+# offset by 1.3 ps (-6.75 against -5.50 ps). 100 ps at most came 0.24 fC off the other way
+# there, so the step stays (pump bench decks, commit 613397a, schematic).
 STEP = "option method=trap trtol=1 reltol=1e-4\ntran 5p {stop:.6e} 0 50p"
 
 # The second run's first point must repeat its start to this (V)
