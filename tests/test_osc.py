@@ -137,6 +137,36 @@ def test_kick_holds_stage_1_for_the_operating_point_only():
             osc.deck([(0, 0.6)], kick_siemens=bad)
 
 
+def test_runs_last_to_the_crossing_of_the_run_before_plus_the_margin():
+    text = osc.deck([(0, 0.3), (0, 0.6), (0, 0.9)], margin=0.1)
+    lines = text.splitlines()
+    assert lines.index("set reach = 2.55") < lines.index("alter vctrl dc = 0.3")
+    assert text.count(f"* {osc.CYCLES_FIRST_RUN}\n") == 1 and text.count("* $reach\n") == 2
+    assert f"* {osc.CYCLES_RUN}\n" not in text
+    # a run whose period is not positive leaves the reach of the last measured run
+    for start in [index for index, line in enumerate(lines) if line == "if per > 0"]:
+        block = lines[start:lines.index("end", start)]
+        assert block[-2:] == ["let reach = tb / per + 0.1", 'set reach = "$&reach"']
+    assert "reach" not in osc.deck([(0, 0.3), (0, 0.6)])
+
+
+@pytest.mark.parametrize("margin", [0, -0.1, 1.5])
+def test_margin_must_be_a_part_of_a_period(margin):
+    with pytest.raises(ValueError, match="margin"):
+        osc.deck([(5, 0.3)], margin=margin)
+
+
+def test_only_the_first_deck_follows_the_last_crossing(monkeypatch, tmp_path):
+    first = "period_b05_v300 = 4.0e-10\nspare_period_b05_v300 = 1e-10\nperiod_b05_v900 = -1e-10\n" \
+            "spare_period_b05_v900 = 1e-10\n"
+    retry = "period_b05_v900 = 3.7e-10\nspare_period_b05_v900 = 9e-10\n"
+    runs = []
+    monkeypatch.setattr(ngspice, "run", logged_run(tmp_path, first, retry, runs))
+    osc.measure([(5, 0.3), (5, 0.9)], tmp_path)
+    assert f"let reach = tb / per + {osc.REACH_MARGIN:g}" in runs[0] and "* $reach\n" in runs[0]
+    assert "reach" not in runs[1] and f"* {osc.CYCLES_RETRY}\n" in runs[1]
+
+
 @pytest.mark.parametrize("points", [[], [(64, 0.6)], [(-1, 0.6)], [(3, -0.1)]])
 def test_bad_points_raise(points):
     with pytest.raises(ValueError):

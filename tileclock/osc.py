@@ -27,15 +27,19 @@ LOCAL_BANDS = (0, 21, 42, 63)
 # their bias resistors, which costs more than a new operating point. The ring starts from
 # the kick below and settles within about 0.3 % of its period in one cycle, so the
 # period is measured over the second whole cycle (crossings 3 to 5 of outp - outn), which
-# ends 2.35 to 2.45 periods in. A run lasts 2.55 guessed periods, scaled by what the run
-# before measured, and the first one, which has no such scale, 4. A point whose run ends
-# too early is run again in a second deck of 5 periods, which costs less than a longer run
-# for all.
+# ends 2.3 to 2.4 periods in. The guessed period is scaled by what the run before measured,
+# and a run lasts as many of these periods as the run before took to its last crossing,
+# plus REACH_MARGIN. That crossing moved by at most 0.043 periods from one point to the
+# next (typical, -40 and 125 C, commit 613397a), while runs of a fixed 2.55 periods left
+# 0.14 to 0.26 unused. The first run, which has no run before it, lasts 4 periods, and a
+# run that follows only failed runs 2.55. A point whose run ends too early is run again in
+# a second deck of 5 periods, which costs less than a longer run for all.
 FIRST_CROSS = 3
 LAST_CROSS = 5
 CYCLES_RUN = 2.55
 CYCLES_FIRST_RUN = 4
 CYCLES_RETRY = 5
+REACH_MARGIN = 0.1
 
 # At -40 C source stepping alone finds every operating point in about 200 iterations, fewer
 # than gmin stepping, but at 27 and 125 C it fails. Below 0 C the first deck therefore goes
@@ -167,27 +171,33 @@ def _check_points(points):
 
 
 def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_stepping=False,
-         kick_siemens=KICK_SIEMENS, fresh_steps=False, gmin_factor=None):
+         kick_siemens=KICK_SIEMENS, fresh_steps=False, gmin_factor=None, margin=None):
     """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
     and prints each period as point_name(band, vctrl) = seconds, with the time left in the
-    run after the measurement as spare_NAME. With SOURCE_STEPPING, every operating point is
-    found by source stepping alone. KICK_SIEMENS holds the kick for the operating point. With
-    FRESH_STEPS every point starts from the guessed period's time step instead of the one the
-    point before it measured. GMIN_FACTOR replaces BENCH's gmin step where given."""
+    run after the measurement as spare_NAME. Every run after the first lasts CYCLES periods,
+    or with MARGIN as many as the last measured run took to its last crossing, plus MARGIN.
+    With SOURCE_STEPPING, every operating point is found by source stepping alone.
+    KICK_SIEMENS holds the kick for the operating point. With FRESH_STEPS every point starts
+    from the guessed period's time step instead of the one the point before it measured.
+    GMIN_FACTOR replaces BENCH's gmin step where given."""
     points = _check_points(points)
     if not kick_siemens > 0:
         raise ValueError(f"kick conductance {kick_siemens} S is not positive")
     if gmin_factor is not None and not gmin_factor > 1:
         raise ValueError(f"gmin step {gmin_factor} is not above 1")
+    if margin is not None and not 0 < margin < 1:
+        raise ValueError(f"margin {margin} is not a positive part of a period")
     lines = [BENCH.replace("{kick_siemens}", f"{kick_siemens:g}"), ".control", "save v(outp) v(outn)",
              "set scale = 1"]
+    if margin is not None:
+        lines.append(f"set reach = {cycles:g}")
     if source_stepping:
         lines.append("option gminsteps=0")
     if gmin_factor is not None:
         lines.append(f"option gminfactor={gmin_factor:g}")
     for index, (band, vctrl) in enumerate(points):
         guess = period_guess(band, vctrl)
-        length = cycles_first if index == 0 else cycles
+        length = cycles_first if index == 0 else "$reach" if margin is not None else cycles
         name = point_name(band, vctrl)
         if fresh_steps:
             lines.append("set scale = 1")
@@ -204,8 +214,10 @@ def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_steppi
                   "let spare = tstop - tb",
                   "if per > 0",
                   f"let scale = per / {guess:.4e}",
-                  'set scale = "$&scale"',
-                  "end",
+                  'set scale = "$&scale"']
+        if margin is not None:
+            lines += [f"let reach = tb / per + {margin:g}", 'set reach = "$&reach"']
+        lines += ["end",
                   f'echo "{name} = $&per"',
                   f'echo "spare_{name} = $&spare"',
                   "destroy all"]
@@ -371,8 +383,8 @@ def measure(points, folder, name="osc"):
     points = _check_points(points)
     temp = float(os.environ.get("SIGNOFF_TEMP", 27))
     gmin_factor = FINE_GMIN_FACTOR if temp > FINE_GMIN_ABOVE else None
-    log = _run(deck(points, source_stepping=temp < SOURCE_STEPPING_BELOW, gmin_factor=gmin_factor), folder, name,
-               "osc: ring with its loads over bands and vctrl")
+    log = _run(deck(points, source_stepping=temp < SOURCE_STEPPING_BELOW, gmin_factor=gmin_factor,
+                    margin=REACH_MARGIN), folder, name, "osc: ring with its loads over bands and vctrl")
     first = _read(log, points)
     failed = len(re.findall(r"transient op failed", log, re.I))
     if failed > 1 and failed > OP_FAILED_SHARE * len(points):
