@@ -150,6 +150,12 @@ def test_runs_last_to_the_crossing_of_the_run_before_plus_the_margin():
     assert "reach" not in osc.deck([(0, 0.3), (0, 0.6)])
 
 
+def test_a_jump_of_bands_runs_the_fixed_length():
+    text = osc.deck([(20, 0.6), (21, 0.3), (42, 0.6), (9, 0.6), (9, 0.3)], margin=0.1)
+    lengths = [line.rsplit(" * ", 1)[1] for line in text.splitlines() if line.startswith("let tstop")]
+    assert lengths == [f"{osc.CYCLES_FIRST_RUN}", "$reach", f"{osc.CYCLES_RUN}", f"{osc.CYCLES_RUN}", "$reach"]
+
+
 @pytest.mark.parametrize("margin", [0, -0.1, 1.5])
 def test_margin_must_be_a_part_of_a_period(margin):
     with pytest.raises(ValueError, match="margin"):

@@ -30,10 +30,12 @@ LOCAL_BANDS = (0, 21, 42, 63)
 # ends 2.3 to 2.4 periods in. The guessed period is scaled by what the run before measured,
 # and a run lasts as many of these periods as the run before took to its last crossing,
 # plus REACH_MARGIN. That crossing moved by at most 0.043 periods from one point to the
-# next (typical, -40 and 125 C, commit 613397a), while runs of a fixed 2.55 periods left
-# 0.14 to 0.26 unused. The first run, which has no run before it, lasts 4 periods, and a
-# run that follows only failed runs 2.55. A point whose run ends too early is run again in
-# a second deck of 5 periods, which costs less than a longer run for all.
+# next in the band table (typical, -40 and 125 C, commit 613397a), while runs of a fixed
+# 2.55 periods left 0.14 to 0.26 unused. A run after a jump of more than one band lasts
+# 2.55 periods, because the guess scales worse across a jump (the hold runs came within
+# 0.02 periods of their end), and so does a run that follows only failed runs. The first
+# run, which has no run before it, lasts 4 periods. A point whose run ends too early is run
+# again in a second deck of 5 periods, which costs less than a longer run for all.
 FIRST_CROSS = 3
 LAST_CROSS = 5
 CYCLES_RUN = 2.55
@@ -175,7 +177,8 @@ def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_steppi
     """ngspice body that runs the ring with its loads once for every (band, vctrl) of POINTS
     and prints each period as point_name(band, vctrl) = seconds, with the time left in the
     run after the measurement as spare_NAME. Every run after the first lasts CYCLES periods,
-    or with MARGIN as many as the last measured run took to its last crossing, plus MARGIN.
+    or with MARGIN, where the band is the one before or next to it, as many as the last
+    measured run took to its last crossing, plus MARGIN.
     With SOURCE_STEPPING, every operating point is found by source stepping alone.
     KICK_SIEMENS holds the kick for the operating point. With FRESH_STEPS every point starts
     from the guessed period's time step instead of the one the point before it measured.
@@ -197,7 +200,8 @@ def deck(points, cycles=CYCLES_RUN, cycles_first=CYCLES_FIRST_RUN, source_steppi
         lines.append(f"option gminfactor={gmin_factor:g}")
     for index, (band, vctrl) in enumerate(points):
         guess = period_guess(band, vctrl)
-        length = cycles_first if index == 0 else "$reach" if margin is not None else cycles
+        near = index > 0 and abs(band - points[index - 1][0]) <= 1
+        length = cycles_first if index == 0 else "$reach" if margin is not None and near else cycles
         name = point_name(band, vctrl)
         if fresh_steps:
             lines.append("set scale = 1")
