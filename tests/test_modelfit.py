@@ -1,10 +1,12 @@
 """Tests of the model bench's block fits and of its sweep over bands and words."""
 
+import subprocess
+
 import numpy as np
 import pytest
 
 from loopmodel import Filter, TuningCurve
-from tileclock import modelfit
+from tileclock import modelfit, ngspice
 
 REF = 10e-9
 
@@ -198,6 +200,25 @@ def test_settled_deck_times_after_settling():
     assert f"let wait = {modelfit.QUICK_SETTLE} * " in quick and "rise=2" in quick
 
 
+def test_settled_deck_ends_at_the_last_rise_it_times():
+    deck = modelfit.settled_deck([(12, 0.6), (40, 0.5)])
+    assert deck.count("tran $&tstep $&tstop") == 2
+    assert deck.count(f"if rises > {modelfit.PERIODS + 0.5}") == 2
+    assert "if rises > 1.5" in modelfit.settled_deck([(12, 0.6)], periods=1, quick=True)
+    # pauses are counted in time points: a pause on a voltage or the time moves the steps
+    assert "stop when" not in deck and deck.count("stop after $&next") == 4
+    assert f"let next = points + {modelfit.PAUSE_POINTS}" in deck
+    # a rise counts only once its time point before lies after the wait
+    assert "(time[0, points - 2] gt wait)" in deck
+    # an ended or failed run is never resumed
+    loop = deck[deck.index("while going > 0"):deck.index("meas tran ta")]
+    assert loop.index("if time[points - 1] > tstop - tstep") < loop.index("resume")
+    assert "strcmp empty $curplot const" in deck
+    # delete all clears the saves too, so they are given again before each run
+    assert deck.count("delete all\nsave v(outp) v(outn)\nlet next = ") == 2
+    assert "end\ndelete all\nlet ta = 0\n" in deck
+
+
 def test_bands_to_place_follow_the_period_line():
     # periods 200 ps to 830 ps: 3.1 GHz (322.6 ps) near band 12.3, 1.6 GHz (625 ps) near band 42.5
     bands = modelfit.bands_to_place(5e9, 1 / 830e-12)
@@ -247,3 +268,29 @@ def test_measure_pump_missing_charge_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(modelfit.ngspice, "run", fake_run({7: {"q_zero": 0.0, "q_late": 1e-14}}))
     with pytest.raises(modelfit.ngspice.SimulationError):
         modelfit.measure_pump([7], tmp_path, step=modelfit.TRUNCATION_STEP)
+
+
+def ending_run(tmp_path, stop):
+    # outp is a 1 GHz sine from zero, so it rises over outn at 1, 2, 3 ... ns
+    body = ["* ending", "vp outp 0 sin(0 1 1g)", "vn outn 0 0", "rp outp 0 1k", ".control",
+            "let tstep = 1e-11", "let wait = 1.05e-9", f"let tstop = {stop:g}", *modelfit._ending(2),
+            "let last = time[length(time) - 1]", 'echo "last = $&last"',
+            "meas tran tb when v(outp)=v(outn) rise=2 td=$&wait", ".endc", ".end"]
+    (tmp_path / "ending.sp").write_text("\n".join(body) + "\n")
+    done = subprocess.run(["ngspice", "-b", "ending.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def test_ending_stops_soon_after_the_rises_it_needs(tmp_path):
+    log = ending_run(tmp_path, 10e-9)
+    found = ngspice.values(log, ["last", "tb"])
+    # rises at 2, 3 and 4 ns lie after the wait: the third ends the run within a pause's points
+    assert found["tb"] == pytest.approx(3e-9, abs=1e-12)
+    assert 4e-9 < found["last"] <= 4e-9 + (modelfit.PAUSE_POINTS + 1) * 1e-11
+    assert "run starting" not in log.lower()
+
+
+def test_ending_runs_to_tstop_without_enough_rises(tmp_path):
+    log = ending_run(tmp_path, 3.5e-9)
+    assert ngspice.values(log, ["last"])["last"] == pytest.approx(3.5e-9, rel=1e-9)
+    assert "run starting" not in log.lower()

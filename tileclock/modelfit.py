@@ -33,7 +33,7 @@ class FitError(RuntimeError):
 SETTLE = 1.8e-9
 PERIODS = 2
 
-# A run lasts PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what the run
+# A run lasts at most PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what the run
 # before measured. The scale moved by at most 2 % from one point to the next in the model
 # bench at typical (commit fb3b05b), and 1.25 spare periods cover 7 %. The run's end does not
 # move its time steps, so the periods do not change with it. The first run has no such scale,
@@ -63,6 +63,66 @@ def settled_name(band, vctrl):
     return f"per_b{band:02d}_v{round(vctrl * 1000):03d}"
 
 
+# A run ends soon after the rising edge that the last measure needs, not at its guessed
+# length. It pauses about a period after the wait, counts the rises of outp over outn whose
+# time point before lies after the wait, and pauses again where the last needed rise is due
+# from the latest one on the guessed period, then every PAUSE_POINTS time points until there
+# are enough. So it never stops short of a rise that the measures count. Pauses are counted in
+# time points, because a pause at a crossing (stop when on the voltages) moved a period by up
+# to 89 ppm (band 26 at 0.65 V at typical), while these moved it by 2 ppm. Each resume costs
+# about as much as ten time points, so the run pauses only where a rise is due. A run that
+# ended, or failed at its operating point, is not resumed, because a resume then starts it
+# again. Saves sit on the same list as the pauses, so each run saves outp and outn again after
+# the list is cleared (without them a run saves every node).
+PAUSE_POINTS = 5
+DUE_MARGIN = 1.02
+
+
+def _ending(periods):
+    """Control lines that run the transient until PERIODS + 1 rising edges of outp over outn
+    after the wait, or until tstop."""
+    return ["delete all",
+            "save v(outp) v(outn)",
+            f"let next = floor(wait / tstep) + {round(1.5 * STEPS_PER_CYCLE)}",
+            "stop after $&next",
+            "tran $&tstep $&tstop",
+            "let going = 1",
+            "strcmp empty $curplot const",
+            "if $empty = 0",
+            "let going = 0",
+            "end",
+            "while going > 0",
+            "let points = length(time)",
+            "let swing = v(outp) - v(outn)",
+            "let rising = (swing[0, points - 2] lt 0) * (swing[1, points - 1] ge 0) * (time[0, points - 2] gt wait)",
+            "let rises = mean(rising) * (points - 1)",
+            "if time[points - 1] > tstop - tstep",
+            "let going = 0",
+            "else",
+            f"if rises > {periods + 0.5}",
+            "let going = 0",
+            "else",
+            f"let next = points + {STEPS_PER_CYCLE // 2}",
+            "if rises > 0.5",
+            "let latest = vecmax(rising * time[0, points - 2])",
+            f"let due = latest + ({periods + 1} - rises) * tstep * {STEPS_PER_CYCLE} * {DUE_MARGIN}",
+            f"let next = points + {PAUSE_POINTS}",
+            f"if due > time[points - 1] + {PAUSE_POINTS} * tstep",
+            "let next = points + ceil((due - time[points - 1]) / tstep)",
+            "end",
+            "end",
+            "delete all",
+            "save v(outp) v(outn)",
+            "stop after $&next",
+            "resume",
+            "if length(time) <= points",
+            "let going = 0",
+            "end",
+            "end",
+            "end",
+            "end",
+            "delete all"]
+
 def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, quick=False, source_stepping=False,
                  spare=SPARE):
     """ngspice body that runs the ring with the osc bench's loads from its operating point at each
@@ -86,7 +146,7 @@ def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, qui
                   f"let tstep = {guess:.4e} * $scale / {STEPS_PER_CYCLE}",
                   f"let wait = {wait}",
                   f"let tstop = wait + {guess:.4e} * $scale * {length}",
-                  "tran $&tstep $&tstop",
+                  *_ending(periods),
                   "let ta = 0",
                   "let tb = 0",
                   "meas tran ta when v(outp)=v(outn) rise=1 td=$&wait",
