@@ -33,9 +33,9 @@ class FitError(RuntimeError):
 SETTLE = 1.8e-9
 PERIODS = 2
 
-# A run lasts at most PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what the run
-# before measured. The scale moved by at most 2 % from one point to the next in the model
-# bench at typical (commit fb3b05b), and 1.25 spare periods cover 7 %. The run's end does not
+# A run lasts at most PERIODS + SPARE guessed periods after SETTLE, the guess scaled by what
+# the run before measured. The scale moved by at most 2 % from one point to the next in the
+# model bench at typical (commit fb3b05b), and 1.25 spare periods cover 7 %. The run's end does not
 # move its time steps, so the periods do not change with it. The first run has no such scale,
 # and at the slow corner a band runs up to 25 % slower than the guess, so it and every point
 # run again last PERIODS + FIRST_SPARE.
@@ -68,12 +68,13 @@ def settled_name(band, vctrl):
 # time point before lies after the wait, and pauses again where the last needed rise is due
 # from the latest one on the guessed period, then every PAUSE_POINTS time points until there
 # are enough. So it never stops short of a rise that the measures count. Pauses are counted in
-# time points, because a pause at a crossing (stop when on the voltages) moved a period by up
-# to 89 ppm (band 26 at 0.65 V at typical), while these moved it by 2 ppm. Each resume costs
-# about as much as ten time points, so the run pauses only where a rise is due. A run that
-# ended, or failed at its operating point, is not resumed, because a resume then starts it
-# again. Saves sit on the same list as the pauses, so each run saves outp and outn again after
-# the list is cleared (without them a run saves every node).
+# time points, because pauses at crossings (stop when on the voltages) moved most periods by a
+# few ppm. These left 85 of the 118 points at typical as they were in six digits and the rest
+# within 19 ppm, but for band 26 at 0.65 V, which moves by 63 ppm when only the time step
+# changes by 1 ppm (commit 6dbae1e). A resume costs several time points, so the run pauses
+# only where a rise is due. A run that ended, or failed at its operating point, is not resumed,
+# because a resume then starts it again. Saves sit on the same list as the pauses, so each run
+# saves outp and outn again after the list is cleared (without them a run saves every node).
 PAUSE_POINTS = 5
 DUE_MARGIN = 1.02
 
@@ -122,6 +123,7 @@ def _ending(periods):
             "end",
             "end",
             "delete all"]
+
 
 def settled_deck(points, settle=SETTLE, periods=PERIODS, usual_options=True, quick=False, source_stepping=False,
                  spare=SPARE):
