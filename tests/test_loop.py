@@ -343,13 +343,85 @@ def test_held_outputs_stop_div2_and_div4_but_not_div(tmp_path, held):
 def test_settle_deck_holds_outbuf_and_fcnt_and_keeps_the_tight_tolerance(tmp_path):
     fits = loop.Fits(ring=CURVE, vctrl=0.5, icode=11, dtc_delays=np.linspace(100e-12, 900e-12, 9),
                      refbuf_delay=80e-12, mmd_latency=1.0e-9)
-    body, stop = loop.settle_deck(tmp_path, fits)
+    body, stop, pauses = loop.settle_deck(tmp_path, fits)
     assert "mmd_div4_on=0" in body
     assert re.search(r"^xdiv2 vdd 0 div2_clock .* div2_model$", body, re.M)
     assert re.search(r"^adiv2_clock div2_clock \w+$", body, re.M)
-    assert "set xtrtol=1\n" in body
-    assert f"tran 1e-10 {stop:.7g} 0 2e-10\n" in body
+    assert f".tran 1e-10 {stop:.7g} 0 2e-10\n" in body
     assert stop > loop.SETTLE_CYCLES * loop.REF_PERIOD
+    # a window around every REF edge, the last one open until the end
+    assert pauses == 2 * (loop.SETTLE_CYCLES + 1) - 1
+    control = body[body.index(".control"):]
+    assert "option trtol=1\nresume\nrusage" in control
+
+
+def window_times(first_ref, stop):
+    """(opens, closes) that a tight_windows control pauses at, from its own lines."""
+    lines, pauses = loop.tight_windows(first_ref, stop)
+    text = "\n".join(lines)
+    first_open = float(re.search(r"^stop when time > (\S+)$", text, re.M)[1])
+    close = float(re.search(r"^let close = (\S+) \+ cycle", text, re.M)[1])
+    repeats = int(re.search(r"^while cycle < (\d+)$", text, re.M)[1])
+    opens = first_open + np.arange(repeats + 1) * loop.REF_PERIOD
+    closes = close + np.arange(repeats) * loop.REF_PERIOD
+    last = re.findall(r"^stop when time > ([-+.\de]+)$", text, re.M)[1:]
+    return opens, np.concatenate((closes, [float(value) for value in last])), pauses
+
+
+@pytest.mark.parametrize("tail", [1e-9, 2e-9])
+def test_tight_windows_bracket_every_ref_edge(tail):
+    first_ref = 10.3e-9
+    edges = first_ref + np.arange(5) * loop.REF_PERIOD
+    stop = edges[-1] + tail
+    opens, closes, pauses = window_times(first_ref, stop)
+    assert opens == pytest.approx(edges - loop.TIGHT_BEFORE)
+    if tail > loop.TIGHT_AFTER:
+        assert closes == pytest.approx(edges + loop.TIGHT_AFTER)
+    else:
+        # the last window runs to the end
+        assert closes == pytest.approx(edges[:-1] + loop.TIGHT_AFTER)
+    assert pauses == opens.size + closes.size
+
+
+def test_tight_windows_need_room_before_the_first_edge():
+    with pytest.raises(loop.LoopError):
+        loop.tight_windows(loop.TIGHT_BEFORE / 2, 50e-9)
+    with pytest.raises(loop.LoopError):
+        loop.tight_windows(10e-9, 9e-9)
+
+
+def test_check_windows_counts_pauses_and_starts():
+    log = "Initial Transient Solution\n" + "1: condition met: stop  when time > 1e-09\n" * 3
+    loop.check_windows(log, 3)
+    with pytest.raises(loop.LoopError):
+        loop.check_windows(log, 4)
+    with pytest.raises(loop.LoopError):
+        loop.check_windows(log + "Initial Transient Solution\n", 3)
+    with pytest.raises(loop.LoopError):
+        loop.check_windows("", 0)
+
+
+def test_tight_windows_take_finer_steps_inside(tmp_path):
+    # An XSPICE part sets ngspice's own trtol override, and a sine through an RC gives truncation
+    # error everywhere, so the step follows the tolerance of each stretch.
+    first_ref = 5e-9
+    stop = first_ref + 2 * loop.REF_PERIOD + 1e-9
+    lines, pauses = loop.tight_windows(first_ref, stop)
+    body = "\n".join(["vin in 0 sin(0 1 1g)", "r1 in out 1k", "c1 out 0 1p",
+                      "aload out_d load", ".model load d_pulldown(load=1e-15)",
+                      f".tran 10p {stop:g} 0 200p", ".control", *lines,
+                      "wrdata steps.txt v(out)", ".endc"])
+    log = ngspice.run(body, tmp_path, "windows")
+    loop.check_windows(log, pauses)
+    time = ngspice.read_wrdata(tmp_path / "steps.txt", ["out"])["time"]
+    assert time[-1] == pytest.approx(stop)
+    step = np.diff(time)
+    middle = time[1:] - step / 2
+    offset = (middle - first_ref + loop.REF_PERIOD / 2) % loop.REF_PERIOD - loop.REF_PERIOD / 2
+    inside = (offset > -loop.TIGHT_BEFORE + 0.3e-9) & (offset < loop.TIGHT_AFTER - 0.3e-9)
+    outside = (offset < -loop.TIGHT_BEFORE - 0.3e-9) | (offset > loop.TIGHT_AFTER + 0.3e-9)
+    outside &= middle > first_ref
+    assert np.median(step[outside]) > 1.5 * np.median(step[inside])
 
 
 def test_whole_deck_keeps_its_probes_and_starts_from_the_ring(tmp_path):

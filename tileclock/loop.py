@@ -498,6 +498,15 @@ ANALYSIS_STEP = 100e-12
 # steps). Between the clusters of edges only the filter moves, so the step grows to MAX_STEP.
 TRUNCATION_TOLERANCE = 1
 MAX_STEP = 200e-12
+
+# Only the window around each REF edge needs that tolerance: DIV rose 5 to 575 ps ahead of the
+# REF source's edge, and the pump's pulses had ended 1.2 ns after it (settle at typ, commit
+# 613397a). The rest of the cycle, DIV's and REF's falling edges and the filter alone, held
+# 45 % of the time points, and runs at LOOSE_TOLERANCE. The transient pauses at each end of a
+# window to switch, as the dtc sweeps do (tileclock.dtcmeas.idle_control).
+TIGHT_BEFORE = 1.6e-9
+TIGHT_AFTER = 1.6e-9
+LOOSE_TOLERANCE = 7
 DITHER = True
 OFS = 8
 RECORD = ["ref_pfd", "fb", "div", "vctrl"] + [f"{name}_buf" for name in MODULUS_BITS]
@@ -579,7 +588,7 @@ def first_div(fits):
 
 
 def settle_deck(folder, fits, behavioural=()):
-    """Deck body of the settling run and its stop time.
+    """Deck body of the settling run, its stop time and the pauses its control takes (tight_windows).
 
     REF is placed to reach the pfd PHASE_START ahead of the first FB edge, which follows the
     model mmd's first div edge by the dtc delay of the code the logic holds for it."""
@@ -587,6 +596,7 @@ def settle_deck(folder, fits, behavioural=()):
     first_fb = first_div(fits) + dtc_delay(fits, codes[3])
     first_ref = first_fb - PHASE_START - fits.refbuf_delay
     stop = first_ref + SETTLE_CYCLES * REF_PERIOD + 1e-9
+    control, pauses = tight_windows(first_ref, stop)
 
     core_lines, core_name = core_netlist(folder, behavioural)
     # en and gate low stop only outbuf's gated clock and fcnt's count, while their input stages
@@ -606,23 +616,76 @@ def settle_deck(folder, fits, behavioural=()):
         instance("xcore", core_name, core_ports(), {"vss": "0"}),
         "", "* preset control voltage on the filter",
         f".ic v(vctrl)={fits.vctrl:.6g}",
+        f".tran {ANALYSIS_STEP:g} {stop:.7g} 0 {MAX_STEP:g}",
         ".control",
-        f"set xtrtol={TRUNCATION_TOLERANCE}", "option method=trap klu",
-        f"tran {ANALYSIS_STEP:g} {stop:.7g} 0 {MAX_STEP:g}",
+        *control,
         "rusage tranpoints tranaccept tranreject traniter trantime",
         "wrdata settle.txt " + " ".join(PROBES),
         "echo run_complete = 1",
         ".endc",
     ]
-    return "\n".join(body), stop
+    return "\n".join(body), stop, pauses
+
+
+def tight_windows(first_ref, stop):
+    """Control lines that run the deck's .tran card at TRUNCATION_TOLERANCE from TIGHT_BEFORE ahead
+    of each REF edge (the first at FIRST_REF) until TIGHT_AFTER past it, and at LOOSE_TOLERANCE
+    in between, and the number of pauses that takes.
+
+    An option reaches a paused run only if it was started by run from a .tran card. With XSPICE
+    parts in the deck, ngspice replaces a trtol above 1 by xtrtol, so both are set."""
+    opens = first_ref - TIGHT_BEFORE
+    if opens <= 0 or stop <= first_ref:
+        raise LoopError(f"no tight window fits between the first REF edge at {first_ref:g} s and the end at {stop:g} s")
+    windows = int(np.ceil((stop - opens) / REF_PERIOD))
+    last_close = first_ref + (windows - 1) * REF_PERIOD + TIGHT_AFTER
+    lines = [
+        "set numdgt=10",
+        f"set xtrtol={LOOSE_TOLERANCE}",
+        f"option method=trap klu trtol={LOOSE_TOLERANCE}",
+        f"stop when time > {opens:.10g}",
+        "run",
+        "let cycle = 0",
+        f"while cycle < {windows - 1}",
+        "delete all",
+        f"option trtol={TRUNCATION_TOLERANCE}",
+        f"let close = {first_ref + TIGHT_AFTER:.10g} + cycle * {REF_PERIOD:g}",
+        "stop when time > $&close",
+        "resume",
+        "delete all",
+        f"option trtol={LOOSE_TOLERANCE}",
+        "let cycle = cycle + 1",
+        f"let open = {opens:.10g} + cycle * {REF_PERIOD:g}",
+        "stop when time > $&open",
+        "resume",
+        "end",
+        "delete all",
+        f"option trtol={TRUNCATION_TOLERANCE}",
+    ]
+    pauses = 2 * windows - 1
+    if last_close < stop:
+        lines += [f"stop when time > {last_close:.10g}", "resume", "delete all", f"option trtol={LOOSE_TOLERANCE}"]
+        pauses += 1
+    lines.append("resume")
+    return lines, pauses
+
+
+def check_windows(log, pauses):
+    """Raise unless the log of a tight_windows run paused PAUSES times and ran its transient once."""
+    found = len(re.findall(r"condition met: stop", log))
+    if found != pauses:
+        raise LoopError(f"the settling run paused {found} times, expected {pauses}")
+    if re.search(r"run starting", log, re.I) or len(re.findall(r"^Initial Transient Solution", log, re.M)) != 1:
+        raise LoopError("the settling run's transient was started more than once")
 
 
 def settle(folder, fits, behavioural=()):
     """Run the settling deck and return its figures, the record for the plot and its size."""
     folder = Path(folder)
-    body, _ = settle_deck(folder, fits, behavioural)
+    body, _, pauses = settle_deck(folder, fits, behavioural)
     log = run(body, folder, "settle", title=f"settle: word {WORD}, models of ring, mmd and div2")
     ngspice.values(log, ["run_complete"])
+    check_windows(log, pauses)
     table = ngspice.read_wrdata(folder / "settle.txt", RECORD)
     vdd = 2 * half_vdd()
     result = settle_figures(table, vdd)
