@@ -278,10 +278,16 @@ def ring_vctrl_capacitance(folder, band=0):
 
 
 def dtc_fit(folder, trim=0):
-    """Delays (s) of the dtc at codes 0, 32, ..., 224, 255, and 256 by extending the last segment."""
+    """Delays (s) of the dtc at codes 0, 32, ..., 224, 255, and 256 by extending the last segment.
+
+    The grid is swept as dtcmeas.grid sweeps it for the loop, but with the tight tolerances only
+    from each rising edge of DIV until out is high, as the dtc bench's own sweeps run."""
     from tileclock import dtcmeas
 
-    delays = np.asarray(dtcmeas.grid(folder, trim), dtype=float)
+    name = f"grid_trim{int(bool(trim))}"
+    delays, _ = dtcmeas.sweep(folder, name, list(dtcmeas.GRID_CODES), trim, real=True, bias_cell=True,
+                              high=dtcmeas.LOOP_HIGH, loose=True)
+    delays = np.asarray(delays, dtype=float)
     if delays.shape != (9,) or np.any(np.diff(delays) <= 0):
         raise LoopError(f"dtc grid delays are not rising: {delays}")
     extended = delays[-1] + (delays[-1] - delays[-2]) / 31
