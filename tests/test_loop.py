@@ -436,3 +436,42 @@ def test_whole_deck_keeps_its_probes_and_starts_from_the_ring(tmp_path):
     assert control[4].startswith("tran ")
     assert control.index(f"wrdata tenref.txt {' '.join(loop.TEN_PROBES)}") > 4
     assert loop.RING_START.splitlines()[0] in body and ".ic v(xtop.vctrl)=0.52\n" in body
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    """loop.run replaced by one that writes each of LOGS in turn and fails where the log says so."""
+    bodies = []
+
+    def fake(body, folder, name, title=None):
+        bodies.append(body)
+        log = logs[len(bodies) - 1]
+        (tmp_path / f"{name}.log").write_text(log)
+        if "aborted" in log:
+            raise ngspice.SimulationError(f"{name}: ngspice failed: run simulation(s) aborted")
+        return log
+
+    monkeypatch.setattr(loop, "run", fake)
+    return bodies
+
+
+def test_whole_deck_runs_again_without_klu_when_its_operating_point_fails(monkeypatch, tmp_path):
+    body = f".control\n{loop.WHOLE_DECK_OPTIONS}\ntran 1p 1n\n.endc"
+    bodies = fake_runs(monkeypatch, tmp_path, ["gmin stepping failed\nrun simulation(s) aborted\n",
+                                               "Initial Transient Solution\nrun_complete = 1\n"])
+    log = loop.whole_deck_run(body, tmp_path, "deck", "a deck")
+    assert "run_complete" in log and len(bodies) == 2
+    assert " klu" in bodies[0] and " klu" not in bodies[1] and loop.SPARSE_OPTIONS in bodies[1]
+    assert "aborted" in (tmp_path / "deck_klu.log").read_text()
+
+
+def test_whole_deck_keeps_klu_and_fails_on_a_transient_that_fails(monkeypatch, tmp_path):
+    body = f".control\n{loop.WHOLE_DECK_OPTIONS}\ntran 1p 1n\n.endc"
+    bodies = fake_runs(monkeypatch, tmp_path, ["Initial Transient Solution\nrun_complete = 1\n"])
+    loop.whole_deck_run(body, tmp_path, "deck", "a deck")
+    assert len(bodies) == 1
+    bodies = fake_runs(monkeypatch, tmp_path, ["Initial Transient Solution\ntimestep too small\nrun simulation(s) aborted\n"])
+    with pytest.raises(ngspice.SimulationError):
+        loop.whole_deck_run(body, tmp_path, "deck", "a deck")
+    assert len(bodies) == 1
+    with pytest.raises(loop.LoopError):
+        loop.whole_deck_run(".control\ntran 1p 1n\n.endc", tmp_path, "deck", "a deck")

@@ -739,9 +739,13 @@ IN_PLACE_TOLERANCE_PPM = 100
 # 17 s at slow. An operating point saved once and given back as .nodeset converged in about
 # 1 s at typical, but at slow and fast it fell back to gmin stepping for about 90 s a run,
 # because the models' internal nodes take no .nodeset (tenref decks of commit ccffe8e).
-# KLU failed this operating point at typical, and from a .nodeset it ran a placing run just
-# 1.13 times faster, so the whole deck keeps the sparse solver.
-WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100 abstol=1e-10 vntol=1e-5"
+# KLU found this operating point from the ring's start at all three corners in 16.3 s against
+# 19.3 s, and ran the first 5 ns in 29.3 s against 33.6 s on the same time points, within 6 uV
+# (tenref's placing deck at typ, commit 613397a). It failed the operating point at typical once
+# (commit 37e7262, before the looser Newton tolerances), so a run whose operating point fails
+# under KLU runs again with the sparse solver (whole_deck_run).
+WHOLE_DECK_OPTIONS = "option method=trap noopiter gminfactor=100 abstol=1e-10 vntol=1e-5 klu"
+SPARSE_OPTIONS = WHOLE_DECK_OPTIONS.removesuffix(" klu")
 
 # Steps a ring period. At 25 the ring in the whole deck ran 4,900 ppm slower than at 50 (tenref's
 # placing run at typical), which the runs in place at 50 would no longer predict.
@@ -779,6 +783,21 @@ class Start:
     runs: int
 
 
+def whole_deck_run(body, folder, name, title):
+    """run() of a whole-deck body under WHOLE_DECK_OPTIONS. If the operating point fails, the
+    deck runs again with SPARSE_OPTIONS, and the first log is kept as NAME_klu.log."""
+    if body.count(WHOLE_DECK_OPTIONS) != 1:
+        raise LoopError(f"{name}: the deck does not set the whole deck's options once")
+    try:
+        return run(body, folder, name, title)
+    except ngspice.SimulationError:
+        log_path = Path(folder) / f"{name}.log"
+        if not log_path.exists() or re.search(r"^Initial Transient Solution", log_path.read_text(), re.M):
+            raise
+        log_path.replace(Path(folder) / f"{name}_klu.log")
+    return run(body.replace(WHOLE_DECK_OPTIONS, SPARSE_OPTIONS), folder, name, title)
+
+
 def start_of(table, vdd, target=WORD / REF_PERIOD, settled=START_SETTLED):
     """First rising edges of div and fb, and the oscillator's frequency error in ppm from SETTLED
     to that div edge.
@@ -811,7 +830,7 @@ def placing_run(folder, fits, name, vctrl, enable, index):
         f"tran {REF_PERIOD / WORD / WHOLE_DECK_STEPS:.4g} {stop:.7g}",
         f"wrdata {label}.txt {PLACING_PROBES}",
         "echo run_complete = 1"], enable=enable)
-    log = run(body, folder, label, title=f"{name}: start of the whole deck from vctrl {vctrl:.5f} V")
+    log = whole_deck_run(body, folder, label, title=f"{name}: start of the whole deck from vctrl {vctrl:.5f} V")
     ngspice.values(log, ["run_complete"])
     table = ngspice.read_wrdata(Path(folder) / f"{label}.txt", ["div", "fb", "outp", "outn"])
     return start_of(table, 2 * half_vdd())
@@ -969,7 +988,7 @@ def lock_deck(folder, fits, start, cycles, name, step=None, phase=0.0, enable=1)
 
 
 def lock_record(folder, body, name):
-    log = run(body, folder, name, title=f"{name}: whole transistor deck in lock at word {WORD}")
+    log = whole_deck_run(body, folder, name, title=f"{name}: whole transistor deck in lock at word {WORD}")
     ngspice.values(log, ["run_complete"])
     return ngspice.read_wrdata(Path(folder) / f"{name}.txt", TEN_RECORD), log
 
