@@ -343,7 +343,8 @@ def test_held_outputs_stop_div2_and_div4_but_not_div(tmp_path, held):
 def test_settle_deck_holds_outbuf_and_fcnt_and_keeps_the_tight_tolerance(tmp_path):
     fits = loop.Fits(ring=CURVE, vctrl=0.5, icode=11, dtc_delays=np.linspace(100e-12, 900e-12, 9),
                      refbuf_delay=80e-12, mmd_latency=1.0e-9)
-    body, stop, pauses = loop.settle_deck(tmp_path, fits)
+    body, stop, windows = loop.settle_deck(tmp_path, fits)
+    pauses = windows.pauses
     assert "mmd_div4_on=0" in body
     assert re.search(r"^xdiv2 vdd 0 div2_clock .* div2_model$", body, re.M)
     assert re.search(r"^adiv2_clock div2_clock \w+$", body, re.M)
@@ -388,6 +389,33 @@ def test_tight_windows_need_room_before_the_first_edge():
         loop.tight_windows(loop.TIGHT_BEFORE / 2, 50e-9)
     with pytest.raises(loop.LoopError):
         loop.tight_windows(10e-9, 9e-9)
+
+
+def edge_record(offsets, first_ref=10.3e-9, cycles=4):
+    """A settling record whose DIV, REF and FB each rise at OFFSETS[name] from every REF edge."""
+    time = np.arange(0, first_ref + cycles * loop.REF_PERIOD, 5e-12)
+    edges = first_ref + np.arange(cycles) * loop.REF_PERIOD
+    return {"time": time, **{name: pulses(time, edges + offset) for name, offset in offsets.items()}}
+
+
+def test_edges_in_their_windows_pass():
+    windows = loop.Windows(10.3e-9, 7)
+    loop.check_edges_in_windows(edge_record({"div": -0.6e-9, "ref_pfd": 0.1e-9, "fb": 0.3e-9}), windows, 1.2)
+
+
+@pytest.mark.parametrize("offsets", [{"div": -1.5e-9, "ref_pfd": 0.1e-9, "fb": 0.3e-9},
+                                     {"div": -0.6e-9, "ref_pfd": 0.1e-9, "fb": 0.7e-9},
+                                     {"div": -0.6e-9, "ref_pfd": 0.7e-9, "fb": 0.3e-9}])
+def test_edges_outside_their_windows_fail(offsets):
+    with pytest.raises(loop.LoopError):
+        loop.check_edges_in_windows(edge_record(offsets), loop.Windows(10.3e-9, 7), 1.2)
+
+
+def test_edges_need_a_record_that_rises():
+    table = edge_record({"div": -0.6e-9, "ref_pfd": 0.1e-9, "fb": 0.3e-9})
+    table["fb"] = np.zeros_like(table["time"])
+    with pytest.raises(loop.LoopError):
+        loop.check_edges_in_windows(table, loop.Windows(10.3e-9, 7), 1.2)
 
 
 def test_check_windows_counts_pauses_and_starts():

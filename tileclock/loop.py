@@ -513,6 +513,11 @@ MAX_STEP = 200e-12
 TIGHT_BEFORE = 1.6e-9
 TIGHT_AFTER = 1.6e-9
 LOOSE_TOLERANCE = 7
+
+# Every DIV, REF and FB edge of the record must come one largest step after its window opens,
+# which a pause can land late by, and PUMP_TAIL before it closes, for the pfd's reset and the
+# pump's pulse.
+PUMP_TAIL = 1e-9
 DITHER = True
 OFS = 8
 RECORD = ["ref_pfd", "fb", "div", "vctrl"] + [f"{name}_buf" for name in MODULUS_BITS]
@@ -594,7 +599,7 @@ def first_div(fits):
 
 
 def settle_deck(folder, fits, behavioural=()):
-    """Deck body of the settling run, its stop time and the pauses its control takes (tight_windows).
+    """Deck body of the settling run, its stop time and its tight windows.
 
     REF is placed to reach the pfd PHASE_START ahead of the first FB edge, which follows the
     model mmd's first div edge by the dtc delay of the code the logic holds for it."""
@@ -603,6 +608,7 @@ def settle_deck(folder, fits, behavioural=()):
     first_ref = first_fb - PHASE_START - fits.refbuf_delay
     stop = first_ref + SETTLE_CYCLES * REF_PERIOD + 1e-9
     control, pauses = tight_windows(first_ref, stop)
+    windows = Windows(first_ref, pauses)
 
     core_lines, core_name = core_netlist(folder, behavioural)
     # en and gate low stop only outbuf's gated clock and fcnt's count, while their input stages
@@ -630,7 +636,7 @@ def settle_deck(folder, fits, behavioural=()):
         "echo run_complete = 1",
         ".endc",
     ]
-    return "\n".join(body), stop, pauses
+    return "\n".join(body), stop, windows
 
 
 def tight_windows(first_ref, stop):
@@ -676,6 +682,33 @@ def tight_windows(first_ref, stop):
     return lines, pauses
 
 
+@dataclass
+class Windows:
+    """Tight windows around the REF edges from FIRST_REF on, and the pauses their control takes."""
+    first_ref: float
+    pauses: int
+
+    def offsets(self, times):
+        """Each of TIMES less the REF edge nearest to it."""
+        return (np.asarray(times, dtype=float) - self.first_ref + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+
+
+def check_edges_in_windows(table, windows, vdd):
+    """Raise unless every rising DIV, REF and FB edge of a settling record from the first window on
+    lies in its window, MAX_STEP after it opens and PUMP_TAIL before it closes."""
+    for name in ("div", "ref_pfd", "fb"):
+        edges = measure.edges(table["time"], table[name], vdd / 2)
+        edges = edges[edges > windows.first_ref - TIGHT_BEFORE]
+        if edges.size == 0:
+            raise LoopError(f"{name} has no rising edge in the settling record")
+        offsets = windows.offsets(edges)
+        outside = (offsets < -TIGHT_BEFORE + MAX_STEP) | (offsets > TIGHT_AFTER - PUMP_TAIL)
+        if np.any(outside):
+            first = edges[outside][0]
+            raise LoopError(f"{name} rises at {first:.4g} s, {windows.offsets(first) * 1e12:.0f} ps from its REF "
+                            f"edge, outside the part of its tight window that the run needs")
+
+
 def check_windows(log, pauses):
     """Raise unless the log of a tight_windows run paused PAUSES times and ran its transient once."""
     found = len(re.findall(r"condition met: stop", log))
@@ -688,12 +721,13 @@ def check_windows(log, pauses):
 def settle(folder, fits, behavioural=()):
     """Run the settling deck and return its figures, the record for the plot and its size."""
     folder = Path(folder)
-    body, _, pauses = settle_deck(folder, fits, behavioural)
+    body, _, windows = settle_deck(folder, fits, behavioural)
     log = run(body, folder, "settle", title=f"settle: word {WORD}, models of ring, mmd and div2")
     ngspice.values(log, ["run_complete"])
-    check_windows(log, pauses)
+    check_windows(log, windows.pauses)
     table = ngspice.read_wrdata(folder / "settle.txt", RECORD)
     vdd = 2 * half_vdd()
+    check_edges_in_windows(table, windows, vdd)
     result = settle_figures(table, vdd)
     cycle_time, phase = phase_track(table, vdd)
     result.update(time=table["time"], vctrl=table["vctrl"], cycle_time=cycle_time, phase_ps=phase,
