@@ -71,7 +71,7 @@ def settled_name(band, vctrl):
 # time points, because pauses at crossings (stop when on the voltages) moved most periods by a
 # few ppm. These left 85 of the 118 points at typical as they were in six digits and the rest
 # within 19 ppm, but for band 26 at 0.65 V, which moves by 63 ppm when only the time step
-# changes by 1 ppm (commit 6dbae1e). A resume costs several time points, so the run pauses
+# changes by 1 ppm (commit b517191). A resume costs several time points, so the run pauses
 # only where a rise is due. A run that ended, or failed at its operating point, is not resumed,
 # because a resume then starts it again. Saves sit on the same list as the pauses, so each run
 # saves outp and outn again after the list is cleared (without them a run saves every node).
