@@ -407,9 +407,13 @@ Bench cost
   output and the tables. It parses intermixed arguments now (commit 50a21ef).
 - In the whole deck, KLU stopped a run whose .nodeset held a node that touches only rppd
   ends (xtop.xmmd.xfront.pa_top and xtop.xmmd.xshift.ls_top) with "KLU mode cannot create
-  a new element". Without those nodes it converged but ran only 1.13 times faster, so the
-  whole deck keeps the sparse solver and the operating point found once is passed on as
-  .nodeset (tenref at commit c3c2bad).
+  a new element". Without those nodes it converged but ran only 1.13 times faster (tenref
+  at commit c3c2bad). The .nodeset of a saved operating point was later dropped: at slow
+  and fast it fell back to gmin stepping for about 90 s a run, because the models' internal
+  nodes take no .nodeset, while a run's own operating point from the ring's start takes 17
+  to 28 s (commit 2c259f6). From that start KLU converges at
+  typ, slow and fast, and the whole deck now runs under it, with the sparse solver as a
+  fallback for a run whose operating point fails (commit bb244ad).
 - At 25 steps a ring period the whole deck's ring ran 4,879 ppm slower than at 50, and its
   first FB edge came 60 ps later (tenref placing run at typ), so the whole-deck runs keep
   50 steps a period.
@@ -444,3 +448,44 @@ Bench cost
   comes within 0.75 ps of a 60-cycle run (pump bench at commit a57ea92). The operating point
   could also leave the pfd's UP latch set (typ sample 3), so the pfd's reset is held through
   it.
+- A fourth round of cuts, each run beside the unchanged commit 613397a so that both saw the
+  same machine load (cpu_s of one run moved by up to 1.65 times with load alone):
+
+  - settle runs truncation tolerance 1 only from 1.6 ns before to 1.6 ns after each REF
+    edge and 7 elsewhere, and fails if a DIV, REF or FB edge falls outside its window
+    (commits cfea0d3 and eec2205). At slow it took 383 CPU s against 477 and 45,457
+    iterations against 55,250, with the phase error 66.40 ps against 67.08 ps. Against a
+    run at truncation tolerance 1 throughout, the phase came closer at typ and slow (0.47
+    against 0.82 ps, and 0.21 against 0.47 ps) and the frequency at slow, while at typ the
+    frequency moved 2.6 ppm further (-35.58 against -32.97 ppm, the reference -30.31 ppm).
+  - The loop benches sweep their dtc grid with tight tolerances only from each DIV edge
+    until out is high, as the dtc bench does (commit 40b8741). The grid's delays moved by
+    at most 0.09 ps at typ and 0.26 ps at slow.
+  - The whole deck runs under KLU (commit bb244ad). tenref took 839 CPU s at typ against
+    940, and 799 at slow against 904, with the same 14,298 time points and iterations in
+    its ten cycles. start_error_ppm and model_error_pct moved by at most 0.2 (from the dtc
+    grid), count and sign stayed 0.
+  - The model bench's ring points end a few time points after the last rise that a measure
+    needs, in place of a guessed length (commit b517191): 423 against 441 CPU s at typ and
+    598 against 631 at slow, every row's figure the same but bw_min at typ (3.3013 against
+    3.2715 MHz). That figure rests on one point (band 26 at 0.65 V) whose period moves 63
+    ppm when the time step is scaled by one part in a million, so it is good to about 0.035
+    MHz either way, and against 100 steps a cycle the new run is the closer. Pauses on the
+    voltage crossings moved that point by 89 ppm, and a dtc deck at loose tolerances moved
+    spur away from a reltol 1e-5 reference (-45.99 against -46.34 and -46.38 dBc). About
+    70 % of a model run is ring points, each 1.8 ns of settling and two timed periods.
+  - An osc run ends 0.1 period after the last crossing its band needs (commits 42cfc0c and
+    57e30e3), 2 to 5 % less CPU with every figure and table the same. A point costs about
+    2.3 s, 80 % of it in device evaluation. Gmin factors of 3 or 30, gmin stepping at -40
+    C, direct Newton and a looser trtol each cost more iterations or moved a period.
+  - The pump bench settles its three vctrl in one ngspice run (commit a13c862), with every
+    offset the same to the last digit, about 4 s a sample. A 100 ps largest step in the
+    measured run cut 15 % of its iterations but moved the offset at 0.9 V by 3.4 ps (typ,
+    sample 2), and the 50 ps step itself reads 0.14 fC off a 5 ps reference there.
+  - The dtc sweep spends 71 % of its iterations between each DIV edge and out high. A
+    looser reltol outside it moved the DNL by up to 0.02 LSB away from a reltol 1e-5
+    reference, and a looser trtol or chgtol inside it moved single steps by 0.07 to 0.21
+    LSB, so neither was taken.
+  - The divider's decks were already at their cheapest step. A div4 without breakpoints in
+    the clear deck saved 21 % of its iterations but moved the gate's leads 0.2 to 0.5 ps
+    further from a 160-steps-a-cycle reference.
