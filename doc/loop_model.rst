@@ -80,7 +80,8 @@ netlist and then sweeps the linear gain.
    period, so they place the bands that words from 16.0 to 31.0 can use, with one more
    at each end. Those run at 0.6 V, each point from its own operating point and timed over
    two periods after 1.8 ns, and two more bands are added beyond an end that a word still
-   uses. Each word goes to the band nearest its frequency at 0.6 V, as the band search
+   uses. A point's run stops a few time points after the last rising edge that its timing
+   needs. Each word goes to the band nearest its frequency at 0.6 V, as the band search
    keeps it.
 2. Each used band runs at 0.55 and 0.65 V in the same way. The ring's start kicks the
    varactor bias rail, and periods timed in the second cycle read the gain of the window's
