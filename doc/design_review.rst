@@ -353,8 +353,9 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
      - high
      - Every bench costed, the existing ones within 150 CPU minutes.
      - Each bench prints cpu_s, recorded a corner in the README, and the cuts that were
-       tried are in ``doc/failures.rst``. Not met: the clean-clone CI run of commit 7fa891b
-       took 55 minutes and 247 CPU minutes, listed in ``signoff/pending`` (ci-time).
+       tried are in ``doc/failures.rst``. Not met: the clean-clone CI run of commit 794343a
+       took 47 minutes and 228 CPU minutes (7fa891b: 55 minutes and 247), listed in
+       ``signoff/pending`` (ci-time).
    * - M8
      - The logic maps to about 30,000 cells, 12,000 of them in parallel multipliers.
      - medium

@@ -113,21 +113,21 @@ the table above; an estimate, since ngspice has no periodic noise analysis):
 
 ![phase noise by source at slow](doc/phase_noise.png)
 
-At every corner, from the clean-clone CI run of commit 7fa891b (`bash .ci/run` with an empty
-HOME, started at 16:43, exit 0, verdict SIGNOFF OPEN, 611 tests passed, both faults caught:
+At every corner, from the clean-clone CI run of commit 794343a (`bash .ci/run` with an empty
+HOME, started at 22:12, exit 0, verdict SIGNOFF OPEN, 634 tests passed, both faults caught:
 cp_bit3_mirror gave bw_min 1.06 / 1.07 / 1.10 MHz and lock_too_early 5 failures).
 Model rows come from the model with block parameters from the schematic; every other figure
 is from the schematic.
 
 | Row or figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -33.0 ppm | -24.3 ppm | -30.2 ppm |
-| settle: largest REF-FB error, last 20 cycles | 40 ps | 14.4 ps | 67.1 ps (not met) | 9.0 ps |
-| settle: REF-FB error's mean and rms about it | | 10.0 ps, 2.3 ps | 63.3 ps, 1.9 ps | 6.6 ps, 1.9 ps |
+| settle: frequency error, last 20 of 50 REF cycles | 100 ppm | -35.6 ppm | -24.0 ppm | -28.2 ppm |
+| settle: largest REF-FB error, last 20 cycles | 40 ps | 14.1 ps | 66.4 ps (not met) | 9.1 ps |
+| settle: REF-FB error's mean and rms about it | | 10.0 ps, 2.2 ps | 63.1 ps, 2.0 ps | 6.6 ps, 1.9 ps |
 | tenref: periods with a wrong count | 0 | 0 | 0 | 0 |
 | tenref: cycles with a correction of the wrong sign | 0 | 0 | 0 | 0 |
-| tenref: start frequency error | 300 ppm | +33.6 ppm | +152.4 ppm | +73.3 ppm |
-| tenref: largest gap of the model after the step (model_agreement) | 20 % | 36.4 % (not met) | 40.3 % (not met) | 37.1 % (not met) |
+| tenref: start frequency error | 300 ppm | +33.5 ppm | +152.3 ppm | +73.3 ppm |
+| tenref: largest gap of the model after the step (model_agreement) | 20 % | 36.2 % (not met) | 40.1 % (not met) | 37.1 % (not met) |
 | osc: lowest frequency, -40 C / 125 C | at most 1.6 GHz | 1.156 / 1.153 GHz | 0.969 / 0.970 GHz | 1.405 / 1.403 GHz |
 | osc: highest frequency, -40 C / 125 C | at least 3.1 GHz | 4.206 / 4.113 GHz | 3.603 / 3.459 GHz | 4.994 / 5.056 GHz |
 | osc: least band overlap, -40 C / 125 C | at least 10 % | 71.7 / 68.3 % | 70.7 / 68.1 % | 72.9 / 69.2 % |
@@ -141,7 +141,7 @@ is from the schematic.
 | dtc: largest distance of a code from the eight-segment grid | | 0.74 ps | 0.84 ps | 0.68 ps |
 | pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples, read settled (cp_offset) | 10 ps | 47.2 ps (not met) | 174.7 ps (not met) | 37.8 ps (not met) |
 | model: least phase margin over every band and word | 55 deg | 60.6 deg | 60.1 deg | 60.3 deg |
-| model: least closed-loop bandwidth | 2.8 MHz | 3.27 MHz | 2.94 MHz | 3.21 MHz |
+| model: least closed-loop bandwidth | 2.8 MHz | 3.30 MHz | 2.94 MHz | 3.21 MHz |
 | model: greatest closed-loop bandwidth | 5.2 MHz | 4.30 MHz | 4.17 MHz | 4.20 MHz |
 | model: largest over nominal loop gain | | 1.28 | 1.38 | 1.29 |
 | model: longest relock to 100 ppm (relock) | 4 us | 3.08 us | 3.21 us | 2.88 us |
@@ -201,30 +201,38 @@ ngspice's d_cosim, and under cocotb for the logic bench), Yosys with read_slang,
 Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb.
 
 CPU time of one run of each bench (its cpu_s: user and system time of the bench and its
-ngspice and Icarus children), one thread a run, from the clean-clone CI run of commit 7fa891b
+ngspice and Icarus children), one thread a run, from the clean-clone CI run of commit 794343a
 named under Results, where up to eight runs share the machine's eight cores:
 
 | Bench | Runs in CI | Typical | Slow | Fast | All runs |
 |---|---|---|---|---|---|
-| osc, -40 C / 125 C | 6 | 292 s / 265 s | 302 s / 315 s | 311 s / 344 s | 30.5 min |
-| dtc, a mismatch sample | 18 | 63 to 76 s | 73 to 76 s | 74 to 94 s | 23.7 min with the ends |
-| dtc, a temperature end | 6 | 8 to 9 s | 7 to 9 s | 8 to 9 s | |
-| divider | 3 | 219 s | 211 s | 227 s | 11.0 min |
-| pump, a mismatch sample | 9 | 78 to 83 s | 73 to 79 s | 80 to 86 s | 12.1 min |
-| model (block fits, loop around the logic, jitter at slow) | 3 | 575 s | 764 s | 695 s | 33.9 min |
-| model under the fault cp_bit3_mirror | 3 | 532 s | 688 s | 618 s | 30.6 min |
-| settle (fits included) | 3 | 621 s | 587 s | 623 s | 30.5 min |
-| tenref (fits, placing runs and the model included) | 3 | 1,225 s | 1,213 s | 1,350 s | 63.1 min |
-| logic (RTL), and under the fault lock_too_early | 2 | 190 s and 167 s | | | 6.0 min |
+| osc, -40 C / 125 C | 6 | 401 s / 348 s | 363 s / 407 s | 343 s / 434 s | 38.3 min |
+| dtc, a mismatch sample | 18 | 80 to 105 s | 78 to 105 s | 69 to 106 s | 28.9 min with the ends |
+| dtc, a temperature end | 6 | 12 s | 9 to 12 s | 13 s | |
+| divider | 3 | 183 s | 197 s | 211 s | 9.9 min |
+| pump, a mismatch sample | 9 | 49 to 72 s | 52 to 55 s | 56 to 70 s | 9.1 min |
+| model (block fits, loop around the logic, jitter at slow) | 3 | 536 s | 718 s | 667 s | 32.0 min |
+| model under the fault cp_bit3_mirror | 3 | 404 s | 542 s | 470 s | 23.6 min |
+| settle (fits included) | 3 | 534 s | 495 s | 556 s | 26.4 min |
+| tenref (fits, placing runs and the model included) | 3 | 975 s | 969 s | 1,125 s | 51.1 min |
+| logic (RTL), and under the fault lock_too_early | 2 | 183 s and 135 s | | | 5.3 min |
 
-The whole CI run of commit 7fa891b took 54 min 39 s of wall time and 247 CPU minutes on 8
-cores (`/usr/bin/time` around `.ci/run`, user 14,706 s and system 93 s), against 70 min and
-337 CPU minutes for commit ccffe8e, and against a budget of 45 minutes (aim 30) and, for
-the benches that exist now, 150 CPU minutes. The unit tests took 4 min 4 s. tenref, the model
-with its fault runs, osc and settle are most of it. On a machine with two cores the run would
-take about two hours, at the 120-minute limit. This stands in `signoff/pending` (ci-time).
-The same runs cost more on a busier machine: osc took 510 to 628 s a run in the run of
-ccffe8e, with the same decks apart from the gmin step above 75 C.
+The whole CI run of commit 794343a took 46 min 49 s of wall time and 228 CPU minutes on 8
+cores (`/usr/bin/time` around `.ci/run`, user 13,588 s and system 75 s), against 54 min 39 s
+and 247 CPU minutes for commit 7fa891b, and against a budget of 45 minutes (aim 30) and, for
+the benches that exist now, 150 CPU minutes. The unit tests took 1 min 54 s. tenref, the
+model with its fault runs, osc and dtc are most of it. tenref at fast, the last spec run to
+start (19 minutes in), ended at about 38 minutes, and the fault runs took the last 9. At
+these CPU figures a machine with two cores would take about 114 minutes, near the
+120-minute limit; its lighter load would lower each run's CPU by an amount not measured
+here. This stands in `signoff/pending` (ci-time).
+
+A run's CPU time depends on how busy the machine is. The cuts of commit 794343a were each
+measured beside the unchanged commit under the same load (`doc/failures.rst`, Bench cost):
+settle 383 against 477 s at slow, tenref 839 against 940 s at typ, the model 423 against 441
+s at typ. In this CI run osc and dtc read 20 to 30 % more than in the run of 7fa891b with the
+same decks, and a pump sample took 47 s with two runs on the machine against 59 to 64 s with
+eight (typ, commit 7f5ac46).
 
 `make lock-full` runs the whole transistor deck for 35 reference cycles from a 150 ps phase
 error at typical. Its run on commit c85397c is in the results table: 4,164 s of CPU, and the
