@@ -133,6 +133,27 @@ div2, outbuf and refbuf
   falls. The driver inverters are skewed to give 50.0 %.
 - After the div2 resize the converter's output no longer reached the rails at 2.7 GHz.
   The self-biased inverters were doubled.
+- Driven by the ring itself and started from rest (tileout bench), div2 did not divide at
+  the fast corner's band nearest 1.6 GHz (57, 1.601 GHz). clk_out ran at the ring's own
+  frequency (0.999 ring cycles a clk_out cycle), at -40 C with 1.26 V and at 125 C with
+  1.14 V. The heavy bands give only 0.144 V a side there, and the clock gates saw 0.10 V
+  peak differential after the coupling, too little to steer the latch tails. A partly
+  steered div2 locked to the ring at 1:1, with both latches following the clock. The
+  design bench missed it, because its ideal sources give 0.15 V a side at once. Short
+  runs at band 57 (fast, and fast 125 C 1.14 V) of each attempt:
+
+  - Coupling capacitors of 200 fF: divides at -40 C, still 1:1 at 125 C, where the gates
+    already saw 0.2 V peak differential. So swing alone was not the cause there.
+  - Clock pairs of 16 um with 200 fF coupling: the same.
+  - Hold pairs equal to the data pairs: worse, 2.34 at -40 C and clk_out flat at 125 C.
+  - A clock amplifier (400 uA, 1.2 kOhm loads to vdd): divides at -40 C, 1.70 at 125 C.
+    Its clocks sat at 0.96 V against vcm's 0.85 V, so the off clock device stayed on
+    against the tail node, which the track pair holds near 0.3 V.
+  - The same amplifier with a 250 ohm common-mode resistor, clocks near 0.86 V: divides
+    at every corner and both crossings, and at 1.42 to 1.52 GHz (slow 125 C, slow -40 C,
+    fast, fast 125 C), where the plain div2 had also failed at slow 125 C. Its input pair
+    was widened from 12 to 16 um, so that the amplifier's tail keeps 0.17 V at slow and
+    -40 C. This is the fix. div2 draws 400 uA more.
 
 DTC
 ---
