@@ -154,6 +154,26 @@ div2, outbuf and refbuf
     fast, fast 125 C), where the plain div2 had also failed at slow 125 C. Its input pair
     was widened from 12 to 16 um, so that the amplifier's tail keeps 0.17 V at slow and
     -40 C. This is the fix. div2 draws 400 uA more.
+- At slow and -40 C with the ring at band 4 (3.096 GHz) div2 divided, but clk_out stayed
+  flat: outbuf's second stage never switched (ck between 0 and 0.34 V). The self-biased
+  inverters sit only about 50 mV above both thresholds there and gave a gain of 1.8 at
+  1.55 GHz (3.3 at slow 125 C, 4.3 at typical), and the cross-coupled pair, whose gates
+  sit at the rails, held ck against them. With ideal sines outbuf alone needed 0.2 V a
+  side, against div2's 0.1 V. Attempts, each judged on tileout and on the outpath design
+  bench at typ, slow and fast:
+
+  - A gain stage after the self-biased inverters, the latch moved onto light nodes, and
+    ck from one 1 um and 0.5 um inverter: the crossing runs, but ck's duty moved to 51 to
+    52 %, and clk_out's to 52.8 % at slow 3.1 GHz (49.3 % before).
+  - The same with the 0.5 um NMOS widened to 0.56 um: 50 % at 3.1 and 1.6 GHz, but at the
+    top band the duty fell to 41.5 % at typical and 39.0 % at slow, with two runts.
+  - The same gain stage and latch with ck buffered by two inverters (1 um and 0.5 um, then
+    2 um and 1 um): the crossing runs and the duties stay within a point of before, but
+    one clk_out pulse passed at power-up before en was ever taken, since the retiming
+    flip-flop started set with en low, and at slow's top band an en edge 116 ps ahead of
+    ck gave two pulses of stop latency.
+  - That circuit with en also on the flip-flop's reset: no runts, a stop latency of 0 or
+    1 pulse, duty 43.5 to 51.1 %. This is the fix.
 
 DTC
 ---

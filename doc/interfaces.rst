@@ -91,11 +91,14 @@ refbuf (``vdd vss ref ref_pfd ref_smp ref_logic``)
    Buffers the reference and drives the pfd, the sampler and the logic separately.
 
 div2 (``vdd vss inp inn vcm ibias outp outn``)
-   CML divide-by-two of the oscillator, inputs AC-coupled and biased at vcm.
+   CML divide-by-two of the oscillator. Its inputs are AC-coupled, biased at vcm and
+   amplified before the latches' clock pairs, so that the ring's 0.1 V a side at the fast
+   corner's heaviest bands still steers the latch tails.
 
 outbuf (``vdd vss inp inn en clk_out``)
    CML-to-CMOS converter and driver for the 200 fF tile load. en stops and starts
-   clk_out low without a runt pulse.
+   clk_out low without a runt pulse, and clk_out stays low from power-up until en is
+   taken.
 
 Timing of the fractional path
 -----------------------------
