@@ -14,9 +14,9 @@ from tileclock import loop, ngspice, tileout  # noqa: E402
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/work/tileout"))
 CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
 
-# Bands nearest 1.6 and 3.1 GHz at vctrl 0.6 V, from the osc bench's band tables at each
-# corner and temperature end. A run whose ring lands outside GUARD of its target fails, so a
-# stale band cannot pass for the end of the range.
+# Bands whose ring runs nearest 1.6 and 3.1 GHz at vctrl 0.6 V in this deck, picked from runs
+# of neighbouring bands at each corner and crossing. A run whose ring lands outside GUARD of
+# its target fails, so a stale band cannot pass for the end of the range.
 TARGETS = {"low": 1.6e9, "high": 3.1e9}
 GUARD = 0.08
 BANDS = {

@@ -158,7 +158,9 @@ Second review
      - high
      - A divider bench at every corner at 3.1 GHz and at the top band, with modulus
        steps that flip many bits (23 to 24, 31 to 32), requiring exact counts.
-     - The divider bench (project row divider_counts).
+     - The divider bench (project row divider_counts). div2 and outbuf: the tileout rows
+       from rest at 1.6 and 3.1 GHz at every corner and the crossings slow -40 C and fast
+       125 C 1.14 V, where div2 had locked 1:1 and outbuf stayed silent.
    * - R5
      - With TRIM = 1 the range halves to below the 611 ps period of the training word
        16.37, so training clips to code 255 and sets CAL_FAIL.

@@ -40,8 +40,10 @@ ngspice's d_cosim on Icarus, and the whole logic runs in its own cocotb bench
 edge-by-edge loop that closes around the RTL through cocotb on Icarus, its linear gain and
 its noise shaping, with parameters that the model bench measures on the blocks at each
 corner. The model bench prints the loop-gain rows, relock and the spur sweep at every
-corner, and at slow a jitter estimate from simulated device noise. The ldo, the logic's
-flow and every layout are not built yet. `signoff/pending` lists each of them with every
+corner, and at slow a jitter estimate from simulated device noise. The tile clock path
+(ring, div2 and outbuf as the top level connects them) is run from rest at both ends of the
+range at every corner and at the crossings slow -40 C and fast 125 C with 1.14 V. The ldo,
+the logic's flow and every layout are not built yet. `signoff/pending` lists each of them with every
 row that is not met.
 
 On the schematic the whole transistor deck locks at every corner: its ten reference cycles
@@ -97,6 +99,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | dtc: full scale at trim 0, -40 C / 125 C (dtc_range) | 688 ps | 817.0 / 788.4 ps | dtc, commit 089e868 (schematic): codes 0 and 255 alone at both trims, 12 / 13 s of CPU |
 | dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.251 LSB | same commit, every code at both trims, 191 to 198 s of CPU a sample |
 | dtc: DNL of samples 1 and 2, tight tolerances only from each DIV edge until out is high | 0.5 LSB | 0.187 and 0.097 LSB (0.188 and 0.101 at reltol 1e-5) | dtc, commit 18923a0 (schematic), 89 and 97 s of CPU a sample; slow 83 to 91 s |
+| tileout: ring cycles per clk_out cycle and least clk_out swing, bands nearest 1.6 / 3.1 GHz, the ring started from rest (tile_clock_ratio, tile_clock_swing, and their crossing rows) | 1.99 to 2.01, 90 % of vdd | 2 / 2 and 102.7 / 102.8 %; slow 2 / 2 and 102.8 / 98.3 %, slow -40 C 2 / 2 and 103.5 / 101.7 %; fast 2 / 2 and 102.6 / 102.8 %, fast 125 C 1.14 V 2 / 2 and 102.1 / 102.1 % | tileout at typ, slow and fast, commit 850b30f (schematic), 42 / 93 / 107 s of CPU with the crossings, other runs on the machine |
 | divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
 | logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss (lms's grid within 1.5 ps of the model's dtc, also on a dtc 0.8 and 1.15 times as fast; a case that cocotb fails is counted) | logic, commit 629bf46 (RTL in Icarus, model cases around the loop model, bal and the lock cases), 150 s of CPU |
@@ -215,6 +218,7 @@ named under Results, where up to eight runs share the machine's eight cores:
 | model under the fault cp_bit3_mirror | 3 | 404 s | 542 s | 470 s | 23.6 min |
 | settle (fits included) | 3 | 534 s | 495 s | 556 s | 26.4 min |
 | tenref (fits, placing runs and the model included) | 3 | 975 s | 969 s | 1,125 s | 51.1 min |
+| tileout, with the crossing at slow and fast (signoff sim on commit 850b30f, not this CI run) | 3 | 42 s | 93 s | 107 s | 4.0 min |
 | logic (RTL), and under the fault lock_too_early | 2 | 183 s and 135 s | | | 5.3 min |
 
 The whole CI run of commit 794343a took 46 min 49 s of wall time and 228 CPU minutes on 8
