@@ -218,7 +218,7 @@ named under Results, where up to eight runs share the machine's eight cores:
 | model under the fault cp_bit3_mirror | 3 | 404 s | 542 s | 470 s | 23.6 min |
 | settle (fits included) | 3 | 534 s | 495 s | 556 s | 26.4 min |
 | tenref (fits, placing runs and the model included) | 3 | 975 s | 969 s | 1,125 s | 51.1 min |
-| tileout, with the crossing at slow and fast (signoff sim on commit 850b30f, not this CI run) | 3 | 42 s | 93 s | 107 s | 4.0 min |
+| tileout, with the crossing at slow and fast (clean-clone CI run of commit 3fb3a76, not this one) | 3 | 38 s | 70 s | 81 s | 3.1 min |
 | logic (RTL), and under the fault lock_too_early | 2 | 183 s and 135 s | | | 5.3 min |
 
 The whole CI run of commit 794343a took 46 min 49 s of wall time and 228 CPU minutes on 8
@@ -230,6 +230,12 @@ start (19 minutes in), ended at about 38 minutes, and the fault runs took the la
 these CPU figures a machine with two cores would take about 114 minutes, near the
 120-minute limit; its lighter load would lower each run's CPU by an amount not measured
 here. This stands in `signoff/pending` (ci-time).
+
+The clean-clone CI run of commit 3fb3a76, which added the tileout bench, took 25 min 12 s of
+wall time and 124 CPU minutes (user 7,374 s and system 63 s) on another machine with eight
+cores, exit 0, verdict SIGNOFF OPEN, 643 tests passed, both faults caught. Its benches each
+took about half the CPU time of the run above (tenref 510 to 555 s, osc 199 to 260 s, the
+model 253 to 344 s), so the two runs are not comparable bench by bench.
 
 A run's CPU time depends on how busy the machine is. The cuts of commit 794343a were each
 measured beside the unchanged commit under the same load (`doc/failures.rst`, Bench cost):
