@@ -89,7 +89,7 @@ def simulate(name, fin, stop, edges):
                        step=f"{1 / (64 * fin):.3e}", stop=stop, name=name)
     title = f"outpath {name}: div2 and outbuf at {fin / 1e9:g} GHz"
     ngspice.run(kit_cells(["sg13g2_buf_1"]) + body, FOLDER, name, title=title)
-    return ngspice.read_wrdata(FOLDER / f"{name}.txt", COLUMNS)
+    return outpath.without_repeated_end(ngspice.read_wrdata(FOLDER / f"{name}.txt", COLUMNS))
 
 
 def en_edges(wave, period):

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tileclock import loop, ngspice, tileout  # noqa: E402
+from tileclock import loop, ngspice, osc, outpath, tileout  # noqa: E402
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/work/tileout"))
 CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
@@ -96,12 +96,13 @@ COLUMNS = ("ring", "div2", "clk_out")
 
 def header_at(temp, vdd):
     """The corner's header with its temperature and supply moved to a crossing."""
-    path = os.environ.get("SIGNOFF_HEADER")
-    text = Path(path).read_text() if path else ngspice.header()
-    text, temps = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.M | re.I)
-    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}", text, flags=re.M | re.I)
-    if temps != 1 or supplies != 1:
-        raise ngspice.SimulationError(f"the header sets the temperature {temps} and vdd {supplies} times, not once")
+    try:
+        text = osc.header_at(temp)
+    except ValueError as error:
+        raise ngspice.SimulationError(str(error)) from None
+    text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}", text, flags=re.M | re.I)
+    if count != 1:
+        raise ngspice.SimulationError(f"the header sets vdd {count} times, not once")
     return text
 
 
@@ -123,7 +124,7 @@ def simulate(name, band, target):
         except ngspice.SimulationError as error:
             if "op failed" not in str(error) or attempt == len(OPERATING_POINT) - 1:
                 raise
-    return ngspice.read_wrdata(FOLDER / f"{name}.txt", COLUMNS)
+    return outpath.without_repeated_end(ngspice.read_wrdata(FOLDER / f"{name}.txt", COLUMNS))
 
 
 def case_figures(wave, target, vdd):

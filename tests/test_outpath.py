@@ -118,3 +118,27 @@ def test_bad_inputs_raise():
         outpath.worst_duty([])
     with pytest.raises(outpath.MeasurementError):
         outpath.edge_phase(-1.0, [0.0, 1.0])
+
+
+def test_repeated_stop_time_keeps_the_final_row():
+    table = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "idd": np.array([5.0, 6.0, 7.0, 8.0])}
+    trimmed = outpath.without_repeated_end(table)
+    assert list(trimmed["time"]) == [0.0, 1.0, 2.0]
+    assert list(trimmed["idd"]) == [5.0, 6.0, 8.0]
+
+
+def test_a_record_without_repeat_is_unchanged():
+    table = {"time": np.array([0.0, 1.0, 2.0]), "idd": np.array([5.0, 6.0, 7.0])}
+    assert list(outpath.without_repeated_end(table)["idd"]) == [5.0, 6.0, 7.0]
+
+
+def test_a_repeat_inside_the_record_is_still_refused():
+    table = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v": np.array([0.0, 1.2, 1.2, 0.0])}
+    trimmed = outpath.without_repeated_end(table)
+    with pytest.raises(outpath.MeasurementError):
+        outpath.crossings(trimmed["time"], trimmed["v"], 0.6)
+
+
+def test_a_record_without_time_fails():
+    with pytest.raises(outpath.MeasurementError):
+        outpath.without_repeated_end({"v": np.array([0.0, 1.0])})

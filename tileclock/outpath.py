@@ -23,6 +23,21 @@ def _checked(time, values, name):
     return time, values
 
 
+def without_repeated_end(table):
+    """TABLE ({name: array}, 'time' among them) without the first of two rows at the last time.
+
+    ngspice can write the stop time twice, the second row holding its final solution. A
+    repeated time anywhere else is left for the measures to refuse."""
+    if "time" not in table:
+        raise MeasurementError("record: no time column")
+    time = np.asarray(table["time"], dtype=float)
+    if time.size < 2 or time[-1] != time[-2]:
+        return table
+    keep = np.ones(time.size, dtype=bool)
+    keep[-2] = False
+    return {name: np.asarray(values)[keep] for name, values in table.items()}
+
+
 def crossings(time, values, level, name="signal"):
     """(rising, falling) times at which values cross level, interpolated linearly."""
     time, values = _checked(time, values, name)
