@@ -11,19 +11,23 @@ from tileclock import dtcmeas, ngspice  # noqa: E402
 from tileclock.loop import cpu_seconds  # noqa: E402
 
 
-# The sweeps load out with the clock input of the kit flip-flop behind the pfd's fb pin and 10 fF, which
-# costs a small part of the real pfd and sampler. benches/dtc_load.py (make dtc-load) measures the
-# difference at the grid codes.
+# Every run takes ibias from the bias cell's ib_dtc and holds DIV high for the loop's 3.3 ns, as the dtc
+# sits in the loop: the ramp current follows ib_dtc, which moves with the corner.
+# The code sweeps load out with the clock input of the kit flip-flop behind the pfd's fb pin and 10 fF,
+# which costs a small part of the real pfd and sampler (benches/dtc_load.py, make dtc-load, measures the
+# difference at the grid codes). The end codes take the real pfd and sampler.
 # grid_error_ps is the largest distance of a code's delay from the loop's eight-segment grid.
 #
 # Only a mismatch sample sweeps every code, because only dtc_dnl needs the steps. A plain run, which
 # in this configuration is one of dtc_range's temperature ends, times codes 0 and 255 at both trims.
 
+IN_LOOP = {"bias_cell": True, "high": dtcmeas.LOOP_HIGH}
+
 
 def sweep_figures(folder):
     codes = list(range(2 ** dtcmeas.BITS))
-    delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0, loose=True)
-    delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1, loose=True)
+    delay_long, current = dtcmeas.sweep(folder, "trim0", codes, trim=0, loose=True, **IN_LOOP)
+    delay_short, _ = dtcmeas.sweep(folder, "trim1", codes, trim=1, loose=True, **IN_LOOP)
     long = dtcmeas.linearity(delay_long)
     short = dtcmeas.linearity(delay_short)
     grid_error = dtcmeas.worst(dtcmeas.grid_errors(delay_long), dtcmeas.grid_errors(delay_short))
@@ -37,6 +41,7 @@ def sweep_figures(folder):
         "inl_lsb": dtcmeas.worst(long["inl"], short["inl"]),
         "offset_ps": long["offset"] * 1e12,
         "offset_trim_ps": short["offset"] * 1e12,
+        "longest_ps": delay_long[-1] * 1e12,
         "monotonic": int(long["monotonic"] and short["monotonic"]),
         "idd_ua": current * 1e6,
         "grid_error_ps": grid_error * 1e12,
@@ -45,8 +50,8 @@ def sweep_figures(folder):
 
 
 def end_figures(folder):
-    long_ends = dtcmeas.ends(folder, "ends_trim0", trim=0)
-    short_ends = dtcmeas.ends(folder, "ends_trim1", trim=1)
+    long_ends = dtcmeas.ends(folder, "ends_trim0", trim=0, real=True, loose=True, **IN_LOOP)
+    short_ends = dtcmeas.ends(folder, "ends_trim1", trim=1, real=True, loose=True, **IN_LOOP)
     long = dtcmeas.end_points(*long_ends)
     short = dtcmeas.end_points(*short_ends)
 
@@ -57,6 +62,7 @@ def end_figures(folder):
         "lsb_trim_ps": short["lsb"] * 1e12,
         "offset_ps": long["offset"] * 1e12,
         "offset_trim_ps": short["offset"] * 1e12,
+        "longest_ps": long_ends[1] * 1e12,
     }
     return figures, [0, 2 ** dtcmeas.BITS - 1], long_ends, short_ends
 

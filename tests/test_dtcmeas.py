@@ -425,3 +425,43 @@ def test_ends_take_code_0_and_the_settled_code_255(monkeypatch):
     assert asked["codes"] == [0] + [255] * (dtcmeas.WARMUP + 1)
     assert first == pytest.approx(270 * PS)
     assert last == pytest.approx(1086 * PS, abs=0.01 * PS)
+
+
+def test_ends_pass_the_deck_options_to_the_sweep(monkeypatch):
+    asked = {}
+
+    def sweep(folder, name, codes, trim, **options):
+        asked.update(options)
+        return np.array([250 * PS] + [900 * PS] * (len(codes) - 1)), 60e-6
+
+    monkeypatch.setattr(dtcmeas, "sweep", sweep)
+    first, last = dtcmeas.ends("unused", "ends_trim0", trim=0, real=True, bias_cell=True,
+                               high=dtcmeas.LOOP_HIGH, loose=True)
+    assert asked == {"real": True, "bias_cell": True, "high": dtcmeas.LOOP_HIGH, "loose": True}
+    assert (first, last) == (250 * PS, 900 * PS)
+
+
+def _failing_loose_run(tmp_path, message, calls):
+    def run(body, folder, name, title=None):
+        calls.append((name, "stop when" in body))
+        if "stop when" in body:
+            (Path(folder) / f"{name}.log").write_text(f"5 : condition met\ndoAnalyses: {message}\n")
+            raise dtcmeas.ngspice.SimulationError("the run's control lost its loop vector")
+        raise dtcmeas.ngspice.SimulationError("tight run reached")
+    return run
+
+
+def test_a_sweep_that_lost_a_pause_at_the_iteration_limit_runs_again_tight(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(dtcmeas.ngspice, "run", _failing_loose_run(tmp_path, dtcmeas.ITERATION_LIMIT, calls))
+    with pytest.raises(dtcmeas.ngspice.SimulationError, match="tight run reached"):
+        dtcmeas.sweep(tmp_path, "trim1", [0, 1], trim=1, loose=True)
+    assert calls == [("trim1", True), ("trim1_tight", False)]
+
+
+def test_a_loose_sweep_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(dtcmeas.ngspice, "run", _failing_loose_run(tmp_path, "timestep too small", calls))
+    with pytest.raises(dtcmeas.ngspice.SimulationError, match="lost its loop vector"):
+        dtcmeas.sweep(tmp_path, "trim1", [0, 1], trim=1, loose=True)
+    assert calls == [("trim1", True)]

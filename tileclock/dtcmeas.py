@@ -310,12 +310,31 @@ def check_pauses(log, cycles):
 
 # runs
 
+# ngspice can reach its iteration limit on the time point at which a stop condition is met. The
+# pause is then lost, and the run goes on to its end or starts again (seen at slow, mismatch sample
+# 3, trim 1), so such a sweep runs once more at the tight tolerances throughout.
+ITERATION_LIMIT = "Too many iterations without convergence"
+
+
 def sweep(folder, name, codes, trim, real=False, bias_cell=False, high=HIGH, loose=False):
     """Run one transient over CODES at TRIM and return the delay of each (s) and the dtc's mean supply current (A).
 
     The bias current comes from another source, so the current is the dtc's own. LOOSE takes the
-    idle part of every cycle at looser tolerances (deck)."""
+    idle part of every cycle at looser tolerances (deck), and falls back to a tight run as NAME_tight
+    when ngspice lost a pause at its iteration limit."""
     folder = Path(folder)
+    if loose:
+        try:
+            return sweep_once(folder, name, codes, trim, real, bias_cell, high, loose=True)
+        except (ngspice.SimulationError, MeasurementError):
+            log = folder / f"{name}.log"
+            if not (log.exists() and ITERATION_LIMIT in log.read_text()):
+                raise
+        name = f"{name}_tight"
+    return sweep_once(folder, name, codes, trim, real, bias_cell, high, loose=False)
+
+
+def sweep_once(folder, name, codes, trim, real, bias_cell, high, loose):
     data = f"{name}.txt"
     log = ngspice.run(deck(codes, trim, data, real, bias_cell, high, loose), folder, name,
                       title=f"dtc code sweep, trim {trim}")
@@ -338,15 +357,16 @@ def every_code(environ):
     return environ["SIGNOFF_SEED"].strip() != ""
 
 
-def ends(folder, name, trim):
-    """Delays (s) of codes 0 and 255 at TRIM, each after the bias has settled at that code.
+def ends(folder, name, trim, **deck_options):
+    """Delays (s) of codes 0 and 255 at TRIM, each after the bias has settled at that code, in a
+    sweep with DECK_OPTIONS (real, bias_cell, high).
 
     The ramp current keeps a memory of the last few cycles' load, so code 255 right after code 0
     reads 2.3 ps short of its value in a sweep (schematic, typical at -40 C, decks of commit
     6b8c35d). Code 255 is held for WARMUP more cycles and its last cycle is taken, which came
     within 0.01 ps of the sweep there at both trims."""
     codes = [0] + [2 ** BITS - 1] * (WARMUP + 1)
-    delay, _ = sweep(folder, name, codes, trim)
+    delay, _ = sweep(folder, name, codes, trim, **deck_options)
     return delay[0], delay[-1]
 
 
