@@ -27,8 +27,9 @@ COUNT_SCALE = "LOGIC_COUNT_SCALE"
 LISTED_MISSES = ("grid within 1.5 ps of the dtc at +5 ps", "grid within 1.5 ps of the dtc at -5 ps",
                  "trained grid within 1.5 ps of the dtc")
 
-# The dtc's gain a kelvin at typical (dtc bench: 817.0 ps full scale at -40 C, 788.4 ps at 125 C)
-DTC_GAIN_PER_KELVIN = -211e-6
+# The dtc's gain a kelvin at typical (dtc bench with the bias cell's current: 937.4 ps full scale at
+# -40 C, 865.6 ps at 125 C)
+DTC_GAIN_PER_KELVIN = -464e-6
 
 
 # ---- cases (imported by cocotb) ----
@@ -337,13 +338,14 @@ if os.environ.get(RESULTS):
                and await running_word(h) == word_fields(30.37), f"STATUS {status:#x}, {await running_word(h)}")
 
         await h.write(STATUS, 0x8)
-        await h.write_word(27.37)
+        await h.write_word(24.37)
         await relock(h)
         status, _ = await h.read(STATUS)
-        checks("27.37 accepted with TRIM = 1", status >> 3 & 1 == 0 and await running_word(h) == word_fields(27.37))
+        checks("24.37 accepted with TRIM = 1", status >> 3 & 1 == 0 and await running_word(h) == word_fields(24.37))
 
-        # DR5: 27.37 reaches segment 6 of the short range, which 30.37 left untrained, so mu starts
-        # again at 2^-10 until the segment has had its updates
+        # DR5: 24.37 reaches segment 6 of the short range (a 410 ps period against 65 ps a segment of
+        # the reset grid), which 30.37 left untrained, so mu starts again at 2^-10 until the segment
+        # has had its updates
         segment_6 = 1 << (8 + 6)
         checks("segment 6 untrained after 30.37", int(dut.calibration.trained.value) & segment_6 == 0)
         restarted = False
@@ -353,12 +355,12 @@ if os.environ.get(RESULTS):
             if int(dut.calibration.trained.value) & segment_6:
                 break
         checks("mu back to 2^-10 on segment 6", restarted)
-        checks("segment 6 trained at 27.37", int(dut.calibration.trained.value) & segment_6 != 0)
+        checks("segment 6 trained at 24.37", int(dut.calibration.trained.value) & segment_6 != 0)
 
         await h.write_word(16.37)
         await h.ref_cycles(5)
         status, _ = await h.read(STATUS)
-        checks("16.37 refused with TRIM = 1", status >> 3 & 1 == 1 and await running_word(h) == word_fields(27.37)
+        checks("16.37 refused with TRIM = 1", status >> 3 & 1 == 1 and await running_word(h) == word_fields(24.37)
                and h.state == STATES["RUN"], f"STATUS {status:#x}, word {await running_word(h)}")
 
         # Back to the long range: its grid is the one it left

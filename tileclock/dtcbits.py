@@ -15,8 +15,9 @@ FIT_LIMIT = 0.5e-12
 
 # A sweep of all 256 codes with the pfd and sampler on out and the bias cell costs about ten CPU
 # minutes, so the loop takes each bit alone and beside all the others, and the grid codes, and
-# composes the rest. The bank is binary in unit capacitors, so the delay is a smooth function of
-# the switched capacitance, whose bend the grid codes fix.
+# composes the rest. Every code switches in units in proportion to its value (code6 one segment of
+# 16 units and code7 two), so the delay is a smooth function of the switched capacitance, whose bend
+# the grid codes fix.
 CODES = sorted({0, FULL} | {1 << bit for bit in range(BITS)} | {FULL - (1 << bit) for bit in range(BITS)}
                | set(range(32, 256, 32)))
 
