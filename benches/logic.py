@@ -20,10 +20,9 @@ TOP = "tileclock_ctrl"
 RESULTS = "LOGIC_RESULTS"
 COUNT_SCALE = "LOGIC_COUNT_SCALE"
 
-# Checks listed as open in signoff/pending: after training at 16.37 lms left GRID1 to GRID6 1.55
-# to 1.57 ps from the dtc (logic bench at commit 473af3c), against the 1.5 ps that the spur
-# budget gives the residual periodic error. All three pass once GRID0's share moves the other
-# points (logic bench at commit f05996d, listed_misses 0).
+# Checks listed as open in signoff/pending (logic-grid-residual): after training lms leaves its grid
+# 1.68 ps from the model's dtc of 3.54 ps a code (logic bench at commit c6978d1), against the 1.5 ps
+# that the spur budget gives the residual periodic error.
 LISTED_MISSES = ("grid within 1.5 ps of the dtc at +5 ps", "grid within 1.5 ps of the dtc at -5 ps",
                  "trained grid within 1.5 ps of the dtc")
 

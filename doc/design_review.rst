@@ -364,6 +364,11 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
      - Serial or narrower arithmetic, at most 12,000 cells.
      - Fixed in later work. With bal's band table the logic mapped to 35,621 cells
        (``make logic-synth`` on commit 473af3c). Listed in ``signoff/pending``.
+   * - M9
+     - With the bias cell's current the dtc spans 601 ps at fast and 125 C.
+     - high
+     - Ramp mirror at 0.85, code6 and code7 as equal segments.
+     - dtc bench with the bias cell, dtc_range_crossing: 703.8 and 680.0 ps (commit c6978d1).
 
 Review of the balance trim
 --------------------------

@@ -196,6 +196,28 @@ DTC
   them, for about 3 minutes in all.
 - The longest delay passed the 1.3 ns high time of DIV at ss and -40 C with the first
   sizing, since the corner spread is about 1.36 times. The ramp current was re-centred.
+- With ibias from the bias cell instead of an ideal 50 uA, the full scale missed 688 ps at
+  fast (634.4 ps at -40 C, 601.1 ps at 125 C) and one 1.6 GHz period at fast, 125 C and
+  1.14 V (581.4 ps). The cell gives 13 to 19 % more current there and cap_cmim is at bcs.
+  The mirror into the pmos diode went from 0.505 to 0.425 of xb0, which gives 703.8 ps and
+  680.0 ps (dtc bench, commits b5f623a and c6978d1). The longest delay at slow and -40 C is
+  now 1.61 ns, past DIV's 1.3 ns contract, and stays listed (dtc-bias-spread).
+- The bias cell in the deck changed the mismatch draws, and sample 2 reached 0.50 to 0.57
+  LSB of DNL at code 127 to 128 at every corner, with the old mirror too. Taking bit 7's
+  units out of the mismatch removed 0.4 ps of the 0.75 ps excess and its switch none, so the
+  cause was bit 7's 32 units against the other 31.75.
+
+  1. 3 um units with the switches, ramp mirror, reset and input inverter scaled to match
+     (2.25 times the capacitance and current) left 0.45 / 0.60 LSB at trims 0 / 1 and added
+     a systematic 0.17 / 0.34 LSB at code 128, with a start that had not settled after the
+     eight warm-up cycles. Dropped.
+  2. code6 and code7 select one, two or three equal segments of 16 units through a small
+     decoder in the cell, so no step trades more than 16 units: 0.347 / 0.379 / 0.327 LSB at
+     typ / slow / fast over 6 samples (commit c6978d1).
+- With the decoder, one sample's loose sweep at slow lost a pause: ngspice reached its
+  iteration limit on the time point where ``stop when v(out) > 0.9`` was met, ran on to the
+  end and started the transient again. Such a sweep now runs again at the tight tolerances,
+  198 CPU s against about 100.
 
 pfd, charge pump, bias and sampler
 ----------------------------------

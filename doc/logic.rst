@@ -158,12 +158,12 @@ GRID0 stays at zero, so the share of an edge in segment 0 that would move it mov
 GRID8 the other way instead. A shift common to GRID1 to GRID8 is taken up by the loop's phase
 in every segment but segment 0, so without this rule such a shift leaves far more slowly than
 the training runs. A reset grid of the wrong gain makes one at once: at the fast corner the dtc
-runs about 2.5 ps a code against the reset grid's 3.1 ps. The loop centres the error of the
+runs about 2.8 ps a code against the reset grid's 3.54 ps. The loop centres the error of the
 reset grid, so the grid first settles with GRID1 to GRID8 about a fifth of half the period
 (60 ps at 16.37) above the dtc.
 
-The training word reaches only part of the segment that holds its period (codes 224 to 245 of
-segment 7 at 16.37 on a dtc of 2.5 ps a code), so that segment's upper point is barely seen.
+The training word reaches only part of the segment that holds its period (codes 160 to 172 of
+segment 5 at 16.37 on the typical dtc of 3.54 ps a code), so that segment's upper point is barely seen.
 While training, the points above the segment's lower point therefore move with it, and an
 edge inside the segment moves the lower point by its whole step and the points above by the
 whole step plus the upper share. The segment then learns its width.
@@ -258,7 +258,7 @@ phase, and the sampler gives random signs from a fixed seed, a stuck value, or t
 loop in lock whose pump balance point is given, moved by bal and taken against OFS's
 threshold with 3 ps rms of jitter. The cases whose names begin with model close the loop
 model around the logic instead (``tileclock.rtlloop``), on the same band map with every band
-tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a dtc of 3.1 ps a code with
+tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a dtc of 3.54 ps a code with
 a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the
 present design stays in the bench, counts in ``failures`` and is named in ``LISTED_MISSES``,
 which the bench's test holds to.

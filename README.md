@@ -96,13 +96,14 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
 | pump: cp_offset's third attempt, drain-switched cp and a pfd of its own cells, at bal's middle code (not landed) | 10 ps | 24.1 ps (-24.1 / -5.8 / +20.9 ps), one mismatch sample; slow 32.7 ps | pump, commits cbcbbe2 (typ) and 4bb696f (slow) (schematic), 1,481 and 1,319 s of CPU a sample |
 | dtc: delays at the grid codes with the real pfd and sampler against the stand-in load | | 0.37 ps at 27 C | `make dtc-load`, commit 4c5b739 (schematic), 51 s of CPU |
-| dtc: full scale at trim 0, -40 C / 125 C (dtc_range) | 688 ps | 817.0 / 788.4 ps | dtc, commit 089e868 (schematic): codes 0 and 255 alone at both trims, 12 / 13 s of CPU |
-| dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.251 LSB | same commit, every code at both trims, 191 to 198 s of CPU a sample |
-| dtc: DNL of samples 1 and 2, tight tolerances only from each DIV edge until out is high | 0.5 LSB | 0.187 and 0.097 LSB (0.188 and 0.101 at reltol 1e-5) | dtc, commit 18923a0 (schematic), 89 and 97 s of CPU a sample; slow 83 to 91 s |
+| dtc: full scale at trim 0, -40 C / 125 C, ibias from the bias cell (dtc_range) | 688 ps | 937.4 / 865.6 ps | dtc, commit c6978d1 (schematic): codes 0 and 255 alone at both trims with the real pfd and sampler, 25 / 24 s of CPU |
+| dtc: full scale at trim 0 at fast, 125 C and 1.14 V (dtc_range_crossing) | 625 ps | 680.0 ps | dtc at fast, same commit, 25 s of CPU |
+| dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.347 LSB | dtc, same commit, every code at both trims, 112 to 117 s of CPU a sample |
+| dtc: delay of code 255 at trim 0, against the 1.3 ns DIV high time of the mmd's contract | 1.3 ns | 1.231 ns at -40 C; slow -40 C 1.614 ns (not met) | dtc, same commit |
 | tileout: ring cycles per clk_out cycle and least clk_out swing, bands nearest 1.6 / 3.1 GHz, the ring started from rest (tile_clock_ratio, tile_clock_swing, and their crossing rows) | 1.99 to 2.01, 90 % of vdd | 2 / 2 and 102.7 / 102.8 %; slow 2 / 2 and 102.8 / 98.3 %, slow -40 C 2 / 2 and 103.5 / 101.7 %; fast 2 / 2 and 102.6 / 102.8 %, fast 125 C 1.14 V 2 / 2 and 102.1 / 102.1 % | tileout at typ, slow and fast, commit 850b30f (schematic), 42 / 93 / 107 s of CPU with the crossings, other runs on the machine |
 | divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
-| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss (lms's grid within 1.5 ps of the model's dtc, also on a dtc 0.8 and 1.15 times as fast; a case that cocotb fails is counted) | logic, commit 629bf46 (RTL in Icarus, model cases around the loop model, bal and the lock cases), 150 s of CPU |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, and 3 listed misses: lms's grid 1.68 ps from the model's dtc of 3.54 ps a code, against 1.5 ps (a case that cocotb fails is counted) | logic, commit c6978d1 (RTL in Icarus, model cases around the loop model, bal and the lock cases), 80 s of CPU |
 | logic: cells on sg13g2_stdcell at typical, 1.20 V | | 37,378 (no latch) | `make logic-synth`, commit 629bf46 |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
@@ -138,10 +139,11 @@ is from the schematic.
 | osc: margin of a band locked at one temperature and held (ring_hold) | at least 1 % | 2.71 / 2.63 % | 2.42 / 0.26 % (not met) | -0.11 / -0.09 % (not met) |
 | osc: largest frequency change of a held band, -40 to 125 C | | 1.29 / 1.67 % | 1.18 / 2.36 % | 3.90 / 4.44 % |
 | osc: largest over smallest local gain inside the window | 1.05 (plan) | 1.23 / 1.52 | 1.20 / 1.51 | 1.27 / 1.53 |
-| dtc: full scale at trim 0, -40 C and 125 C | at least 688 ps | 788 to 817 ps | 881 to 958 ps | 706 to 714 ps |
-| dtc: full scale at trim 1, -40 C and 125 C | | 450 to 476 ps | 534 to 572 ps | 398 to 410 ps |
-| dtc: largest DNL over 6 mismatch samples | 0.5 LSB | 0.269 LSB | 0.236 LSB | 0.255 LSB |
-| dtc: largest distance of a code from the eight-segment grid | | 0.74 ps | 0.84 ps | 0.68 ps |
+| dtc: full scale at trim 0, -40 C and 125 C, ibias from the bias cell (single-bench runs of commit c6978d1) | at least 688 ps | 865.6 to 937.4 ps | 1071.1 to 1239.6 ps | 703.8 to 745.9 ps |
+| dtc: full scale at trim 0 at 125 C and 1.14 V (same runs) | at least 625 ps at fast | | | 680.0 ps |
+| dtc: full scale at trim 1, -40 C and 125 C (same runs) | | 489.5 to 540.2 ps | 618.4 to 726.1 ps | 395.9 to 425.7 ps |
+| dtc: largest DNL over 6 mismatch samples (same runs) | 0.5 LSB | 0.347 LSB | 0.379 LSB | 0.327 LSB |
+| dtc: largest distance of a code from the eight-segment grid (same runs) | | 1.13 ps | 1.32 ps | 0.83 ps |
 | pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples, read settled (cp_offset) | 10 ps | 47.2 ps (not met) | 174.7 ps (not met) | 37.8 ps (not met) |
 | model: least phase margin over every band and word | 55 deg | 60.6 deg | 60.1 deg | 60.3 deg |
 | model: least closed-loop bandwidth | 2.8 MHz | 3.30 MHz | 2.94 MHz | 3.21 MHz |
@@ -154,7 +156,7 @@ is from the schematic.
 | divider: wrong counts at 3.1 GHz and the lowest band, and at the top band | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | fcnt: count error, and counts wrong after a late gate | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.98 mA |
-| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss) | | |
+| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss; 3 listed misses on commit c6978d1, see the typical table) | | |
 
 The osc bench loads the ring with the mmd's own input network and input amplifier, and with
 div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
@@ -210,8 +212,8 @@ named under Results, where up to eight runs share the machine's eight cores:
 | Bench | Runs in CI | Typical | Slow | Fast | All runs |
 |---|---|---|---|---|---|
 | osc, -40 C / 125 C | 6 | 401 s / 348 s | 363 s / 407 s | 343 s / 434 s | 38.3 min |
-| dtc, a mismatch sample | 18 | 80 to 105 s | 78 to 105 s | 69 to 106 s | 28.9 min with the ends |
-| dtc, a temperature end | 6 | 12 s | 9 to 12 s | 13 s | |
+| dtc, a mismatch sample (single-bench runs of commit c6978d1, three runs on the machine at once, not this CI run) | 18 | 112 to 117 s | 96 to 198 s (198 s where a sweep ran again tight) | 112 to 126 s | about 40 min with the ends |
+| dtc, a temperature end, and the crossing at fast (same runs) | 7 | 24 to 25 s | 24 to 27 s | 23 to 26 s | |
 | divider | 3 | 183 s | 197 s | 211 s | 9.9 min |
 | pump, a mismatch sample | 9 | 49 to 72 s | 52 to 55 s | 56 to 70 s | 9.1 min |
 | model (block fits, loop around the logic, jitter at slow) | 3 | 536 s | 718 s | 667 s | 32.0 min |
