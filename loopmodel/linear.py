@@ -86,7 +86,12 @@ class Gain:
         if times.ndim != 1 or times.size < 1 or not np.all(np.isfinite(times)) or np.any(times < 0):
             raise ParameterError("step response: times must be finite and not negative")
         grid = np.linspace(0.0, max(float(times.max()), self.ref_period), STEP_POINTS)
-        _, response = signal.step(signal.lti(*self.transfer()), T=grid)
+        # Time in reference periods keeps the coefficients within range: in seconds scipy 1.18's
+        # step gives NaN after the first point.
+        num, den = self.transfer()
+        num = num / self.ref_period ** np.arange(len(num))[::-1]
+        den = den / self.ref_period ** np.arange(len(den))[::-1]
+        _, response = signal.step(signal.lti(num, den), T=grid / self.ref_period)
         return np.interp(times, grid, response)
 
 
