@@ -214,6 +214,12 @@ DTC
   2. code6 and code7 select one, two or three equal segments of 16 units through a small
      decoder in the cell, so no step trades more than 16 units: 0.347 / 0.379 / 0.327 LSB at
      typ / slow / fast over 6 samples (commit c6978d1).
+- With the longer range the model's spur at slow fell from -46.4 to -40.6 dBc (the spur row's
+  -35 dBc holds, the stretch row's -42 dBc does not), in case R1 at 16.003 with a grid trained
+  at -40 C. Training at 16.37 reaches code 125 at slow and -40 C, and 16.003 at 125 C needs
+  codes up to 149, so part of segment 4 keeps its reset value while the grid is held. The old
+  reset grids on the new dtc gave -40.3 dBc, so they are not the cause. Listed
+  (spur-stretch-slow).
 - With the decoder, one sample's loose sweep at slow lost a pause: ngspice reached its
   iteration limit on the time point where ``stop when v(out) > 0.9`` was met, ran on to the
   end and started the transient again. Such a sweep now runs again at the tight tolerances,

@@ -90,7 +90,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: largest over nominal loop gain | | 1.28 | same run |
 | model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | same run |
 | model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.08 us, -46.0 dBc, 3.57 us; slow 3.23 us, -46.0 dBc, 3.80 us; fast 2.88 us, -46.0 dBc, 3.33 us | model at typ on commit cd32e67 and at slow on f8fdd24, 598 / 902 s of CPU, and at fast on commit 629bf46 (model, block parameters from the schematic) |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.07 us, -46.5 dBc, 3.57 us; slow 3.24 us, -40.6 dBc (the stretch row's -42 dBc not met), 3.83 us; fast 2.88 us, -45.8 dBc, 3.34 us | model in the clean-clone CI run of commit e787fc0, 261 / 386 / 337 s of CPU (model, block parameters from the schematic) |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 9.45 ps counted at slow, without the ldo and div2, so the row stays unmeasured | model at slow, commit 8c574c3 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
@@ -212,8 +212,8 @@ named under Results, where up to eight runs share the machine's eight cores:
 | Bench | Runs in CI | Typical | Slow | Fast | All runs |
 |---|---|---|---|---|---|
 | osc, -40 C / 125 C | 6 | 401 s / 348 s | 363 s / 407 s | 343 s / 434 s | 38.3 min |
-| dtc, a mismatch sample (single-bench runs of commit c6978d1, three runs on the machine at once, not this CI run) | 18 | 112 to 117 s | 96 to 198 s (198 s where a sweep ran again tight) | 112 to 126 s | about 40 min with the ends |
-| dtc, a temperature end, and the crossing at fast (same runs) | 7 | 24 to 25 s | 24 to 27 s | 23 to 26 s | |
+| dtc, a mismatch sample (clean-clone CI run of commit e787fc0, not this one) | 18 | 105 to 110 s | 107 to 135 s, and 217 s for sample 3, whose trim 1 sweep ran again tight | 120 to 134 s | 39.7 min with the ends |
+| dtc, a temperature end, and the crossing at fast (same run) | 7 | 21 to 24 s | 20 to 22 s | 21 to 22 s, crossing 29 s | |
 | divider | 3 | 183 s | 197 s | 211 s | 9.9 min |
 | pump, a mismatch sample | 9 | 49 to 72 s | 52 to 55 s | 56 to 70 s | 9.1 min |
 | model (block fits, loop around the logic, jitter at slow) | 3 | 536 s | 718 s | 667 s | 32.0 min |
@@ -238,6 +238,13 @@ wall time and 124 CPU minutes (user 7,374 s and system 63 s) on another machine 
 cores, exit 0, verdict SIGNOFF OPEN, 643 tests passed, both faults caught. Its benches each
 took about half the CPU time of the run above (tenref 510 to 555 s, osc 199 to 260 s, the
 model 253 to 344 s), so the two runs are not comparable bench by bench.
+
+The clean-clone CI run of commit e787fc0, after the dtc took its current from the bias cell and
+its top two bits became segments, took 30 min 33 s of wall time and 157 CPU minutes (user
+9,357 s and system 71 s) on eight cores, with an empty HOME and ../shared beside the clone:
+exit 0, verdict SIGNOFF OPEN, 650 tests passed, both faults caught. The dtc took 39.7 of those
+minutes, tenref 33.5, osc 17.7, the model 16.4, settle 14.2, divider 6.1, tileout 4.0 and the
+pump 5.4.
 
 A run's CPU time depends on how busy the machine is. The cuts of commit 794343a were each
 measured beside the unchanged commit under the same load (`doc/failures.rst`, Bench cost):
