@@ -359,7 +359,7 @@ def every_code(environ):
 
 def ends(folder, name, trim, **deck_options):
     """Delays (s) of codes 0 and 255 at TRIM, each after the bias has settled at that code, in a
-    sweep with DECK_OPTIONS (real, bias_cell, high).
+    sweep with DECK_OPTIONS (real, bias_cell, high, loose).
 
     The ramp current keeps a memory of the last few cycles' load, so code 255 right after code 0
     reads 2.3 ps short of its value in a sweep (schematic, typical at -40 C, decks of commit
