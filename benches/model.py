@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tileclock import loop, loopbench, modelfit, noisefit, osc
@@ -61,11 +63,17 @@ codes = sorted(set(table.values()))
 pump = modelfit.measure_pump([codes[0], codes[-1]], folder / "pump", step=modelfit.TRUNCATION_STEP)
 icp = modelfit.pump_line(pump, codes)
 lap("pump")
-filt, misfit = modelfit.measure_filter(folder / "lpf")
+lpf, lpf_misfit = modelfit.measure_filter(folder / "lpf")
+# the whole vctrl node at both ends of each used band's window; the loop's time model and the
+# relock and spur cases take one filter, the node's mean
+windows = {band: tuple(float(vctrl) for vctrl in curves[band].vctrls_for(np.array([low, high])))
+           for band, (low, high) in used.items()}
+node, misfit = modelfit.NodeFilter.measure(windows, table, folder / "node")
+filt = node.mean()
 lap("filter")
 
 # loop gain
-swept = modelfit.sweep(curves, middles, table, icp, filt)
+swept = modelfit.sweep(curves, middles, table, icp, node)
 least_pm, least_bw, most_bw = modelfit.worst(swept)
 ratios = modelfit.gain_ratio_used(curves, used)
 loop_gains = [point.icp * point.kvco / point.word for point in swept]
@@ -92,10 +100,17 @@ for band in sorted(table):
 for code in sorted(pump):
     print(f"icp_ua_{code} = {pump[code][0] * 1e6:.4f}")
     print(f"cp_balance_ps_{code} = {pump[code][1] * 1e12:.4f}")
+print(f"lpf_r_kohm = {lpf.r / 1e3:.4f}")
+print(f"lpf_c1_pf = {lpf.c1 * 1e12:.4f}")
+print(f"lpf_c2_pf = {lpf.c2 * 1e12:.4f}")
+print(f"lpf_misfit_pct = {lpf_misfit * 100:.4f}")
 print(f"r_kohm = {filt.r / 1e3:.4f}")
 print(f"c1_pf = {filt.c1 * 1e12:.4f}")
 print(f"c2_pf = {filt.c2 * 1e12:.4f}")
-print(f"lpf_misfit_pct = {misfit * 100:.4f}")
+print(f"c2_pf_least = {node.extremes()[0].c2 * 1e12:.4f}")
+print(f"c2_pf_most = {node.extremes()[1].c2 * 1e12:.4f}")
+print(f"node_misfit_pct = {misfit * 100:.4f}")
+print(f"pm_c2_pf = {node.at(least_pm.band, least_pm.vctrl).c2 * 1e12:.4f}")
 
 with open(folder / "model_bands.txt", "w") as out:
     out.write("band  icode  f_lowest_GHz  f_highest_GHz  vctrl_low  vctrl_high  kvco_ratio\n")
@@ -104,10 +119,11 @@ with open(folder / "model_bands.txt", "w") as out:
         out.write(f"{band:4d}  {table[band]:5d}  {low / 1e9:12.5f}  {high / 1e9:13.5f}  "
                   f"{curve.vctrl_for(low):9.4f}  {curve.vctrl_for(high):10.4f}  {ratios[band]:10.4f}\n")
 with open(folder / "model_sweep.txt", "w") as out:
-    out.write("word  band  vctrl  kvco_MHz_V  icode  icp_uA  pm_deg  bw_MHz\n")
+    out.write("word  band  vctrl  kvco_MHz_V  icode  icp_uA  c2_pF  pm_deg  bw_MHz\n")
     for point in sorted(swept, key=lambda point: point.word):
         out.write(f"{point.word:.5f}  {point.band:2d}  {point.vctrl:.4f}  {point.kvco / 1e6:9.2f}  {point.icode:2d}  "
-                  f"{point.icp * 1e6:7.3f}  {point.pm_deg:7.3f}  {point.bw_hz / 1e6:7.4f}\n")
+                  f"{point.icp * 1e6:7.3f}  {node.at(point.band, point.vctrl).c2 * 1e12:6.4f}  {point.pm_deg:7.3f}  "
+                  f"{point.bw_hz / 1e6:7.4f}\n")
 
 # relock and spur: the loop model around the logic
 dtc_delays, _ = loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump,
@@ -116,7 +132,7 @@ lap("loop")
 
 # jitter estimate, at the corner that the specification states it at
 if noisefit.jitter_corner():
-    estimate = noisefit.estimate(curves, middles, table, icp, filt, dtc_delays, folder / "noise")
+    estimate = noisefit.estimate(curves, middles, table, icp, node, dtc_delays, folder / "noise")
     estimate.write_table(folder / "noise_sources.txt")
     print("\n".join(estimate.lines()))
     lap("jitter")

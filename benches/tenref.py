@@ -27,7 +27,9 @@ def main():
     lap("fits")
 
     # the model's own blocks, ahead of the long runs so that a failure here costs little
-    filt, _ = modelfit.measure_filter(folder / "lpf")
+    # the filter is the whole vctrl node, lpf, pump, ring and wire, at the band and vctrl of the word
+    point = (fits.band, fits.icode, fits.vctrl)
+    filt, _ = modelfit.measure_node([point], folder / "node")[(fits.band, round(fits.vctrl, 4))]
     mmd_delay = loop.mmd_latency(folder / "mmd")
     lap("model_fits")
 

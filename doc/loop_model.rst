@@ -19,7 +19,7 @@ ring        measured frequency of each band at three or more control voltages, j
 mmd         a fixed delay from the counted ring edge to the DIV edge
 dtc         delays at some codes from 0 to 255, linear between them
 pfd and cp  the current of each pump code, and the static phase offset against vctrl
-lpf         R, C1 and C2
+lpf         R, C1 and C2 of the whole vctrl node: the lpf, the pump, the ring and the wire
 sampler     decision threshold and the ofs step (ofs moves the threshold by (2 ofs - 15) ps)
 refbuf      a fixed delay from REF to the pfd
 =========== ===================================================================================
@@ -93,7 +93,17 @@ netlist and then sweeps the linear gain.
    Its step is set by the truncation error, with the charge tolerance at 1e-18 C because the
    charges on the pfd and cp nodes are a few fC. A fixed 10 ps step left the balance point
    0.8 ps short of a 2.5 ps run at typical.
-4. R, C1 and C2 are fitted to the lpf's admittance from 10 kHz to 300 MHz.
+4. R, C1 and C2 are fitted from 10 kHz to 300 MHz to the admittance of the vctrl node as
+   ``tileclock`` connects it: the lpf, the pump with hold low and UP and DN off, the ring on
+   vreg with the osc bench's loads, the band and icode bits through kit buffers, the bias
+   cell and the wire. The AC analysis runs at the still ring's operating point, at both ends
+   of the part of the window that each used band is used in, with the band's pump code.
+   Beside the lpf's 1.3 pF the node holds the varactors, the pump's mirror drains and the
+   wire, and the pump's 100 kohm and 2 pF sense branch sits in parallel with R and C1, which
+   lowers the fitted R by about 11 % and raises C1 by 2 pF. A word takes its band's two fits
+   on the line between them in vctrl. The loop's time model (relock, spur and lock time)
+   takes one filter, each of R, C1 and C2 averaged over every fit. The lpf alone is fitted
+   and printed as well (``lpf_r_kohm``, ``lpf_c1_pf``, ``lpf_c2_pf``).
 5. Each word on a grid of 0.005, and each word beside a change of band, is placed on the
    band that is nearest the word's frequency at 0.6 V (as the band search keeps it), at the
    vctrl where that band's curve reaches it. The pump code of each band comes from the
@@ -310,7 +320,8 @@ ring       its band's curve, run by tenref with the osc bench's deck, scaled by 
            the ring in its place (bias cell, mmd and div2 as loads) to that deck at mid-window
 pump       Icp and balance point of its pump code, from the pump deck with the filter held
            at the start's control voltage
-lpf        R, C1 and C2 fitted to the lpf's admittance
+lpf        R, C1 and C2 fitted to the whole vctrl node's admittance at its band, pump code and
+           the word's vctrl, as the model bench fits them
 dtc        its own grid of delays at codes 0, 32, ..., 256
 mmd        the latency at modulus 24, from tenref's own run of the divider bench's deck
 refbuf     the refbuf's delay with its loads

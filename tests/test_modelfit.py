@@ -81,6 +81,87 @@ def test_filter_fit_refuses_bad_data():
         modelfit.fit_filter(frequency[:3], admittance[:3])
 
 
+# the vctrl node
+
+def node_admittance(frequency, r, c1, c2):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def fake_node_run(parts, damage=None):
+    """A stand-in for ngspice.run that writes each point's admittance from PARTS {(band, vctrl): (r, c1, c2)}."""
+    frequency = np.geomspace(*modelfit.LPF_BAND, 90)
+
+    def run(body, folder, name, title=None):
+        assert "ac dec 20" in body and "xring vreg 0 vctrl" in body and "xcp vdd 0 0 vdd 0 vdd" in body
+        for (band, vctrl), values in parts.items():
+            path = folder / f"{modelfit.node_name(band, vctrl)}.txt"
+            if damage == "missing" and band == 12:
+                continue
+            y = node_admittance(frequency, *values)
+            rows = np.column_stack((frequency, y.real, frequency, y.imag))
+            if damage == "garbled" and band == 12:
+                rows = rows[:, :3]
+            folder.mkdir(parents=True, exist_ok=True)
+            np.savetxt(path, rows)
+        return ""
+    return run
+
+
+NODE_PARTS = {(10, 0.52): (11e3, 27e-12, 1.9e-12), (10, 0.68): (11e3, 27e-12, 1.7e-12),
+              (12, 0.5): (11e3, 27e-12, 2.1e-12), (12, 0.7): (10e3, 29e-12, 1.8e-12)}
+
+
+def test_node_filter_fits_both_ends_and_takes_the_line_between(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelfit.ngspice, "run", fake_node_run(NODE_PARTS))
+    node, misfit = modelfit.NodeFilter.measure({10: (0.68, 0.52), 12: (0.5, 0.7)}, {10: 7, 12: 8}, tmp_path)
+    assert misfit < 1e-4
+    assert node.at(10, 0.52).c2 == pytest.approx(1.9e-12, rel=1e-4)
+    assert node.at(10, 0.68).c2 == pytest.approx(1.7e-12, rel=1e-4)
+    middle = node.at(12, 0.6)
+    assert (middle.r, middle.c1, middle.c2) == pytest.approx((10.5e3, 28e-12, 1.95e-12), rel=1e-4)
+    least, most = node.extremes()
+    assert least.c2 == pytest.approx(1.7e-12, rel=1e-4) and most.c2 == pytest.approx(2.1e-12, rel=1e-4)
+    assert node.mean().c2 == pytest.approx(1.875e-12, rel=1e-4)
+
+
+def test_node_filter_picks_extremes_in_either_order():
+    low, high = Filter(11e3, 27e-12, 1.5e-12), Filter(11e3, 27e-12, 2.5e-12)
+    for first, second in ((low, high), (high, low)):
+        node = modelfit.NodeFilter({3: ((0.5, first), (0.7, second)), 4: ((0.5, Filter(11e3, 27e-12, 2e-12)),
+                                                                           (0.7, Filter(11e3, 27e-12, 2e-12)))})
+        assert node.extremes()[0].c2 == 1.5e-12 and node.extremes()[1].c2 == 2.5e-12
+
+
+def test_node_filter_refuses_points_it_was_not_fitted_at():
+    node = modelfit.NodeFilter({3: ((0.5, Filter(11e3, 27e-12, 2e-12)), (0.7, Filter(11e3, 27e-12, 1.8e-12)))})
+    with pytest.raises(modelfit.FitError):
+        node.at(4, 0.6)
+    with pytest.raises(modelfit.FitError):
+        node.at(3, 0.72)
+    with pytest.raises(modelfit.FitError):
+        modelfit.NodeFilter({3: ((0.7, Filter(11e3, 27e-12, 2e-12)), (0.5, Filter(11e3, 27e-12, 1.8e-12)))})
+    with pytest.raises(modelfit.FitError):
+        modelfit.NodeFilter({})
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_node_filter_fails_on_a_missing_or_garbled_point(tmp_path, monkeypatch, damage):
+    monkeypatch.setattr(modelfit.ngspice, "run", fake_node_run(NODE_PARTS, damage))
+    with pytest.raises(ngspice.SimulationError):
+        modelfit.NodeFilter.measure({10: (0.52, 0.68), 12: (0.5, 0.7)}, {10: 7, 12: 8}, tmp_path)
+
+
+def test_node_deck_sets_each_point():
+    body = modelfit.node_deck([(37, 8, 0.55), (5, 7, 0.6123)])
+    assert body.count("ac dec 20") == 2
+    assert "alter vband0 dc = 1.2" in body and "alter vband5 dc = 1.2" in body and "alter vband1 dc = 0" in body
+    assert "alter vicode3 dc = 1.2" in body and "alter vtest dc = 0.6123" in body
+    assert "wrdata node_b37_v5500.txt" in body and "wrdata node_b05_v6123.txt" in body
+    with pytest.raises(modelfit.FitError):
+        modelfit.measure_node([(64, 8, 0.6)], "unused")
+
+
 # pump
 
 def test_pump_current_and_balance_point():
@@ -158,6 +239,24 @@ def test_sweep_finds_the_steep_band_in_either_place(steep):
     _, least_bw, most_bw = modelfit.worst(points)
     assert most_bw.band == steep
     assert least_bw.band != steep
+
+
+def test_sweep_takes_the_node_at_each_point():
+    words = (29.6, 31.6)
+    curves = {band: straight(f, 13e6 * f * REF) for band, f in MIDDLES.items()}
+    icp = {code: (code + 1) * 6.25e-6 for code in range(64)}
+    plain = Filter(12e3, 26e-12, 1.3e-12)
+    loaded = Filter(12e3, 26e-12, 2.2e-12)
+    node = modelfit.NodeFilter({band: ((0.3, plain), (0.9, plain if band != 11 else loaded)) for band in MIDDLES})
+    same = modelfit.sweep(curves, MIDDLES, {band: 15 for band in MIDDLES}, icp, plain, words=words, step=0.01)
+    swept = modelfit.sweep(curves, MIDDLES, {band: 15 for band in MIDDLES}, icp, node, words=words, step=0.01)
+    for before, after in zip(same, swept):
+        if after.band == 11:
+            # C2 on the line from 1.3 to 2.2 pF between 0.3 and 0.9 V lowers the margin
+            assert after.pm_deg < before.pm_deg - 1
+        else:
+            assert after.pm_deg == pytest.approx(before.pm_deg, abs=1e-9)
+    assert modelfit.worst(swept)[0].band == 11
 
 
 def test_sweep_refuses_a_used_band_without_curve():

@@ -387,10 +387,145 @@ def fit_filter(frequency, admittance):
 
 
 def measure_filter(folder):
+    """R, C1 and C2 of the lpf cell alone, and the fit's worst relative misfit."""
     folder = Path(folder)
     ngspice.run(lpf_deck(), folder, "lpf_ac", title="lpf admittance")
     table = ngspice.read_wrdata(folder / "lpf_y.txt", ["yre", "yim"])
     return fit_filter(table["time"], table["yre"] + 1j * table["yim"])
+
+
+# The loop's filter is the whole vctrl node: beside the lpf it carries the ring's varactors and
+# their junctions, the pump's 63 mirror drains and its 100 kohm / 2 pF sense branch, and the top
+# level's wire. At typical these add 0.45 to 0.6 pF above the filter's pole, which rise as vctrl
+# falls and as more varactor segments are on, and the sense branch moves the fitted R and C1 by
+# about 10 %. The node is measured by AC analysis at the operating point of the still ring; at
+# band 20 and 0.6 V the ring's share, 0.29 pF, came within 3 % of what a 10 mV, 25 MHz tone on
+# vctrl draws from the oscillating ring (typical).
+NODE_OPTIONS = ".options klu noopiter gminfactor=100 abstol=1e-10 vntol=1e-5"
+
+
+def node_name(band, vctrl):
+    return f"node_b{band:02d}_v{round(vctrl * 10000):04d}"
+
+
+def node_deck(points, source_stepping=False):
+    """ngspice body that drives the vctrl node, connected as tileclock connects it, with a 1 V AC
+    source at each (band, icode, vctrl) of POINTS and writes its admittance to NAME.txt: the bias
+    cell, the ring on vreg with the osc bench's loads, the band, icode and hold bits through kit
+    buffers, the pump with hold low and UP and DN off, the lpf and the wire."""
+    lines = [NODE_OPTIONS,
+             "vdd vdd 0 {vdd}",
+             "xbias vdd 0 ib_ring ib_mmd ib_div2 ib_dtc ib_cp ib_ldo vref vmid vcm bias",
+             "* vreg as the osc bench gives it: 1.65 V through about 7 ohm, decoupled",
+             "vsup vsup 0 1.65",
+             "xrsup vsup vreg 0 rppd w=20u l=0.4u b=0 m=1",
+             "xcreg vreg 0 cap_cmim w=75u l=75u m=4"]
+    for bit in range(6):
+        lines += [f"vband{bit} bands{bit} 0 0", f"xbuf_band{bit} band{bit} bands{bit} vdd 0 sg13g2_buf_1",
+                  f"vicode{bit} icodes{bit} 0 0", f"xbuf_icode{bit} icode{bit} icodes{bit} vdd 0 sg13g2_buf_1"]
+    lines += ["vhold holds 0 0",
+              "xbuf_hold hold holds vdd 0 sg13g2_buf_1",
+              "xring vreg 0 vctrl band0 band1 band2 band3 band4 band5 ib_ring outp outn out2p out2n ring",
+              "xmmdbias vdd 0 ib_mmd vrefm mmd_bias",
+              "xmmdfront vdd 0 outp outn vcm ib_mmd ck0p ck0n mmd_front",
+              "xdiv2 vdd 0 out2p out2n vcm ib_div2 div2p div2n div2",
+              "cwoutp outp 0 15f",
+              "cwoutn outn 0 15f",
+              "cwout2p out2p 0 15f",
+              "cwout2n out2n 0 15f",
+              "* pump with UP and DN off",
+              "xcp vdd 0 0 vdd 0 vdd icode0 icode1 icode2 icode3 icode4 icode5 hold vmid ib_cp vctrl cp",
+              "xlpf vctrl 0 lpf",
+              "cw_vctrl vctrl 0 30f",
+              "vtest vctrl 0 dc 0.6 ac 1",
+              ".nodeset v(xring.c2p)=1.45 v(xring.c2n)=1.45 v(xring.c3p)=1.45 v(xring.c3n)=1.45",
+              "+ v(xring.e1)=0.6 v(xring.e2)=0.6 v(xring.e3)=0.6 v(outp)=0.63 v(outn)=0.63 v(out2p)=0.63 v(out2n)=0.63",
+              ".control"]
+    if source_stepping:
+        lines.append("option gminsteps=0")
+    for band, icode, vctrl in points:
+        lines += [f"alter vband{bit} dc = {1.2 if band >> bit & 1 else 0}" for bit in range(6)]
+        lines += [f"alter vicode{bit} dc = {1.2 if icode >> bit & 1 else 0}" for bit in range(6)]
+        lines += [f"alter vtest dc = {vctrl:.4f}",
+                  f"ac dec 20 {LPF_BAND[0]:g} {LPF_BAND[1]:g}",
+                  "let yre = -real(i(vtest))",
+                  "let yim = -imag(i(vtest))",
+                  f"wrdata {node_name(band, vctrl)}.txt yre yim",
+                  "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def _node_points(points):
+    points = [(int(band), int(icode), round(float(vctrl), 4)) for band, icode, vctrl in points]
+    if not points:
+        raise FitError("no vctrl node points to run")
+    for band, icode, vctrl in points:
+        if not (0 <= band < osc.BANDS and 0 <= icode < 64 and 0.0 <= vctrl <= 1.2):
+            raise FitError(f"band {band}, icode {icode} or vctrl {vctrl} V is out of range")
+    return points
+
+
+def measure_node(points, folder, name="node_ac"):
+    """{(band, vctrl): (Filter, misfit)} of the vctrl node at each (band, icode, vctrl) of POINTS,
+    vctrl rounded to 0.1 mV."""
+    points = _node_points(points)
+    folder = Path(folder)
+    cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < osc.SOURCE_STEPPING_BELOW
+    ngspice.run(node_deck(points, source_stepping=cold), folder, name, title="vctrl node admittance")
+    result = {}
+    for band, _, vctrl in points:
+        table = ngspice.read_wrdata(folder / f"{node_name(band, vctrl)}.txt", ["yre", "yim"])
+        try:
+            result[(band, vctrl)] = fit_filter(table["time"], table["yre"] + 1j * table["yim"])
+        except FitError as error:
+            raise FitError(f"band {band} at {vctrl} V: {error}") from None
+    return result
+
+
+@dataclass
+class NodeFilter:
+    """The vctrl node's R, C1 and C2 at each band, each on the line between fits at two vctrl."""
+    fits: dict
+
+    def __post_init__(self):
+        if not self.fits:
+            raise FitError("no vctrl node fits")
+        for band, pair in self.fits.items():
+            if len(pair) != 2 or not pair[0][0] < pair[1][0]:
+                raise FitError(f"band {band}: the node needs fits at two vctrl, the lower first")
+
+    @classmethod
+    def measure(cls, windows, icodes, folder):
+        """Fits at both ends of each band's window {band: (vctrl, vctrl)}, the band at its icode."""
+        ends = {band: (round(min(pair), 4), round(max(pair), 4)) for band, pair in windows.items()}
+        for band, (low, high) in ends.items():
+            if high - low < 1e-3:
+                ends[band] = (round(low - 5e-4, 4), round(high + 5e-4, 4))
+        points = [(band, icodes[band], vctrl) for band, pair in sorted(ends.items()) for vctrl in pair]
+        measured = measure_node(points, folder)
+        return cls({band: tuple((vctrl, measured[(band, vctrl)][0]) for vctrl in pair)
+                    for band, pair in ends.items()}), max(misfit for _, misfit in measured.values())
+
+    def at(self, band, vctrl):
+        """Filter of BAND at VCTRL, which must lie within 1 mV of the span the fits were taken at."""
+        if band not in self.fits:
+            raise FitError(f"band {band} has no vctrl node fit")
+        (low, lower), (high, upper) = self.fits[band]
+        if not low - 1e-3 <= vctrl <= high + 1e-3:
+            raise FitError(f"band {band}: {vctrl:.4f} V lies outside the node's fits at {low} to {high} V")
+        share = (vctrl - low) / (high - low)
+        return Filter(*(a + share * (b - a) for a, b in ((lower.r, upper.r), (lower.c1, upper.c1), (lower.c2, upper.c2))))
+
+    def mean(self):
+        """R, C1 and C2 each averaged over every fit: the one filter that the loop's time model takes."""
+        fits = [filt for pair in self.fits.values() for _, filt in pair]
+        return Filter(*(float(np.mean([getattr(filt, name) for filt in fits])) for name in ("r", "c1", "c2")))
+
+    def extremes(self):
+        """The fits of least and greatest C2."""
+        fits = [filt for pair in self.fits.values() for _, filt in pair]
+        return min(fits, key=lambda filt: filt.c2), max(fits, key=lambda filt: filt.c2)
 
 
 # cptable
@@ -438,7 +573,8 @@ class Point:
 
 def sweep(curves, middles, icodes, icp, filt, words=WORDS, step=WORD_STEP):
     """Phase margin and bandwidth at every word on a grid of STEP and on each side of every change
-    of band, each on the band the search keeps, with Kvco at the locked vctrl."""
+    of band, each on the band the search keeps, with Kvco at the locked vctrl and FILT there (a
+    NodeFilter, or one Filter for every point)."""
     points = []
     for band, (low, high) in sorted(used_targets(middles, words, step).items()):
         if band not in curves:
@@ -454,7 +590,8 @@ def sweep(curves, middles, icodes, icp, filt, words=WORDS, step=WORD_STEP):
             word = target * REF_PERIOD
             vctrl, kvco = float(vctrl), float(kvco)
             code = icodes[band]
-            gain = Gain(icp=icp[code], kvco_n=kvco / word, filter=filt, ref_period=REF_PERIOD)
+            here = filt.at(band, vctrl) if isinstance(filt, NodeFilter) else filt
+            gain = Gain(icp=icp[code], kvco_n=kvco / word, filter=here, ref_period=REF_PERIOD)
             points.append(Point(band, float(word), vctrl, kvco, code, icp[code], gain.phase_margin(), gain.bandwidth()))
     if not points:
         raise FitError("no band is used by any word")

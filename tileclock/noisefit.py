@@ -639,7 +639,8 @@ class Locked:
 
 
 def locked_at(word, curves, middles, table, icp, filt):
-    """Band, vctrl, Kvco and loop gain at WORD, on the band that the search keeps."""
+    """Band, vctrl, Kvco and loop gain at WORD, on the band that the search keeps, with the
+    filter FILT (a modelfit.NodeFilter, taken there, or one Filter)."""
     target = word / REF_PERIOD
     band = modelfit.chosen_band(middles, target)
     if band not in curves:
@@ -647,7 +648,8 @@ def locked_at(word, curves, middles, table, icp, filt):
     vctrl = curves[band].vctrl_for(target)
     kvco = float(curves[band].gain(vctrl))
     code = table[band]
-    return Locked(word, band, vctrl, kvco, code, Gain(icp=icp[code], kvco_n=kvco / word, filter=filt,
+    here = filt.at(band, vctrl) if isinstance(filt, modelfit.NodeFilter) else filt
+    return Locked(word, band, vctrl, kvco, code, Gain(icp=icp[code], kvco_n=kvco / word, filter=here,
                                                         ref_period=REF_PERIOD))
 
 
@@ -735,7 +737,7 @@ def estimate(curves, middles, table, icp, filt, dtc_delays, folder):
     pump_frequency, pump_density = measure_pump_noise(first.icode, first.vctrl, folder)
     width = measure_pulse(first.icode, first.vctrl, folder)
     pump_current = pump_current_noise(pump_frequency, pump_density, width, offsets)
-    pump_voltage = pump_current * np.abs(filt.impedance(offsets)) ** 2
+    pump_voltage = pump_current * np.abs(first.gain.filter.impedance(offsets)) ** 2
 
     words, shares, totals = {}, {}, {}
     for word, loop in loops.items():
