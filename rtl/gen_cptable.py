@@ -35,7 +35,13 @@ from tileclock.osc import read_bands as read_band_table  # noqa: E402
 BANDS = 64
 VOLTS = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
-TARGET = 100e-6 * 13e6
+# Icp R Kvco / N of 100 uA x 12 kohm x 13 MHz/V, R being the zero resistor that the vctrl node
+# shows, puts the closed-loop bandwidth near 4 MHz. The pump's sense branch (100 kohm and 2 pF)
+# sits in parallel with the lpf's 12 kohm, and the node's fitted R is 10.67 kohm at typical (model
+# bench), so Icp Kvco / N is 12 / 10.67 of 100 uA x 13 MHz/V
+LPF_R = 12e3
+NODE_R = 10.67e3
+TARGET = 100e-6 * 13e6 * LPF_R / NODE_R
 
 # pump current at typical: 78.5 uA at code 11 and 84.7 uA at code 12 (model bench), about 4 %
 # above the nominal 6.25 uA a unit, which the code must not leave in the loop gain
@@ -79,7 +85,7 @@ def pump_code(current):
 
 
 def codes(runs):
-    """ICODE of each band for Icp Kvco / N = 100 uA x 13 MHz/V, over one or more (band, local) tables."""
+    """ICODE of each band for Icp Kvco / N = TARGET, over one or more (band, local) tables."""
     if not runs:
         raise ValueError("no band table given")
     gains = np.exp(np.mean([np.log(gain_per_modulus(freq, local)) for freq, local in runs], axis=0))
