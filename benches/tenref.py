@@ -27,9 +27,7 @@ def main():
     lap("fits")
 
     # the model's own blocks, ahead of the long runs so that a failure here costs little
-    # the filter is the whole vctrl node, lpf, pump, ring and wire, at the band and vctrl of the word
-    point = (fits.band, fits.icode, fits.vctrl)
-    filt, _ = modelfit.measure_node([point], folder / "node")[(fits.band, round(fits.vctrl, 4))]
+    filt, _ = modelfit.measure_filter(folder / "lpf")
     mmd_delay = loop.mmd_latency(folder / "mmd")
     lap("model_fits")
 

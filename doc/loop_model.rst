@@ -320,8 +320,8 @@ ring       its band's curve, run by tenref with the osc bench's deck, scaled by 
            the ring in its place (bias cell, mmd and div2 as loads) to that deck at mid-window
 pump       Icp and balance point of its pump code, from the pump deck with the filter held
            at the start's control voltage
-lpf        R, C1 and C2 fitted to the whole vctrl node's admittance at its band, pump code and
-           the word's vctrl, as the model bench fits them
+lpf        R, C1 and C2 fitted to the lpf's admittance alone (the whole vctrl node, as the model
+           bench takes it, is not taken here; ``signoff/pending``, model_agreement)
 dtc        its own grid of delays at codes 0, 32, ..., 256
 mmd        the latency at modulus 24, from tenref's own run of the divider bench's deck
 refbuf     the refbuf's delay with its loads
