@@ -20,11 +20,8 @@ TOP = "tileclock_ctrl"
 RESULTS = "LOGIC_RESULTS"
 COUNT_SCALE = "LOGIC_COUNT_SCALE"
 
-# Checks listed as open in signoff/pending (logic-grid-residual): after training lms leaves its grid
-# 1.68 ps from the model's dtc of 3.54 ps a code (logic bench at commit c6978d1), against the 1.5 ps
-# that the spur budget gives the residual periodic error.
-LISTED_MISSES = ("grid within 1.5 ps of the dtc at +5 ps", "grid within 1.5 ps of the dtc at -5 ps",
-                 "trained grid within 1.5 ps of the dtc")
+# Checks listed as open in signoff/pending, kept out of failures and counted apart: none now.
+LISTED_MISSES = ()
 
 # The dtc's gain a kelvin at typical (dtc bench with the bias cell's current: 937.4 ps full scale at
 # -40 C, 865.6 ps at 125 C)

@@ -258,8 +258,9 @@ phase, and the sampler gives random signs from a fixed seed, a stuck value, or t
 loop in lock whose pump balance point is given, moved by bal and taken against OFS's
 threshold with 3 ps rms of jitter. The cases whose names begin with model close the loop
 model around the logic instead (``tileclock.rtlloop``), on the same band map with every band
-tuning 13 % of its frequency a volt, a pump of 6.25 uA a code and a dtc of 3.54 ps a code with
-a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the
+tuning 13 % of its frequency a volt, a pump of 6.25 uA a code, the filter of the vctrl node at
+typical as the model bench fits it (10.67 kohm, 28.07 pF and 1.79 pF), and a dtc of 3.54 ps a
+code with a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the
 present design stays in the bench, counts in ``failures`` and is named in ``LISTED_MISSES``,
 which the bench's test holds to.
 

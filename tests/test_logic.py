@@ -75,7 +75,8 @@ def test_figures_count_a_case_without_checks():
     assert logic.figures(records[::-1], ["b", "a"]) == (1, 0, [])
 
 
-def test_a_listed_miss_is_counted_apart():
+def test_a_listed_miss_is_counted_apart(monkeypatch):
+    monkeypatch.setattr(logic, "LISTED_MISSES", ("grid within 1.5 ps of the dtc at +5 ps",))
     miss = f"{logic.LISTED_MISSES[0]}: 2.86 ps"
     records = [{"case": "a", "checks": 4, "misses": [miss, "other: 1"], "unknown": 0}]
     assert logic.figures(records, ["a"]) == (1, 0, [])
