@@ -54,8 +54,8 @@ First review
      - The osc bench prints Kvco / f of every band, and ``make cptable`` prints the local
        gain at four bands. The cptable takes each band's local gain near vmid. The model
        bench prints phase_margin, bandwidth_low and bandwidth_high from the blocks at
-       each corner (3.27 to 4.30 MHz at typ and 3.22 to 4.21 MHz at fast on commit
-       db22313, 2.94 to 4.17 MHz at slow on commit 60fa393).
+       each corner, with the filter fitted to the whole vctrl node (3.26 to 4.25 MHz at
+       typ, 2.96 to 4.10 MHz at slow and 3.38 to 4.22 MHz at fast on commit 2c3ba22).
    * - DR4
      - At near-integer words the residue sweeps inside the loop bandwidth and the
        sign-error update random-walks the grid.
@@ -369,6 +369,11 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
      - high
      - Ramp mirror at 0.85, code6 and code7 as equal segments.
      - dtc bench with the bias cell, dtc_range_crossing: 703.8 and 680.0 ps (commit c6978d1).
+   * - M10
+     - The model's filter left out the ring, pump and wire on vctrl.
+     - medium
+     - Fit the whole node; cptable target 12 / 10.67 higher.
+     - Bench model: PM 57.0 deg, bandwidth 2.96 to 4.25 MHz (commit 2c3ba22).
 
 Review of the balance trim
 --------------------------

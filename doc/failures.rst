@@ -427,6 +427,26 @@ Closing the loop
   and a capacitor to the rail. A NAND on one side and an OAI on the other gave DN 23 ps
   more width, so the gates are equal. The steering gates lifted holdb on every edge, so it
   is decoupled.
+- The model's loop filter was the lpf cell alone, while vctrl also carries the ring's
+  varactors, the pump's mirror drains and its 100 kohm / 2 pF sense branch, and the wire.
+  Fitted to the whole node (AC at the still ring's operating point, model bench on commit
+  5b2d114), C2 reads 1.62 to 1.97 pF over the corners against the lpf's 1.17 to 1.43 pF, and
+  the sense branch in parallel lowers R by about 11 % and raises C1 by 2 pF. A 10 mV, 25 MHz
+  tone on the oscillating ring drew within 3 % of the small-signal figure. The phase margin
+  fell from 60.1 to 60.6 deg to 57.0 to 58.3 deg and held, but the bandwidth fell about
+  10 %, to 2.63 MHz at slow against 2.8 MHz. Three mends were compared on that run's node
+  and gains at every corner:
+
+  - the sense branch at 400 kohm and 0.5 pF: PM 56.3 deg, 2.87 MHz at slow
+  - the lpf's R at 13.4 kohm: PM 56.8 deg, 2.93 MHz
+  - the cptable's target raised by 12 / 10.67, the lpf's R over the node's: PM 57.0 deg, 2.96 MHz
+
+  The cptable took the last (codes 8 to 10 in place of 7 to 8, commit 2c3ba22). The model
+  then gives PM 57.0 to 57.4 deg and bandwidth 2.96 to 4.25 MHz at the three corners. The logic
+  bench's stand-in loop takes the node at typical too. With the new codes and the lpf alone
+  its grid checks read 1.96 ps against 1.5 ps, and with the node they pass (commit d6736b8).
+  tenref's model with the node missed the transistors by 41.5 % at fast, against 37.6 %, so
+  tenref keeps the lpf (commit dd070c7).
 - The pump holds FB 27 ps late at typ and 61 to 65 ps late at slow, beyond the sampler's
   ofs reach of 15 ps, so in the model the sign stays late, lms sets CAL_FAIL in training
   and the reset grid runs. The spur row misses for this reason (listed with cp_offset).

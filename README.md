@@ -85,13 +85,13 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | osc: margin of a band locked at one temperature and held at the others (ring_hold) | 1 % | 2.71 / 2.63 % | same run |
 | osc: largest over smallest local gain inside the window (kvco_ratio_max) | 1.05 (plan) | 1.23 / 1.52 | same run |
 | osc: Kvco / f spread over the bands | 10 % (plan) | 19.0 / 10.9 % | same run |
-| model: least phase margin over every band and word | 55 deg | 60.6 deg | model, commit 0d6539d (model, block parameters from the schematic), 822 s of CPU with the other cores busy |
-| model: least and greatest closed-loop bandwidth | 2.8 MHz, 5.2 MHz | 3.27 MHz, 4.30 MHz | same run |
-| model: largest over nominal loop gain | | 1.28 | same run |
-| model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | same run |
-| model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.07 us, -46.5 dBc, 3.57 us; slow 3.24 us, -40.6 dBc (the stretch row's -42 dBc not met), 3.83 us; fast 2.88 us, -45.8 dBc, 3.34 us | model in the clean-clone CI run of commit e787fc0, 261 / 386 / 337 s of CPU (model, block parameters from the schematic) |
-| model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 9.45 ps counted at slow, without the ldo and div2, so the row stays unmeasured | model at slow, commit 8c574c3 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
+| model: least phase margin over every band and word, the filter fitted to the whole vctrl node (lpf, pump, ring and wire) | 55 deg | 57.4 deg | model, commit 2c3ba22 (model, block parameters from the schematic), 295 s of CPU with other runs on the machine |
+| model: least and greatest closed-loop bandwidth | 2.8 MHz, 5.2 MHz | 3.26 MHz, 4.25 MHz | same run |
+| model: largest over nominal loop gain | | 1.29 | same run |
+| model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | model, commit 0d6539d (model, block parameters from the schematic, filter from the lpf alone) |
+| model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run of commit 0d6539d |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.04 us, -46.3 dBc, 3.55 us; slow 3.16 us, -40.1 dBc (the stretch row's -42 dBc not met), 3.73 us; fast 2.79 us, -45.1 dBc, 3.24 us | model at each corner, commit 2c3ba22, 295 / 362 / 354 s of CPU (model, block parameters from the schematic) |
+| model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 13.0 ps counted at slow (ring 13.0 ps), without the ldo and div2, so the row stays unmeasured | model at slow, commit 2c3ba22 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
 | pump: cp_offset's third attempt, drain-switched cp and a pfd of its own cells, at bal's middle code (not landed) | 10 ps | 24.1 ps (-24.1 / -5.8 / +20.9 ps), one mismatch sample; slow 32.7 ps | pump, commits cbcbbe2 (typ) and 4bb696f (slow) (schematic), 1,481 and 1,319 s of CPU a sample |
@@ -103,7 +103,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | tileout: ring cycles per clk_out cycle and least clk_out swing, bands nearest 1.6 / 3.1 GHz, the ring started from rest (tile_clock_ratio, tile_clock_swing, and their crossing rows) | 1.99 to 2.01, 90 % of vdd | 2 / 2 and 102.7 / 102.8 %; slow 2 / 2 and 102.8 / 98.3 %, slow -40 C 2 / 2 and 103.5 / 101.7 %; fast 2 / 2 and 102.6 / 102.8 %, fast 125 C 1.14 V 2 / 2 and 102.1 / 102.1 % | tileout at typ, slow and fast, commit 850b30f (schematic), 42 / 93 / 107 s of CPU with the crossings, other runs on the machine |
 | divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
-| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, and 3 listed misses: lms's grid 1.68 ps from the model's dtc of 3.54 ps a code, against 1.5 ps (a case that cocotb fails is counted) | logic, commit c6978d1 (RTL in Icarus, model cases around the loop model, bal and the lock cases), 80 s of CPU |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss: lms's trained grid within 1.5 ps of the model's dtc of 3.54 ps a code at both sampler offsets and at the near-integer hold (a case that cocotb fails is counted) | logic, commit d6736b8 (RTL in Icarus, model cases around the loop model with the vctrl node's filter at typical, bal and the lock cases), 80 s of CPU |
 | logic: cells on sg13g2_stdcell at typical, 1.20 V | | 37,378 (no latch) | `make logic-synth`, commit 629bf46 |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
@@ -145,18 +145,18 @@ is from the schematic.
 | dtc: largest DNL over 6 mismatch samples (same runs) | 0.5 LSB | 0.347 LSB | 0.379 LSB | 0.327 LSB |
 | dtc: largest distance of a code from the eight-segment grid (same runs) | | 1.13 ps | 1.32 ps | 0.83 ps |
 | pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples, read settled (cp_offset) | 10 ps | 47.2 ps (not met) | 174.7 ps (not met) | 37.8 ps (not met) |
-| model: least phase margin over every band and word | 55 deg | 60.6 deg | 60.1 deg | 60.3 deg |
-| model: least closed-loop bandwidth | 2.8 MHz | 3.30 MHz | 2.94 MHz | 3.21 MHz |
-| model: greatest closed-loop bandwidth | 5.2 MHz | 4.30 MHz | 4.17 MHz | 4.20 MHz |
-| model: largest over nominal loop gain | | 1.28 | 1.38 | 1.29 |
-| model: longest relock to 100 ppm (relock) | 4 us | 3.08 us | 3.21 us | 2.88 us |
-| model: longest time from a word write to LOCK (lock_time) | 4 us | 3.57 us | 3.77 us | 3.33 us |
-| model: worst fractional spur after calibration (spur), no case ending in CAL_FAIL | -35 dBc | -46.3 dBc | -46.1 dBc | -46.0 dBc |
-| model: jitter at 3.1 GHz, counted sources only (estimate) | 10 ps | | 12.6 ps (ring 12.6 ps), ldo and div2 not counted, so the row stays unmeasured | |
+| model: least phase margin over every band and word, filter of the whole vctrl node (model at each corner, commit 2c3ba22) | 55 deg | 57.4 deg | 57.3 deg | 57.0 deg |
+| model: least closed-loop bandwidth (same runs) | 2.8 MHz | 3.26 MHz | 2.96 MHz | 3.38 MHz |
+| model: greatest closed-loop bandwidth (same runs) | 5.2 MHz | 4.25 MHz | 4.10 MHz | 4.22 MHz |
+| model: largest over nominal loop gain (same runs) | | 1.29 | 1.38 | 1.24 |
+| model: longest relock to 100 ppm (relock, same runs) | 4 us | 3.04 us | 3.16 us | 2.79 us |
+| model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.55 us | 3.73 us | 3.24 us |
+| model: worst fractional spur after calibration (spur), no case ending in CAL_FAIL (same runs) | -35 dBc | -46.3 dBc | -40.1 dBc | -45.1 dBc |
+| model: jitter at 3.1 GHz, counted sources only (estimate, same runs) | 10 ps | | 13.0 ps (ring 13.0 ps), ldo and div2 not counted, so the row stays unmeasured | |
 | divider: wrong counts at 3.1 GHz and the lowest band, and at the top band | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | fcnt: count error, and counts wrong after a late gate | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.98 mA |
-| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss; 3 listed misses on commit c6978d1, see the typical table) | | |
+| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss, logic on commit d6736b8) | | |
 
 The osc bench loads the ring with the mmd's own input network and input amplifier, and with
 div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
