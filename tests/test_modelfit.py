@@ -125,6 +125,13 @@ def test_node_filter_fits_both_ends_and_takes_the_line_between(tmp_path, monkeyp
     assert node.mean().c2 == pytest.approx(1.875e-12, rel=1e-4)
 
 
+def test_node_filter_widens_a_window_of_one_word(tmp_path, monkeypatch):
+    parts = {(10, 0.5995): (11e3, 27e-12, 1.9e-12), (10, 0.6005): (11e3, 27e-12, 1.8e-12)}
+    monkeypatch.setattr(modelfit.ngspice, "run", fake_node_run(parts))
+    node, _ = modelfit.NodeFilter.measure({10: (0.6, 0.6)}, {10: 7}, tmp_path)
+    assert node.at(10, 0.6).c2 == pytest.approx(1.85e-12, rel=1e-4)
+
+
 def test_node_filter_picks_extremes_in_either_order():
     low, high = Filter(11e3, 27e-12, 1.5e-12), Filter(11e3, 27e-12, 2.5e-12)
     for first, second in ((low, high), (high, low)):

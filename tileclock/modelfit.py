@@ -396,11 +396,11 @@ def measure_filter(folder):
 
 # The loop's filter is the whole vctrl node: beside the lpf it carries the ring's varactors and
 # their junctions, the pump's 63 mirror drains and its 100 kohm / 2 pF sense branch, and the top
-# level's wire. At typical these add 0.45 to 0.6 pF above the filter's pole, which rise as vctrl
-# falls and as more varactor segments are on, and the sense branch moves the fitted R and C1 by
-# about 10 %. The node is measured by AC analysis at the operating point of the still ring; at
-# band 20 and 0.6 V the ring's share, 0.29 pF, came within 3 % of what a 10 mV, 25 MHz tone on
-# vctrl draws from the oscillating ring (typical).
+# level's wire. At typical these add 0.42 to 0.56 pF above the filter's pole (model bench on
+# commit 5b2d114), more as vctrl falls and as more varactor segments are on, and the sense branch
+# lowers the fitted R by 11 % and raises C1 by 2 pF. The node is measured by AC analysis at the
+# operating point of the still ring; at band 20 and 0.6 V the ring's share, 0.29 pF, came within
+# 3 % of what a 10 mV, 25 MHz tone on vctrl draws from the oscillating ring (typical).
 NODE_OPTIONS = ".options klu noopiter gminfactor=100 abstol=1e-10 vntol=1e-5"
 
 
@@ -410,9 +410,10 @@ def node_name(band, vctrl):
 
 def node_deck(points, source_stepping=False):
     """ngspice body that drives the vctrl node, connected as tileclock connects it, with a 1 V AC
-    source at each (band, icode, vctrl) of POINTS and writes its admittance to NAME.txt: the bias
-    cell, the ring on vreg with the osc bench's loads, the band, icode and hold bits through kit
-    buffers, the pump with hold low and UP and DN off, the lpf and the wire."""
+    source at each (band, icode, vctrl) of POINTS and writes its admittance to the file named by
+    node_name with .txt: the bias cell, the ring on vreg with the osc bench's loads, the band,
+    icode and hold bits through kit buffers, the pump with hold low and UP and DN off, the lpf
+    and the wire."""
     lines = [NODE_OPTIONS,
              "vdd vdd 0 {vdd}",
              "xbias vdd 0 ib_ring ib_mmd ib_div2 ib_dtc ib_cp ib_ldo vref vmid vcm bias",
@@ -497,7 +498,9 @@ class NodeFilter:
 
     @classmethod
     def measure(cls, windows, icodes, folder):
-        """Fits at both ends of each band's window {band: (vctrl, vctrl)}, the band at its icode."""
+        """Fits at both ends of each band's window {band: (vctrl, vctrl)}, the band at its icode,
+        and the worst misfit. A window narrower than 1 mV (a band that one word uses) is widened
+        by 0.5 mV at each end, so that the line between its fits has a slope."""
         ends = {band: (round(min(pair), 4), round(max(pair), 4)) for band, pair in windows.items()}
         for band, (low, high) in ends.items():
             if high - low < 1e-3:
