@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tileclock import loop, loopbench, modelfit, noisefit, osc
+from tileclock import loop, loopbench, modelfit, noisefit, osc, rtlloop
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "build/work/model"))
 folder.mkdir(parents=True, exist_ok=True)
@@ -125,13 +125,20 @@ with open(folder / "model_sweep.txt", "w") as out:
                   f"{point.icp * 1e6:7.3f}  {node.at(point.band, point.vctrl).c2 * 1e12:6.4f}  {point.pm_deg:7.3f}  "
                   f"{point.bw_hz / 1e6:7.4f}\n")
 
-# relock and spur: the loop model around the logic
-dtc_delays, _ = loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp, pump,
-                                 filt, folder)
+# relock and spur: the loop model around the logic. A loop that does not lock through its
+# training gives no relock, lock time, spur or jitter line, so those rows fail as not measured,
+# while the loop-gain rows above still stand (a pump that has lost most of its current at the
+# slow corner must still show in bandwidth_low).
+try:
+    dtc_delays, _ = loopbench.report(curves, {**{band: hertz for (band, _), hertz in ends.items()}, **middles}, icp,
+                                     pump, filt, folder)
+except rtlloop.RtlLoopError as error:
+    print(f"loop model: no relock, lock time, spur or jitter figure, since {error}")
+    dtc_delays = None
 lap("loop")
 
 # jitter estimate, at the corner that the specification states it at
-if noisefit.jitter_corner():
+if noisefit.jitter_corner() and dtc_delays is not None:
     estimate = noisefit.estimate(curves, middles, table, icp, node, dtc_delays, folder / "noise")
     estimate.write_table(folder / "noise_sources.txt")
     print("\n".join(estimate.lines()))

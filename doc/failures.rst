@@ -447,6 +447,19 @@ Closing the loop
   its grid checks read 1.96 ps against 1.5 ps, and with the node they pass (commit d6736b8).
   tenref's model with the node missed the transistors by 41.5 % at fast, against 37.6 %, so
   tenref keeps the lpf (commit dd070c7).
+- Under the fault cp_bit3_mirror the node's operating point at band 36 and 0.6414 V (typ)
+  ended in a NaN in an HBT's thermal node during gmin stepping, so that point's AC analysis
+  stopped. The fault's model run then failed and signoff counted the fault as not caught
+  (clean-clone CI run of commit 84c1c59). The point failed the same way alone in a deck. It
+  is found without KLU or with gmin steps of 10, and on the unchanged cells each way gives
+  the same C2. A point whose admittance is not written now runs again in a deck of its own
+  with both.
+- With the new cptable every band takes codes 8 to 10, which all use bit 3, so under the
+  fault cp_bit3_mirror the loop model at slow no longer locked through its training. The model
+  bench then exited with an error, and with it went the bandwidth_low figure that catches the
+  fault (bandwidth_low was 1.01 MHz at typ and 1.06 MHz at fast under the fault). Now a loop
+  model that fails leaves relock, lock time, spur and jitter unprinted, so those rows fail as
+  not measured, and the loop-gain rows still stand.
 - The pump holds FB 27 ps late at typ and 61 to 65 ps late at slow, beyond the sampler's
   ofs reach of 15 ps, so in the model the sign stays late, lms sets CAL_FAIL in training
   and the reset grid runs. The spur row misses for this reason (listed with cp_offset).

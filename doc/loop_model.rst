@@ -97,7 +97,9 @@ netlist and then sweeps the linear gain.
    ``tileclock`` connects it: the lpf, the pump with hold low and UP and DN off, the ring on
    vreg with the osc bench's loads, the band and icode bits through kit buffers, the bias
    cell and the wire. The AC analysis runs at the still ring's operating point, at both ends
-   of the part of the window that each used band is used in, with the band's pump code.
+   of the part of the window that each used band is used in, with the band's pump code. A
+   point whose operating point fails runs again in a deck without KLU and with gmin steps of
+   10.
    Beside the lpf's 1.3 pF the node holds the varactors, the pump's mirror drains and the
    wire, and the pump's 100 kohm and 2 pF sense branch sits in parallel with R and C1, which
    lowers the fitted R by about 11 % and raises C1 by 2 pF. A word takes its band's two fits

@@ -152,9 +152,52 @@ def test_node_filter_refuses_points_it_was_not_fitted_at():
         modelfit.NodeFilter({})
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled"])
-def test_node_filter_fails_on_a_missing_or_garbled_point(tmp_path, monkeypatch, damage):
-    monkeypatch.setattr(modelfit.ngspice, "run", fake_node_run(NODE_PARTS, damage))
+def test_node_filter_fails_on_a_garbled_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelfit.ngspice, "run", fake_node_run(NODE_PARTS, "garbled"))
+    with pytest.raises(ngspice.SimulationError):
+        modelfit.NodeFilter.measure({10: (0.52, 0.68), 12: (0.5, 0.7)}, {10: 7, 12: 8}, tmp_path)
+
+
+def test_node_point_lost_twice_fails(tmp_path, monkeypatch):
+    decks = []
+    run = fake_node_run(NODE_PARTS, "missing")
+
+    def counting(body, folder, name, title=None):
+        decks.append(body)
+        return run(body, folder, name, title)
+    monkeypatch.setattr(modelfit.ngspice, "run", counting)
+    with pytest.raises(modelfit.FitError, match="band 12"):
+        modelfit.NodeFilter.measure({10: (0.52, 0.68), 12: (0.5, 0.7)}, {10: 7, 12: 8}, tmp_path)
+    # the retry deck holds band 12 alone, with the retry options
+    assert len(decks) == 2 and modelfit.NODE_RETRY_OPTIONS in decks[1] and "node_b10" not in decks[1]
+
+
+def test_node_point_lost_once_runs_again(tmp_path, monkeypatch):
+    decks = []
+    first = fake_node_run(NODE_PARTS, "missing")
+    second = fake_node_run(NODE_PARTS)
+
+    def run(body, folder, name, title=None):
+        decks.append(body)
+        if len(decks) == 1:
+            first(body, folder, name, title)
+            (folder / f"{name}.log").write_text("doAnalyses: AC:  Timestep too small; trouble with q1\n"
+                                                 "ac simulation(s) aborted\n"
+                                                 'Error: RHS "-real(i(vtest))" invalid\n')
+            raise ngspice.SimulationError("ngspice failed")
+        return second(body, folder, name, title)
+    monkeypatch.setattr(modelfit.ngspice, "run", run)
+    node, _ = modelfit.NodeFilter.measure({10: (0.52, 0.68), 12: (0.5, 0.7)}, {10: 7, 12: 8}, tmp_path)
+    assert node.at(12, 0.6).c2 == pytest.approx(1.95e-12, rel=1e-4)
+    assert len(decks) == 2
+
+
+def test_node_deck_other_error_raises(tmp_path, monkeypatch):
+    def run(body, folder, name, title=None):
+        fake_node_run(NODE_PARTS)(body, folder, name, title)
+        (folder / f"{name}.log").write_text("Error: unable to open cells.spice\n")
+        raise ngspice.SimulationError("ngspice failed")
+    monkeypatch.setattr(modelfit.ngspice, "run", run)
     with pytest.raises(ngspice.SimulationError):
         modelfit.NodeFilter.measure({10: (0.52, 0.68), 12: (0.5, 0.7)}, {10: 7, 12: 8}, tmp_path)
 

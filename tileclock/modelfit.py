@@ -403,18 +403,27 @@ def measure_filter(folder):
 # 3 % of what a 10 mV, 25 MHz tone on vctrl draws from the oscillating ring (typical).
 NODE_OPTIONS = ".options klu noopiter gminfactor=100 abstol=1e-10 vntol=1e-5"
 
+# Under the fault cp_bit3_mirror the operating point of band 36 at 0.6414 V (typical) ended in a
+# NaN in an HBT's thermal node during gmin stepping, alone in a deck too, and the AC analysis
+# stopped. Without KLU, or with gmin steps of 10, it is found, and on the unchanged cells the same
+# point gives the same admittance either way (C2 1.7797 pF). A point whose admittance is not
+# written runs again in a deck of its own with these options; such a run's errors are these alone.
+NODE_RETRY_OPTIONS = ".options noopiter gminfactor=10 abstol=1e-10 vntol=1e-5"
+NODE_POINT_FAILED = re.compile(r"timestep too small|simulation\(s\) aborted|rhs .* invalid|no such vector|op failed|"
+                               r"operating point could not be simulated", re.I)
+
 
 def node_name(band, vctrl):
     return f"node_b{band:02d}_v{round(vctrl * 10000):04d}"
 
 
-def node_deck(points, source_stepping=False):
+def node_deck(points, source_stepping=False, options=NODE_OPTIONS):
     """ngspice body that drives the vctrl node, connected as tileclock connects it, with a 1 V AC
     source at each (band, icode, vctrl) of POINTS and writes its admittance to the file named by
     node_name with .txt: the bias cell, the ring on vreg with the osc bench's loads, the band,
     icode and hold bits through kit buffers, the pump with hold low and UP and DN off, the lpf
     and the wire."""
-    lines = [NODE_OPTIONS,
+    lines = [options,
              "vdd vdd 0 {vdd}",
              "xbias vdd 0 ib_ring ib_mmd ib_div2 ib_dtc ib_cp ib_ldo vref vmid vcm bias",
              "* vreg as the osc bench gives it: 1.65 V through about 7 ohm, decoupled",
@@ -467,18 +476,59 @@ def _node_points(points):
     return points
 
 
+def _node_tables(points, folder):
+    """{(band, vctrl): (frequency, admittance)} of the POINTS whose file holds finite numbers."""
+    found = {}
+    for band, _, vctrl in points:
+        path = Path(folder) / f"{node_name(band, vctrl)}.txt"
+        if not path.exists():
+            continue
+        table = ngspice.read_wrdata(path, ["yre", "yim"])
+        admittance = table["yre"] + 1j * table["yim"]
+        if table["time"].size and np.all(np.isfinite(table["time"])) and np.all(np.isfinite(admittance)):
+            found[(band, vctrl)] = (table["time"], admittance)
+    return found
+
+
+def _run_node_deck(body, folder, name):
+    """Run a node deck and let it through when every error it logs is a point's failed
+    operating point or what follows from it; any other error raises."""
+    try:
+        ngspice.run(body, folder, name, title="vctrl node admittance")
+    except ngspice.SimulationError:
+        path = Path(folder) / f"{name}.log"
+        if not path.exists():
+            raise
+        errors = [line for line in path.read_text().split("\n") if ngspice.ERROR.search(line)]
+        if not errors or not all(NODE_POINT_FAILED.search(line) for line in errors):
+            raise
+
+
 def measure_node(points, folder, name="node_ac"):
     """{(band, vctrl): (Filter, misfit)} of the vctrl node at each (band, icode, vctrl) of POINTS,
-    vctrl rounded to 0.1 mV."""
+    vctrl rounded to 0.1 mV. A point whose operating point fails runs again with
+    NODE_RETRY_OPTIONS in a deck that must run clean; a point that fails there too raises."""
     points = _node_points(points)
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for band, _, vctrl in points:
+        (folder / f"{node_name(band, vctrl)}.txt").unlink(missing_ok=True)
     cold = float(os.environ.get("SIGNOFF_TEMP", 27)) < osc.SOURCE_STEPPING_BELOW
-    ngspice.run(node_deck(points, source_stepping=cold), folder, name, title="vctrl node admittance")
+    _run_node_deck(node_deck(points, source_stepping=cold), folder, name)
+    tables = _node_tables(points, folder)
+    again = [point for point in points if (point[0], point[2]) not in tables]
+    if again:
+        ngspice.run(node_deck(again, source_stepping=cold, options=NODE_RETRY_OPTIONS), folder, f"{name}_retry",
+                    title="vctrl node admittance, points run again")
+        tables.update(_node_tables(again, folder))
+        lost = [(band, vctrl) for band, _, vctrl in again if (band, vctrl) not in tables]
+        if lost:
+            raise FitError(f"the vctrl node gave no admittance at band {lost[0][0]}, {lost[0][1]} V")
     result = {}
     for band, _, vctrl in points:
-        table = ngspice.read_wrdata(folder / f"{node_name(band, vctrl)}.txt", ["yre", "yim"])
+        frequency, admittance = tables[(band, vctrl)]
         try:
-            result[(band, vctrl)] = fit_filter(table["time"], table["yre"] + 1j * table["yim"])
+            result[(band, vctrl)] = fit_filter(frequency, admittance)
         except FitError as error:
             raise FitError(f"band {band} at {vctrl} V: {error}") from None
     return result
