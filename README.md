@@ -216,8 +216,8 @@ named under Results, where up to eight runs share the machine's eight cores:
 | dtc, a temperature end, and the crossing at fast (same run) | 7 | 21 to 24 s | 20 to 22 s | 21 to 22 s, crossing 29 s | |
 | divider | 3 | 183 s | 197 s | 211 s | 9.9 min |
 | pump, a mismatch sample | 9 | 49 to 72 s | 52 to 55 s | 56 to 70 s | 9.1 min |
-| model (block fits, loop around the logic, jitter at slow) | 3 | 536 s | 718 s | 667 s | 32.0 min |
-| model under the fault cp_bit3_mirror | 3 | 404 s | 542 s | 470 s | 23.6 min |
+| model (block fits with the vctrl node, loop around the logic, jitter at slow; clean-clone CI run of commit 7b51f15, not this one) | 3 | 326 s | 418 s | 396 s | 19.0 min |
+| model under the fault cp_bit3_mirror (same run as the line above) | 3 | 465 s | 342 s | 325 s | 18.9 min |
 | settle (fits included) | 3 | 534 s | 495 s | 556 s | 26.4 min |
 | tenref (fits, placing runs and the model included) | 3 | 975 s | 969 s | 1,125 s | 51.1 min |
 | tileout, with the crossing at slow and fast (clean-clone CI run of commit 3fb3a76, not this one) | 3 | 38 s | 70 s | 81 s | 3.1 min |
@@ -245,6 +245,14 @@ its top two bits became segments, took 30 min 33 s of wall time and 157 CPU minu
 exit 0, verdict SIGNOFF OPEN, 650 tests passed, both faults caught. The dtc took 39.7 of those
 minutes, tenref 33.5, osc 17.7, the model 16.4, settle 14.2, divider 6.1, tileout 4.0 and the
 pump 5.4.
+
+The clean-clone CI run of commit 7b51f15, after the model's loop filter took the whole vctrl
+node and the cptable its codes 8 to 10, took 30 min 25 s of wall time and 153 CPU minutes
+(user 9,075 s and system 78 s) on eight cores, with an empty HOME and ../shared beside the
+clone: exit 0, verdict SIGNOFF OPEN, 660 tests passed, both faults caught (cp_bit3_mirror
+gave bw_min 1.01 / 0.91 / 1.06 MHz at typ / slow / fast, and lock_too_early 5 failures). The
+node's fits took 59 / 52 / 89 CPU s of the model's runs, and the model and logic rows gave
+the figures of the single-bench runs that the tables above cite for them.
 
 A run's CPU time depends on how busy the machine is. The cuts of commit 794343a were each
 measured beside the unchanged commit under the same load (`doc/failures.rst`, Bench cost):
