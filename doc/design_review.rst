@@ -162,8 +162,9 @@ Second review
        from rest at 1.6 and 3.1 GHz at every corner and the crossings slow -40 C and fast
        125 C 1.14 V, where div2 had locked 1:1 and outbuf stayed silent.
    * - R5
-     - With TRIM = 1 the range halves to below the 611 ps period of the training word
-       16.37, so training clips to code 255 and sets CAL_FAIL.
+     - With TRIM = 1 the range shrinks to about 0.58 of it, below the 611 ps period of the
+       training word 16.37 at typical and fast (395.9 to 540.2 ps; 618.4 to 726.1 ps at
+       slow), so training clips to code 255 and sets CAL_FAIL.
      - medium
      - With TRIM = 1, train at a word whose period fits the short range (30.37), and
        refuse words whose period exceeds the learned range.

@@ -22,9 +22,13 @@ its block through a kit buffer cell (``sg13g2_buf_1``) placed in the top-level n
 Bias
 ----
 
-The bias cell sources 50 uA from vdd into each ``ib_*`` port. The block that receives it
-sinks it in its own diode-connected ``sg13_lv_nmos`` to vss and mirrors it as it needs,
-so the ``ibias`` node of a block sits between 0.3 V and 0.8 V.
+The bias cell sources 50 uA at typical from vdd into each ``ib_*`` port. The current moves
+with the corner, and the dtc's range and the pump's current follow it: the bias deck
+(``benches/bias.sp``, each port into a receiving diode) reads 51.8 uA at typical, 47.3 uA at
+slow and 56.5 uA at fast, and 44.2 uA at slow and -40 C and 57.8 to 59.2 uA at fast and
+125 C (1.14 and 1.26 V), -15 to +14 % about typical (schematic, commit 942f8cc). The block
+that receives it sinks it in its own diode-connected ``sg13_lv_nmos`` to vss and mirrors it
+as it needs, so the ``ibias`` node of a block sits between 0.3 V and 0.8 V.
 
 ============ ====================================================================
 Port         Meaning
@@ -68,8 +72,10 @@ fcnt (``vdd vss in gate q0 ... q9``)
 
 dtc (``vdd vss in code0 ... code7 trim ibias out``)
    The rising edge of out follows the rising edge of in by a fixed offset plus a delay
-   that grows with code. trim = 1 halves the range. The code changes only while in is
-   low, at least 2 ns before its next rising edge.
+   that grows with code. trim = 1 shortens the range to about 0.58 of it (0.56 to 0.59
+   at every corner at -40 C and 125 C: 540.2 against 937.4 ps at typical and -40 C; dtc
+   bench, single-bench runs of commit c6978d1, schematic). The code changes only while in
+   is low, at least 2 ns before its next rising edge.
 
 pfd (``vdd vss ref fb up upb dn dnb``)
    Tri-state phase-frequency detector: up while ref leads, dn while fb leads, both

@@ -197,6 +197,7 @@ about the sampler's threshold, which sits where OFS puts it. The output ``bal``
 balance point onto that threshold. A higher code moves the balance point later, which makes
 the loop hold FB later against REF, by about 0.5 ps a code. bal resets to its middle code
 (256), and lms drives it on DIV from the running mean of the sign (time constant 64 edges).
+The pfd has no bal input yet, so bal moves nothing in the circuit.
 
 .. list-table::
    :header-rows: 1

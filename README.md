@@ -54,11 +54,14 @@ offset holds the phase at 63 ps against 40.
 
 The model carries bal, a trim of the pfd's turn-off that lms drives from the sampler's
 running mean, and a lock detector that also watches the pfd's wide flag. With them the model
-trains without CAL_FAIL at every corner and meets spur, relock and lock_time there. The pfd's
-trim and wide flag exist in the logic and the model but not yet in the transistor pfd, so
-the settling run at slow still sits on the pump's offset. A drain-switched pump with a pfd of
-its own cells, cp_offset's third attempt, cut the pump's offset to 24 ps at typical and 33 ps
-at slow but is not landed. Each stands in `signoff/pending`.
+trains without CAL_FAIL at every corner and meets spur, relock and lock_time there. The
+circuit as built has no trim, so its training ends in CAL_FAIL and it misses spur and
+relock: these are the before-bal figures of the table below, spur -29.0 dBc and relock 22.2
+us at typical (model without bal, commit 0d6539d). The pfd's trim and wide flag exist in the
+logic and the model but not yet in the transistor pfd, so the settling run at slow still
+sits on the pump's offset. A drain-switched pump with a pfd of its own cells, cp_offset's
+third attempt, cut the pump's offset to 24 ps at typical and 33 ps at slow but is not
+landed. Each stands in `signoff/pending`.
 
 ## Results
 
