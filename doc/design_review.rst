@@ -128,9 +128,10 @@ Second review
        just after each residue wrap and scales the held grid by it.
      - The logic bench's cases grid_hold_words (gain steps while the grid is held) and
        model_cold_to_hot (the gain within 1 % of the cold-to-hot ratio around the model).
-       Bench model's R1 case, with bal, gives spurs of -49.6 to -54.6 dBc at typ, -48.3 to
-       -51.9 dBc at slow and -46.1 to -49.5 dBc at fast (clean-clone CI run of commit
-       7fa891b).
+       Bench model's R1 case, with bal, gives spurs of -47.2 to -55.2 dBc at typ, -40.1 to
+       -50.4 dBc at slow and -47.1 to -49.4 dBc at fast (clean-clone CI run of commit
+       962377e). At slow the step to 16.003 misses the stretch row's -42 dBc and stays
+       outside 100 ppm until 25.56 us after the write (listed in spur-stretch-slow).
    * - R2
      - At fractions near 1/2, 1/3 and similar ratios the residue alternates between a
        few points that advance slowly, so a grid error repeating at that ratio falls
