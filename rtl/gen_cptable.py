@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tileclock.loop import REF_PERIOD  # noqa: E402
+from tileclock.modelfit import TYPICAL_NODE  # noqa: E402
 from tileclock.osc import LOCAL_BANDS, local_kvco_over_f, read_local  # noqa: E402
 from tileclock.osc import read_bands as read_band_table  # noqa: E402
 
@@ -37,10 +38,10 @@ VOLTS = (0.3, 0.6, 0.9)
 MIDDLE = 0.6
 # Icp R Kvco / N of 100 uA x 12 kohm x 13 MHz/V, R being the zero resistor that the vctrl node
 # shows, puts the closed-loop bandwidth near 4 MHz. The pump's sense branch (100 kohm and 2 pF)
-# sits in parallel with the lpf's 12 kohm, and the node's fitted R is 10.67 kohm at typical (model
-# bench), so Icp Kvco / N is 12 / 10.67 of 100 uA x 13 MHz/V
+# sits in parallel with the lpf's 12 kohm, and the node's fitted R is 10.67 kohm at typical
+# (modelfit.TYPICAL_NODE), so Icp Kvco / N is 12 / 10.67 of 100 uA x 13 MHz/V
 LPF_R = 12e3
-NODE_R = 10.67e3
+NODE_R = TYPICAL_NODE.r
 TARGET = 100e-6 * 13e6 * LPF_R / NODE_R
 
 # pump current at typical: 78.5 uA at code 11 and 84.7 uA at code 12 (model bench), about 4 %

@@ -140,6 +140,16 @@ def test_node_filter_picks_extremes_in_either_order():
         assert node.extremes()[0].c2 == 1.5e-12 and node.extremes()[1].c2 == 2.5e-12
 
 
+def test_filter_at_takes_a_node_filter_at_the_point_and_one_filter_as_it_is():
+    node = modelfit.NodeFilter({3: ((0.5, Filter(11e3, 27e-12, 2e-12)), (0.7, Filter(12e3, 27e-12, 1.8e-12)))})
+    assert modelfit.filter_at(node, 3, 0.55).r == pytest.approx(11.25e3)
+    assert modelfit.filter_at(node, 3, 0.65).r == pytest.approx(11.75e3)
+    plain = Filter(12e3, 26e-12, 1.3e-12)
+    assert modelfit.filter_at(plain, 3, 0.55) is plain
+    with pytest.raises(modelfit.FitError):
+        modelfit.filter_at(node, 4, 0.6)
+
+
 def test_node_filter_refuses_points_it_was_not_fitted_at():
     node = modelfit.NodeFilter({3: ((0.5, Filter(11e3, 27e-12, 2e-12)), (0.7, Filter(11e3, 27e-12, 1.8e-12)))})
     with pytest.raises(modelfit.FitError):

@@ -16,7 +16,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from loopmodel import Dtc, Filter, LoopParameters, Pump, Ring, Sampler, TuningCurve
+from loopmodel import Dtc, LoopParameters, Pump, Ring, Sampler, TuningCurve
+from tileclock.modelfit import TYPICAL_NODE
 
 REF_NS = 10.0
 
@@ -98,7 +99,7 @@ def typical_loop(bands=None, sampler_offset=0.0, pump_offset=0.0):
     codes = np.arange(256)
     delays = 287e-12 + 3.54e-12 * codes + 3 * 3.54e-12 * np.sin(np.pi * codes / 255)
     parameters = LoopParameters(ring=Ring(curves), pump=Pump({code: 6.25e-6 * (code + 1) for code in range(64)}, [0.6], [pump_offset]),
-                                filter=Filter(10.67e3, 28.07e-12, 1.79e-12), dtc=Dtc(codes, delays),
+                                filter=TYPICAL_NODE, dtc=Dtc(codes, delays),
                                 sampler=Sampler(offset=sampler_offset))
     return parameters, middles
 

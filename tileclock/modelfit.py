@@ -581,6 +581,17 @@ class NodeFilter:
         return min(fits, key=lambda filt: filt.c2), max(fits, key=lambda filt: filt.c2)
 
 
+def filter_at(filt, band, vctrl):
+    """The loop filter at (BAND, VCTRL): a NodeFilter taken there, or one Filter as it is."""
+    return filt.at(band, vctrl) if isinstance(filt, NodeFilter) else filt
+
+
+# The vctrl node at typical: the lpf with the pump's sense branch, the ring and the wire, fitted
+# by the model bench at typ on commit 5b2d114. cptable's gain target and the logic bench's
+# stand-in loop take it.
+TYPICAL_NODE = Filter(10.67e3, 28.07e-12, 1.79e-12)
+
+
 # cptable
 
 CPTABLE_LINE = re.compile(r"^\s*6'd(\d+):\s*icode\s*=\s*6'd(\d+);\s*$", re.M)
@@ -643,8 +654,8 @@ def sweep(curves, middles, icodes, icp, filt, words=WORDS, step=WORD_STEP):
             word = target * REF_PERIOD
             vctrl, kvco = float(vctrl), float(kvco)
             code = icodes[band]
-            here = filt.at(band, vctrl) if isinstance(filt, NodeFilter) else filt
-            gain = Gain(icp=icp[code], kvco_n=kvco / word, filter=here, ref_period=REF_PERIOD)
+            gain = Gain(icp=icp[code], kvco_n=kvco / word, filter=filter_at(filt, band, vctrl),
+                        ref_period=REF_PERIOD)
             points.append(Point(band, float(word), vctrl, kvco, code, icp[code], gain.phase_margin(), gain.bandwidth()))
     if not points:
         raise FitError("no band is used by any word")

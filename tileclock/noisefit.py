@@ -648,8 +648,8 @@ def locked_at(word, curves, middles, table, icp, filt):
     vctrl = curves[band].vctrl_for(target)
     kvco = float(curves[band].gain(vctrl))
     code = table[band]
-    here = filt.at(band, vctrl) if isinstance(filt, modelfit.NodeFilter) else filt
-    return Locked(word, band, vctrl, kvco, code, Gain(icp=icp[code], kvco_n=kvco / word, filter=here,
+    return Locked(word, band, vctrl, kvco, code, Gain(icp=icp[code], kvco_n=kvco / word,
+                                                        filter=modelfit.filter_at(filt, band, vctrl),
                                                         ref_period=REF_PERIOD))
 
 
