@@ -72,13 +72,16 @@ def report(curves, middles, icp, pump, filt, folder):
     def lock_time(record):
         return record.get("lock_us") or rtlloop.RUN_LIMIT * 1e6
 
-    # relock over the main case's steps; the other cases run with a grid learned off the dtc on
-    # purpose, and their spurs show in the frequency, so they are printed apart
+    # relock over the main case's steps; the sampler offset cases run with a grid learned off the
+    # dtc on purpose, and their spurs show in the frequency, so they are printed apart. R1's steps,
+    # a grid trained cold and run hot, have a row of their own.
     relocks = [record for record in steps if record["case"] == "main"]
     others = [record for record in steps if record["case"] != "main"]
     worst_relock = max(relocks, key=relock)
     worst_lock = max(relocks, key=lock_time)
     worst_other = max(others, key=relock)
+    r1 = [record for record in steps if record["case"] == "R1 trained at -40 C"]
+    worst_r1 = max(r1, key=relock)
     failed = [record for record in relocks if record.get("relock_us") is None]
     worst_spur = max(spurs, key=lambda record: record["spur_dbc"])
     costs = [record for record in records if record.get("note") == "costs"]
@@ -92,6 +95,10 @@ def report(curves, middles, icp, pump, filt, folder):
     print(f"lock_to_word = {worst_lock['word']:.4f}")
     print(f"relock_offset_cases_us = {relock(worst_other):.4f}")
     print(f"relock_offset_cases_word = {worst_other['word']:.4f}")
+    print(f"relock_r1_us = {relock(worst_r1):.4f}")
+    print(f"relock_r1_from_word = {worst_r1['from']:.4f}")
+    print(f"relock_r1_to_word = {worst_r1['word']:.4f}")
+    print(f"relock_r1_steps = {len(r1)}")
     print(f"spur_dbc = {worst_spur['spur_dbc']:.4f}")
     print(f"spur_word = {worst_spur['word']:.4f}")
     print(f"spur_offset_khz = {worst_spur['spur_offset_hz'] / 1e3:.4f}")
