@@ -54,7 +54,10 @@ offset holds the phase at 63 ps against 40.
 
 The model carries bal, a trim of the pfd's turn-off that lms drives from the sampler's
 running mean, and a lock detector that also watches the pfd's wide flag. With them the model
-trains without CAL_FAIL at every corner and meets spur, relock and lock_time there. The
+trains without CAL_FAIL at every corner and meets spur, relock and lock_time there. Case R1,
+a grid trained with the dtc as it runs at -40 C and run with it as at 125 C, misses the
+project's row relock_r1 at slow: its step from 30.995 to 16.003 takes 25.56 us to stay within
+100 ppm (model, single-bench runs of commit db6d4e8; typ 3.05 us, fast 2.70 us). The
 circuit as built has no trim, so its training ends in CAL_FAIL and it misses spur and
 relock: these are the before-bal figures of the table below, spur -29.0 dBc and relock 22.2
 us at typical (model without bal, commit 0d6539d). The pfd's trim and wide flag exist in the
@@ -93,7 +96,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: largest over nominal loop gain | | 1.29 | same run |
 | model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | model, commit 0d6539d (model, block parameters from the schematic, filter from the lpf alone) |
 | model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run of commit 0d6539d |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.04 us, -46.3 dBc, 3.55 us; slow 3.16 us, -40.1 dBc (the stretch row's -42 dBc not met), 3.73 us; fast 2.79 us, -45.1 dBc, 3.24 us | model at each corner, commit 2c3ba22, 295 / 362 / 354 s of CPU (model, block parameters from the schematic) |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.04 us, -46.3 dBc, 3.55 us; slow 3.16 us, -40.1 dBc (the stretch row's -42 dBc not met), 3.73 us; fast 2.79 us, -45.1 dBc, 3.24 us; case R1 (relock_r1) 3.05 / 25.56 / 2.70 us at typ / slow / fast, not met at slow (commit db6d4e8) | model at each corner, commit 2c3ba22, 295 / 362 / 354 s of CPU (model, block parameters from the schematic) |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 13.0 ps counted at slow (ring 13.0 ps), without the ldo and div2, so the row stays unmeasured | model at slow, commit 2c3ba22 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
@@ -153,6 +156,7 @@ is from the schematic.
 | model: greatest closed-loop bandwidth (same runs) | 5.2 MHz | 4.25 MHz | 4.10 MHz | 4.22 MHz |
 | model: largest over nominal loop gain (same runs) | | 1.29 | 1.38 | 1.24 |
 | model: longest relock to 100 ppm (relock, same runs) | 4 us | 3.04 us | 3.16 us | 2.79 us |
+| model: longest relock to 100 ppm over case R1's steps, the grid trained cold and run hot (relock_r1; model at each corner, commit db6d4e8) | 4 us | 3.05 us | 25.56 us (not met: 30.995 to 16.003) | 2.70 us |
 | model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.55 us | 3.73 us | 3.24 us |
 | model: worst fractional spur after calibration (spur), no case ending in CAL_FAIL (same runs) | -35 dBc | -46.3 dBc | -40.1 dBc | -45.1 dBc |
 | model: jitter at 3.1 GHz, counted sources only (estimate, same runs) | 10 ps | | 13.0 ps (ring 13.0 ps), ldo and div2 not counted, so the row stays unmeasured | |
