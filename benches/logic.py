@@ -316,6 +316,14 @@ if os.environ.get(RESULTS):
         if not await running(h, checks):
             return
         checks("trains at 16.37", training_word(h.edges) == 16.37, f"{training_word(h.edges)}")
+        # Borrowed periods reach segment 7 (the period alone reaches about code 176 of this grid),
+        # and a borrowed edge takes one period from the period before it and gives it to the one
+        # after, within moduli 16 to 18
+        training = [edge for edge in h.edges if edge.state == STATES["TRAIN"]]
+        moduli = {edge.modulus for edge in training}
+        highest = max(edge.code for edge in training)
+        checks("training at 16.37 reaches segment 7 through borrowed periods", highest >= 224, f"code {highest}")
+        checks("moduli 16 to 18 in training at 16.37", moduli <= {16, 17, 18}, f"moduli {sorted(moduli)}")
 
         # The reset word 16.37 does not fit the short range, so the loop stays at 30.37
         h.edges.clear()
@@ -327,23 +335,30 @@ if os.environ.get(RESULTS):
             return
         h.keep_edges = False
         checks("trains at 30.37", training_word(h.edges) == 30.37, f"{training_word(h.edges)}")
+        moduli = {edge.modulus for edge in h.edges if edge.state == STATES["TRAIN"]}
+        checks("moduli 29 to 32 in training at 30.37", moduli <= {29, 30, 31, 32}, f"moduli {sorted(moduli)}")
         checks("short range has its own grid", short_grid[8] < 0.7 * (long_bank[7] >> 8),
                f"GRID8 {short_grid[8]} against {long_bank[7] >> 8}")
+        # Training at 30.37 borrows periods (dtcmap), so its codes reach two periods, 658 ps,
+        # past segment 6 of the short range (65 ps a segment of the reset grid)
+        segment_6 = 1 << (8 + 6)
+        trained = int(dut.calibration.trained.value)
+        checks("segment 6 trained at 30.37 through borrowed periods", trained & segment_6 != 0,
+               f"trained flags {trained:#06x}")
         status, _ = await h.read(STATUS)
         checks("16.37 after training at TRIM = 1 stays at 30.37", status >> 3 & 1 == 1
                and await running_word(h) == word_fields(30.37), f"STATUS {status:#x}, {await running_word(h)}")
 
+        # DR5: a word that reaches an untrained segment starts mu again at 2^-10 until the segment
+        # has had its updates. Training now reaches every segment that a word uses, so segment 6's
+        # flag is cleared here, as a training whose codes fell short of it would leave it; 24.37
+        # reaches segment 6 of the short range (a 410 ps period).
+        dut.calibration.trained.value = int(dut.calibration.trained.value) & ~segment_6
         await h.write(STATUS, 0x8)
         await h.write_word(24.37)
         await relock(h)
         status, _ = await h.read(STATUS)
         checks("24.37 accepted with TRIM = 1", status >> 3 & 1 == 0 and await running_word(h) == word_fields(24.37))
-
-        # DR5: 24.37 reaches segment 6 of the short range (a 410 ps period against 65 ps a segment of
-        # the reset grid), which 30.37 left untrained, so mu starts again at 2^-10 until the segment
-        # has had its updates
-        segment_6 = 1 << (8 + 6)
-        checks("segment 6 untrained after 30.37", int(dut.calibration.trained.value) & segment_6 == 0)
         restarted = False
         for _ in range(5000):
             await RisingEdge(dut.ref_clk)
@@ -898,24 +913,27 @@ if os.environ.get(RESULTS):
 
     @case
     async def model_dtc_gains(dut, checks):
-        """A dtc 20 % faster and 15 % slower than the reset grid, as at the fast and slow corners:
-        training gets LOCK without CAL_FAIL, GRID1 to GRID8 learn the dtc with no shift common to
-        them, and 24.37 then gets LOCK within 4 us."""
+        """A dtc 20 % faster, 15 % slower and 35 % slower than the reset grid, as at the fast and
+        slow corners and at slow and -40 C: training gets LOCK without CAL_FAIL, and every grid point
+        within its borrowed reach of two periods learns the dtc with no shift common to them, the
+        points above the 611 ps period included (at 35 % slower the period reaches only code 127,
+        so without the borrowed periods GRID5 to GRID8 would keep the reset grid's widths); 24.37 then gets
+        LOCK within 4 us."""
         parameters, middles = typical_loop()
-        for scale in (0.8, 1.15):
+        for scale in (0.8, 1.15, 1.35):
             steps = [Step(24.37, settle=300, dtc_scale=scale)]
             records = await around_model(dut, Case(f"dtc gain {scale}", parameters, middles, steps,
                                                    train_scale=scale, seed=13))
             trained = records[0]
             delays = (parameters.dtc.delays - parameters.dtc.delays[0]) * scale
-            reached = int(np.searchsorted(delays, 10e-9 / 16.37))
-            points = min(reached // 32, 7)
+            delays = np.append(delays, 2 * delays[-1] - delays[-2])
+            points = int(np.sum(delays[32 * np.arange(1, 9)] <= 2 * 10e-9 / 16.37))
             truth = np.array([delays[32 * point] for point in range(1, points + 1)])
             grid = np.array(trained["grid"][1:points + 1]) * 10e-9 / 2**24
             shift = float(np.mean(grid - truth) * 1e12)
             error = float(np.max(np.abs(grid - truth)) * 1e12)
-            dut._log.info("dtc gain %s: GRID1 to GRID%d %+.2f ps from the dtc on the mean, %.2f ps at most",
-                          scale, points, shift, error)
+            dut._log.info("dtc gain %s: GRID1 to GRID%d %+.2f ps from the dtc on the mean, %.2f ps at most (%s ps)",
+                          scale, points, shift, error, " ".join(f"{value:+.2f}" for value in (grid - truth) * 1e12))
             checks(f"trained at a dtc gain of {scale} without CAL_FAIL", trained["cal_fail"] == 0)
             checks(f"no common shift of the grid at a dtc gain of {scale}", abs(shift) < 1.5,
                    f"GRID1 to GRID{points} {shift:+.2f} ps from the dtc on the mean")

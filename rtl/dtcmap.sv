@@ -6,6 +6,14 @@
 // 8 bits. The code is then k or k + 1, and k + 1 with a probability equal to the fraction
 // of x. Without dither x is rounded. A phi at or beyond GRID(8) gives code 255 and clip.
 //
+// With borrow_en, an edge borrows one oscillator period at random when phi + 1 / W still
+// lies below GRID(8) and the modulus can give it (spare: N_INT + c, with c the carry of
+// the period that ends at this edge, is 17 or more, or the edge before borrowed too). Its
+// delay is then phi + 1 / W and the accumulator counts one period fewer before it, so the
+// edge's time is unchanged while its code lies a whole period further up the grid. In
+// training this puts the upper segments, which the residue alone never reaches at a slow
+// dtc, under lms. The decision is taken in stage 2 and travels with the code.
+//
 // Formats (unsigned):
 //   residue  UQ0.32 oscillator periods, of which the top 20 bits are scaled
 //   inv_w    1/W in units of 2^-27, so W = 16 is 2^23
@@ -25,8 +33,13 @@ module dtcmap (
   input  logic [8:0][21:0] grid,
   input  logic             dither_en,
   input  logic [11:0]      dither,
+  input  logic             borrow_en,
+  input  logic             coin,
+  input  logic             spare,
   output logic [7:0]       code,
   output logic             clip,
+  output logic             borrow,
+  output logic             borrow_next,
   output logic [19:0]      position,
   output logic             ready
 );
@@ -51,7 +64,9 @@ module dtcmap (
     if (!rst_n) phi <= '0;
     else phi <= {1'b0, scaled[43:23]};
 
-  // Stage 2: segment search, every difference at once
+  // Stage 2: the borrow, then the segment search, every difference at once
+  logic [21:0]      phi_borrowed, phi_used;
+  logic             borrow_2, borrow_3, borrow_here;
   logic [8:0][22:0] difference;
   logic [8:0]       below;
   logic [2:0]       found;
@@ -61,8 +76,13 @@ module dtcmap (
   logic [21:0]      distance;
   logic [20:0]      slope_2;
 
+  // 1 / W in units of 2^-24 reference periods is inv_w / 8; phi is below 2^21, and so is 1 / W
+  assign phi_borrowed = phi + 22'(inv_w[23:3]);
+  assign borrow_here = borrow_en && coin && (spare || borrow_2) && phi_borrowed < grid[8];
+  assign phi_used = borrow_here ? phi_borrowed : phi;
+
   for (genvar j = 0; j <= 8; j++) begin : compare
-    assign difference[j] = {1'b0, phi} - {1'b0, grid[j]};
+    assign difference[j] = {1'b0, phi_used} - {1'b0, grid[j]};
     assign below[j] = difference[j][22];
   end
 
@@ -80,7 +100,9 @@ module dtcmap (
       beyond_2 <= 1'b0;
       distance <= '0;
       slope_2 <= '0;
+      borrow_2 <= 1'b0;
     end else begin
+      borrow_2 <= borrow_here;
       segment <= found;
       beyond_2 <= !below[8];
       distance <= chosen[22] ? '0 : chosen[21:0];
@@ -99,10 +121,14 @@ module dtcmap (
     if (!rst_n) begin
       position <= '0;
       beyond_3 <= 1'b0;
+      borrow_3 <= 1'b0;
     end else begin
       position <= {segment, |product[42:35] ? 17'h1ffff : product[34:18]};
       beyond_3 <= beyond_2;
+      borrow_3 <= borrow_2;
     end
+
+  assign borrow_next = borrow_3;
 
   // Stage 4: dither before truncation
   logic [20:0] dithered;
@@ -113,9 +139,11 @@ module dtcmap (
     if (!rst_n) begin
       code <= '0;
       clip <= 1'b0;
+      borrow <= 1'b0;
     end else begin
       code <= beyond_3 || dithered[20] ? 8'd255 : dithered[19:12];
       clip <= beyond_3;
+      borrow <= borrow_3;
     end
 
 endmodule

@@ -6,7 +6,9 @@
 // of the residue. A segment is trained once it has taken 64 updates
 // since the training started. Every 1024 updates mu moves down from 2^-10 toward 2^-16, the
 // grid is checked, and a grid that passed over a healthy window becomes the last good grid,
-// which a failed check puts back.
+// which a failed check puts back. Training runs mu's schedule twice, the second time with
+// edges that borrow a whole period (borrowing, to dtcmap), so that it reaches past the codes
+// of one period.
 //
 // The running mean of s drives bal, which moves the pump's balance point onto the sampler's
 // threshold. A higher bal moves the balance point later, so the loop holds FB later against
@@ -39,7 +41,8 @@ module lms #(
   output logic             bal_searched,
   output logic             bal_known,
   output logic             done,
-  output logic             failed
+  output logic             failed,
+  output logic             borrowing
 );
 
   localparam int MU_FIRST = 10;
@@ -352,49 +355,99 @@ module lms #(
   assign update = use_edge && !grid_hold;
   // The gain does not wait for bal's steps. bal's search after a relock lasts 1280 edges,
   // most of a dwell, while the mean's lag after one step reaches only a few wrap edges and
-  // moves the gain by well under 0.2 %.
-  assign tune_gain = active && !frozen && &filled && !clip_aligned && !(blank_ofs && blank_timer != '0)
+  // moves the gain by well under 0.2 %. It learns from the end of the acquisition's count
+  // test on, before LOCK.
+  assign tune_gain = (active || acquired_sync[1]) && !frozen && &filled && !clip_aligned && !(blank_ofs && blank_timer != '0)
                      && grid_hold && (jump_down || jump_up);
   assign checkpoint = update && updates == 10'(WINDOW - 1);
   assign stuck = run_length >= 13'(STUCK_EDGES) && bal_at_end;
   assign shift = 3'(mu - 5'(MU_FIRST));
 
   logic signed [18:0] gain_next;
+  logic signed [12:0] gain_step;
+  logic [9:0]         since_restart;
 
-  assign gain_next = $signed({2'b00, gain}) + (jump_down ? 19'(error >>> 6) : -19'(error >>> 6));
+  always_ff @(negedge div or negedge div_rst_n)
+    if (!div_rst_n) since_restart <= '0;
+    else if (!(&since_restart)) since_restart <= since_restart + 1'b1;
+
+  // For the first 1023 edges after each restart of the mmd the gain steps four times as far,
+  // since the die may have warmed or cooled since the gain last learned: a grid trained at
+  // -40 C needs a gain of about 1.15 at 125 C at slow, which the smaller step alone takes
+  // over 6 us to reach even where every edge is a wrap
+  assign gain_step = &since_restart ? error >>> 6 : error >>> 4;
+  assign gain_next = $signed({2'b00, gain}) + (jump_down ? 19'(gain_step) : -19'(gain_step));
+
+  // Gain while the grid is held, 2^-16 a step
+  always_ff @(negedge div or negedge rst_n)
+    if (!rst_n) gain <= GAIN_ONE;
+    else if (tune_gain) gain <= gain_next < GAIN_LOW ? GAIN_LOW : gain_next > GAIN_HIGH ? GAIN_HIGH : gain_next;
+
+  // Training runs the mu schedule twice. The first pass learns the grid on the residue alone,
+  // whose codes reach one period. At its end the points above the reach are put on the line of
+  // the highest segment that the reach covers whole, and in the second pass the edges borrow a
+  // whole period at random (dtcmap), so the codes reach two periods or GRID(8), whichever is
+  // less: the whole grid wherever the dtc's range is under twice the training word's period,
+  // and past the codes that any word uses at any temperature wherever it is more. Borrowing
+  // from the first edge, or before the lower points have settled, leaves the whole grid shifted
+  // by tens of ps, which only the edges of segment 0 pull back.
+  logic [21:0] reach;
+
+  logic second;
+
+  assign borrowing = training && !frozen && second;
+  assign reach = borrowing ? {inv_w_scaled[23:3], 1'b0} : {1'b0, inv_w_scaled[23:3]};
 
   // Steps of GRID(1) to GRID(8) for one edge. GRID(0) stays at zero, so its share of an edge
-  // in segment 0 moves every other point the other way. In training, the points above the
-  // segment that holds the period move with that segment's lower point, and its upper point
-  // learns the segment's width, because the training word reaches only part of it. Without
-  // both, a reset grid of the wrong dtc gain leaves GRID(1) to GRID(8) shifted by tens of ps,
-  // which only segment 0 sees and which outlasts the training.
+  // in segment 0 moves every other point the other way. In training, while the codes reach
+  // only part of the grid, the points above the segment that holds the reach move with that
+  // segment's lower point, and its upper point learns the segment's width. Without both, a
+  // reset grid of the wrong dtc gain leaves the points above shifted by tens of ps, which
+  // only the lower segments see and which outlasts the training.
   logic [2:0]         top;
+  logic               follow;
   logic signed [21:0] point_step [1:8];
+  logic [29:0]        top_width;
+
+  assign follow = training && top != 3'd0 && reach < current[8];
+
+  // Through the first window of the second pass, the points that the first pass learned whole
+  // (GRID(1) to GRID(anchor)) hold while the points above, just put on the line, learn against
+  // them. The loop takes up the mean of every edge's error, so while the upper points are still
+  // off, the lower ones would see the opposite error and shift together.
+  logic [2:0] anchor;
+  logic       anchored;
+
+  assign anchored = training && second && mu == 5'(MU_FIRST) && anchor != 3'd0;
+  // GRID(top) - GRID(top - 1): the highest segment that the reach covers whole
+  assign top_width = top == 3'd1 ? selected[0] : selected[top - 3'd1] - selected[top - 3'd2];
 
   always_comb begin
     top = '0;
     for (int j = 1; j <= 7; j++)
-      if ({1'b0, current[j]} <= {2'b0, inv_w_scaled[23:3]}) top = 3'(j);
+      if (current[j] <= reach) top = 3'(j);
   end
 
   always_comb begin
     logic signed [21:0] top_step;
-    logic               follow;
 
     for (int j = 1; j <= 8; j++)
       if (j == segment) point_step[j] = lower_step;
       else if (j == segment + 1) point_step[j] = upper_step;
       else point_step[j] = '0;
 
-    follow = training && top != 3'd0;
     top_step = segment == top ? lower_step + upper_step : point_step[top];
     for (int j = 1; j <= 8; j++)
       if (follow && j == top) point_step[j] = top_step;
       else if (follow && j > top) point_step[j] = top_step + (segment == top ? upper_step : 22'sd0);
 
-    if (segment == 3'd0)
+    // While the points up to the anchor hold, an edge moves only the points above it
+    if (anchored) begin
+      for (int j = 1; j <= 8; j++)
+        if (3'(j - 1) < anchor) point_step[j] = '0;
+    end else if (segment == 3'd0) begin
       for (int j = 1; j <= 8; j++) point_step[j] = point_step[j] - lower_step;
+    end
   end
 
   function automatic logic [29:0] moved(input logic [29:0] point, input logic signed [21:0] step,
@@ -416,7 +469,6 @@ module lms #(
       end
       trained <= '0;
       visits <= '0;
-      gain <= GAIN_ONE;
       mu <= 5'(MU_FIRST);
       updates <= '0;
       run_length <= '0;
@@ -425,6 +477,8 @@ module lms #(
       frozen <= 1'b0;
       failed <= 1'b0;
       trained_done <= 1'b0;
+      anchor <= '0;
+      second <= 1'b0;
     end else if (starting) begin
       for (int j = 1; j <= 8; j++) begin
         good[j] <= current[j];
@@ -438,6 +492,8 @@ module lms #(
       frozen <= 1'b0;
       failed <= 1'b0;
       trained_done <= 1'b0;
+      anchor <= '0;
+      second <= 1'b0;
     end else if (active && !frozen && &filled) begin
       // Stuck-sign watch
       if (sign_taken != sign_before) run_length <= '0;
@@ -464,19 +520,27 @@ module lms #(
         end
       end
 
-      // Gain while the grid is held, 2^-16 a step
-      if (tune_gain) begin
-        gain <= gain_next < GAIN_LOW ? GAIN_LOW : gain_next > GAIN_HIGH ? GAIN_HIGH : gain_next;
-      end
-
       if (checkpoint) begin
         if (mu != 5'(MU_LAST)) mu <= mu + 1'b1;
-        if (mu == 5'(MU_LAST - 1) && training) trained_done <= 1'b1;
+        if (mu == 5'(MU_LAST - 1) && training && (second || !follow)) trained_done <= 1'b1;
 
         if (monotonic && covered) begin
           if (healthy)
             for (int j = 1; j <= 8; j++) good[j] <= candidate[j];
           for (int j = 1; j <= 8; j++) candidate[j] <= current[j];
+        end
+
+        // The end of the first pass, with points above the reach: GRID(top + 1) and the points
+        // above go on the line of the highest segment that the reach covers whole, GRID(top)
+        // plus its width a segment (the top segment is reached only in part, so its own width
+        // is the less sure), and the second pass starts
+        if (mu == 5'(MU_LAST - 1) && training && !second && follow) begin
+          for (int j = 1; j <= 8; j++)
+            if (3'(j - 1) >= top)
+              bank[{trim, 3'(j - 1)}] <= selected[top - 3'd1] + 30'(j - 32'(top)) * top_width;
+          anchor <= top;
+          second <= 1'b1;
+          mu <= 5'(MU_FIRST);
         end
       end
 

@@ -235,6 +235,7 @@ module tileclock_ctrl #(
   logic [4:0]  loop_p;
   logic        loop_ext;
   logic [23:0] inv_w_scaled;
+  logic        borrowing;
 
   fracpath path (
     .div       (div),
@@ -246,6 +247,7 @@ module tileclock_ctrl #(
     .inv_w     (inv_w_scaled),
     .grid      (grid_copy),
     .dither_en (dither_enable),
+    .borrow_en (borrowing),
     .p         (loop_p),
     .ext       (loop_ext),
     .residue   (residue),
@@ -286,7 +288,8 @@ module tileclock_ctrl #(
     .bal_searched (bal_searched),
     .bal_known    (bal_known),
     .done         (lms_done),
-    .failed       (lms_failed)
+    .failed       (lms_failed),
+    .borrowing    (borrowing)
   );
 
   // bal for STATUS, taken when two samples on ref agree; it moves at most once in 256 div cycles

@@ -3,7 +3,8 @@
 // runs on ref behind a two-flop reset synchronizer, and sync falls just after the 24th
 // rising edge of ref that follows the rise of rst_n, so the mmd restarts on a reference
 // edge. The div-domain logic is held in reset for as long as sync is high, and hold
-// falls at the first falling edge of div after that.
+// falls at the first falling edge of div after that. The grid is a preset and nothing
+// trains here, so no edge borrows a period.
 module tileclock_frac #(
   parameter int BAL_BITS = 9
 ) (
@@ -77,6 +78,7 @@ module tileclock_frac #(
     .inv_w     (inv_w),
     .grid      (grid),
     .dither_en (dither_en),
+    .borrow_en (1'b0),
     .p         (p),
     .ext       (ext),
     .residue   (residue),

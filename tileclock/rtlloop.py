@@ -31,7 +31,7 @@ DIV_HIGH = 3.3e-9           # the mmd holds DIV high 3.28 or 3.69 ns by modulus
 SETTLED_PPM = 100.0
 WINDOW = 20
 RUN_LIMIT = 12e-6           # from a word write to RUN
-TRAIN_LIMIT = 200e-6        # from reset to RUN through the training
+TRAIN_LIMIT = 400e-6        # from reset to RUN through the training, both passes and a restart
 
 
 class RtlLoopError(RuntimeError):
