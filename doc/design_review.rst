@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases through it, and reported faults that
 they could show. A second reading of the plan and the specification later added the
-cases R1 to R5, a review of the first loop L1 to L8, a review of the corners M1 to M8
+cases R1 to R6, a review of the first loop L1 to L8, a review of the corners M1 to M8
 and a review of the balance trim B1 to B5. The tables keep each finding with its fix and
 the test or run that covers it. A finding whose test belongs to a part that is not built
 yet says so, and the part stands in ``signoff/pending``.
@@ -68,8 +68,8 @@ First review
    * - DR5
      - A word step after training near 30.88 reaches untrained segments.
      - medium
-     - Training at 16.37 reaches codes above 220, per-segment trained flags, and mu
-       back to 2^-10 on an untrained segment.
+     - Training at 16.37 reaches two periods through borrowed periods (R6),
+       per-segment trained flags, and mu back to 2^-10 on an untrained segment.
      - The logic bench's case trim_one_training checks mu's return to 2^-10, and bench
        model's step from 30.88 to 16.3 after training gives -59.6 dBc at typ.
    * - DR6
@@ -128,10 +128,9 @@ Second review
        just after each residue wrap and scales the held grid by it.
      - The logic bench's cases grid_hold_words (gain steps while the grid is held) and
        model_cold_to_hot (the gain within 1 % of the cold-to-hot ratio around the model).
-       Bench model's R1 case, with bal, gives spurs of -47.2 to -55.2 dBc at typ, -40.1 to
-       -50.4 dBc at slow and -47.1 to -49.4 dBc at fast (clean-clone CI run of commit
-       962377e). At slow the step to 16.003 misses the stretch row's -42 dBc and stays
-       outside 100 ppm until 25.56 us after the write (listed in spur-stretch-slow).
+       Bench model's R1 case, with bal, gives spurs of -49.6 to -56.5 dBc at typ, -48.1 to
+       -56.0 dBc at slow and -47.7 to -53.8 dBc at fast, and the project's row relock_r1
+       2.95 / 3.03 / 2.70 us (single-bench runs of commit 32354f6).
    * - R2
      - At fractions near 1/2, 1/3 and similar ratios the residue alternates between a
        few points that advance slowly, so a grid error repeating at that ratio falls
@@ -172,6 +171,11 @@ Second review
      - The dtc bench prints the short range (full_scale_trim_ps), and the logic
        bench's case trim_one_training trains at 30.37 with its own grid and refuses 16.37
        with WORD_ERR.
+   * - R6
+     - Trained cold at slow, 16.37 reaches code 125; hot, 16.003 needs 154, on reset segments.
+     - high
+     - A second training pass borrows whole periods, reaching two periods.
+     - Row relock_r1; logic bench's model_dtc_gains.
 
 Review of the first loop
 ------------------------

@@ -218,8 +218,8 @@ DTC
   -35 dBc holds, the stretch row's -42 dBc does not), in case R1 at 16.003 with a grid trained
   at -40 C. Training at 16.37 reaches code 125 at slow and -40 C, and 16.003 at 125 C needs
   codes up to 149, so part of segment 4 keeps its reset value while the grid is held. The old
-  reset grids on the new dtc gave -40.3 dBc, so they are not the cause. Listed
-  (spur-stretch-slow).
+  reset grids on the new dtc gave -40.3 dBc, so they are not the cause. Mended by training
+  through borrowed periods (Fractional path logic, Relock of a grid trained cold).
 - With the decoder, one sample's loose sweep at slow lost a pause: ngspice reached its
   iteration limit on the time point where ``stop when v(out) > 0.9`` was met, ran on to the
   end and started the transient again. Such a sweep now runs again at the tight tolerances,
@@ -337,6 +337,37 @@ Fractional path logic
   "Task was cancelled, but continued running" in the off-frequency case. The bench now reads
   cocotb's results file and counts a case that cocotb failed, and that case stops its tasks
   while the mmd runs (commits f8fdd24 and cd32e67).
+- Relock of a grid trained cold. In case R1 at slow (grid trained at 16.37 with the dtc as it
+  runs at -40 C, then run with it as at 125 C) the step from 30.995 to 16.003 stayed outside
+  100 ppm until 25.56 us after the write, with LOCK at 3.34 us and a 27.2 ps periodic error at
+  CLK_OUT (model bench, single-bench run of commit db6d4e8; typ 3.05 us, fast 2.70 us). The
+  period reached about code 125 of the cold dtc, 16.003 hot needs codes up to about 154, and
+  segments 4 and up kept the reset grid's widths (113 ps against about 150 ps a segment)
+  while the near-integer word held the grid. Attempts, on the loop around the logic with the
+  slow corner's blocks from those runs (case R1 alone) and on the logic bench's dtc:
+
+  1. Edges that borrow a whole period at random (modulus one lower before the edge, one
+     higher after it, the dtc delaying it by a period more) from the training's first edge:
+     the training never locked within the 20 us watchdog, and GRID1 to GRID7 ended 60 to
+     90 ps below the dtc together, GRID8 200 ps below. The upper segments began hundreds of ps
+     off, the loop took up the mean error, and the lower points shifted the other way.
+  2. Borrowing from the second window, the points above the reach first put on the line of
+     the segment that holds the period: the slow grid within 1 ps and 16.003 relocked in
+     2.81 us, but on the logic bench's dtc 15 % slower than the reset grid GRID8 ended 19 ps
+     low, and 35 % slower left GRID1 to GRID7 12 to 25 ps low together: one window had not
+     removed the reset grid's common shift before borrowing froze it.
+  3. Two passes of mu's schedule, the second borrowing, the line taken from the highest
+     segment the period covers whole, and the first pass's points held through the second
+     pass's first window: every point within 0.8 ps on the logic bench's dtc at 0.8, 1.15
+     and 1.35 times the reset grid, and within 0.8 ps of the slow dtc at -40 C in case R1.
+
+  Case R1's first step at slow (16.37 to 24.5025, where the dtc turns hot) still took
+  4.21 us, as before: lms's gain moved at most 2.4 % a us against the 15 % it needs, and each
+  wrap of the residue's slow drift, every 2 us, pushed the frequency 138 ppm off. Letting the
+  gain learn from the acquisition's count test on left 4.21 us; four times the step for the
+  first 1023 edges after each restart gave 3.03 us. Model bench, single-bench runs of commit
+  32354f6: relock_r1 2.95 / 3.03 / 2.70 us at typ / slow / fast, relock 3.04 / 3.18 / 2.85 us,
+  lock_time 3.55 / 3.74 / 3.28 us, spur -45.49 / -45.42 / -45.40 dBc, no CAL_FAIL.
 
 Closing the loop
 ----------------

@@ -162,16 +162,40 @@ runs about 2.8 ps a code against the reset grid's 3.54 ps. The loop centres the 
 reset grid, so the grid first settles with GRID1 to GRID8 about a fifth of half the period
 (60 ps at 16.37) above the dtc.
 
-The training word reaches only part of the segment that holds its period (codes 160 to 172 of
-segment 5 at 16.37 on the typical dtc of 3.54 ps a code), so that segment's upper point is barely seen.
-While training, the points above the segment's lower point therefore move with it, and an
-edge inside the segment moves the lower point by its whole step and the points above by the
-whole step plus the upper share. The segment then learns its width.
+Training runs mu's schedule twice. The residue spans one oscillator period, which at slow and
+-40 C is about code 125 of the dtc (611 ps at 16.37 against about 4.8 ps a code), while a word
+near 16.0 at 125 C needs codes up to about 154. The first pass learns on the residue alone. Its
+reach ends inside one segment (codes 96 to 127 at slow and -40 C, 160 to 172 of segment 5 on
+the typical dtc of 3.54 ps a code), whose upper point is barely seen, so while training the
+points above that segment's lower point move with it, and an edge inside the segment moves
+the lower point by its whole step and the points above by the whole step plus the upper share.
+At the end of the first pass the points above the reach go on the line of the highest segment
+that the reach covers whole, and the second pass starts at mu = 2^-10.
+
+In the second pass an edge borrows a whole oscillator period at random (one edge in two),
+whenever phi + 1/W still lies below GRID8 and the modulus stays within 16 to 32: the
+accumulator counts one period fewer before the edge and one more after it, and the dtc delays
+it by phi + 1/W, so the edge's time is the same while its code lies a period further up. The
+codes then reach two periods or GRID8, whichever is less, which covers every code that any word
+uses at any temperature (two periods of 16.37 are 1,222 ps, against about 750 ps for a period
+of 16.0 on a dtc trained cold and run hot). The borrow is decided in the map's second stage and
+travels with the code, so the modulus of the period before a borrowed edge is one lower and
+that of the period after it one higher (16 to 18 at 16.37). Through the second pass's first
+window the points that the first pass learned whole hold, so the points just put on the line
+learn against them. The loop takes up the mean of every edge's error, so while those points
+are still off, the lower ones would see the opposite error and shift together, which only
+segment 0's edges pull back, over far longer than a window.
 
 The grid is held while FRAC is within 0.05 of 0 or 1, or k FRAC within 0.03 of an integer for
 any k from 2 to 8. While it is held, a gain between 0.75 and 1.25 scales phi instead, and it
 steps by 2^-12 times the error on each edge that follows a residue step of a quarter period
-or more (down for a wrap down, so a late edge after it raises the gain).
+or more (down for a wrap down, so a late edge after it raises the gain). It learns from the
+end of each acquisition's count test, before LOCK, and for the first 1023 edges after each
+restart of the mmd it steps four times as far (2^-10 times the error), because the die may
+have moved in temperature since the gain last learned: a grid trained at -40 C and run at
+125 C needs a gain of about 1.15 at slow, and at the smaller step alone the gain takes over
+6 us to get there even where every edge is a wrap (Design failures, Relock of a grid trained
+cold).
 
 Every 1024 updates the grid is checked. A grid that is monotonic and whose GRID8 covers the
 oscillator period becomes the candidate, and the previous candidate becomes the last good
@@ -283,7 +307,7 @@ which the bench's test holds to.
    * - word_write_while_locked
      - DR9: LOCK falls at once, CLK_OUT's enable stays low until LOCK, the search waits for the stop, no LOL
    * - trim_one_training
-     - R5: training words 16.37 and 30.37, each trim with its own grid, 16.37 refused at TRIM = 1; DR5's mu restart on an untrained segment
+     - R5: training words 16.37 and 30.37, each trim with its own grid, 16.37 refused at TRIM = 1; segment 6 of the short range trained at 30.37 through borrowed periods; DR5's mu restart on an untrained segment, with segment 6's flag cleared as a training that fell short of it would leave it
    * - band_search
      - nine words from 16.0 to 31.0 land on the nearest band within 25 MHz, gates of 8 and 32 cycles, hold and modulus 16 throughout
    * - lock_detector
@@ -315,7 +339,7 @@ which the bench's test holds to.
    * - model_sampler_offsets
      - DR2: training with the sampler 5 ps late and 5 ps early leaves GRID1 to GRID6 within 1.5 ps of the dtc and the two grids within 1 ps of each other, and bal follows the offset
    * - model_dtc_gains
-     - a dtc 20 % faster and 15 % slower than the reset grid: training without CAL_FAIL, the trained grid up to the period within 3 ps of the dtc with a mean shift below 1.5 ps, and LOCK at 24.37 within 4 us
+     - a dtc 20 % faster, 15 % slower and 35 % slower than the reset grid: training without CAL_FAIL, every grid point within two periods of 16.37 (all of GRID1 to GRID8, and GRID1 to GRID7 at 35 % slower, where the period alone reaches code 127) within 3 ps of the dtc with a mean shift below 1.5 ps, and LOCK at 24.37 within 4 us
    * - model_near_integer_hold
      - DR4 and R2: the trained grid (GRID1 to GRID6) within 1.5 ps of the dtc, and each grid from lock to the end of the step unchanged at 24.005, 16.003 and 30.995 and through a dwell at 24.5025 followed by 24.01
    * - model_cold_to_hot

@@ -191,8 +191,9 @@ R1             trained with the dtc's gain at -40 C, then run with it at 125 C: 
                24.5025, where the grid is held and every edge is a wrap, then 24.005, 30.995, 16.003
 ============== ==========================================================================================
 
-It prints the longest relock (``relock_us``) and the worst spur (``spur_dbc``) with the
-words where they fall, the number of steps that did not settle, the widest vctrl excursion
+It prints the longest relock over the main case (``relock_us``), the longest over case R1's
+steps (``relock_r1_us``, the project's row relock_r1), and the worst spur (``spur_dbc``) with
+the words where they fall, the number of steps that did not settle, the widest vctrl excursion
 beyond a measured point, and the CPU time of the dtc runs and of the loop. The table
 ``model_loop.txt`` in the run folder holds every step.
 
