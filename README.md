@@ -146,6 +146,7 @@ is from the schematic.
 | osc: largest over smallest local gain inside the window | 1.05 (plan) | 1.23 / 1.52 | 1.20 / 1.51 | 1.27 / 1.53 |
 | dtc: full scale at trim 0, -40 C and 125 C, ibias from the bias cell (single-bench runs of commit c6978d1) | at least 688 ps | 865.6 to 937.4 ps | 1071.1 to 1239.6 ps | 703.8 to 745.9 ps |
 | dtc: full scale at trim 0 at 125 C and 1.14 V (same runs) | at least 625 ps at fast | | | 680.0 ps |
+| dtc: full scale at trim 0 at 1.14 V and 1.26 V, -40 C and 125 C, as dtc_range now runs (temperature ends, single-bench runs of commit 5f3d65e) | at least 688 ps | 860.7 to 963.3 ps | 1071.1 to 1239.6 ps | 679.95 ps at 125 C and 1.14 V (not met), 703.8 to 745.9 ps at the other three |
 | dtc: full scale at trim 1, -40 C and 125 C (same runs) | | 489.5 to 540.2 ps | 618.4 to 726.1 ps | 395.9 to 425.7 ps |
 | dtc: largest DNL over 6 mismatch samples (same runs) | 0.5 LSB | 0.347 LSB | 0.379 LSB | 0.327 LSB |
 | dtc: largest distance of a code from the eight-segment grid (same runs) | | 1.13 ps | 1.32 ps | 0.83 ps |
