@@ -177,8 +177,8 @@ whenever phi + 1/W still lies below GRID8 and the modulus stays within 16 to 32:
 accumulator counts one period fewer before the edge and one more after it, and the dtc delays
 it by phi + 1/W, so the edge's time is the same while its code lies a period further up. The
 codes then reach two periods or GRID8, whichever is less, which covers every code that any word
-uses at any temperature (two periods of 16.37 are 1,222 ps, against about 750 ps for a period
-of 16.0 on a dtc trained cold and run hot). The borrow is decided in the map's second stage and
+uses at any temperature (two periods of 16.37 are 1,222 ps, against about 730 ps for a period
+of 16.0 on a dtc trained cold and run hot at slow). The borrow is decided in the map's second stage and
 travels with the code, so the modulus of the period before a borrowed edge is one lower and
 that of the period after it one higher (16 to 18 at 16.37). Through the second pass's first
 window the points that the first pass learned whole hold, so the points just put on the line

@@ -223,12 +223,12 @@ named under Results, where up to eight runs share the machine's eight cores:
 | dtc, a temperature end, and the crossing at fast (same run) | 7 | 21 to 24 s | 20 to 22 s | 21 to 22 s, crossing 29 s | |
 | divider | 3 | 183 s | 197 s | 211 s | 9.9 min |
 | pump, a mismatch sample | 9 | 49 to 72 s | 52 to 55 s | 56 to 70 s | 9.1 min |
-| model (block fits with the vctrl node, loop around the logic, jitter at slow; clean-clone CI run of commit 7b51f15, not this one) | 3 | 326 s | 418 s | 396 s | 19.0 min |
-| model under the fault cp_bit3_mirror (same run as the line above) | 3 | 465 s | 342 s | 325 s | 18.9 min |
+| model (block fits with the vctrl node, loop around the logic with training in two passes, jitter at slow; clean-clone CI run of commit 54d12fb, not this one) | 3 | 272 s | 344 s | 334 s | 15.8 min |
+| model under the fault cp_bit3_mirror (same run as the line above) | 3 | 281 s | 304 s | 387 s | 16.2 min |
 | settle (fits included) | 3 | 534 s | 495 s | 556 s | 26.4 min |
 | tenref (fits, placing runs and the model included) | 3 | 975 s | 969 s | 1,125 s | 51.1 min |
 | tileout, with the crossing at slow and fast (clean-clone CI run of commit 3fb3a76, not this one) | 3 | 38 s | 70 s | 81 s | 3.1 min |
-| logic (RTL), and under the fault lock_too_early | 2 | 183 s and 135 s | | | 5.3 min |
+| logic (RTL), and under the fault lock_too_early (clean-clone CI run of commit 54d12fb, not this one) | 2 | 105 s and 104 s | | | 3.5 min |
 
 The whole CI run of commit 794343a took 46 min 49 s of wall time and 228 CPU minutes on 8
 cores (`/usr/bin/time` around `.ci/run`, user 13,588 s and system 75 s), against 54 min 39 s
