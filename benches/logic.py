@@ -340,7 +340,7 @@ if os.environ.get(RESULTS):
         checks("short range has its own grid", short_grid[8] < 0.7 * (long_bank[7] >> 8),
                f"GRID8 {short_grid[8]} against {long_bank[7] >> 8}")
         # Training at 30.37 borrows periods (dtcmap), so its codes reach two periods, 658 ps,
-        # past segment 6 of the short range (65 ps a segment of the reset grid)
+        # past segment 6 of the short range (66 ps a segment of the reset grid)
         segment_6 = 1 << (8 + 6)
         trained = int(dut.calibration.trained.value)
         checks("segment 6 trained at 30.37 through borrowed periods", trained & segment_6 != 0,
@@ -916,7 +916,7 @@ if os.environ.get(RESULTS):
         """A dtc 20 % faster, 15 % slower and 35 % slower than the reset grid, as at the fast and
         slow corners and at slow and -40 C: training gets LOCK without CAL_FAIL, and every grid point
         within its borrowed reach of two periods learns the dtc with no shift common to them, the
-        points above the 611 ps period included (at 35 % slower the period reaches only code 127,
+        points above the 611 ps period included (at 35 % slower the period reaches only code 124,
         so without the borrowed periods GRID5 to GRID8 would keep the reset grid's widths); 24.37 then gets
         LOCK within 4 us."""
         parameters, middles = typical_loop()

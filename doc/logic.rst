@@ -158,15 +158,15 @@ GRID0 stays at zero, so the share of an edge in segment 0 that would move it mov
 GRID8 the other way instead. A shift common to GRID1 to GRID8 is taken up by the loop's phase
 in every segment but segment 0, so without this rule such a shift leaves far more slowly than
 the training runs. A reset grid of the wrong gain makes one at once: at the fast corner the dtc
-runs about 2.8 ps a code against the reset grid's 3.54 ps. The loop centres the error of the
+runs 2.7 to 3.0 ps a code against the reset grid's 3.64 ps. The loop centres the error of the
 reset grid, so the grid first settles with GRID1 to GRID8 about a fifth of half the period
 (60 ps at 16.37) above the dtc.
 
 Training runs mu's schedule twice. The residue spans one oscillator period, which at slow and
--40 C is about code 125 of the dtc (611 ps at 16.37 against about 4.8 ps a code), while a word
+-40 C is about code 122 of the dtc (611 ps at 16.37 against about 5.0 ps a code), while a word
 near 16.0 at 125 C needs codes up to about 154. The first pass learns on the residue alone. Its
-reach ends inside one segment (codes 96 to 127 at slow and -40 C, 160 to 172 of segment 5 on
-the typical dtc of 3.54 ps a code), whose upper point is barely seen, so while training the
+reach ends inside one segment (codes 96 to 127 at slow and -40 C, 160 to 167 of segment 5 on
+the typical dtc of 3.64 ps a code), whose upper point is barely seen, so while training the
 points above that segment's lower point move with it, and an edge inside the segment moves
 the lower point by its whole step and the points above by the whole step plus the upper share.
 At the end of the first pass the points above the reach go on the line of the highest segment
@@ -284,7 +284,7 @@ loop in lock whose pump balance point is given, moved by bal and taken against O
 threshold with 3 ps rms of jitter. The cases whose names begin with model close the loop
 model around the logic instead (``tileclock.rtlloop``), on the same band map with every band
 tuning 13 % of its frequency a volt, a pump of 6.25 uA a code, the filter of the vctrl node at
-typical as the model bench fits it (10.67 kohm, 28.07 pF and 1.79 pF), and a dtc of 3.54 ps a
+typical as the model bench fits it (10.67 kohm, 28.07 pF and 1.79 pF), and a dtc of 3.64 ps a
 code with a bow of 3 codes. The model's pfd gives ``wide`` and takes bal. A check that misses on the
 present design stays in the bench, counts in ``failures`` and is named in ``LISTED_MISSES``,
 which the bench's test holds to.

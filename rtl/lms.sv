@@ -64,10 +64,10 @@ module lms #(
   localparam logic [16:0] GAIN_LOW = 17'd49152;
   localparam logic [16:0] GAIN_HIGH = 17'd81920;
 
-  // Reset grids of 3.54 ps a code (trim 0) and 2.02 ps a code (trim 1), 32 codes a segment,
+  // Reset grids of 3.64 ps a code (trim 0) and 2.07 ps a code (trim 1), 32 codes a segment,
   // in 2^-32 reference periods
-  localparam logic [29:0] SEGMENT_LONG = 30'd190107 << 8;
-  localparam logic [29:0] SEGMENT_SHORT = 30'd108378 << 8;
+  localparam logic [29:0] SEGMENT_LONG = 30'd195616 << 8;
+  localparam logic [29:0] SEGMENT_SHORT = 30'd111302 << 8;
 
   // Modes from ref
   logic [1:0] train_sync, run_sync, acquired_sync;

@@ -7,8 +7,8 @@ xip inb in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=
 
 * ramp current mirror
 xb0 ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; takes the 50 uA; 2 um fingers like xb1 and xb2
-xb1 vbp ibias vss vss sg13_lv_nmos w=3.4u l=2u ng=2 ad=0.646p as=1.156p pd=4.16u ps=8.16u ; 0.425 of xb0, so the full scale clears 688 ps at fast and 125 C with the bias cell's 59 uA
-xb2 vbp ibias tail vss sg13_lv_nmos w=3.4u l=2u ng=2 ad=0.646p as=1.156p pd=4.16u ps=8.16u ; as much again at trim = 1
+xb1 vbp ibias vss vss sg13_lv_nmos w=3.3u l=2u ng=2 ad=0.627p as=1.122p pd=4.06u ps=7.96u ; 0.4125 of xb0, so the full scale clears 688 ps at fast, 125 C and 1.14 V with the bias cell's 59 uA
+xb2 vbp ibias tail vss sg13_lv_nmos w=3.3u l=2u ng=2 ad=0.627p as=1.122p pd=4.06u ps=7.96u ; as much again at trim = 1
 xb3 tail trim vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; trim switch
 xb4 rep vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; copy of xms at 1/13 of its width, so the switch drop cancels in the mirror
 xb5 vbp vbp rep vdd sg13_lv_pmos w=2u l=0.2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; diode, 2 fingers against the 26 of xm3
@@ -16,7 +16,7 @@ xdc vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=2
 
 * ramp source and reset
 xms src inb vdd vdd sg13_lv_pmos w=13u l=0.13u ng=13 ad=2.62p as=2.62p pd=19.24u ps=19.24u ; ramp switch at the source of xm3, so no stored charge lands on x
-xm3 x vbp src vdd sg13_lv_pmos w=26u l=0.2u ng=26 ad=4.94p as=5.24p pd=35.88u ps=38.48u ; ramp current, about 290 uA at trim = 0 and 580 uA at trim = 1 at typical
+xm3 x vbp src vdd sg13_lv_pmos w=26u l=0.2u ng=26 ad=4.94p as=5.24p pd=35.88u ps=38.48u ; ramp current, 13 times the diode's, twice as much at trim = 1
 xmr x inb vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u ; empties up to 0.5 pF well within the low time of in
 
 * threshold detector

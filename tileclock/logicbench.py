@@ -89,7 +89,7 @@ def typical_loop(bands=None, sampler_offset=0.0, pump_offset=0.0):
     Every band of the typical map tunes straight at 13 % of its frequency a volt about 0.6 V
     (Kvco / N of 13 MHz/V), the pump gives 6.25 uA a code, the filter is the vctrl node at
     typical as the model bench fits it (10.67 kohm, 28.07 pF and 1.79 pF, the lpf with the pump,
-    the ring and the wire), and the dtc runs 3.54 ps a code from 287 ps with a bow of 3 codes,
+    the ring and the wire), and the dtc runs 3.64 ps a code from 292 ps with a bow of 3 codes,
     about the INL that the dtc bench finds. PUMP_OFFSET places the pump's balance point (FB
     later than REF by that much at bal's middle code)."""
     bands = bands or BandMap()
@@ -97,7 +97,7 @@ def typical_loop(bands=None, sampler_offset=0.0, pump_offset=0.0):
     volts = np.array([0.3, 0.6, 0.9])
     curves = {band: TuningCurve(volts, hertz * (1 + 0.13 * (volts - 0.6))) for band, hertz in middles.items()}
     codes = np.arange(256)
-    delays = 287e-12 + 3.54e-12 * codes + 3 * 3.54e-12 * np.sin(np.pi * codes / 255)
+    delays = 292e-12 + 3.64e-12 * codes + 3 * 3.64e-12 * np.sin(np.pi * codes / 255)
     parameters = LoopParameters(ring=Ring(curves), pump=Pump({code: 6.25e-6 * (code + 1) for code in range(64)}, [0.6], [pump_offset]),
                                 filter=TYPICAL_NODE, dtc=Dtc(codes, delays),
                                 sampler=Sampler(offset=sampler_offset))
