@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases through it, and reported faults that
 they could show. A second reading of the plan and the specification later added the
-cases R1 to R6, a review of the first loop L1 to L8, a review of the corners M1 to M8
+cases R1 to R6, a review of the first loop L1 to L8, a review of the corners M1 to M11
 and a review of the balance trim B1 to B5. The tables keep each finding with its fix and
 the test or run that covers it. A finding whose test belongs to a part that is not built
 yet says so, and the part stands in ``signoff/pending``.
@@ -288,7 +288,8 @@ Review of the corners
 ---------------------
 
 The landed logic, model and corner runs were read as netlists, benches and waveforms, with
-short runs at slow and typical. Its findings M1 to M8 are kept here in the same way.
+short runs at slow and typical. Its findings M1 to M8, and M9 to M11 found later, are kept
+here in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -374,12 +375,18 @@ short runs at slow and typical. Its findings M1 to M8 are kept here in the same 
      - With the bias cell's current the dtc spans 601 ps at fast and 125 C.
      - high
      - Ramp mirror at 0.85, code6 and code7 as equal segments.
-     - dtc bench with the bias cell, dtc_range_crossing: 703.8 and 680.0 ps (commit c6978d1).
+     - dtc bench with the bias cell at fast: 703.8 ps at 125 C, and 680.0 ps at 125 C and 1.14 V
+       (commit c6978d1), mended in M11.
    * - M10
      - The model's filter left out the ring, pump and wire on vctrl.
      - medium
      - Fit the whole node; cptable target 12 / 10.67 higher.
      - Bench model: PM 57.0 deg, bandwidth 2.96 to 4.25 MHz (commit 2c3ba22).
+   * - M11
+     - At 1.14 V the dtc spans 679.95 ps at fast and 125 C.
+     - medium
+     - Ramp mirror at 0.4125 of xb0.
+     - dtc_range at both supplies: 698.75 ps there (commit 878181d).
 
 Review of the balance trim
 --------------------------

@@ -224,6 +224,18 @@ DTC
   iteration limit on the time point where ``stop when v(out) > 0.9`` was met, ran on to the
   end and started the transient again. Such a sweep now runs again at the tight tolerances,
   198 CPU s against about 100.
+- Once dtc_range ran at both supply ends, the full scale at fast, 125 C and 1.14 V was
+  679.95 ps against 688 ps (dtc bench, commit 5f3d65e). The ramp current had been set for
+  688 ps at 1.26 V, and at 1.14 V the detector trips at a lower ramp voltage, so the range
+  there is 3.4 % shorter. Attempts, each on the dtc bench with the bias cell's current:
+
+  1. xb1 and xb2 from 3.4 to 3.3 um (0.4125 of xb0), 3 % less ramp current at both trims:
+     698.75 ps at that crossing, DNL 0.332 / 0.370 / 0.330 LSB at typ / slow / fast, and
+     the longest delay at slow, -40 C and 1.14 V from 1,614 to 1,658 ps. Kept (commit
+     878181d). At typ, -40 C and 1.14 V code 255 now takes 1,311 ps, past DIV's 1.3 ns
+     contract as slow was before (dtc-bias-spread).
+  2. 3.2 um (0.40 of xb0), run at fast alone: 718.65 ps at that crossing. Not kept, since the
+     first meets the row with the smaller move of the slow corner's longest delay.
 
 pfd, charge pump, bias and sampler
 ----------------------------------

@@ -55,8 +55,8 @@ offset holds the phase at 63 ps against 40.
 The model carries bal, a trim of the pfd's turn-off that lms drives from the sampler's
 running mean, and a lock detector that also watches the pfd's wide flag. With them the model
 trains without CAL_FAIL at every corner and meets spur, relock and lock_time there, and the
-project's row relock_r1 with a grid trained at -40 C and run at 125 C (2.95 / 3.03 / 2.70 us
-at typ / slow / fast, model, single-bench runs of commit 32354f6): training reaches two
+project's row relock_r1 with a grid trained at -40 C and run at 125 C (3.05 / 3.04 / 2.69 us
+at typ / slow / fast, model, single-bench runs of commit 878181d): training reaches two
 periods through edges that borrow a whole period. The circuit as built has no trim, so its
 training ends in CAL_FAIL and it misses spur and relock: these are the before-bal figures of the table below, spur -29.0 dBc and relock 22.2
 us at typical (model without bal, commit 0d6539d). The pfd's trim and wide flag exist in the
@@ -95,20 +95,19 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: largest over nominal loop gain | | 1.29 | same run |
 | model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | model, commit 0d6539d (model, block parameters from the schematic, filter from the lpf alone) |
 | model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run of commit 0d6539d |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.04 us, -45.5 dBc, 3.55 us; slow 3.18 us, -45.4 dBc, 3.74 us; fast 2.85 us, -45.4 dBc, 3.28 us; case R1 (relock_r1) 2.95 / 3.03 / 2.70 us at typ / slow / fast | model at each corner, single-bench runs of commit 32354f6, 273 / 342 / 330 s of CPU with other runs on the machine (model, block parameters from the schematic) |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.00 us, -45.9 dBc, 3.50 us; slow 3.20 us, -45.4 dBc, 3.75 us; fast 2.80 us, -45.8 dBc, 3.24 us; case R1 (relock_r1) 3.05 / 3.04 / 2.69 us at typ / slow / fast | model at each corner, single-bench runs of commit 878181d, 328 / 404 / 394 s of CPU with other runs on the machine (model, block parameters from the schematic) |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 13.0 ps counted at slow (ring 13.0 ps), without the ldo and div2, so the row stays unmeasured | model at slow, commit 2c3ba22 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
 | pump: cp_offset's third attempt, drain-switched cp and a pfd of its own cells, at bal's middle code (not landed) | 10 ps | 24.1 ps (-24.1 / -5.8 / +20.9 ps), one mismatch sample; slow 32.7 ps | pump, commits cbcbbe2 (typ) and 4bb696f (slow) (schematic), 1,481 and 1,319 s of CPU a sample |
 | dtc: delays at the grid codes with the real pfd and sampler against the stand-in load | | 0.37 ps at 27 C | `make dtc-load`, commit 4c5b739 (schematic), 51 s of CPU |
-| dtc: full scale at trim 0, -40 C / 125 C, ibias from the bias cell (dtc_range) | 688 ps | 937.4 / 865.6 ps | dtc, commit c6978d1 (schematic): codes 0 and 255 alone at both trims with the real pfd and sampler, 25 / 24 s of CPU |
-| dtc: full scale at trim 0 at fast, 125 C and 1.14 V (dtc_range_crossing) | 625 ps | 680.0 ps | dtc at fast, same commit, 25 s of CPU |
-| dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.347 LSB | dtc, same commit, every code at both trims, 112 to 117 s of CPU a sample |
-| dtc: delay of code 255 at trim 0, against the 1.3 ns DIV high time of the mmd's contract | 1.3 ns | 1.231 ns at -40 C; slow -40 C 1.614 ns (not met) | dtc, same commit |
+| dtc: full scale at trim 0, -40 C and 125 C at 1.14 V and 1.26 V, ibias from the bias cell (dtc_range) | 688 ps | 885.0 to 991.4 ps; fast 698.75 ps at 125 C and 1.14 V, the least | dtc at each corner, single-bench runs of commit 878181d (schematic): codes 0 and 255 alone at both trims with the real pfd and sampler, 28 to 32 s of CPU a point with other runs on the machine |
+| dtc: largest DNL over 6 mismatch samples (dtc_dnl) | 0.5 LSB | 0.332 LSB | dtc, same runs, every code at both trims, 110 to 121 s of CPU a sample |
+| dtc: delay of code 255 at trim 0, against the 1.3 ns DIV high time of the mmd's contract | 1.3 ns | 1.311 ns at -40 C and 1.14 V (not met); slow -40 C 1.658 ns (not met) | dtc, same runs |
 | tileout: ring cycles per clk_out cycle and least clk_out swing, bands nearest 1.6 / 3.1 GHz, the ring started from rest (tile_clock_ratio, tile_clock_swing, and their crossing rows) | 1.99 to 2.01, 90 % of vdd | 2 / 2 and 102.7 / 102.8 %; slow 2 / 2 and 102.8 / 98.3 %, slow -40 C 2 / 2 and 103.5 / 101.7 %; fast 2 / 2 and 102.6 / 102.8 %, fast 125 C 1.14 V 2 / 2 and 102.1 / 102.1 % | tileout at typ, slow and fast, commit 850b30f (schematic), 42 / 93 / 107 s of CPU with the crossings, other runs on the machine |
 | divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
-| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss: lms's trained grid within 1.5 ps of the model's dtc of 3.54 ps a code at both sampler offsets and at the near-integer hold, and every point within two periods of 16.37 within 3 ps of a dtc 0.8, 1.15 and 1.35 times as slow (a case that cocotb fails is counted) | logic, single-bench run of commit 32354f6 (RTL in Icarus, model cases around the loop model with the vctrl node's filter at typical, bal and the lock cases), 108 s of CPU |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss: lms's trained grid within 1.5 ps of the model's dtc of 3.64 ps a code at both sampler offsets and at the near-integer hold, and every point within two periods of 16.37 within 3 ps of a dtc 0.8, 1.15 and 1.35 times as slow (a case that cocotb fails is counted) | logic, single-bench run of commit 878181d (RTL in Icarus, model cases around the loop model with the vctrl node's filter at typical, bal and the lock cases), 138 s of CPU with other runs on the machine |
 | logic: cells on sg13g2_stdcell at typical, 1.20 V | | 37,378 (no latch) | `make logic-synth`, commit 629bf46 |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
@@ -144,26 +143,24 @@ is from the schematic.
 | osc: margin of a band locked at one temperature and held (ring_hold) | at least 1 % | 2.71 / 2.63 % | 2.42 / 0.26 % (not met) | -0.11 / -0.09 % (not met) |
 | osc: largest frequency change of a held band, -40 to 125 C | | 1.29 / 1.67 % | 1.18 / 2.36 % | 3.90 / 4.44 % |
 | osc: largest over smallest local gain inside the window | 1.05 (plan) | 1.23 / 1.52 | 1.20 / 1.51 | 1.27 / 1.53 |
-| dtc: full scale at trim 0, -40 C and 125 C, ibias from the bias cell (single-bench runs of commit c6978d1) | at least 688 ps | 865.6 to 937.4 ps | 1071.1 to 1239.6 ps | 703.8 to 745.9 ps |
-| dtc: full scale at trim 0 at 125 C and 1.14 V (same runs) | at least 625 ps at fast | | | 680.0 ps |
-| dtc: full scale at trim 0 at 1.14 V and 1.26 V, -40 C and 125 C, as dtc_range now runs (temperature ends, single-bench runs of commit 5f3d65e) | at least 688 ps | 860.7 to 963.3 ps | 1071.1 to 1239.6 ps | 679.95 ps at 125 C and 1.14 V (not met), 703.8 to 745.9 ps at the other three |
-| dtc: full scale at trim 1, -40 C and 125 C (same runs) | | 489.5 to 540.2 ps | 618.4 to 726.1 ps | 395.9 to 425.7 ps |
-| dtc: largest DNL over 6 mismatch samples (same runs) | 0.5 LSB | 0.347 LSB | 0.379 LSB | 0.327 LSB |
-| dtc: largest distance of a code from the eight-segment grid (same runs) | | 1.13 ps | 1.32 ps | 0.83 ps |
+| dtc: full scale at trim 0, -40 C and 125 C at 1.14 V and 1.26 V, ibias from the bias cell (single-bench runs of commit 878181d) | at least 688 ps | 885.0 to 991.4 ps | 1101.6 to 1276.7 ps | 698.75 to 767.2 ps |
+| dtc: full scale at trim 1, -40 C and 125 C at 1.14 V and 1.26 V (same runs) | | 503.9 to 575.3 ps | 629.2 to 746.1 ps | 396.4 to 442.1 ps |
+| dtc: largest DNL over 6 mismatch samples (same runs) | 0.5 LSB | 0.332 LSB | 0.370 LSB | 0.330 LSB |
+| dtc: largest distance of a code from the eight-segment grid (same runs) | | 1.08 ps | 1.36 ps | 0.86 ps |
 | pump: static phase offset at 100 uA over 0.3 to 0.9 V, worst of 3 samples, read settled (cp_offset) | 10 ps | 47.2 ps (not met) | 174.7 ps (not met) | 37.8 ps (not met) |
 | model: least phase margin over every band and word, filter of the whole vctrl node (model at each corner, commit 2c3ba22) | 55 deg | 57.4 deg | 57.3 deg | 57.0 deg |
 | model: least closed-loop bandwidth (same runs) | 2.8 MHz | 3.26 MHz | 2.96 MHz | 3.38 MHz |
 | model: greatest closed-loop bandwidth (same runs) | 5.2 MHz | 4.25 MHz | 4.10 MHz | 4.22 MHz |
 | model: largest over nominal loop gain (same runs) | | 1.29 | 1.38 | 1.24 |
-| model: longest relock to 100 ppm (relock; model at each corner, single-bench runs of commit 32354f6) | 4 us | 3.04 us | 3.18 us | 2.85 us |
-| model: longest relock to 100 ppm over case R1's steps, the grid trained cold and run hot (relock_r1, same runs) | 4 us | 2.95 us | 3.03 us | 2.70 us |
-| model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.55 us | 3.74 us | 3.28 us |
-| model: worst fractional spur after calibration (spur and the stretch row's -42 dBc), no case ending in CAL_FAIL (same runs) | -35 dBc | -45.5 dBc | -45.4 dBc | -45.4 dBc |
+| model: longest relock to 100 ppm (relock; model at each corner, single-bench runs of commit 878181d) | 4 us | 3.00 us | 3.20 us | 2.80 us |
+| model: longest relock to 100 ppm over case R1's steps, the grid trained cold and run hot (relock_r1, same runs) | 4 us | 3.05 us | 3.04 us | 2.69 us |
+| model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.50 us | 3.75 us | 3.24 us |
+| model: worst fractional spur after calibration (spur and the stretch row's -42 dBc), no case ending in CAL_FAIL (same runs) | -35 dBc | -45.9 dBc | -45.4 dBc | -45.8 dBc |
 | model: jitter at 3.1 GHz, counted sources only (estimate, same runs) | 10 ps | | 13.0 ps (ring 13.0 ps), ldo and div2 not counted, so the row stays unmeasured | |
 | divider: wrong counts at 3.1 GHz and the lowest band, and at the top band | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | fcnt: count error, and counts wrong after a late gate | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.98 mA |
-| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss, logic on commit 32354f6) | | |
+| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss, logic on commit 878181d) | | |
 
 The osc bench loads the ring with the mmd's own input network and input amplifier, and with
 div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
@@ -220,7 +217,7 @@ named under Results, where up to eight runs share the machine's eight cores:
 |---|---|---|---|---|---|
 | osc, -40 C / 125 C | 6 | 401 s / 348 s | 363 s / 407 s | 343 s / 434 s | 38.3 min |
 | dtc, a mismatch sample (clean-clone CI run of commit e787fc0, not this one) | 18 | 105 to 110 s | 107 to 135 s, and 217 s for sample 3, whose trim 1 sweep ran again tight | 120 to 134 s | 39.7 min with the ends |
-| dtc, a temperature end, and the crossing at fast (same run) | 7 | 21 to 24 s | 20 to 22 s | 21 to 22 s, crossing 29 s | |
+| dtc, a temperature end at one supply (single-bench runs of commit 878181d with up to seven runs on the machine, not this one) | 12 | 28.8 to 31.8 s | 28.0 to 31.1 s | 28.2 to 29.2 s | |
 | divider | 3 | 183 s | 197 s | 211 s | 9.9 min |
 | pump, a mismatch sample | 9 | 49 to 72 s | 52 to 55 s | 56 to 70 s | 9.1 min |
 | model (block fits with the vctrl node, loop around the logic with training in two passes, jitter at slow; clean-clone CI run of commit 54d12fb, not this one) | 3 | 272 s | 344 s | 334 s | 15.8 min |
