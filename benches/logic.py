@@ -316,7 +316,7 @@ if os.environ.get(RESULTS):
         if not await running(h, checks):
             return
         checks("trains at 16.37", training_word(h.edges) == 16.37, f"{training_word(h.edges)}")
-        # Borrowed periods reach segment 7 (the period alone reaches about code 176 of this grid),
+        # Borrowed periods reach segment 7 (the period alone reaches about code 168 of this grid),
         # and a borrowed edge takes one period from the period before it and gives it to the one
         # after, within moduli 16 to 18
         training = [edge for edge in h.edges if edge.state == STATES["TRAIN"]]

@@ -339,7 +339,7 @@ which the bench's test holds to.
    * - model_sampler_offsets
      - DR2: training with the sampler 5 ps late and 5 ps early leaves GRID1 to GRID6 within 1.5 ps of the dtc and the two grids within 1 ps of each other, and bal follows the offset
    * - model_dtc_gains
-     - a dtc 20 % faster, 15 % slower and 35 % slower than the reset grid: training without CAL_FAIL, every grid point within two periods of 16.37 (all of GRID1 to GRID8, and GRID1 to GRID7 at 35 % slower, where the period alone reaches code 127) within 3 ps of the dtc with a mean shift below 1.5 ps, and LOCK at 24.37 within 4 us
+     - a dtc 20 % faster, 15 % slower and 35 % slower than the reset grid: training without CAL_FAIL, every grid point within two periods of 16.37 (all of GRID1 to GRID8, and GRID1 to GRID7 at 35 % slower, where the period alone reaches code 124) within 3 ps of the dtc with a mean shift below 1.5 ps, and LOCK at 24.37 within 4 us
    * - model_near_integer_hold
      - DR4 and R2: the trained grid (GRID1 to GRID6) within 1.5 ps of the dtc, and each grid from lock to the end of the step unchanged at 24.005, 16.003 and 30.995 and through a dwell at 24.5025 followed by 24.01
    * - model_cold_to_hot
