@@ -22,7 +22,8 @@ def parameters(bands=BANDS, bow=0.0):
 @pytest.fixture(scope="module")
 def records(tmp_path_factory):
     # bal searches for 5 x 256 edges after the relock, so the record starts after it
-    steps = [rtlloop.Step(27.0), rtlloop.Step(24.01, record=1000, settle=1500)]
+    steps = [rtlloop.Step(27.0), rtlloop.Step(24.01, record=1000, settle=1500),
+             rtlloop.Step(24.01, settle=100, dtc_scale=1.05, write=False)]
     cases = [rtlloop.Case("ideal", parameters(), BANDS, steps)]
     return rtlloop.run(cases, tmp_path_factory.mktemp("rtlloop"))
 
@@ -43,6 +44,13 @@ def test_a_dtc_on_its_grid_leaves_no_spur(records):
     assert spur[0]["spur_dbc"] < -50
     # bal holds FB on the sampler's threshold, 1 ps late at OFS 8
     assert abs(spur[0]["fb_mean_ps"] - 1) < 1
+
+
+def test_a_step_without_a_write_keeps_the_word_and_lock(records):
+    held = [record for record in records if record.get("written") is False]
+    assert len(held) == 1
+    assert held[0]["word"] == 24.01 and held[0]["lock"] == 1
+    assert "relock_us" not in held[0] and "error" not in held[0]
 
 
 def test_costs_are_counted(records):

@@ -18,7 +18,9 @@ NEAR_INTEGER = (30.999, 16.001, 29.998, 17.002, 28.995, 18.005, 27.99, 19.01, 26
                 22.1, 24.005)
 OFFSET_WORDS = (30.7, 24.005, 16.001, 30.995)
 HOT_WORDS = (24.005, 30.995, 16.003)
-CASE_KEYS = {"main": "main", "sampler +5 ps": "plus5", "sampler -5 ps": "minus5", "R1 trained at -40 C": "r1"}
+R7_CASE = "R7 warmed at an integer word"
+CASE_KEYS = {"main": "main", "sampler +5 ps": "plus5", "sampler -5 ps": "minus5", "R1 trained at -40 C": "r1",
+             R7_CASE: "r7"}
 
 
 def parameters(curves, icp, pump, filt, delays, offset=0.0):
@@ -45,6 +47,16 @@ def cases(curves, middles, icp, pump, filt, delays, tc, temperature):
     warm = [Step(24.5025, 0, 1500, dtc_scale=hot, note="R1 gain tracks at 125 C")]
     warm += [Step(word, RECORD, SETTLE, dtc_scale=hot, note="R1 at 125 C") for word in HOT_WORDS]
     result.append(Case("R1 trained at -40 C", nominal, bands, warm, train_scale=cold))
+
+    # R7: the die changes temperature at an integer word, where the residue never wraps, and the
+    # loop then moves to a held word; both ends, both ways, each after its own dwell at 24.0
+    history = []
+    for before, after, word in ((cold, hot, 24.005), (hot, cold, 24.5025), (cold, hot, 24.5025),
+                                (hot, cold, 24.005)):
+        history += [Step(24.0, 0, 1000, dtc_scale=before, note="R7 integer word"),
+                    Step(24.0, 0, 2000, dtc_scale=after, note="R7 the die's temperature changes", write=False),
+                    Step(word, 0, 1500, dtc_scale=after, note="R7 after the change at 24.0")]
+    result.append(Case(R7_CASE, nominal, bands, history, train_scale=cold))
     return result
 
 
@@ -56,7 +68,8 @@ def report(curves, middles, icp, pump, filt, folder):
     dtc_seconds = loop.cpu_seconds() - started
     run = cases(curves, middles, icp, pump, filt, every, tc, temperature)
     records = rtlloop.run(run, folder / "loop")
-    steps = [record for record in records if "word" in record and record.get("note") != "trained"]
+    steps = [record for record in records
+             if "word" in record and record.get("note") != "trained" and record.get("written", True)]
     spurs = [record for record in steps if "spur_dbc" in record]
     trained = [record for record in records if record.get("note") == "trained"]
 
@@ -74,14 +87,17 @@ def report(curves, middles, icp, pump, filt, folder):
 
     # relock over the main case's steps; the sampler offset cases run with a grid learned off the
     # dtc on purpose, and their spurs show in the frequency, so they are printed apart. R1's steps,
-    # a grid trained cold and run hot, have a row of their own.
+    # a grid trained cold and run hot, and R7's, the die's temperature changed at an integer word,
+    # have rows of their own.
     relocks = [record for record in steps if record["case"] == "main"]
-    others = [record for record in steps if record["case"] != "main"]
+    others = [record for record in steps if record["case"] not in ("main", R7_CASE)]
     worst_relock = max(relocks, key=relock)
     worst_lock = max(relocks, key=lock_time)
     worst_other = max(others, key=relock)
     r1 = [record for record in steps if record["case"] == "R1 trained at -40 C"]
     worst_r1 = max(r1, key=relock)
+    r7 = [record for record in steps if record["case"] == R7_CASE]
+    worst_r7 = max(r7, key=relock)
     failed = [record for record in relocks if record.get("relock_us") is None]
     worst_spur = max(spurs, key=lambda record: record["spur_dbc"])
     costs = [record for record in records if record.get("note") == "costs"]
@@ -99,6 +115,11 @@ def report(curves, middles, icp, pump, filt, folder):
     print(f"relock_r1_from_word = {worst_r1['from']:.4f}")
     print(f"relock_r1_to_word = {worst_r1['word']:.4f}")
     print(f"relock_r1_steps = {len(r1)}")
+    print(f"relock_r7_us = {relock(worst_r7):.4f}")
+    print(f"relock_r7_from_word = {worst_r7['from']:.4f}")
+    print(f"relock_r7_to_word = {worst_r7['word']:.4f}")
+    print(f"relock_r7_steps = {len(r7)}")
+    print(f"relock_r7_failed = {sum(1 for record in r7 if record.get('relock_us') is None)}")
     print(f"spur_dbc = {worst_spur['spur_dbc']:.4f}")
     print(f"spur_word = {worst_spur['word']:.4f}")
     print(f"spur_offset_khz = {worst_spur['spur_offset_hz'] / 1e3:.4f}")
@@ -124,7 +145,8 @@ def report(curves, middles, icp, pump, filt, folder):
           + ", ".join(f"{word:g}" for word in NEAR_INTEGER) + ", 30.7, 30.88 then 16.3 (DR5), the dwell at 24.5025 "
           f"then 24.01 (R2); sampler offsets of +-5 ps at " + ", ".join(f"{word:g}" for word in OFFSET_WORDS)
           + f" (DR2); grid trained with the dtc gain at -40 C, then run with it at 125 C at 24.5025 "
-          f"for 1500 cycles and at " + ", ".join(f"{word:g}" for word in HOT_WORDS) + " (R1)")
+          f"for 1500 cycles and at " + ", ".join(f"{word:g}" for word in HOT_WORDS) + " (R1); trained cold, "
+          "24.0, the dtc turned to the other end at 24.0, then 24.005 or 24.5025, four times (R7)")
 
     with open(folder / "model_loop.txt", "w") as out:
         out.write("case  from  word  note  relock_us  spur_dbc  spur_offset_kHz  clk_error_ps  fb_mean_ps  fb_rms_ps"

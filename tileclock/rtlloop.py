@@ -171,12 +171,14 @@ def middle_map(middles, bands=64):
 @dataclass
 class Step:
     """A word written after the loop runs, held for SETTLE and then RECORD edges; the DTC's
-    gain scaled by DTC_SCALE from the write on."""
+    gain scaled by DTC_SCALE from the write on. With WRITE false the word is not written: the
+    loop stays at the word it runs and only the DTC's gain changes, as when the die warms."""
     word: float
     record: int = 0
     settle: int = 200
     dtc_scale: float = 1.0
     note: str = ""
+    write: bool = True
 
 
 @dataclass
@@ -432,6 +434,13 @@ async def run_case(dut, case):
                         "time_us": h.now() * 1e6, **await h.state()})
         for step in case.steps:
             h.dtc_scale = step.dtc_scale
+            if not step.write:
+                if records[-1].get("word") != step.word or "error" in records[-1]:
+                    raise RtlLoopError(f"{case.name}: the dtc changes at {step.word:g}, which the loop does not run")
+                await h.edges_after(step.settle + step.record)
+                records.append({"case": case.name, "word": step.word, "note": step.note, "written": False,
+                                "lock": int(dut.lock.value), **await h.state()})
+                continue
             await h.write_word(step.word)
             written = h.written
             first_edge = len(h.edges)

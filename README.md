@@ -57,7 +57,11 @@ running mean, and a lock detector that also watches the pfd's wide flag. With th
 trains without CAL_FAIL at every corner and meets spur, relock and lock_time there, and the
 project's row relock_r1 with a grid trained at -40 C and run at 125 C (3.05 / 3.04 / 2.69 us
 at typ / slow / fast, model, single-bench runs of commit 878181d): training reaches two
-periods through edges that borrow a whole period. The circuit as built has no trim, so its
+periods through edges that borrow a whole period. A die whose temperature changes at an
+integer word, where the residue never wraps and lms's gain learns nothing, misses relock when
+the loop then moves to a held word: the project's row relock_r7 reads 18.26 us at slow from
+24.0 to 24.005 (18.23 / 18.21 us at typ / fast, model, single-bench runs of case R7 on the
+logic of commit 28f77fa), and stands in `signoff/pending`. The circuit as built has no trim, so its
 training ends in CAL_FAIL and it misses spur and relock: these are the before-bal figures of the table below, spur -29.0 dBc and relock 22.2
 us at typical (model without bal, commit 0d6539d). The pfd's trim and wide flag exist in the
 logic and the model but not yet in the transistor pfd, so the settling run at slow still
@@ -95,7 +99,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: largest over nominal loop gain | | 1.29 | same run |
 | model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | model, commit 0d6539d (model, block parameters from the schematic, filter from the lpf alone) |
 | model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run of commit 0d6539d |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.00 us, -45.9 dBc, 3.50 us; slow 3.20 us, -45.4 dBc, 3.75 us; fast 2.80 us, -45.8 dBc, 3.24 us; case R1 (relock_r1) 3.05 / 3.04 / 2.69 us at typ / slow / fast | model at each corner, single-bench runs of commit 878181d, 328 / 404 / 394 s of CPU with other runs on the machine (model, block parameters from the schematic) |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.00 us, -45.9 dBc, 3.50 us; slow 3.20 us, -45.4 dBc, 3.75 us; fast 2.80 us, -45.8 dBc, 3.24 us; case R1 (relock_r1) 3.05 / 3.04 / 2.69 us at typ / slow / fast; case R7 (relock_r7) 18.23 / 18.26 / 18.21 us (not met: 24.0 to 24.005 after the die's temperature changed at 24.0, runs of case R7 on the logic of commit 28f77fa) | model at each corner, single-bench runs of commit 878181d, 328 / 404 / 394 s of CPU with other runs on the machine (model, block parameters from the schematic) |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 13.0 ps counted at slow (ring 13.0 ps), without the ldo and div2, so the row stays unmeasured | model at slow, commit 2c3ba22 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
@@ -154,6 +158,7 @@ is from the schematic.
 | model: largest over nominal loop gain (same runs) | | 1.29 | 1.38 | 1.24 |
 | model: longest relock to 100 ppm (relock; model at each corner, single-bench runs of commit 878181d) | 4 us | 3.00 us | 3.20 us | 2.80 us |
 | model: longest relock to 100 ppm over case R1's steps, the grid trained cold and run hot (relock_r1, same runs) | 4 us | 3.05 us | 3.04 us | 2.69 us |
+| model: longest relock to 100 ppm over case R7's steps, the die's temperature changed at 24.0 (relock_r7, runs of case R7 on the logic of commit 28f77fa) | 4 us | 18.23 us (not met) | 18.26 us (not met) | 18.21 us (not met) |
 | model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.50 us | 3.75 us | 3.24 us |
 | model: worst fractional spur after calibration (spur and the stretch row's -42 dBc), no case ending in CAL_FAIL (same runs) | -35 dBc | -45.9 dBc | -45.4 dBc | -45.8 dBc |
 | model: jitter at 3.1 GHz, counted sources only (estimate, same runs) | 10 ps | | 13.0 ps (ring 13.0 ps), ldo and div2 not counted, so the row stays unmeasured | |
