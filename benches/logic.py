@@ -613,21 +613,26 @@ if os.environ.get(RESULTS):
 
     # R2 and R1, the rules alone
 
-    # Gain steps in 1500 edges: one a residue step of a quarter period or more while the grid
-    # is held, none while it learns
-    WRAPS = {24.005: (6, 9), 30.97: (43, 47), 24.5025: (1495, 1500), 24.37: (0, 0)}
+    # Gain steps in 1500 edges while the grid is held, one a jump of the delay by a quarter period
+    # or more, and none while it learns. Within 2^-10 of an integer about one edge in two
+    # borrows, so about half the edges start or end a borrow (a fair coin gives 750 with a
+    # spread of 19); elsewhere no edge borrows and the steps are the residue's wraps.
+    WRAPS = {24.0: (670, 830), 24.0005: (670, 830), 24.005: (6, 9), 30.97: (43, 47), 24.5025: (1495, 1500),
+             24.37: (0, 0)}
+    BORROWS = {24.0: (670, 830), 24.0005: (670, 830), 24.005: (0, 0), 30.97: (0, 0), 24.5025: (0, 0), 24.37: (0, 0)}
 
     @case
     async def grid_hold_words(dut, checks):
         """R2: lms holds the grid at words with FRAC within 0.05 of an integer, or k FRAC within
         0.03 of one for k from 2 to 8, and learns elsewhere; R1: while it holds, the gain moves at
-        the residue's wraps instead."""
+        the residue's wraps instead; R7: within 2^-10 of an integer the edges borrow, and the gain
+        moves at the borrows too."""
         h = harness(dut)
         await h.start()
         if not await running(h, checks):
             return
         cases = [(24.005, True), (30.97, True), (24.5025, True), (24.334, True), (24.2, True), (24.1251, True),
-                 (24.04, True), (24.49, True), (24.37, False), (24.06, False), (24.48, False)]
+                 (24.04, True), (24.49, True), (24.37, False), (24.06, False), (24.48, False), (24.0, True), (24.0005, True)]
         for word, held in cases:
             await h.write_word(word)
             await relock(h)
@@ -637,18 +642,21 @@ if os.environ.get(RESULTS):
                 await FallingEdge(dut.div)
             checks(f"{word}: hold flag", int(dut.sequencer.grid_hold.value) == int(held))
             start_bank = h.bank(0)
-            steps = 0
+            steps = borrows = 0
             if word in WRAPS:
                 for _ in range(1500):
                     await FallingEdge(dut.div)
                     steps += int(dut.calibration.tune_gain.value)
+                    borrows += int(dut.path.borrow.value)
             else:
                 await h.ref_cycles(1500)
             moved = h.bank(0) != start_bank
             checks(f"{word}: grid {'held' if held else 'learns'}", moved != held, f"moved {moved}")
             if word in WRAPS:
                 low, high = WRAPS[word]
-                checks(f"{word}: gain steps at the residue's wraps", low <= steps <= high, f"{steps} in 1500 edges")
+                checks(f"{word}: gain steps at the delay's jumps", low <= steps <= high, f"{steps} in 1500 edges")
+                low, high = BORROWS[word]
+                checks(f"{word}: borrowed edges", low <= borrows <= high, f"{borrows} in 1500 edges")
 
     # CAL_FAIL
 

@@ -12,7 +12,8 @@
 // delay is then phi + 1 / W and the accumulator counts one period fewer before it, so the
 // edge's time is unchanged while its code lies a whole period further up the grid. In
 // training this puts the upper segments, which the residue alone never reaches at a slow
-// dtc, under lms. The decision is taken in stage 2 and travels with the code.
+// dtc, under lms. At a word whose residue rarely wraps it gives lms's gain the jumps that it
+// learns from. The decision is taken in stage 2 and travels with the code.
 //
 // Formats (unsigned):
 //   residue  UQ0.32 oscillator periods, of which the top 20 bits are scaled

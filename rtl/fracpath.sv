@@ -18,6 +18,7 @@ module fracpath (
   output logic [7:0]       code,
   output logic             clip,
   output logic [19:0]      position,
+  output logic             borrowed,
   output logic             ready
 );
 
@@ -73,5 +74,7 @@ module fracpath (
     .position  (position),
     .ready     (ready)
   );
+
+  assign borrowed = borrow_next;
 
 endmodule

@@ -3,7 +3,9 @@
 // weighted by its position in the segment, where s is +1 when FB was late, and GRID(0)'s
 // share moves GRID(1) to GRID(8) the other way. While the word holds the grid (near-integer
 // words and small ratios), a single gain instead scales phi by the signs just after each wrap
-// of the residue. A segment is trained once it has taken 64 updates
+// of the residue or change of borrow. Within 2^-10 of an integer word the residue seldom or
+// never wraps, so there the edges borrow a period at random (dtcmap) and the gain keeps
+// following the dtc as the die warms or cools. A segment is trained once it has taken 64 updates
 // since the training started. Every 1024 updates mu moves down from 2^-10 toward 2^-16, the
 // grid is checked, and a grid that passed over a healthy window becomes the last good grid,
 // which a failed check puts back. Training runs mu's schedule twice, the second time with
@@ -26,12 +28,14 @@ module lms #(
   input  logic             train,
   input  logic             run,
   input  logic             grid_hold,
+  input  logic             rare_wraps,
   input  logic             acquired,
   input  logic             ofs_toggle,
   input  logic [5:0]       band,
   input  logic             trim,
   input  logic             sign,
   input  logic [19:0]      position,
+  input  logic             borrowed,
   input  logic [3:0]       residue_top,
   input  logic             clip,
   input  logic [23:0]      inv_w,
@@ -98,7 +102,7 @@ module lms #(
 
   // Sign and positions aligned to it: the sign taken at one falling edge belongs to the
   // code set two falling edges before, whose position was set one edge before that
-  logic        sign_taken, clip_aligned;
+  logic        sign_taken, clip_aligned, borrowed_1, borrowed_2;
   logic [19:0] position_1, position_2, position_3;
 
   always_ff @(negedge div or negedge div_rst_n)
@@ -108,12 +112,16 @@ module lms #(
       position_1 <= '0;
       position_2 <= '0;
       position_3 <= '0;
+      borrowed_1 <= 1'b0;
+      borrowed_2 <= 1'b0;
     end else begin
       sign_taken <= sign;
       clip_aligned <= clip;
       position_1 <= position;
       position_2 <= position_1;
       position_3 <= position_2;
+      borrowed_1 <= borrowed;
+      borrowed_2 <= borrowed_1;
     end
 
   // The first edges after a reset of div carry no aligned position
@@ -290,27 +298,28 @@ module lms #(
   assign upper_step = error * $signed(weight);
   assign lower_step = (22'(error) <<< 8) - upper_step;
 
-  // Residue wraps for the gain: a step of a quarter period or more, down (the carry of a
-  // small FRAC) or up (the missing carry of a FRAC near 1); near 1/2 or 1/3 every edge is
-  // one. The flags wait five edges, which is how far the residue runs ahead of the aligned
-  // position.
-  logic [3:0]      residue_before;
-  logic signed [4:0] residue_step;
-  logic [4:0][1:0] wraps;
-  logic            jump_down, jump_up;
+  // Jumps of the delay for the gain: a step of a quarter period or more in the residue plus
+  // the borrowed period, down (the carry of a small FRAC, or the end of a borrow) or up (the
+  // missing carry of a FRAC near 1, or a borrow); near 1/2 or 1/3 every edge is one. The
+  // residue runs five edges ahead of the aligned position, so its top bits wait that long.
+  logic [4:0][3:0]   tops;
+  logic [4:0]        delay_top, delay_before;
+  logic signed [5:0] delay_step;
+  logic              jump_down, jump_up;
 
-  assign residue_step = $signed({1'b0, residue_top}) - $signed({1'b0, residue_before});
+  assign delay_top = {borrowed_2, tops[4]};
+  assign delay_step = $signed({1'b0, delay_top}) - $signed({1'b0, delay_before});
+  assign jump_down = delay_step <= -6'sd4;
+  assign jump_up = delay_step >= 6'sd4;
 
   always_ff @(negedge div or negedge div_rst_n)
     if (!div_rst_n) begin
-      residue_before <= '0;
-      wraps <= '0;
+      tops <= '0;
+      delay_before <= '0;
     end else begin
-      residue_before <= residue_top;
-      wraps <= {wraps[3:0], residue_step <= -5'sd4, residue_step >= 5'sd4};
+      tops <= {tops[3:0], residue_top};
+      delay_before <= delay_top;
     end
-
-  assign {jump_down, jump_up} = wraps[4];
 
   // State
   logic [15:0][29:0]     bank;
@@ -395,7 +404,10 @@ module lms #(
 
   logic second;
 
-  assign borrowing = training && !frozen && second;
+  // Where the residue wraps rarely the edges borrow while lms runs, so the gain keeps learning
+  // there. The acquisition runs without, so that a gain left stale where no edge can borrow
+  // (31.0, and 16.0 to 16.001 with their rare carries) flags no wide pulse before LOCK.
+  assign borrowing = !frozen && (training ? second : active && grid_hold && rare_wraps);
   assign reach = borrowing ? {inv_w_scaled[23:3], 1'b0} : {1'b0, inv_w_scaled[23:3]};
 
   // Steps of GRID(1) to GRID(8) for one edge. GRID(0) stays at zero, so its share of an edge

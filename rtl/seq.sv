@@ -63,7 +63,8 @@ module seq #(
   output logic        trim,
   output logic [5:0]  n_int,
   output logic [31:0] frac,
-  output logic        grid_hold
+  output logic        grid_hold,
+  output logic        rare_wraps
 );
 
   typedef enum logic [3:0] {
@@ -123,18 +124,26 @@ module seq #(
     return result;
   endfunction
 
+  // Within 2^-10 of an integer the residue wraps once in 1024 edges or never, too seldom for
+  // lms's gain to follow the die's temperature, so there the edges borrow periods (lms)
+  function automatic logic wraps_rarely(input logic [31:0] fraction);
+    return fraction[31:22] == '0 || fraction[31:22] == '1;
+  endfunction
+
   // The word that the loop runs at, changed only while div is held
   task automatic load_word();
     if (pending_train) begin
       n_int <= trim_request ? 6'd30 : 6'd16;
       frac <= TRAIN_FRAC;
       grid_hold <= 1'b0;
+      rare_wraps <= 1'b0;
     end else if (!request_fits) begin
       word_refused <= 1'b1;
     end else begin
       n_int <= request_int;
       frac <= request_frac;
       grid_hold <= holds_grid(request_frac);
+      rare_wraps <= wraps_rarely(request_frac);
     end
   endtask
 
@@ -157,6 +166,7 @@ module seq #(
       n_int <= 6'd16;
       frac <= TRAIN_FRAC;
       grid_hold <= 1'b0;
+      rare_wraps <= 1'b0;
       search_start <= 1'b0;
       reciprocal_start <= 1'b0;
       lockdet_enable <= 1'b0;

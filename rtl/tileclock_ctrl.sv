@@ -105,7 +105,7 @@ module tileclock_ctrl #(
   logic [5:0]  n_int;
   logic [31:0] frac;
   logic [23:0] inv_w;
-  logic        grid_hold;
+  logic        grid_hold, rare_wraps;
 
   seq #(
     .BIAS_WAIT (BIAS_WAIT),
@@ -152,7 +152,8 @@ module tileclock_ctrl #(
     .trim             (trim),
     .n_int            (n_int),
     .frac             (frac),
-    .grid_hold        (grid_hold)
+    .grid_hold        (grid_hold),
+    .rare_wraps       (rare_wraps)
   );
 
   assign en = lock || out_force;
@@ -235,7 +236,7 @@ module tileclock_ctrl #(
   logic [4:0]  loop_p;
   logic        loop_ext;
   logic [23:0] inv_w_scaled;
-  logic        borrowing;
+  logic        borrowing, borrowed;
 
   fracpath path (
     .div       (div),
@@ -254,6 +255,7 @@ module tileclock_ctrl #(
     .code      (code),
     .clip      (clip),
     .position  (position),
+    .borrowed  (borrowed),
     .ready     (slopes_ready)
   );
 
@@ -273,12 +275,14 @@ module tileclock_ctrl #(
     .train        (lms_train),
     .run          (lms_run),
     .grid_hold    (grid_hold),
+    .rare_wraps   (rare_wraps),
     .acquired     (acquired),
     .ofs_toggle   (ofs_toggle),
     .band         (loop_band),
     .trim         (trim),
     .sign         (sign),
     .position     (position),
+    .borrowed     (borrowed),
     .residue_top  (residue[31:28]),
     .clip         (clip),
     .inv_w        (inv_w),

@@ -85,6 +85,7 @@ module tileclock_frac #(
     .code      (code),
     .clip      (clip),
     .position  (position),
+    .borrowed  (),
     .ready     (ready)
   );
 
