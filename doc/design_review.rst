@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed. The reviewers had only the
 specification and the plan, worked concrete cases through it, and reported faults that
 they could show. A second reading of the plan and the specification later added the
-cases R1 to R6, a review of the first loop L1 to L8, a review of the corners M1 to M11
+cases R1 to R6 (R7 found later), a review of the first loop L1 to L8, a review of the corners M1 to M11
 and a review of the balance trim B1 to B5. The tables keep each finding with its fix and
 the test or run that covers it. A finding whose test belongs to a part that is not built
 yet says so, and the part stands in ``signoff/pending``.
@@ -176,6 +176,12 @@ Second review
      - high
      - A second training pass borrows whole periods, reaching two periods.
      - Row relock_r1; logic bench's model_dtc_gains.
+   * - R7
+     - The die warms at an integer word, where no wrap teaches the gain; 24.005 then relocks in
+       18.26 us at slow.
+     - high
+     - Within 2^-10 of an integer, edges borrow periods while lms runs.
+     - Row relock_r7; logic bench's grid_hold_words; 31.0 and 16.0 listed.
 
 Review of the first loop
 ------------------------

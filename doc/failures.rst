@@ -381,6 +381,30 @@ Fractional path logic
   32354f6: relock_r1 2.95 / 3.03 / 2.70 us at typ / slow / fast, relock 3.04 / 3.18 / 2.85 us,
   lock_time 3.55 / 3.74 / 3.28 us, spur -45.49 / -45.42 / -45.40 dBc, no CAL_FAIL.
 
+- Relock after the die's temperature changed at an integer word. In case R7 of the model
+  bench (trained at 16.37 with the dtc as at -40 C, then 24.0, the dtc turned to the other
+  temperature end for 2,000 cycles more at 24.0, then a held word) the step to 24.005 stayed
+  outside 100 ppm until 18.26 us after the write at slow, 18.23 us at typ and 18.21 us at fast,
+  with LOCK within 3.45 us, while the steps to 24.5025 took 2.41 to 2.99 us (model, single-bench
+  runs of case R7 on the logic of commit 28f77fa). At an integer word the residue never wraps,
+  so lms's gain learned nothing while the dtc's delay a code changed by 15 %, and at 24.005 it
+  learns on one edge in 200, so each wrap put the gain's error on FB. Attempts, on the loop
+  around the logic with the blocks of those runs:
+
+  1. Edges that borrow a period at random at every held word within 0.05 of an integer while
+     lms runs, with the gain learning on every jump of the residue plus the borrowed period:
+     relock_r7 2.97 / 2.95 / 2.72 us at slow / typ / fast, but the borrowed codes' grid error
+     joined the residue's periodic pattern, and the spur at 30.999 at fast rose from -46.28 to
+     -43.08 dBc (26.98 at slow from -48.51 to -46.65 dBc).
+  2. The same borrowing only within 2^-10 of an integer, where the residue wraps once in 1,024
+     edges or never, and elsewhere the wraps alone, which follow 2.4 % a ms: relock_r7 2.97 /
+     2.95 / 2.72 us, and every step of the main, sampler and R1 cases gives the same figures
+     as before to the last digit. Kept (commit 515900a, whose single-bench model runs gave the
+     same figures).
+
+  At 31.0 and from 16.0 to 16.001 no edge can borrow within the moduli 16 to 32, so the fault
+  stays there (listed in ``signoff/pending``).
+
 Closing the loop
 ----------------
 

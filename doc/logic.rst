@@ -187,15 +187,27 @@ are still off, the lower ones would see the opposite error and shift together, w
 segment 0's edges pull back, over far longer than a window.
 
 The grid is held while FRAC is within 0.05 of 0 or 1, or k FRAC within 0.03 of an integer for
-any k from 2 to 8. While it is held, a gain between 0.75 and 1.25 scales phi instead, and it
-steps by 2^-12 times the error on each edge that follows a residue step of a quarter period
-or more (down for a wrap down, so a late edge after it raises the gain). It learns from the
-end of each acquisition's count test, before LOCK, and for the first 1023 edges after each
-restart of the mmd it steps four times as far (2^-10 times the error), because the die may
-have moved in temperature since the gain last learned: a grid trained at -40 C and run at
+any k from 2 to 8. While it is held, a gain between 0.75 and 1.25 scales phi instead. It steps
+by 2^-12 times the error on each edge whose delay jumps by a quarter period or more from the
+edge before, where the delay counts the residue and any borrowed period. The step is down for
+a wrap down or the end of a borrow, so a late edge after it raises the gain. The gain learns
+from the end of each acquisition's count test, before LOCK, and for the first 1023 edges after
+each restart of the mmd it steps four times as far (2^-10 times the error), because the die
+may have moved in temperature since the gain last learned: a grid trained at -40 C and run at
 125 C needs a gain of about 1.15 at slow, and at the smaller step alone the gain takes over
 6 us to get there even where every edge is a wrap (Design failures, Relock of a grid trained
 cold).
+
+Within 2^-10 of an integer the residue wraps once in 1,024 edges or never, which is too seldom
+for the gain to follow the die's temperature. There, while lms runs, each edge borrows a
+period at random as in training's second pass, so about half the edges start or end a borrow
+and the gain learns on them. A die that warms or cools at 24.0 is then followed. In case R7 of
+the model bench the dtc's 15 % change of gain at slow is taken up within the 20 us dwell, and
+the step to 24.005 that follows relocks as fast as any other. At every other held word a wrap
+comes at least once in 1,024 edges, so the gain follows 2.4 % a ms, about 50 K a ms at the
+typical dtc's -464 ppm/K. The acquisition runs without borrowing. At 31.0, and from 16.0 to
+16.001 where carries are rare, no edge can borrow within the moduli 16 to 32, so there the gain
+holds what it last learned.
 
 Every 1024 updates the grid is checked. A grid that is monotonic and whose GRID8 covers the
 oscillator period becomes the candidate, and the previous candidate becomes the last good
@@ -319,7 +331,7 @@ which the bench's test holds to.
    * - ofs_writes
      - B3: a pump balance 100 ps late with OFS 0 and 15: bal within 3 codes of the balance point, lock held, no CAL_FAIL; an OFS write blanks lms and bal follows by one code a window
    * - grid_hold_words
-     - R2's hold rule on eleven words, and R1's gain steps at the residue's wraps
+     - R2's hold rule on thirteen words, R1's gain steps at the residue's wraps, and R7's borrowed edges and gain steps at 24.0 and 24.0005
    * - calibration_cannot_succeed
      - a sampler stuck from the start: bal at zero, CAL_FAIL, the grid before training kept, lock reached
    * - grid_checks_fail

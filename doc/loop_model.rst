@@ -177,7 +177,7 @@ d0 + x + a2 x^2 / s + a3 x^3 / s^2, with x the sum of the code's bit weights and
 total. It fails if that leaves more than 0.5 ps at a measured code. A second short run at the
 temperature end farther from the corner's gives the gain's temperature coefficient.
 
-The bench then runs four cases in one Icarus process, each from reset through training at
+The bench then runs five cases in one Icarus process, each from reset through training at
 16.37:
 
 ============== ==========================================================================================
@@ -189,10 +189,15 @@ sampler +5 ps  30.7, 24.005, 16.001 and 30.995 with the sampler's threshold 5 ps
 sampler -5 ps  the same, 5 ps early
 R1             trained with the dtc's gain at -40 C, then run with it at 125 C: 1,500 cycles at
                24.5025, where the grid is held and every edge is a wrap, then 24.005, 30.995, 16.003
+R7             trained with the dtc's gain at -40 C, then four times: 24.0 with the gain at one
+               temperature end, 2,000 cycles more at 24.0 with it at the other and no word write,
+               then 24.005 or 24.5025 (cold to hot to 24.005, hot to cold to 24.5025, cold to hot
+               to 24.5025, hot to cold to 24.005)
 ============== ==========================================================================================
 
 It prints the longest relock over the main case (``relock_us``), the longest over case R1's
-steps (``relock_r1_us``, the project's row relock_r1), and the worst spur (``spur_dbc``) with
+steps (``relock_r1_us``, the project's row relock_r1) and over case R7's (``relock_r7_us``,
+the project's row relock_r7), and the worst spur (``spur_dbc``) with
 the words where they fall, the number of steps that did not settle, the widest vctrl excursion
 beyond a measured point, and the CPU time of the dtc runs and of the loop. The table
 ``model_loop.txt`` in the run folder holds every step.
