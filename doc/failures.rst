@@ -396,8 +396,8 @@ Fractional path logic
      relock_r7 2.97 / 2.95 / 2.72 us at slow / typ / fast, but the borrowed codes' grid error
      joined the residue's periodic pattern, and the spur at 30.999 at fast rose from -46.28 to
      -43.08 dBc (26.98 at slow from -48.51 to -46.65 dBc).
-  2. The same borrowing only within 2^-10 of an integer, where the residue wraps once in 1,024
-     edges or never, and elsewhere the wraps alone, which follow 2.4 % a ms: relock_r7 2.97 /
+  2. The same borrowing only within 2^-10 of an integer, where the residue wraps at most once
+     in 1,024 edges, and elsewhere the wraps alone, which follow 2.4 % a ms: relock_r7 2.97 /
      2.95 / 2.72 us, and every step of the main, sampler and R1 cases gives the same figures
      as before to the last digit. Kept (commit 515900a, whose single-bench model runs gave the
      same figures).

@@ -198,7 +198,7 @@ may have moved in temperature since the gain last learned: a grid trained at -40
 6 us to get there even where every edge is a wrap (Design failures, Relock of a grid trained
 cold).
 
-Within 2^-10 of an integer the residue wraps once in 1,024 edges or never, which is too seldom
+Within 2^-10 of an integer the residue wraps at most once in 1,024 edges, which is too seldom
 for the gain to follow the die's temperature. There, while lms runs, each edge borrows a
 period at random as in training's second pass, so about half the edges start or end a borrow
 and the gain learns on them. A die that warms or cools at 24.0 is then followed. In case R7 of

@@ -124,7 +124,7 @@ module seq #(
     return result;
   endfunction
 
-  // Within 2^-10 of an integer the residue wraps once in 1024 edges or never, too seldom for
+  // Within 2^-10 of an integer the residue wraps at most once in 1024 edges, too seldom for
   // lms's gain to follow the die's temperature, so there the edges borrow periods (lms)
   function automatic logic wraps_rarely(input logic [31:0] fraction);
     return fraction[31:22] == '0 || fraction[31:22] == '1;
