@@ -192,12 +192,14 @@ R1             trained with the dtc's gain at -40 C, then run with it at 125 C: 
 R7             trained with the dtc's gain at -40 C, then four times: 24.0 with the gain at one
                temperature end, 2,000 cycles more at 24.0 with it at the other and no word write,
                then 24.005 or 24.5025 (cold to hot to 24.005, hot to cold to 24.5025, cold to hot
-               to 24.5025, hot to cold to 24.005)
+               to 24.5025, hot to cold to 24.005); then the same at the ends of the range, 31.0
+               then 30.995 and 16.0 then 16.003, cold to hot and hot to cold each
 ============== ==========================================================================================
 
 It prints the longest relock over the main case (``relock_us``), the longest over case R1's
-steps (``relock_r1_us``, the project's row relock_r1) and over case R7's (``relock_r7_us``,
-the project's row relock_r7), and the worst spur (``spur_dbc``) with
+steps (``relock_r1_us``, the project's row relock_r1), over case R7's at 24.0 (``relock_r7_us``,
+the project's row relock_r7), at 31.0 (``relock_r7_top_us``, row relock_r7_top) and at 16.0
+(``relock_r7_bottom_us``, row relock_r7_bottom), and the worst spur (``spur_dbc``) with
 the words where they fall, the number of steps that did not settle, the widest vctrl excursion
 beyond a measured point, and the CPU time of the dtc runs and of the loop. The table
 ``model_loop.txt`` in the run folder holds every step.

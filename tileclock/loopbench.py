@@ -18,6 +18,12 @@ NEAR_INTEGER = (30.999, 16.001, 29.998, 17.002, 28.995, 18.005, 27.99, 19.01, 26
                 22.1, 24.005)
 OFFSET_WORDS = (30.7, 24.005, 16.001, 30.995)
 HOT_WORDS = (24.005, 30.995, 16.003)
+# R7's histories: the integer word, the dtc's temperature end there before and after the change,
+# and the held word that follows
+R7_HISTORIES = ((24.0, "cold", "hot", 24.005), (24.0, "hot", "cold", 24.5025), (24.0, "cold", "hot", 24.5025),
+                (24.0, "hot", "cold", 24.005), (31.0, "cold", "hot", 30.995), (31.0, "hot", "cold", 30.995),
+                (16.0, "cold", "hot", 16.003), (16.0, "hot", "cold", 16.003))
+R7_ROWS = {24.0: "r7", 31.0: "r7_top", 16.0: "r7_bottom"}
 R7_CASE = "R7 warmed at an integer word"
 CASE_KEYS = {"main": "main", "sampler +5 ps": "plus5", "sampler -5 ps": "minus5", "R1 trained at -40 C": "r1",
              R7_CASE: "r7"}
@@ -49,15 +55,22 @@ def cases(curves, middles, icp, pump, filt, delays, tc, temperature):
     result.append(Case("R1 trained at -40 C", nominal, bands, warm, train_scale=cold))
 
     # R7: the die changes temperature at an integer word, where the residue never wraps, and the
-    # loop then moves to a held word; both ends, both ways, each after its own dwell at 24.0
+    # loop then moves to a held word; both ends, both ways, each after its own dwell at the
+    # integer word: 24.0, then the ends of the range, 31.0 and 16.0
+    ends = {"cold": cold, "hot": hot}
     history = []
-    for before, after, word in ((cold, hot, 24.005), (hot, cold, 24.5025), (cold, hot, 24.5025),
-                                (hot, cold, 24.005)):
-        history += [Step(24.0, 0, 1000, dtc_scale=before, note="R7 integer word"),
-                    Step(24.0, 0, 2000, dtc_scale=after, note="R7 the die's temperature changes", write=False),
-                    Step(word, 0, 1500, dtc_scale=after, note="R7 after the change at 24.0")]
+    for integer, before, after, word in R7_HISTORIES:
+        history += [Step(integer, 0, 1000, dtc_scale=ends[before], note=f"R7 integer word {integer:g}"),
+                    Step(integer, 0, 2000, dtc_scale=ends[after], note=f"R7 the die's temperature changes at {integer:g}",
+                         write=False),
+                    Step(word, 0, 1500, dtc_scale=ends[after], note=f"R7 after the change at {integer:g}")]
     result.append(Case(R7_CASE, nominal, bands, history, train_scale=cold))
     return result
+
+
+def r7_integer(record):
+    """The integer word of the R7 history that RECORD belongs to."""
+    return float(record["note"].split()[-1])
 
 
 def report(curves, middles, icp, pump, filt, folder):
@@ -96,8 +109,8 @@ def report(curves, middles, icp, pump, filt, folder):
     worst_other = max(others, key=relock)
     r1 = [record for record in steps if record["case"] == "R1 trained at -40 C"]
     worst_r1 = max(r1, key=relock)
-    r7 = [record for record in steps if record["case"] == R7_CASE]
-    worst_r7 = max(r7, key=relock)
+    r7 = {name: [record for record in steps if record["case"] == R7_CASE and R7_ROWS[r7_integer(record)] == name]
+          for name in R7_ROWS.values()}
     failed = [record for record in relocks if record.get("relock_us") is None]
     worst_spur = max(spurs, key=lambda record: record["spur_dbc"])
     costs = [record for record in records if record.get("note") == "costs"]
@@ -115,11 +128,13 @@ def report(curves, middles, icp, pump, filt, folder):
     print(f"relock_r1_from_word = {worst_r1['from']:.4f}")
     print(f"relock_r1_to_word = {worst_r1['word']:.4f}")
     print(f"relock_r1_steps = {len(r1)}")
-    print(f"relock_r7_us = {relock(worst_r7):.4f}")
-    print(f"relock_r7_from_word = {worst_r7['from']:.4f}")
-    print(f"relock_r7_to_word = {worst_r7['word']:.4f}")
-    print(f"relock_r7_steps = {len(r7)}")
-    print(f"relock_r7_failed = {sum(1 for record in r7 if record.get('relock_us') is None)}")
+    for name, group in r7.items():
+        worst_r7 = max(group, key=relock)
+        print(f"relock_{name}_us = {relock(worst_r7):.4f}")
+        print(f"relock_{name}_from_word = {worst_r7['from']:.4f}")
+        print(f"relock_{name}_to_word = {worst_r7['word']:.4f}")
+        print(f"relock_{name}_steps = {len(group)}")
+        print(f"relock_{name}_failed = {sum(1 for record in group if record.get('relock_us') is None)}")
     print(f"spur_dbc = {worst_spur['spur_dbc']:.4f}")
     print(f"spur_word = {worst_spur['word']:.4f}")
     print(f"spur_offset_khz = {worst_spur['spur_offset_hz'] / 1e3:.4f}")
@@ -146,7 +161,8 @@ def report(curves, middles, icp, pump, filt, folder):
           f"then 24.01 (R2); sampler offsets of +-5 ps at " + ", ".join(f"{word:g}" for word in OFFSET_WORDS)
           + f" (DR2); grid trained with the dtc gain at -40 C, then run with it at 125 C at 24.5025 "
           f"for 1500 cycles and at " + ", ".join(f"{word:g}" for word in HOT_WORDS) + " (R1); trained cold, "
-          "24.0, the dtc turned to the other end at 24.0, then 24.005 or 24.5025, four times (R7)")
+          "24.0, the dtc turned to the other end at 24.0, then 24.005 or 24.5025, four times, and the same "
+          "at 31.0 then 30.995 and at 16.0 then 16.003, twice each (R7)")
 
     with open(folder / "model_loop.txt", "w") as out:
         out.write("case  from  word  note  relock_us  spur_dbc  spur_offset_kHz  clk_error_ps  fb_mean_ps  fb_rms_ps"

@@ -63,7 +63,11 @@ follows a die that warms or cools there. The project's row relock_r7, a step to 
 24.5025 after the dtc turned from one temperature end to the other during a dwell at 24.0,
 reads 2.95 / 2.97 / 2.72 us at typ / slow / fast (same runs). At 31.0 and from 16.0 to 16.001
 no edge can borrow, so a die that changes temperature there still leaves the next held word
-a slow relock, which stands in `signoff/pending`. The circuit as built has no trim, so its
+a slow relock: the project's rows relock_r7_top (31.0, then 30.995) and relock_r7_bottom
+(16.0, then 16.003) fail, the first still outside 100 ppm at the end of its 15 us dwell at
+slow, 18.21 us at typ and 4.19 us at fast, the second 15.62 / 15.58 / 15.56 us at slow / typ
+/ fast (model, single-bench runs of the logic of commit 00283e3), and stand in
+`signoff/pending`. The circuit as built has no trim, so its
 training ends in CAL_FAIL and it misses spur and relock: these are the before-bal figures of the table below, spur -29.0 dBc and relock 22.2
 us at typical (model without bal, commit 0d6539d). The pfd's trim and wide flag exist in the
 logic and the model but not yet in the transistor pfd, so the settling run at slow still
@@ -101,7 +105,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: largest over nominal loop gain | | 1.29 | same run |
 | model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | model, commit 0d6539d (model, block parameters from the schematic, filter from the lpf alone) |
 | model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run of commit 0d6539d |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.00 us, -45.9 dBc, 3.50 us; slow 3.20 us, -45.4 dBc, 3.75 us; fast 2.80 us, -45.8 dBc, 3.24 us; case R1 (relock_r1) 3.05 / 3.04 / 2.69 us at typ / slow / fast; case R7 (relock_r7) 2.95 / 2.97 / 2.72 us | model at each corner, single-bench runs of commit 515900a, 722 / 891 / 861 s of CPU with up to seven other runs on the machine (model, block parameters from the schematic) |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.00 us, -45.9 dBc, 3.50 us; slow 3.20 us, -45.4 dBc, 3.75 us; fast 2.80 us, -45.8 dBc, 3.24 us; case R1 (relock_r1) 3.05 / 3.04 / 2.69 us at typ / slow / fast; case R7 (relock_r7) 2.95 / 2.97 / 2.72 us; case R7 at 31.0 and at 16.0 (relock_r7_top, relock_r7_bottom) not met | model at each corner, single-bench runs of commit 515900a, 722 / 891 / 861 s of CPU with up to seven other runs on the machine (model, block parameters from the schematic) |
 | model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 13.0 ps counted at slow (ring 13.0 ps), without the ldo and div2, so the row stays unmeasured | model at slow, commit 2c3ba22 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
@@ -161,6 +165,8 @@ is from the schematic.
 | model: longest relock to 100 ppm (relock; model at each corner, single-bench runs of commit 515900a) | 4 us | 3.00 us | 3.20 us | 2.80 us |
 | model: longest relock to 100 ppm over case R1's steps, the grid trained cold and run hot (relock_r1, same runs) | 4 us | 3.05 us | 3.04 us | 2.69 us |
 | model: longest relock to 100 ppm over case R7's steps, the die's temperature changed at 24.0 (relock_r7, same runs) | 4 us | 2.95 us | 2.97 us | 2.72 us |
+| model: the same at 31.0, then 30.995 (relock_r7_top; model, single-bench runs of the logic of commit 00283e3) | 4 us | 18.21 us (not met) | not settled in 15 us (not met) | 4.19 us (not met) |
+| model: the same at 16.0, then 16.003 (relock_r7_bottom, same runs) | 4 us | 15.58 us (not met) | 15.62 us (not met) | 15.56 us (not met) |
 | model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.50 us | 3.75 us | 3.24 us |
 | model: worst fractional spur after calibration (spur and the stretch row's -42 dBc), no case ending in CAL_FAIL (same runs) | -35 dBc | -45.9 dBc | -45.4 dBc | -45.8 dBc |
 | model: jitter at 3.1 GHz, counted sources only (estimate, same runs) | 10 ps | | 13.0 ps (ring 13.0 ps), ldo and div2 not counted, so the row stays unmeasured | |
