@@ -617,22 +617,24 @@ if os.environ.get(RESULTS):
     # or more, and none while it learns. Within 2^-10 of an integer about one edge in two
     # borrows, so about half the edges start or end a borrow (a fair coin gives 750 with a
     # spread of 19); elsewhere no edge borrows and the steps are the residue's wraps.
-    WRAPS = {24.0: (670, 830), 24.0005: (670, 830), 24.005: (6, 9), 30.97: (43, 47), 24.5025: (1495, 1500),
-             24.37: (0, 0)}
-    BORROWS = {24.0: (670, 830), 24.0005: (670, 830), 24.005: (0, 0), 30.97: (0, 0), 24.5025: (0, 0), 24.37: (0, 0)}
+    WRAPS = {24.0: (670, 830), 24.0005: (670, 830), 31.0: (670, 830), 24.005: (6, 9), 30.97: (43, 47),
+             24.5025: (1495, 1500), 24.37: (0, 0)}
+    BORROWS = {24.0: (670, 830), 24.0005: (670, 830), 31.0: (670, 830), 24.005: (0, 0), 30.97: (0, 0),
+               24.5025: (0, 0), 24.37: (0, 0)}
 
     @case
     async def grid_hold_words(dut, checks):
         """R2: lms holds the grid at words with FRAC within 0.05 of an integer, or k FRAC within
         0.03 of one for k from 2 to 8, and learns elsewhere; R1: while it holds, the gain moves at
-        the residue's wraps instead; R7: within 2^-10 of an integer the edges borrow, and the gain
-        moves at the borrows too."""
+        the residue's wraps instead; R7: within 2^-10 of an integer the edges borrow (31.0
+        included), and the gain moves at the borrows too."""
         h = harness(dut)
         await h.start()
         if not await running(h, checks):
             return
         cases = [(24.005, True), (30.97, True), (24.5025, True), (24.334, True), (24.2, True), (24.1251, True),
-                 (24.04, True), (24.49, True), (24.37, False), (24.06, False), (24.48, False), (24.0, True), (24.0005, True)]
+                 (24.04, True), (24.49, True), (24.37, False), (24.06, False), (24.48, False), (24.0, True), (24.0005, True),
+                 (31.0, True)]
         for word, held in cases:
             await h.write_word(word)
             await relock(h)

@@ -1,6 +1,7 @@
 // Accumulator, dither source and grid mapper of the fractional path, on div. With
 // borrow_en, edges borrow a whole oscillator period at random (dtcmap), within moduli
-// 16 to 32: so only for N_INT up to 30.
+// 16 to 32: a borrow gives N_INT + c - 1 and the period after it N_INT + c + 1, so for N_INT
+// up to 30, and at 31 only with FRAC 0 (31.0, the one word there), where c is always 0.
 module fracpath (
   input  logic             div,
   input  logic             rst_n,
@@ -64,7 +65,7 @@ module fracpath (
     .grid      (grid),
     .dither_en (dither_en),
     .dither      (dither),
-    .borrow_en   (borrow_en && n_int <= 6'd30),
+    .borrow_en   (borrow_en && (n_int <= 6'd30 || (n_int == 6'd31 && frac == '0))),
     .coin        (coin),
     .spare       (n_int >= 6'd17 || carry_ahead),
     .code        (code),

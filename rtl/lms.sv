@@ -406,7 +406,7 @@ module lms #(
 
   // Where the residue wraps rarely the edges borrow while lms runs, so the gain keeps learning
   // there. The acquisition runs without, so that a gain left stale where no edge can borrow
-  // (31.0, and 16.0 to 16.001 with their rare carries) flags no wide pulse before LOCK.
+  // (16.0 to 16.001, whose carries are rare) flags no wide pulse before LOCK.
   assign borrowing = !frozen && (training ? second : active && grid_hold && rare_wraps);
   assign reach = borrowing ? {inv_w_scaled[23:3], 1'b0} : {1'b0, inv_w_scaled[23:3]};
 

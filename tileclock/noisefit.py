@@ -741,18 +741,22 @@ def estimate(curves, middles, table, icp, filt, dtc_delays, folder):
 
     words, shares, totals = {}, {}, {}
     for word, loop in loops.items():
-        fractional = abs(word - round(word)) > 1e-9
+        # The code moves at a fractional word, and at an integer word above 16, where about half
+        # the edges borrow a period while lms runs (fracpath); only 16.0 keeps it fixed
+        moving = abs(word - round(word)) > 1e-9 or round(word) > 16
         sources = [loopnoise.Source("ring", loopnoise.RING, ring),
                    loopnoise.Source("cp", loopnoise.VCTRL, pump_voltage),
                    loopnoise.Source("lpf", loopnoise.VCTRL, resistor)]
         for name in ("refbuf_in", "refbuf_out", "pfd_up", "pfd_dn", "mmd_out", "dtc_in"):
             sources.append(loopnoise.Source(name, loopnoise.TIMING, edge_timing(edges[name], offsets, 1 / REF_PERIOD)))
-        ramp = edges["dtc_ramp_mid" if fractional else "dtc_ramp_0"]
+        # Codes spread over a period, or half at 0 and half at a period's code: the mean variance
+        # is that at half a period where it rises linearly with the code
+        ramp = edges["dtc_ramp_mid" if moving else "dtc_ramp_0"]
         sources.append(loopnoise.Source("dtc_ramp", loopnoise.TIMING, edge_timing(ramp, offsets, 1 / REF_PERIOD)))
         # Dither picks code k + 1 with the fraction of x as its probability, so an edge errs by
-        # LSB^2 frac (1 - frac) in variance, LSB^2 / 6 over residues spread evenly. An integer
-        # word keeps the residue at zero and the code fixed.
-        quantization = lsb / np.sqrt(6) if fractional else 0.0
+        # LSB^2 frac (1 - frac) in variance, LSB^2 / 6 over residues spread evenly. Where half
+        # the edges borrow, at one fixed position, it is LSB^2 / 8 or less, and LSB^2 / 6 stands.
+        quantization = lsb / np.sqrt(6) if moving else 0.0
         sources.append(loopnoise.Source("dtc_quantization", loopnoise.TIMING,
                                         np.full(offsets.size, loopnoise.sampled_white(quantization, 1 / REF_PERIOD))))
         output_rate = loop.ring_hz / loopnoise.OUTPUT_DIVIDE
