@@ -177,11 +177,11 @@ Second review
      - A second training pass borrows whole periods, reaching two periods.
      - Row relock_r1; logic bench's model_dtc_gains.
    * - R7
-     - The die warms at an integer word, where no wrap teaches the gain; 24.005 then relocks in
+     - The die warms at an integer word, where nothing teaches the gain; 24.005 relocked in
        18.26 us at slow.
      - high
-     - Within 2^-10 of an integer, edges borrow periods while lms runs.
-     - Row relock_r7; logic bench's grid_hold_words; 31.0 and 16.0 listed.
+     - Edges borrow periods within 2^-10 of an integer, 31.0 included; 16.0 cannot.
+     - Rows relock_r7, relock_r7_top, relock_r7_bottom (unmet); grid_hold_words.
 
 Review of the first loop
 ------------------------

@@ -402,8 +402,40 @@ Fractional path logic
      as before to the last digit. Kept (commit 515900a, whose single-bench model runs gave the
      same figures).
 
-  At 31.0 and from 16.0 to 16.001 no edge can borrow within the moduli 16 to 32, so the fault
-  stays there (listed in ``signoff/pending``).
+- Relock after the die's temperature changed at the ends of the range. Case R7's history at
+  31.0 and at 16.0 (rows relock_r7_top and relock_r7_bottom): on the logic of commit 00283e3
+  the step to 30.995 stayed outside 100 ppm at the end of its 15 us dwell at slow and took
+  18.21 us at typ and 4.19 us at fast, and the step to 16.003 took 15.62 / 15.58 / 15.56 us at
+  slow / typ / fast (model, single-bench runs of commit e2651da). fracpath let an edge borrow
+  only for N_INT up to 30, and from 16.0 to 16.001 a borrow needs a modulus of 15 or a carry,
+  so at both ends the gain kept its trained value while the dtc's delay a code changed by
+  15 %.
+
+  At 31.0, the one word with N_INT 31, FRAC is 0 and no period carries, so a borrow gives
+  moduli 30 and 32. fracpath now allows it there: relock_r7_top 2.97 / 2.86 / 2.74 us at typ /
+  slow / fast, with relock, relock_r1, relock_r7, lock_time and spur still met (model,
+  single-bench runs of commit 155695b).
+
+  At 16.0 no attempt met the row. Attempts on the loop around the logic at slow with the
+  blocks of those runs, case R7 at 16.0 alone:
+
+  1. Edges borrowing at the carries up to FRAC 1/64 at N_INT 16: 15.63 us, the gain moved
+     0.2 % in the 15 us dwell against the 15 % it needs. Every borrow starts at a carry, so the
+     jumps are no more than the wraps.
+  2. The gain's step 16 times as far for 1023 edges after each restart: 15.62 us, the gain
+     moved 3.1 %, and the history from hot to cold at 16.0, met before, took 5.55 us.
+  3. The gain stepping on each of the 16 edges after a jump too, in the jump's direction, for
+     1023 edges after each restart: 15.62 us, 2.2 %.
+
+  With moduli 16 to 32 at N_INT 16 the dtc's delay can rise by at most FRAC periods an edge,
+  so at 16.0 it cannot rise at all, and no edge there can teach the gain. After the write of
+  16.003 the band search restarts the mmd 1.9 us later with the residue at 0, and the first
+  wrap comes 338 edges after that, 5.3 us after the write at slow. No edge before it carries
+  any sign of the gain, and that wrap, with the gain 15 % off, puts FB 87 ps off and the
+  frequency about 440 ppm off. So no rule of the gain can meet 4 us there. The burst scales
+  with the gain's error, so only a dtc whose gain holds within about 3 % over -40 to 125 C, or
+  a reading of the die's temperature, would meet it. relock_r7_bottom stays unmet, listed in
+  ``signoff/pending`` with 15.62 us at slow.
 
 Closing the loop
 ----------------

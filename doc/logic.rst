@@ -205,9 +205,12 @@ and the gain learns on them. A die that warms or cools at 24.0 is then followed.
 the model bench the dtc's 15 % change of gain at slow is taken up within the 20 us dwell, and
 the step to 24.005 that follows relocks as fast as any other. At every other held word a wrap
 comes at least once in 1,024 edges, so the gain follows 2.4 % a ms, about 50 K a ms at the
-typical dtc's -464 ppm/K. The acquisition runs without borrowing. At 31.0, and from 16.0 to
-16.001 where carries are rare, no edge can borrow within the moduli 16 to 32, so there the gain
-holds what it last learned.
+typical dtc's -464 ppm/K. The acquisition runs without borrowing. A borrow gives N_INT + c - 1
+and the period after it N_INT + c + 1, so fracpath allows it for N_INT up to 30, and at 31.0,
+which has no carry, with moduli 30 and 32. From 16.0 to 16.001, where carries are rare, no
+edge can borrow within the moduli 16 to 32, so there the gain holds what it last learned, and
+a die that changes temperature there leaves the step to 16.003 a slow relock (the project's
+row relock_r7_bottom, listed as unmet).
 
 Every 1024 updates the grid is checked. A grid that is monotonic and whose GRID8 covers the
 oscillator period becomes the candidate, and the previous candidate becomes the last good
@@ -331,7 +334,7 @@ which the bench's test holds to.
    * - ofs_writes
      - B3: a pump balance 100 ps late with OFS 0 and 15: bal within 3 codes of the balance point, lock held, no CAL_FAIL; an OFS write blanks lms and bal follows by one code a window
    * - grid_hold_words
-     - R2's hold rule on thirteen words, R1's gain steps at the residue's wraps, and R7's borrowed edges and gain steps at 24.0 and 24.0005
+     - R2's hold rule on thirteen words, R1's gain steps at the residue's wraps, and R7's borrowed edges and gain steps at 24.0, 24.0005 and 31.0
    * - calibration_cannot_succeed
      - a sampler stuck from the start: bal at zero, CAL_FAIL, the grid before training kept, lock reached
    * - grid_checks_fail

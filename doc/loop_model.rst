@@ -211,8 +211,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 jitter row is an estimate: the model bench measures each block's sensitivity and device noise
 at the slow corner, and ``loopmodel.noise`` shapes every source by the linear loop and
 integrates it from 10 kHz to 50 MHz at CLK_OUT. The bench does this at the slow corner only,
-where the specification states the row, for words 31.0 and 30.8765432 (the DTC path is idle
-at the first and busy at the second), and prints the worse as ``jitter_ps``.
+where the specification states the row, for words 31.0 and 30.8765432 (at the first about
+half the edges borrow a period, at the second the residue spreads the codes), and prints the
+worse as ``jitter_ps``.
 
 The ring's phase noise follows Hajimiri's impulse sensitivity function. Two copies of the
 ring with the osc bench's loads, on the band and at the vctrl that the model places 31.0 on,
@@ -272,12 +273,15 @@ refbuf, pfd, mmd,   the node that sets each edge, held at half the supply with t
 dtc, outbuf         input switched: its noise current S_i, the current I that charges it and
                     its capacitance C (from an ac point) give a window t = C V / I, a white
                     timing error of S_i t / (2 I^2) each edge, and slow noise moving the edge by
-                    t dI / I. The dtc's ramp node counts at code 0 for 31.0 and at half a ring
-                    period for 30.8765432
+                    t dI / I. The dtc's ramp node counts at half a ring period for both
+                    words: at 31.0 half the codes are 0 and half a period's, whose mean
+                    variance is that at half a period where it rises linearly with the code
 DTC quantization    dither picks code k + 1 with the fraction of x as its probability, an
                     error of LSB^2 frac (1 - frac) in variance, LSB^2 / 6 over residues spread
-                    evenly, white at 100 MHz; none at an integer word. The LSB is the full
-                    scale of the dtc delays that the loop ran with, over 255
+                    evenly, white at 100 MHz. At 31.0 only the borrowed edges err, by
+                    LSB^2 / 8 or less on the mean, and LSB^2 / 6 stands; none at 16.0,
+                    where no edge borrows. The LSB is the full scale of the dtc delays that
+                    the loop ran with, over 255
 =================== ========================================================================
 
 Not counted: the ldo, which is not built yet (its noise and the ring's supply pushing), and
@@ -308,6 +312,10 @@ DTC quantization, dithered                   1.0        0 at 31.0, 0.53 at 30.87
 div2 and outbuf                              1.0        div2 not counted, outbuf 0.04
 total counted, worse word (31.0)             5.6        9.45 (30.8765432: 9.22), two sources missing
 ============================================ ========== ==========================================
+
+These figures predate the borrowing at 31.0, which now counts the dtc there as at a fractional
+word: 13.04 ps counted at slow (ring 13.00 ps, dtc 0.33 ps, quantization 0.53 ps; 30.8765432:
+12.91 ps), model bench at slow, single-bench run of commit 155695b.
 
 The ring sits at -81.6 dBc/Hz of white phase noise at 1 MHz from 3.1 GHz (-72.6 dBc/Hz with
 the flicker bound), and the loop's closed-loop bandwidth there is 5.35 MHz. The flicker

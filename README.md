@@ -56,18 +56,19 @@ The model carries bal, a trim of the pfd's turn-off that lms drives from the sam
 running mean, and a lock detector that also watches the pfd's wide flag. With them the model
 trains without CAL_FAIL at every corner and meets spur, relock and lock_time there, and the
 project's row relock_r1 with a grid trained at -40 C and run at 125 C (3.05 / 3.04 / 2.69 us
-at typ / slow / fast, model, single-bench runs of commit 515900a): training reaches two
+at typ / slow / fast, model, single-bench runs of commit 155695b): training reaches two
 periods through edges that borrow a whole period. Within 2^-10 of an integer word, where the
 residue seldom or never wraps, the edges borrow periods while lms runs, so the held grid's gain
 follows a die that warms or cools there. The project's row relock_r7, a step to 24.005 or
 24.5025 after the dtc turned from one temperature end to the other during a dwell at 24.0,
-reads 2.95 / 2.97 / 2.72 us at typ / slow / fast (same runs). At 31.0 and from 16.0 to 16.001
-no edge can borrow, so a die that changes temperature there still leaves the next held word
-a slow relock: the project's rows relock_r7_top (31.0, then 30.995) and relock_r7_bottom
-(16.0, then 16.003) fail, the first still outside 100 ppm at the end of its 15 us dwell at
-slow, 18.21 us at typ and 4.19 us at fast, the second 15.62 / 15.58 / 15.56 us at slow / typ
-/ fast (model, single-bench runs of the logic of commit 00283e3), and stand in
-`signoff/pending`. The circuit as built has no trim, so its
+reads 2.95 / 2.97 / 2.72 us at typ / slow / fast, and relock_r7_top, the same at 31.0 and
+then 30.995, 2.97 / 2.86 / 2.74 us (same runs). From 16.0 to 16.001 no edge can borrow (that
+needs a modulus of 15 or a carry), so a die that changes temperature there leaves the next
+held word a slow relock: relock_r7_bottom, the same at 16.0 and then 16.003, reads 15.58 /
+15.62 / 15.57 us, not met (same runs). The first wrap after that write comes 5.3 us after it,
+and no edge before it carries any sign of the gain, so no rule of the gain can meet 4 us there
+(Design failures, Relock after the die's temperature changed at the ends of the range); it
+stands in `signoff/pending`. The circuit as built has no trim, so its
 training ends in CAL_FAIL and it misses spur and relock: these are the before-bal figures of the table below, spur -29.0 dBc and relock 22.2
 us at typical (model without bal, commit 0d6539d). The pfd's trim and wide flag exist in the
 logic and the model but not yet in the transistor pfd, so the settling run at slow still
@@ -105,8 +106,8 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | model: largest over nominal loop gain | | 1.29 | same run |
 | model: longest relock to 100 ppm, band search included (relock), before bal | 4 us | 22.2 us (not met: 30.999 to 16.001) | model, commit 0d6539d (model, block parameters from the schematic, filter from the lpf alone) |
 | model: worst fractional spur after calibration (spur), before bal | -35 dBc | -29.0 dBc (not met: lms sets CAL_FAIL in training) | same run of commit 0d6539d |
-| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 3.00 us, -45.9 dBc, 3.50 us; slow 3.20 us, -45.4 dBc, 3.75 us; fast 2.80 us, -45.8 dBc, 3.24 us; case R1 (relock_r1) 3.05 / 3.04 / 2.69 us at typ / slow / fast; case R7 (relock_r7) 2.95 / 2.97 / 2.72 us; case R7 at 31.0 and at 16.0 (relock_r7_top, relock_r7_bottom) not met | model at each corner, single-bench runs of commit 515900a, 722 / 891 / 861 s of CPU with up to seven other runs on the machine (model, block parameters from the schematic) |
-| model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 13.0 ps counted at slow (ring 13.0 ps), without the ldo and div2, so the row stays unmeasured | model at slow, commit 2c3ba22 (estimate from the schematic's device noise and the ring's impulse sensitivity) |
+| model with bal in the logic and the wide phase test: relock, spur, and the longest time from a word write to LOCK (lock_time), no case ending in CAL_FAIL | 4 us, -35 dBc, 4 us | 2.99 us, -46.4 dBc, 3.48 us; slow 3.20 us, -45.4 dBc, 3.75 us; fast 2.84 us, -45.1 dBc, 3.29 us; case R1 (relock_r1) 3.05 / 3.04 / 2.69 us at typ / slow / fast; case R7 (relock_r7) 2.95 / 2.97 / 2.72 us; case R7 at 31.0 (relock_r7_top) 2.97 / 2.86 / 2.74 us; at 16.0 (relock_r7_bottom) 15.58 / 15.62 / 15.57 us, not met | model at each corner, single-bench runs of commit 155695b, 844 / 1,088 / 1,071 s of CPU with up to six other runs on the machine (model, block parameters from the schematic) |
+| model: integrated jitter at CLK_OUT, 10 kHz to 50 MHz, at slow (jitter) | 10 ps | 13.0 ps counted at slow (ring 13.0 ps, dtc 0.33 ps and its quantization 0.53 ps at 31.0, where about half the edges borrow a period), without the ldo and div2, so the row stays unmeasured | model at slow, single-bench run of commit 155695b (estimate from the schematic's device noise and the ring's impulse sensitivity) |
 | pump: static phase offset at 100 uA, vctrl 0.3 / 0.6 / 0.9 V (cp_offset), read after eight cycles | 10 ps | -0.1 / +23.7 / +26.2 ps (not met) | pump, commit 9daac8e (schematic) |
 | pump: cp_offset read settled (20 loose cycles, extrapolated, then the measured run) | 10 ps | 29.4 to 47.2 ps over three samples (sample 1: 29.0 / 46.1 / 47.2 ps, not met); slow 174.7 and 109.8 ps, fast 37.8 and 13.8 ps on two samples each | pump, commit a57ea92 (schematic), 49 to 53 s of CPU a sample |
 | pump: cp_offset's third attempt, drain-switched cp and a pfd of its own cells, at bal's middle code (not landed) | 10 ps | 24.1 ps (-24.1 / -5.8 / +20.9 ps), one mismatch sample; slow 32.7 ps | pump, commits cbcbbe2 (typ) and 4bb696f (slow) (schematic), 1,481 and 1,319 s of CPU a sample |
@@ -117,7 +118,7 @@ At the typical corner, from single-bench runs (`signoff sim signoff/tileclock.to
 | tileout: ring cycles per clk_out cycle and least clk_out swing, bands nearest 1.6 / 3.1 GHz, the ring started from rest (tile_clock_ratio, tile_clock_swing, and their crossing rows) | 1.99 to 2.01, 90 % of vdd | 2 / 2 and 102.7 / 102.8 %; slow 2 / 2 and 102.8 / 98.3 %, slow -40 C 2 / 2 and 103.5 / 101.7 %; fast 2 / 2 and 102.6 / 102.8 %, fast 125 C 1.14 V 2 / 2 and 102.1 / 102.1 % | tileout at typ, slow and fast, commit 850b30f (schematic), 42 / 93 / 107 s of CPU with the crossings, other runs on the machine |
 | divider: wrong counts at 3.1 GHz and at the lowest band, and at the top band | 0 | 0 and 0 | divider, commit 102222b (schematic), 300 s of CPU with the other cores busy |
 | fcnt: count error, and counts wrong after a gate 10 to 120 ps before a div4 fall | 0 | 0 and 0 | same run |
-| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss: lms's trained grid within 1.5 ps of the model's dtc of 3.64 ps a code at both sampler offsets and at the near-integer hold, and every point within two periods of 16.37 within 3 ps of a dtc 0.8, 1.15 and 1.35 times as slow (a case that cocotb fails is counted) | logic, single-bench run of commit 515900a (RTL in Icarus, model cases around the loop model with the vctrl node's filter at typical, bal and the lock cases), 281 s of CPU with up to seven other runs on the machine |
+| logic: failed checks, and outputs unknown after reset | 0 | 0 and 0, no listed miss: lms's trained grid within 1.5 ps of the model's dtc of 3.64 ps a code at both sampler offsets and at the near-integer hold, and every point within two periods of 16.37 within 3 ps of a dtc 0.8, 1.15 and 1.35 times as slow (a case that cocotb fails is counted) | logic, single-bench run of commit 155695b (RTL in Icarus, model cases around the loop model with the vctrl node's filter at typical, bal and the lock cases), 289 s of CPU with up to six other runs on the machine |
 | logic: cells on sg13g2_stdcell at typical, 1.20 V | | 37,378 (no latch) | `make logic-synth`, commit 629bf46 |
 | ring supply from vreg at 3.09 GHz | 3.0 mA | 2.75 mA (operating point, 27 C; 3.38 mA at 125 C) | ring hand run, band 9, commit 1f49343 |
 | lock-full: frequency error, last 20 of 35 cycles | | -120.7 ppm (not settled) | `make lock-full`, commit c85397c, before the ring's PTAT tails: whole deck on transistors, 4,164 s of CPU |
@@ -162,18 +163,18 @@ is from the schematic.
 | model: least closed-loop bandwidth (same runs) | 2.8 MHz | 3.26 MHz | 2.96 MHz | 3.38 MHz |
 | model: greatest closed-loop bandwidth (same runs) | 5.2 MHz | 4.25 MHz | 4.10 MHz | 4.22 MHz |
 | model: largest over nominal loop gain (same runs) | | 1.29 | 1.38 | 1.24 |
-| model: longest relock to 100 ppm (relock; model at each corner, single-bench runs of commit 515900a) | 4 us | 3.00 us | 3.20 us | 2.80 us |
+| model: longest relock to 100 ppm (relock; model at each corner, single-bench runs of commit 155695b) | 4 us | 2.99 us | 3.20 us | 2.84 us |
 | model: longest relock to 100 ppm over case R1's steps, the grid trained cold and run hot (relock_r1, same runs) | 4 us | 3.05 us | 3.04 us | 2.69 us |
 | model: longest relock to 100 ppm over case R7's steps, the die's temperature changed at 24.0 (relock_r7, same runs) | 4 us | 2.95 us | 2.97 us | 2.72 us |
-| model: the same at 31.0, then 30.995 (relock_r7_top; model, single-bench runs of the logic of commit 00283e3) | 4 us | 18.21 us (not met) | not settled in 15 us (not met) | 4.19 us (not met) |
-| model: the same at 16.0, then 16.003 (relock_r7_bottom, same runs) | 4 us | 15.58 us (not met) | 15.62 us (not met) | 15.56 us (not met) |
-| model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.50 us | 3.75 us | 3.24 us |
-| model: worst fractional spur after calibration (spur and the stretch row's -42 dBc), no case ending in CAL_FAIL (same runs) | -35 dBc | -45.9 dBc | -45.4 dBc | -45.8 dBc |
+| model: the same at 31.0, then 30.995 (relock_r7_top, same runs) | 4 us | 2.97 us | 2.86 us | 2.74 us |
+| model: the same at 16.0, then 16.003 (relock_r7_bottom, same runs) | 4 us | 15.58 us (not met) | 15.62 us (not met) | 15.57 us (not met) |
+| model: longest time from a word write to LOCK (lock_time, same runs) | 4 us | 3.48 us | 3.75 us | 3.29 us |
+| model: worst fractional spur after calibration (spur and the stretch row's -42 dBc), no case ending in CAL_FAIL (same runs) | -35 dBc | -46.4 dBc | -45.4 dBc | -45.1 dBc |
 | model: jitter at 3.1 GHz, counted sources only (estimate, same runs) | 10 ps | | 13.0 ps (ring 13.0 ps), ldo and div2 not counted, so the row stays unmeasured | |
 | divider: wrong counts at 3.1 GHz and the lowest band, and at the top band | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | fcnt: count error, and counts wrong after a late gate | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | mmd and fcnt supply at 3.1 GHz | 3.0 mA | 2.83 mA | 2.66 mA | 2.98 mA |
-| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss, logic on commit 515900a) | | |
+| logic: failed checks and outputs unknown after reset (RTL, no corner) | 0 | 0 and 0 (no listed miss, logic on commit 155695b) | | |
 
 The osc bench loads the ring with the mmd's own input network and input amplifier, and with
 div2. Against the whole mmd as load no band moves by more than 0.02 %, and cell 0 alone moves
@@ -233,7 +234,7 @@ named under Results, where up to eight runs share the machine's eight cores:
 | dtc, a temperature end at one supply (single-bench runs of commit 878181d with up to seven runs on the machine, not this one) | 12 | 28.8 to 31.8 s | 28.0 to 31.1 s | 28.2 to 29.2 s | |
 | divider | 3 | 183 s | 197 s | 211 s | 9.9 min |
 | pump, a mismatch sample | 9 | 49 to 72 s | 52 to 55 s | 56 to 70 s | 9.1 min |
-| model (block fits with the vctrl node, loop around the logic with training in two passes, jitter at slow; clean-clone CI run of commit 54d12fb, not this one; case R7, added since, takes 22 / 25 / 23 s of it at typ / slow / fast in the single-bench runs of commit 515900a) | 3 | 272 s | 344 s | 334 s | 15.8 min |
+| model (block fits with the vctrl node, loop around the logic with training in two passes, jitter at slow; clean-clone CI run of commit 54d12fb, not this one; case R7, added since and run at 31.0 and 16.0 too, takes 36 / 43 / 39 s of it at typ / slow / fast in the single-bench runs of commit e2651da) | 3 | 272 s | 344 s | 334 s | 15.8 min |
 | model under the fault cp_bit3_mirror (same run as the line above) | 3 | 281 s | 304 s | 387 s | 16.2 min |
 | settle (fits included) | 3 | 534 s | 495 s | 556 s | 26.4 min |
 | tenref (fits, placing runs and the model included) | 3 | 975 s | 969 s | 1,125 s | 51.1 min |
